@@ -1,0 +1,37 @@
+lna noise figure at 28 GHz
+.include ../design/lna_core.spice
+.include ../design/lna.spice
+
+* DUT
+xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
+
+* SUPPLY AND BIAS PINS
+vcc vcc 0 {vdd}
+iref iref 0 10u
+rref iref 0 10meg
+ven enx 0 {vdd}
+ren enx en 1k
+vt2 t2x 0 {vdd}
+rt2 t2x trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* SOURCE AND LOAD
+* Noise figure is defined with the source at 290 K, while the corner runs at its own
+* temperature, so the source resistors are offset by dtemp and the load is noiseless.
+vs sp sn dc 0 ac 1
+rsp sp inp 50 dtemp={16.85-tcorner}
+rsn sn inn 50 dtemp={16.85-tcorner}
+rdc sn 0 1g noisy=0
+rlp outp 0 50 noisy=0
+rln outn 0 50 noisy=0
+
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=10
+noise v(outp,outn) vs lin 5 27e9 29e9
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,56 @@
+lna input 1 dB compression at 28 GHz
+.include ../design/lna_core.spice
+.include ../design/lna.spice
+.param amp=0.01
+
+* DUT
+xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
+
+* SUPPLY AND BIAS PINS
+vcc vcc 0 {vdd}
+iref iref 0 10u
+rref iref 0 10meg
+ven enx 0 {vdd}
+ren enx en 1k
+vt2 t2x 0 {vdd}
+rt2 t2x trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* SOURCE AND LOAD
+* amp is the differential EMF, so the available power is amp^2/800.
+vsp sp 0 dc 0 sin(0 {amp/2} 28e9)
+vsn sn 0 dc 0 sin(0 {-amp/2} 28e9)
+rsp sp inp 50
+rsn sn inn 50
+rlp outp 0 50
+rln outn 0 50
+
+.options method=gear
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=8
+save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.e2p xdut.e2n
+
+* DRIVE SWEEP
+* 16 levels from -40 to -10 dBm available, 2 dB apart.
+let k = 0
+while k < 16
+  let pav = 1e-3*10^((-40 + 2*k)/10)
+  let a = sqrt(800*pav)
+  alterparam amp = $&a
+  reset
+  tran 0.5p 1.2n 0 0.5p
+  let vs = v(sp) - v(sn)
+  let vout = v(outp) - v(outn)
+  let vce1p = v(xdut.c1p) - v(xdut.e1p)
+  let vce1n = v(xdut.c1n) - v(xdut.e1n)
+  let vce2p = v(xdut.c2p) - v(xdut.e2p)
+  let vce2n = v(xdut.c2n) - v(xdut.e2n)
+  set level = $&k
+  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n
+  let k = k + 1
+end
+.endc
+.end

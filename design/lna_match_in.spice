@@ -1,0 +1,19 @@
+.subckt lna_match_in inp inn bp bn ct gnd form=1
+
+* SERIES ARM
+* The stage-1 base looks like about 160 ohm in parallel with the neutralized
+* input capacitance once Le1 adds its real part, so a high-pass L takes 50 ohm up to it.
+xcsp inp bp cap_cmim w=8e-6 l=8e-6                  ; 97 fF, series C and DC block
+xcsn inn bn cap_cmim w=8e-6 l=8e-6
+
+* SHUNT COIL
+* Resonates the rest of the input capacitance. Stage-1 bias enters at the centre tap.
+xlsh bp bn ct coil l=128p k=0.5 form={form}          ; 384 pH across the bases
+
+* WIRE LOADS
+xwip inp gnd cparasitic c=10f
+xwin inn gnd cparasitic c=10f
+xwbp bp gnd cparasitic c=8f
+xwbn bn gnd cparasitic c=8f
+xwct ct gnd cparasitic c=5f
+.ends lna_match_in

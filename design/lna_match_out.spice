@@ -1,0 +1,27 @@
+.subckt lna_match_out c2p c2n outp outn vcc gnd form=1
+
+* COLLECTOR COIL
+* Lc is the shunt arm of the L-section. Rc loads each collector to about 230 ohm,
+* so stage 2 compresses by current with a collector swing near 0.3 V.
+xlc c2p c2n ctc coil l=231p k=0.5 form={form}        ; 693 pH collector to collector
+xrcp c2p ctc gnd rppd w=2e-6 l=1.76e-6 b=0          ; Rc 260 ohm a side
+xrcn c2n ctc gnd rppd w=2e-6 l=1.76e-6 b=0
+xrf2 vcc ctc gnd rppd w=8e-6 l=1.0e-6 b=0           ; Rfeed2 40 ohm, 0.16 V drop, Vc2 under 1.1 V at ff
+
+* SERIES ARM
+xcop c2p outp cap_cmim w=7e-6 l=7e-6                ; 75 fF into 50 ohm a side, DC block
+xcon c2n outn cap_cmim w=7e-6 l=7e-6
+
+* OUTPUT SHUNT
+* Gives the output a DC path and some loss far below the band, where the
+* series C leaves |S22| near 1 and mu would sit on 1.
+xrop outp gnd gnd rppd w=1e-6 l=3.6e-6 b=0          ; 1 kohm
+xron outn gnd gnd rppd w=1e-6 l=3.6e-6 b=0
+
+* WIRE LOADS
+xwcp c2p gnd cparasitic c=10f
+xwcn c2n gnd cparasitic c=10f
+xwop outp gnd cparasitic c=10f
+xwon outn gnd cparasitic c=10f
+xwct ctc gnd cparasitic c=5f
+.ends lna_match_out
