@@ -1,21 +1,32 @@
-coil quality factor at 28 GHz
+coil differential quality factor at 28 GHz, both loss forms
 .param lhalf=150p kc=0.5
-xlf a b ct coil l={lhalf} k={kc} form=0
-xls a2 b2 ct2 coil l={lhalf} k={kc} form=1
-rct ct 0 1e9
-rct2 ct2 0 1e9
-i1 0 a dc 0 ac 1
-i1b 0 b dc 0 ac -1
-i2 0 a2 dc 0 ac 1
-i2b 0 b2 dc 0 ac -1
-rb b 0 1e9
-rb2 b2 0 1e9
+
+* DIFFERENTIAL COILS
+* Equal and opposite currents into the ends, centre tap left open.
+xls a1 b1 ct1 coil l={lhalf} k={kc} form=0
+xlt a2 b2 ct2 coil l={lhalf} k={kc} form=1
+i1p 0 a1 dc 0 ac 1
+i1n 0 b1 dc 0 ac 1 180
+i2p 0 a2 dc 0 ac 1
+i2n 0 b2 dc 0 ac 1 180
+rct1 ct1 0 1g
+rct2 ct2 0 1g
+
+* SINGLE-ENDED COILS
+xes a3 0 coil_se l={lhalf} form=0
+xet a4 0 coil_se l={lhalf} form=1
+i3 0 a3 dc 0 ac 1
+i4 0 a4 dc 0 ac 1
+
 .control
 ac lin 1 28e9 28e9
-let z1 = (v(a)-v(b))/2
-let z2 = (v(a2)-v(b2))/2
-let q_series = imag(z1)/real(z1)
-let q_two = imag(z2)/real(z2)
-print q_series q_two
+let zs = v(a1) - v(b1)
+let zt = v(a2) - v(b2)
+let q_series = imag(zs)/real(zs)
+let q_two = imag(zt)/real(zt)
+let q_se_series = imag(v(a3))/real(v(a3))
+let q_se_two = imag(v(a4))/real(v(a4))
+let l_diff_ph = imag(zs)/(2*pi*28e9)*1e12
+print q_series q_two q_se_series q_se_two l_diff_ph
 .endc
 .end

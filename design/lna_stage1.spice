@@ -13,9 +13,10 @@ xqn3 cn bn en gnd npn13G2 Nx=4
 xqn4 cn bn en gnd npn13G2 Nx=4
 
 * NEUTRALIZATION
-* CF matches the 29 fF of Cbc a side (7.3 fF per Nx 4 at Vcb 0.2 V).
-xcfp cp bn cap_cmim w=4.3e-6 l=4.3e-6               ; 28.4 fF
-xcfn cn bp cap_cmim w=4.3e-6 l=4.3e-6               ; 28.4 fF
+* Cbc is 29 fF a side (7.3 fF per Nx 4 at Vcb 0.2 V). CF sits 6 % under the value of least
+* S12, which splits the room to negative input conductance more evenly between the two sides.
+xcfp cp bn cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF
+xcfn cn bp cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF
 
 * BASE FEED
 * The centre tap is a differential virtual ground, so Rb1 damps common mode only.

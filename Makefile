@@ -1,0 +1,45 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BENCHES := sparam noise p1db function neutralization kick bias
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup tt test pytest signoff coil corners clean
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# MAIN JOB
+# Every bench once at the typical corner, without mismatch samples.
+tt: setup
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# TESTS
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# COIL
+coil:
+	$(PYTHON) -m pytest -q tests/test_coil.py
+
+# CORNERS
+# Each bench at every corner of the lock, without mismatch, for design work.
+corners:
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  for bench in $(BENCHES); do \
+	    $(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build .pytest_cache

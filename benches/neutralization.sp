@@ -1,0 +1,107 @@
+lna neutralization margin of each pair, CF swept by added collector-to-base capacitance
+.include ../design/lna_core.spice
+.param form=1 dcf1=0 dcf2=0
+
+* DUT
+* Assembled as in lna, with current probes between the core's base ports and the
+* blocks that drive them, so that the pairs' own input admittance can be read.
+xmi inp inn b1p b1n ct1 gnd lna_match_in form={form}
+xcore pb1p pb1n ct1 c1p c1n e1p e1n pb2p pb2n c2p c2n e2p e2n ir1 ir2 gnd lna_core
+xtank c1p c1n b2p b2n vcc gnd lna_tank form={form}
+xmo c2p c2n outp outn vcc gnd lna_match_out form={form}
+xbias vcc gnd iref en trim0 trim1 trim2 ir1 ir2 lna_bias
+xle1p e1p gnd coil_se l=52p form={form}
+xle1n e1n gnd coil_se l=52p form={form}
+xle2p e2p gnd coil_se l=103p form={form}
+xle2n e2n gnd coil_se l=103p form={form}
+
+* PROBES
+vpb1p b1p pb1p 0
+vpb1n b1n pb1n 0
+vpb2p b2p pb2p 0
+vpb2n b2n pb2n 0
+
+* CF SWEEP
+* Extra capacitance from each collector to the opposite base moves CF either way,
+* on the schematic core as on an extracted one.
+cd1p c1p pb1n {dcf1}
+cd1n c1n pb1p {dcf1}
+cd2p c2p pb2n {dcf2}
+cd2n c2n pb2p {dcf2}
+
+* SUPPLY AND BIAS PINS
+vcc vcc 0 {vdd}
+iref iref 0 10u
+rref iref 0 10meg
+ven enx 0 {vdd}
+ren enx en 1k
+vt2 t2x 0 {vdd}
+rt2 t2x trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* SOURCE, LOAD AND INJECTION
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp inp 50
+rsn sn inn 50
+rlp outp 0 50
+rln outn 0 50
+ii1p 0 c1p dc 0 ac 0
+ii1n 0 c1n dc 0 ac 0 180
+ii2p 0 c2p dc 0 ac 0
+ii2n 0 c2n dc 0 ac 0 180
+
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=10
+
+* STAGE 1, THEN STAGE 2
+* CF nominal is 26.8 fF in stage 1 and 14.0 fF in stage 2; each is swept from
+* -100 % to +150 % in 25 steps while the other pair stays nominal.
+foreach stage 1 2
+  if $stage = 1
+    let cf = 26.8e-15
+  else
+    let cf = 14.0e-15
+  end
+  let k = 0
+  while k <= 25
+    let dcv = cf*(-1 + 0.1*k)
+    alterparam dcf1 = 0
+    alterparam dcf2 = 0
+    alterparam dcf{$stage} = $&dcv
+    reset
+    set step = $&k
+
+    * forward, from the RF source
+    alter @vsp[acmag] = 0.5
+    alter @vsn[acmag] = 0.5
+    alter @ii{$stage}p[acmag] = 0
+    alter @ii{$stage}n[acmag] = 0
+    ac lin 119 1e9 60e9
+    let dcf = real(frequency)*0 + dcv
+    let vbp = v(b{$stage}p)
+    let vbn = v(b{$stage}n)
+    let ibp = i(vpb{$stage}p)
+    let ibn = i(vpb{$stage}n)
+    wrdata neut{$stage}_fwd_{$step}.txt dcf vbp vbn ibp ibn
+
+    * reverse, from the collectors
+    alter @vsp[acmag] = 0
+    alter @vsn[acmag] = 0
+    alter @ii{$stage}p[acmag] = 1
+    alter @ii{$stage}n[acmag] = 1
+    ac lin 119 1e9 60e9
+    let dcf = real(frequency)*0 + dcv
+    let vbp = v(b{$stage}p)
+    let vbn = v(b{$stage}n)
+    wrdata neut{$stage}_rev_{$step}.txt dcf vbp vbn
+    alter @ii{$stage}p[acmag] = 0
+    alter @ii{$stage}n[acmag] = 0
+    let k = k + 1
+  end
+end
+.endc
+.end

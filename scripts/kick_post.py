@@ -1,0 +1,86 @@
+import argparse
+import math
+import os
+import re
+
+import numpy as np
+
+import rfmeas as rf
+
+THRESHOLD = 0.01  # of the kick's peak
+BASELINE = 50e-12
+EARLY = (20e-12, 220e-12)  # after the kick ends
+LATE = 200e-12  # at the record end
+LEAST_AFTER = 600e-12
+ROUND_OFF = 1e-12  # of the column's largest magnitude
+EXCITED = 1e-6  # of the file's largest early swing
+
+
+def kick_window(table):
+    t = table.x
+    kick = np.abs(table.real("ikick"))
+    peak = kick.max()
+    if peak <= 0:
+        raise rf.MeasureError(f"{table.path}: ikick is zero")
+    level = THRESHOLD * peak
+    above = np.flatnonzero(kick >= level)
+
+    # EDGES, INTERPOLATED AT THE THRESHOLD
+    first, last = above[0], above[-1]
+    if first == 0:
+        raise rf.MeasureError(f"{table.path}: kick on at the record start, no baseline")
+    if last == len(t) - 1:
+        raise rf.MeasureError(f"{table.path}: kick still on at the record end")
+    start = np.interp(level, kick[first - 1:first + 1], t[first - 1:first + 1])
+    stop = np.interp(-level, -kick[last:last + 2], t[last:last + 2])
+    if start - BASELINE < t[0]:
+        raise rf.MeasureError(f"{table.path}: {start - t[0]:g} s before the kick, need {BASELINE:g} s of baseline")
+    if t[-1] - stop < LEAST_AFTER:
+        raise rf.MeasureError(f"{table.path}: {t[-1] - stop:g} s after the kick, need {LEAST_AFTER:g} s")
+    return start, stop
+
+
+def swings(table, name, start, stop):
+    t, v = table.x, table.real(name)
+    tw, vw = rf.window(t, v, start - BASELINE, start)
+    baseline = rf.trapezoid(vw, tw) / BASELINE
+    early = np.abs(rf.window(t, v, stop + EARLY[0], stop + EARLY[1])[1] - baseline).max()
+    late = np.abs(rf.window(t, v, t[-1] - LATE, t[-1])[1] - baseline).max()
+    # Round-off in the baseline is not movement.
+    floor = ROUND_OFF * np.abs(v).max()
+    return early, max(late, floor), floor
+
+
+def growth(table, voltages, start, stop):
+    # A column that the kick leaves at round-off (the differential columns of a
+    # common-mode kick) carries no ring to judge, so it is left out.
+    found = {name: swings(table, name, start, stop) for name in voltages}
+    largest = max(early for early, _, _ in found.values())
+    judged = [(early, late) for early, late, floor in found.values()
+              if early > floor and early > EXCITED * largest]
+    if not judged:
+        raise rf.MeasureError(f"{table.path}: no column moves after the kick")
+    return max(20 * math.log10(late / early) for early, late in judged)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Growth of the ring after a current kick")
+    parser.add_argument("files", nargs="+", help="wrdata files with time, ikick and node voltages")
+    args = parser.parse_args()
+
+    figures = []
+    for path in args.files:
+        table = rf.read_wrdata(path, ("time",))
+        voltages = [name for name in table.names if name not in (table.scale, "ikick")]
+        if not voltages:
+            raise rf.MeasureError(f"{table.path}: no voltage column")
+        start, stop = kick_window(table)
+        stem = re.sub(r"\W", "_", os.path.splitext(os.path.basename(path))[0])
+        figures.append((f"kick_growth_{stem}_db", growth(table, voltages, start, stop)))
+    if len({name for name, _ in figures}) < len(figures):
+        raise rf.MeasureError("two files have the same stem")
+    rf.print_figures([("kick_growth_db", max(value for _, value in figures))] + figures)
+
+
+if __name__ == "__main__":
+    rf.run_main(main)

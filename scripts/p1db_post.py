@@ -1,0 +1,54 @@
+import argparse
+import math
+
+import numpy as np
+
+import rfmeas as rf
+
+SAME_DRIVE_DB = 0.01  # levels closer than this are one drive read twice
+
+
+def level(path, args):
+    table = rf.read_wrdata(path, ("time",))
+    vce = [name for name in table.names if name.startswith("vce")]
+    if not vce:
+        raise rf.MeasureError(f"{table.path}: no vce column")
+    vs = rf.fundamental(table.x, table.real("vs"), args.f0, args.periods, f"{table.path}: vs")
+    vout = rf.fundamental(table.x, table.real("vout"), args.f0, args.periods, f"{table.path}: vout")
+    available = abs(vs) ** 2 / (8 * args.rs)
+    output = abs(vout) ** 2 / (2 * args.rl)
+    if available <= 0 or output <= 0:
+        raise rf.MeasureError(f"{table.path}: no tone at {args.f0:g} Hz in vs or vout")
+    return {"path": table.path, "pav": available, "gain": output / available,
+            "vce_max": max(float(table.real(name).max()) for name in vce)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
+    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout and vce columns, one per drive")
+    parser.add_argument("--f0", type=rf.spice_number, default=28e9, help="tone, Hz (default 28e9)")
+    parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
+    parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
+    parser.add_argument("--periods", type=int, default=20, help="whole periods analysed at the record end (default 20)")
+    args = parser.parse_args()
+    if min(args.f0, args.rs, args.rl, args.periods) <= 0:
+        parser.error("--f0, --rs, --rl and --periods must be positive")
+    if len(args.files) < 2:
+        parser.error("at least two drive levels are needed")
+
+    levels = sorted((level(path, args) for path in args.files), key=lambda item: item["pav"])
+    for lower, upper in zip(levels, levels[1:]):
+        if upper["pav"] <= lower["pav"] * 10 ** (SAME_DRIVE_DB / 10):
+            raise rf.MeasureError(f"{lower['path']} and {upper['path']} have the same drive")
+
+    # COMPRESSION
+    pin_dbm = np.array([10 * math.log10(item["pav"] / 1e-3) for item in levels])
+    gain_db = np.array([10 * math.log10(item["gain"]) for item in levels])
+    ip1db, index = rf.compression_point(pin_dbm, gain_db)
+    vce_max = max(item["vce_max"] for item in levels[:index + 1])
+
+    rf.print_figures([("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)])
+
+
+if __name__ == "__main__":
+    rf.run_main(main)

@@ -1,0 +1,206 @@
+import math
+
+import numpy as np
+import pytest
+
+import rfmeas as rf
+from conftest import assert_fails, figures, run_ngspice, run_script, write_wrdata
+
+F0 = 28e9
+PERIOD = 1 / F0
+
+
+def time_grid(periods, seed, points_per_period=40):
+    # Uneven steps, as a transient with step control gives.
+    rng = np.random.default_rng(seed)
+    steps = PERIOD / points_per_period * rng.uniform(0.4, 1.6, int(periods * points_per_period * 1.2))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < periods * PERIOD]
+    return np.append(t, periods * PERIOD)
+
+
+# DFT
+
+def test_fundamental_of_known_sine():
+    t = time_grid(25, seed=1)
+    amplitude, phase = 0.37, 0.4
+    tone = amplitude * np.cos(2 * np.pi * F0 * t + phase)
+    # start-up at another amplitude, outside the last 20 periods
+    v = 0.25 + np.where(t < 4 * PERIOD, 3 * tone, tone) + 0.1 * np.cos(6 * np.pi * F0 * t - 1.0)
+    phasor = rf.fundamental(t, v, F0, 20)
+    assert abs(phasor) == pytest.approx(amplitude, rel=2e-3)
+    assert np.angle(phasor) == pytest.approx(phase, abs=5e-3)
+
+
+def test_fundamental_needs_the_periods():
+    t = time_grid(15, seed=2)
+    with pytest.raises(rf.MeasureError, match="shorter than 20 periods"):
+        rf.fundamental(t, np.sin(2 * np.pi * F0 * t), F0, 20)
+    assert abs(rf.fundamental(t, np.sin(2 * np.pi * F0 * t), F0, 10)) == pytest.approx(1, rel=2e-3)
+
+
+def test_fundamental_needs_points():
+    t = np.linspace(0, 25 * PERIOD, 101)
+    with pytest.raises(rf.MeasureError, match="points"):
+        rf.fundamental(t, np.sin(2 * np.pi * F0 * t), F0, 20)
+
+
+# SYNTHETIC AMPLIFIER
+
+def drive_amplitude(pav_dbm, rs=100.0):
+    return math.sqrt(8 * rs * 1e-3 * 10 ** (pav_dbm / 10))
+
+
+def write_levels(folder, levels_dbm, transfer, vce_peaks=None, seed=0, rs=100.0):
+    rng = np.random.default_rng(seed)
+    paths = []
+    for rank, pav_dbm in enumerate(levels_dbm):
+        t = time_grid(25, seed=seed * 1000 + rank)
+        vs = drive_amplitude(pav_dbm, rs) * np.sin(2 * np.pi * F0 * t + 0.3)
+        peak = 1.0 if vce_peaks is None else vce_peaks[rank]
+        wave = 0.5 + 0.5 * np.cos(2 * np.pi * F0 * t)
+        high = (peak - 0.8) * wave + 0.8
+        low = 0.3 * wave + 0.5
+        first, second = (high, low) if rank % 2 else (low, high)
+        columns = [("vs", vs), ("vout", transfer(vs)), ("vce_q1a", first), ("vce_q2b", second), ("vbe_q1a", 2 + wave)]
+        paths.append(write_wrdata(folder / f"tone_{rng.integers(1e9)}.txt", "time", t, columns))
+    return paths
+
+
+def tanh_amplifier(gain, vsat):
+    return lambda vs: gain * vsat * np.tanh(vs / vsat)
+
+
+def describing_gain(x):
+    # fundamental of tanh(x sin) over x, on a uniform grid where the trapezoid is exact
+    theta = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    return 2 * np.mean(np.tanh(x * np.sin(theta)) * np.sin(theta)) / x
+
+
+def tanh_1db_point(lowest, vsat, rs=100.0):
+    target = describing_gain(lowest / vsat) * 10 ** (-1 / 20)
+    low, high = lowest / vsat, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if describing_gain(middle) > target else (low, middle)
+    amplitude = low * vsat
+    return 10 * math.log10(amplitude ** 2 / (8 * rs) / 1e-3)
+
+
+def test_tanh_compression(tmp_path):
+    levels = np.arange(-40, -4.9, 0.5)
+    vsat = 0.15
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, vsat))
+    expected = tanh_1db_point(drive_amplitude(levels[0]), vsat)
+    assert -30 < expected < -10
+    order = np.random.default_rng(7).permutation(len(paths))
+    for files in ([paths[i] for i in order], paths[::-1]):
+        found = figures(run_script("p1db_post.py", *files))
+        assert found["ip1db_dbm"] == pytest.approx(expected, abs=0.05)
+        # Pout / Pav = 4 gain^2 Rs / RL at small signal
+        assert found["gain_ss_db"] == pytest.approx(10 * math.log10(4 * 25), abs=0.02)
+
+
+def test_cubic_closed_form(tmp_path):
+    levels = np.arange(-30, -9.9, 0.25)
+    c = 20.0
+    paths = write_levels(tmp_path, levels, lambda vs: 3.0 * (vs - c * vs ** 3), seed=3)
+    lowest = drive_amplitude(levels[0])
+    # fundamental gain of x - c x^3 is 1 - 3/4 c A^2
+    amplitude = math.sqrt((1 - (1 - 0.75 * c * lowest ** 2) * 10 ** (-1 / 20)) / (0.75 * c))
+    expected = 10 * math.log10(amplitude ** 2 / 800 / 1e-3)
+    found = figures(run_script("p1db_post.py", *paths))
+    assert found["ip1db_dbm"] == pytest.approx(expected, abs=0.02)
+    assert found["gain_ss_db"] == pytest.approx(20 * math.log10(3 * (1 - 0.75 * c * lowest ** 2)) + 6.0206, abs=0.02)
+
+
+def test_resistances(tmp_path):
+    levels = np.arange(-40, -4.9, 0.5)
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15))
+    base = figures(run_script("p1db_post.py", *paths))
+    half_rs = figures(run_script("p1db_post.py", *paths, "--rs", "50"))
+    half_rl = figures(run_script("p1db_post.py", *paths, "--rl", "50"))
+    doubled = 10 * math.log10(2)
+    assert half_rs["ip1db_dbm"] == pytest.approx(base["ip1db_dbm"] + doubled, abs=1e-6)
+    assert half_rs["gain_ss_db"] == pytest.approx(base["gain_ss_db"] - doubled, abs=1e-6)
+    assert half_rl["ip1db_dbm"] == pytest.approx(base["ip1db_dbm"], abs=1e-6)
+    assert half_rl["gain_ss_db"] == pytest.approx(base["gain_ss_db"] + doubled, abs=1e-6)
+
+
+def test_vce_up_to_first_level_past_compression(tmp_path):
+    levels = np.arange(-40, -4.9, 1.0)
+    vsat = 0.15
+    transfer = tanh_amplifier(5.0, vsat)
+    peaks = 1.0 + 0.001 * np.arange(len(levels))
+    peaks[-1] = 3.0
+    paths = write_levels(tmp_path, levels, transfer, vce_peaks=peaks)
+    found = figures(run_script("p1db_post.py", *paths[::-1]))
+    gains = [describing_gain(drive_amplitude(level) / vsat) for level in levels]
+    past = next(i for i, gain in enumerate(gains) if 20 * math.log10(gain / gains[0]) <= -1)
+    assert past < len(levels) - 2
+    assert found["vce_max_v"] == pytest.approx(peaks[past], abs=1e-9)
+
+
+def test_ngspice_tanh(tmp_path):
+    run_ngspice(tmp_path, "p1db_tanh.cir")
+    paths = sorted(tmp_path.glob("tone_*.txt"))
+    assert len(paths) == 49
+    found = figures(run_script("p1db_post.py", *paths))
+    # matched input, so the tanh sees half the EMF
+    vsat, lowest = 0.15, drive_amplitude(-30)
+    x_low = lowest / 2 / vsat
+    target = describing_gain(x_low) * 10 ** (-1 / 20)
+    low, high = x_low, 10.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if describing_gain(middle) > target else (low, middle)
+    expected = 10 * math.log10((2 * low * vsat) ** 2 / 800 / 1e-3)
+    assert found["ip1db_dbm"] == pytest.approx(expected, abs=0.02)
+    assert found["gain_ss_db"] == pytest.approx(20 * math.log10(5 * describing_gain(x_low)), abs=0.02)
+
+    levels = sorted((rf.read_wrdata(str(path)) for path in paths), key=lambda table: table.real("vs").max())
+    past = next(i for i, table in enumerate(levels)
+                if 10 * math.log10(drive_amplitude(-30 + 0.5 * i) ** 2 / 800 / 1e-3) > expected)
+    assert found["vce_max_v"] == pytest.approx(max(table.real("vce_out").max() for table in levels[:past + 1]))
+
+
+# FAILURES
+
+def test_never_compresses(tmp_path):
+    paths = write_levels(tmp_path, [-40, -30, -20], lambda vs: 4 * vs)
+    assert_fails(run_script("p1db_post.py", *paths), "never falls")
+
+
+def test_same_drive(tmp_path):
+    paths = write_levels(tmp_path, [-40, -30, -30, -5], tanh_amplifier(5.0, 0.15))
+    assert_fails(run_script("p1db_post.py", *paths), "same drive")
+
+
+def test_one_level():
+    result = run_script("p1db_post.py", "one.txt")
+    assert result.returncode != 0 and "two drive levels" in result.stderr
+
+
+def test_no_vce_column(tmp_path):
+    t = time_grid(25, seed=4)
+    vs = np.sin(2 * np.pi * F0 * t)
+    paths = [write_wrdata(tmp_path / f"{name}.txt", "time", t, [("vs", vs * scale), ("vout", vs * scale)])
+             for name, scale in (("a", 1), ("b", 2))]
+    assert_fails(run_script("p1db_post.py", *paths), "no vce column")
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: text[:text.rindex(" ")], ("truncated",)),
+    (lambda text: text.replace(" vout ", " vo   "), ("vout", "missing")),
+    (lambda text: text.replace("e-11", "e-1l", 1), ("garbled",)),
+    (lambda text: "\n".join(text.splitlines()[:1]) + "\n", ("truncated",)),
+])
+def test_damaged_level(tmp_path, damage, words):
+    paths = write_levels(tmp_path, np.arange(-40, -4.9, 1.0), tanh_amplifier(5.0, 0.15))
+    paths[3].write_text(damage(paths[3].read_text()))
+    assert_fails(run_script("p1db_post.py", *paths), paths[3].name, *words)
+
+
+def test_missing_level(tmp_path):
+    paths = write_levels(tmp_path, np.arange(-40, -4.9, 1.0), tanh_amplifier(5.0, 0.15))
+    assert_fails(run_script("p1db_post.py", *paths, tmp_path / "absent.txt"), "absent.txt", "missing")
