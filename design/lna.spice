@@ -8,6 +8,6 @@ xbias vcc gnd iref en trim0 trim1 trim2 ir1 ir2 lna_bias
 * EMITTER COILS
 xle1p e1p gnd coil_se l=52p form={form}              ; Le1, wT Le1 gives the input its real part
 xle1n e1n gnd coil_se l=52p form={form}
-xle2p e2p gnd coil_se l=103p form={form}             ; Le2, takes about 3 dB of surplus gain from stage 2
+xle2p e2p gnd coil_se l=103p form={form}             ; Le2, trades surplus stage-2 gain for linearity
 xle2n e2n gnd coil_se l=103p form={form}
 .ends lna

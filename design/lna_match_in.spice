@@ -1,8 +1,8 @@
 .subckt lna_match_in inp inn bp bn ct gnd form=1
 
 * SERIES ARM
-* The stage-1 base looks like about 160 ohm in parallel with the neutralized
-* input capacitance once Le1 adds its real part, so a high-pass L takes 50 ohm up to it.
+* Le1 gives the stage-1 input a real part above 50 ohm, and the high-pass L
+* (series Cs, shunt Lsh) takes 50 ohm up to it.
 xcsp inp bp cap_cmim w=8e-6 l=8e-6                  ; 97 fF, series C and DC block
 xcsn inn bn cap_cmim w=8e-6 l=8e-6
 

@@ -6,7 +6,7 @@
 xlc c2p c2n ctc coil l=231p k=0.5 form={form}        ; 693 pH collector to collector
 xrcp c2p ctc gnd rppd w=2e-6 l=1.76e-6 b=0          ; Rc 260 ohm a side
 xrcn c2n ctc gnd rppd w=2e-6 l=1.76e-6 b=0
-xrf2 vcc ctc gnd rppd w=8e-6 l=1.0e-6 b=0           ; Rfeed2 40 ohm, 0.16 V drop, Vc2 under 1.1 V at ff
+xrf2 vcc ctc gnd rppd w=8e-6 l=1.45e-6 b=0          ; Rfeed2 55 ohm, Vc2 near 1.1 V at ff_cold with trim code 0
 
 * SERIES ARM
 xcop c2p outp cap_cmim w=7e-6 l=7e-6                ; 75 fF into 50 ohm a side, DC block

@@ -1,18 +1,18 @@
 .subckt lna_stage2 bp bn cp cn ep en vb gnd
 
 * PAIR
-* Two Nx 4 a side at 2 mA, at the fT peak region's lower edge for gain per current.
-xqp1 cp bp ep gnd npn13G2 Nx=4                      ; side p, 1 mA
+* Two Nx 4 a side at 2 mA, below the fT peak, where gain per current is high.
+xqp1 cp bp ep gnd npn13G2 Nx=4                      ; side p, 1 mA each, fT near 180 GHz
 xqp2 cp bp ep gnd npn13G2 Nx=4
-xqn1 cn bn en gnd npn13G2 Nx=4                      ; side n, 1 mA
+xqn1 cn bn en gnd npn13G2 Nx=4                      ; side n, 1 mA each
 xqn2 cn bn en gnd npn13G2 Nx=4
 
 * NEUTRALIZATION
-xcfp cp bn cap_cmim w=3.0e-6 l=3.0e-6               ; 13.7 fF, two Cbc of 7.3 fF
+xcfp cp bn cap_cmim w=3.0e-6 l=3.0e-6               ; 14.0 fF, two Cbc of 7.3 fF
 xcfn cn bp cap_cmim w=3.0e-6 l=3.0e-6
 
 * BASE FEED
-* Rb2 is copied in the stage-2 replica scaled by 8, so its 7 mV drop tracks.
+* Rb2 is copied in the stage-2 replica scaled by 8, so its drop of 2 to 5 mV tracks.
 xrbp vb bp gnd rsil w=0.5e-6 l=72.9e-6 b=0            ; 1 kohm
 xrbn vb bn gnd rsil w=0.5e-6 l=72.9e-6 b=0            ; 1 kohm
 

@@ -8,7 +8,7 @@ xrtn c1n ctt gnd rppd w=2e-6 l=1.3e-6 b=0
 xrf1 vcc ctt gnd rppd w=6e-6 l=0.92e-6 b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss
 
 * CAPACITIVE TAP
-* The neutralized stage-2 input (about 57 fF a side) forms most of the shunt arm,
+* The neutralized stage-2 input (about 60 fF a side) forms most of the shunt arm,
 * so the tap ratio is near 1.3 and C2 is kept small.
 xc1p c1p b2p cap_cmim w=12e-6 l=12e-6               ; C1 218 fF, series arm and DC block
 xc1n c1n b2n cap_cmim w=12e-6 l=12e-6

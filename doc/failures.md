@@ -5,3 +5,33 @@
 - What failed: the first sizing that we simulated for the `lna_bias` mirror set each output unit by its width against a single-finger diode. In a mirror test at tt with L = 1.2u, a 20u diode of one finger drove 1.27 times its current into the same 20u drawn as two fingers of 10u, and 1.32 times into five fingers of 4u.
 - Cause: the kit's lv PMOS model gives a strong dependence on finger width in moderate inversion, so legs of another finger width do not mirror by their width ratio.
 - Fix: every mirror device is built of one 4u by 1.2u finger and the ratios are finger counts (`nd`, `n1`, `n2`). The 4u diode against five 4u fingers mirrors 5.00.
+
+## Stage-2 collector swing above 1.5 V
+
+- What failed: in an early cut, tuned for S-parameters alone, the p1db bench at tt read 1.64 V of collector-emitter voltage on stage 2 at the input 1 dB compression point.
+- Cause: the L-section presented near 300 ohm at each stage-2 collector, so the current-limited swing reached 0.6 V on a 1.03 V collector.
+- Fix: a loading resistor Rc (rppd, 260 ohm) across each half of the collector coil, and the match retuned round it. The collector swing at compression fell to about 0.3 V and vce_max to 1.28 V at tt.
+
+## Output match lost when the collector load was cut
+
+- What failed: the first retune that limited the collector-to-output voltage ratio left |Sdd22| at -3.5 dB in band.
+- Cause: without a resistive collector load, a low collector impedance can only be had by mismatching the output L-section.
+- Fix: the Rc loading resistors above, which set the collector resistance, so the L-section matches it to 50 ohm a side (Sdd22 below -13 dB in band at tt).
+
+## mu pinned at 1 far below the band
+
+- What failed: mu_dm and mu_cm read 1.000 at 1 GHz in the first sparam runs.
+- Cause: the series capacitors at both ports make |S11| and |S22| nearly 1 far below the band, and with little transmission mu falls to 1/|S22|.
+- Fix: a 1 kohm rppd from each output to ground in lna_match_out, which also gives the output pins a DC path. mu now reads 1.10 at its least, at 1 GHz, for 0.2 dB of in-band gain.
+
+## Vce over 1.5 V at ff_cold with trim code 0
+
+- What failed: the p1db bench at ff_cold with trim code 0, run once outside CI, read vce_max 1.506 V.
+- Cause: Rfeed2 of 40 ohm dropped only 0.11 V at the 3 mA of code 0 with bcs resistors, leaving Vc2 at 1.15 V before the swing.
+- Fix: Rfeed2 raised to 55 ohm. The same run reads 1.35 V, and ss_cold with code 7 still compresses at -23.0 dBm.
+
+## Stage currents off target from the mirror ratios
+
+- What failed: the first mirror ratios (ir1 107 uA, ir2 267 uA at code 4) gave 3.56 and 4.61 mA in the lna_bias bench. A second set (ir1 91 uA, ir2 229 uA) gave 2.83 and 3.57 mA in the whole amplifier at tt, against 3.0 and 4.0 mA.
+- Cause: the first ratios carried a 10 % allowance for the stages' base current, about twice what the stages draw at a beta near 800, and the bias bench's stand-in stages and reference are not the amplifier's own.
+- Fix: ratios set on the whole amplifier at tt to nd 5, n1 3, n2 8 (ir1 96 uA, ir2 256 uA), which gives 2.96 and 3.98 mA.
