@@ -4,7 +4,7 @@ BENCHES := sparam noise p1db function neutralization kick bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff coil corners clean
+.PHONY: setup tt test pytest signoff coil corners results clean
 
 # SET-UP
 setup:
@@ -43,3 +43,8 @@ corners:
 
 clean:
 	rm -rf build .pytest_cache
+
+# RESULTS TABLE
+# Rewrites the README's results section from the last sign-off run.
+results:
+	tclsh scripts/results_table.tcl build/signoff/lna/spec/values.csv README.md

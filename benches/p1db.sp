@@ -31,7 +31,7 @@ rln outn 0 50
 set wr_vecnames
 set wr_singlescale
 option numdgt=8
-save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.e2p xdut.e2n
+save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.e2p xdut.e2n xdut.ir1 xdut.ir2
 
 * DRIVE SWEEP
 * 16 levels from -40 to -10 dBm available, 2 dB apart.
@@ -48,8 +48,10 @@ while k < 16
   let vce1n = v(xdut.c1n) - v(xdut.e1n)
   let vce2p = v(xdut.c2p) - v(xdut.e2p)
   let vce2n = v(xdut.c2n) - v(xdut.e2n)
+  let vcer1 = v(xdut.ir1)
+  let vcer2 = v(xdut.ir2)
   set level = $&k
-  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n
+  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2
   let k = k + 1
 end
 .endc
