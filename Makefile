@@ -21,7 +21,7 @@ tt: setup
 test: setup pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -30,7 +30,7 @@ signoff:
 
 # COIL
 coil:
-	$(PYTHON) -m pytest -q tests/test_coil.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_coil.py
 
 # CORNERS
 # Each bench at every corner of the lock, without mismatch, for design work.
