@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # SET-UP
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN JOB
 # Every bench once at the typical corner, without mismatch samples.

@@ -6,16 +6,7 @@ lna ringing after a current kick at the stage-1 collectors and stage-2 bases
 * DUT
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna form={cform}
 
-* SUPPLY AND BIAS PINS
-vcc vcc 0 {vdd}
-iref iref 0 10u
-rref iref 0 10meg
-ven enx 0 {vdd}
-ren enx en 1k
-vt2 t2x 0 {vdd}
-rt2 t2x trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+.include lna_pins.inc
 
 * TERMINATIONS
 rsp inp 0 50

@@ -29,16 +29,7 @@ cd1n c1n pb1p {dcf1}
 cd2p c2p pb2n {dcf2}
 cd2n c2n pb2p {dcf2}
 
-* SUPPLY AND BIAS PINS
-vcc vcc 0 {vdd}
-iref iref 0 10u
-rref iref 0 10meg
-ven enx 0 {vdd}
-ren enx en 1k
-vt2 t2x 0 {vdd}
-rt2 t2x trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+.include lna_pins.inc
 
 * SOURCE, LOAD AND INJECTION
 vsp sp 0 dc 0 ac 0.5

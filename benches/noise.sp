@@ -5,16 +5,7 @@ lna noise figure at 28 GHz
 * DUT
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
 
-* SUPPLY AND BIAS PINS
-vcc vcc 0 {vdd}
-iref iref 0 10u
-rref iref 0 10meg
-ven enx 0 {vdd}
-ren enx en 1k
-vt2 t2x 0 {vdd}
-rt2 t2x trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+.include lna_pins.inc
 
 * SOURCE AND LOAD
 * Noise figure is defined with the source at 290 K, while the corner runs at its own

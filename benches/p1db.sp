@@ -6,16 +6,7 @@ lna input 1 dB compression at 28 GHz
 * DUT
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
 
-* SUPPLY AND BIAS PINS
-vcc vcc 0 {vdd}
-iref iref 0 10u
-rref iref 0 10meg
-ven enx 0 {vdd}
-ren enx en 1k
-vt2 t2x 0 {vdd}
-rt2 t2x trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+.include lna_pins.inc
 
 * SOURCE AND LOAD
 * amp is the differential EMF, so the available power is amp^2/800.

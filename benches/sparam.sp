@@ -6,16 +6,7 @@ lna mixed-mode S-parameters, both coil loss forms
 * DUT
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna form={cform}
 
-* SUPPLY AND BIAS PINS
-vcc vcc 0 {vdd}
-iref iref 0 10u
-rref iref 0 10meg
-ven enx 0 {vdd}
-ren enx en 1k
-vt2 t2x 0 {vdd}
-rt2 t2x trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+.include lna_pins.inc
 
 * PORTS
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
