@@ -114,4 +114,4 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 ## CI time
 
-<!-- ci time -->
+`.ci/run` on a clean clone of this revision took 84 s on this machine's 8 cores (pytest 20 s, `signoff run` about 60 s), with 7.8 CPU minutes in all. On a 2-core machine we expect about four times the sign-off part.
