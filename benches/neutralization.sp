@@ -50,7 +50,7 @@ option numdgt=10
 
 * STAGE 1, THEN STAGE 2
 * CF nominal is 26.8 fF in stage 1 and 14.0 fF in stage 2; each is swept from
-* -100 % to +150 % in 25 steps while the other pair stays nominal.
+* -100 % to +150 % in steps of 10 % while the other pair stays nominal.
 foreach stage 1 2
   if $stage = 1
     let cf = 26.8e-15

@@ -6,8 +6,10 @@ import rfmeas as rf
 from conftest import (assert_fails, figures, run_ngspice, run_script,
                       sparams_from_nodes, write_sparam4, write_wrdata)
 
-# Pozar, Microwave Engineering, Microwave Amplifier Design: the stability example at 2 GHz
-# (K = 0.607, |delta| = 0.696) and the maximum-gain design example at 4 GHz (K = 1.195, |delta| = 0.488).
+# Pozar, Microwave Engineering, chapter on microwave amplifier design: the stability example at
+# 2 GHz (K = 0.607, |delta| = 0.696) and the maximum-gain design example at 4 GHz (K = 1.195,
+# |delta| = 0.488). No copy of the book was at hand, so these were typed from memory; the K
+# column agrees with K recomputed from the S-parameters, here and by scikit-rf.
 TEXTBOOK = {
     "potentially_unstable": ((0.894, -60.6), (0.020, 62.4), (3.122, 123.6), (0.781, -27.6), 0.607),
     "stable": ((0.72, -116.0), (0.03, 57.0), (2.60, 76.0), (0.73, -54.0), 1.195),
