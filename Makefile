@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES := sparam noise p1db function neutralization kick bias
+BENCHES := sparam noise p1db function neutralization kick bias coil
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -37,7 +37,7 @@ Every figure in the last column comes from the schematic, from the sign-off run 
      - Loss resistors sized on the half's L give a differential Q of 13 to 14, which flatters the common-mode stability rows.
      - margin on every stability row
      - Both resistors sized on L(1+k); the ``sparam`` bench runs the series-only and the two-resistor forms and reports the worse.
-     - ``tests/test_coil.py`` (``make coil``), ``sparam``
+     - ``coil`` bench rows coil_q_series and coil_q_two, ``tests/test_coil.py`` (``make coil``), ``sparam``
      - differential Q 15.00 (series) and 14.99 (two-resistor) at 28 GHz
    * - R5
      - With the noise source at the corner's 358 K, a true 5.5 dB reads 4.9 dB.

@@ -19,7 +19,7 @@ proc read_rows {path} {
         if {[string trim $line] eq {[[spec]]}} {
             if {$name ne ""} { lappend rows $row }
             set name "-"
-            set row [dict create name "" limit "" unit "" stretch 0]
+            set row [dict create name "" min "" max "" unit "" stretch 0]
             continue
         }
         if {[string match {\[*} [string trim $line]]} {
@@ -29,14 +29,27 @@ proc read_rows {path} {
         }
         if {$name eq ""} { continue }
         if {[regexp {^name = "(.*)"} $line -> value]} { dict set row name $value }
-        if {[regexp {^min = (\S+)} $line -> value]} { dict set row limit ">= $value" }
-        if {[regexp {^max = (\S+)} $line -> value]} { dict set row limit "<= $value" }
+        if {[regexp {^min = (\S+)} $line -> value]} { dict set row min $value }
+        if {[regexp {^max = (\S+)} $line -> value]} { dict set row max $value }
         if {[regexp {^unit = "(.*)"} $line -> value]} { dict set row unit $value }
         if {[regexp {^stretch = true} $line]} { dict set row stretch 1 }
     }
     if {$name ne ""} { lappend rows $row }
     close $channel
-    return $rows
+    set limited {}
+    foreach row $rows {
+        set low [dict get $row min]
+        set high [dict get $row max]
+        if {$low ne "" && $high ne ""} {
+            dict set row limit "$low to $high"
+        } elseif {$low ne ""} {
+            dict set row limit ">= $low"
+        } else {
+            dict set row limit "<= $high"
+        }
+        lappend limited $row
+    }
+    return $limited
 }
 set rows [concat [read_rows signoff/lna.limits.toml] [read_rows signoff/lna.toml]]
 
@@ -61,7 +74,7 @@ close $channel
 # TABLE
 proc fmt {value} {
     if {abs($value) >= 100} { return [format %.0f $value] }
-    return [format %.3g $value]
+    return [format %.4g $value]
 }
 set lines {}
 lappend lines "| row | limit | unit | [join $corners { | }] |"
