@@ -37,8 +37,7 @@ def main():
     # GAIN
     vs1 = rf.fundamental(t, vs, args.f0, args.periods, f"{table.path}: vs")
     vout1 = rf.fundamental(t, table.real("vout"), args.f0, args.periods, f"{table.path}: vout")
-    available = abs(vs1) ** 2 / (8 * args.rs)
-    output = abs(vout1) ** 2 / (2 * args.rl)
+    available, output = rf.tone_powers(vs1, vout1, args.rs, args.rl)
     rf.print_figures([("gain_db", 10 * math.log10(output / available)), ("vb_drift_mv", drift * 1e3)])
 
 

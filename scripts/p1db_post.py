@@ -15,8 +15,7 @@ def level(path, args):
         raise rf.MeasureError(f"{table.path}: no vce column")
     vs = rf.fundamental(table.x, table.real("vs"), args.f0, args.periods, f"{table.path}: vs")
     vout = rf.fundamental(table.x, table.real("vout"), args.f0, args.periods, f"{table.path}: vout")
-    available = abs(vs) ** 2 / (8 * args.rs)
-    output = abs(vout) ** 2 / (2 * args.rl)
+    available, output = rf.tone_powers(vs, vout, args.rs, args.rl)
     if available <= 0 or output <= 0:
         raise rf.MeasureError(f"{table.path}: no tone at {args.f0:g} Hz in vs or vout")
     return {"path": table.path, "pav": available, "gain": output / available,

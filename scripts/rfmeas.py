@@ -275,6 +275,11 @@ def fundamental(t, v, f0, periods, what="signal", points_per_period=8):
     return 2 * integral / (stop - start)
 
 
+def tone_powers(vs1, vout1, rs, rl):
+    # Available power of a source of EMF amplitude vs1 behind rs, and power of vout1 across rl.
+    return abs(vs1) ** 2 / (8 * rs), abs(vout1) ** 2 / (2 * rl)
+
+
 # COMPRESSION
 
 def compression_point(pin_dbm, gain_db, drop=1.0):
