@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had the requirements and the plan and nothing else. The first review (R1 to R8) worked hand calculations from the kit's model cards. The second (C1 to C3) worked concrete cases through the stability and neutralization checks. Neither simulated anything. The fixes below are in the first-cut schematic, and each finding has the bench, row or test that covers it.
+Two reviews of the plan came before design work, each working from the requirements and the plan alone. The first (R1 to R8) worked hand calculations from the kit's model cards. The second (C1 to C3) worked concrete cases through the stability and neutralization checks. Neither simulated anything. The fixes below are in the first-cut schematic, and each finding has the bench, row or test that covers it.
 
 Every figure in the last column comes from the schematic, from the sign-off run ``signoff run signoff/lna.toml`` of this revision (``build/signoff/lna/spec/table.md``), worst over the five corners of the lock unless a corner is named. Figures marked "outside CI" come from single runs of the same decks, made once by hand-edited copies and recorded here.
 
