@@ -117,4 +117,4 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 ## CI time
 
-`.ci/run` on a clean clone of this revision took 84 to 109 s in three runs on this machine's 8 cores (pytest 20 to 27 s, `signoff run` 60 to 80 s), with 8 to 10.5 CPU minutes in all. On a 2-core machine we expect about four times the sign-off part.
+`.ci/run` on a clean clone took 84 to 135 s in four runs on this machine's 8 cores, the last on this revision (pytest 20 to 36 s, `signoff run` 60 to 95 s), with 8 to 12 CPU minutes in all. On a 2-core machine we expect about four times the sign-off part.
