@@ -13,9 +13,7 @@ setup:
 # MAIN JOB
 # Every bench once at the typical corner, without mismatch samples.
 tt: setup
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@$(MAKE) --no-print-directory corners CORNERS=tt
 
 # TESTS
 test: setup pytest signoff
@@ -34,8 +32,9 @@ coil:
 
 # CORNERS
 # Each bench at every corner of the lock, without mismatch, for design work.
+CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 corners:
-	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	@for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
