@@ -33,25 +33,62 @@ vs2 ir2b ir2 0
 xrep ir1 ir2 vb1 vb2 0 lna_replica
 
 * STAGE 1 STAND-IN
+* Both sides of each stage in the same Nx 1 units as the stage, collectors at vcc.
 vc1 vcc c1 0
 xrb1 vb1 b1 0 rsil w=0.5u l=6.1u b=0
-xq11 c1 b1 0 0 npn13G2 Nx=4
-xq12 c1 b1 0 0 npn13G2 Nx=4
-xq13 c1 b1 0 0 npn13G2 Nx=4
-xq14 c1 b1 0 0 npn13G2 Nx=4
-xq15 c1 b1 0 0 npn13G2 Nx=4
-xq16 c1 b1 0 0 npn13G2 Nx=4
-xq17 c1 b1 0 0 npn13G2 Nx=4
-xq18 c1 b1 0 0 npn13G2 Nx=4
+xq101 c1 b1 0 0 npn13G2 Nx=1
+xq102 c1 b1 0 0 npn13G2 Nx=1
+xq103 c1 b1 0 0 npn13G2 Nx=1
+xq104 c1 b1 0 0 npn13G2 Nx=1
+xq105 c1 b1 0 0 npn13G2 Nx=1
+xq106 c1 b1 0 0 npn13G2 Nx=1
+xq107 c1 b1 0 0 npn13G2 Nx=1
+xq108 c1 b1 0 0 npn13G2 Nx=1
+xq109 c1 b1 0 0 npn13G2 Nx=1
+xq110 c1 b1 0 0 npn13G2 Nx=1
+xq111 c1 b1 0 0 npn13G2 Nx=1
+xq112 c1 b1 0 0 npn13G2 Nx=1
+xq113 c1 b1 0 0 npn13G2 Nx=1
+xq114 c1 b1 0 0 npn13G2 Nx=1
+xq115 c1 b1 0 0 npn13G2 Nx=1
+xq116 c1 b1 0 0 npn13G2 Nx=1
+xq117 c1 b1 0 0 npn13G2 Nx=1
+xq118 c1 b1 0 0 npn13G2 Nx=1
+xq119 c1 b1 0 0 npn13G2 Nx=1
+xq120 c1 b1 0 0 npn13G2 Nx=1
+xq121 c1 b1 0 0 npn13G2 Nx=1
+xq122 c1 b1 0 0 npn13G2 Nx=1
+xq123 c1 b1 0 0 npn13G2 Nx=1
+xq124 c1 b1 0 0 npn13G2 Nx=1
+xq125 c1 b1 0 0 npn13G2 Nx=1
+xq126 c1 b1 0 0 npn13G2 Nx=1
+xq127 c1 b1 0 0 npn13G2 Nx=1
+xq128 c1 b1 0 0 npn13G2 Nx=1
+xq129 c1 b1 0 0 npn13G2 Nx=1
+xq130 c1 b1 0 0 npn13G2 Nx=1
+xq131 c1 b1 0 0 npn13G2 Nx=1
+xq132 c1 b1 0 0 npn13G2 Nx=1
 
 * STAGE 2 STAND-IN
 vc2 vcc c2 0
 xrb2p vb2 b2p 0 rsil w=0.5u l=72.9u b=0
 xrb2n vb2 b2n 0 rsil w=0.5u l=72.9u b=0
-xq21 c2 b2p 0 0 npn13G2 Nx=4
-xq22 c2 b2p 0 0 npn13G2 Nx=4
-xq23 c2 b2n 0 0 npn13G2 Nx=4
-xq24 c2 b2n 0 0 npn13G2 Nx=4
+xq201 c2 b2p 0 0 npn13G2 Nx=1
+xq202 c2 b2p 0 0 npn13G2 Nx=1
+xq203 c2 b2p 0 0 npn13G2 Nx=1
+xq204 c2 b2p 0 0 npn13G2 Nx=1
+xq205 c2 b2p 0 0 npn13G2 Nx=1
+xq206 c2 b2p 0 0 npn13G2 Nx=1
+xq207 c2 b2p 0 0 npn13G2 Nx=1
+xq208 c2 b2p 0 0 npn13G2 Nx=1
+xq209 c2 b2n 0 0 npn13G2 Nx=1
+xq210 c2 b2n 0 0 npn13G2 Nx=1
+xq211 c2 b2n 0 0 npn13G2 Nx=1
+xq212 c2 b2n 0 0 npn13G2 Nx=1
+xq213 c2 b2n 0 0 npn13G2 Nx=1
+xq214 c2 b2n 0 0 npn13G2 Nx=1
+xq215 c2 b2n 0 0 npn13G2 Nx=1
+xq216 c2 b2n 0 0 npn13G2 Nx=1
 
 .control
 set num_threads=1

@@ -1,19 +1,43 @@
 .subckt lna_stage1 bp bn cp cn ep en ct vb gnd
 
 * PAIR
-* Four Nx 4 a side at 1.5 mA keep the current density low for noise and give
+* Sixteen Nx 1 units a side at 1.5 mA keep the current density low for noise and give
 * about 115 fF of neutralized input capacitance, which sets the input P1dB.
-xqp1 cp bp ep gnd npn13G2 Nx=4                      ; side p, 0.375 mA
-xqp2 cp bp ep gnd npn13G2 Nx=4
-xqp3 cp bp ep gnd npn13G2 Nx=4
-xqp4 cp bp ep gnd npn13G2 Nx=4
-xqn1 cn bn en gnd npn13G2 Nx=4                      ; side n, 0.375 mA
-xqn2 cn bn en gnd npn13G2 Nx=4
-xqn3 cn bn en gnd npn13G2 Nx=4
-xqn4 cn bn en gnd npn13G2 Nx=4
+xqp1 cp bp ep gnd npn13G2 Nx=1                      ; side p, 94 uA a unit
+xqp2 cp bp ep gnd npn13G2 Nx=1
+xqp3 cp bp ep gnd npn13G2 Nx=1
+xqp4 cp bp ep gnd npn13G2 Nx=1
+xqp5 cp bp ep gnd npn13G2 Nx=1
+xqp6 cp bp ep gnd npn13G2 Nx=1
+xqp7 cp bp ep gnd npn13G2 Nx=1
+xqp8 cp bp ep gnd npn13G2 Nx=1
+xqp9 cp bp ep gnd npn13G2 Nx=1
+xqp10 cp bp ep gnd npn13G2 Nx=1
+xqp11 cp bp ep gnd npn13G2 Nx=1
+xqp12 cp bp ep gnd npn13G2 Nx=1
+xqp13 cp bp ep gnd npn13G2 Nx=1
+xqp14 cp bp ep gnd npn13G2 Nx=1
+xqp15 cp bp ep gnd npn13G2 Nx=1
+xqp16 cp bp ep gnd npn13G2 Nx=1
+xqn1 cn bn en gnd npn13G2 Nx=1                      ; side n, 94 uA a unit
+xqn2 cn bn en gnd npn13G2 Nx=1
+xqn3 cn bn en gnd npn13G2 Nx=1
+xqn4 cn bn en gnd npn13G2 Nx=1
+xqn5 cn bn en gnd npn13G2 Nx=1
+xqn6 cn bn en gnd npn13G2 Nx=1
+xqn7 cn bn en gnd npn13G2 Nx=1
+xqn8 cn bn en gnd npn13G2 Nx=1
+xqn9 cn bn en gnd npn13G2 Nx=1
+xqn10 cn bn en gnd npn13G2 Nx=1
+xqn11 cn bn en gnd npn13G2 Nx=1
+xqn12 cn bn en gnd npn13G2 Nx=1
+xqn13 cn bn en gnd npn13G2 Nx=1
+xqn14 cn bn en gnd npn13G2 Nx=1
+xqn15 cn bn en gnd npn13G2 Nx=1
+xqn16 cn bn en gnd npn13G2 Nx=1
 
 * NEUTRALIZATION
-* Cbc is 29 fF a side (7.3 fF per Nx 4 at Vcb 0.2 V). CF sits 6 % under the value of least
+* Cbc is 29 fF a side (1.83 fF per Nx 1 at Vcb 0.2 V). CF sits 6 % under the value of least
 * S12, which splits the room to negative input conductance more evenly between the two sides.
 xcfp cp bn cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF
 xcfn cn bp cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF

@@ -1,14 +1,26 @@
 .subckt lna_stage2 bp bn cp cn ep en vb gnd
 
 * PAIR
-* Two Nx 4 a side at 2 mA, below the fT peak, where gain per current is high.
-xqp1 cp bp ep gnd npn13G2 Nx=4                      ; side p, 1 mA each, fT near 180 GHz
-xqp2 cp bp ep gnd npn13G2 Nx=4
-xqn1 cn bn en gnd npn13G2 Nx=4                      ; side n, 1 mA each
-xqn2 cn bn en gnd npn13G2 Nx=4
+* Eight Nx 1 units a side at 2 mA, below the fT peak, where gain per current is high.
+xqp1 cp bp ep gnd npn13G2 Nx=1                      ; side p, 0.25 mA a unit
+xqp2 cp bp ep gnd npn13G2 Nx=1
+xqp3 cp bp ep gnd npn13G2 Nx=1
+xqp4 cp bp ep gnd npn13G2 Nx=1
+xqp5 cp bp ep gnd npn13G2 Nx=1
+xqp6 cp bp ep gnd npn13G2 Nx=1
+xqp7 cp bp ep gnd npn13G2 Nx=1
+xqp8 cp bp ep gnd npn13G2 Nx=1
+xqn1 cn bn en gnd npn13G2 Nx=1                      ; side n, 0.25 mA a unit
+xqn2 cn bn en gnd npn13G2 Nx=1
+xqn3 cn bn en gnd npn13G2 Nx=1
+xqn4 cn bn en gnd npn13G2 Nx=1
+xqn5 cn bn en gnd npn13G2 Nx=1
+xqn6 cn bn en gnd npn13G2 Nx=1
+xqn7 cn bn en gnd npn13G2 Nx=1
+xqn8 cn bn en gnd npn13G2 Nx=1
 
 * NEUTRALIZATION
-xcfp cp bn cap_cmim w=3.0e-6 l=3.0e-6               ; 14.0 fF, two Cbc of 7.3 fF
+xcfp cp bn cap_cmim w=3.0e-6 l=3.0e-6               ; 14.0 fF, eight Cbc of 1.83 fF
 xcfn cn bp cap_cmim w=3.0e-6 l=3.0e-6
 
 * BASE FEED
