@@ -23,6 +23,7 @@ set wr_vecnames
 set wr_singlescale
 option numdgt=8
 save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.e2p xdut.e2n xdut.ir1 xdut.ir2
++ xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * DRIVE SWEEP
 * 16 levels from -40 to -10 dBm available, 2 dB apart.
@@ -41,8 +42,12 @@ while k < 16
   let vce2n = v(xdut.c2n) - v(xdut.e2n)
   let vcer1 = v(xdut.ir1)
   let vcer2 = v(xdut.ir2)
+  let vcb1p = v(xdut.c1p) - v(xdut.b1p)
+  let vcb1n = v(xdut.c1n) - v(xdut.b1n)
+  let vcb2p = v(xdut.c2p) - v(xdut.b2p)
+  let vcb2n = v(xdut.c2n) - v(xdut.b2n)
   set level = $&k
-  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2
+  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n
   let k = k + 1
 end
 .endc

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 
 import numpy as np
 
@@ -18,13 +19,22 @@ def level(path, args):
     available, output = rf.tone_powers(vs, vout, args.rs, args.rl)
     if available <= 0 or output <= 0:
         raise rf.MeasureError(f"{table.path}: no tone at {args.f0:g} Hz in vs or vout")
+    # collector-base reverse voltage, columns vcb<stage><side>
+    vcb = {}
+    vcb_names = sorted(name for name in table.names if name.startswith("vcb"))
+    for name in vcb_names:
+        match = re.match(r"vcb(\d)", name)
+        if not match:
+            raise rf.MeasureError(f"{table.path}: column {name} names no stage")
+        least = float(table.real(name).min())
+        vcb[match.group(1)] = min(least, vcb.get(match.group(1), least))
     return {"path": table.path, "pav": available, "gain": output / available,
-            "vce_max": max(float(table.real(name).max()) for name in vce)}
+            "vce_max": max(float(table.real(name).max()) for name in vce), "vcb": vcb, "vcb_names": vcb_names}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
-    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout and vce columns, one per drive")
+    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive")
     parser.add_argument("--f0", type=rf.spice_number, default=28e9, help="tone, Hz (default 28e9)")
     parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
     parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
@@ -46,7 +56,15 @@ def main():
     ip1db, index = rf.compression_point(pin_dbm, gain_db)
     vce_max = max(item["vce_max"] for item in levels[:index + 1])
 
-    rf.print_figures([("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)])
+    # LEAST COLLECTOR-BASE VOLTAGE
+    stages = sorted(levels[0]["vcb"])
+    for item in levels:
+        if item["vcb_names"] != levels[0]["vcb_names"]:
+            raise rf.MeasureError(f"{item['path']}: vcb columns differ from {levels[0]['path']}")
+    vcb_min = [(f"vcb_min{stage}_v", min(item["vcb"][stage] for item in levels[:index + 1])) for stage in stages]
+    vcb_idle = [(f"vcb_idle{stage}_v", levels[0]["vcb"][stage]) for stage in stages]
+
+    rf.print_figures([("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle)
 
 
 if __name__ == "__main__":

@@ -204,3 +204,44 @@ def test_damaged_level(tmp_path, damage, words):
 def test_missing_level(tmp_path):
     paths = write_levels(tmp_path, np.arange(-40, -4.9, 1.0), tanh_amplifier(5.0, 0.15))
     assert_fails(run_script("p1db_post.py", *paths, tmp_path / "absent.txt"), "absent.txt", "missing")
+
+
+# COLLECTOR-BASE VOLTAGE
+
+def write_vcb_levels(folder, levels_dbm, transfer, troughs, seed=5):
+    # troughs[rank] = (stage 1 least, stage 2 least), each on one side only
+    paths = []
+    for rank, pav_dbm in enumerate(levels_dbm):
+        t = time_grid(25, seed=seed * 1000 + rank)
+        vs = drive_amplitude(pav_dbm) * np.sin(2 * np.pi * F0 * t)
+        wave = 0.5 + 0.5 * np.cos(2 * np.pi * F0 * t)
+        low1, low2 = troughs[rank]
+        columns = [("vs", vs), ("vout", transfer(vs)), ("vce1p", 1.0 + 0 * t),
+                   ("vcb1p", 0.6 + (low1 - 0.6) * wave), ("vcb1n", 0.6 + 0 * t),
+                   ("vcb2p", 0.5 + 0 * t), ("vcb2n", 0.5 + (low2 - 0.5) * wave)]
+        paths.append(write_wrdata(folder / f"vcb_{rank:02d}.txt", "time", t, columns))
+    return paths
+
+
+def test_vcb_least_per_stage_up_to_compression(tmp_path):
+    levels = np.arange(-40, -4.9, 1.0)
+    vsat = 0.15
+    gains = [describing_gain(drive_amplitude(level) / vsat) for level in levels]
+    past = next(i for i, gain in enumerate(gains) if 20 * math.log10(gain / gains[0]) <= -1)
+    troughs = [(0.30 - 0.01 * rank, 0.20 - 0.02 * rank) for rank in range(len(levels))]
+    troughs[past + 1] = (-2.0, -3.0)
+    paths = write_vcb_levels(tmp_path, levels, tanh_amplifier(5.0, vsat), troughs)
+    for files in (paths, paths[::-1]):
+        found = figures(run_script("p1db_post.py", *files))
+        assert found["vcb_min1_v"] == pytest.approx(troughs[past][0], abs=1e-6)
+        assert found["vcb_min2_v"] == pytest.approx(troughs[past][1], abs=1e-6)
+        assert found["vcb_idle1_v"] == pytest.approx(0.30, abs=1e-6)
+        assert found["vcb_idle2_v"] == pytest.approx(0.20, abs=1e-6)
+
+
+def test_vcb_column_missing_in_one_level(tmp_path):
+    levels = np.arange(-40, -4.9, 1.0)
+    paths = write_vcb_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15), [(0.3, 0.2)] * len(levels))
+    text = paths[4].read_text().replace(" vcb2n ", " vxx2n ")
+    paths[4].write_text(text)
+    assert_fails(run_script("p1db_post.py", *paths), "vcb columns differ")
