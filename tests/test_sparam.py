@@ -191,6 +191,8 @@ def test_worst_over_files_in_both_orders(tmp_path):
     alone = [figures(run_script("sparam_post.py", path)) for path in (first, second)]
     worst = {"s21_db": min, "s22_db": max, "s11_db": max, "s11_wide_db": max, "s12_db": max}
     for name in alone[0]:
+        if name == "s21_peak_ghz":
+            continue  # both fixtures peak at the band edge, see test_peak_frequency_worst_in_both_orders
         worst.setdefault(name, min)
         assert alone[0][name] != pytest.approx(alone[1][name], rel=1e-6), name
     picked = {name: int(worst[name](alone[0][name], alone[1][name]) == alone[1][name]) for name in worst}
@@ -199,6 +201,42 @@ def test_worst_over_files_in_both_orders(tmp_path):
         found = figures(run_script("sparam_post.py", *files))
         for name, pick in worst.items():
             assert found[name] == pytest.approx(pick(alone[0][name], alone[1][name]), rel=1e-9), name
+
+
+def resonant_sdd(freq, peak_ghz, gain_db=20.0, q=3.0):
+    ratio = freq / (peak_ghz * 1e9)
+    sdd = np.zeros((len(freq), 2, 2), dtype=complex)
+    sdd[:, 1, 0] = 10 ** (gain_db / 20) / (1 + 1j * q * (ratio - 1 / ratio))
+    sdd[:, 0, 1] = 0.001
+    sdd[:, 0, 0] = sdd[:, 1, 1] = 0.2
+    return sdd
+
+
+def test_peak_frequency_between_grid_points(tmp_path):
+    scc = np.broadcast_to(np.array([[0.5, 0.01], [0.1, 0.5]]), (len(FREQ), 2, 2))
+    path = write_sparam4(tmp_path / "sp.txt", FREQ, four_port(resonant_sdd(FREQ, 27.3), scc))
+    found = figures(run_script("sparam_post.py", path))
+    # a parabola through three points 0.5 GHz apart on a Q 3 resonance in dB
+    assert found["s21_peak_ghz"] == pytest.approx(27.3, abs=0.02)
+    ratio = np.array([26.5, 29.5]) / 27.3
+    edges = 20 - 10 * np.log10(1 + 9 * (ratio - 1 / ratio) ** 2)
+    assert found["s21_lo_db"] == pytest.approx(edges[0], abs=0.01)
+    assert found["s21_hi_db"] == pytest.approx(edges[1], abs=0.01)
+
+
+def test_peak_frequency_worst_in_both_orders(tmp_path):
+    scc = np.broadcast_to(np.array([[0.5, 0.01], [0.1, 0.5]]), (len(FREQ), 2, 2))
+    low = write_sparam4(tmp_path / "low.txt", FREQ, four_port(resonant_sdd(FREQ, 26.2, 22.0), scc))
+    high = write_sparam4(tmp_path / "high.txt", FREQ, four_port(resonant_sdd(FREQ, 29.1, 18.0), scc))
+    for files in ((low, high), (high, low)):
+        found = figures(run_script("sparam_post.py", *files))
+        assert found["s21_peak_ghz"] == pytest.approx(26.2, abs=0.02)
+        assert found["s21_db"] == pytest.approx(figures(run_script("sparam_post.py", high))["s21_db"], abs=1e-9)
+
+
+def test_peak_frequency_at_band_edge(tmp_path):
+    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, amplifier())))
+    assert found["s21_peak_ghz"] == pytest.approx(10.0)
 
 
 def test_28_ghz_between_grid_points(tmp_path):
