@@ -40,6 +40,12 @@ corners:
 	  done; \
 	done
 
+# CROSSINGS
+# Each bench once at the crossings of the specification's ranges and the trim extremes, outside CI.
+.PHONY: crossings
+crossings: setup
+	tclsh scripts/crossings.tcl build/crossings
+
 clean:
 	rm -rf build .pytest_cache
 

@@ -1,0 +1,351 @@
+#!/usr/bin/env tclsh
+package require fileutil
+
+set config signoff/lna.toml
+set out [lindex $argv 0]
+if {$out eq ""} {
+    puts stderr "usage: crossings.tcl OUT_FOLDER"
+    exit 2
+}
+set jobs 3
+set benches {sparam noise p1db function neutralization kick bias}
+
+# CROSSINGS
+# process res cap hbt temp vdd; ff_cold is the lock's corner, for trim runs only
+set crossings {
+    ss_cold        {ss wcs wcs wcs -20 1.14}
+    ff_hot_low     {ff bcs bcs bcs 85 1.14}
+    ff_hot_rc_wcs  {ff wcs wcs bcs 85 1.26}
+    ss_cold_rc_bcs {ss bcs bcs wcs -20 1.14}
+    ff_cold        {ff bcs bcs bcs -20 1.26}
+}
+set swept {ss_cold ff_hot_low ff_hot_rc_wcs ss_cold_rc_bcs}
+
+# ROWS
+# Every row of the lock and the configuration that holds at every corner.
+proc read_rows {path} {
+    set rows {}
+    set row {}
+    foreach line [concat [split [fileutil::cat $path] \n] {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {[dict exists $row figure] && ![dict exists $row corners] && ![dict exists $row samples]} {
+                lappend rows $row
+            }
+            set row {}
+            if {$line eq {[[spec]]}} { set row {min "" max "" unit "" stretch 0} }
+            continue
+        }
+        if {$row eq {} || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { continue }
+        set value [string trim $value {"}]
+        if {$key eq "stretch"} { set value [expr {$value eq "true"}] }
+        dict set row $key $value
+    }
+    return $rows
+}
+set rows [concat [read_rows signoff/lna.limits.toml] [read_rows $config]]
+set extra {p1db gain_ss_db function p_mw bias {i_stage1_ma i_stage2_ma}}
+
+proc bench_rows {bench} {
+    lmap row $::rows { if {[lindex [split [dict get $row figure] .] 0] ne $bench} continue; set row }
+}
+
+proc met {row value} {
+    set low [dict get $row min]
+    set high [dict get $row max]
+    if {![string is double -strict $value]} { return 0 }
+    expr {($low eq "" || $value >= $low) && ($high eq "" || $value <= $high)}
+}
+
+proc limit {row} {
+    set low [dict get $row min]
+    set high [dict get $row max]
+    if {$low ne "" && $high ne ""} { return "$low to $high" }
+    if {$low ne ""} { return ">= $low" }
+    return "<= $high"
+}
+
+proc fmt {value} {
+    if {![string is double -strict $value]} { return $value }
+    if {abs($value) >= 100} { return [format %.0f $value] }
+    return [format %.4g $value]
+}
+
+# JOB POOL
+# At most $jobs commands at once, each one ngspice process.
+set queue {}
+set running 0
+proc submit {command done} {
+    lappend ::queue [list $command $done]
+}
+proc pump {} {
+    while {$::running < $::jobs && [llength $::queue]} {
+        set ::queue [lassign $::queue job]
+        lassign $job command done
+        set channel [open |[list sh -c $command 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list finish $channel $done]
+        incr ::running
+    }
+}
+proc finish {channel done} {
+    read $channel
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    incr ::running -1
+    {*}$done $status
+    pump
+    if {$::running == 0} { set ::idle 1 }
+}
+proc drain {} {
+    pump
+    if {$::running} { vwait ::idle }
+}
+
+# FIGURES
+# Every "name = number" line of the ngspice and post logs, as signoff reads them.
+proc figures {folder} {
+    set values {}
+    foreach log {run.log post.log} {
+        if {![file exists $folder/$log]} { continue }
+        foreach line [split [fileutil::cat $folder/$log] \n] {
+            if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+                dict set values $name $value
+            }
+        }
+    }
+    return $values
+}
+
+proc check_run {key folder status} {
+    set problems {}
+    if {$status != 0} { lappend problems "exit code $status" }
+    foreach log {run.log post.log} {
+        if {[file exists $folder/$log]} {
+            foreach line [split [fileutil::cat $folder/$log] \n] {
+                if {[regexp -nocase {error|timestep too small|aborted} $line]} {
+                    lappend problems "$log: [string range [string trim $line] 0 120]"
+                }
+            }
+        }
+    }
+    set values [figures $folder]
+    foreach row [bench_rows [lindex $key 1]] {
+        set name [lindex [split [dict get $row figure] .] 1]
+        if {![dict exists $values $name]} { lappend problems "no figure $name" }
+    }
+    dict set ::results $key [dict create folder $folder values $values problems $problems]
+    puts "[join $key { }]: [expr {$problems eq {} ? {ran} : "FAILED: [join $problems {; }]"}]"
+}
+
+# SIGNOFF RUNS
+# The deck at tt is the template. The run at ss_cold is signoff's own figure for the agreement check.
+file delete -force $out
+file mkdir $out/signoff
+set results {}
+foreach bench $benches {
+    submit "signoff sim $config $bench --corner tt --samples 0 > $out/signoff/$bench.tt.log" \
+        [list template_done $bench]
+    submit "signoff sim $config $bench --corner ss_cold --samples 0 --out $out/signoff/$bench > $out/signoff/$bench.ss_cold.log" \
+        [list reference_done $bench]
+}
+proc template_done {bench status} {
+    if {$status != 0} { dict set ::results [list template $bench 4] [dict create folder "" values {} problems [list "signoff sim at tt, exit code $status"]] }
+}
+proc reference_done {bench status} {
+    check_run [list signoff $bench 4] $::out/signoff/$bench/spec/$bench/ss_cold $status
+}
+drain
+
+# CROSSING RUN
+# A copy of the template with the kit's sections, temperature, supply and trim rewritten.
+proc crossing {name bench code} {
+    set key [list $name $bench $code]
+    if {[dict exists $::results $key]} { return }
+    if {[dict exists $::results [list template $bench 4]]} {
+        dict set ::results $key [dict create folder "" values {} problems [list "no template at tt"]]
+        return
+    }
+    set template build/signoff/lna.sim.$bench/spec/$bench/tt
+    set folder $::out/$name/$bench.code$code
+    file mkdir $folder
+    lassign [dict get $::crossings $name] process res cap hbt temp vdd
+    if {[catch {
+        set text [fileutil::cat $template/run.sp]
+        set edits [list \
+            {(?n)^\* run at .*$} "* crossing $name, $process, $vdd V, $temp C, res $res, cap $cap, hbt $hbt, code $code" \
+            {(cornerMOS[lh]v\.lib) mos_tt} "\\1 mos_$process" \
+            {(cornerRES\.lib) res_typ} "\\1 res_$res" \
+            {(cornerCAP\.lib) cap_typ} "\\1 cap_$cap" \
+            {(cornerHBT\.lib) hbt_typ} "\\1 hbt_$hbt" \
+            {(cornerDIO\.lib) dio_tt} "\\1 dio_$process" \
+            {(?n)^\.temp \S+$} ".temp $temp" \
+            {(?n)^\.param vdd=\S+$} ".param vdd=$vdd" \
+            {(?n)^\.param tcorner=\S+$} ".param tcorner=$temp"]
+        if {$code != 4 && $bench eq "bias"} {
+            lappend edits {(?n)^\.param code=\S+$} ".param code=$code"
+        } elseif {$code != 4} {
+            # Whole-amplifier trim pins, tied through 1 kohm to vdd (t2x) or ground.
+            foreach bit {0 1 2} {
+                set high [expr {($code >> $bit) & 1}]
+                lappend edits "(?n)^rt$bit .*\$" [expr {$high ? "rt$bit t2x trim$bit 1k" : "rt$bit trim$bit 0 1k"}]
+            }
+        }
+        foreach {pattern replacement} $edits {
+            if {[regsub -all $pattern $text $replacement text] == 0} { error "no match for $pattern" }
+        }
+        if {[regexp {\.lib \S+ \w+_(tt|typ)\s} $text]} { error "a typical section is left" }
+        fileutil::writeFile $folder/run.sp $text
+        file copy $template/cells.spice $folder/
+        file copy build/signoff/lna.sim.$bench/spice/.spiceinit $folder/
+        set run "cd $folder && SPICE_USERINIT_DIR=. PDK=ihp-sg13g2 stdbuf -oL ngspice -b run.sp > run.log 2>&1"
+        set post ""
+        if {[file exists $template/post.log.cmd]} {
+            regexp {\-c '(.*)'\s*$} [fileutil::cat $template/post.log.cmd] -> post
+        }
+        set commands [list $run]
+        if {$post ne ""} { lappend commands "SIGNOFF_DIR=$folder bash -e -o pipefail -c '$post' > $folder/post.log 2>&1" }
+        fileutil::writeFile $folder/run.cmd [join $commands \n]\n
+    } message]} {
+        dict set ::results $key [dict create folder $folder values {} problems [list "deck not written: $message"]]
+        puts "[join $key { }]: FAILED: $message"
+        return
+    }
+    dict set ::results $key {}
+    submit $run [list crossing_done $key $folder $post]
+}
+proc crossing_done {key folder post status} {
+    if {$status == 0 && $post ne ""} {
+        set status [catch {exec env SIGNOFF_DIR=$folder bash -e -o pipefail -c $post > $folder/post.log 2>@1}]
+    }
+    check_run $key $folder $status
+}
+
+proc value {key name} {
+    if {![dict exists $::results $key values $name]} { return "" }
+    dict get $::results $key values $name
+}
+
+# CODE 4 AT EVERY CROSSING
+foreach name $swept {
+    foreach bench $benches { crossing $name $bench 4 }
+}
+drain
+
+# TRIM EXTREMES
+# At the worst crossing of each block, and for p1db at ff_cold and ss_cold besides.
+proc worst {bench name sense} {
+    set best ""
+    foreach crossing $::swept {
+        set value [value [list $crossing $bench 4] $name]
+        if {$value eq ""} { continue }
+        if {$best eq "" || ($sense eq "max" ? $value > $best_value : $value < $best_value)} {
+            set best $crossing
+            set best_value $value
+        }
+    }
+    return $best
+}
+proc slowest_bias {} {
+    set times {}
+    foreach crossing $::swept {
+        set settle [lmap name {t_settle1_us t_settle2_us} { value [list $crossing bias 4] $name }]
+        if {"" ni $settle} { lappend times [list $crossing [tcl::mathfunc::max {*}$settle]] }
+    }
+    lindex [lsort -real -decreasing -index 1 $times] 0 0
+}
+set trims [list \
+    p1db [worst p1db vce_max_v max] p1db [worst p1db ip1db_dbm min] \
+    function [worst function gain_db min] bias [slowest_bias] \
+    p1db ff_cold p1db ss_cold]
+foreach {bench name} $trims {
+    if {$name eq ""} { continue }
+    foreach code {0 7} { crossing $name $bench $code }
+}
+drain
+
+# TABLE
+set revision [exec git rev-parse --short HEAD]
+if {[exec git status --porcelain -- design benches scripts signoff Makefile] ne ""} { append revision " with uncommitted changes" }
+set lines [list "# Crossing runs" "" "Made by `make crossings` on revision $revision, on the schematic in Nx 1 units with estimated wire loads." ""]
+lappend lines "| crossing | mos | res | cap | hbt | temp (C) | vdd (V) |" "|---|---|---|---|---|---|---|"
+dict for {name corner} $crossings { lappend lines "| $name | [join $corner { | }] |" }
+
+lappend lines "" "## Runs" "" "| crossing | bench | code | figures | limits | folder |" "|---|---|---|---|---|---|"
+set failed {}
+set worst_rows {}
+dict for {key result} $results {
+    lassign $key name bench code
+    if {$name in {template signoff}} {
+        if {[dict get $result problems] ne {}} { lappend failed "$name $bench: [join [dict get $result problems] {; }]" }
+        continue
+    }
+    if {[dict get $result problems] ne {}} {
+        lappend failed "$name $bench code $code: [join [dict get $result problems] {; }]"
+        lappend lines "| $name | $bench | $code | did not run | missed | [dict get $result folder] |"
+        continue
+    }
+    set shown {}
+    set missed {}
+    foreach row [bench_rows $bench] {
+        set figure [lindex [split [dict get $row figure] .] 1]
+        set value [value $key $figure]
+        set label [dict get $row name]
+        if {![dict get $row stretch]} { lappend shown "$label [fmt $value]" }
+        if {![met $row $value]} {
+            lappend missed "$label [fmt $value] ([limit $row][expr {[dict get $row stretch] ? ", stretch" : ""}])"
+        }
+        set old [expr {[dict exists $worst_rows $label] ? [dict get $worst_rows $label] : {}}]
+        set sign [expr {[dict get $row min] ne "" ? 1 : -1}]
+        if {$old eq {} || $sign * $value < $sign * [lindex $old 0]} {
+            dict set worst_rows $label [list $value "$name code $code" $row]
+        }
+    }
+    if {[dict exists $extra $bench]} {
+        foreach figure [dict get $extra $bench] { lappend shown "$figure [fmt [value $key $figure]]" }
+    }
+    set verdict [expr {$missed eq {} ? "met" : "missed: [join $missed {, }]"}]
+    lappend lines "| $name | $bench | $code | [join $shown {, }] | $verdict | [dict get $result folder] |"
+}
+
+lappend lines "" "## Worst case of each row" "" "| row | limit | worst | run | met |" "|---|---|---|---|---|"
+dict for {label worst} $worst_rows {
+    lassign $worst value where row
+    set kind [expr {[dict get $row stretch] ? " (stretch)" : ""}]
+    lappend lines "| $label$kind | [limit $row] [dict get $row unit] | [fmt $value] | $where | [expr {[met $row $value] ? "met" : "missed"}] |"
+}
+
+# AGREEMENT WITH SIGNOFF AT SS_COLD
+# The same deck and sections, so the figures should agree to the printed digits.
+lappend lines "" "## Agreement with signoff at ss_cold" "" "| figure | signoff | crossings | difference |" "|---|---|---|---|"
+set disagree 0
+foreach bench $benches {
+    foreach figure [lsort -unique [lmap row [bench_rows $bench] { lindex [split [dict get $row figure] .] 1 }]] {
+        set theirs [value [list signoff $bench 4] $figure]
+        set ours [value [list ss_cold $bench 4] $figure]
+        if {$theirs eq "" || $ours eq ""} {
+            set difference "not compared"
+            incr disagree
+        } else {
+            set difference [format %.2g [expr {$ours - $theirs}]]
+            if {abs($ours - $theirs) > 1e-3 * max(abs($theirs), 1e-9)} { incr disagree }
+        }
+        lappend lines "| $bench.$figure | [fmt $theirs] | [fmt $ours] | $difference |"
+    }
+}
+
+lappend lines "" "## Runs that did not run" ""
+if {$failed eq {}} { lappend lines "None." }
+foreach line $failed { lappend lines "- $line" }
+fileutil::writeFile $out/table.md [join $lines \n]\n
+puts "crossings: table in $out/table.md"
+
+if {$failed ne {} || $disagree} {
+    puts stderr "crossings: [llength $failed] runs failed, $disagree figures differ from signoff at ss_cold"
+    exit 1
+}
