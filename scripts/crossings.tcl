@@ -209,7 +209,7 @@ proc crossing {name bench code} {
             regexp {\-c '(.*)'\s*$} [fileutil::cat $template/post.log.cmd] -> post
         }
         set commands [list $run]
-        if {$post ne ""} { lappend commands "SIGNOFF_DIR=$folder bash -e -o pipefail -c '$post' > $folder/post.log 2>&1" }
+        if {$post ne ""} { lappend commands "SIGNOFF_DIR=[file normalize $folder] bash -e -o pipefail -c '$post' > $folder/post.log 2>&1" }
         fileutil::writeFile $folder/run.cmd [join $commands \n]\n
     } message]} {
         dict set ::results $key [dict create folder $folder values {} problems [list "deck not written: $message"]]
@@ -221,7 +221,7 @@ proc crossing {name bench code} {
 }
 proc crossing_done {key folder post status} {
     if {$status == 0 && $post ne ""} {
-        set status [catch {exec env SIGNOFF_DIR=$folder bash -e -o pipefail -c $post > $folder/post.log 2>@1}]
+        set status [catch {exec env SIGNOFF_DIR=[file normalize $folder] bash -e -o pipefail -c $post > $folder/post.log 2>@1}]
     }
     check_run $key $folder $status
 }
