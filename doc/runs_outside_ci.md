@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These runs were made once, by hand, on copies of the decks that `signoff sim` writes, and are recorded here with what was and was not run. All are on the schematic.
+Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, and is recorded with what was and was not run. All are on the schematic.
 
 ## Trim extremes of the whole amplifier
 
@@ -14,9 +14,110 @@ The p1db deck of the sign-off configuration, with the trim pins tied for code 0 
 
 With Rfeed2 at 40 ohm the ff_cold code-0 run read 1.506 V, which is why Rfeed2 was raised (see the design failure notes). Trim extremes of the other benches were not run.
 
-## Bias block at crossings
+## Crossings
 
-The `bias` deck, run by a script that swaps the kit's corner sections, with the first mirror ratios (nd 3, n1 2, n2 5), not the present ones (nd 5, n1 3, n2 8). Codes 0 and 7 at ff_hot with 1.14 V, ss_cold with 1.26 V, ss_cold with bcs passives, ff_hot with wcs passives, ss_hot with bcs HBT and ff_cold with wcs HBT: all twelve runs settled within 0.36 us of enable. These have not been repeated with the present ratios. The present ratios are covered at the five corners of the lock by the `bias` rows of the sign-off run.
+`make crossings` runs every bench of the sign-off configuration except `coil`, whose lumped coil has no corner dependence, at four crossings of the specification's ranges and then at the trim extremes. `scripts/crossings.tcl` takes each bench's deck at tt from `signoff sim`, rewrites the kit's corner sections, the temperature, vdd and tcorner (and the trim pins for a trim run), and runs ngspice and the bench's post script in a folder of its own, `build/crossings/CROSSING/BENCH.codeN`, with at most three ngspice processes at once. Each folder keeps its deck and `run.cmd`, the commands that made it. A run counts only with exit code 0, every figure of its rows present and no error in its logs. The script writes `build/crossings/table.md`.
+
+The figures below come from one `make crossings` on revision ce9380c, on the schematic in Nx 1 units with estimated wire loads. All 38 crossing runs and the 7 runs of `signoff sim` at ss_cold ran.
+
+| crossing | mos | res | cap | hbt | temp (C) | vdd (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | wcs | wcs | wcs | -20 | 1.14 |
+| ff_hot_low | ff | bcs | bcs | bcs | 85 | 1.14 |
+| ff_hot_rc_wcs | ff | wcs | wcs | bcs | 85 | 1.26 |
+| ss_cold_rc_bcs | ss | bcs | bcs | wcs | -20 | 1.14 |
+| ff_cold | ff | bcs | bcs | bcs | -20 | 1.26 |
+
+- ss_cold is slow and cold, and ff_hot_low is fast and hot at low supply. ff_hot_rc_wcs and ss_cold_rc_bcs set the passives against the transistors.
+- ss_cold and ff_cold are also corners of the lock. ff_cold is used for the p1db trim runs alone.
+- At ss_cold the script also runs `signoff sim` on each bench. All 21 figures of the rows agree with it to the printed digits, since the decks differ only in their title line.
+- Trim code 4 is the decks' own. For codes 0 and 7 the whole-amplifier decks tie the three trim pins through their 1 kohm to ground or to vdd, and the bias deck sets `code`.
+- The trim extremes run where code 4 was worst: p1db at ff_hot_rc_wcs (highest vce_max and lowest ip1db), function at ss_cold_rc_bcs (lowest gain) and bias at ss_cold (slowest settling). p1db also runs at ff_cold and ss_cold with codes 0 and 7 (design review finding E1). ff_cold with code 0 is the case that once read 1.506 V.
+
+### Results
+
+Each figure is held against the specification's limit and the project's own rows in the sign-off configuration: s21 >= 14 dB, s11 <= -9 dB, s12 <= -25 dB, K and mu >= 1 in both modes from 1 to 60 GHz and from 60 to 100 GHz, nf <= 5.5 dB, ip1db >= -26 dBm, vce_max <= 1.5 V, function >= 14 dB, both neutralization margins >= 0 %, kick_decay <= -10 dB and bias settling <= 1 us. The stretch rows s11_wide (<= -10 dB) and the 25 % neutralization targets are printed beside them. Figures are in dB, dBm, V, %, us, mA and mW. gain_ss_db, p_mw and the stage currents have no row at these crossings.
+
+| crossing | bench | code | figures | limits |
+|---|---|---|---|---|
+| ss_cold | sparam | 4 | s21 18.84, s11 -13.81, s12 -71.99, k_dm 190, mu_dm 1.097, k_cm 8.538, mu_cm 1.099, k_dm_high 2428, mu_dm_high 1.119, k_cm_high 5.905, mu_cm_high 1.203 | met |
+| ss_cold | noise | 4 | nf 2.407 | met |
+| ss_cold | p1db | 4 | ip1db -23.24, vce_max 1.087, gain_ss_db 18.9 | met |
+| ss_cold | function | 4 | function 18.95, p_mw 7.95 | met |
+| ss_cold | neutralization | 4 | neutralization 33.07, neutralization_under 55.56 | met |
+| ss_cold | kick | 4 | kick_decay -26.28 | met |
+| ss_cold | bias | 4 | bias_settle_stage1 0.3862, bias_settle_stage2 0.3858, i_stage1_ma 2.907, i_stage2_ma 3.967 | met |
+| ff_hot_low | sparam | 4 | s21 18.72, s11 -16.82, s12 -68.28, k_dm 152, mu_dm 1.116, k_cm 10.51, mu_cm 1.118, k_dm_high 2032, mu_dm_high 1.158, k_cm_high 7.143, mu_cm_high 1.274 | met |
+| ff_hot_low | noise | 4 | nf 3.023 | met |
+| ff_hot_low | p1db | 4 | ip1db -19.82, vce_max 1.206, gain_ss_db 18.81 | met |
+| ff_hot_low | function | 4 | function 18.84, p_mw 8.378 | met |
+| ff_hot_low | neutralization | 4 | neutralization 29.58, neutralization_under 37.04 | met |
+| ff_hot_low | kick | 4 | kick_decay -32.79 | met |
+| ff_hot_low | bias | 4 | bias_settle_stage1 0.3644, bias_settle_stage2 0.3645, i_stage1_ma 3.058, i_stage2_ma 4.171 | met |
+| ff_hot_rc_wcs | sparam | 4 | s21 21.98, s11 -8.792, s12 -54.08, k_dm 16.59, mu_dm 1.095, k_cm 8.362, mu_cm 1.098, k_dm_high 438, mu_dm_high 1.114, k_cm_high 5.869, mu_cm_high 1.206 | missed: s11 -8.792 (<= -9), s11_wide -8.155 (<= -10, stretch) |
+| ff_hot_rc_wcs | noise | 4 | nf 2.737 | met |
+| ff_hot_rc_wcs | p1db | 4 | ip1db -24.01, vce_max 1.213, gain_ss_db 22.08 | met |
+| ff_hot_rc_wcs | function | 4 | function 22.11, p_mw 9.404 | met |
+| ff_hot_rc_wcs | neutralization | 4 | neutralization 26.01, neutralization_under 44.54 | met |
+| ff_hot_rc_wcs | kick | 4 | kick_decay -21.67 | met |
+| ff_hot_rc_wcs | bias | 4 | bias_settle_stage1 0.3631, bias_settle_stage2 0.3633, i_stage1_ma 3.116, i_stage2_ma 4.273 | met |
+| ss_cold_rc_bcs | sparam | 4 | s21 16.08, s11 -9.078, s12 -52.67, k_dm 25.95, mu_dm 1.117, k_cm 10.75, mu_cm 1.119, k_dm_high 293, mu_dm_high 1.162, k_cm_high 7.189, mu_cm_high 1.267 | missed: s11_wide -8.833 (<= -10, stretch) |
+| ss_cold_rc_bcs | noise | 4 | nf 2.685 | met |
+| ss_cold_rc_bcs | p1db | 4 | ip1db -19.29, vce_max 1.168, gain_ss_db 16.15 | met |
+| ss_cold_rc_bcs | function | 4 | function 16.17, p_mw 7.957 | met |
+| ss_cold_rc_bcs | neutralization | 4 | neutralization 29.84, neutralization_under 48.86 | met |
+| ss_cold_rc_bcs | kick | 4 | kick_decay -39.83 | met |
+| ss_cold_rc_bcs | bias | 4 | bias_settle_stage1 0.3854, bias_settle_stage2 0.3851, i_stage1_ma 2.905, i_stage2_ma 3.968 | met |
+| ff_hot_rc_wcs | p1db | 0 | ip1db -21.48, vce_max 1.286, gain_ss_db 19.46 | met |
+| ff_hot_rc_wcs | p1db | 7 | ip1db -24.71, vce_max 1.195, gain_ss_db 23.42 | met |
+| ss_cold_rc_bcs | function | 0 | function 14.61, p_mw 6.017 | met |
+| ss_cold_rc_bcs | function | 7 | function 16.93, p_mw 9.393 | met |
+| ss_cold | bias | 0 | bias_settle_stage1 0.2638, bias_settle_stage2 0.2635, i_stage1_ma 2.178, i_stage2_ma 2.976 | met |
+| ss_cold | bias | 7 | bias_settle_stage1 0.451, bias_settle_stage2 0.4504, i_stage1_ma 3.453, i_stage2_ma 4.709 | met |
+| ff_cold | p1db | 0 | ip1db -18.7, vce_max 1.359, gain_ss_db 20.05 | met |
+| ff_cold | p1db | 7 | ip1db -22.31, vce_max 1.296, gain_ss_db 22.63 | met |
+| ss_cold | p1db | 0 | ip1db -23.11, vce_max 1.111, gain_ss_db 17.02 | met |
+| ss_cold | p1db | 7 | ip1db -23.03, vce_max 1.069, gain_ss_db 19.83 | met |
+
+### Worst case of each row
+
+| row | limit | worst | run | met |
+|---|---|---|---|---|
+| s21 | >= 14 dB | 16.08 | ss_cold_rc_bcs code 4 | met |
+| s11 | <= -9 dB | -8.792 | ff_hot_rc_wcs code 4 | missed |
+| s12 | <= -25 dB | -52.67 | ss_cold_rc_bcs code 4 | met |
+| s11_wide (stretch) | <= -10 dB | -8.155 | ff_hot_rc_wcs code 4 | missed |
+| k_dm | >= 1  | 16.59 | ff_hot_rc_wcs code 4 | met |
+| mu_dm | >= 1  | 1.095 | ff_hot_rc_wcs code 4 | met |
+| k_cm | >= 1  | 8.362 | ff_hot_rc_wcs code 4 | met |
+| mu_cm | >= 1  | 1.098 | ff_hot_rc_wcs code 4 | met |
+| k_dm_high | >= 1  | 293 | ss_cold_rc_bcs code 4 | met |
+| mu_dm_high | >= 1  | 1.114 | ff_hot_rc_wcs code 4 | met |
+| k_cm_high | >= 1  | 5.869 | ff_hot_rc_wcs code 4 | met |
+| mu_cm_high | >= 1  | 1.203 | ss_cold code 4 | met |
+| nf | <= 5.5 dB | 3.023 | ff_hot_low code 4 | met |
+| ip1db | >= -26 dBm | -24.71 | ff_hot_rc_wcs code 7 | met |
+| vce_max | <= 1.5 V | 1.359 | ff_cold code 0 | met |
+| function | >= 14 dB | 14.61 | ss_cold_rc_bcs code 0 | met |
+| neutralization | >= 0 % | 26.01 | ff_hot_rc_wcs code 4 | met |
+| neutralization_under | >= 0 % | 37.04 | ff_hot_low code 4 | met |
+| neutralization_target (stretch) | >= 25 % | 26.01 | ff_hot_rc_wcs code 4 | met |
+| neutralization_under_target (stretch) | >= 25 % | 37.04 | ff_hot_low code 4 | met |
+| kick_decay | <= -10 dB | -21.67 | ff_hot_rc_wcs code 4 | met |
+| bias_settle_stage1 | <= 1 us | 0.451 | ss_cold code 7 | met |
+| bias_settle_stage2 | <= 1 us | 0.4504 | ss_cold code 7 | met |
+
+### Reading
+
+- s11 misses the specification's -9 dB at ff_hot_rc_wcs, with -8.79 dB at 27 GHz, and stays above -10 dB across the band. We read it as over-neutralization. CF is cap_cmim at wcs (10 % up) while Cbc is at bcs, and the same crossing reads s12 of -54 dB against -68 to -72 dB at ss_cold and ff_hot_low, and the highest s21 of all runs (22.0 dB). Four copies of that sparam deck, each changed in one way and run once with ngspice and the sparam post script, agree. With the cap section at bcs s11 read -16.6 dB, and with only both pairs' CF brought to their bcs value (area down 18 %) it read -16.5 dB. With only the input series caps brought down it read -8.3 dB, and with only the res section at bcs -9.03 dB. The design is unchanged, and the miss is listed in `signoff/pending`.
+- At ss_cold_rc_bcs, where CF is under Cbc, s11 holds the row by 0.08 dB (-9.08 dB) and s21 falls to 16.1 dB.
+- s11_wide, a stretch row, misses at both passives crossings (-8.16 and -8.83 dB).
+- The neutralization rows hold, but they measure from the CF of least S12 at that crossing. The post script puts the nominal stage-1 CF 14.1 % above that CF at ff_hot_rc_wcs and 20.1 % below it at ss_cold_rc_bcs, close to the 1.21 and 0.83 of finding R6 of the design review. In the post script's terms the nominal CF at ff_hot_rc_wcs is therefore about 10 % from the over-neutralization onset, not the row's 26 %.
+- K in differential mode falls from about 190 at ss_cold to 16.6 and 26 at the passives crossings, and mu stays at 1.095 or more everywhere.
+- vce_max is highest at ff_cold with code 0 (1.359 V), and code 7 there reads 1.296 V. ip1db is lowest at ff_hot_rc_wcs with code 7 (-24.71 dBm). At ss_cold code 7 compresses at -23.03 dBm against -23.24 dBm at code 4, so stage 2 shows no saturation at that end of the trim range (finding E1).
+- The function gain is lowest at ss_cold_rc_bcs with code 0 (14.61 dB), 0.6 dB over the row.
+- Bias settling is slowest at ss_cold with code 7 (0.451 us). The mirror ratios are the present ones (nd 5, n1 3, n2 8).
+- The p1db runs at ff_cold and ss_cold repeat those of the section above in Nx 1 units and agree within 0.4 dB and 0.01 V.
 
 ## Resistor noise
 
@@ -24,4 +125,8 @@ A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open 
 
 ## Not run yet
 
-The crossings of the whole amplifier (slow and cold, fast and hot at low supply, passives against transistors) are listed in `signoff/pending`.
+- `coil` at the crossings, since the lumped coil has no corner dependence.
+- Mismatch samples at the crossings. Every run is the nominal sample.
+- The least collector-base reverse voltage of each stage up to P1dB (Architecture, section Headroom). The p1db bench does not print it yet, so E1 is read from ip1db alone.
+- Trim extremes of sparam, noise, neutralization and kick, and p1db at ff_cold or ss_cold with code 4 in this run (the sign-off run covers those corners).
+- Any run on an extracted layout, since lna_core is not drawn.
