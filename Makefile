@@ -1,10 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
+GDS := build/gds/lna_core.gds
 BENCHES := sparam noise p1db function neutralization kick bias coil
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff coil corners results clean
+.PHONY: setup tt test pytest signoff gds layout-png coil corners results clean
 
 # SET-UP
 setup:
@@ -21,10 +23,18 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# LAYOUT
+# The core is drawn by one script with the kit's PCells, run by KLayout's Python.
+gds:
+	$(PYTHON_EXE) layout/lna_core.py $(GDS)
+
+layout-png: gds
+	$(PYTHON_EXE) layout/png.py $(GDS) doc/lna_core.png
 
 # COIL
 coil:

@@ -45,12 +45,4 @@ xcfn cn bp cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF
 * BASE FEED
 * The centre tap is a differential virtual ground, so Rb1 damps common mode only.
 xrb1 vb ct gnd rsil w=0.5e-6 l=6.1e-6 b=0           ; 100 ohm, 1 mV drop
-
-* WIRE LOADS
-xwbp bp gnd cparasitic c=6f
-xwbn bn gnd cparasitic c=6f
-xwcp cp gnd cparasitic c=6f
-xwcn cn gnd cparasitic c=6f
-xwep ep gnd cparasitic c=4f
-xwen en gnd cparasitic c=4f
 .ends lna_stage1

@@ -27,12 +27,4 @@ xcfn cn bp cap_cmim w=3.0e-6 l=3.0e-6
 * Rb2 is copied in the stage-2 replica scaled by 8, so its drop of 2 to 5 mV tracks.
 xrbp vb bp gnd rsil w=0.5e-6 l=72.9e-6 b=0            ; 1 kohm
 xrbn vb bn gnd rsil w=0.5e-6 l=72.9e-6 b=0            ; 1 kohm
-
-* WIRE LOADS
-xwbp bp gnd cparasitic c=5f
-xwbn bn gnd cparasitic c=5f
-xwcp cp gnd cparasitic c=5f
-xwcn cn gnd cparasitic c=5f
-xwep ep gnd cparasitic c=4f
-xwen en gnd cparasitic c=4f
 .ends lna_stage2
