@@ -1,13 +1,35 @@
 .subckt lna inp inn outp outn vcc gnd iref en trim0 trim1 trim2 form=1
-xmi inp inn b1p b1n ct1 gnd lna_match_in form={form}
+xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form}
 xcore b1p b1n ct1 c1p c1n e1p e1n b2p b2n c2p c2n e2p e2n ir1 ir2 gnd lna_core
-xtank c1p c1n b2p b2n vcc gnd lna_tank form={form}
-xmo c2p c2n outp outn vcc gnd lna_match_out form={form}
+xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form}
+xmo mc2p mc2n outp outn vcc gnd lna_match_out form={form}
 xbias vcc gnd iref en trim0 trim1 trim2 ir1 ir2 lna_bias
 
+* WIRING INDUCTANCE
+* The extraction holds capacitance only. Each RF wire of the drawn core is estimated from its
+* port wire plus a third of its trunk inside the array (7.7 um), by scripts/wire_inductance.tcl.
+lwb1p mb1p b1p 9.1p                                   ; M5 2.0 um, 14.9 um
+lwb1n mb1n b1n 9.1p                                   ; M5 2.0 um, 14.9 um
+lwc1p c1p mc1p 12.0p                                  ; M4 1.6 um, 17.8 um
+lwc1n c1n mc1n 11.2p                                  ; M4 1.6 um, 16.8 um
+lwb2p mb2p b2p 16.2p                                  ; M4 1.4 um, 22.0 um
+lwb2n mb2n b2n 15.3p                                  ; M4 1.4 um, 21.0 um
+lwc2p c2p mc2p 6.9p                                   ; M5 2.0 um, 12.1 um
+lwc2n c2n mc2n 6.9p                                   ; M5 2.0 um, 12.1 um
+lwe1p e1p me1p 11.3p                                  ; M4 2.4 um, 18.3 um
+lwe1n e1n me1n 12.4p                                  ; M4 2.4 um, 19.6 um
+lwe2p e2p me2p 11.3p                                  ; M4 2.4 um, 18.3 um
+lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
+
 * EMITTER COILS
-xle1p e1p gnd coil_se l=52p form={form}              ; Le1, wT Le1 gives the input its real part
-xle1n e1n gnd coil_se l=52p form={form}
-xle2p e2p gnd coil_se l=103p form={form}             ; Le2, trades surplus stage-2 gain for linearity
-xle2n e2n gnd coil_se l=103p form={form}
+* Coil plus wire keeps the emitter inductance that the match needs. The drawn emitter wiring
+* (about 30 fF a side in differential mode) resonates Le1 near 100 GHz, where the input turns
+* negative with the series-only coil, so Le1 is damped by 200 ohm. It adds 0.4 ohm of series
+* noise resistance at 28 GHz.
+xle1p me1p gnd coil_se l=45p form={form}              ; Le1 57 pH with the wire, wT Le1 gives the input its real part
+xle1n me1n gnd coil_se l=45p form={form}
+xrd1p me1p gnd gnd rppd w=2e-6 l=1.3e-6 b=0          ; 200 ohm across Le1
+xrd1n me1n gnd gnd rppd w=2e-6 l=1.3e-6 b=0
+xle2p me2p gnd coil_se l=34p form={form}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
+xle2n me2n gnd coil_se l=34p form={form}
 .ends lna

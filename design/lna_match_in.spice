@@ -3,12 +3,12 @@
 * SERIES ARM
 * Le1 gives the stage-1 input a real part above 50 ohm, and the high-pass L
 * (series Cs, shunt Lsh) takes 50 ohm up to it.
-xcsp inp bp cap_cmim w=8e-6 l=8e-6                  ; 97 fF, series C and DC block
-xcsn inn bn cap_cmim w=8e-6 l=8e-6
+xcsp inp bp cap_cmim w=9.7e-6 l=9.7e-6              ; 143 fF, series C and DC block
+xcsn inn bn cap_cmim w=9.7e-6 l=9.7e-6
 
 * SHUNT COIL
 * Resonates the rest of the input capacitance. Stage-1 bias enters at the centre tap.
-xlsh bp bn ct coil l=128p k=0.5 form={form}          ; 384 pH across the bases
+xlsh bp bn ct coil l=88p k=0.5 form={form}           ; 264 pH across the bases
 
 * WIRE LOADS
 xwip inp gnd cparasitic c=10f

@@ -3,14 +3,14 @@
 * COLLECTOR COIL
 * Lc is the shunt arm of the L-section. Rc loads each collector to about 230 ohm,
 * so stage 2 compresses by current with a collector swing near 0.3 V.
-xlc c2p c2n ctc coil l=231p k=0.5 form={form}        ; 693 pH collector to collector
-xrcp c2p ctc gnd rppd w=2e-6 l=1.76e-6 b=0          ; Rc 260 ohm a side
-xrcn c2n ctc gnd rppd w=2e-6 l=1.76e-6 b=0
+xlc c2p c2n ctc coil l=131p k=0.5 form={form}        ; 393 pH collector to collector
+xrcp c2p ctc gnd rppd w=2e-6 l=2.21e-6 b=0          ; Rc 320 ohm a side
+xrcn c2n ctc gnd rppd w=2e-6 l=2.21e-6 b=0
 xrf2 vcc ctc gnd rppd w=8e-6 l=1.45e-6 b=0          ; Rfeed2 55 ohm, Vc2 near 1.1 V at ff_cold with trim code 0
 
 * SERIES ARM
-xcop c2p outp cap_cmim w=7e-6 l=7e-6                ; 75 fF into 50 ohm a side, DC block
-xcon c2n outn cap_cmim w=7e-6 l=7e-6
+xcop c2p outp cap_cmim w=8.5e-6 l=8.5e-6            ; 110 fF into 50 ohm a side, DC block
+xcon c2n outn cap_cmim w=8.5e-6 l=8.5e-6
 
 * OUTPUT SHUNT
 * Gives the output a DC path and some loss far below the band, where the

@@ -37,10 +37,10 @@ xqn15 cn bn en gnd npn13G2 Nx=1
 xqn16 cn bn en gnd npn13G2 Nx=1
 
 * NEUTRALIZATION
-* Cbc is 29 fF a side (1.83 fF per Nx 1 at Vcb 0.2 V). CF sits 6 % under the value of least
-* S12, which splits the room to negative input conductance more evenly between the two sides.
-xcfp cp bn cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF
-xcfn cn bp cap_cmim w=4.17e-6 l=4.17e-6             ; 26.8 fF
+* CF is the value of least S12 from the neutralization sweep on the extracted core, where
+* the routing already couples 0.65 fF more across than along each side.
+xcfp cp bn cap_cmim w=4.16e-6 l=4.16e-6             ; 26.7 fF
+xcfn cn bp cap_cmim w=4.16e-6 l=4.16e-6             ; 26.7 fF
 
 * BASE FEED
 * The centre tap is a differential virtual ground, so Rb1 damps common mode only.

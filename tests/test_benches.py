@@ -12,7 +12,7 @@ def instances(path):
     lines = []
     for line in path.read_text().splitlines():
         line = line.split(";")[0].strip()
-        if re.match(r"x\w+\s", line):
+        if re.match(r"[xl]\w+\s", line):
             lines.append(" ".join(line.split()))
     return lines
 
@@ -27,7 +27,7 @@ def cf_farad(block):
 # NEUTRALIZATION BENCH AGAINST THE TOP LEVEL
 def test_neutralization_bench_is_the_top_level():
     # The bench rebuilds lna with probes at the core's base ports, so every other
-    # instance of lna must stand in it unchanged.
+    # instance and wiring inductance of lna must stand in it unchanged.
     top = [line for line in instances(ROOT / "design" / "lna.spice") if not line.startswith("xcore ")]
     bench = instances(ROOT / "benches" / "neutralization.sp")
     assert top and all(line in bench for line in top), sorted(set(top) - set(bench))
