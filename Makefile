@@ -63,3 +63,9 @@ clean:
 # Rewrites the README's results section from the last sign-off run.
 results:
 	tclsh scripts/results_table.tcl build/signoff/lna/spec/values.csv README.md
+
+# WIRING ESTIMATES
+# sparam and noise at tt with the wiring inductances of lna and with them shorted, outside CI.
+.PHONY: wiring
+wiring: setup gds
+	tclsh scripts/wiring_compare.tcl build/wiring
