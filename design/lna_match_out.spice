@@ -1,8 +1,9 @@
 .subckt lna_match_out c2p c2n outp outn vcc gnd form=1
 
 * COLLECTOR COIL
-* Lc is the shunt arm of the L-section. Rc loads each collector to about 230 ohm,
-* so stage 2 compresses by current with a collector swing near 0.3 V.
+* Lc is the shunt arm of the L-section. The series arm of 110 fF steps 50 ohm up only to
+* about 100 ohm at each collector, and Rc loads it further, so the stage-2 collector swing
+* at P1dB keeps vce under 1.5 V at ff_cold.
 xlc c2p c2n ctc coil l=131p k=0.5 form={form}        ; 393 pH collector to collector
 xrcp c2p ctc gnd rppd w=2e-6 l=2.21e-6 b=0          ; Rc 320 ohm a side
 xrcn c2n ctc gnd rppd w=2e-6 l=2.21e-6 b=0
