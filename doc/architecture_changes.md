@@ -8,3 +8,13 @@ The ports of every block are those of the architecture's table. The contents dif
 - The capacitive tap has a ratio near 1.3. The neutralized stage-2 input (about 60 fF a side) forms most of the shunt arm, so C2 is only 6 fF.
 - The bias branch draws 0.36 mA (96 and 256 uA into the replicas and the 10 uA reference). Each replica's collector is tied to its bias line by a short wide rsil, so that the port list keeps ir and vb apart.
 - Stage 1's CF sits 6 % under the value of least S12, to split the room to negative input conductance between the two sides of the sweep.
+
+## Drawn core
+
+- The stages are built of the kit's fixed Nx 1 npn13G2 cell, sixteen a side in stage 1 and eight a side in stage 2, since the Nx 4 PCell fails LVS. At tt the schematic figures moved by at most 0.3 dB (S21 19.48 to 19.24 dB, NF 2.64 to 2.62 dB).
+- lna_stage1, lna_stage2 and lna_replica lost their wire loads. lna_core is simulated in every bench from its Magic extraction.
+- lna carries twelve named wiring inductances between the core ports and the blocks outside it, estimated from the drawn wires. Le1 and Le2 are the coil plus the wire.
+- Each Le1 coil has a 200 ohm rppd across it, which damps the emitter node above 60 GHz (see the design failure notes).
+- The output series capacitor is 110 fF, not about 75 fF, so that the stage-2 collector sees about 100 ohm and vce stays under 1.5 V at ff_cold.
+- C2 of the tap stays at 6 fF. The stage-2 input and its drawn wiring form nearly all of the shunt arm.
+- CF is set from the neutralization sweep on the extracted core, at the value of least S12 (26.7 fF in stage 1, 13.8 fF in stage 2).

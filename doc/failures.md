@@ -35,3 +35,27 @@
 - What failed: the first mirror ratios (ir1 107 uA, ir2 267 uA at code 4) gave 3.56 and 4.61 mA in the lna_bias bench. A second set (ir1 91 uA, ir2 229 uA) gave 2.83 and 3.57 mA in the whole amplifier at tt, against 3.0 and 4.0 mA.
 - Cause: the first ratios carried a 10 % allowance for the stages' base current, about twice what the stages draw at a beta near 800, and the bias bench's stand-in stages and reference are not the amplifier's own.
 - Fix: ratios set on the whole amplifier at tt to nd 5, n1 3, n2 8 (ir1 96 uA, ir2 256 uA), which gives 2.96 and 3.98 mA.
+
+## Tanks and matches detuned by the drawn wiring
+
+- What failed: the first sparam run on the extracted core at tt read S21 9.9 dB at 28 GHz, a peak at 22 GHz and S11 of -3.5 dB.
+- Cause: the drawn core carries 470 fF of wiring, eight to ten times the estimated wire loads. Each stage-1 base has about 56 fF, each stage-1 collector and emitter about 49 fF, counting the coupling to the other side, which doubles in differential mode.
+- Fix: Lsh, Lt, Lc, Cs, C1, Co, Rt, Rc, Le1 and Le2 retuned on the extracted core with the wiring inductance estimates in place. S21 now peaks at 27.7 GHz at tt, with 19.1 and 18.8 dB at the channel edges beside 20.0 dB at 28 GHz.
+
+## Differential input turns negative near 100 GHz
+
+- What failed: during the retune, every point with Le1 above about 47 pH of coil read mu_dm_high of -1.06 with the series-only coil form at tt, and the first retuned design read -1.07 at ff_cold. |Sdd11| crossed 1 at 97 GHz.
+- Cause: the drawn emitter wiring (7.6 fF to ground and 12 fF to the other emitter, so about 32 fF a side in differential mode) with Le1 makes the emitter impedance capacitive near 100 GHz, which gives the degenerated pair a negative input resistance. The series-only coil form has almost no loss there.
+- Fix: Le1 held at 45 pH of coil (57 pH with the wire) and a 200 ohm rppd across each Le1 coil. mu_dm_high is 1.063 at tt and 1.07 at ff_cold, and the resistor adds 0.03 dB of NF at tt (2.82 to 2.85 dB).
+
+## Stage 2 swinging into saturation at ff_cold
+
+- What failed: the first retune with a 60 fF output series capacitor read vce_max 1.487 V at ff_cold, with the stage-2 vce swinging from 0.18 to 1.49 V at P1dB.
+- Cause: the L-section stepped 50 ohm up to about 230 ohm at each stage-2 collector, so the output power at P1dB needed a collector swing of about 0.55 V.
+- Fix: the series capacitor raised to 110 fF, which steps up to about 100 ohm, and the match retuned round it. vce_max at ff_cold is 1.34 V.
+
+## Circuit fault no longer reached the simulation
+
+- What failed: once lna.toml gave lna_core its layout key, the planted CF fault (a stage-1 CF returned to its own base in the lna_stage1 schematic) was no longer caught by the s21 row.
+- Cause: every bench now simulates the core from its Magic extraction, so a patch to the stage schematic changes nothing that is simulated.
+- Fix: the same slip is planted in signoff/lna_core.toml, where LVS of the drawn core against the schematic catches it. The circuit fault of lna.toml is now a slip in the interstage tank, which is still schematic, caught by the s21 row.
