@@ -3,8 +3,8 @@
 * SERIES ARM
 * Le1 gives the stage-1 input a real part above 50 ohm, and the high-pass L
 * (series Cs, shunt Lsh) takes 50 ohm up to it.
-xcsp inp bp cap_cmim w=9.7e-6 l=9.7e-6              ; 143 fF, series C and DC block
-xcsn inn bn cap_cmim w=9.7e-6 l=9.7e-6
+xcsp inp bp cap_cmim w=11.5e-6 l=11.5e-6            ; 200 fF, series C and DC block
+xcsn inn bn cap_cmim w=11.5e-6 l=11.5e-6
 
 * SHUNT COIL
 * Resonates the rest of the input capacitance. Stage-1 bias enters at the centre tap.
