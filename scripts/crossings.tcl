@@ -44,10 +44,20 @@ proc read_rows {path} {
     return $rows
 }
 set rows [concat [read_rows signoff/lna.limits.toml] [read_rows $config]]
-set extra {p1db gain_ss_db function p_mw bias {i_stage1_ma i_stage2_ma}}
+# Figures without a row at these crossings, printed and required all the same.
+set extra {
+    p1db {gain_ss_db vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v}
+    function p_mw
+    bias {i_stage1_ma i_stage2_ma}
+}
 
 proc bench_rows {bench} {
     lmap row $::rows { if {[lindex [split [dict get $row figure] .] 0] ne $bench} continue; set row }
+}
+proc bench_figures {bench} {
+    set names [lmap row [bench_rows $bench] { lindex [split [dict get $row figure] .] 1 }]
+    if {[dict exists $::extra $bench]} { lappend names {*}[dict get $::extra $bench] }
+    lsort -unique $names
 }
 
 proc met {row value} {
@@ -135,8 +145,7 @@ proc check_run {key folder status} {
         }
     }
     set values [figures $folder]
-    foreach row [bench_rows [lindex $key 1]] {
-        set name [lindex [split [dict get $row figure] .] 1]
+    foreach name [bench_figures [lindex $key 1]] {
         if {![dict exists $values $name]} { lappend problems "no figure $name" }
     }
     dict set ::results $key [dict create folder $folder values $values problems $problems]
@@ -272,7 +281,14 @@ drain
 # TABLE
 set revision [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain -- design benches scripts signoff Makefile] ne ""} { append revision " with uncommitted changes" }
-set lines [list "# Crossing runs" "" "Made by `make crossings` on revision $revision, on the schematic in Nx 1 units with estimated wire loads." ""]
+# The netlist is the one signoff wrote for the templates, lna_core extracted or not.
+set netlist "the schematic"
+foreach cells [glob -nocomplain build/signoff/lna.sim.*/spec/*/tt/cells.spice] {
+    if {[string match "*lna_core, extracted by Magic*" [fileutil::cat $cells]]} {
+        set netlist "lna_core extracted by Magic, with the wiring inductance estimates of lna"
+    }
+}
+set lines [list "# Crossing runs" "" "Made by `make crossings` on revision $revision, on $netlist." ""]
 lappend lines "| crossing | mos | res | cap | hbt | temp (C) | vdd (V) |" "|---|---|---|---|---|---|---|"
 dict for {name corner} $crossings { lappend lines "| $name | [join $corner { | }] |" }
 
@@ -320,12 +336,35 @@ dict for {label worst} $worst_rows {
     lappend lines "| $label$kind | [limit $row] [dict get $row unit] | [fmt $value] | $where | [expr {[met $row $value] ? "met" : "missed"}] |"
 }
 
+# TRIM EXTREMES OF THE HEADROOM
+# Review finding E1: p1db at ff_cold and ss_cold with every code run, and the least
+# collector-base voltage of each stage over every p1db run.
+set e1 {ip1db_dbm vce_max_v vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v}
+lappend lines "" "## Headroom at the trim extremes" "" "| crossing | code | [join $e1 { | }] |" "|---|---|[string repeat ---| [llength $e1]]"
+foreach name {ff_cold ss_cold} {
+    foreach code {0 4 7} {
+        if {![dict exists $results [list $name p1db $code] values]} { continue }
+        lappend lines "| $name | $code | [join [lmap figure $e1 { fmt [value [list $name p1db $code] $figure] }] { | }] |"
+    }
+}
+lappend lines "" "| figure | least over every p1db run | run |" "|---|---|---|"
+foreach figure {vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v} {
+    set least {}
+    dict for {key result} $results {
+        lassign $key name bench code
+        if {$bench ne "p1db" || $name in {template signoff}} continue
+        set value [value $key $figure]
+        if {$value ne "" && ($least eq {} || $value < [lindex $least 0])} { set least [list $value "$name code $code"] }
+    }
+    lappend lines "| $figure | [fmt [lindex $least 0]] | [lindex $least 1] |"
+}
+
 # AGREEMENT WITH SIGNOFF AT SS_COLD
 # The same deck and sections, so the figures should agree to the printed digits.
 lappend lines "" "## Agreement with signoff at ss_cold" "" "| figure | signoff | crossings | difference |" "|---|---|---|---|"
 set disagree 0
 foreach bench $benches {
-    foreach figure [lsort -unique [lmap row [bench_rows $bench] { lindex [split [dict get $row figure] .] 1 }]] {
+    foreach figure [bench_figures $bench] {
         set theirs [value [list signoff $bench 4] $figure]
         set ours [value [list ss_cold $bench 4] $figure]
         if {$theirs eq "" || $ours eq ""} {
