@@ -343,8 +343,11 @@ set e1 {ip1db_dbm vce_max_v vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v}
 lappend lines "" "## Headroom at the trim extremes" "" "| crossing | code | [join $e1 { | }] |" "|---|---|[string repeat ---| [llength $e1]]"
 foreach name {ff_cold ss_cold} {
     foreach code {0 4 7} {
-        if {![dict exists $results [list $name p1db $code] values]} { continue }
-        lappend lines "| $name | $code | [join [lmap figure $e1 { fmt [value [list $name p1db $code] $figure] }] { | }] |"
+        set key [list $name p1db $code]
+        if {![dict exists $results $key values]} { continue }
+        set shown [lmap figure $e1 { fmt [value $key $figure] }]
+        if {[dict get $results $key problems] ne {}} { set shown [lrepeat [llength $e1] "did not run"] }
+        lappend lines "| $name | $code | [join $shown { | }] |"
     }
 }
 lappend lines "" "| figure | least over every p1db run | run |" "|---|---|---|"
