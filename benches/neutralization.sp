@@ -67,13 +67,13 @@ set wr_singlescale
 option numdgt=10
 
 * STAGE 1, THEN STAGE 2
-* CF nominal is 23.4 fF in stage 1 and 12.2 fF in stage 2; each is swept from
+* CF nominal is 20.5 fF in stage 1 and 10.6 fF in stage 2; each is swept from
 * -100 % to +150 % in steps of 10 % while the other pair stays nominal.
 foreach stage 1 2
   if $stage = 1
-    let cf = 23.4e-15
+    let cf = 20.5e-15
   else
-    let cf = 12.2e-15
+    let cf = 10.6e-15
   end
   let k = 0
   while k <= 25

@@ -20,8 +20,8 @@ xqn7 cn bn en gnd npn13G2 Nx=1
 xqn8 cn bn en gnd npn13G2 Nx=1
 
 * NEUTRALIZATION
-xcfp cp bn cap_cmim w=2.8e-6 l=2.8e-6               ; 12.2 fF, 12 % under least S12 as in stage 1
-xcfn cn bp cap_cmim w=2.8e-6 l=2.8e-6
+xcfp cp bn cap_cmim w=2.61e-6 l=2.61e-6             ; 10.6 fF, 23 % under least S12 as in stage 1
+xcfn cn bp cap_cmim w=2.61e-6 l=2.61e-6
 
 * BASE FEED
 * Rb2 is copied in the stage-2 replica scaled by 8, so its drop of 2 to 5 mV tracks.

@@ -3,7 +3,7 @@
 * TANK
 * Lt resonates the stage-1 collectors with their drawn wiring, the tap and the stage-2
 * input at 28 GHz.
-xlt c1p c1n ctt coil l=100p k=0.5 form={form}        ; 300 pH collector to collector
+xlt c1p c1n ctt coil l=95p k=0.5 form={form}         ; 285 pH collector to collector
 xrtp c1p ctt gnd rppd w=2e-6 l=2.6e-6 b=0           ; Rt 370 ohm a side, sets stage-1 gain and bandwidth
 xrtn c1n ctt gnd rppd w=2e-6 l=2.6e-6 b=0
 xrf1 vcc ctt gnd rppd w=6e-6 l=0.92e-6 b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss

@@ -12,8 +12,8 @@ import sg13g2_pycell_lib    # noqa: E402,F401  registers SG13_dev
 # series; l is one segment, so segments x l is the schematic's length.
 ROWS1, COLS1 = 4, 8             # stage 1, sixteen Nx 1 units a side
 ROWS2, COLS2 = 4, 4             # stage 2, eight Nx 1 units a side
-CF1 = 3.9                       # stage-1 CF, 23.4 fF
-CF2 = 2.8                       # stage-2 CF, 12.2 fF
+CF1 = 3.64                      # stage-1 CF, 20.5 fF
+CF2 = 2.61                      # stage-2 CF, 10.6 fF
 RB1 = (0.5, 6.1, 1)             # Rb1 w, l, segments
 RB2 = (0.5, 24.3, 3)            # each Rb2, 72.9 um
 R1 = (0.5, 29.5, 8)             # replica copy of Rb1, 236 um

@@ -19,13 +19,13 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 
 | block | file | contents |
 |---|---|---|
-| `lna` | `design/lna.spice` | top level, emitter coils Le1 (52 pH) and Le2 (103 pH) |
-| `lna_match_in` | `design/lna_match_in.spice` | series Cs 97 fF a side, shunt coil 384 pH differential, stage-1 bias at its centre tap |
-| `lna_core` | `design/lna_core.spice` | both stages and the replica, the cell to be drawn |
-| `lna_stage1` | `design/lna_stage1.spice` | four npn13G2 Nx 4 a side at 1.5 mA, CF 26.8 fF, Rb1 100 ohm |
-| `lna_stage2` | `design/lna_stage2.spice` | two npn13G2 Nx 4 a side at 2 mA, CF 14.0 fF, Rb2 1 kohm a base |
-| `lna_tank` | `design/lna_tank.spice` | Lt 471 pH differential, Rt 200 ohm a side, Rfeed1 50 ohm, C1 218 fF, C2 6 fF |
-| `lna_match_out` | `design/lna_match_out.spice` | Lc 693 pH differential, Rc 260 ohm a side, Rfeed2 55 ohm, series 75 fF, 1 kohm shunt |
+| `lna` | `design/lna.spice` | top level, emitter coils Le1 (45 pH, damped by 200 ohm) and Le2 (34 pH), twelve wiring inductances of the drawn core |
+| `lna_match_in` | `design/lna_match_in.spice` | series Cs 200 fF a side, shunt coil 264 pH differential, stage-1 bias at its centre tap |
+| `lna_core` | `design/lna_core.spice`, `layout/lna_core.py` | both stages and the replica, the drawn cell |
+| `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |
+| `lna_stage2` | `design/lna_stage2.spice` | eight npn13G2 Nx 1 a side at 2 mA, CF 10.6 fF, Rb2 1 kohm a base |
+| `lna_tank` | `design/lna_tank.spice` | Lt 285 pH differential, Rt 370 ohm a side, Rfeed1 50 ohm, C1 164 fF, C2 6 fF |
+| `lna_match_out` | `design/lna_match_out.spice` | Lc 393 pH differential, Rc 320 ohm a side, Rfeed2 55 ohm, series 110 fF, 1 kohm shunt |
 | `lna_replica` | `design/lna_replica.spice` | one Nx 1 diode a stage with its scaled base resistor, 0.6 pF on each bias line |
 | `lna_bias` | `design/lna_bias.spice` | PMOS mirror of 4 um fingers, enable, trim legs switched at their gates |
 | `coil`, `coil_se` | `design/coil.spice`, `design/coil_se.spice` | lumped coil, differential Q 15 at 28 GHz, series-only or two-resistor loss |
