@@ -68,7 +68,7 @@ option numdgt=10
 
 * STAGE 1, THEN STAGE 2
 * CF nominal is 20.5 fF in stage 1 and 10.6 fF in stage 2; each is swept from
-* -100 % to +150 % in steps of 10 % while the other pair stays nominal.
+* -100 % to +200 % in steps of 10 % while the other pair stays nominal.
 foreach stage 1 2
   if $stage = 1
     let cf = 20.5e-15
@@ -76,7 +76,7 @@ foreach stage 1 2
     let cf = 10.6e-15
   end
   let k = 0
-  while k <= 25
+  while k <= 30
     let dcv = cf*(-1 + 0.1*k)
     alterparam dcf1 = 0
     alterparam dcf2 = 0

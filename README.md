@@ -2,7 +2,7 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs. In place of a cascode, each pair is neutralized by a cap_cmim CF from each collector to the opposite base, which cancels the base-collector capacitance in differential mode. The input is a high-pass L-section with emitter degeneration, the stages are joined by a loaded RLC tank with a capacitive tap, and an L-section matches the output to 100 ohm differential. A PMOS mirror from a 10 uA reference feeds diode-connected replicas that set both stages' bias, with enable and a 3-bit trim.
 
-This revision is the first cut: every block is transistors on the kit, simulated as a schematic. The core (`lna_core`) is drawn and signed off on its own (see Layout), but the amplifier's rows still simulate its schematic, whose drawn blocks no longer carry estimated wire loads.
+In this revision the core (`lna_core`, both pairs with their CF, the base resistors and the bias replica) is drawn from the kit's cells and signed off on its own (see Layout). Every bench of the amplifier simulates the core from its Magic extraction, with the coils, the blocks outside the core and an estimate of the core's wiring inductance round it. Those outer blocks stay schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -147,9 +147,9 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | `bias` | `benches/bias.sp` | lna_bias settling from enable, with stand-in stages |
 | `coil` | `benches/coil.sp` | differential and single-ended Q of both coil forms at 28 GHz |
 
-Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the coil Q, and stretch rows for the 25 % neutralization target. One planted fault (a CF returned to its own base) must fail the s21 row.
+Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the coil Q, and stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit). `lna.toml` gives `lna_core` its layout key, so every bench simulates the core from Magic's extraction. One planted fault (the n-side tap capacitor taken to the p-side stage-2 base) must fail the s21 row.
 
-`signoff/lna_core.toml` (kind analog) signs off the drawn core with one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its planted fault takes one CF route of the layout script to its own side's base and must fail LVS.
+`signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 
 ## Use
 
@@ -160,7 +160,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and sign
 | `make tt` | installs the Python packages, then runs every bench once at tt and prints its figures |
 | `make test` | installs the Python packages, runs the script tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
-Other targets are `make gds` (the core's GDS, which `make test` builds before sign-off), `make layout-png` (the layout picture), `make coil` (the coil Q test), `make corners` (every bench at every corner without mismatch) and `make results` (the table above, from the last run). `.ci/run` installs what it uses and calls `make test`.
+Other targets are `make gds` (the core's GDS, which `make test` builds before sign-off), `make layout-png` (the layout picture), `make coil` (the coil Q test), `make corners` (every bench at every corner without mismatch), `make crossings` and `make wiring` (recorded in the note Runs outside CI) and `make results` (the table above, from the last run). `.ci/run` installs what it uses and calls `make test`.
 
 The measurement scripts need Python 3 with numpy; their tests also need pytest and scikit-rf (`requirements.txt`).
 
