@@ -3,7 +3,7 @@ Design review
 
 Two reviews of the plan came before design work, each working from the requirements and the plan alone. The first (R1 to R8) worked hand calculations from the kit's model cards. The second (C1 to C3) worked concrete cases through the stability and neutralization checks. Neither simulated anything. The fixes below are in the first-cut schematic, and each finding has the bench, row or test that covers it.
 
-Every figure in the last column comes from the schematic, from the sign-off run ``signoff run signoff/lna.toml`` of this revision (``build/signoff/lna/spec/table.md``), worst over the five corners of the lock unless a corner is named. Figures marked "outside CI" come from single runs of the same decks, made once by hand-edited copies and recorded here.
+Every figure in the last column of this first table comes from the schematic, from the sign-off run ``signoff run signoff/lna.toml`` of the first cut (revision 3fd0d74, Nx 4 devices, no layout), worst over the five corners of the lock unless a corner is named. Figures marked "outside CI" come from single runs of edited copies of the same decks, recorded in the note Runs outside CI. The second table below holds the findings on the first circuit and on the drawn core, with figures from the extracted core.
 
 .. list-table::
    :header-rows: 1

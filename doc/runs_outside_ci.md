@@ -121,127 +121,89 @@ Each figure is held against the specification's limit and the project's own rows
 
 ## Crossings on the extracted core
 
-These runs are on lna_core extracted by Magic from `make gds`, simulated flat inside `lna` with the wiring inductance estimates of `lna` and the retuned tanks and matches. The script and the crossings are those of the schematic section. For this run it also prints and requires the p1db bench's collector-base voltages (vcb_min1_v, vcb_min2_v up to P1dB, vcb_idle1_v, vcb_idle2_v at the lowest drive), adds a headroom table for finding E1 of the design review, and names the netlist from the decks that `signoff sim` wrote.
+These runs are on lna_core extracted by Magic from `make gds`, simulated flat inside `lna` with the wiring inductance estimates and the retuned tanks and matches. The script and the crossings are those of the schematic section. For the extracted core it also requires the p1db bench's collector-base voltages (vcb_min1_v and vcb_min2_v up to P1dB, vcb_idle1_v and vcb_idle2_v at the lowest drive) and checks them against `signoff sim` at ss_cold.
 
-- Command `make gds`, then `make crossings`, on revision 392a816 (design as in 66aab16, with the script changes above).
-- All 38 crossing runs and the 7 runs of `signoff sim` at ss_cold ran, with exit code 0, every figure present and no error in the logs.
-- At ss_cold all 30 figures of the seven benches, the vcb figures among them, agree with `signoff sim` to the printed digits.
-- Every bench but `bias` simulates the extracted core. The bias bench holds lna_bias and the replica schematic with dc stand-in stages, so its rows are the schematic's at every crossing.
-- The trim extremes ran where code 4 was worst. p1db ran at ff_hot_rc_wcs (highest vce_max) and ss_cold (lowest ip1db), function at ss_cold_rc_bcs (lowest gain) and bias at ss_cold (slowest settling). p1db also ran at ff_cold and ss_cold with codes 0 and 7 (finding E1).
-- One more p1db run, `signoff sim signoff/lna.toml p1db --corner ff_cold --samples 0`, gives the code-4 reference at ff_cold, which the script does not run.
+- Command `make gds`, then `make crossings`, on revision 6eca07a, the design of this revision.
+- All 38 crossing runs and the 7 runs of `signoff sim` at ss_cold ran with exit code 0, every figure present and no error in the logs. At ss_cold all 30 figures agree with `signoff sim` to the printed digits.
+- Every bench but `bias` simulates the extracted core. The bias bench holds lna_bias and the replica schematic with dc stand-in stages.
+- The trim extremes ran where code 4 was worst: p1db at ff_hot_rc_wcs (highest vce_max) and ss_cold (lowest ip1db), function at ss_cold_rc_bcs (lowest gain), bias at ss_cold (slowest settling), and p1db at ff_cold with codes 0 and 7 (finding E1).
 
-### Results
+### Results at code 4
 
-Figures are held against the same limits as in the schematic section, and against the project's rows added since (s21_margin >= 15 dB as a stretch row, supply_off <= 12 uA). Figures are in dB, dBm, V, %, us, mA, uA and mW. gain_ss_db, the vcb figures, p_mw and the stage currents have no row.
+| crossing | s21 (dB) | s11 (dB) | s12 (dB) | k_dm, mu_dm | k_cm, mu_cm | 60 to 100 GHz: k_dm, mu_dm, k_cm, mu_cm | nf (dB) | ip1db (dBm) | vce_max (V) | function (dB) | neutralization over, under (%) | kick (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 19.15 | -15.07 | -51.3 | 17.5, 1.093 | 10.3, 1.101 | 42.6, 1.063, 3.22, 1.154 | 2.51 | -20.69 | 1.127 | 19.20 | 30.2, 88.5 | -28.6 |
+| ff_hot_low | 18.61 | -11.28 | -50.8 | 18.6, 1.112 | 15.1, 1.120 | 39.0, 1.076, 4.30, 1.213 | 3.06 | -16.45 | 1.242 | 18.67 | 23.8, 62.7 | -35.3 |
+| ff_hot_rc_wcs | 20.79 | -10.27 | -68.1 | 100, 1.092 | 10.9, 1.100 | 82.2, 1.058, 3.25, 1.156 | 2.94 | -18.79 | 1.315 | 20.84 | 28.1, 72.8 | -24.5 |
+| ss_cold_rc_bcs | 17.18 | -10.07 | -45.6 | 11.2, 1.113 | 14.1, 1.120 | 25.6, 1.080, 4.23, 1.205 | 2.64 | -17.20 | 1.211 | 17.23 | 28.9, 81.9 | -41.9 |
 
-| crossing | bench | code | figures | limits |
+The bias bench settled within 0.39 us at every crossing, with 10.11 to 10.28 uA from the supply with en low.
+
+### Trim extremes
+
+| run | code 0 | code 7 |
+|---|---|---|
+| p1db at ff_hot_rc_wcs: ip1db, vce_max | -14.91 dBm, 1.422 V | -20.72 dBm, 1.254 V |
+| p1db at ss_cold: ip1db, vce_max | -18.32 dBm, 1.184 V | -21.12 dBm, 1.105 V |
+| p1db at ff_cold: ip1db, vce_max | -15.68 dBm, 1.449 V | -19.82 dBm, 1.329 V |
+| function at ss_cold_rc_bcs: gain | 15.54 dB | 18.07 dB |
+| bias at ss_cold: settling | 0.264 us | 0.451 us |
+
+### Headroom (finding E1)
+
+| run | vcb_idle1 (V) | vcb_idle2 (V) | vcb_min1 (V) | vcb_min2 (V) |
 |---|---|---|---|---|
-| ss_cold | sparam | 4 | s21 19.92, s11 -15.38, s12 -90.86, k_dm 1423, mu_dm 1.093, k_cm 8.843, mu_cm 1.101, k_dm_high 488, mu_dm_high 1.058, k_cm_high 2.732, mu_cm_high 1.138 | met |
-| ss_cold | noise | 4 | nf 2.585 | met |
-| ss_cold | p1db | 4 | ip1db -22.88, vce_max 1.097, gain_ss_db 19.92, vcb_min1_v -0.0149, vcb_min2_v -0.3688, vcb_idle1_v 0.1222, vcb_idle2_v -0.007651 | met |
-| ss_cold | function | 4 | function 19.99, p_mw 8.053 | met |
-| ss_cold | neutralization | 4 | neutralization 32.66, neutralization_under 92.83 | met |
-| ss_cold | kick | 4 | kick_decay -26.79 | met |
-| ss_cold | bias | 4 | bias_settle_stage1 0.3862, bias_settle_stage2 0.3858, supply_off 10.11, i_stage1_ma 2.907, i_stage2_ma 3.967 | met |
-| ff_hot_low | sparam | 4 | s21 18.84, s11 -13.66, s12 -88.05, k_dm 1291, mu_dm 1.112, k_cm 13.07, mu_cm 1.119, k_dm_high 198, mu_dm_high 1.072, k_cm_high 3.637, mu_cm_high 1.194 | met |
-| ff_hot_low | noise | 4 | nf 3.184 | met |
-| ff_hot_low | p1db | 4 | ip1db -17.05, vce_max 1.229, gain_ss_db 18.89, vcb_min1_v -0.08352, vcb_min2_v -0.6386, vcb_idle1_v 0.255, vcb_idle2_v 0.1295 | met |
-| ff_hot_low | function | 4 | function 18.9, p_mw 8.478 | met |
-| ff_hot_low | neutralization | 4 | neutralization 27.9, neutralization_under 62.36 | met |
-| ff_hot_low | kick | 4 | kick_decay -33.35 | met |
-| ff_hot_low | bias | 4 | bias_settle_stage1 0.3644, bias_settle_stage2 0.3645, supply_off 10.26, i_stage1_ma 3.058, i_stage2_ma 4.171 | met |
-| ff_hot_rc_wcs | sparam | 4 | s21 21.69, s11 -7.348, s12 -51.42, k_dm 10.27, mu_dm 1.091, k_cm 9.302, mu_cm 1.1, k_dm_high 203, mu_dm_high 1.054, k_cm_high 2.723, mu_cm_high 1.139 | missed: s11 -7.348 (<= -9), s11_wide -6.942 (<= -10, stretch) |
-| ff_hot_rc_wcs | noise | 4 | nf 2.993 | met |
-| ff_hot_rc_wcs | p1db | 4 | ip1db -20.68, vce_max 1.277, gain_ss_db 21.74, vcb_min1_v 0.1055, vcb_min2_v -0.4662, vcb_idle1_v 0.3443, vcb_idle2_v 0.1938 | met |
-| ff_hot_rc_wcs | function | 4 | function 21.75, p_mw 9.516 | met |
-| ff_hot_rc_wcs | neutralization | 4 | neutralization 35.25, neutralization_under 76.86 | met |
-| ff_hot_rc_wcs | kick | 4 | kick_decay -22.77 | met |
-| ff_hot_rc_wcs | bias | 4 | bias_settle_stage1 0.3631, bias_settle_stage2 0.3633, supply_off 10.28, i_stage1_ma 3.116, i_stage2_ma 4.273 | met |
-| ss_cold_rc_bcs | sparam | 4 | s21 17.33, s11 -11.72, s12 -58.21, k_dm 47.33, mu_dm 1.113, k_cm 12.29, mu_cm 1.12, k_dm_high 103, mu_dm_high 1.075, k_cm_high 3.607, mu_cm_high 1.188 | met |
-| ss_cold_rc_bcs | noise | 4 | nf 2.783 | met |
-| ss_cold_rc_bcs | p1db | 4 | ip1db -18.71, vce_max 1.16, gain_ss_db 17.34, vcb_min1_v -0.05267, vcb_min2_v -0.4544, vcb_idle1_v 0.1468, vcb_idle2_v 0.03627 | met |
-| ss_cold_rc_bcs | function | 4 | function 17.39, p_mw 8.064 | met |
-| ss_cold_rc_bcs | neutralization | 4 | neutralization 29.98, neutralization_under 81.79 | met |
-| ss_cold_rc_bcs | kick | 4 | kick_decay -39.56 | met |
-| ss_cold_rc_bcs | bias | 4 | bias_settle_stage1 0.3854, bias_settle_stage2 0.3851, supply_off 10.11, i_stage1_ma 2.905, i_stage2_ma 3.968 | met |
-| ff_hot_rc_wcs | p1db | 0 | ip1db -15.55, vce_max 1.412, gain_ss_db 18.77, vcb_min1_v -0.1165, vcb_min2_v -0.6655, vcb_idle1_v 0.3987, vcb_idle2_v 0.2809 | met |
-| ff_hot_rc_wcs | p1db | 7 | ip1db -22.69, vce_max 1.226, gain_ss_db 23.32, vcb_min1_v 0.1148, vcb_min2_v -0.4319, vcb_idle1_v 0.3055, vcb_idle2_v 0.1317 | met |
-| ss_cold | p1db | 0 | ip1db -21.42, vce_max 1.143, gain_ss_db 17.69, vcb_min1_v -0.001474, vcb_min2_v -0.3363, vcb_idle1_v 0.1702, vcb_idle2_v 0.06708 | met |
-| ss_cold | p1db | 7 | ip1db -23.21, vce_max 1.076, gain_ss_db 21.04, vcb_min1_v -0.05297, vcb_min2_v -0.453, vcb_idle1_v 0.08781, vcb_idle2_v -0.06071 | met |
-| ss_cold_rc_bcs | function | 0 | function 15.44, p_mw 6.084 | met |
-| ss_cold_rc_bcs | function | 7 | function 18.36, p_mw 9.532 | met |
-| ss_cold | bias | 0 | bias_settle_stage1 0.2637, bias_settle_stage2 0.2635, supply_off 10.11, i_stage1_ma 2.178, i_stage2_ma 2.976 | met |
-| ss_cold | bias | 7 | bias_settle_stage1 0.451, bias_settle_stage2 0.4504, supply_off 10.11, i_stage1_ma 3.453, i_stage2_ma 4.709 | met |
-| ff_cold | p1db | 0 | ip1db -16.08, vce_max 1.386, gain_ss_db 20.06, vcb_min1_v -0.07707, vcb_min2_v -0.7598, vcb_idle1_v 0.3068, vcb_idle2_v 0.2035 | met |
-| ff_cold | p1db | 7 | ip1db -21.22, vce_max 1.286, gain_ss_db 23.41, vcb_min1_v -0.005755, vcb_min2_v -0.7043, vcb_idle1_v 0.2301, vcb_idle2_v 0.08074 | met |
+| ff_cold code 0 | 0.307 | 0.206 | -0.183 | -0.788 |
+| ff_cold code 7 | 0.231 | 0.087 | -0.062 | -0.750 |
+| ss_cold code 0 | 0.170 | 0.068 | -0.042 | -0.457 |
+| ss_cold code 4 | 0.123 | -0.004 | -0.043 | -0.451 |
+| ss_cold code 7 | 0.089 | -0.056 | -0.079 | -0.526 |
+
+- vcb is positive when the junction is reverse-biased. The stage-2 collector-base junction sits 4 mV forward at idle at ss_cold with code 4 and 56 mV forward with code 7. The architecture's headroom budget asks for reverse bias there, so that budget is not met.
+- We read no saturation from it. At ss_cold, code 7 compresses 0.43 dB lower at the input than code 4 (-21.12 against -20.69 dBm) with 0.9 dB more gain, so its output compression point is higher. At its trough up to P1dB the stage-2 junction is forward by at most 0.53 V at ss_cold and 0.79 V at ff_cold, code 0, where P1dB is -15.7 dBm.
+- vce_max stays under 1.5 V in every run, highest at ff_cold with code 0 (1.449 V).
 
 ### Worst case of each row
 
-| row | limit | worst | run | met |
+Every binding row holds at every crossing and trim extreme. The least margins are s11 at ss_cold_rc_bcs (-10.07 dB) and ff_hot_rc_wcs (-10.27 dB), vce_max at ff_cold with code 0 (1.449 V) and the function gain at ss_cold_rc_bcs with code 0 (15.54 dB). Two stretch rows miss: s11_wide at ff_hot_rc_wcs (-9.05 dB) and ff_hot_low (-9.80 dB), and neutralization_target at ff_hot_low (23.8 %).
+
+### The s11 miss at ff_hot_rc_wcs, three attempts
+
+At this crossing cap_cmim is at wcs and the transistors' Cbc at bcs, so CF/Cbc is near 1.2 (finding R6 of the design review), which over-neutralizes a CF set at least S12.
+
+| attempt | revision | design | s11 at ff_hot_rc_wcs | s11 at ss_cold_rc_bcs |
 |---|---|---|---|---|
-| s21 | >= 14 dB | 17.33 | ss_cold_rc_bcs code 4 | met |
-| s11 | <= -9 dB | -7.348 | ff_hot_rc_wcs code 4 | missed |
-| s12 | <= -25 dB | -51.42 | ff_hot_rc_wcs code 4 | met |
-| s11_wide (stretch) | <= -10 dB | -6.942 | ff_hot_rc_wcs code 4 | missed |
-| k_dm | >= 1  | 10.27 | ff_hot_rc_wcs code 4 | met |
-| mu_dm | >= 1  | 1.091 | ff_hot_rc_wcs code 4 | met |
-| k_cm | >= 1  | 8.843 | ss_cold code 4 | met |
-| mu_cm | >= 1  | 1.1 | ff_hot_rc_wcs code 4 | met |
-| s21_margin (stretch) | >= 15 dB | 17.33 | ss_cold_rc_bcs code 4 | met |
-| k_dm_high | >= 1  | 103 | ss_cold_rc_bcs code 4 | met |
-| mu_dm_high | >= 1  | 1.054 | ff_hot_rc_wcs code 4 | met |
-| k_cm_high | >= 1  | 2.723 | ff_hot_rc_wcs code 4 | met |
-| mu_cm_high | >= 1  | 1.138 | ss_cold code 4 | met |
-| nf | <= 5.5 dB | 3.184 | ff_hot_low code 4 | met |
-| ip1db | >= -26 dBm | -23.21 | ss_cold code 7 | met |
-| vce_max | <= 1.5 V | 1.412 | ff_hot_rc_wcs code 0 | met |
-| function | >= 14 dB | 15.44 | ss_cold_rc_bcs code 0 | met |
-| neutralization | >= 0 % | 27.9 | ff_hot_low code 4 | met |
-| neutralization_under | >= 0 % | 62.36 | ff_hot_low code 4 | met |
-| neutralization_target (stretch) | >= 25 % | 27.9 | ff_hot_low code 4 | met |
-| neutralization_under_target (stretch) | >= 25 % | 62.36 | ff_hot_low code 4 | met |
-| kick_decay | <= -10 dB | -22.77 | ff_hot_rc_wcs code 4 | met |
-| bias_settle_stage1 | <= 1 us | 0.451 | ss_cold code 7 | met |
-| bias_settle_stage2 | <= 1 us | 0.4504 | ss_cold code 7 | met |
-| supply_off | <= 12 uA | 10.28 | ff_hot_rc_wcs code 4 | met |
+| 1 | 66aab16 | CF at least S12 of the extracted sweep (26.7 and 13.8 fF) | -7.35 dB, missed | -11.72 dB |
+| 2 | 670fb87 | CF 12 % under least S12, Rt raised to 370 ohm to restore the gain | -8.57 dB, missed | -12.90 dB |
+| 3 | 6eca07a | CF 23 % under least S12 (20.5 and 10.6 fF), Lt 285 pH to keep the peak in band | -10.27 dB, met | -10.07 dB |
 
-### Headroom at the trim extremes (finding E1)
-
-vcb is the collector-base voltage, positive when reverse-biased. The architecture (section Headroom) wants the junction reverse-biased at ss_cold with code 7. No row judges it.
-
-| crossing | code | ip1db (dBm) | gain_ss_db (dB) | vce_max (V) | vcb_min1_v | vcb_min2_v | vcb_idle1_v | vcb_idle2_v | run |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 0 | -16.08 | 20.06 | 1.386 | -0.077 | -0.760 | 0.307 | 0.204 | `make crossings` |
-| ff_cold | 4 | -19.51 | 22.29 | 1.339 | -0.043 | -0.746 | 0.262 | 0.131 | `signoff sim`, ff_cold |
-| ff_cold | 7 | -21.22 | 23.41 | 1.286 | -0.006 | -0.704 | 0.230 | 0.081 | `make crossings` |
-| ss_cold | 0 | -21.42 | 17.69 | 1.143 | -0.001 | -0.336 | 0.170 | 0.067 | `make crossings` |
-| ss_cold | 4 | -22.88 | 19.92 | 1.097 | -0.015 | -0.369 | 0.122 | -0.008 | `make crossings` |
-| ss_cold | 7 | -23.21 | 21.04 | 1.076 | -0.053 | -0.453 | 0.088 | -0.061 | `make crossings` |
-
-- vce_max holds at both ends. It is highest at ff_hot_rc_wcs with code 0 (1.412 V, 0.09 V under the row), and at ff_cold code 0 reads 1.386 V against 1.359 V on the schematic.
-- Stage 2 reaches forward bias at idle at ss_cold. At the lowest drive its least collector-base voltage is -0.061 V with code 7 and -0.008 V with code 4. The mean over that record is -0.013 V with code 7 and +0.035 V with code 4, so the dc point itself sits at the junction's edge with code 7. That budget is not met there on the extracted core.
-- We see no stage-2 saturation in compression at ss_cold. Code 7 compresses 0.33 dB lower at the input than code 4 with 1.12 dB more gain, so its output compression point is 0.8 dB higher.
-- Up to P1dB both stages swing into forward bias at their troughs, stage 2 by 0.34 to 0.76 V and stage 1 by up to 0.12 V (ff_hot_rc_wcs code 0). The deepest troughs come with the highest drive (ff_cold code 0, P1dB at -16.1 dBm).
-- Stage 1 stays reverse-biased at idle everywhere, by 0.088 V or more (ss_cold code 7).
-
-### Reading
-
-- s11 misses the specification's -9 dB at ff_hot_rc_wcs, with -7.35 dB against -8.79 dB on the schematic. The match is poor over the whole band there. S11 is at best -7.8 dB (28 GHz) between 27 and 29 GHz, in both coil forms. s11_wide, a stretch row, reads -6.94 dB.
-- Two copies of that sparam deck, each with one corner section changed and run once with ngspice and the sparam post script, point at the capacitors. With the cap section at bcs s11 read -13.2 dB and s12 -92.9 dB. With the res section at bcs s11 read -7.65 dB. We did not separate CF from the other cap_cmim of the match, tank and output on the extracted core.
-- The same crossing has s12 of -51.4 dB against -88 to -91 dB at ss_cold and ff_hot_low, and the neutralization post script puts the drawn stage-1 CF 22.6 % above the CF of least S12 there (14.1 % on the schematic). The over-neutralization onset is 35.2 % above that CF, so the drawn CF is about 10 % from it, as on the schematic.
-- At ss_cold_rc_bcs s11 now holds with -11.72 dB (-9.08 dB on the schematic), and s21 is 17.33 dB, the lowest of all runs and 2.3 dB over the s21_margin stretch row (finding D2).
-- K in differential mode stays at 10 or more from 1 to 60 GHz and 103 or more from 60 to 100 GHz. mu is 1.054 or more in both modes and bands, lowest from 60 to 100 GHz at ff_hot_rc_wcs. k_cm_high falls from 5.9 to 7.2 on the schematic to 2.7 to 3.6.
-- The function gain is lowest at ss_cold_rc_bcs with code 0 (15.44 dB), 1.4 dB over the row.
-- Bias settling and the stage currents repeat the schematic section to the printed digits, since the bias bench does not hold the core.
-- The kit's r3_cmc resistors print range warnings (vmax, and jmax on Rb1 and the replica resistors), mostly in the 85 C runs and most at ff_hot_low. They are not errors and void no run, and we have not looked into them.
+A copy of the attempt-1 deck with the cap section at bcs read -13.2 dB, and with the res section at bcs -7.65 dB, which placed the cause on the capacitors. Scans of CF alone on copies of the crossing decks between attempts put the balance between the two crossings near 23 % under least S12.
 
 ### Not run
 
-- `coil` at the crossings, and mismatch samples at the crossings.
-- Trim extremes of sparam, noise, neutralization and kick.
+- `coil` at the crossings, mismatch samples at the crossings, and the trim extremes of sparam, noise, neutralization and kick.
 - The bias bench on the extracted core, which it does not hold.
-- A run with CF alone brought to its bcs value at ff_hot_rc_wcs on the extracted core.
-- ss_hot and ff_hot, which are corners of the lock and not crossings here.
+- ss_hot and ff_hot, which are corners of the lock and run in CI.
+
+## Wiring inductance estimates
+
+`make wiring` (scripts/wiring_compare.tcl) runs the sparam and noise decks of the sign-off configuration at tt as they stand and with the twelve wiring inductances of `lna` shorted by 0 V sources, on revision 6eca07a with the extracted core.
+
+| figure at tt | with the estimates | shorted |
+|---|---|---|
+| S21 at 28 GHz | 19.37 dB | 19.90 dB |
+| S21 at 26.5 and 29.5 GHz | 18.77, 18.27 dB | 18.75, 19.06 dB |
+| S21 peak | 27.54 GHz | 27.91 GHz |
+| S11, 27 to 29 GHz | -14.32 dB | -11.22 dB |
+| S22 at 28 GHz | -13.50 dB | -13.03 dB |
+| S12 | -51.5 dB | -50.9 dB |
+| least K and mu, differential, 1 to 60 GHz | 18.8, 1.102 | 16.3, 1.102 |
+| least K and mu, common mode, 1 to 60 GHz | 12.2, 1.110 | 20.4, 1.110 |
+| least K and mu, differential, 60 to 100 GHz | 40.1, 1.068 | 351, 1.093 |
+| least K and mu, common mode, 60 to 100 GHz | 3.64, 1.179 | 11.1, 1.310 |
+| NF | 2.70 dB | 2.84 dB |
+
+The match is tuned with the estimates in place, so shorting them moves S11 most. The estimates are a wire's partial self-inductance by Grover's formula from its drawn length and width, with a third of its trunk inside the array added. They leave out the coupling between the two sides.
 
 ## Resistor noise
 
@@ -253,4 +215,3 @@ A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open 
 - Mismatch samples at the crossings. Every run is the nominal sample.
 - On the schematic, the least collector-base voltage of each stage up to P1dB (Architecture, section Headroom). The p1db bench did not print it then, so E1 was read there from ip1db alone. The extracted core's crossing section has it.
 - Trim extremes of sparam, noise, neutralization and kick, on either netlist.
-- p1db at ff_cold with code 4 on the schematic (the sign-off run covers that corner).
