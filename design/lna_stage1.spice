@@ -38,7 +38,7 @@ xqn16 cn bn en gnd npn13G2 Nx=1
 
 * NEUTRALIZATION
 * The neutralization sweep on the extracted core puts least S12 at 26.7 fF, where the routing
-* already couples 0.65 fF more across than along each side. CF sits 23 % under it, because
+* already couples 0.6 fF more across than along each side. CF sits 23 % under it, because
 * cap wcs against hbt bcs over-neutralizes a CF at least S12 and S11 reads -7.3 dB there.
 xcfp cp bn cap_cmim w=3.64e-6 l=3.64e-6             ; 20.5 fF
 xcfn cn bp cap_cmim w=3.64e-6 l=3.64e-6             ; 20.5 fF

@@ -83,3 +83,85 @@ Every figure in the last column of this first table comes from the schematic, fr
      - mu_cm 1.22, mu_dm 1.12, k_cm 5.3 (ss_cold)
 
 Checked and found sound in the first review, and not reworked here: the power over trim codes, the trim step, S11 over the corners, the differential cancellation of Cbc, CF tracking Cbc over corners, the enable-low state and the CI time on eight cores.
+
+Review of the first circuit and the drawn core
+----------------------------------------------
+
+The findings D1 to D6 come from a review of the first landed circuit, E1 and E4 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 16 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure
+   * - D1
+     - The kit's npn13G2 PCell at Nx 4 fails LVS with its emitter left open, so the first cut's devices can't be drawn.
+     - blocks the drawn core
+     - Both stages in the fixed Nx 1 cell at the same emitter area, sixteen a side in stage 1 and eight in stage 2, checked on the schematic at every corner before drawing.
+     - ``signoff/lna_core.toml`` lvs; every row of ``lna.toml``
+     - LVS matches 63 devices and 16 ports; on the schematic at tt S21 moved from 19.48 to 19.24 dB and NF from 2.64 to 2.62 dB
+   * - D2
+     - S21 at ss_hot was 15.8 dB on the schematic, and extraction takes more.
+     - margin on s21
+     - The tanks retuned on the extracted core with the peak in band, which moves gain to the hot corner. No temperature-dependent bias share was needed.
+     - own stretch row s21_margin (15 dB at every corner)
+     - S21 15.96 dB at ss_hot, 17.18 dB at the crossings
+   * - D3
+     - The extraction holds no inductance, and the emitter wires are a fifth of Le1.
+     - every RF row optimistic
+     - Twelve named wiring inductances in ``lna``, estimated from the drawn lengths and widths (6.9 to 16.2 pH); Le1 and Le2 are the coil less the wire.
+     - ``make wiring``
+     - wiring at tt: S21 19.37 against 19.90 dB, NF 2.70 against 2.84 dB, S11 -14.3 against -11.2 dB with the estimates shorted
+   * - D4
+     - S21 peaked at 26.5 GHz at tt on the schematic, and the extracted capacitance pulled it to 22 GHz.
+     - margin on s21 at the channel edges
+     - Lsh, Lt, Lc, Cs, C1, Co, Rt, Rc, Le1 and Le2 retuned on the extracted core; ``sparam`` prints S21 at 26.5 and 29.5 GHz and the peak frequency.
+     - ``sparam`` figures s21_lo_db, s21_hi_db, s21_peak_ghz
+     - peak at 27.54 GHz at tt; 18.77, 19.37 and 18.27 dB at 26.5, 28 and 29.5 GHz
+   * - D5
+     - The supply current with en low had no row, so a leak would pass.
+     - power-down unverified
+     - Own row supply_off at most 12 uA. The bench keeps drawing the 10 uA reference through the gate pull-up with en low, and 2 uA covers leakage, which reads at most 0.28 uA above the reference.
+     - ``bias`` row supply_off at every corner
+     - 10.11 to 10.28 uA (ff_hot)
+   * - D6
+     - CF was set on the schematic, while the routing adds coupling from each collector to both bases.
+     - margin on k_dm, mu_dm and neutralization
+     - The sweep on the extracted core puts least S12 at 26.7 fF in stage 1 and 13.8 fF in stage 2. The extracted routing adds 0.95 fF along each stage-1 side and 1.53 fF across, and 0.77 to 0.82 fF along and 1.04 to 1.22 fF across in stage 2, so the extracted Cbc plus routing is 28.2 fF (stage 1) and 14.9 fF (stage 2). CF is drawn 23 % under least S12 after L2.
+     - ``neutralization`` on the extracted core
+     - over-neutralization margin 24.5 % (ff_cold), under 62.5 % (ff_hot); the drawn CF sits 21 to 26 % under least S12 at every corner
+   * - E1
+     - Rfeed2 must hold vce at ff_cold with code 0 and keep the stage-2 collector-base junction reverse-biased at ss_cold with code 7.
+     - vce_max, or stage 2 saturating
+     - Rfeed2 kept at 55 ohm and the stage-2 collector load cut (L3). The p1db bench prints each stage's least collector-base voltage. At ss_cold with code 7 the junction sits 56 mV forward at idle, so that budget is missed, but the input compression point moves by only 0.43 dB from code 4 while the gain rises 0.9 dB, so stage 2 does not saturate there. No margin is left to raise Vc2 without passing 1.5 V at ff_cold with code 0.
+     - ``p1db`` figures vcb_min and vcb_idle; crossings
+     - crossings: vce_max 1.449 V at ff_cold code 0; vcb_idle2 -0.056 V at ss_cold code 7
+   * - E4
+     - A mirrored ABBA row swaps nothing, so the CF routes can't be mirror images.
+     - margin on k_dm and mu_dm
+     - ABAB over BABA in four rows, a ring of dummy units, both CF on the row-2/3 boundary with mirrored routes of the same layers and lengths.
+     - ``layout/lna_core.py``; ``signoff/lna_core.toml``
+     - extracted p and n wiring agree within 1 to 5 %; stage-2 cross coupling differs by 0.18 fF between sides. The neutralization bench drives both sides together and does not report them apart
+   * - L1
+     - The drawn emitter wiring (about 32 fF a side in differential mode) resonates Le1 near 100 GHz, where the series-only coil gives the input a negative resistance; mu_dm_high read -1.07 at ff_cold.
+     - misses mu_dm_high
+     - Le1 held at 45 pH of coil and a 200 ohm rppd across each Le1 coil, for 0.03 dB of NF.
+     - rows mu_dm_high and k_dm_high
+     - mu_dm_high 1.063 (ss_cold), 1.058 at the crossings
+   * - L2
+     - With CF at least S12, cap wcs against hbt bcs over-neutralizes and S11 reads -7.35 dB at that crossing.
+     - misses s11 at a crossing
+     - CF drawn 23 % under least S12, in three recorded attempts (-7.35, -8.57 and -10.27 dB).
+     - crossings
+     - crossings: s11 -10.27 dB at ff_hot_rc_wcs and -10.07 dB at ss_cold_rc_bcs
+   * - L3
+     - A 60 fF output series capacitor stepped 50 ohm up to about 230 ohm at each stage-2 collector, so vce reached 1.49 V at ff_cold.
+     - misses vce_max
+     - Series capacitor 110 fF, which steps up to about 100 ohm, and the match retuned.
+     - ``p1db`` row vce_max
+     - 1.416 V (ff_hot); crossings 1.449 V at ff_cold code 0

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, and is recorded with what was and was not run. Each section says which netlist it ran on. All but the last crossing section are on the schematic.
+Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, and is recorded with what was and was not run. Each section says which netlist it ran on. The trim extremes and the first crossing section are on the schematic, the rest on the extracted core.
 
 ## Trim extremes of the whole amplifier
 
