@@ -17,4 +17,4 @@ The ports of every block are those of the architecture's table. The contents dif
 - Each Le1 coil has a 200 ohm rppd across it, which damps the emitter node above 60 GHz (see the design failure notes).
 - The output series capacitor is 110 fF, not about 75 fF, so that the stage-2 collector sees about 100 ohm and vce stays under 1.5 V at ff_cold.
 - C2 of the tap stays at 6 fF. The stage-2 input and its drawn wiring form nearly all of the shunt arm.
-- CF is set from the neutralization sweep on the extracted core, at the value of least S12 (26.7 fF in stage 1, 13.8 fF in stage 2).
+- CF is set from the neutralization sweep on the extracted core, 23 % under the value of least S12 (26.7 fF in stage 1, 13.8 fF in stage 2), so 20.5 and 10.6 fF. At least S12 the passives-against-transistors crossing with cap wcs missed S11 (see the design failure notes).

@@ -40,13 +40,13 @@
 
 - What failed: the first sparam run on the extracted core at tt read S21 9.9 dB at 28 GHz, a peak at 22 GHz and S11 of -3.5 dB.
 - Cause: the drawn core carries 470 fF of wiring, eight to ten times the estimated wire loads. Each stage-1 base has about 56 fF, each stage-1 collector and emitter about 49 fF, counting the coupling to the other side, which doubles in differential mode.
-- Fix: Lsh, Lt, Lc, Cs, C1, Co, Rt, Rc, Le1 and Le2 retuned on the extracted core with the wiring inductance estimates in place. S21 now peaks at 27.7 GHz at tt, with 19.1 and 18.8 dB at the channel edges beside 20.0 dB at 28 GHz.
+- Fix: Lsh, Lt, Lc, Cs, C1, Co, Rt, Rc, Le1 and Le2 retuned on the extracted core with the wiring inductance estimates in place. S21 now peaks at 27.5 GHz at tt, with 18.8 and 18.3 dB at the channel edges beside 19.4 dB at 28 GHz.
 
 ## Differential input turns negative near 100 GHz
 
 - What failed: during the retune, every point with Le1 above about 47 pH of coil read mu_dm_high of -1.06 with the series-only coil form at tt, and the first retuned design read -1.07 at ff_cold. |Sdd11| crossed 1 at 97 GHz.
 - Cause: the drawn emitter wiring (7.6 fF to ground and 12 fF to the other emitter, so about 32 fF a side in differential mode) with Le1 makes the emitter impedance capacitive near 100 GHz, which gives the degenerated pair a negative input resistance. The series-only coil form has almost no loss there.
-- Fix: Le1 held at 45 pH of coil (57 pH with the wire) and a 200 ohm rppd across each Le1 coil. mu_dm_high is 1.063 at tt and 1.07 at ff_cold, and the resistor adds 0.03 dB of NF at tt (2.82 to 2.85 dB).
+- Fix: Le1 held at 45 pH of coil (57 pH with the wire) and a 200 ohm rppd across each Le1 coil. In the final sign-off run mu_dm_high is 1.068 at tt and 1.063 at its least (ss_cold). The resistor added 0.03 dB of NF at tt when it went in (2.82 to 2.85 dB).
 
 ## Stage 2 swinging into saturation at ff_cold
 
@@ -59,3 +59,15 @@
 - What failed: once lna.toml gave lna_core its layout key, the planted CF fault (a stage-1 CF returned to its own base in the lna_stage1 schematic) was no longer caught by the s21 row.
 - Cause: every bench now simulates the core from its Magic extraction, so a patch to the stage schematic changes nothing that is simulated.
 - Fix: the same slip is planted in signoff/lna_core.toml, where LVS of the drawn core against the schematic catches it. The circuit fault of lna.toml is now a slip in the interstage tank, which is still schematic, caught by the s21 row.
+
+## S11 missed at the cap-wcs crossing
+
+- What failed: `make crossings` on the extracted core read S11 of -7.35 dB at ff_hot_rc_wcs (mos ff, hbt bcs, res and cap wcs, 85 C, 1.26 V) with CF at the value of least S12.
+- Cause: cap_cmim at wcs against Cbc at bcs puts CF/Cbc near 1.2, which over-neutralizes both pairs and moves the stage-1 input conductance. A copy of the deck with the cap section at bcs read -13.2 dB.
+- Fix: CF drawn 23 % under least S12, after a first move of 12 % still read -8.57 dB. Lt went from 300 to 285 pH to keep the peak in band. The crossing now reads -10.27 dB, and the opposite crossing (ss_cold_rc_bcs) -10.07 dB.
+
+## Neutralization sweep found no onset for stage 2
+
+- What failed: the first sign-off run with CF under least S12 reported no value for the neutralization rows at ss_hot. The post script found no over-neutralization onset in stage 2 up to +150 % of its CF.
+- Cause: the sweep is relative to the nominal CF, which had moved 23 % down, while the stage-2 onset sits about 100 % above least S12 at ss_hot.
+- Fix: the sweep runs to +200 % of the nominal CF. The stage-2 onset at ss_hot is found at 103 % above least S12.
