@@ -154,13 +154,13 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 
 | bench | deck | figures |
 |---|---|---|
-| `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, K and mu in both modes, 1 to 100 GHz, both coil forms |
+| `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes, 1 to 100 GHz, both coil forms |
 | `noise` | `benches/noise.sp`, `scripts/noise_post.py` | NF at 28 GHz with the source held at 290 K |
-| `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from 16 single-tone transients, highest Vce up to it |
+| `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from 16 single-tone transients, highest Vce and each stage's least collector-base voltage up to it |
 | `function` | `benches/function.sp`, `scripts/function_post.py` | gain of a 28 GHz tone 1 us after enable, idle power |
 | `neutralization` | `benches/neutralization.sp`, `scripts/neutral_post.py` | CF margins of both pairs against negative input conductance |
 | `kick` | `benches/kick.sp`, `scripts/kick_post.py` | decay of the ring after a current kick in both modes |
-| `bias` | `benches/bias.sp` | lna_bias settling from enable, with stand-in stages |
+| `bias` | `benches/bias.sp` | lna_bias settling from enable and the supply current with en low, with stand-in stages |
 | `coil` | `benches/coil.sp` | differential and single-ended Q of both coil forms at 28 GHz |
 
 Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the coil Q, and stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit). `lna.toml` gives `lna_core` its layout key, so every bench simulates the core from Magic's extraction. One planted fault (the n-side tap capacitor taken to the p-side stage-2 base) must fail the s21 row.
