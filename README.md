@@ -182,4 +182,4 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 ## CI time
 
-`.ci/run` on a clean clone took 84 to 135 s in four runs on this machine's 8 cores before the core was drawn (pytest 20 to 36 s, `signoff run` 60 to 95 s), with 8 to 12 CPU minutes in all. On this revision `make test` took 141 s and 13 CPU minutes, of which the core's GDS and its sign-off take 12 s. On a 2-core machine we expect about four times the sign-off part.
+`.ci/run` on a clean clone with an empty HOME took 272 s on this machine's 8 cores on this revision (pytest 27 s, the core's GDS and `signoff run signoff/lna_core.toml` about 15 s, `signoff run signoff/lna.toml` about 230 s), with 23 CPU minutes in all. Before the core was drawn it took 84 to 135 s. On a 2-core machine we expect about four times the sign-off part, near 16 minutes.
