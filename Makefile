@@ -53,7 +53,7 @@ corners:
 # CROSSINGS
 # Each bench once at the crossings of the specification's ranges and the trim extremes, outside CI.
 .PHONY: crossings
-crossings: setup
+crossings: setup gds
 	tclsh scripts/crossings.tcl build/crossings
 
 clean:

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require fileutil
+source [file join [file dirname [info script]] sim_runs.tcl]
 
 set config signoff/lna.toml
 set out [lindex $argv 0]
@@ -117,34 +118,11 @@ proc drain {} {
     if {$::running} { vwait ::idle }
 }
 
-# FIGURES
-# Every "name = number" line of the ngspice and post logs, as signoff reads them.
-proc figures {folder} {
-    set values {}
-    foreach log {run.log post.log} {
-        if {![file exists $folder/$log]} { continue }
-        foreach line [split [fileutil::cat $folder/$log] \n] {
-            if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
-                dict set values $name $value
-            }
-        }
-    }
-    return $values
-}
-
 proc check_run {key folder status} {
     set problems {}
     if {$status != 0} { lappend problems "exit code $status" }
-    foreach log {run.log post.log} {
-        if {[file exists $folder/$log]} {
-            foreach line [split [fileutil::cat $folder/$log] \n] {
-                if {[regexp -nocase {error|timestep too small|aborted} $line]} {
-                    lappend problems "$log: [string range [string trim $line] 0 120]"
-                }
-            }
-        }
-    }
-    set values [figures $folder]
+    lappend problems {*}[log_problems $folder]
+    set values [folder_figures $folder]
     foreach name [bench_figures [lindex $key 1]] {
         if {![dict exists $values $name]} { lappend problems "no figure $name" }
     }
@@ -213,10 +191,7 @@ proc crossing {name bench code} {
         file copy $template/cells.spice $folder/
         file copy build/signoff/lna.sim.$bench/spice/.spiceinit $folder/
         set run "cd $folder && SPICE_USERINIT_DIR=. PDK=ihp-sg13g2 stdbuf -oL ngspice -b run.sp > run.log 2>&1"
-        set post ""
-        if {[file exists $template/post.log.cmd]} {
-            regexp {\-c '(.*)'\s*$} [fileutil::cat $template/post.log.cmd] -> post
-        }
+        set post [post_command $template]
         set commands [list $run]
         if {$post ne ""} { lappend commands "SIGNOFF_DIR=[file normalize $folder] bash -e -o pipefail -c '$post' > $folder/post.log 2>&1" }
         fileutil::writeFile $folder/run.cmd [join $commands \n]\n

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require fileutil
+source [file join [file dirname [info script]] sim_runs.tcl]
 
 set config signoff/lna.toml
 set out [lindex $argv 0]
@@ -14,14 +15,17 @@ set out [file normalize $out]
 # The deck that signoff writes at tt, as it stands and with every wiring inductance of lna
 # shorted by a 0 V source, each run by ngspice and the bench's post script.
 proc run_pair {bench} {
-    global config out env
+    global config out
     if {[catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} message]} {
         puts stderr "wiring_compare: signoff sim $bench failed: $message"
         exit 1
     }
     set source build/signoff/lna.sim.$bench/spec/$bench/tt
-    set post [string trim [fileutil::cat $source/post.log.cmd]]
-    regsub {^cd \S+ && } $post {} post
+    set post [post_command $source]
+    if {$post eq ""} {
+        puts stderr "wiring_compare: bench $bench has no post command"
+        exit 1
+    }
     set result {}
     foreach variant {with without} {
         set folder $out/$bench/$variant
@@ -42,17 +46,16 @@ proc run_pair {bench} {
             puts stderr "wiring_compare: ngspice $bench $variant failed: $message"
             exit 1
         }
-        if {[regexp -nocase -line {^.*error.*$} [fileutil::cat $folder/run.log] line]} {
-            puts stderr "wiring_compare: $bench $variant: $line"
+        if {[catch {exec env SIGNOFF_DIR=$folder bash -e -o pipefail -c $post > $folder/post.log 2>@1} message]} {
+            puts stderr "wiring_compare: post of $bench $variant failed: $message"
             exit 1
         }
-        set env(SIGNOFF_DIR) $folder
-        if {[catch {exec bash -e -o pipefail -c $post 2>@1} figures]} {
-            puts stderr "wiring_compare: post of $bench $variant failed: $figures"
+        set problems [log_problems $folder]
+        if {$problems ne {}} {
+            puts stderr "wiring_compare: $bench $variant: [join $problems {; }]"
             exit 1
         }
-        fileutil::writeFile $folder/post.log $figures
-        foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $figures] {
+        dict for {name value} [folder_figures $folder] {
             dict set result $name $variant $value
         }
     }

@@ -122,6 +122,8 @@ S12 rose because CF is now drawn 23 % under the value of least S12 (see the desi
 | south, emitter coils and bias block | e1p, e1n, ir1, ir2, e2p, e2n |
 | ptap ring | gnd |
 
+The figures below come from Magic's extraction of the core. The cell size, total wiring and stage currents are from `signoff run signoff/lna_core.toml` of this revision. The wiring on each node was read from the extracted netlist of the first drawn revision (8ab41aa), before CF was resized by a few femtofarads.
+
 | figure of the drawn core | value |
 |---|---|
 | cell | 159.07 x 44.70 um |
