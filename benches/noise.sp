@@ -21,7 +21,7 @@ rln outn 0 50 noisy=0
 set wr_vecnames
 set wr_singlescale
 option numdgt=10
-noise v(outp,outn) vs lin 5 27e9 29e9
+noise v(outp,outn) vs lin 33 20e9 36e9
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
