@@ -6,7 +6,7 @@ BENCHES := sparam noise p1db function neutralization kick bias coil trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff gds layout-png coil corners results clean
+.PHONY: setup tt test pytest signoff gds layout-png coil corners results plots plots-step datasheet-table clean
 
 # SET-UP
 setup:
@@ -69,3 +69,16 @@ results:
 .PHONY: wiring
 wiring: setup gds
 	tclsh scripts/wiring_compare.tcl build/wiring
+
+# DATASHEET
+# Plots and the datasheet's table from the last sign-off run of each configuration.
+RUN_DIR ?= build/signoff/lna/spec
+STEP_DIR ?= build/signoff/lna_step/spec/step_sparam/tt
+plots:
+	$(PYTHON) scripts/plots.py lna $(RUN_DIR) doc/plots
+
+plots-step:
+	$(PYTHON) scripts/plots.py steps $(STEP_DIR) doc/plots/gain_steps.png
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl doc/datasheet.md signoff/lna.toml --if-run signoff/lna_step.toml

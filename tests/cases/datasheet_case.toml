@@ -1,0 +1,32 @@
+include = "signoff/datasheet_case.limits.toml"
+
+[library]
+cells = ["bias"]
+schematic = "design/{cell}.spice"
+
+[[cell]]
+name = "core"
+layout = "build/gds/core.gds"
+
+[[bench]]
+name = "amp"
+deck = "benches/amp.sp"
+
+[[bench]]
+name = "bias"
+deck = "benches/bias.sp"
+
+[[spec]]
+name = "settle"
+figure = "bias.t_settle_us"
+max = 1
+unit = "us"
+about = "settling after enable"
+
+[[spec]]
+name = "q"
+figure = "bias.q"
+min = 14.85
+max = 15.15
+about = "coil Q"
+corners = ["tt"]
