@@ -217,4 +217,4 @@ set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[
 set channel [open $doc w]
 puts -nonewline $channel $text
 close $channel
-puts "datasheet_table: wrote $tables tables into $doc"
+puts "datasheet_table: $doc updated with $tables configuration table(s)"

@@ -209,6 +209,10 @@ The match is tuned with the estimates in place, so shorting them moves S11 most.
 
 A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open circuit gave 1.83 nV/sqrt(Hz), against 1.82 nV/sqrt(Hz) for 4kTR at 27 C, so the kit's r3_cmc poly resistors make thermal noise in ngspice.
 
+## Noise sweep widened for the datasheet
+
+The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which sweeps 20 to 36 GHz in 33 points so that the datasheet can plot NF across the band. 28 GHz stays on the grid. We ran `signoff sim signoff/lna.toml noise --corner tt --samples 0` on the extracted core after the change and read nf_db = 2.704168196 dB, the figure of the sign-off run before it to all ten digits. The next `signoff run signoff/lna.toml` (revision 5c38447) read the same nf at all five corners as the run before the change.
+
 ## Not run yet
 
 - `coil` at the crossings, since the lumped coil has no corner dependence.
