@@ -124,7 +124,14 @@ def save(figure, path):
 # S-PARAMETERS
 
 def load_sparam(run_dir):
-    return {corner: differential(run_file(run_dir, "sparam", corner, "sparam_two.txt")) for corner in CORNERS}
+    data = {}
+    for corner in CORNERS:
+        path = run_file(run_dir, "sparam", corner, "sparam_two.txt")
+        data[corner] = differential(path)
+        freq = data[corner][0]
+        if freq[0] > ZOOM[0] * (1 + rf.REL_EDGE) or freq[-1] < ZOOM[1] * (1 - rf.REL_EDGE):
+            raise rf.MeasureError(f"{path}: the S-parameter plot needs 20 to 36 GHz, data covers {freq[0]:g} to {freq[-1]:g}")
+    return data
 
 
 def draw_sparam(data, limits, run, path):

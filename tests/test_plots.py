@@ -1,3 +1,4 @@
+import math
 import shutil
 import struct
 
@@ -6,7 +7,7 @@ import pytest
 
 import plots
 import rfmeas as rf
-from conftest import CASES, assert_fails, run_script, write_sparam4
+from conftest import CASES, assert_fails, figures, run_script, write_sparam4, write_wrdata
 
 STEPS = CASES / "gain_steps"
 FREQ = np.array([20e9, 24e9, 28e9, 32e9, 36e9])
@@ -98,3 +99,112 @@ def test_empty_run_folder(tmp_path):
     out = tmp_path / "plots"
     assert_fails(run_script("plots.py", "lna", tmp_path, out), "sparam_two.txt", "missing")
     assert not out.exists()
+
+
+def test_step_title():
+    assert plots.step_title("build/signoff/lna_step/spec/step_sparam/ss_hot") == \
+        "Gain steps at ss_hot (signoff run signoff/lna_step.toml, bench step_sparam)"
+    assert plots.step_title("tests/cases/gain_steps") == "Gain steps (tests/cases/gain_steps)"
+
+
+# SYNTHETIC RUN FOLDER
+
+F_TONE = 28e9
+COMPRESS_V = 0.3  # output amplitude where tanh compression sets in
+
+
+def write_p1db_level(path, pav, gain):
+    # vout is a tanh of the scaled source, so the fundamental compresses with drive.
+    amp = math.sqrt(800 * pav)
+    time = np.arange(0, 24 / F_TONE, 1 / (32 * F_TONE))
+    vs = amp * np.sin(2 * math.pi * F_TONE * time)
+    vout = COMPRESS_V * np.tanh(gain * vs / 2 / COMPRESS_V)
+    write_wrdata(path, "time", time, [("vs", vs), ("vout", vout), ("vce1p", 1.0 + 0 * time)])
+
+
+def write_run(folder, corners=plots.CORNERS):
+    freq = np.linspace(1e9, 100e9, 199)
+    for number, corner in enumerate(corners):
+        bench = folder / "sparam" / corner
+        bench.mkdir(parents=True)
+        smm = np.zeros((len(freq), 4, 4), dtype=complex)
+        smm[:, 0, 0] = smm[:, 1, 1] = smm[:, 2, 2] = smm[:, 3, 3] = 0.2
+        smm[:, 1, 0] = smm[:, 3, 2] = 5.0 + number
+        smm[:, 0, 1] = smm[:, 2, 3] = 0.01
+        s = rf.MIXED.T @ smm @ rf.MIXED
+        write_sparam4(bench / "sparam_two.txt", freq, s)
+        write_sparam4(bench / "sparam_series.txt", freq, s)
+
+        bench = folder / "noise" / corner
+        bench.mkdir(parents=True)
+        noise_freq = np.linspace(20e9, 36e9, 33)
+        inoise = np.full(len(noise_freq), math.sqrt(2 * 4 * rf.BOLTZMANN * 290 * 100))
+        write_wrdata(bench / "noise.txt", "frequency", noise_freq, [("inoise_spectrum", inoise), ("onoise_spectrum", inoise)])
+
+        bench = folder / "p1db" / corner
+        bench.mkdir(parents=True)
+        for level in range(plots.P1DB_LEVELS):
+            write_p1db_level(bench / f"p1db_{level}.txt", 1e-3 * 10 ** ((-40 + 2 * level) / 10), 8.0 + number)
+
+        bench = folder / "trim" / corner
+        bench.mkdir(parents=True)
+        lines = []
+        for code in plots.TRIM_CODES:
+            share = (12 + code) / 16
+            lines += [f"i_stage1_ma_code{code} = {3 * share}", f"i_stage2_ma_code{code} = {4 * share}",
+                      f"i_vdd_ma_code{code} = {7.4 * share}"]
+        lines += ["t_settle1_us_code4 = 0.36", "t_settle2_us_code4 = 0.37"]
+        (bench / "run.log").write_text("\n".join(lines) + "\n")
+        time = np.linspace(0, 2e-6, 201)
+        rise = 1 - np.exp(-np.maximum(time - plots.ENABLE_AT, 0) / 80e-9)
+        write_wrdata(bench / "trim_settle_code4.txt", "time", time, [("i_stage1", 3e-3 * rise), ("i_stage2", 4e-3 * rise)])
+
+
+def test_run_folder_plots(tmp_path):
+    run = tmp_path / "spec"
+    write_run(run)
+    out = tmp_path / "plots"
+    result = run_script("plots.py", "lna", run, out)
+    assert result.returncode == 0, result.stderr
+    for name in ("sparam", "nf", "p1db", "stability", "trim", "settle"):
+        assert png_size(out / f"{name}.png") == (800, 500)
+        assert (out / f"{name}.png").stat().st_size < 100_000
+
+
+def test_run_folder_figures(tmp_path):
+    write_run(tmp_path)
+    curves = plots.load_noise(str(tmp_path))
+    assert curves["tt"][1] == pytest.approx(np.full(33, 10 * math.log10(2)), abs=1e-9)
+    sparam = plots.load_sparam(str(tmp_path))
+    assert rf.to_db(sparam["ss_cold"][1][:, 1, 0]) == pytest.approx(np.full(199, 20 * math.log10(6.0)))
+    # IP1dB agrees with the sign-off post script on the same files, and differs by corner.
+    p1db = plots.load_p1db(str(tmp_path))
+    files = [tmp_path / "p1db" / "ff_hot" / f"p1db_{level}.txt" for level in range(plots.P1DB_LEVELS)]
+    post = figures(run_script("p1db_post.py", *files))
+    assert p1db["ff_hot"][2] == pytest.approx(post["ip1db_dbm"], abs=1e-6)
+    assert p1db["tt"][2] > p1db["ff_hot"][2] + 1
+    trim = plots.load_trim(str(tmp_path))
+    assert trim["tt"]["i_vdd_ma"] == pytest.approx(7.4 * (12 + np.arange(8)) / 16)
+
+
+@pytest.mark.parametrize("remove, words", [
+    ("noise/ss_hot/noise.txt", ("noise.txt", "missing")),
+    ("p1db/ff_cold/p1db_15.txt", ("p1db_15.txt", "missing")),
+    ("sparam/tt/sparam_series.txt", ("sparam_series.txt", "missing")),
+    ("trim/ss_cold/trim_settle_code4.txt", ("trim_settle_code4.txt", "missing")),
+])
+def test_run_folder_missing_file(tmp_path, remove, words):
+    run = tmp_path / "spec"
+    write_run(run)
+    (run / remove).unlink()
+    out = tmp_path / "plots"
+    assert_fails(run_script("plots.py", "lna", run, out), *words)
+    assert not out.exists()
+
+
+def test_run_folder_trim_log_short(tmp_path):
+    run = tmp_path / "spec"
+    write_run(run)
+    log = run / "trim" / "ff_hot" / "run.log"
+    log.write_text(log.read_text().replace("i_vdd_ma_code7 =", "i_vdd_ma_code7 :"))
+    assert_fails(run_script("plots.py", "lna", run, tmp_path / "plots"), "run.log", "i_vdd_ma_code7")
