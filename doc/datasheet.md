@@ -192,11 +192,11 @@ Each time is the slower of the two stages, from a supply that ramps up with en l
 
 ## Behavioural model
 
-Placeholder: the Verilog-A model's figures and their agreement with the transistors go here.
+Placeholder. The figures of the Verilog-A model and its agreement with the transistors go here.
 
 ## Gain steps
 
-Placeholder: the gain-step variant's steps, insertion phase and figures at each state go here (`make plots-step`).
+Placeholder. The steps of the gain-step variant, their insertion phase and the figures of each state go here, with the plot of `make plots-step`.
 
 ## Not simulated
 
