@@ -2,11 +2,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
-BENCHES := sparam noise p1db function neutralization kick bias coil
+BENCHES := sparam noise p1db function neutralization kick bias coil model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff gds layout-png coil corners results clean
+.PHONY: setup tt test pytest signoff gds model layout-png coil corners results clean
 
 # SET-UP
 setup:
@@ -14,7 +14,7 @@ setup:
 
 # MAIN JOB
 # Every bench once at the typical corner, without mismatch samples.
-tt: setup
+tt: setup gds model
 	@$(MAKE) --no-print-directory corners CORNERS=tt
 
 # TESTS
@@ -23,7 +23,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: gds
+signoff: gds model
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
@@ -32,6 +32,14 @@ signoff: gds
 # The core is drawn by one script with the kit's PCells, run by KLayout's Python.
 gds:
 	$(PYTHON_EXE) layout/lna_core.py $(GDS)
+
+# MODEL
+# OpenVAF compiles the behavioural model; the model bench of lna.toml loads it.
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py $(GDS) doc/lna_core.png
@@ -69,3 +77,14 @@ results:
 .PHONY: wiring
 wiring: setup gds
 	tclsh scripts/wiring_compare.tcl build/wiring
+
+# MODEL RECORDS
+# Long records on the Verilog-A model, outside CI, with the parameters of the last
+# sign-off or signoff sim run of the model bench at CORNER.
+CORNER ?= tt
+.PHONY: model-sweep model-twotone
+model-sweep: model
+	$(PYTHON) scripts/model_records.py sweep --corner $(CORNER)
+
+model-twotone: model
+	$(PYTHON) scripts/model_records.py twotone --corner $(CORNER)

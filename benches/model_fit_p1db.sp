@@ -1,0 +1,42 @@
+lna transistors, input 1 dB compression for the model bench
+* The model bench fills in the @...@ fields and runs this deck once a corner.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/design/lna.spice
+.param amp=0
+
+* DUT
+xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
+
+.include @ROOT@/benches/lna_pins.inc
+
+* SOURCE AND LOAD
+* amp is the differential EMF, as in the p1db bench.
+vsp sp 0 dc 0 sin(0 {amp/2} 28e9)
+vsn sn 0 dc 0 sin(0 {-amp/2} 28e9)
+rsp sp inp 50
+rsn sn inn 50
+rlp outp 0 50
+rln outn 0 50
+
+.options method=gear
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=8
+save sp sn outp outn
+
+* DRIVE SWEEP
+let k = 0
+foreach a @DRIVES@
+  alterparam amp = $a
+  reset
+  tran 0.5p 1.2n 0 0.5p
+  let vs = v(sp) - v(sn)
+  let vout = v(outp) - v(outn)
+  set level = $&k
+  wrdata fit_p1db_{$level}.txt vs vout
+  let k = k + 1
+end
+.endc
+.end

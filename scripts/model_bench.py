@@ -1,0 +1,248 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import lna_model as lm
+import rfmeas as rf
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "lna.osdi"
+TWO_TONE_DBM = (-42.0, -36.0)  # available power a tone
+REFERENCE_DBM = -40.0
+SWEEP_STEP_DB = 2.0
+SWEEP_START_DB = -4.0  # first guess of IP1dB against the transistors' low-drive IIP3
+SWEEP_WIDENINGS = 3
+MODEL_SWEEP_DBM = np.arange(-36.0, -3.0, 1.0)
+
+
+# DECKS AND RUNS
+
+def emf(pav_dbm):
+    # differential EMF amplitude behind 100 ohm for an available power
+    return math.sqrt(8 * lm.Z0 * 1e-3 * 10 ** (pav_dbm / 10))
+
+
+def fill(template, folder, name, fields):
+    text = (ROOT / "benches" / template).read_text()
+    for key, value in fields.items():
+        token = f"@{key}@"
+        if token not in text:
+            raise rf.MeasureError(f"benches/{template}: no field {token}")
+        text = text.replace(token, str(value))
+    left = re.search(r"@[A-Z]+@", text)
+    if left:
+        raise rf.MeasureError(f"benches/{template}: field {left.group(0)} not filled")
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def ngspice(deck, env=None):
+    program = shutil.which("ngspice")
+    if program is None:
+        raise rf.MeasureError("ngspice is not on PATH")
+    run = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=env, capture_output=True, text=True)
+    log = deck.with_suffix(".log")
+    log.write_text(run.stdout + run.stderr)
+    bad = [line for line in (run.stdout + run.stderr).splitlines() if "error" in line.lower()]
+    if run.returncode != 0 or bad:
+        first = bad[0].strip() if bad else f"exit code {run.returncode}"
+        raise rf.MeasureError(f"{deck.name}: ngspice failed ({first}), see {log}")
+
+
+def drives(levels_dbm):
+    return " ".join(f"{emf(level):.8g}" for level in levels_dbm)
+
+
+# TRANSISTOR FIGURES
+
+def transistor_sparams(folder):
+    table, s = rf.read_sparam4(folder / "fit_sp.txt")
+    sdd, _ = rf.mixed_mode(s)
+    return table.x, sdd
+
+
+def noise_figure_db(path, f, s21):
+    table = rf.read_wrdata(path, ("frequency",))
+    onoise = table.real("onoise_spectrum")
+    if len(table.x) != len(f) or np.any(np.abs(table.x - f) > rf.REL_EDGE * f):
+        raise rf.MeasureError(f"{table.path}: frequencies differ from the S-parameter run")
+    if np.any(onoise <= 0):
+        raise rf.MeasureError(f"{table.path}: onoise_spectrum is not positive")
+    factor = lm.noise_figure_from_output(onoise, s21)
+    return 10 * math.log10(rf.value_at(table, factor, lm.F0, "nf"))
+
+
+def gain_from_sparams(f, sdd):
+    # vout/vin across the ports with the output into Z0, from the Y-parameters
+    y = lm.s_to_y(sdd)
+    gv = -y[:, 1, 0] / (y[:, 1, 1] + lm.Y0)
+    return lambda point: lm.y21_at(f, gv, point)
+
+
+def single_tone_gain(path, amplitude):
+    table = rf.read_wrdata(path, ("time",))
+    periods = 20
+    vout = rf.fundamental(table.x, table.real("vout"), lm.F0, periods, f"{table.path}: vout")
+    if "vs" in table.names:
+        vs = rf.fundamental(table.x, table.real("vs"), lm.F0, periods, f"{table.path}: vs")
+        if abs(abs(vs) - amplitude) > 1e-3 * amplitude:
+            raise rf.MeasureError(f"{table.path}: source amplitude {abs(vs):g}, expected {amplitude:g}")
+    available, output = rf.tone_powers(amplitude, vout, lm.Z0, lm.Z0)
+    if output <= 0:
+        raise rf.MeasureError(f"{table.path}: no tone at the output")
+    return 10 * math.log10(output / available)
+
+
+def compression(levels_dbm, gains_db):
+    # 1 dB point, with at least one sweep level under it besides the reference
+    ip1db, index = rf.compression_point(np.asarray(levels_dbm), np.asarray(gains_db))
+    if index < 2:
+        raise rf.MeasureError(f"gain is already {gains_db[0] - gains_db[1]:.2f} dB down at the lowest sweep level "
+                              f"{levels_dbm[1]:.1f} dBm")
+    return ip1db
+
+
+def transistor_p1db(folder, fields, start_dbm):
+    # Four levels round the first guess, widened two levels at a time until the 1 dB point is inside.
+    gains = {}
+    todo = [REFERENCE_DBM] + [start_dbm + step * SWEEP_STEP_DB for step in (-1.5, -0.5, 0.5, 1.5)]
+    for widening in range(SWEEP_WIDENINGS + 1):
+        deck = fill("model_fit_p1db.sp", folder, f"fit_p1db_{widening}.sp", dict(fields, DRIVES=drives(todo)))
+        ngspice(deck)
+        for index, level in enumerate(todo):
+            path = folder / f"fit_p1db_{index}.txt"
+            gains[level] = single_tone_gain(path, emf(level))
+            path.rename(folder / f"fit_p1db_{level:+.2f}dbm.txt")
+        levels = sorted(gains)
+        drop = gains[REFERENCE_DBM] - np.array([gains[level] for level in levels[1:]])
+        if drop[0] >= 1:
+            todo = [levels[1] - SWEEP_STEP_DB, levels[1] - 2 * SWEEP_STEP_DB]
+        elif drop[-1] < 1:
+            todo = [levels[-1] + SWEEP_STEP_DB, levels[-1] + 2 * SWEEP_STEP_DB]
+        else:
+            return compression(levels, [gains[level] for level in levels])
+    raise rf.MeasureError(f"no 1 dB point found from {sorted(gains)[1]:.1f} "
+                          f"to {max(gains):.1f} dBm")
+
+
+# MODEL RUN
+
+def run_model(folder, card, osdi=OSDI):
+    model_dir = Path(folder) / "model"
+    model_dir.mkdir(exist_ok=True)
+    if not Path(osdi).is_file():
+        raise rf.MeasureError(f"{osdi} missing: make model builds it")
+    # own start-up file: one thread and the compiled model, no kit
+    (model_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(osdi).resolve()}\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(model_dir))
+    deck = fill("model_run.sp", model_dir, "model_run.sp",
+                {"CARD": card, "DRIVES": drives(TWO_TONE_DBM), "SWEEP": drives([REFERENCE_DBM, *MODEL_SWEEP_DBM])})
+    ngspice(deck, env)
+    return model_dir
+
+
+def iip3_from(record, tone_dbm):
+    # input intercept from one two-tone drive, a tone's available power
+    return tone_dbm - record["im3_dbc"] / 2
+
+
+def fit_from_results(folder):
+    # The fit reads only the transistor run's files in the folder and writes model.inc there.
+    folder = Path(folder)
+    f, sdd = transistor_sparams(folder)
+    nf_db = noise_figure_db(folder / "fit_noise.txt", f, sdd[:, 1, 0])
+    gain_at = gain_from_sparams(f, sdd)
+    records = [lm.two_tone_a3(rf.read_wrdata(folder / f"fit_tt_{k}.txt", ("time",)), gain_at) for k in (0, 1)]
+    model, quality = lm.fit_linear(f, sdd)
+    vn2 = lm.fit_noise(model, nf_db)
+    a3, a3_spread_db = lm.fit_a3(records)
+    lm.tanh_limit(a3)
+    values = lm.va_parameters(model, vn2, a3)
+    card = folder / "model.inc"
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    card.write_text(f"* fitted by scripts/model_bench.py at corner {corner}\n" + lm.model_card(values))
+    fit = {"f": f, "sdd": sdd, "nf_db": nf_db, "records": records, "quality": quality, "a3": a3,
+           "a3_spread_db": a3_spread_db, "card": card, "values": values}
+    return fit
+
+
+def model_figures(model_dir, f):
+    model_dir = Path(model_dir)
+    table, s_model = rf.read_sparam4(model_dir / "model_sp.txt")
+    sdd, _ = rf.mixed_mode(s_model)
+    if len(table.x) != len(f) or np.any(np.abs(table.x - f) > rf.REL_EDGE * f):
+        raise rf.MeasureError(f"{table.path}: frequencies differ from the transistor run")
+    records = [lm.two_tone_a3(rf.read_wrdata(model_dir / f"model_tt_{k}.txt", ("time",)), gain_from_sparams(f, sdd))
+               for k in (0, 1)]
+    sweep = [REFERENCE_DBM, *MODEL_SWEEP_DBM]
+    gains = [single_tone_gain(model_dir / f"model_p1db_{k}.txt", emf(level)) for k, level in enumerate(sweep)]
+    return {"sdd": sdd, "nf_db": noise_figure_db(model_dir / "model_noise.txt", f, sdd[:, 1, 0]),
+            "records": records, "ip1db": compression(sweep, gains),
+            "iip3_estimate": iip3_from(records[0], TWO_TONE_DBM[0])}
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the Verilog-A model to the transistors and run it")
+    parser.add_argument("--header", help="corner header ($SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="cells of the bench ($SIGNOFF_NETLIST)")
+    parser.add_argument("--fit", metavar="FOLDER", help="only fit the transistor results already in FOLDER")
+    args = parser.parse_args()
+    if args.fit:
+        fit = fit_from_results(args.fit)
+        rf.print_figures([("a3_per_v2", fit["a3"]), ("nf_db", fit["nf_db"])])
+        return
+    if not args.header or not args.netlist:
+        parser.error("--header and --netlist are needed, or --fit")
+    if "SIGNOFF_DIR" not in os.environ:
+        parser.error("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            raise rf.MeasureError(f"{path} missing")
+    fields = {"HEADER": Path(args.header).resolve(), "NETLIST": Path(args.netlist).resolve(), "ROOT": ROOT}
+
+    # TRANSISTORS
+    deck = fill("model_fit.sp", folder, "fit.sp", dict(fields, DRIVES=drives(TWO_TONE_DBM)))
+    ngspice(deck)
+    fit = fit_from_results(folder)
+    iip3_transistors = iip3_from(fit["records"][0], TWO_TONE_DBM[0])
+    ip1db_transistors = transistor_p1db(folder, fields, iip3_transistors + SWEEP_START_DB)
+
+    # MODEL
+    f, sdd = fit["f"], fit["sdd"]
+    model = model_figures(run_model(folder, fit["card"]), f)
+    s21_db = rf.to_db(abs(lm.y21_at(f, sdd[:, 1, 0], lm.F0)))
+    s21_model_db = rf.to_db(abs(lm.y21_at(f, model["sdd"][:, 1, 0], lm.F0)))
+    rf.print_figures([
+        ("s21_error_db", abs(s21_model_db - s21_db)),
+        ("s21_model_db", s21_model_db),
+        ("s21_db", s21_db),
+        ("s11_model_db", rf.to_db(abs(lm.y21_at(f, model["sdd"][:, 0, 0], lm.F0)))),
+        ("s22_model_db", rf.to_db(abs(lm.y21_at(f, model["sdd"][:, 1, 1], lm.F0)))),
+        ("s21_channel_error_db", fit["quality"]["s21_channel_error_db"]),
+        ("s11_fit_error_db", fit["quality"]["s11_error_db"]),
+        ("s22_fit_error_db", fit["quality"]["s22_error_db"]),
+        ("nf_model_db", model["nf_db"]),
+        ("nf_db", fit["nf_db"]),
+        ("ip1db_model_dbm", model["ip1db"]),
+        ("ip1db_transistors_dbm", ip1db_transistors),
+        ("ip1db_margin_db", ip1db_transistors - model["ip1db"]),
+        ("a3_per_v2", fit["a3"]),
+        ("a3_spread_db", fit["a3_spread_db"]),
+        ("im3_dbc", fit["records"][0]["im3_dbc"]),
+        ("im3_model_dbc", model["records"][0]["im3_dbc"]),
+        ("iip3_estimate_dbm", model["iip3_estimate"]),
+    ])
+
+
+if __name__ == "__main__":
+    rf.run_main(main)

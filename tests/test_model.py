@@ -1,0 +1,195 @@
+import math
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import lna_model as lm
+import model_bench as mb
+import rfmeas as rf
+from conftest import CASES, ROOT, write_sparam4, write_wrdata
+
+F = np.linspace(20e9, 36e9, 161)
+
+# SYNTHETIC AMPLIFIER
+# Ports and gain of the model's own form, in the range the transistors gave at tt.
+PORT_IN = {"g": 1e-6, "c": 58e-15, "r1": 17.3, "f1": 22.0e9, "q1": 9.4, "r2": 159.0, "f2": 32.2e9, "q2": 1.9}
+PORT_OUT = {"g": 1e-6, "c": 34e-15, "r1": 44.6, "f1": 25.5e9, "q1": 5.9, "r2": 227.0, "f2": 30.6e9, "q2": 2.0}
+GAIN = {"gm": 1.35, "f1": 22.4e9, "q1": 8.4, "f2": 26.4e9, "q2": 5.8, "f3": 32.5e9, "q3": 3.4, "tap": 3e-12}
+NF_DB = 2.7
+A3 = -150.0  # 1/V^2
+
+
+def synthetic(gm=GAIN["gm"], tap=GAIN["tap"]):
+    gain = dict(GAIN, gm=gm, tap=tap)
+    return {"in": dict(PORT_IN), "out": dict(PORT_OUT), "gain": gain}
+
+
+def single_ended(sdd):
+    # matched common mode; S = M^T diag(Sdd, 0) M
+    smm = np.zeros((len(sdd), 4, 4), dtype=complex)
+    smm[:, :2, :2] = sdd
+    return rf.MIXED.T @ smm @ rf.MIXED
+
+
+def time_grid(duration, seed, step=0.5e-12):
+    # uneven steps, as a transient with step control gives
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.4, 1.6, int(duration / step * 1.2))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < duration], duration)
+
+
+def two_tone_wave(model, a3, pav_dbm, seed):
+    # port tones through a memoryless cubic, then the model's own vout/vin for each product
+    t = time_grid(1.5e-9, seed)
+    f1, f2 = lm.TONES
+    zin = 1 / lm.port_admittance(model["in"], np.array(lm.TONES))
+    ports = mb.emf(pav_dbm) * zin / (zin + lm.Z0)
+    p1, p2 = ports
+    products = {
+        f1: p1 + 0.75 * a3 * (abs(p1) ** 2 * p1 + 2 * abs(p2) ** 2 * p1),
+        f2: p2 + 0.75 * a3 * (abs(p2) ** 2 * p2 + 2 * abs(p1) ** 2 * p2),
+        2 * f1 - f2: 0.75 * a3 * p1 * p1 * np.conj(p2),
+        2 * f2 - f1: 0.75 * a3 * p2 * p2 * np.conj(p1),
+    }
+    vp = np.real(p1 * np.exp(2j * math.pi * f1 * t) + p2 * np.exp(2j * math.pi * f2 * t))
+    vout = np.zeros_like(t)
+    for freq, phasor in products.items():
+        vout += np.real(phasor * lm.voltage_gain(model, freq) * np.exp(2j * math.pi * freq * t))
+    return t, vp, vout
+
+
+def write_results(folder, model, a3=A3, nf_db=NF_DB):
+    sdd = lm.model_s(model, F)
+    write_sparam4(folder / "fit_sp.txt", F, single_ended(sdd))
+    onoise = np.sqrt((10 ** (nf_db / 10) - 1) * rf.BOLTZMANN * rf.T0 * lm.Z0 * np.abs(sdd[:, 1, 0]) ** 2)
+    write_wrdata(folder / "fit_noise.txt", "frequency", F, [("onoise_spectrum", onoise)])
+    for k, level in enumerate(mb.TWO_TONE_DBM):
+        t, vp, vout = two_tone_wave(model, a3, level, seed=k)
+        write_wrdata(folder / f"fit_tt_{k}.txt", "time", t, [("vp", vp), ("vout", vout)])
+    return sdd
+
+
+def s21_at_f0(model):
+    return complex(lm.model_s(model, lm.F0)[1, 0])
+
+
+# LINEAR FIT
+
+@pytest.mark.parametrize("gm", [GAIN["gm"], -GAIN["gm"], 2 * GAIN["gm"]])
+def test_fit_gives_back_s21(gm):
+    truth = synthetic(gm=gm)
+    model, quality = lm.fit_linear(F, lm.model_s(truth, F))
+    fitted, wanted = s21_at_f0(model), s21_at_f0(truth)
+    # magnitude and phase at 28 GHz, so a factor 2 or a swapped sign can't pass
+    assert abs(fitted) == pytest.approx(abs(wanted), rel=1e-6)
+    assert abs(np.angle(fitted / wanted)) < math.radians(1)
+    assert quality["s21_channel_error_db"] < 0.3
+    assert quality["s11_error_db"] < 0.3 and quality["s22_error_db"] < 0.3
+    assert math.copysign(1, model["gain"]["gm"]) == math.copysign(1, gm)
+
+
+def test_fit_needs_the_band():
+    inside = F <= 30e9
+    with pytest.raises(rf.MeasureError, match="needs"):
+        lm.fit_linear(F[inside], lm.model_s(synthetic(), F[inside]))
+
+
+# NOISE AND A3
+
+@pytest.mark.parametrize("a3", [A3, 2 * A3])
+def test_fit_gives_back_a3_and_noise(tmp_path, a3):
+    write_results(tmp_path, synthetic(), a3=a3)
+    fit = mb.fit_from_results(tmp_path)
+    assert fit["a3"] == pytest.approx(a3, rel=0.02)
+    assert fit["nf_db"] == pytest.approx(NF_DB, abs=1e-3)
+    card = lm.read_model_card(fit["card"])
+    assert card["a3"] == pytest.approx(fit["a3"], rel=1e-8)
+    assert card["gm"] == pytest.approx(fit["values"]["gm"], rel=1e-8)
+
+
+def test_expansive_a3_is_refused(tmp_path):
+    write_results(tmp_path, synthetic(), a3=-A3)
+    with pytest.raises(rf.MeasureError, match="expansive"):
+        mb.fit_from_results(tmp_path)
+
+
+def test_a3_needs_low_drive(tmp_path):
+    # a fifth-order term that dominates the upper drive bends the IM3 slope
+    write_results(tmp_path, synthetic())
+    model = synthetic()
+    t, vp, vout = two_tone_wave(model, A3 * 8, mb.TWO_TONE_DBM[1], seed=1)
+    write_wrdata(tmp_path / "fit_tt_1.txt", "time", t, [("vp", vp), ("vout", vout)])
+    with pytest.raises(rf.MeasureError, match="not low"):
+        mb.fit_from_results(tmp_path)
+
+
+# BROKEN RESULTS
+
+@pytest.mark.parametrize("name", ["fit_sp.txt", "fit_noise.txt", "fit_tt_1.txt"])
+def test_missing_result_fails(tmp_path, name):
+    write_results(tmp_path, synthetic())
+    (tmp_path / name).unlink()
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py"), "--fit", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "missing" in run.stderr and " = " not in run.stdout
+
+
+@pytest.mark.parametrize("damage", ["truncate", "text"])
+@pytest.mark.parametrize("name", ["fit_sp.txt", "fit_tt_0.txt"])
+def test_garbled_result_fails(tmp_path, name, damage):
+    write_results(tmp_path, synthetic())
+    path = tmp_path / name
+    text = path.read_text()
+    if damage == "truncate":
+        text = text[: len(text) // 2]
+    else:
+        lines = text.splitlines()
+        fields = lines[5].split()
+        fields[1] = "nan_here"
+        lines[5] = " " + " ".join(fields)
+        text = "\n".join(lines) + "\n"
+    path.write_text(text)
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py"), "--fit", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert ("truncated" in run.stderr or "garbled" in run.stderr) and " = " not in run.stdout
+
+
+def test_garbled_model_card_fails(tmp_path):
+    path = tmp_path / "model.inc"
+    path.write_text((CASES / "model_card_garbled.inc").read_text())
+    with pytest.raises(rf.MeasureError, match="garbled"):
+        lm.read_model_card(path)
+
+
+# COMPILED MODEL
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    openvaf = shutil.which("openvaf")
+    assert openvaf, "openvaf is not on PATH"
+    path = tmp_path_factory.mktemp("osdi") / "lna.osdi"
+    run = subprocess.run([openvaf, str(ROOT / "model" / "lna.va"), "-o", str(path)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return path
+
+
+def test_compiled_model_follows_its_equations(tmp_path, osdi):
+    # S21, NF and IM3 of the compiled model in ngspice against the fit's own formulas
+    write_results(tmp_path, synthetic())
+    fit = mb.fit_from_results(tmp_path)
+    figures = mb.model_figures(mb.run_model(tmp_path, fit["card"], osdi), F)
+    sdd = lm.model_s(synthetic(), F)
+    wanted = rf.to_db(np.abs(sdd[:, 1, 0]))
+    assert np.max(np.abs(rf.to_db(np.abs(figures["sdd"][:, 1, 0])) - wanted)) < 0.3
+    at_f0 = int(np.argmin(np.abs(F - lm.F0)))
+    assert rf.to_db(abs(figures["sdd"][at_f0, 1, 0])) == pytest.approx(wanted[at_f0], abs=0.01)
+    assert figures["nf_db"] == pytest.approx(NF_DB, abs=0.02)
+    assert figures["records"][0]["im3_dbc"] == pytest.approx(fit["records"][0]["im3_dbc"], abs=0.5)
+    # a tanh with the same cubic puts IIP3 near 9.6 dB over its P1dB
+    assert figures["iip3_estimate"] - figures["ip1db"] == pytest.approx(9.6, abs=0.8)
