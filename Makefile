@@ -37,9 +37,13 @@ gds:
 # OpenVAF compiles the behavioural model; the model bench of lna.toml loads it.
 model: build/model/lna.osdi
 
+# A failed link can still exit 0, so the file is checked before it takes the name.
 build/model/lna.osdi: model/lna.va
 	mkdir -p build/model
-	openvaf model/lna.va -o $@
+	rm -f build/model/lna.new.osdi
+	openvaf model/lna.va -o build/model/lna.new.osdi
+	test -s build/model/lna.new.osdi
+	mv build/model/lna.new.osdi $@
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py $(GDS) doc/lna_core.png

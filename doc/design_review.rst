@@ -87,7 +87,7 @@ Checked and found sound in the first review, and not reworked here: the power ov
 Review of the first circuit and the drawn core
 ----------------------------------------------
 
-The findings D1 to D6 come from a review of the first landed circuit, E1 and E4 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI.
+The findings D1 to D6 come from a review of the first landed circuit, E1, E4 and E5 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,12 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 and E4 
      - ABAB over BABA in four rows, a ring of dummy units, both CF on the row-2/3 boundary with mirrored routes of the same layers and lengths.
      - ``layout/lna_core.py``; ``signoff/lna_core.toml``
      - extracted p and n wiring agree within 1 to 5 %; stage-2 cross coupling differs by 0.18 fF between sides. The neutralization bench drives both sides together and does not report them apart
+   * - E5
+     - A bare cubic fitted to P1dB puts IIP3 at P1dB + 9.6 dB by construction, turns over 3.6 dB above P1dB and inverts 9.6 dB above it, and the small-signal S21 comparison sees none of it.
+     - the model's IIP3 says nothing, long linearity records wrong
+     - a3 fitted at each corner from a two-tone run on the transistors at 27 and 28 GHz, -42 and -36 dBm a tone, with the third-order products held to 3 dB/dB within 0.3 and their phase deciding the sign. The model's nonlinearity is vsat tanh(v/vsat) with the same cubic, so it stays bounded. The bench prints the transistors' IP1dB beside the model's and names its IIP3 an estimate, and the docs state the valid input range.
+     - ``model`` bench, rows model_ip1db_agreement and model_iip3_estimate, ``tests/test_model.py``
+     - IIP3 estimate -16.3 (ff_cold) to -11.7 dBm (ss_hot). The transistors' own IIP3 lies 1.2 to 6.2 dB over their IP1dB, so the model compresses 2.9 to 7.5 dB (ff_cold) earlier than the transistors and is valid up to its own IP1dB, -25.7 dBm at ff_cold
    * - L1
      - The drawn emitter wiring (about 32 fF a side in differential mode) resonates Le1 near 100 GHz, where the series-only coil gives the input a negative resistance; mu_dm_high read -1.07 at ff_cold.
      - misses mu_dm_high

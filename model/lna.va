@@ -37,7 +37,8 @@ module lna(inp, inn, outp, outn, gnd);
   parameter real co2v = 30e-15 from (0:inf);
 
   // TRANSFER
-  // Y21 = -gm * H1 H2 H3 * (1 - s tap)/(1 + s tap), each Hk a unit-peak band-pass
+  // Y21 = -gm * H1 H2 H3 * (1 - s tap)/(1 + s tap), each Hk a unit-peak band-pass.
+  // Ports and transfer are fitted from 20 to 36 GHz and mean nothing outside that band.
   parameter real gm = 0.1;
   parameter real f1 = 24e9 from (0:inf);
   parameter real q1 = 3 from (0:inf);

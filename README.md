@@ -68,7 +68,7 @@ Every figure below comes from the extracted layout of the core (Magic's extracti
 | function_tt | >= 14 | dB | 19.42 |  |  |  |  |
 | function | >= 14 | dB | 19.42 | 19.2 | 16 | 21.67 | 18.85 |
 | power | <= 18 | mW | 8.79 |  |  |  |  |
-| model_agreement | <= 1.0 | dB | not measured | not measured | not measured | not measured | not measured |
+| model_agreement | <= 1.0 | dB | 0.0004235 | 0.0004284 | 0.0004407 | 0.000397 | 0.0004117 |
 | s21_margin (stretch) | >= 15 | dB | 19.37 | 19.15 | 15.96 | 21.61 | 18.79 |
 | k_dm_high | >= 1 |  | 40.08 | 42.57 | 52.08 | 32.64 | 40.67 |
 | mu_dm_high | >= 1 |  | 1.068 | 1.063 | 1.065 | 1.075 | 1.076 |
@@ -83,9 +83,13 @@ Every figure below comes from the extracted layout of the core (Magic's extracti
 | bias_settle_stage1 | <= 1 | us | 0.3602 | 0.3862 | 0.3871 | 0.3384 | 0.3625 |
 | bias_settle_stage2 | <= 1 | us | 0.3601 | 0.3858 | 0.3864 | 0.3389 | 0.3628 |
 | supply_off | <= 12 | uA | 10.12 | 10.11 | 10.13 | 10.13 | 10.28 |
+| model_s21 | >= 14 | dB | 19.45 | 19.24 | 16.05 | 21.68 | 18.85 |
+| model_nf | <= 5.5 | dB | 2.704 | 2.514 | 3.681 | 2.063 | 3.044 |
+| model_ip1db_agreement | -0.5 to 9.6 | dB | 5.251 | 3.226 | 2.912 | 7.493 | 6.743 |
+| model_iip3_estimate | >= -26 | dBm | -14.27 | -14.82 | -11.69 | -16.26 | -12.72 |
 <!-- results end -->
 
-The verdict of that run is SIGNOFF OPEN. The one binding row not met, model_agreement, has no model yet. Stretch rows gate nothing and are printed: s11_wide misses at ff_hot (-9.72 dB) and neutralization_target at ff_cold (24.5 %). What is not built or not met is listed, with its reason, in `signoff/pending`, which CI prints. At tt S21 peaks at 27.54 GHz, with 18.77 dB at 26.5 GHz and 18.27 dB at 29.5 GHz.
+The verdict of that run is SIGNOFF PASS. Every binding row holds at every corner, the model's rows included. The rows model_agreement, model_s21, model_nf, model_ip1db_agreement and model_iip3_estimate come from the Verilog-A model fitted at the same corner (see Behavioural model). Stretch rows gate nothing and are printed: s11_wide misses at ff_hot (-9.72 dB) and neutralization_target at ff_cold (24.5 %). What is not built or not met is listed, with its reason, in `signoff/pending`, which CI prints. At tt S21 peaks at 27.54 GHz, with 18.77 dB at 26.5 GHz and 18.27 dB at 29.5 GHz.
 
 The table below sets the schematic before the layout against the extracted core. The schematic column is the sign-off run of revision 0a359c2 (Nx 1 units, estimated wire loads, the first cut's tuning). The extracted column is this revision's run, after the retune on the extraction. Worst means worst over the five corners, with the corner named.
 
@@ -100,6 +104,31 @@ The table below sets the schematic before the layout against the extracted core.
 | under-neutralization margin (%) | 46.3 | 77.8 | 36.1 (ff_cold) | 62.5 (ff_hot) |
 
 S12 rose because CF is now drawn 23 % under the value of least S12 (see the design review, L2), which trades isolation that the limit does not need for robustness at the passives-against-transistors crossing. IP1dB moved with that CF, the retune and the lower stage-2 collector load (L3).
+
+## Behavioural model
+
+`model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. `make model` compiles it to `build/model/lna.osdi`, which `lna.toml` loads. Its equations, each named in a comment of the file:
+
+- Input and output admittance, each a shunt G and C with two series R-L-C branches.
+- Y21 = -gm H1 H2 H3 A, three unit-peak band-passes (resonators of internal L and C written with ddt) and a first-order all-pass that sets the phase at 28 GHz.
+- One input-referred noise voltage, white. ngspice 45 carries OpenVAF's white_noise into `.noise`, which `tests/test_model.py` checks on the compiled model (NF of a synthetic fit within 0.02 dB of its target).
+- u = vsat tanh(v/vsat) on the input voltage, with vsat = sqrt(-1/(3 a3)), so the cubic term is the fitted a3 and the output is bounded.
+
+The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner. One ngspice run on the amplifier (extracted core, blocks outside it as schematic) takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive. A second run finds the transistors' own IP1dB as the p1db bench does. The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
+
+The figures below come from `signoff run signoff/lna.toml` of this revision. "transistors" is the amplifier with the extracted core and the two-resistor coil form. The `sparam` bench reports the worse of both coil forms, 0.06 to 0.09 dB lower. The IIP3 is an estimate from the model's two-tone run at -42 dBm a tone.
+
+| corner | S21 model (dB) | S21 transistors (dB) | s21_error_db | NF model (dB) | IP1dB model (dBm) | IP1dB transistors (dBm) | a3 (1/V^2) | IIP3 estimate (dBm) | bench time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.45 | 19.45 | 0.0004 | 2.70 | -23.46 | -18.21 | -149 | -14.27 | 70 |
+| ss_cold | 19.24 | 19.24 | 0.0004 | 2.51 | -23.91 | -20.68 | -185 | -14.82 | 61 |
+| ss_hot | 16.05 | 16.05 | 0.0004 | 3.68 | -20.89 | -17.98 | -83 | -11.69 | 70 |
+| ff_cold | 21.68 | 21.68 | 0.0004 | 2.06 | -25.74 | -18.25 | -269 | -16.26 | 64 |
+| ff_hot | 18.85 | 18.85 | 0.0004 | 3.04 | -22.59 | -15.84 | -114 | -12.72 | 92 |
+
+- The fitted equations give S21 within 0.36 dB of the transistors' from 26.5 to 29.5 GHz at every corner (the bench's s21_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
+- The model compresses 2.9 to 7.5 dB earlier than the transistors. Their low-drive IIP3 lies only 1.2 to 6.2 dB over their IP1dB, where a cubic and this tanh put 9.6 dB (design review, E5). The model is therefore valid for available input power up to its own IP1dB at that corner, from -25.7 dBm (ff_cold) to -20.9 dBm (ss_hot) at 28 GHz, and from 20 to 36 GHz. Above that it saturates and stays bounded, but the transistors compress later.
+- The bench times are wall-clock times of the bench inside that sign-off run, three jobs at once on the shared machine.
 
 ## Layout
 
@@ -164,8 +193,9 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | `kick` | `benches/kick.sp`, `scripts/kick_post.py` | decay of the ring after a current kick in both modes |
 | `bias` | `benches/bias.sp` | lna_bias settling from enable and the supply current with en low, with stand-in stages |
 | `coil` | `benches/coil.sp` | differential and single-ended Q of both coil forms at 28 GHz |
+| `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and the transistors' S21, NF and IP1dB beside them |
 
-Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the coil Q, and stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit). `lna.toml` gives `lna_core` its layout key, so every bench simulates the core from Magic's extraction. One planted fault (the n-side tap capacitor taken to the p-side stage-2 base) must fail the s21 row.
+Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the coil Q, stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (from 0.5 dB later to 9.6 dB earlier), and its IIP3 estimate at least the specification's IP1dB limit. `lna.toml` gives `lna_core` its layout key, so every bench simulates the core from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
 
 `signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 
@@ -178,10 +208,12 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and sign
 | `make tt` | installs the Python packages, then runs every bench once at tt and prints its figures |
 | `make test` | installs the Python packages, runs the script tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
-Other targets are `make gds` (the core's GDS, which `make test` builds before sign-off), `make layout-png` (the layout picture), `make coil` (the coil Q test), `make corners` (every bench at every corner without mismatch), `make crossings` and `make wiring` (recorded in the note Runs outside CI) and `make results` (the table above, from the last run). `.ci/run` installs what it uses and calls `make test`.
+Other targets are `make gds` (the core's GDS, which `make test` builds before sign-off), `make layout-png` (the layout picture), `make coil` (the coil Q test), `make corners` (every bench at every corner without mismatch), `make model` (the compiled model), `make crossings`, `make wiring`, `make model-sweep` and `make model-twotone` (recorded in the note Runs outside CI) and `make results` (the table above, from the last run). `.ci/run` installs what it uses and calls `make test`.
 
 The measurement scripts need Python 3 with numpy; their tests also need pytest and scikit-rf (`requirements.txt`).
 
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME took 272 s on this machine's 8 cores on this revision (pytest 27 s, the core's GDS and `signoff run signoff/lna_core.toml` about 15 s, `signoff run signoff/lna.toml` about 230 s), with 23 CPU minutes in all. Before the core was drawn it took 84 to 135 s. On a 2-core machine we expect about four times the sign-off part, near 16 minutes.
+
+The model bench came after that figure. In this revision's `signoff run signoff/lna.toml` (with -j 3 on the machine shared with other work) it took 61 to 92 s a corner, its planted fault reruns it at every corner, and the whole run took 909 s. `.ci/run` was not rerun on a clean clone.

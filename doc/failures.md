@@ -71,3 +71,27 @@
 - What failed: the first sign-off run with CF under least S12 reported no value for the neutralization rows at ss_hot. The post script found no over-neutralization onset in stage 2 up to +150 % of its CF.
 - Cause: the sweep is relative to the nominal CF, which had moved 23 % down, while the stage-2 onset sits about 100 % above least S12 at ss_hot.
 - Fix: the sweep runs to +200 % of the nominal CF. The stage-2 onset at ss_hot is found at 103 % above least S12.
+
+## Model bench refused its own two-tone fit
+
+- What failed: the first run of the model bench at tt stopped with the third-order product rising 2.62 dB/dB between the two drives, where the fit asks for 3 within 0.3.
+- Cause: the two-tone transient let the amplifier settle for only 0.3 ns before its 1 ns window, and at -45 dBm a tone the products sat near -62 dBc, so what was left of the start-up moved the lower drive's products by up to 5 dB between the two sides.
+- Fix: 0.5 ns to settle and drives of -42 and -36 dBm a tone. A copy of the deck with 1.5 and 2.5 ns records agreed within 0.3 dB at -45 dBm, and the slope now reads within 0.3 of 3 at every corner.
+
+## Model bench without the drawn core
+
+- What failed: with lna_core left out of the model bench's `cell` list, to list leaf blocks only, ngspice stopped on an unknown subcircuit lna_core.
+- Cause: signoff writes into `$SIGNOFF_NETLIST` only the cells that the bench lists, and the extracted core is one of them.
+- Fix: lna_core stays in the list beside the leaf blocks, and the netlist's first cell reads "lna_core, extracted by Magic".
+
+## First model fault not caught
+
+- What failed: the first planted fault for the model, both Rt drawn with the 1.3 um length of the Le1 damping resistor (near 200 ohm in place of 370 ohm), left the model's S21 at 14.55 dB at ss_hot, over the 14 dB row.
+- Cause: the stage-1 collector also sees the transistors' output and the loaded tap, so halving Rt costs only 1.5 dB.
+- Fix: the planted fault is now the shunt tap capacitor C2 drawn at the size of C1, which reads 10.5 dB at ss_hot and 15.0 dB at tt.
+
+## Model compresses earlier than the transistors
+
+- What failed: with a3 from the two-tone run, the tanh model's input 1 dB compression point sits 3 to 7 dB under the transistors' at every corner (-23.5 against -18.3 dBm at tt).
+- Cause: the transistors' low-drive IIP3 lies only 1.5 to 6 dB over their P1dB, where a cubic, and a tanh with its cubic, put 9.6 dB. Their third-order products at low drive are stronger than their compression alone implies, which a memoryless model can't hold at once.
+- Fix: none in the model, since a3 must come from the low-drive products (design review, E5). The row model_ip1db_agreement holds the model on the early side of the transistors, and the docs give the model's valid input range as its own P1dB.

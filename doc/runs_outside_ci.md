@@ -1,6 +1,6 @@
 # Runs outside CI
 
-Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, and is recorded with what was and was not run. Each section says which netlist it ran on. The trim extremes and the first crossing section are on the schematic, the rest on the extracted core.
+Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, or on the Verilog-A model, and is recorded with what was and was not run. Each section says which netlist or model it ran on. The trim extremes and the first crossing section are on the schematic, the rest on the extracted core.
 
 ## Trim extremes of the whole amplifier
 
@@ -208,6 +208,45 @@ The match is tuned with the estimates in place, so shorting them moves S11 most.
 ## Resistor noise
 
 A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open circuit gave 1.83 nV/sqrt(Hz), against 1.82 nV/sqrt(Hz) for 4kTR at 27 C, so the kit's r3_cmc poly resistors make thermal noise in ngspice.
+
+## Model gain and compression across the channel
+
+`make model-sweep` (`scripts/model_records.py sweep`, deck `benches/model_sweep.sp`) runs the compiled Verilog-A model alone, with the parameters that the model bench fitted in the sign-off run of this revision (`build/signoff/lna/spec/model/CORNER/model.inc`). It drives single tones from -40 dBm and from -36 to -4 dBm available, 1 dB apart, at seven frequencies from 26.5 to 29.5 GHz. The runs are in `build/records/sweep_CORNER`. Every figure here comes from the model, not from the transistors.
+
+| frequency (GHz) | tt: gain at -40 dBm (dB) | tt: IP1dB (dBm) | tt: gain at -10 dBm (dB) | ff_cold: gain at -40 dBm (dB) | ff_cold: IP1dB (dBm) | ff_cold: gain at -10 dBm (dB) |
+|---|---|---|---|---|---|---|
+| 26.5 | 19.04 | -23.03 | 10.58 | 20.05 | -24.60 | 10.14 |
+| 27.0 | 19.48 | -23.28 | 10.80 | 20.88 | -25.14 | 10.42 |
+| 27.5 | 19.55 | -23.41 | 10.76 | 21.41 | -25.52 | 10.60 |
+| 28.0 | 19.36 | -23.46 | 10.52 | 21.62 | -25.74 | 10.58 |
+| 28.5 | 18.99 | -23.46 | 10.15 | 21.54 | -25.86 | 10.38 |
+| 29.0 | 18.53 | -23.43 | 9.72 | 21.28 | -25.92 | 10.05 |
+| 29.5 | 18.02 | -23.38 | 9.25 | 20.91 | -25.92 | 9.67 |
+
+- The gain at -40 dBm in these transients reads 0.06 to 0.09 dB under the model's S21 at 28 GHz, as the transistors' transient does against their S-parameters. Compression is read against the -40 dBm gain of the same run.
+- The model's IP1dB is flat within 0.5 dB (tt) and 1.3 dB (ff_cold) across the channel. The transistors compress 5.3 dB (tt) and 7.5 dB (ff_cold) later at 28 GHz (model bench), so these compression figures are the model's, on the early side (design review, E5).
+- At -10 dBm the model is 9 to 11 dB compressed. Its output power at 28 GHz still rises at every step up to -4 dBm, where it is near 0.8 dBm, so the tanh does not fold over.
+- Not run: the other three corners, and any frequency outside the channel.
+
+## Model two-tone at 27.8 and 28.2 GHz
+
+`make model-twotone` (`scripts/model_records.py twotone`, deck `benches/model_twotone.sp`) runs the same model, two tones at 27.8 and 28.2 GHz from -40 to -10 dBm a tone, 2 dB apart, each read over 5 ns after 0.5 ns of settling. The runs are in `build/records/twotone_CORNER`. The IIP3 column extrapolates each drive's IM3 at 3 dB/dB, an estimate from the model.
+
+| tone (dBm) | tt: gain (dB) | tt: IM3 (dBc) | tt: IIP3 estimate (dBm) | ff_cold: gain (dB) | ff_cold: IM3 (dBc) | ff_cold: IIP3 estimate (dBm) |
+|---|---|---|---|---|---|---|
+| -40 | 19.41 | -50.99 | -14.50 | 21.49 | -46.34 | -16.83 |
+| -36 | 19.30 | -43.12 | -14.44 | 21.30 | -38.58 | -16.71 |
+| -32 | 19.04 | -35.45 | -14.27 | 20.87 | -31.13 | -16.44 |
+| -28 | 18.43 | -28.21 | -13.89 | 19.92 | -24.34 | -15.83 |
+| -24 | 17.20 | -21.83 | -13.08 | 18.18 | -18.71 | -14.64 |
+| -20 | 15.09 | -16.82 | -11.59 | 15.53 | -14.66 | -12.67 |
+| -16 | 12.14 | -13.45 | -9.28 | 12.19 | -12.19 | -9.90 |
+| -12 | 8.63 | -11.49 | -6.26 | 8.46 | -10.85 | -6.57 |
+
+- Every other drive of the run is left out of the table. The full table is printed by the make target.
+- At low drive the estimate agrees with the model bench's, which uses tones at 27 and 28 GHz (-14.27 dBm at tt, -16.26 dBm at ff_cold).
+- The estimate holds within 0.4 dB up to -32 dBm a tone and drifts up above it, where the fifth and higher orders of the tanh take over. Only the low-drive figure is a meaningful IIP3.
+- The transistors were not run at these tones. The model bench's transistor run at 27 and 28 GHz gives -14.65 dBm (tt) and -17.08 dBm (ff_cold) from -42 dBm a tone.
 
 ## Not run yet
 
