@@ -10,10 +10,12 @@ F0 = 28e9
 FIT_BAND = (20e9, 36e9)
 CHANNEL = (26.5e9, 29.5e9)
 CHANNEL_WEIGHT = 3.0
+PORT_CHANNEL_WEIGHT = 10.0  # the match dips in the channel, where dB errors grow
 TONES = (27e9, 28e9)
 WINDOW = 1e-9  # every tone and third-order product is a whole number of periods in it
 SLOPE_LIMIT = 0.3  # dB/dB off 3 for the IM3 slope between the two drives
 SIGN_LIMIT = 0.5  # least |cos| of the a3 phase that decides its sign
+FIT_LIMIT_DB = 1.0  # largest S21 miss of the fitted equations across the channel
 
 PORT_KEYS = ("g", "c", "r1", "f1", "q1", "r2", "f2", "q2")
 PORT_LOW = np.log([1e-6, 1e-16, 1.0, 5e9, 0.2, 1.0, 5e9, 0.2])
@@ -78,10 +80,10 @@ def reflection(y):
     return (1 - Z0 * y) / (1 + Z0 * y)
 
 
-def fit_port(f, y, what):
+def fit_port(f, y):
     f = np.asarray(f, dtype=float)
     target = reflection(y)
-    weight = np.where((f >= CHANNEL[0]) & (f <= CHANNEL[1]), CHANNEL_WEIGHT, 1.0)
+    weight = np.where((f >= CHANNEL[0]) & (f <= CHANNEL[1]), PORT_CHANNEL_WEIGHT, 1.0)
 
     def residual(p):
         error = (reflection(port_admittance(port_from_vector(p), f)) - target) * weight
@@ -155,7 +157,7 @@ def fit_transfer(f, y21):
 
     # Sign and all-pass from the phase at 28 GHz: the all-pass gives 0 to -180 degrees,
     # so exactly one sign of gm leaves a phase that it can make.
-    wanted = y21_at(f, y21, F0) / (-gain["gm"] * chain(gain, F0))
+    wanted = complex_at(f, y21, F0) / (-gain["gm"] * chain(gain, F0))
     phase = float(np.angle(wanted))
     if phase > 0:
         gain["gm"] = -gain["gm"]
@@ -164,7 +166,7 @@ def fit_transfer(f, y21):
     return gain
 
 
-def y21_at(f, values, point):
+def complex_at(f, values, point):
     # complex value at a point, interpolated on magnitude and unwrapped phase
     magnitude = np.interp(point, f, np.abs(values))
     phase = np.interp(point, f, np.unwrap(np.angle(values)))
@@ -202,9 +204,10 @@ def fit_linear(f, sdd):
     f, sdd = np.asarray(f)[inside], sdd[inside]
     if not np.all(np.isfinite(sdd)):
         raise rf.MeasureError("S-parameters hold a value that is not finite")
-    y = s_to_y(sdd)
-    port_in, error_in = fit_port(f, y[:, 0, 0], "input")
-    port_out, error_out = fit_port(f, y[:, 1, 1], "output")
+    # The model is unilateral, so each port is fitted to the admittance seen with the other
+    # port terminated. The transistors' S12 (near -50 dB) moves S11 by up to 1.4 dB in its dip.
+    port_in, error_in = fit_port(f, (1 - sdd[:, 0, 0]) / (1 + sdd[:, 0, 0]) / Z0)
+    port_out, error_out = fit_port(f, (1 - sdd[:, 1, 1]) / (1 + sdd[:, 1, 1]) / Z0)
 
     # The gain is fitted to the Y21 that gives the transistors' S21 with the fitted ports.
     y11 = port_admittance(port_in, f) * Z0
@@ -214,12 +217,15 @@ def fit_linear(f, sdd):
     model = {"in": port_in, "out": port_out, "gain": gain}
 
     # gm set so that S21 at 28 GHz is the transistors'
-    measured = abs(y21_at(f, sdd[:, 1, 0], F0))
+    measured = abs(complex_at(f, sdd[:, 1, 0], F0))
     gain["gm"] *= measured / abs(model_s(model, F0)[1, 0])
     s21_err = np.abs(rf.to_db(model_s(model, f)[:, 1, 0]) - rf.to_db(sdd[:, 1, 0]))
     channel = (f >= CHANNEL[0]) & (f <= CHANNEL[1])
     quality = {"s11_error_db": error_in, "s22_error_db": error_out,
                "s21_channel_error_db": float(np.max(s21_err[channel]))}
+    if quality["s21_channel_error_db"] > FIT_LIMIT_DB:
+        raise rf.MeasureError(f"the fit misses the transistors' S21 by {quality['s21_channel_error_db']:.2f} dB "
+                              f"in the channel, more than {FIT_LIMIT_DB:g} dB")
     return model, quality
 
 

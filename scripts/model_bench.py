@@ -83,7 +83,7 @@ def gain_from_sparams(f, sdd):
     # vout/vin across the ports with the output into Z0, from the Y-parameters
     y = lm.s_to_y(sdd)
     gv = -y[:, 1, 0] / (y[:, 1, 1] + lm.Y0)
-    return lambda point: lm.y21_at(f, gv, point)
+    return lambda point: lm.complex_at(f, gv, point)
 
 
 def single_tone_gain(path, amplitude):
@@ -220,17 +220,24 @@ def main():
     # MODEL
     f, sdd = fit["f"], fit["sdd"]
     model = model_figures(run_model(folder, fit["card"]), f)
-    s21_db = rf.to_db(abs(lm.y21_at(f, sdd[:, 1, 0], lm.F0)))
-    s21_model_db = rf.to_db(abs(lm.y21_at(f, model["sdd"][:, 1, 0], lm.F0)))
+    s21_db = rf.to_db(abs(lm.complex_at(f, sdd[:, 1, 0], lm.F0)))
+    s21_model_db = rf.to_db(abs(lm.complex_at(f, model["sdd"][:, 1, 0], lm.F0)))
+    channel = (f >= lm.CHANNEL[0] * (1 - rf.REL_EDGE)) & (f <= lm.CHANNEL[1] * (1 + rf.REL_EDGE))
+
+    def channel_error(row, col):
+        # largest difference across the channel, model run against transistor run
+        difference = rf.to_db(model["sdd"][channel, row, col]) - rf.to_db(sdd[channel, row, col])
+        return float(np.max(np.abs(difference)))
+
     rf.print_figures([
         ("s21_error_db", abs(s21_model_db - s21_db)),
         ("s21_model_db", s21_model_db),
         ("s21_db", s21_db),
-        ("s11_model_db", rf.to_db(abs(lm.y21_at(f, model["sdd"][:, 0, 0], lm.F0)))),
-        ("s22_model_db", rf.to_db(abs(lm.y21_at(f, model["sdd"][:, 1, 1], lm.F0)))),
-        ("s21_channel_error_db", fit["quality"]["s21_channel_error_db"]),
-        ("s11_fit_error_db", fit["quality"]["s11_error_db"]),
-        ("s22_fit_error_db", fit["quality"]["s22_error_db"]),
+        ("s11_model_db", rf.to_db(abs(lm.complex_at(f, model["sdd"][:, 0, 0], lm.F0)))),
+        ("s22_model_db", rf.to_db(abs(lm.complex_at(f, model["sdd"][:, 1, 1], lm.F0)))),
+        ("s21_channel_error_db", channel_error(1, 0)),
+        ("s11_channel_error_db", channel_error(0, 0)),
+        ("s22_channel_error_db", channel_error(1, 1)),
         ("nf_model_db", model["nf_db"]),
         ("nf_db", fit["nf_db"]),
         ("ip1db_model_dbm", model["ip1db"]),

@@ -193,3 +193,11 @@ def test_compiled_model_follows_its_equations(tmp_path, osdi):
     assert figures["records"][0]["im3_dbc"] == pytest.approx(fit["records"][0]["im3_dbc"], abs=0.5)
     # a tanh with the same cubic puts IIP3 near 9.6 dB over its P1dB
     assert figures["iip3_estimate"] - figures["ip1db"] == pytest.approx(9.6, abs=0.8)
+
+
+def test_fit_that_misses_the_channel_fails():
+    # a notch in the channel that three band-passes can't follow
+    sdd = lm.model_s(synthetic(), F)
+    sdd[:, 1, 0] *= 1 - 0.8 * np.exp(-(((F - 27.5e9) / 0.3e9) ** 2))
+    with pytest.raises(rf.MeasureError, match="misses"):
+        lm.fit_linear(F, sdd)

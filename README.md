@@ -114,7 +114,7 @@ S12 rose because CF is now drawn 23 % under the value of least S12 (see the desi
 - One input-referred noise voltage, white. ngspice 45 carries OpenVAF's white_noise into `.noise`, which `tests/test_model.py` checks on the compiled model (NF of a synthetic fit within 0.02 dB of its target).
 - u = vsat tanh(v/vsat) on the input voltage, with vsat = sqrt(-1/(3 a3)), so the cubic term is the fitted a3 and the output is bounded.
 
-The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner. One ngspice run on the amplifier (extracted core, blocks outside it as schematic) takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive. A second run finds the transistors' own IP1dB as the p1db bench does. The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
+The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner. One ngspice run on the amplifier (extracted core, blocks outside it as schematic) takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive. A second run finds the transistors' own IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess 4 dB under their low-drive IIP3, widened if the 1 dB point is not inside. It reads within 0.18 dB of the p1db bench at every corner. The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
 
 The figures below come from `signoff run signoff/lna.toml` of this revision. "transistors" is the amplifier with the extracted core and the two-resistor coil form. The `sparam` bench reports the worse of both coil forms, 0.06 to 0.09 dB lower. The IIP3 is an estimate from the model's two-tone run at -42 dBm a tone.
 

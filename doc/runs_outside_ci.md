@@ -248,6 +248,20 @@ A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open 
 - The estimate holds within 0.4 dB up to -32 dBm a tone and drifts up above it, where the fifth and higher orders of the tanh take over. Only the low-drive figure is a meaningful IIP3.
 - The transistors were not run at these tones. The model bench's transistor run at 27 and 28 GHz gives -14.65 dBm (tt) and -17.08 dBm (ff_cold) from -42 dBm a tone.
 
+## Record length of the compression transients
+
+Copies of the model bench's transistor compression deck (`fit_p1db_0.sp` of `signoff sim signoff/lna.toml model --corner tt`, extracted core) were run once each with the record cut to 0.95 ns and stretched to 2 ns, against the 1.2 ns that this deck and the p1db bench use. Each reads the last 20 periods, at -40 dBm and four drives 2 dB apart.
+
+| record (ns) | gain at -40 dBm (dB) | at -21.65 dBm | at -19.65 dBm | at -17.65 dBm | at -15.65 dBm | IP1dB (dBm) |
+|---|---|---|---|---|---|---|
+| 0.95 | 19.38 | 18.59 | 18.34 | 18.05 | 17.57 | -20.02 |
+| 1.2 | 19.38 | 18.74 | 18.55 | 18.32 | 17.75 | -18.21 |
+| 2.0 | 19.39 | 18.98 | 18.87 | 18.72 | 17.88 | -16.86 |
+
+- The gain under drive still rises with the record, while the small-signal gain does not. We read it as the bias network settling after the drive starts. The 1.2 ns records of the p1db bench and the model bench have not settled, and their IP1dB sits on the low side by at least 1.3 dB at tt.
+- The locked ip1db row holds with more margin on longer records. The p1db bench is unchanged, and the model bench keeps its records so that its transistor figure is read as the p1db bench reads it.
+- Not run: longer records than 2 ns, and other corners.
+
 ## Not run yet
 
 - `coil` at the crossings, since the lumped coil has no corner dependence.
