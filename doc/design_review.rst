@@ -152,7 +152,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1, E4 and
      - the model's IIP3 says nothing, long linearity records wrong
      - a3 fitted at each corner from a two-tone run on the transistors at 27 and 28 GHz, -42 and -36 dBm a tone, with the third-order products held to 3 dB/dB within 0.3 and their phase deciding the sign. The model's nonlinearity is vsat tanh(v/vsat) with the same cubic, so it stays bounded. The bench prints the transistors' IP1dB beside the model's and names its IIP3 an estimate, and the docs state the valid input range.
      - ``model`` bench, rows model_ip1db_agreement and model_iip3_estimate, ``tests/test_model.py``
-     - IIP3 estimate -16.3 (ff_cold) to -11.7 dBm (ss_hot). The transistors' own IIP3 lies 1.2 to 6.2 dB over their IP1dB, so the model compresses 2.9 to 7.5 dB (ff_cold) earlier than the transistors and is valid up to its own IP1dB, -25.7 dBm at ff_cold
+     - IIP3 estimate -16.5 (ff_cold) to -11.6 dBm (ss_hot). The transistors' own IIP3 lies 1.2 to 6.2 dB over their IP1dB, so the model compresses 2.8 to 7.7 dB (ff_cold) earlier than the transistors and is valid up to its own IP1dB, -25.9 dBm at ff_cold
    * - L1
      - The drawn emitter wiring (about 32 fF a side in differential mode) resonates Le1 near 100 GHz, where the series-only coil gives the input a negative resistance; mu_dm_high read -1.07 at ff_cold.
      - misses mu_dm_high

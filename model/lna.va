@@ -54,8 +54,9 @@ module lna(inp, inn, outp, outn, gnd);
 
   // NONLINEARITY
   // u = vsat tanh(v/vsat) = v + a3 v^3 + ..., so vsat = sqrt(-1/(3 a3)). The fit takes a3
-  // from a low-drive two-tone run on the transistors. Valid up to the model's own input
-  // 1 dB compression point; above it the transistors compress later than a tanh does.
+  // from a low-drive two-tone run on the transistors. Valid for available input power up
+  // to the model's own 1 dB compression point, -26 to -21 dBm at 28 GHz over the corners.
+  // Above it the output stays bounded, but the transistors compress later than a tanh does.
   parameter real a3 = -1 from (-inf:0);
 
   // COMMON MODE

@@ -68,7 +68,7 @@ Every figure below comes from the extracted layout of the core (Magic's extracti
 | function_tt | >= 14 | dB | 19.42 |  |  |  |  |
 | function | >= 14 | dB | 19.42 | 19.2 | 16 | 21.67 | 18.85 |
 | power | <= 18 | mW | 8.79 |  |  |  |  |
-| model_agreement | <= 1.0 | dB | 0.0004235 | 0.0004284 | 0.0004407 | 0.000397 | 0.0004117 |
+| model_agreement | <= 1.0 | dB | 0.0004262 | 0.0004225 | 0.0004347 | 0.0004081 | 0.0004208 |
 | s21_margin (stretch) | >= 15 | dB | 19.37 | 19.15 | 15.96 | 21.61 | 18.79 |
 | k_dm_high | >= 1 |  | 40.08 | 42.57 | 52.08 | 32.64 | 40.67 |
 | mu_dm_high | >= 1 |  | 1.068 | 1.063 | 1.065 | 1.075 | 1.076 |
@@ -85,8 +85,8 @@ Every figure below comes from the extracted layout of the core (Magic's extracti
 | supply_off | <= 12 | uA | 10.12 | 10.11 | 10.13 | 10.13 | 10.28 |
 | model_s21 | >= 14 | dB | 19.45 | 19.24 | 16.05 | 21.68 | 18.85 |
 | model_nf | <= 5.5 | dB | 2.704 | 2.514 | 3.681 | 2.063 | 3.044 |
-| model_ip1db_agreement | -0.5 to 9.6 | dB | 5.251 | 3.226 | 2.912 | 7.493 | 6.743 |
-| model_iip3_estimate | >= -26 | dBm | -14.27 | -14.82 | -11.69 | -16.26 | -12.72 |
+| model_ip1db_agreement | -0.5 to 9.6 | dB | 5.293 | 3.122 | 2.809 | 7.686 | 6.903 |
+| model_iip3_estimate | >= -26 | dBm | -14.42 | -14.81 | -11.58 | -16.52 | -12.92 |
 <!-- results end -->
 
 The verdict of that run is SIGNOFF PASS. Every binding row holds at every corner, the model's rows included. The rows model_agreement, model_s21, model_nf, model_ip1db_agreement and model_iip3_estimate come from the Verilog-A model fitted at the same corner (see Behavioural model). Stretch rows gate nothing and are printed: s11_wide misses at ff_hot (-9.72 dB) and neutralization_target at ff_cold (24.5 %). What is not built or not met is listed, with its reason, in `signoff/pending`, which CI prints. At tt S21 peaks at 27.54 GHz, with 18.77 dB at 26.5 GHz and 18.27 dB at 29.5 GHz.
@@ -120,14 +120,15 @@ The figures below come from `signoff run signoff/lna.toml` of this revision. "tr
 
 | corner | S21 model (dB) | S21 transistors (dB) | s21_error_db | NF model (dB) | IP1dB model (dBm) | IP1dB transistors (dBm) | a3 (1/V^2) | IIP3 estimate (dBm) | bench time (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.45 | 19.45 | 0.0004 | 2.70 | -23.46 | -18.21 | -149 | -14.27 | 70 |
-| ss_cold | 19.24 | 19.24 | 0.0004 | 2.51 | -23.91 | -20.68 | -185 | -14.82 | 61 |
-| ss_hot | 16.05 | 16.05 | 0.0004 | 3.68 | -20.89 | -17.98 | -83 | -11.69 | 70 |
-| ff_cold | 21.68 | 21.68 | 0.0004 | 2.06 | -25.74 | -18.25 | -269 | -16.26 | 64 |
-| ff_hot | 18.85 | 18.85 | 0.0004 | 3.04 | -22.59 | -15.84 | -114 | -12.72 | 92 |
+| tt | 19.45 | 19.45 | 0.0004 | 2.70 | -23.50 | -18.21 | -149 | -14.42 | 75 |
+| ss_cold | 19.24 | 19.24 | 0.0004 | 2.51 | -23.81 | -20.68 | -185 | -14.81 | 55 |
+| ss_hot | 16.05 | 16.05 | 0.0004 | 3.68 | -20.79 | -17.98 | -83 | -11.58 | 65 |
+| ff_cold | 21.68 | 21.68 | 0.0004 | 2.06 | -25.94 | -18.25 | -269 | -16.52 | 57 |
+| ff_hot | 18.85 | 18.85 | 0.0004 | 3.04 | -22.75 | -15.84 | -114 | -12.92 | 86 |
 
-- The fitted equations give S21 within 0.36 dB of the transistors' from 26.5 to 29.5 GHz at every corner (the bench's s21_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
-- The model compresses 2.9 to 7.5 dB earlier than the transistors. Their low-drive IIP3 lies only 1.2 to 6.2 dB over their IP1dB, where a cubic and this tanh put 9.6 dB (design review, E5). The model is therefore valid for available input power up to its own IP1dB at that corner, from -25.7 dBm (ff_cold) to -20.9 dBm (ss_hot) at 28 GHz, and from 20 to 36 GHz. Above that it saturates and stays bounded, but the transistors compress later.
+- From 26.5 to 29.5 GHz the model's run reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (bench figures s21_channel_error_db, s11_channel_error_db, s22_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
+- The model compresses 2.8 to 7.7 dB earlier than the transistors. Their low-drive IIP3 lies only 1.2 to 6.2 dB over their IP1dB, where a cubic and this tanh put 9.6 dB (design review, E5). The model is therefore valid for available input power up to its own IP1dB at that corner, from -25.9 dBm (ff_cold) to -20.8 dBm (ss_hot) at 28 GHz, and from 20 to 36 GHz. Above that it saturates and stays bounded, but the transistors compress later.
+- The transistors' IP1dB is read on 1.2 ns records, as in the p1db bench, which have not settled (see Runs outside CI). On 2 ns records it reads 1.3 dB higher at tt.
 - The bench times are wall-clock times of the bench inside that sign-off run, three jobs at once on the shared machine.
 
 ## Layout
@@ -216,4 +217,4 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 `.ci/run` on a clean clone with an empty HOME took 272 s on this machine's 8 cores on this revision (pytest 27 s, the core's GDS and `signoff run signoff/lna_core.toml` about 15 s, `signoff run signoff/lna.toml` about 230 s), with 23 CPU minutes in all. Before the core was drawn it took 84 to 135 s. On a 2-core machine we expect about four times the sign-off part, near 16 minutes.
 
-The model bench came after that figure. In this revision's `signoff run signoff/lna.toml` (with -j 3 on the machine shared with other work) it took 61 to 92 s a corner, its planted fault reruns it at every corner, and the whole run took 909 s. `.ci/run` was not rerun on a clean clone.
+The model bench came after that figure. In this revision's `signoff run signoff/lna.toml` (with -j 3 on the machine shared with other work) it took 55 to 86 s a corner, its planted fault reruns it at every corner, and the whole run took 964 s. `.ci/run` was not rerun on a clean clone.

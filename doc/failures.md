@@ -92,6 +92,6 @@
 
 ## Model compresses earlier than the transistors
 
-- What failed: with a3 from the two-tone run, the tanh model's input 1 dB compression point sits 3 to 7 dB under the transistors' at every corner (-23.5 against -18.3 dBm at tt).
+- What failed: with a3 from the two-tone run, the tanh model's input 1 dB compression point sits 2.8 to 7.7 dB under the transistors' at every corner (-23.5 against -18.2 dBm at tt).
 - Cause: the transistors' low-drive IIP3 lies only 1.5 to 6 dB over their P1dB, where a cubic, and a tanh with its cubic, put 9.6 dB. Their third-order products at low drive are stronger than their compression alone implies, which a memoryless model can't hold at once.
 - Fix: none in the model, since a3 must come from the low-drive products (design review, E5). The row model_ip1db_agreement holds the model on the early side of the transistors, and the docs give the model's valid input range as its own P1dB.
