@@ -84,6 +84,12 @@
 - Cause: signoff writes into `$SIGNOFF_NETLIST` only the cells that the bench lists, and the extracted core is one of them.
 - Fix: lna_core stays in the list beside the leaf blocks, and the netlist's first cell reads "lna_core, extracted by Magic".
 
+## Model S11 off in its dip
+
+- What failed: the first fit gave the model an S11 up to 1.49 dB from the transistors' between 26.5 and 29.5 GHz at tt, while the fit itself reported 0.27 dB.
+- Cause: each port was fitted to the transistors' short-circuit Y11 and Y22. Their S12 of about -50 dB with 19 dB of S21 feeds back about -32 dB into S11, which moves a -16 dB dip by more than a dB. The model has no S12, so its S11 is the port's own reflection.
+- Fix: each port is fitted to the admittance seen with the other port terminated in 100 ohm, with the channel weighted ten times. The sign-off run reads S11 within 0.76 dB and S22 within 0.25 dB across the channel at every corner.
+
 ## First model fault not caught
 
 - What failed: the first planted fault for the model, both Rt drawn with the 1.3 um length of the Le1 damping resistor (near 200 ohm in place of 370 ohm), left the model's S21 at 14.55 dB at ss_hot, over the 14 dB row.
