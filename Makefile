@@ -2,11 +2,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
-BENCHES := sparam noise p1db function neutralization kick bias coil trim
+BENCHES := sparam noise p1db function neutralization kick bias coil trim model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff gds layout-png coil corners results plots plots-step datasheet-table clean
+.PHONY: setup tt test pytest signoff gds model layout-png coil corners results plots plots-step datasheet-table clean
 
 # SET-UP
 setup:
@@ -14,7 +14,7 @@ setup:
 
 # MAIN JOB
 # Every bench once at the typical corner, without mismatch samples.
-tt: setup
+tt: setup gds model
 	@$(MAKE) --no-print-directory corners CORNERS=tt
 
 # TESTS
@@ -23,7 +23,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: gds
+signoff: gds model
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
@@ -32,6 +32,18 @@ signoff: gds
 # The core is drawn by one script with the kit's PCells, run by KLayout's Python.
 gds:
 	$(PYTHON_EXE) layout/lna_core.py $(GDS)
+
+# MODEL
+# OpenVAF compiles the behavioural model; the model bench of lna.toml loads it.
+model: build/model/lna.osdi
+
+# A failed link can still exit 0, so the file is checked before it takes the name.
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	rm -f build/model/lna.new.osdi
+	openvaf model/lna.va -o build/model/lna.new.osdi
+	test -s build/model/lna.new.osdi
+	mv build/model/lna.new.osdi $@
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py $(GDS) doc/lna_core.png
@@ -82,3 +94,14 @@ plots-step:
 
 datasheet-table:
 	tclsh scripts/datasheet_table.tcl doc/datasheet.md signoff/lna.toml --if-run signoff/lna_step.toml
+
+# MODEL RECORDS
+# Long records on the Verilog-A model, outside CI, with the parameters of the last
+# sign-off or signoff sim run of the model bench at CORNER.
+CORNER ?= tt
+.PHONY: model-sweep model-twotone
+model-sweep: model
+	$(PYTHON) scripts/model_records.py sweep --corner $(CORNER)
+
+model-twotone: model
+	$(PYTHON) scripts/model_records.py twotone --corner $(CORNER)

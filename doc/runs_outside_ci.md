@@ -1,6 +1,6 @@
 # Runs outside CI
 
-Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, and is recorded with what was and was not run. Each section says which netlist it ran on. The trim extremes and the first crossing section are on the schematic, the rest on the extracted core.
+Each run below was made once, outside CI, on a copy of a deck that `signoff sim` writes, or on the Verilog-A model, and is recorded with what was and was not run. Each section says which netlist or model it ran on. The trim extremes and the first crossing section are on the schematic, the rest on the extracted core.
 
 ## Trim extremes of the whole amplifier
 
@@ -212,6 +212,59 @@ A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open 
 ## Noise sweep widened for the datasheet
 
 The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which sweeps 20 to 36 GHz in 33 points so that the datasheet can plot NF across the band. 28 GHz stays on the grid. We ran `signoff sim signoff/lna.toml noise --corner tt --samples 0` on the extracted core after the change and read nf_db = 2.704168196 dB, the figure of the sign-off run before it to all ten digits. The next `signoff run signoff/lna.toml` (revision 5c38447) read the same nf at all five corners as the run before the change.
+
+## Model gain and compression across the channel
+
+`make model-sweep` (`scripts/model_records.py sweep`, deck `benches/model_sweep.sp`) runs the compiled Verilog-A model alone, with the parameters that the model bench fitted in the sign-off run of this revision (`build/signoff/lna/spec/model/CORNER/model.inc`). It drives single tones from -40 dBm and from -36 to -4 dBm available, 1 dB apart, at seven frequencies from 26.5 to 29.5 GHz. The runs are in `build/records/sweep_CORNER`. Every figure here comes from the model, not from the transistors.
+
+| frequency (GHz) | tt: gain at -40 dBm (dB) | tt: IP1dB (dBm) | tt: gain at -10 dBm (dB) | ff_cold: gain at -40 dBm (dB) | ff_cold: IP1dB (dBm) | ff_cold: gain at -10 dBm (dB) |
+|---|---|---|---|---|---|---|
+| 26.5 | 19.04 | -23.29 | 10.35 | 20.04 | -24.70 | 10.02 |
+| 27.0 | 19.49 | -23.49 | 10.62 | 20.86 | -25.33 | 10.23 |
+| 27.5 | 19.56 | -23.54 | 10.65 | 21.40 | -25.73 | 10.38 |
+| 28.0 | 19.36 | -23.50 | 10.47 | 21.62 | -25.94 | 10.38 |
+| 28.5 | 18.98 | -23.42 | 10.17 | 21.54 | -26.02 | 10.21 |
+| 29.0 | 18.52 | -23.31 | 9.80 | 21.26 | -26.02 | 9.93 |
+| 29.5 | 18.01 | -23.21 | 9.38 | 20.87 | -25.96 | 9.59 |
+
+- The gain at -40 dBm in these transients reads 0.06 to 0.09 dB under the model's S21 at 28 GHz, as the transistors' transient does against their S-parameters. Compression is read against the -40 dBm gain of the same run.
+- The model's IP1dB is flat within 0.4 dB (tt) and 1.4 dB (ff_cold) across the channel. The transistors compress 5.3 dB (tt) and 7.7 dB (ff_cold) later at 28 GHz (model bench), so these compression figures are the model's, on the early side (design review, E5).
+- At -10 dBm the model is 9 to 11 dB compressed. Its output power at 28 GHz still rises at every step up to -4 dBm, where it is 0.7 dBm (tt) and 0.5 dBm (ff_cold), so the tanh does not fold over.
+- Not run: the other three corners, and any frequency outside the channel.
+
+## Model two-tone at 27.8 and 28.2 GHz
+
+`make model-twotone` (`scripts/model_records.py twotone`, deck `benches/model_twotone.sp`) runs the same model, two tones at 27.8 and 28.2 GHz from -40 to -10 dBm a tone, 2 dB apart, each read over 5 ns after 0.5 ns of settling. The runs are in `build/records/twotone_CORNER`. The IIP3 column extrapolates each drive's IM3 at 3 dB/dB, an estimate from the model.
+
+| tone (dBm) | tt: gain (dB) | tt: IM3 (dBc) | tt: IIP3 estimate (dBm) | ff_cold: gain (dB) | ff_cold: IM3 (dBc) | ff_cold: IIP3 estimate (dBm) |
+|---|---|---|---|---|---|---|
+| -40 | 19.42 | -50.91 | -14.55 | 21.48 | -45.91 | -17.04 |
+| -36 | 19.30 | -43.04 | -14.48 | 21.29 | -38.16 | -16.92 |
+| -32 | 19.04 | -35.37 | -14.31 | 20.83 | -30.73 | -16.64 |
+| -28 | 18.43 | -28.14 | -13.93 | 19.85 | -23.99 | -16.01 |
+| -24 | 17.19 | -21.77 | -13.11 | 18.06 | -18.44 | -14.78 |
+| -20 | 15.08 | -16.78 | -11.61 | 15.37 | -14.48 | -12.76 |
+| -16 | 12.13 | -13.42 | -9.29 | 12.00 | -12.08 | -9.96 |
+| -12 | 8.62 | -11.47 | -6.27 | 8.26 | -10.79 | -6.61 |
+
+- Every other drive of the run is left out of the table. The full table is printed by the make target.
+- At low drive the estimate agrees within 0.6 dB with the model bench's, which uses tones at 27 and 28 GHz (-14.42 dBm at tt, -16.52 dBm at ff_cold).
+- The estimate holds within 0.3 dB up to -32 dBm a tone and drifts up above it, where the fifth and higher orders of the tanh take over. Only the low-drive figure is a meaningful IIP3.
+- The transistors were not run at these tones. The model bench's transistor run at 27 and 28 GHz gives -14.65 dBm (tt) and -17.08 dBm (ff_cold) from -42 dBm a tone.
+
+## Record length of the compression transients
+
+Copies of the model bench's transistor compression deck (`fit_p1db_0.sp` of `signoff sim signoff/lna.toml model --corner tt`, extracted core) were run once each with the record cut to 0.95 ns and stretched to 2 ns, against the 1.2 ns that this deck and the p1db bench use. Each reads the last 20 periods, at -40 dBm and four drives 2 dB apart.
+
+| record (ns) | gain at -40 dBm (dB) | at -21.65 dBm | at -19.65 dBm | at -17.65 dBm | at -15.65 dBm | IP1dB (dBm) |
+|---|---|---|---|---|---|---|
+| 0.95 | 19.38 | 18.59 | 18.34 | 18.05 | 17.57 | -20.02 |
+| 1.2 | 19.38 | 18.74 | 18.55 | 18.32 | 17.75 | -18.21 |
+| 2.0 | 19.39 | 18.98 | 18.87 | 18.72 | 17.88 | -16.86 |
+
+- The gain under drive still rises with the record, while the small-signal gain does not. We read it as the bias network settling after the drive starts. The 1.2 ns records of the p1db bench and the model bench have not settled, and their IP1dB sits on the low side by at least 1.3 dB at tt.
+- The locked ip1db row holds with more margin on longer records. The p1db bench is unchanged, and the model bench keeps its records so that its transistor figure is read as the p1db bench reads it.
+- Not run: longer records than 2 ns, and other corners.
 
 ## Not run yet
 
