@@ -6,7 +6,7 @@ BENCHES := sparam noise p1db function neutralization kick bias coil
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff gds layout-png coil corners results clean
+.PHONY: setup tt test pytest signoff gds layout-png coil corners results clean step
 
 # SET-UP
 setup:
@@ -48,6 +48,14 @@ corners:
 	  for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
+	done
+
+# GAIN-STEP VARIANT
+# Every bench of lna_step once at the typical corner, each stepping through all gain states.
+STEP_BENCHES := step_sparam step_noise step_p1db step_neut1 step_neut2
+step: setup
+	@for bench in $(STEP_BENCHES); do \
+	  $(SIGNOFF) sim signoff/lna_step.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # CROSSINGS

@@ -32,20 +32,8 @@ def level(path, args):
             "vce_max": max(float(table.real(name).max()) for name in vce), "vcb": vcb, "vcb_names": vcb_names}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
-    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive")
-    parser.add_argument("--f0", type=rf.spice_number, default=28e9, help="tone, Hz (default 28e9)")
-    parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
-    parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
-    parser.add_argument("--periods", type=int, default=20, help="whole periods analysed at the record end (default 20)")
-    args = parser.parse_args()
-    if min(args.f0, args.rs, args.rl, args.periods) <= 0:
-        parser.error("--f0, --rs, --rl and --periods must be positive")
-    if len(args.files) < 2:
-        parser.error("at least two drive levels are needed")
-
-    levels = sorted((level(path, args) for path in args.files), key=lambda item: item["pav"])
+def compression(paths, args):
+    levels = sorted((level(path, args) for path in paths), key=lambda item: item["pav"])
     for lower, upper in zip(levels, levels[1:]):
         if upper["pav"] <= lower["pav"] * 10 ** (SAME_DRIVE_DB / 10):
             raise rf.MeasureError(f"{lower['path']} and {upper['path']} have the same drive")
@@ -63,8 +51,37 @@ def main():
             raise rf.MeasureError(f"{item['path']}: vcb columns differ from {levels[0]['path']}")
     vcb_min = [(f"vcb_min{stage}_v", min(item["vcb"][stage] for item in levels[:index + 1])) for stage in stages]
     vcb_idle = [(f"vcb_idle{stage}_v", levels[0]["vcb"][stage]) for stage in stages]
+    return [("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle
 
-    rf.print_figures([("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle)
+
+def main():
+    parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
+    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive")
+    parser.add_argument("--f0", type=rf.spice_number, default=28e9, help="tone, Hz (default 28e9)")
+    parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
+    parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
+    parser.add_argument("--periods", type=int, default=20, help="whole periods analysed at the record end (default 20)")
+    parser.add_argument("--states", type=int, default=0,
+                        help="gain states: each file name holds {k}, the state from 0; prints each and the worst")
+    args = parser.parse_args()
+    if min(args.f0, args.rs, args.rl, args.periods) <= 0:
+        parser.error("--f0, --rs, --rl and --periods must be positive")
+    if len(args.files) < 2:
+        parser.error("at least two drive levels are needed")
+    if not args.states:
+        rf.print_figures(compression(args.files, args))
+        return
+    if args.states < 2 or any("{k}" not in path for path in args.files):
+        parser.error("--states needs at least two states and file names holding {k}")
+
+    # STATES
+    # Worst over states: least IP1dB, gain and collector-base voltage, highest vce.
+    per_state = [compression([path.replace("{k}", str(k)) for path in args.files], args) for k in range(args.states)]
+    figures = [(f"{name}_s{k}", value) for k, result in enumerate(per_state) for name, value in result]
+    for index, (name, _) in enumerate(per_state[0]):
+        values = [result[index][1] for result in per_state]
+        figures.append((name, max(values) if name == "vce_max_v" else min(values)))
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import argparse
+import math
 
 import numpy as np
 
@@ -36,10 +37,22 @@ def peak_frequency(table, s21_db):
     return rf.parabola_vertex(table.x[index - 1:index + 2], -s21_db[index - 1:index + 2])
 
 
+def unit_counts(text):
+    try:
+        units = [int(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma list of whole numbers")
+    if min(units) <= 0 or any(b >= a for a, b in zip(units, units[1:])):
+        raise argparse.ArgumentTypeError(f"'{text}' must be positive and falling")
+    return units
+
+
 def measure(path, order):
     table, s = rf.read_sparam4(path)
     sdd, scc = rf.mixed_mode(rf.reorder_ports(s, order))
     figures = {}
+    s21 = sdd[:, 1, 0]
+    figures["s21"] = complex(rf.value_at(table, s21.real, F0, "s21"), rf.value_at(table, s21.imag, F0, "s21"))
 
     # GAIN AND MATCH
     # Linear in dB between the two grid points round 28 GHz when it is not on the grid.
@@ -61,15 +74,57 @@ def measure(path, order):
     return figures
 
 
+def worst_of(results):
+    return {name: float(worst(result[name] for result in results)) for name, worst in FIGURES}
+
+
+def state_figures(states, units):
+    # states: per state, the results of its files; the first file of a state gives its S21 phase.
+    # A step error compares each step with its nominal, 20 log of the ratio of units on; a state
+    # error compares each state with the first.
+    per_state = [worst_of(results) for results in states]
+    s21 = [results[0]["s21"] for results in states]
+    gain = [20 * math.log10(abs(value)) for value in s21]
+    nominal = [20 * math.log10(count / units[0]) for count in units]
+    figures = []
+    for k, figures_k in enumerate(per_state):
+        figures += [(f"{name}_s{k}", figures_k[name]) for name, _ in FIGURES]
+    steps, step_errors, state_errors, phases = [], [], [], []
+    for k in range(1, len(states)):
+        step = gain[k] - gain[k - 1]
+        steps.append(-step)
+        step_errors.append(abs(step - (nominal[k] - nominal[k - 1])))
+        state_errors.append(abs(gain[k] - gain[0] - nominal[k]))
+        phases.append(math.degrees(np.angle(s21[k] / s21[0])))
+        figures += [(f"step_db_s{k}", gain[k] - gain[0]), (f"step_err_db_s{k}", step_errors[-1]),
+                    (f"state_err_db_s{k}", state_errors[-1]), (f"phase_err_deg_s{k}", phases[-1])]
+    figures += [(name, float(worst(item[name] for item in per_state))) for name, worst in FIGURES]
+    figures += [("range_db", gain[0] - min(gain)), ("step_max_db", max(steps)),
+                ("step_err_db", max(step_errors)), ("state_err_db", max(state_errors)),
+                ("phase_err_deg", max(abs(value) for value in phases))]
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Mixed-mode S-parameter figures of a 4-port sweep")
     parser.add_argument("files", nargs="+", help="wrdata files with S_1_1 to S_4_4, one per coil form")
     parser.add_argument("--ports", type=port_order, default=rf.PORT_NAMES,
                         help="circuit port at file ports 1 to 4 (default inp,inn,outp,outn)")
+    parser.add_argument("--units", type=unit_counts,
+                        help="gain states: units on in each state, comma list; each file name holds {k}, "
+                             "the state from 0, and the first file of a state gives its phase")
     args = parser.parse_args()
 
-    results = [measure(path, args.ports) for path in args.files]
-    rf.print_figures([(name, float(worst(result[name] for result in results))) for name, worst in FIGURES])
+    if args.units is None:
+        rf.print_figures(list(worst_of([measure(path, args.ports) for path in args.files]).items()))
+        return
+    if len(args.units) < 2:
+        parser.error("--units needs at least two states")
+    if any("{k}" not in path for path in args.files):
+        parser.error("with --units every file name must hold {k}")
+    states = [[measure(path.replace("{k}", str(k)), args.ports) for path in args.files]
+              for k in range(len(args.units))]
+    rf.print_figures(state_figures(states, args.units))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,74 @@
+lna_step input 1 dB compression at 28 GHz at every gain state
+.include ../design/lna_step.spice
+.param amp=0.01
+
+* DUT
+xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 gain0 gain1 gain2 gain3 lna_step
+
+.include lna_pins.inc
+.include step_pins.inc
+
+* SOURCE AND LOAD
+* amp is the differential EMF, so the available power is amp^2/800.
+vsp sp 0 dc 0 sin(0 {amp/2} 28e9)
+vsn sn 0 dc 0 sin(0 {-amp/2} 28e9)
+rsp sp inp 50
+rsn sn inn 50
+rlp outp 0 50
+rln outn 0 50
+
+.options method=gear
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=8
+save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.xs2.eap xdut.xs2.ean xdut.ir1 xdut.ir2
++ xdut.b1p xdut.b1n xdut.b2p xdut.b2n
+
+* STATES AND DRIVE LEVELS
+* One level far below compression, then four 3 dB apart from -22 dBm in state 0, moved up by
+* 1.5 dB a state as the gain falls, which brackets the 1 dB point in every state and corner.
+* The lna bench steps 2 dB. Stage-2 vce is read at the fixed section, whose emitter sits lowest.
+let k = 0
+while k <= 4
+  let v0 = k lt 1
+  let v1 = k lt 2
+  let v2 = k lt 3
+  let v3 = k lt 4
+  alterparam g0 = $&v0
+  alterparam g1 = $&v1
+  alterparam g2 = $&v2
+  alterparam g3 = $&v3
+  set state = $&k
+  let j = 0
+  while j < 5
+    let pdbm = -22 + 1.5*k + 3*(j - 1)
+    if j = 0
+      let pdbm = -40
+    end
+    let pav = 1e-3*10^(pdbm/10)
+    let a = sqrt(800*pav)
+    alterparam amp = $&a
+    reset
+    tran 1p 1.2n 0 1p
+    let vs = v(sp) - v(sn)
+    let vout = v(outp) - v(outn)
+    let vce1p = v(xdut.c1p) - v(xdut.e1p)
+    let vce1n = v(xdut.c1n) - v(xdut.e1n)
+    let vce2p = v(xdut.c2p) - v(xdut.xs2.eap)
+    let vce2n = v(xdut.c2n) - v(xdut.xs2.ean)
+    let vcer1 = v(xdut.ir1)
+    let vcer2 = v(xdut.ir2)
+    let vcb1p = v(xdut.c1p) - v(xdut.b1p)
+    let vcb1n = v(xdut.c1n) - v(xdut.b1n)
+    let vcb2p = v(xdut.c2p) - v(xdut.b2p)
+    let vcb2n = v(xdut.c2n) - v(xdut.b2n)
+    set level = $&j
+    wrdata p1db_s{$state}_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n
+    destroy all
+    let j = j + 1
+  end
+  let k = k + 1
+end
+.endc
+.end
