@@ -58,6 +58,11 @@ step: setup
 	  $(SIGNOFF) sim signoff/lna_step.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
+# Table of every state at every corner, from the last `signoff run signoff/lna_step.toml`.
+.PHONY: step-table
+step-table:
+	tclsh scripts/step_table.tcl build/signoff/lna_step/spec
+
 # CROSSINGS
 # Each bench once at the crossings of the specification's ranges and the trim extremes, outside CI.
 .PHONY: crossings

@@ -8,8 +8,9 @@ option numdgt=10
 
 * STATES, THEN CF
 * CF of stage 2 is 10.6 fF, swept from -100 % to +100 % in steps of 10 %, on to +200 % in steps
-* of 20 % and to +600 % in steps of 40 % in each state. The over-neutralization onset moves out
-* as the gain falls, past +400 % in state 4.
+* of 20 % and to +400 % in steps of 40 % in each state. The over-neutralization onset moves out
+* as the gain falls, past the sweep in state 4, where the post script reports the sweep's top
+* as a bound.
 let cf = 10.6e-15
 let k = 0
 while k <= 4
@@ -23,7 +24,7 @@ while k <= 4
   alterparam g3 = $&v3
   set state = $&k
   let j = -10
-  while j <= 60
+  while j <= 40
     let dcv = cf*0.1*j
     alterparam dcf2 = $&dcv
     reset

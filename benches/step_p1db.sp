@@ -26,9 +26,10 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * STATES AND DRIVE LEVELS
-* One level far below compression, then four 3 dB apart from -22 dBm in state 0, moved up by
-* 1.5 dB a state as the gain falls, which brackets the 1 dB point in every state and corner.
-* The lna bench steps 2 dB. Stage-2 vce is read at the fixed section, whose emitter sits lowest.
+* One level far below compression, then six from -25 to -5 dBm, 4 dB apart, where the 1 dB
+* point lies in every state and corner. The lna bench steps 2 dB at 0.5 ps. Here the steps are
+* 1 ps at reltol 1e-3, to keep the five states within the run time. Stage-2 vce is read at the
+* fixed section, whose emitter sits lowest.
 let k = 0
 while k <= 4
   let v0 = k lt 1
@@ -41,8 +42,8 @@ while k <= 4
   alterparam g3 = $&v3
   set state = $&k
   let j = 0
-  while j < 5
-    let pdbm = -22 + 1.5*k + 3*(j - 1)
+  while j < 7
+    let pdbm = -25 + 4*(j - 1)
     if j = 0
       let pdbm = -40
     end
@@ -50,6 +51,7 @@ while k <= 4
     let a = sqrt(800*pav)
     alterparam amp = $&a
     reset
+    option reltol=1e-3
     tran 1p 1.2n 0 1p
     let vs = v(sp) - v(sn)
     let vout = v(outp) - v(outn)

@@ -48,7 +48,7 @@ def step_figures(fwd_path, rev_path):
     return dcf, reverse, conductance
 
 
-def margins(prefix, cf):
+def margins(prefix, cf, bound_over=False):
     steps = [step_figures(*paths) for paths in find_steps(prefix)]
     steps.sort()
     c = np.array([cf + dcf for dcf, _, _ in steps])
@@ -71,8 +71,11 @@ def margins(prefix, cf):
 
     # ONSETS
     c_over = rf.first_fall_below_zero(c, conductance, c_opt, +1)
-    if c_over is None:
+    bound = c_over is None
+    if bound and not bound_over:
         raise rf.MeasureError(f"{prefix}: no over-neutralization onset up to C = {c[-1]:g}, widen the sweep")
+    if bound:
+        c_over = c[-1]  # the margin is at least this
     c_under = rf.first_fall_below_zero(c, conductance, c_opt, -1)
     if c_under is None:
         if c[0] > FLOOR_FRACTION * cf:
@@ -81,7 +84,8 @@ def margins(prefix, cf):
         c_under = 0.0
     return {"margin": 100 * (c_over - c_opt) / c_opt,
             "margin_under": 100 * (c_opt - c_under) / c_opt,
-            "offset": 100 * (cf - c_opt) / c_opt}
+            "offset": 100 * (cf - c_opt) / c_opt,
+            "bound": bound}
 
 
 def main():
@@ -90,6 +94,9 @@ def main():
                         help="nominal CF, farad (12f or 12e-15), once for all pairs or once for each --prefix")
     parser.add_argument("--prefix", action="append", required=True,
                         help="file prefix P of P_fwd_K.txt and P_rev_K.txt, repeat for more pairs")
+    parser.add_argument("--bound-over", action="store_true",
+                        help="with no over-neutralization onset up to the sweep's top, report the top as the "
+                             "margin, a lower bound, and print over_bound_NAME = 1")
     args = parser.parse_args()
     if len(args.cf) not in (1, len(args.prefix)):
         parser.error("give --cf once, or once for each --prefix")
@@ -106,10 +113,12 @@ def main():
     figures = []
     worst = {"margin": [], "margin_under": []}
     for name, prefix, cf in zip(names, args.prefix, cfs):
-        result = margins(prefix, cf)
+        result = margins(prefix, cf, args.bound_over)
         figures += [(f"margin_{name}_pct", result["margin"]),
                     (f"margin_under_{name}_pct", result["margin_under"]),
                     (f"offset_{name}_pct", result["offset"])]
+        if args.bound_over:
+            figures.append((f"over_bound_{name}", float(result["bound"])))
         worst["margin"].append(result["margin"])
         worst["margin_under"].append(result["margin_under"])
     figures += [("margin_pct", min(worst["margin"])), ("margin_under_pct", min(worst["margin_under"]))]

@@ -112,6 +112,19 @@ def test_no_over_onset(tmp_path):
     assert_fails(run(tmp_path, "q1"), "no over-neutralization onset")
 
 
+def test_no_over_onset_as_a_bound(tmp_path):
+    # With --bound-over the sweep's top stands for the onset, flagged, and other pairs are unchanged.
+    write_sweep(tmp_path, "q1", 21.3 * FF, 40 * FF, 12.2 * FF)
+    write_sweep(tmp_path, "q2", 21.3 * FF, 27.7 * FF, 12.2 * FF)
+    found = figures(run_script("neutral_post.py", "--bound-over", "--cf", "20f", "--prefix", "q1",
+                               "--prefix", "q2", folder=tmp_path))
+    top = CF + DCF.max()
+    assert found["margin_q1_pct"] == pytest.approx(100 * (top - 21.3 * FF) / (21.3 * FF), abs=1e-3)
+    assert found["over_bound_q1"] == 1 and found["over_bound_q2"] == 0
+    assert found["margin_q2_pct"] == pytest.approx(expected(21.3 * FF, 27.7 * FF, 12.2 * FF)[0], abs=1e-3)
+    assert found["margin_pct"] == found["margin_q2_pct"]
+
+
 def test_least_transfer_at_sweep_end(tmp_path):
     write_sweep(tmp_path, "q1", 36 * FF, 45 * FF, 12.2 * FF)
     assert_fails(run(tmp_path, "q1"), "sweep end")

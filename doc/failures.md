@@ -71,3 +71,33 @@
 - What failed: the first sign-off run with CF under least S12 reported no value for the neutralization rows at ss_hot. The post script found no over-neutralization onset in stage 2 up to +150 % of its CF.
 - Cause: the sweep is relative to the nominal CF, which had moved 23 % down, while the stage-2 onset sits about 100 % above least S12 at ss_hot.
 - Fix: the sweep runs to +200 % of the nominal CF. The stage-2 onset at ss_hot is found at 103 % above least S12.
+
+## Gain steps shrunk by the interstage load
+
+- What failed: the first lna_stage2_step, with its units switched off at their emitters and nothing else, gave 5.2 dB from state 0 to state 4 at tt and 4.7 dB at ss_hot, against 6.0 dB from the unit count, in `signoff sim signoff/lna_step.toml step_sparam` during design.
+- Cause: an off unit no longer loads the stage-2 base with its input conductance and diffusion capacitance, so the interstage tank rises in Q and moves up in frequency as units go off, and stage 1 gains what stage 2 loses. At ss corners 28 GHz sits above the tank peak, where the lost capacitance raises the gain most.
+- Fix: an input hold of each switched section, a pmos referred to vb in series with 4 fF to gnd on each base, on while its section is off. The fixed section carries 3 ohm of rsil, which raises the switched share of Gm so that the range holds 6 dB at ss_hot.
+
+## Operating point of the off sections
+
+- What failed: with a section off, its emitter and coil and the hold nodes had no dc path, the operating point failed through gmin and source stepping at most states, and ngspice fell back to a transient operating point. The figures of a state then hung on the state run before it.
+- Cause: floating nodes behind an off switch and an off pmos.
+- Fix: 50 kohm of rppd from the cold end of each switched coil to its return and from each hold node to vb. Every state now converges at the first try.
+
+## Hold pmos wired with gate and source swapped
+
+- What failed: the first hold netlist gave the same S21 in every state with any hold size, and a hold of any size moved the 0 dB state by up to 1.5 dB.
+- Cause: the pmos was written as drain, source, gate instead of the kit's drain, gate, source, so its gate hung on the RC and its source on the gain pin.
+- Fix: terminal order corrected, then checked with a one-device deck (1.76 mS on, 0.26 uS off at 28 GHz for 8 um).
+
+## Switch gates not held at RF
+
+- What failed: the steps and the 0 dB gain moved with the hold width by more than the hold itself could explain.
+- Cause: the gain pins were driven through 1 kohm only, so the gate capacitance of the switches and holds coupled the emitters and bases to a floating gate line.
+- Fix: 0.6 pF of cap_cmim from each gain pin to gnd inside the block.
+
+## MOS-capacitor hold
+
+- What failed: a hold made of a pmos capacitor alone (gate on the gain pin, source and drain on the base) held the range at every corner, 5.98 to 6.26 dB, but put 11 to 12 degrees of insertion phase on state 4.
+- Cause: the unit that goes off takes about 0.45 mS and only 1.8 fF per side away from the base (read by a current probe at the stage-2 bases), so a capacitive hold overcorrects the tuning and leaves the Q change.
+- Fix: the pmos in series with a small cap_cmim, whose on resistance gives the conductance.
