@@ -87,7 +87,7 @@ Checked and found sound in the first review, and not reworked here: the power ov
 Review of the first circuit and the drawn core
 ----------------------------------------------
 
-The findings D1 to D6 come from a review of the first landed circuit, E1 and E4 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI.
+The findings D1 to D6 come from a review of the first landed circuit, E1 to E4 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run signoff/lna_step.toml`` of revision 0cdc5bd, worst over the five corners and the five gain states.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +141,18 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 and E4 
      - Rfeed2 kept at 55 ohm and the stage-2 collector load cut (L3). The p1db bench prints each stage's least collector-base voltage. At ss_cold with code 7 the junction sits 56 mV forward at idle, so that budget is missed, but the input compression point moves by only 0.43 dB from code 4 while the gain rises 0.9 dB, so stage 2 does not saturate there. No margin is left to raise Vc2 without passing 1.5 V at ff_cold with code 0.
      - ``p1db`` figures vcb_min and vcb_idle; crossings
      - crossings: vce_max 1.449 V at ff_cold code 0; vcb_idle2 -0.056 V at ss_cold code 7
+   * - E2
+     - With the stage-2 degeneration above 1 at 28 GHz, switching units of one shared-emitter pair steps the gain by far less than the unit count and turns its phase by tens of degrees, and output compression falls with the units that are off.
+     - the variant misses its purpose; margin on ip1db
+     - Each section of ``lna_stage2_step`` has its own emitter coil with n.Le 364 pH for all (a fixed section of four units, four switched sections of one), switched by an nmos at the cold end of its coil. While a section is off, a pmos-switched RC on each base stands in for its input load, which would otherwise unload and detune the interstage tank (5.2 dB of range at tt in a design run without it, see the design failure notes). The fixed section's 3 ohm raises the switched share of Gm so that ss_hot keeps 6 dB. IP1dB is a figure of every state.
+     - ``lna_step.toml`` rows step_range, step_error, step_phase, step_ip1db, step_vce_max at every state and corner
+     - range 6.22 dB (ss_hot) to 7.21 dB; each step within 0.37 dB of its nominal (ff_hot); phase 1.48 deg at most (ss_hot); IP1dB -20.36 dBm at least (ss_cold, state 0). vce_max reaches 1.65 V at ff_hot in state 4, where stage 1 compresses last, and is open in ``signoff/pending``
+   * - E3
+     - An off section keeps most of its Cbc, so taking its CF away leaves Cbc uncancelled, and pulling its base to ground leaves CF over Cbc.
+     - margin on neutralization, s12 and k_dm in the low states
+     - A section is switched at its emitter, with its base on vb2 through Rb2 and its collector on the stage's collector, so its Cbc keeps its bias and the CF stays in every state. Both pairs' margins are swept in every state.
+     - benches ``step_neut1`` and ``step_neut2``, rows step_neutralization1, step_neutralization2 and their _under rows
+     - stage 1 over 21.4 % (ff_cold), under 62.5 % (ff_hot); stage 2 over 67.9 % (ff_cold, state 0), rising as units go off, and past the sweep's +400 % in state 4 at every corner, where the sweep's top is printed as a bound; stage 2 under 100 % in every state
    * - E4
      - A mirrored ABBA row swaps nothing, so the CF routes can't be mirror images.
      - margin on k_dm and mu_dm

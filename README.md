@@ -92,8 +92,8 @@ The table below sets the schematic before the layout against the extracted core.
 | figure | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
 |---|---|---|---|---|
 | S21 at 28 GHz (dB) | 19.24 | 19.37 | 15.32 (ss_hot) | 15.96 (ss_hot) |
-| NF (dB) | 2.62 | 2.70 | 3.62 (ss_hot) | 3.68 (ss_hot) |
-| S11, 27 to 29 GHz (dB) | -15.81 | -14.32 | -11.23 (ss_hot) | -11.22 (ff_hot) |
+| 4.74 dB (ss_hot, state 4) (dB) | 2.62 | 2.70 | 3.62 (ss_hot) | 3.68 (ss_hot) |
+| -9.76 dB (ff_hot), 27 to 29 GHz (dB) | -15.81 | -14.32 | -11.23 (ss_hot) | -11.22 (ff_hot) |
 | S12, 26.5 to 29.5 GHz (dB) | -72.3 | -51.5 | -67.5 (ss_hot) | -49.8 (ss_hot) |
 | IP1dB (dBm) | -21.89 | -18.19 | -23.24 (ss_cold) | -20.69 (ss_cold) |
 | over-neutralization margin (%) | 32.2 | 30.5 | 22.6 (ff_cold) | 24.5 (ff_cold) |
@@ -157,7 +157,7 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | bench | deck | figures |
 |---|---|---|
 | `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes, 1 to 100 GHz, both coil forms |
-| `noise` | `benches/noise.sp`, `scripts/noise_post.py` | NF at 28 GHz with the source held at 290 K |
+| `noise` | `benches/noise.sp`, `scripts/noise_post.py` | 4.74 dB (ss_hot, state 4) at 28 GHz with the source held at 290 K |
 | `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from 16 single-tone transients, highest Vce and each stage's least collector-base voltage up to it |
 | `function` | `benches/function.sp`, `scripts/function_post.py` | gain of a 28 GHz tone 1 us after enable, idle power |
 | `neutralization` | `benches/neutralization.sp`, `scripts/neutral_post.py` | CF margins of both pairs against negative input conductance |
@@ -169,6 +169,86 @@ Besides the locked rows, the configuration carries our own rows: K and mu in bot
 
 `signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 
+## Gain-step variant
+
+`lna_step` is the amplifier with a gain step in stage 2, for the array's amplitude taper. It keeps the pins of `lna` and adds four static pins, gain3 to gain0. The drawn `lna_core` holds `lna_stage2`, so `lna_step` assembles the core's schematic blocks (`lna_stage1`, `lna_stage2_step` and `lna_replica`) round the same matches, tank, bias block and coils as `lna`. The drawn core's wiring is added to them as wire loads read from its extraction, and the wiring inductance estimates of `lna` stay, but for the stage-2 emitter wires, which are part of the section coils. Every figure of this section comes from the schematic.
+
+- Stage 2 keeps eight Nx 1 units a side at 2 mA and its CF of 10.6 fF. Four units a side form a fixed section, and four are switched sections of one unit.
+- Each section has its own emitter coil, 91 pH for the fixed section and 364 pH for a single unit, so n.Le is the same for every section and all sections have one Gm phase (design review, E2).
+- A section is switched off by an nmos at the cold end of its coil. Its base stays on vb2 and its collector on the stage's collector, so its Cbc and the CF stay in every state (E3).
+- While a section is off, a pmos referred to vb2 puts about 0.8 kohm and 4 fF on each base in place of the unit's input load, so the interstage tank keeps its tuning and Q.
+- The fixed section carries 3 ohm of rsil against 0.9 ohm for the four switches, which raises the switched share of Gm so that ss_hot keeps 6 dB of range.
+- The gain pins are static levels, each held at RF by 0.6 pF inside the block. There is no clocked logic.
+
+| pin | direction | use |
+|---|---|---|
+| gain3..gain0 | input | static; each pin high keeps one stage-2 unit a side on, all high is the 0 dB state |
+
+| state | gain pins low | units on a side | nominal (dB) | nominal step (dB) |
+|---|---|---|---|---|
+| 0 | none | 8 | 0 | |
+| 1 | gain0 | 7 | -1.16 | 1.16 |
+| 2 | gain0, gain1 | 6 | -2.50 | 1.34 |
+| 3 | gain0 to gain2 | 5 | -4.08 | 1.58 |
+| 4 | gain0 to gain3 | 4 | -6.02 | 1.94 |
+
+Another code with the same number of pins low gives the same state with other units. Only the five codes above are run.
+
+`signoff/lna_step.toml` (kind models) holds the lock's five corners, copied and checked against the lock by `tests/test_step.py`, and five benches, each of which steps through every state inside one deck: `step_sparam`, `step_noise`, `step_p1db`, `step_neut1` and `step_neut2`. They reuse the post scripts of `lna` with their state options, and `step_sparam` writes the 4-port S-parameters of each state as `sparam_state<k>.txt` (two-resistor coil form) in its run folder. `make step` runs them at tt.
+
+| row | limit | worst over states and corners |
+|---|---|---|
+| step_range | >= 6 dB | 6.22 dB (ss_hot); 7.21 dB at most (ff_cold) |
+| step_error, each step against its nominal | <= 0.5 dB | 0.37 dB |
+| step_phase, S21 phase at 28 GHz against state 0 | <= 5 deg | 1.48 deg (ss_hot) |
+| step_s21_full, S21 of state 0 | >= 14 dB | 14.50 dB (ss_hot) |
+| step_s11, 27 to 29 GHz | <= -9 dB | -9.76 dB (ff_hot) |
+| step_k_dm, step_mu_dm, step_k_cm, step_mu_cm, 1 to 60 GHz | >= 1 | K 16.7 and 11.5, mu 1.092 and 1.101 |
+| the same from 60 to 100 GHz | >= 1 | K 16.7 and 11.5, mu 1.092 and 1.101HI |
+| step_neutralization1 and its under row | >= 0 % | over 21.4 % (ff_cold), under 62.5 % (ff_hot) |
+| step_neutralization2 and its under row | >= 0 % | over 67.9 % (ff_cold, state 0), under 100 % |
+| step_ip1db | >= -26 dBm | -20.36 dBm (ss_cold, state 0) |
+| step_vce_max | <= 1.5 V | 1.65 V (ff_hot, state 4), open |
+| step_nf | <= 5.5 dB | 4.74 dB (ss_hot, state 4) |
+| step_state_error (stretch), a state against its nominal from state 0 | <= 0.5 dB | 1.19 dB (ff_cold), missed |
+
+The figures above and in the table below come from `signoff run signoff/lna_step.toml` on revision 0cdc5bd, which ended in SIGNOFF OPEN after 242 s on this machine's 8 cores, shared with two other jobs. The open items are listed in `signoff/pending`:
+
+- vce_max in the low states at the fast corners. As units go off, the input 1 dB point rises (to -8.5 dBm at ff_hot in state 4) and stage 1 swings past 1.5 V of vce before the amplifier compresses. No fix has been tried yet.
+- The stretch row on a state's error from state 0. The hold and the fixed section's 3 ohm hold 6 dB of range at ss_hot, so the fast corners step more than nominal, by up to 1.19 dB in state 4 (ff_cold), while each step stays within 0.37 dB of its own nominal.
+
+The step P1dB bench runs 4 dB levels at 1 ps steps and reltol 1e-3 to keep five states within the run time, against 2 dB levels at 0.5 ps in the lna bench, so its IP1dB is the coarser of the two. The stage-2 over-neutralization onset moves out as units go off; in state 4 it lies past the sweep's +400 % at every corner, and the post script prints the sweep's top as a lower bound.
+
+The table is generated by `scripts/step_table.tcl` (`make step-table`) from that run. S21 is that of the worse coil form, the step and phase are those of the two-resistor form against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz over both coil forms, and the neutralization margins are the worse of the two pairs.
+
+| corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 18.44 | 0 | - | 0 | -17.81 | 2.74 | -14.67 | 19.82 | 1.076 | 4.00 | 1.110 | 31.0 | 77.8 |
+| tt | 1 | 17.09 | -1.35 | 0.19 | 0.05 | -17.21 | 2.83 | -14.91 | 23.56 | 1.075 | 4.41 | 1.110 | 31.0 | 78.3 |
+| tt | 2 | 15.54 | -2.89 | 0.21 | 0.18 | -16.62 | 2.95 | -15.14 | 28.63 | 1.074 | 4.89 | 1.110 | 31.0 | 78.6 |
+| tt | 3 | 13.71 | -4.72 | 0.24 | 0.44 | -15.87 | 3.11 | -15.37 | 35.90 | 1.073 | 5.46 | 1.110 | 31.0 | 78.8 |
+| tt | 4 | 11.47 | -6.97 | 0.31 | 0.93 | -15.37 | 3.34 | -15.59 | 47.20 | 1.071 | 6.14 | 1.111 | 31.1 | 79.0 |
+| ss_cold | 0 | 17.85 | 0 | - | 0 | -20.36 | 2.54 | -14.88 | 19.70 | 1.065 | 3.37 | 1.101 | 30.6 | 89.1 |
+| ss_cold | 1 | 16.56 | -1.29 | 0.13 | 0.19 | -20.08 | 2.65 | -15.01 | 23.19 | 1.064 | 3.77 | 1.102 | 30.8 | 90.6 |
+| ss_cold | 2 | 15.07 | -2.77 | 0.15 | 0.45 | -19.81 | 2.78 | -15.14 | 27.90 | 1.063 | 4.22 | 1.102 | 31.0 | 92.7 |
+| ss_cold | 3 | 13.32 | -4.53 | 0.17 | 0.79 | -19.54 | 2.96 | -15.26 | 34.61 | 1.062 | 4.76 | 1.102 | 31.4 | 93.5 |
+| ss_cold | 4 | 11.15 | -6.70 | 0.23 | 1.32 | -19.27 | 3.21 | -15.39 | 44.97 | 1.061 | 5.33 | 1.103 | 31.9 | 94.2 |
+| ss_hot | 0 | 14.50 | 0 | - | 0 | -17.48 | 3.77 | -13.43 | 23.54 | 1.068 | 3.73 | 1.101 | 39.8 | 92.9 |
+| ss_hot | 1 | 13.34 | -1.15 | 0.01 | 0.26 | -17.08 | 3.92 | -13.45 | 27.24 | 1.066 | 4.12 | 1.101 | 40.4 | 94.0 |
+| ss_hot | 2 | 11.98 | -2.51 | 0.02 | 0.56 | -16.76 | 4.12 | -13.47 | 32.24 | 1.065 | 4.57 | 1.101 | 41.4 | 95.0 |
+| ss_hot | 3 | 10.34 | -4.15 | 0.06 | 0.94 | -16.46 | 4.38 | -13.49 | 39.40 | 1.064 | 5.10 | 1.102 | 43.1 | 95.8 |
+| ss_hot | 4 | 8.27 | -6.22 | 0.13 | 1.48 | -16.17 | 4.74 | -13.51 | 50.54 | 1.063 | 5.73 | 1.102 | 44.6 | 96.4 |
+| ff_cold | 0 | 20.50 | 0 | - | 0 | -18.53 | 2.15 | -10.91 | 16.69 | 1.091 | 4.40 | 1.120 | 21.4 | 64.0 |
+| ff_cold | 1 | 19.09 | -1.41 | 0.25 | -0.62 | -16.82 | 2.21 | -11.18 | 20.33 | 1.090 | 4.88 | 1.121 | 23.9 | 66.2 |
+| ff_cold | 2 | 17.47 | -3.02 | 0.27 | -1.09 | -16.47 | 2.28 | -11.45 | 25.29 | 1.088 | 5.45 | 1.121 | 23.9 | 69.3 |
+| ff_cold | 3 | 15.58 | -4.91 | 0.30 | -1.38 | -13.78 | 2.39 | -11.72 | 32.42 | 1.087 | 6.13 | 1.121 | 23.9 | 69.6 |
+| ff_cold | 4 | 13.28 | -7.21 | 0.36 | -1.34 | -12.55 | 2.54 | -11.99 | 43.49 | 1.086 | 6.96 | 1.121 | 23.9 | 69.7 |
+| ff_hot | 0 | 17.54 | 0 | - | 0 | -15.88 | 3.17 | -9.76 | 19.29 | 1.092 | 4.96 | 1.120 | 24.0 | 62.5 |
+| ff_hot | 1 | 16.15 | -1.38 | 0.23 | -0.31 | -13.60 | 3.26 | -9.94 | 23.36 | 1.091 | 5.45 | 1.120 | 24.1 | 62.7 |
+| ff_hot | 2 | 14.56 | -2.97 | 0.25 | -0.52 | -12.41 | 3.39 | -10.12 | 28.92 | 1.090 | 6.03 | 1.120 | 24.3 | 63.1 |
+| ff_hot | 3 | 12.69 | -4.85 | 0.29 | -0.58 | -11.35 | 3.55 | -10.30 | 36.92 | 1.089 | 6.73 | 1.120 | 24.5 | 63.5 |
+| ff_hot | 4 | 10.38 | -7.15 | 0.37 | -0.39 | -8.51 | 3.81 | -10.48 | 49.44 | 1.087 | 7.58 | 1.120 | 24.9 | 63.9 |
+
 ## Use
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice and signoff.
@@ -178,10 +258,12 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice and sign
 | `make tt` | installs the Python packages, then runs every bench once at tt and prints its figures |
 | `make test` | installs the Python packages, runs the script tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
-Other targets are `make gds` (the core's GDS, which `make test` builds before sign-off), `make layout-png` (the layout picture), `make coil` (the coil Q test), `make corners` (every bench at every corner without mismatch), `make crossings` and `make wiring` (recorded in the note Runs outside CI) and `make results` (the table above, from the last run). `.ci/run` installs what it uses and calls `make test`.
+Other targets are `make gds` (the core's GDS, which `make test` builds before sign-off), `make layout-png` (the layout picture), `make coil` (the coil Q test), `make corners` (every bench at every corner without mismatch), `make crossings` and `make wiring` (recorded in the note Runs outside CI), `make results` (the table above, from the last run), and `make step` and `make step-table` for the gain-step variant. `.ci/run` installs what it uses and calls `make test`.
 
 The measurement scripts need Python 3 with numpy; their tests also need pytest and scikit-rf (`requirements.txt`).
 
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME took 272 s on this machine's 8 cores on this revision (pytest 27 s, the core's GDS and `signoff run signoff/lna_core.toml` about 15 s, `signoff run signoff/lna.toml` about 230 s), with 23 CPU minutes in all. Before the core was drawn it took 84 to 135 s. On a 2-core machine we expect about four times the sign-off part, near 16 minutes.
+
+`make test` now also runs `signoff run signoff/lna_step.toml`, which took 242 s on its own on revision 0cdc5bd with two other jobs on the machine. `.ci/run` was not rerun on this revision.
