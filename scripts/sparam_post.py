@@ -51,12 +51,12 @@ def measure(path, order):
     table, s = rf.read_sparam4(path)
     sdd, scc = rf.mixed_mode(rf.reorder_ports(s, order))
     figures = {}
-    s21 = sdd[:, 1, 0]
-    figures["s21"] = complex(rf.value_at(table, s21.real, F0, "s21"), rf.value_at(table, s21.imag, F0, "s21"))
 
     # GAIN AND MATCH
     # Linear in dB between the two grid points round 28 GHz when it is not on the grid.
     figures["s21_db"] = rf.value_at(table, rf.to_db(sdd[:, 1, 0]), F0, "s21_db")
+    s21 = sdd[:, 1, 0]  # complex, for the phase of gain states
+    figures["s21"] = complex(rf.value_at(table, s21.real, F0, "s21"), rf.value_at(table, s21.imag, F0, "s21"))
     figures["s21_lo_db"] = rf.value_at(table, rf.to_db(sdd[:, 1, 0]), CHANNEL_EDGES[0], "s21_lo_db")
     figures["s21_hi_db"] = rf.value_at(table, rf.to_db(sdd[:, 1, 0]), CHANNEL_EDGES[1], "s21_hi_db")
     figures["s21_peak_ghz"] = peak_frequency(table, rf.to_db(sdd[:, 1, 0])) / 1e9

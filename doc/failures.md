@@ -101,3 +101,9 @@
 - What failed: a hold made of a pmos capacitor alone (gate on the gain pin, source and drain on the base) held the range at every corner, 5.98 to 6.26 dB, but put 11 to 12 degrees of insertion phase on state 4.
 - Cause: the unit that goes off takes about 0.45 mS and only 1.8 fF per side away from the base (read by a current probe at the stage-2 bases), so a capacitive hold overcorrects the tuning and leaves the Q change.
 - Fix: the pmos in series with a small cap_cmim, whose on resistance gives the conductance.
+
+## Stage-1 vce past 1.5 V in the low gain states
+
+- What failed: `signoff run signoff/lna_step.toml` on revision 0cdc5bd reads vce_max 1.65 V at ff_hot and 1.56 V at ff_cold, in states 2 to 4, against 1.5 V.
+- Cause: with units off, stage 2 compresses later, so the input 1 dB point rises by up to 7 dB (to -8.5 dBm at ff_hot in state 4) and the stage-1 collector swings further before the amplifier compresses. Stage 2 stays under 1.37 V over the whole drive sweep.
+- Fix: none yet. The row is open in `signoff/pending`.
