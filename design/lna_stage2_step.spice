@@ -78,7 +78,7 @@ xrs3n s3n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * INPUT HOLD
 * An off unit takes its share of the stage-2 input load off the interstage tank, which unloads
-* and detunes it, and without a hold the range shrinks to about 5.2 dB at tt. While its section
+* and detunes it, and without a hold the range falls to 5.5 dB at tt. While its section
 * is off, a pmos referred to vb puts an RC of about 0.8 kohm and 4 fF on the base in its place.
 xh0p bp gain0 h0p vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)} ; 4 um, 0.8 kohm on with gain0 low
 xk0p h0p gnd cap_cmim w=1.6e-6 l=1.6e-6           ; 4 fF

@@ -144,7 +144,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E4 f
    * - E2
      - With the stage-2 degeneration above 1 at 28 GHz, switching units of one shared-emitter pair steps the gain by far less than the unit count and turns its phase by tens of degrees, and output compression falls with the units that are off.
      - the variant misses its purpose; margin on ip1db
-     - Each section of ``lna_stage2_step`` has its own emitter coil with n.Le 364 pH for all (a fixed section of four units, four switched sections of one), switched by an nmos at the cold end of its coil. While a section is off, a pmos-switched RC on each base stands in for its input load, which would otherwise unload and detune the interstage tank (5.2 dB of range at tt in a design run without it, see the design failure notes). The fixed section's 3 ohm raises the switched share of Gm so that ss_hot keeps 6 dB. IP1dB is a figure of every state.
+     - Each section of ``lna_stage2_step`` has its own emitter coil with n.Le 364 pH for all (a fixed section of four units, four switched sections of one), switched by an nmos at the cold end of its coil. While a section is off, a pmos-switched RC on each base stands in for its input load, which would otherwise unload and detune the interstage tank (without it the range is 5.46 dB at tt and 5.02 dB at ss_hot, in the note Runs outside CI). The fixed section's 3 ohm raises the switched share of Gm so that ss_hot keeps 6 dB. IP1dB is a figure of every state.
      - ``lna_step.toml`` rows step_range, step_error, step_phase, step_ip1db, step_vce_max at every state and corner
      - range 6.22 dB (ss_hot) to 7.21 dB; each step within 0.37 dB of its nominal (ff_hot); phase 1.48 deg at most (ss_hot); IP1dB -20.36 dBm at least (ss_cold, state 0). vce_max reaches 1.65 V at ff_hot in state 4, where stage 1 compresses last, and is open in ``signoff/pending``
    * - E3

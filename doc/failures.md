@@ -74,7 +74,7 @@
 
 ## Gain steps shrunk by the interstage load
 
-- What failed: the first lna_stage2_step, with its units switched off at their emitters and nothing else, gave 5.2 dB from state 0 to state 4 at tt and 4.7 dB at ss_hot, against 6.0 dB from the unit count, in `signoff sim signoff/lna_step.toml step_sparam` during design.
+- What failed: the first lna_stage2_step, with its units switched off at their emitters and nothing else, gave about 5.2 dB from state 0 to state 4 at tt and 4.7 dB at ss_hot, against 6.0 dB from the unit count, in `signoff sim signoff/lna_step.toml step_sparam` during design. The final design without its hold gives 5.46 and 5.02 dB (note Runs outside CI).
 - Cause: an off unit no longer loads the stage-2 base with its input conductance and diffusion capacitance, so the interstage tank rises in Q and moves up in frequency as units go off, and stage 1 gains what stage 2 loses. At ss corners 28 GHz sits above the tank peak, where the lost capacitance raises the gain most.
 - Fix: an input hold of each switched section, a pmos referred to vb in series with 4 fF to gnd on each base, on while its section is off. The fixed section carries 3 ohm of rsil, which raises the switched share of Gm so that the range holds 6 dB at ss_hot.
 

@@ -215,3 +215,17 @@ A `.noise` run at 28 GHz on one rppd of 200 ohm (w 2 um, l 1.3 um) into an open 
 - Mismatch samples at the crossings. Every run is the nominal sample.
 - On the schematic, the least collector-base voltage of each stage up to P1dB (Architecture, section Headroom). The p1db bench did not print it then, so E1 was read there from ip1db alone. The extracted core's crossing section has it.
 - Trim extremes of sparam, noise, neutralization and kick, on either netlist.
+
+## Gain-step stage 2 without its input hold
+
+These runs are on the schematic of `lna_step`. They take the `step_sparam` deck and cells that `signoff run signoff/lna_step.toml` wrote for revision 0cdc5bd at tt, ss_hot and ff_cold, delete the 24 lines of the input hold (the pmos, its 4 fF and its bleed, for each section and side) from the cells, and run each deck once with ngspice and `scripts/sparam_post.py --units 8,7,6,5,4`, in `build/outside/nohold/CORNER`. All three runs ended with exit code 0 and no error or failed operating point in their logs. Nothing else of the design changed, so the fixed section keeps its 3 ohm.
+
+| corner | range, no hold (dB) | range, with hold (dB) | step error, no hold (dB) | state error, no hold (dB) | phase, no hold (deg) | phase, with hold (deg) |
+|---|---|---|---|---|---|---|
+| tt | 5.46 | 6.97 | 0.19 | 0.56 | 3.45 | 0.93 |
+| ss_hot | 5.02 | 6.22 | 0.29 | 1.00 | 1.00 | 1.48 |
+| ff_cold | 5.84 | 7.21 | 0.09 | 0.21 | 4.53 | 1.38 |
+
+- Without the hold the range misses 6 dB at all three corners, and the phase error reaches 4.5 degrees at ff_cold.
+- The hold adds 1.2 to 1.5 dB of range and brings the phase error under 1.5 degrees. It also lowers S21 of state 0 at ss_hot by 0.5 dB (14.50 against 15.00 dB without it), through the off capacitance of its pmos.
+- Not run: the other two corners, and the other benches without the hold.
