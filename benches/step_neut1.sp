@@ -7,6 +7,7 @@ set wr_singlescale
 option numdgt=10
 
 * STATES, THEN CF
+* CF moves by alter on the sweep capacitors, so the deck is parsed once a state.
 * CF of stage 1 is 20.5 fF, swept from -100 % to +120 % in steps of 10 % in each state.
 let cf = 20.5e-15
 let k = 0
@@ -20,11 +21,12 @@ while k <= 4
   alterparam g2 = $&v2
   alterparam g3 = $&v3
   set state = $&k
+  reset
   let j = -10
   while j <= 12
     let dcv = cf*0.1*j
-    alterparam dcf1 = $&dcv
-    reset
+    alter cd1p = $&dcv
+    alter cd1n = $&dcv
     set step = $&j
 
     * forward, from the RF source

@@ -7,6 +7,7 @@ set wr_singlescale
 option numdgt=10
 
 * STATES, THEN CF
+* CF moves by alter on the sweep capacitors, so the deck is parsed once a state.
 * CF of stage 2 is 10.6 fF, swept from -100 % to +100 % in steps of 10 %, on to +200 % in steps
 * of 20 % and to +400 % in steps of 40 % in each state. The over-neutralization onset moves out
 * as the gain falls, past the sweep in state 4, where the post script reports the sweep's top
@@ -23,11 +24,12 @@ while k <= 4
   alterparam g2 = $&v2
   alterparam g3 = $&v3
   set state = $&k
+  reset
   let j = -10
   while j <= 40
     let dcv = cf*0.1*j
-    alterparam dcf2 = $&dcv
-    reset
+    alter cd2p = $&dcv
+    alter cd2n = $&dcv
     set step = $&j
 
     * forward, from the RF source

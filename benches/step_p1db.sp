@@ -26,7 +26,7 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * STATES AND DRIVE LEVELS
-* One level far below compression, then six from -25 to -5 dBm, 4 dB apart, where the 1 dB
+* One level far below compression, then five from -21 to -5 dBm, 4 dB apart, where the 1 dB
 * point lies in every state and corner. The lna bench steps 2 dB at 0.5 ps. Here the steps are
 * 1 ps at reltol 1e-3, to keep the five states within the run time. Stage-2 vce is read at the
 * fixed section, whose emitter sits lowest.
@@ -42,8 +42,8 @@ while k <= 4
   alterparam g3 = $&v3
   set state = $&k
   let j = 0
-  while j < 7
-    let pdbm = -25 + 4*(j - 1)
+  while j < 6
+    let pdbm = -21 + 4*(j - 1)
     if j = 0
       let pdbm = -40
     end
