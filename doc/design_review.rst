@@ -87,7 +87,7 @@ Checked and found sound in the first review, and not reworked here: the power ov
 Review of the first circuit and the drawn core
 ----------------------------------------------
 
-The findings D1 to D6 come from a review of the first landed circuit, E1 to E4 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run signoff/lna_step.toml`` of revision 0cdc5bd, worst over the five corners and the five gain states.
+The findings D1 to D6 come from a review of the first landed circuit, E1 to E4 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run signoff/lna_step.toml`` of revision 1bd2223, worst over the five corners and the five gain states.
 
 .. list-table::
    :header-rows: 1

@@ -212,7 +212,7 @@ Another code with the same number of pins low gives the same state with other un
 | step_nf | <= 5.5 dB | 4.74 dB (ss_hot, state 4) |
 | step_state_error (stretch), a state against its nominal from state 0 | <= 0.5 dB | 1.19 dB (ff_cold), missed |
 
-The figures above and in the table below come from `signoff run signoff/lna_step.toml` on revision 0cdc5bd, which ended in SIGNOFF OPEN after 242 s on this machine's 8 cores, shared with two other jobs. The open items are listed in `signoff/pending`:
+The figures above and in the table below come from `signoff run signoff/lna_step.toml` on revision 1bd2223, which ended in SIGNOFF OPEN after 255 s on this machine's 8 cores, shared with two other workers (load average 6 to 11 during the run). The run before it, on revision 0cdc5bd with one more P1dB level and a parse of the neutralization deck at every CF step, gave the same table in 242 s. The open items are listed in `signoff/pending`:
 
 - vce_max in the low states at the fast corners. As units go off, the input 1 dB point rises (to -8.5 dBm at ff_hot in state 4) and stage 1 swings past 1.5 V of vce before the amplifier compresses. No fix has been tried yet.
 - The stretch row on a state's error from state 0. The hold and the fixed section's 3 ohm hold 6 dB of range at ss_hot, so the fast corners step more than nominal, by up to 1.19 dB in state 4 (ff_cold), while each step stays within 0.37 dB of its own nominal.
@@ -266,4 +266,4 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 `.ci/run` on a clean clone with an empty HOME took 272 s on this machine's 8 cores on this revision (pytest 27 s, the core's GDS and `signoff run signoff/lna_core.toml` about 15 s, `signoff run signoff/lna.toml` about 230 s), with 23 CPU minutes in all. Before the core was drawn it took 84 to 135 s. On a 2-core machine we expect about four times the sign-off part, near 16 minutes.
 
-`make test` now also runs `signoff run signoff/lna_step.toml`, which took 242 s on its own on revision 0cdc5bd with two other jobs on the machine. `.ci/run` was not rerun on this revision.
+`make test` now also runs `signoff run signoff/lna_step.toml`, which took 255 s on its own on revision 1bd2223 with two other workers on the machine. `.ci/run` was not rerun on this revision.

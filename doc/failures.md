@@ -104,6 +104,6 @@
 
 ## Stage-1 vce past 1.5 V in the low gain states
 
-- What failed: `signoff run signoff/lna_step.toml` on revision 0cdc5bd reads vce_max 1.65 V at ff_hot and 1.56 V at ff_cold, in states 2 to 4, against 1.5 V.
+- What failed: `signoff run signoff/lna_step.toml` on revision 1bd2223 reads vce_max 1.65 V at ff_hot and 1.56 V at ff_cold, in states 2 to 4, against 1.5 V.
 - Cause: with units off, stage 2 compresses later, so the input 1 dB point rises by up to 7 dB (to -8.5 dBm at ff_hot in state 4) and the stage-1 collector swings further before the amplifier compresses. Stage 2 stays under 1.37 V over the whole drive sweep.
 - Fix: none yet. The row is open in `signoff/pending`.
