@@ -6,7 +6,7 @@ BENCHES := sparam noise p1db function neutralization kick bias coil trim model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff gds model layout-png coil corners results plots plots-step datasheet-table clean
+.PHONY: setup tt test pytest signoff gds model layout-png coil corners results plots plots-step datasheet-table clean step
 
 # SET-UP
 setup:
@@ -61,6 +61,19 @@ corners:
 	    $(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# GAIN-STEP VARIANT
+# Every bench of lna_step once at the typical corner, each stepping through all gain states.
+STEP_BENCHES := step_sparam step_noise step_p1db step_neut1 step_neut2
+step: setup
+	@for bench in $(STEP_BENCHES); do \
+	  $(SIGNOFF) sim signoff/lna_step.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# Table of every state at every corner, from the last `signoff run signoff/lna_step.toml`.
+.PHONY: step-table
+step-table:
+	tclsh scripts/step_table.tcl build/signoff/lna_step/spec
 
 # CROSSINGS
 # Each bench once at the crossings of the specification's ranges and the trim extremes, outside CI.

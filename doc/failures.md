@@ -101,3 +101,39 @@
 - What failed: with a3 from the two-tone run, the tanh model's input 1 dB compression point sits 2.8 to 7.7 dB under the transistors' at every corner (-23.5 against -18.2 dBm at tt).
 - Cause: the transistors' low-drive IIP3 lies only 1.5 to 6 dB over their P1dB, where a cubic, and a tanh with its cubic, put 9.6 dB. Their third-order products at low drive are stronger than their compression alone implies, which a memoryless model can't hold at once.
 - Fix: none in the model, since a3 must come from the low-drive products (design review, E5). The row model_ip1db_agreement holds the model on the early side of the transistors, and the docs give the model's valid input range as its own P1dB.
+
+## Gain steps shrunk by the interstage load
+
+- What failed: the first lna_stage2_step, with its units switched off at their emitters and nothing else, gave about 5.2 dB from state 0 to state 4 at tt and 4.7 dB at ss_hot, against 6.0 dB from the unit count, in `signoff sim signoff/lna_step.toml step_sparam` during design. The final design without its hold gives 5.46 and 5.02 dB (note Runs outside CI).
+- Cause: an off unit no longer loads the stage-2 base with its input conductance and diffusion capacitance, so the interstage tank rises in Q and moves up in frequency as units go off, and stage 1 gains what stage 2 loses. At ss corners 28 GHz sits above the tank peak, where the lost capacitance raises the gain most.
+- Fix: an input hold of each switched section, a pmos referred to vb in series with 4 fF to gnd on each base, on while its section is off. The fixed section carries 3 ohm of rsil, which raises the switched share of Gm so that the range holds 6 dB at ss_hot.
+
+## Operating point of the off sections
+
+- What failed: with a section off, its emitter and coil and the hold nodes had no dc path, the operating point failed through gmin and source stepping at most states, and ngspice fell back to a transient operating point. The figures of a state then hung on the state run before it.
+- Cause: floating nodes behind an off switch and an off pmos.
+- Fix: 50 kohm of rppd from the cold end of each switched coil to its return and from each hold node to vb. Every state now converges at the first try.
+
+## Hold pmos wired with gate and source swapped
+
+- What failed: the first hold netlist gave the same S21 in every state with any hold size, and a hold of any size moved the 0 dB state by up to 1.5 dB.
+- Cause: the pmos was written as drain, source, gate instead of the kit's drain, gate, source, so its gate hung on the RC and its source on the gain pin.
+- Fix: terminal order corrected, then checked with a one-device deck (1.76 mS on, 0.26 uS off at 28 GHz for 8 um).
+
+## Switch gates not held at RF
+
+- What failed: the steps and the 0 dB gain moved with the hold width by more than the hold itself could explain.
+- Cause: the gain pins were driven through 1 kohm only, so the gate capacitance of the switches and holds coupled the emitters and bases to a floating gate line.
+- Fix: 0.6 pF of cap_cmim from each gain pin to gnd inside the block.
+
+## MOS-capacitor hold
+
+- What failed: a hold made of a pmos capacitor alone (gate on the gain pin, source and drain on the base) held the range at every corner, 5.98 to 6.26 dB, but put 11 to 12 degrees of insertion phase on state 4.
+- Cause: the unit that goes off takes about 0.45 mS and only 1.8 fF per side away from the base (read by a current probe at the stage-2 bases), so a capacitive hold overcorrects the tuning and leaves the Q change.
+- Fix: the pmos in series with a small cap_cmim, whose on resistance gives the conductance.
+
+## Stage-1 vce past 1.5 V in the low gain states
+
+- What failed: `signoff run signoff/lna_step.toml` on revision 1bd2223 reads vce_max 1.65 V at ff_hot and 1.56 V at ff_cold, in states 2 to 4, against 1.5 V.
+- Cause: with units off, stage 2 compresses later, so the input 1 dB point rises by up to 7 dB (to -8.5 dBm at ff_hot in state 4) and the stage-1 collector swings further before the amplifier compresses. Stage 2 stays under 1.37 V over the whole drive sweep.
+- Fix: none yet. The row is open in `signoff/pending`.
