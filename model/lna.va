@@ -53,23 +53,28 @@ module lna(inp, inn, outp, outn, gnd);
   parameter real vn2 = 0 from [0:inf);
 
   // NONLINEARITY
-  // u = vsat tanh(v/vsat) = v + a3 v^3 + ..., so vsat = sqrt(-1/(3 a3)). The fit takes a3
-  // from a low-drive two-tone run on the transistors. Valid for available input power up
-  // to the model's own 1 dB compression point, -26 to -21 dBm at 28 GHz over the corners.
-  // Above it the output stays bounded, but the transistors compress later than a tanh does.
+  // u = alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2) = v + a3 v^3 + ...
+  // with a3 = -(alpha/vsat1^2 + (1 - alpha)/vsat2^2)/3, which gives vsat1 from a3 and vsat2.
+  // The fit takes a3 from a low-drive two-tone run on the transistors and vsat2 from their
+  // input 1 dB compression point. The small early share carries most of a3 and levels off
+  // 0.72 dB down; the late share sets P1dB. Rising and bounded by alpha vsat1 + (1 - alpha) vsat2
+  // for any input. Valid from 20 to 36 GHz, with compression matched at 28 GHz.
   parameter real a3 = -1 from (-inf:0);
+  parameter real alpha = 0.08 from (0:1);
+  parameter real vsat2 = 1 from (0:inf);
 
   // COMMON MODE
   // The model is differential only; rcm holds each pin at DC.
   parameter real rcm = 1e6 from (0:inf);
 
-  real r0, vin, vout, vsat, u, w1, w2, w3, y;
+  real r0, vin, vout, vsat1, v, u, w1, w2, w3, y;
 
   analog begin
     r0 = 100.0;
     vin = V(inp, inn);
     vout = V(outp, outn);
-    vsat = sqrt(-1.0 / (3.0 * a3));
+    // the fit keeps vsat2 above sqrt((1 - alpha)/(-3 a3)), so the root is real
+    vsat1 = sqrt(alpha / (-3.0 * a3 - (1.0 - alpha) / (vsat2 * vsat2)));
     w1 = 2 * `M_PI * f1;
     w2 = 2 * `M_PI * f2;
     w3 = 2 * `M_PI * f3;
@@ -93,8 +98,10 @@ module lna(inp, inn, outp, outn, gnd);
     I(x, gnd) <+ V(x, gnd) - vin;
     I(x, gnd) <+ white_noise(vn2, "input");
 
-    // BOUNDED CUBIC
-    u = vsat * tanh(V(x, gnd) / vsat);
+    // TWO TANH
+    // v read once: with V(x, gnd) in both terms, OpenVAF's build passed no signal.
+    v = V(x, gnd);
+    u = alpha * vsat1 * tanh(v / vsat1) + (1.0 - alpha) * vsat2 * tanh(v / vsat2);
 
     // BAND-PASS CHAIN
     // Each stage is a parallel RLC of R = 1 ohm, C = q/w, L = 1/(q w), fed by a current.

@@ -16,6 +16,16 @@ WINDOW = 1e-9  # every tone and third-order product is a whole number of periods
 SLOPE_LIMIT = 0.3  # dB/dB off 3 for the IM3 slope between the two drives
 SIGN_LIMIT = 0.5  # least |cos| of the a3 phase that decides its sign
 FIT_LIMIT_DB = 1.0  # largest S21 miss of the fitted equations across the channel
+# Early share of the nonlinearity. Alone it levels off at -20 log(1 - ALPHA) = 0.72 dB, under
+# the 1 dB point, so the late share places P1dB. On the transistors' compression runs of every
+# corner, 0.08 follows their gain within 0.1 dB up to P1dB, and a smaller share weakens the
+# model's IM3 at -42 dBm by 2 dB or more.
+ALPHA = 0.08
+ANGLES = 256  # points a period of the describing function
+VSAT2_SPAN = 100.0  # search for vsat2 up to this multiple of its least value
+VSAT2_GRID = 64
+VSAT2_HALVINGS = 60
+CURVE_POINTS = 2001  # static curve check, from 0 to the input amplitude at 0 dBm
 
 PORT_KEYS = ("g", "c", "r1", "f1", "q1", "r2", "f2", "q2")
 PORT_LOW = np.log([1e-6, 1e-16, 1.0, 5e9, 0.2, 1.0, 5e9, 0.2])
@@ -305,9 +315,78 @@ def tanh_limit(a3):
     return math.sqrt(-1 / (3 * a3))
 
 
+# COMPRESSION
+# u = alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2),
+# a3 = -(alpha/vsat1^2 + (1 - alpha)/vsat2^2)/3, so vsat2 alone is free once a3 is fitted.
+
+def vsat2_least(a3, alpha=ALPHA):
+    # vsat1 grows without bound as vsat2 falls to this
+    return math.sqrt(1 - alpha) * tanh_limit(a3)
+
+
+def vsat1_from(a3, vsat2, alpha=ALPHA):
+    rest = -3 * a3 - (1 - alpha) / vsat2 ** 2
+    if not rest > 0:
+        raise rf.MeasureError(f"vsat2 {vsat2:g} V leaves no share of a3 {a3:g} /V^2 for the early tanh")
+    return math.sqrt(alpha / rest)
+
+
+def static_curve(v, a3, vsat2, alpha=ALPHA):
+    vsat1 = vsat1_from(a3, vsat2, alpha)
+    v = np.asarray(v, dtype=float)
+    return alpha * vsat1 * np.tanh(v / vsat1) + (1 - alpha) * vsat2 * np.tanh(v / vsat2)
+
+
+def describing_gain(a3, vsat2, amplitude, alpha=ALPHA):
+    # fundamental out over in for v = A sin(theta), midpoint rule over one period
+    theta = (np.arange(ANGLES) + 0.5) * 2 * math.pi / ANGLES
+    u = static_curve(amplitude * np.sin(theta), a3, vsat2, alpha)
+    return float(2 * np.mean(u * np.sin(theta)) / amplitude)
+
+
+def fit_vsat2(a3, amplitude, alpha=ALPHA, drop_db=1.0):
+    # vsat2 that puts the 1 dB point at this amplitude of v, by a grid then bisection
+    target = 10 ** (-drop_db / 20)
+    low = vsat2_least(a3, alpha) * (1 + 1e-6)
+    grid = low * VSAT2_SPAN ** (np.arange(VSAT2_GRID) / (VSAT2_GRID - 1))
+    gains = [describing_gain(a3, vsat2, amplitude, alpha) for vsat2 in grid]
+    above = [k for k, gain in enumerate(gains) if gain >= target]
+    if not above or above[0] == 0:
+        # none above: even the latest vsat2 is 1 dB down there; the first above: even the earliest is not
+        where = "later" if not above else "earlier"
+        least, most = 20 * math.log10(gains[0]), 20 * math.log10(gains[-1])
+        raise rf.MeasureError(f"can't place the 1 dB point at {amplitude:g} V: the model's gain there runs from "
+                              f"{least:.2f} to {most:.2f} dB over vsat2 {grid[0]:g} to {grid[-1]:g} V, "
+                              f"the transistors compress {where} than it can")
+    lo, hi = grid[above[0] - 1], grid[above[0]]
+    for _ in range(VSAT2_HALVINGS):
+        middle = math.sqrt(lo * hi)
+        if describing_gain(a3, middle, amplitude, alpha) >= target:
+            hi = middle
+        else:
+            lo = middle
+    return math.sqrt(lo * hi)
+
+
+def check_curve(a3, vsat2, amplitude, alpha=ALPHA):
+    # never falling and within its bound from 0 to amplitude; odd, so the negative side follows
+    v = np.linspace(0, amplitude, CURVE_POINTS)
+    u = static_curve(v, a3, vsat2, alpha)
+    bound = alpha * vsat1_from(a3, vsat2, alpha) + (1 - alpha) * vsat2
+    if not np.all(np.isfinite(u)) or np.any(np.diff(u) < 0) or np.max(np.abs(u)) > bound:
+        raise rf.MeasureError(f"static curve falls or passes its bound below {amplitude:g} V")
+    return bound
+
+
+def port_divider(port, f=F0):
+    # port voltage over EMF behind Z0
+    zin = 1 / port_admittance(port, f)
+    return abs(zin / (zin + Z0))
+
+
 # MODEL CARD
 
-def va_parameters(model, vn2, a3):
+def va_parameters(model, vn2, a3, vsat2, alpha=ALPHA):
     values = {}
     for side, prefix, names in (("in", "i", ("gin", "cin")), ("out", "o", ("gout", "cout"))):
         port = model[side]
@@ -326,6 +405,8 @@ def va_parameters(model, vn2, a3):
     values["tap"] = gain["tap"]
     values["vn2"] = vn2
     values["a3"] = a3
+    values["alpha"] = alpha
+    values["vsat2"] = vsat2
     for name, value in values.items():
         if not math.isfinite(value):
             raise rf.MeasureError(f"model parameter {name} is not finite")

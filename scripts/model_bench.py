@@ -19,6 +19,8 @@ SWEEP_STEP_DB = 2.0
 SWEEP_START_DB = -4.0  # first guess of IP1dB against the transistors' low-drive IIP3
 SWEEP_WIDENINGS = 3
 MODEL_SWEEP_DBM = np.arange(-36.0, -3.0, 1.0)
+CURVE_TOP_DBM = 10.0  # the static curve is checked up to this available power
+P1DB_NAME = re.compile(r"fit_p1db_([-+][0-9]+\.[0-9]{2})dbm\.txt")
 
 
 # DECKS AND RUNS
@@ -111,6 +113,8 @@ def compression(levels_dbm, gains_db):
 
 def transistor_p1db(folder, fields, start_dbm):
     # Four levels round the first guess, widened two levels at a time until the 1 dB point is inside.
+    for stale in folder.glob("fit_p1db_*dbm.txt"):
+        stale.unlink()
     gains = {}
     todo = [REFERENCE_DBM] + [start_dbm + step * SWEEP_STEP_DB for step in (-1.5, -0.5, 0.5, 1.5)]
     for widening in range(SWEEP_WIDENINGS + 1):
@@ -130,6 +134,23 @@ def transistor_p1db(folder, fields, start_dbm):
             return compression(levels, [gains[level] for level in levels])
     raise rf.MeasureError(f"no 1 dB point found from {sorted(gains)[1]:.1f} "
                           f"to {max(gains):.1f} dBm")
+
+
+def transistor_compression(folder):
+    # IP1dB of the transistors from the single-tone files that transistor_p1db leaves
+    gains = {}
+    for path in Path(folder).glob("fit_p1db_*dbm.txt"):
+        match = P1DB_NAME.fullmatch(path.name)
+        if not match:
+            raise rf.MeasureError(f"{path}: not a compression record name")
+        level = float(match.group(1))
+        gains[level] = single_tone_gain(path, emf(level))
+    if REFERENCE_DBM not in gains or len(gains) < 3:
+        raise rf.MeasureError(f"{folder}: compression records missing, need {REFERENCE_DBM:g} dBm and two more drives")
+    levels = sorted(gains)
+    if levels[0] != REFERENCE_DBM:
+        raise rf.MeasureError(f"{folder}: a compression record at {levels[0]:g} dBm lies under the reference")
+    return compression(levels, [gains[level] for level in levels])
 
 
 # MODEL RUN
@@ -153,23 +174,37 @@ def iip3_from(record, tone_dbm):
     return tone_dbm - record["im3_dbc"] / 2
 
 
+def low_drive_records(folder):
+    # two-tone records of the transistors, referred to the input through their own vout/vin
+    f, sdd = transistor_sparams(folder)
+    gain_at = gain_from_sparams(f, sdd)
+    return [lm.two_tone_a3(rf.read_wrdata(folder / f"fit_tt_{k}.txt", ("time",)), gain_at) for k in (0, 1)]
+
+
 def fit_from_results(folder):
-    # The fit reads only the transistor run's files in the folder and writes model.inc there.
+    # The fit reads only the transistor runs' files in the folder and writes model.inc there.
     folder = Path(folder)
     f, sdd = transistor_sparams(folder)
     nf_db = noise_figure_db(folder / "fit_noise.txt", f, sdd[:, 1, 0])
-    gain_at = gain_from_sparams(f, sdd)
-    records = [lm.two_tone_a3(rf.read_wrdata(folder / f"fit_tt_{k}.txt", ("time",)), gain_at) for k in (0, 1)]
+    records = low_drive_records(folder)
     model, quality = lm.fit_linear(f, sdd)
     vn2 = lm.fit_noise(model, nf_db)
     a3, a3_spread_db = lm.fit_a3(records)
     lm.tanh_limit(a3)
-    values = lm.va_parameters(model, vn2, a3)
+
+    # vsat2 from the transistors' IP1dB, on the model's own port at 28 GHz
+    ip1db = transistor_compression(folder)
+    divider = lm.port_divider(model["in"])
+    vsat2 = lm.fit_vsat2(a3, emf(ip1db) * divider)
+    lm.check_curve(a3, vsat2, emf(CURVE_TOP_DBM) * divider)
+
+    values = lm.va_parameters(model, vn2, a3, vsat2)
     card = folder / "model.inc"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     card.write_text(f"* fitted by scripts/model_bench.py at corner {corner}\n" + lm.model_card(values))
     fit = {"f": f, "sdd": sdd, "nf_db": nf_db, "records": records, "quality": quality, "a3": a3,
-           "a3_spread_db": a3_spread_db, "card": card, "values": values}
+           "a3_spread_db": a3_spread_db, "ip1db": ip1db, "vsat2": vsat2,
+           "vsat1": lm.vsat1_from(a3, vsat2), "card": card, "values": values}
     return fit
 
 
@@ -198,7 +233,7 @@ def main():
     args = parser.parse_args()
     if args.fit:
         fit = fit_from_results(args.fit)
-        rf.print_figures([("a3_per_v2", fit["a3"]), ("nf_db", fit["nf_db"])])
+        rf.print_figures([("a3_per_v2", fit["a3"]), ("vsat2_v", fit["vsat2"]), ("nf_db", fit["nf_db"])])
         return
     if not args.header or not args.netlist:
         parser.error("--header and --netlist are needed, or --fit")
@@ -211,11 +246,12 @@ def main():
     fields = {"HEADER": Path(args.header).resolve(), "NETLIST": Path(args.netlist).resolve(), "ROOT": ROOT}
 
     # TRANSISTORS
+    # Run A gives ports, noise and the low-drive two tones, run B the compression point.
     deck = fill("model_fit.sp", folder, "fit.sp", dict(fields, DRIVES=drives(TWO_TONE_DBM)))
     ngspice(deck)
-    fit = fit_from_results(folder)
-    iip3_transistors = iip3_from(fit["records"][0], TWO_TONE_DBM[0])
+    iip3_transistors = iip3_from(low_drive_records(folder)[0], TWO_TONE_DBM[0])
     ip1db_transistors = transistor_p1db(folder, fields, iip3_transistors + SWEEP_START_DB)
+    fit = fit_from_results(folder)
 
     # MODEL
     f, sdd = fit["f"], fit["sdd"]
@@ -245,9 +281,12 @@ def main():
         ("ip1db_margin_db", ip1db_transistors - model["ip1db"]),
         ("a3_per_v2", fit["a3"]),
         ("a3_spread_db", fit["a3_spread_db"]),
+        ("vsat1_v", fit["vsat1"]),
+        ("vsat2_v", fit["vsat2"]),
         ("im3_dbc", fit["records"][0]["im3_dbc"]),
         ("im3_model_dbc", model["records"][0]["im3_dbc"]),
         ("iip3_estimate_dbm", model["iip3_estimate"]),
+        ("iip3_transistors_two_tone_low_drive_dbm", iip3_transistors),
     ])
 
 

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -20,6 +21,8 @@ PORT_OUT = {"g": 1e-6, "c": 34e-15, "r1": 44.6, "f1": 25.5e9, "q1": 5.9, "r2": 2
 GAIN = {"gm": 1.35, "f1": 22.4e9, "q1": 8.4, "f2": 26.4e9, "q2": 5.8, "f3": 32.5e9, "q3": 3.4, "tap": 3e-12}
 NF_DB = 2.7
 A3 = -150.0  # 1/V^2
+VSAT2 = 0.13  # V, near the tt fit
+P1DB_STEP_DB = 2.0
 
 
 def synthetic(gm=GAIN["gm"], tap=GAIN["tap"]):
@@ -62,7 +65,35 @@ def two_tone_wave(model, a3, pav_dbm, seed):
     return t, vp, vout
 
 
-def write_results(folder, model, a3=A3, nf_db=NF_DB):
+def one_db_point(model, a3, vsat2):
+    # available power of the model's own 1 dB point at 28 GHz, by bisection on the describing function
+    divider = lm.port_divider(model["in"])
+    low, high = -60.0, 20.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if lm.describing_gain(a3, vsat2, mb.emf(middle) * divider) >= 10 ** (-1 / 20):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def write_compression(folder, model, a3, vsat2, centre_dbm, alpha=lm.ALPHA):
+    # single-tone records as transistor_p1db leaves them, -40 dBm and four drives 2 dB apart
+    divider = lm.port_divider(model["in"])
+    gain = abs(lm.voltage_gain(model, lm.F0))
+    levels = [mb.REFERENCE_DBM] + [centre_dbm + step * P1DB_STEP_DB for step in (-1.5, -0.5, 0.5, 1.5)]
+    for k, level in enumerate(levels):
+        t = time_grid(1.2e-9, seed=10 + k)
+        amplitude = mb.emf(level)
+        vs = amplitude * np.cos(2 * math.pi * lm.F0 * t)
+        port = amplitude * divider
+        vout = gain * lm.describing_gain(a3, vsat2, port, alpha) * port * np.cos(2 * math.pi * lm.F0 * t + 1.0)
+        write_wrdata(folder / f"fit_p1db_{level:+.2f}dbm.txt", "time", t, [("vs", vs), ("vout", vout)])
+    return levels
+
+
+def write_results(folder, model, a3=A3, nf_db=NF_DB, vsat2=VSAT2):
     sdd = lm.model_s(model, F)
     write_sparam4(folder / "fit_sp.txt", F, single_ended(sdd))
     onoise = np.sqrt((10 ** (nf_db / 10) - 1) * rf.BOLTZMANN * rf.T0 * lm.Z0 * np.abs(sdd[:, 1, 0]) ** 2)
@@ -70,6 +101,8 @@ def write_results(folder, model, a3=A3, nf_db=NF_DB):
     for k, level in enumerate(mb.TWO_TONE_DBM):
         t, vp, vout = two_tone_wave(model, a3, level, seed=k)
         write_wrdata(folder / f"fit_tt_{k}.txt", "time", t, [("vp", vp), ("vout", vout)])
+    curve_a3 = a3 if a3 < 0 else A3  # an expansive a3 has no bounded curve to compress
+    write_compression(folder, model, curve_a3, vsat2, one_db_point(model, curve_a3, vsat2))
     return sdd
 
 
@@ -124,6 +157,55 @@ def test_a3_needs_low_drive(tmp_path):
     t, vp, vout = two_tone_wave(model, A3 * 8, mb.TWO_TONE_DBM[1], seed=1)
     write_wrdata(tmp_path / "fit_tt_1.txt", "time", t, [("vp", vp), ("vout", vout)])
     with pytest.raises(rf.MeasureError, match="not low"):
+        mb.fit_from_results(tmp_path)
+
+
+# COMPRESSION
+
+@pytest.mark.parametrize("vsat2", [VSAT2, 2 * VSAT2])
+def test_vsat2_fitted_back(vsat2):
+    # exact 1 dB amplitude of a known curve gives its vsat2 back
+    model = synthetic()
+    amplitude = mb.emf(one_db_point(model, A3, vsat2)) * lm.port_divider(model["in"])
+    assert lm.fit_vsat2(A3, amplitude) == pytest.approx(vsat2, rel=1e-4)
+
+
+@pytest.mark.parametrize("vsat2", [VSAT2, 2 * VSAT2])
+def test_fit_gives_back_vsat2_from_records(tmp_path, vsat2):
+    # through the single-tone records, read at 2 dB steps as the bench reads them
+    write_results(tmp_path, synthetic(), vsat2=vsat2)
+    fit = mb.fit_from_results(tmp_path)
+    assert fit["ip1db"] == pytest.approx(one_db_point(synthetic(), A3, vsat2), abs=0.15)
+    assert fit["vsat2"] == pytest.approx(vsat2, rel=0.1)
+    card = lm.read_model_card(fit["card"])
+    assert card["vsat2"] == pytest.approx(fit["vsat2"], rel=1e-8)
+    assert card["alpha"] == lm.ALPHA
+    # the fitted curve keeps the fitted cubic
+    vsat1 = lm.vsat1_from(fit["a3"], fit["vsat2"])
+    assert -(lm.ALPHA / vsat1 ** 2 + (1 - lm.ALPHA) / fit["vsat2"] ** 2) / 3 == pytest.approx(fit["a3"], rel=1e-9)
+
+
+@pytest.mark.parametrize("shift_db, where", [(-8.0, "earlier"), (45.0, "later")])
+def test_unplaceable_1db_point_fails(tmp_path, shift_db, where):
+    # records of a plain tanh that compresses 8 dB before the fitted a3 allows, or 45 dB after
+    # the latest vsat2 of the search
+    model = synthetic()
+    plain = lm.tanh_limit(A3) * 10 ** (shift_db / 20)
+    single = one_db_point(model, A3, lm.vsat2_least(A3) * 1.000001)
+    write_results(tmp_path, model)
+    for path in tmp_path.glob("fit_p1db_*dbm.txt"):
+        path.unlink()
+    write_compression(tmp_path, model, -1 / (3 * plain ** 2), 1.0, single + shift_db, alpha=1.0)
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_bench.py"), "--fit", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "can't place the 1 dB point" in run.stderr and where in run.stderr and " = " not in run.stdout
+
+
+def test_missing_compression_records_fail(tmp_path):
+    write_results(tmp_path, synthetic())
+    (tmp_path / "fit_p1db_-40.00dbm.txt").unlink()
+    with pytest.raises(rf.MeasureError, match="compression records missing"):
         mb.fit_from_results(tmp_path)
 
 
@@ -190,9 +272,51 @@ def test_compiled_model_follows_its_equations(tmp_path, osdi):
     at_f0 = int(np.argmin(np.abs(F - lm.F0)))
     assert rf.to_db(abs(figures["sdd"][at_f0, 1, 0])) == pytest.approx(wanted[at_f0], abs=0.01)
     assert figures["nf_db"] == pytest.approx(NF_DB, abs=0.02)
-    assert figures["records"][0]["im3_dbc"] == pytest.approx(fit["records"][0]["im3_dbc"], abs=0.5)
-    # a tanh with the same cubic puts IIP3 near 9.6 dB over its P1dB
-    assert figures["iip3_estimate"] - figures["ip1db"] == pytest.approx(9.6, abs=0.8)
+    assert figures["records"][0]["im3_dbc"] == pytest.approx(expected_im3_dbc(fit), abs=0.3)
+    # the model compresses where the synthetic transistors do
+    assert figures["ip1db"] == pytest.approx(fit["ip1db"], abs=0.5)
+
+
+def expected_im3_dbc(fit):
+    # IM3 of the fitted static curve at the lower two-tone drive, through the model's own ports
+    model = synthetic()
+    f1, f2 = lm.TONES
+    zin = 1 / lm.port_admittance(model["in"], np.array(lm.TONES))
+    p1, p2 = mb.emf(mb.TWO_TONE_DBM[0]) * zin / (zin + lm.Z0)
+    t = np.arange(4096) / 4096 * lm.WINDOW
+    v = np.real(p1 * np.exp(2j * math.pi * f1 * t) + p2 * np.exp(2j * math.pi * f2 * t))
+    u = lm.static_curve(v, fit["a3"], fit["vsat2"])
+
+    def out(f):
+        return abs(2 * np.mean(u * np.exp(-2j * math.pi * f * t)) * lm.voltage_gain(model, f))
+
+    lower = rf.to_db(out(2 * f1 - f2) / out(f1))
+    upper = rf.to_db(out(2 * f2 - f1) / out(f2))
+    return 0.5 * (lower + upper)
+
+
+def test_compiled_model_rises_and_stays_bounded(tmp_path, osdi):
+    # single tone at 28 GHz up to +10 dBm: the output tone never falls and stays under the bound
+    write_results(tmp_path, synthetic())
+    fit = mb.fit_from_results(tmp_path)
+    levels = np.arange(-40.0, 10.5, 2.0)
+    folder = tmp_path / "sweep"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    deck = mb.fill("model_sweep.sp", folder, "model_sweep.sp",
+                   {"CARD": fit["card"], "FREQS": "28e9", "SWEEP": mb.drives(levels)})
+    mb.ngspice(deck, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    out = []
+    for k in range(len(levels)):
+        table = rf.read_wrdata(folder / f"sweep_0_{k}.txt", ("time",))
+        out.append(abs(rf.fundamental(table.x, table.real("vout"), lm.F0, 20, "vout")))
+    out = np.array(out)
+    assert np.all(np.diff(out) > 0)
+    # a tone's fundamental is at most 4/pi of the bound of the curve
+    bound = lm.check_curve(fit["a3"], fit["vsat2"], 1.0)
+    assert out[-1] <= 4 / math.pi * bound * abs(lm.voltage_gain(synthetic(), lm.F0)) * 1.05
+    # well past saturation: the last 10 dB add less than 1 dB
+    assert rf.to_db(out[-1] / out[-6]) < 1
 
 
 def test_fit_that_misses_the_channel_fails():
