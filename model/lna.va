@@ -57,8 +57,8 @@ module lna(inp, inn, outp, outn, gnd);
   // with a3 = -(alpha/vsat1^2 + (1 - alpha)/vsat2^2)/3, which gives vsat1 from a3 and vsat2.
   // The fit takes a3 from a low-drive two-tone run on the transistors and vsat2 from their
   // input 1 dB compression point. The small early share carries most of a3 and levels off
-  // 0.72 dB down; the late share sets P1dB. Rising and bounded by alpha vsat1 + (1 - alpha) vsat2
-  // for any input. Valid from 20 to 36 GHz, with compression matched at 28 GHz.
+  // 0.72 dB down, and the late share sets P1dB. Rising and bounded by alpha vsat1 + (1 - alpha)
+  // vsat2 for any input. Valid from 20 to 36 GHz, with compression matched at 28 GHz.
   parameter real a3 = -1 from (-inf:0);
   parameter real alpha = 0.08 from (0:1);
   parameter real vsat2 = 1 from (0:inf);

@@ -197,9 +197,9 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | `bias` | `benches/bias.sp` | lna_bias settling from enable and the supply current with en low, with stand-in stages |
 | `coil` | `benches/coil.sp` | differential and single-ended Q of both coil forms at 28 GHz |
 | `trim` | `benches/trim.sp` | both stage currents and the supply current at every trim code, settling after enable at codes 0, 4 and 7, with stand-in stages |
-| `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and the transistors' S21, NF and IP1dB beside them |
+| `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and beside them the transistors' S21, NF, IP1dB and low-drive two-tone IIP3 |
 
-Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (from 0.5 dB later to 9.6 dB earlier), and its IIP3 estimate at least the specification's IP1dB limit. `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
+Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
 
 `signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 

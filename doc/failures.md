@@ -98,6 +98,12 @@
 
 ## Model compresses earlier than the transistors
 
-- What failed: with a3 from the two-tone run, the tanh model's input 1 dB compression point sits 2.8 to 7.7 dB under the transistors' at every corner (-23.5 against -18.2 dBm at tt).
-- Cause: the transistors' low-drive IIP3 lies only 1.5 to 6 dB over their P1dB, where a cubic, and a tanh with its cubic, put 9.6 dB. Their third-order products at low drive are stronger than their compression alone implies, which a memoryless model can't hold at once.
-- Fix: none in the model, since a3 must come from the low-drive products (design review, E5). The row model_ip1db_agreement holds the model on the early side of the transistors, and the docs give the model's valid input range as its own P1dB.
+- What failed: with a3 from the two-tone run, the one-parameter tanh model u = vsat tanh(v/vsat) put its input 1 dB compression point 2.8 to 7.7 dB under the transistors' at every corner (-23.5 against -18.2 dBm at tt). Compression records made on the model were 3 to 8 dB pessimistic.
+- Cause: the transistors' low-drive IIP3 lies only 1.2 to 6.2 dB over their P1dB, where a cubic, and a tanh with its cubic, put 9.6 dB. Their third-order products at low drive are stronger than their compression implies, and a tanh has no parameter left to follow both once a3 is fixed.
+- Fix: the nonlinearity is now two tanh in parallel, u = alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2) with alpha 0.08. A small early share carries most of a3 and levels off 0.72 dB down, and the late share sets P1dB. a3 still comes from the low-drive two-tone run (design review, E5), and vsat2 is fitted to the transistors' IP1dB of the bench's own compression run by a describing-function calculation on the model's static curve. The row model_ip1db_agreement now holds the two within 1 dB either way.
+
+## Compiled two-tanh model passed no signal
+
+- What failed: the first build of the two-tanh model gave zero forward transmission in ngspice, in the S-parameter run and in every transient, with the parameters printed correct by a $strobe.
+- Cause: not found. Each tanh term alone passed the signal, and so did the sum with one of its factors changed, which points at OpenVAF's build of the sum when V(x, gnd) stands in both terms.
+- Fix: the model reads V(x, gnd) once into a variable v and writes the sum on v. `tests/test_model.py` checks the compiled model's S21, IM3 and IP1dB against the fit's own equations, which would catch a return of the fault.

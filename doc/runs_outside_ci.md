@@ -215,21 +215,22 @@ The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which swe
 
 ## Model gain and compression across the channel
 
-`make model-sweep` (`scripts/model_records.py sweep`, deck `benches/model_sweep.sp`) runs the compiled Verilog-A model alone, with the parameters that the model bench fitted in the sign-off run of this revision (`build/signoff/lna/spec/model/CORNER/model.inc`). It drives single tones from -40 dBm and from -36 to -4 dBm available, 1 dB apart, at seven frequencies from 26.5 to 29.5 GHz. The runs are in `build/records/sweep_CORNER`. Every figure here comes from the model, not from the transistors.
+`make model-sweep` (`scripts/model_records.py sweep`, deck `benches/model_sweep.sp`) runs the compiled Verilog-A model alone, with the parameters that the model bench fitted in the sign-off run of this revision (`build/signoff/lna/spec/model/CORNER/model.inc`, two-tanh nonlinearity with vsat2 fitted to the transistors' IP1dB). It drives single tones from -40 dBm and from -36 to -4 dBm available, 1 dB apart, at seven frequencies from 26.5 to 29.5 GHz. The runs are in `build/records/sweep_CORNER`. Every figure here comes from the model, not from the transistors.
 
 | frequency (GHz) | tt: gain at -40 dBm (dB) | tt: IP1dB (dBm) | tt: gain at -10 dBm (dB) | ff_cold: gain at -40 dBm (dB) | ff_cold: IP1dB (dBm) | ff_cold: gain at -10 dBm (dB) |
 |---|---|---|---|---|---|---|
-| 26.5 | 19.04 | -23.29 | 10.35 | 20.04 | -24.70 | 10.02 |
-| 27.0 | 19.49 | -23.49 | 10.62 | 20.86 | -25.33 | 10.23 |
-| 27.5 | 19.56 | -23.54 | 10.65 | 21.40 | -25.73 | 10.38 |
-| 28.0 | 19.36 | -23.50 | 10.47 | 21.62 | -25.94 | 10.38 |
-| 28.5 | 18.98 | -23.42 | 10.17 | 21.54 | -26.02 | 10.21 |
-| 29.0 | 18.52 | -23.31 | 9.80 | 21.26 | -26.02 | 9.93 |
-| 29.5 | 18.01 | -23.21 | 9.38 | 20.87 | -25.96 | 9.59 |
+| 26.5 | 19.04 | -17.79 | 15.93 | 20.04 | -16.67 | 17.57 |
+| 27.0 | 19.49 | -17.96 | 16.29 | 20.87 | -17.28 | 18.14 |
+| 27.5 | 19.56 | -18.01 | 16.34 | 21.41 | -17.67 | 18.51 |
+| 28.0 | 19.36 | -17.98 | 16.15 | 21.62 | -17.88 | 18.63 |
+| 28.5 | 18.98 | -17.90 | 15.81 | 21.55 | -17.96 | 18.51 |
+| 29.0 | 18.52 | -17.80 | 15.40 | 21.27 | -17.96 | 18.23 |
+| 29.5 | 18.01 | -17.71 | 14.94 | 20.88 | -17.90 | 17.87 |
 
 - The gain at -40 dBm in these transients reads 0.06 to 0.09 dB under the model's S21 at 28 GHz, as the transistors' transient does against their S-parameters. Compression is read against the -40 dBm gain of the same run.
-- The model's IP1dB is flat within 0.4 dB (tt) and 1.4 dB (ff_cold) across the channel. The transistors compress 5.3 dB (tt) and 7.7 dB (ff_cold) later at 28 GHz (model bench), so these compression figures are the model's, on the early side (design review, E5).
-- At -10 dBm the model is 9 to 11 dB compressed. Its output power at 28 GHz still rises at every step up to -4 dBm, where it is 0.7 dBm (tt) and 0.5 dBm (ff_cold), so the tanh does not fold over.
+- At 28 GHz the model's IP1dB reads -17.98 dBm (tt) and -17.88 dBm (ff_cold), against the transistors' -18.21 and -18.25 dBm in the model bench of the same sign-off run. Across the channel it stays within 0.3 dB (tt) and 1.2 dB (ff_cold) of its 28 GHz figure. The transistors were not run for compression away from 28 GHz, so the model's spread across the channel is its own.
+- At -10 dBm the model is 3.2 dB (tt) and 3.0 dB (ff_cold) compressed. Its output power at 28 GHz rises at every step up to -4 dBm, where it is 8.2 dBm (tt) and 10.8 dBm (ff_cold), read from the run files with `rfmeas.fundamental`, so the curve does not fold over.
+- The sweep of the previous revision (one tanh of the same a3) read IP1dB of -23.50 dBm (tt) and -25.94 dBm (ff_cold) at 28 GHz.
 - Not run: the other three corners, and any frequency outside the channel.
 
 ## Model two-tone at 27.8 and 28.2 GHz
@@ -238,19 +239,19 @@ The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which swe
 
 | tone (dBm) | tt: gain (dB) | tt: IM3 (dBc) | tt: IIP3 estimate (dBm) | ff_cold: gain (dB) | ff_cold: IM3 (dBc) | ff_cold: IIP3 estimate (dBm) |
 |---|---|---|---|---|---|---|
-| -40 | 19.42 | -50.91 | -14.55 | 21.48 | -45.91 | -17.04 |
-| -36 | 19.30 | -43.04 | -14.48 | 21.29 | -38.16 | -16.92 |
-| -32 | 19.04 | -35.37 | -14.31 | 20.83 | -30.73 | -16.64 |
-| -28 | 18.43 | -28.14 | -13.93 | 19.85 | -23.99 | -16.01 |
-| -24 | 17.19 | -21.77 | -13.11 | 18.06 | -18.44 | -14.78 |
-| -20 | 15.08 | -16.78 | -11.61 | 15.37 | -14.48 | -12.76 |
-| -16 | 12.13 | -13.42 | -9.29 | 12.00 | -12.08 | -9.96 |
-| -12 | 8.62 | -11.47 | -6.27 | 8.26 | -10.79 | -6.61 |
+| -40 | 19.42 | -52.23 | -13.89 | 21.51 | -48.49 | -15.76 |
+| -36 | 19.34 | -45.96 | -13.02 | 21.40 | -43.52 | -14.24 |
+| -32 | 19.20 | -41.08 | -11.46 | 21.24 | -40.30 | -11.85 |
+| -28 | 18.98 | -37.30 | -9.35 | 21.03 | -37.91 | -9.04 |
+| -24 | 18.64 | -33.30 | -7.35 | 20.73 | -34.44 | -6.78 |
+| -20 | 18.03 | -28.07 | -5.96 | 20.19 | -29.15 | -5.43 |
+| -16 | 16.87 | -22.35 | -4.83 | 19.13 | -23.22 | -4.39 |
+| -12 | 14.89 | -17.36 | -3.32 | 17.26 | -18.00 | -3.00 |
 
 - Every other drive of the run is left out of the table. The full table is printed by the make target.
-- At low drive the estimate agrees within 0.6 dB with the model bench's, which uses tones at 27 and 28 GHz (-14.42 dBm at tt, -16.52 dBm at ff_cold).
-- The estimate holds within 0.3 dB up to -32 dBm a tone and drifts up above it, where the fifth and higher orders of the tanh take over. Only the low-drive figure is a meaningful IIP3.
-- The transistors were not run at these tones. The model bench's transistor run at 27 and 28 GHz gives -14.65 dBm (tt) and -17.08 dBm (ff_cold) from -42 dBm a tone.
+- At -40 dBm the estimate agrees within 0.2 dB with the model bench's, which uses tones at 27 and 28 GHz (-14.00 dBm at tt, -15.70 dBm at ff_cold). The transistors' low-drive two-tone IIP3 of that bench is -14.65 dBm (tt) and -17.08 dBm (ff_cold), from -42 dBm a tone.
+- The model's IM3 relative to the tones rises 1.6 dB/dB (tt) and 1.2 dB/dB (ff_cold) from -40 to -36 dBm, 2.6 and 2.2 dB/dB in absolute power, because the early tanh is already leaving its cubic range. The transistors' products rise within 0.3 of 3 dB/dB between -42 and -36 dBm. Above -40 dBm a tone the model's IM3 is the two-tanh's own and has not been set against the transistors, so only the low-drive figure is an IIP3 estimate.
+- Not run: the transistors at these tones, and the other three corners.
 
 ## Record length of the compression transients
 
