@@ -87,8 +87,8 @@ Every figure below comes from the extracted layout of the core (Magic's extracti
 | trim_settle | <= 1 | us | 0.4267 | 0.451 | 0.4582 | 0.4014 | 0.43 |
 | model_s21 | >= 14 | dB | 19.45 | 19.24 | 16.05 | 21.68 | 18.85 |
 | model_nf | <= 5.5 | dB | 2.704 | 2.514 | 3.681 | 2.063 | 3.044 |
-| model_ip1db_agreement | -0.5 to 9.6 | dB | 5.293 | 3.122 | 2.809 | 7.686 | 6.903 |
-| model_iip3_estimate | >= -26 | dBm | -14.42 | -14.81 | -11.58 | -16.52 | -12.92 |
+| model_ip1db_agreement | -1 to 1 | dB | -0.2353 | -0.2003 | -0.1226 | -0.3747 | -0.172 |
+| model_iip3_estimate | >= -26 | dBm | -14 | -14.47 | -11.42 | -15.7 | -12.51 |
 <!-- results end -->
 
 The verdict of that run is SIGNOFF PASS. Every binding row holds at every corner, the model's rows included. The rows model_agreement, model_s21, model_nf, model_ip1db_agreement and model_iip3_estimate come from the Verilog-A model fitted at the same corner (see Behavioural model). Stretch rows gate nothing and are printed: s11_wide misses at ff_hot (-9.72 dB) and neutralization_target at ff_cold (24.5 %). What is not built or not met is listed, with its reason, in `signoff/pending`, which CI prints. At tt S21 peaks at 27.54 GHz, with 18.77 dB at 26.5 GHz and 18.27 dB at 29.5 GHz.
@@ -114,24 +114,33 @@ S12 rose because CF is now drawn 23 % under the value of least S12 (see the desi
 - Input and output admittance, each a shunt G and C with two series R-L-C branches.
 - Y21 = -gm H1 H2 H3 A, three unit-peak band-passes (resonators of internal L and C written with ddt) and a first-order all-pass that sets the phase at 28 GHz.
 - One input-referred noise voltage, white. ngspice 45 carries OpenVAF's white_noise into `.noise`, which `tests/test_model.py` checks on the compiled model (NF of a synthetic fit within 0.02 dB of its target).
-- u = vsat tanh(v/vsat) on the input voltage, with vsat = sqrt(-1/(3 a3)), so the cubic term is the fitted a3 and the output is bounded.
+- u = alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2) on the input voltage, with a3 = -(alpha/vsat1^2 + (1 - alpha)/vsat2^2)/3. alpha is fixed at 0.08, so the early share levels off 0.72 dB down and the late share sets P1dB. The curve rises for every input and is bounded by alpha vsat1 + (1 - alpha) vsat2.
 
-The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner. One ngspice run on the amplifier (extracted core, blocks outside it as schematic) takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive. A second run finds the transistors' own IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess 4 dB under their low-drive IIP3, widened if the 1 dB point is not inside. It reads within 0.18 dB of the p1db bench at every corner. The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
+The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner from two ngspice runs on the amplifier (extracted core, blocks outside it as schematic).
 
-The figures below come from `signoff run signoff/lna.toml` of this revision. "transistors" is the amplifier with the extracted core and the two-resistor coil form. The `sparam` bench reports the worse of both coil forms, 0.06 to 0.09 dB lower. The IIP3 is an estimate from the model's two-tone run at -42 dBm a tone.
+- Run A takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive.
+- Run B finds the transistors' own IP1dB at 28 GHz as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess 4 dB under their low-drive IIP3, widened if the 1 dB point is not inside. It reads within 0.18 dB of the p1db bench at every corner.
+- vsat2 is then fitted with no further transistor run. A describing-function calculation on the model's static curve, at the amplitude that the model's own input port puts on the nonlinearity at the transistors' IP1dB, places the model's 1 dB point there (a grid of 64 values of vsat2 and 60 halvings). The fit fails when no vsat2 of the search can place it, and checks the curve rising and bounded up to +10 dBm available.
 
-| corner | S21 model (dB) | S21 transistors (dB) | s21_error_db | NF model (dB) | IP1dB model (dBm) | IP1dB transistors (dBm) | a3 (1/V^2) | IIP3 estimate (dBm) | bench time (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 19.45 | 19.45 | 0.0004 | 2.70 | -23.50 | -18.21 | -149 | -14.42 | 75 |
-| ss_cold | 19.24 | 19.24 | 0.0004 | 2.51 | -23.81 | -20.68 | -185 | -14.81 | 55 |
-| ss_hot | 16.05 | 16.05 | 0.0004 | 3.68 | -20.79 | -17.98 | -83 | -11.58 | 65 |
-| ff_cold | 21.68 | 21.68 | 0.0004 | 2.06 | -25.94 | -18.25 | -269 | -16.52 | 57 |
-| ff_hot | 18.85 | 18.85 | 0.0004 | 3.04 | -22.75 | -15.84 | -114 | -12.92 | 86 |
+The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
 
+The figures below come from `signoff run signoff/lna.toml` of this revision. "transistors" is the amplifier with the extracted core and the two-resistor coil form, in the model bench's runs A and B. The `sparam` bench reports the worse of both coil forms, 0.06 to 0.09 dB lower. The model's IIP3 is an estimate from its own two-tone run at -42 dBm a tone, and the transistors' IIP3 is their two-tone figure at the same low drive (run A).
+
+| corner | S21 model (dB) | S21 transistors (dB) | s21_error_db | NF model (dB) | IP1dB model (dBm) | IP1dB transistors (dBm) | a3 (1/V^2) | vsat2 (mV) | IIP3 estimate, model (dBm) | IIP3 at low drive, transistors (dBm) | bench time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.45 | 19.45 | 0.0004 | 2.70 | -17.98 | -18.21 | -149 | 128.7 | -14.00 | -14.65 | 60 |
+| ss_cold | 19.24 | 19.24 | 0.0004 | 2.51 | -20.48 | -20.68 | -185 | 83.4 | -14.47 | -14.96 | 47 |
+| ss_hot | 16.05 | 16.05 | 0.0004 | 3.68 | -17.86 | -17.98 | -83 | 117.1 | -11.42 | -11.77 | 55 |
+| ff_cold | 21.68 | 21.68 | 0.0004 | 2.06 | -17.88 | -18.25 | -269 | 135.9 | -15.70 | -17.08 | 52 |
+| ff_hot | 18.85 | 18.85 | 0.0004 | 3.04 | -15.67 | -15.84 | -114 | 184.2 | -12.51 | -13.67 | 79 |
+
+- The model's IP1dB lies 0.12 to 0.37 dB above the transistors' at every corner (row model_ip1db_agreement, within 1 dB either way). The one-tanh model of the previous revision compressed 2.8 to 7.7 dB early (design failure notes).
+- At the other drives of run B the model's gain drop reads within 0.26 dB of the transistors' at every corner (read from the run files of the same sign-off run). The highest of those drives lies 2.6 (tt), 4.7 (ss_cold), 5.2 (ss_hot), 0.2 (ff_cold) and 1.2 dB (ff_hot) over the transistors' P1dB.
+- The model's IIP3 estimate lies 0.35 to 1.38 dB (ff_cold) over the transistors' low-drive IIP3, because the early tanh adds fifth-order products of opposite sign at -42 dBm. a3 itself is the transistors'.
 - From 26.5 to 29.5 GHz the model's run reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (bench figures s21_channel_error_db, s11_channel_error_db, s22_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
-- The model compresses 2.8 to 7.7 dB earlier than the transistors. Their low-drive IIP3 lies only 1.2 to 6.2 dB over their IP1dB, where a cubic and this tanh put 9.6 dB (design review, E5). The model is therefore valid for available input power up to its own IP1dB at that corner, from -25.9 dBm (ff_cold) to -20.8 dBm (ss_hot) at 28 GHz, and from 20 to 36 GHz. Above that it saturates and stays bounded, but the transistors compress later.
-- The transistors' IP1dB is read on 1.2 ns records, as in the p1db bench, which have not settled (see Runs outside CI). On 2 ns records it reads 1.3 dB higher at tt.
-- The bench times are wall-clock times of the bench inside that sign-off run, three jobs at once on the shared machine.
+- The model is valid from 20 to 36 GHz for gain, ports and noise, and for compression at 28 GHz up to the highest drive of run B at that corner. Its IM3 is set against the transistors at -42 and -36 dBm a tone only. Above those drives it stays rising and bounded but is not checked against the transistors.
+- The transistors' IP1dB is read on 1.2 ns records, as in the p1db bench, which have not settled (see Runs outside CI). On 2 ns records it reads 1.3 dB higher at tt, and the model follows the 1.2 ns figure.
+- The bench times are wall-clock times of the bench inside that sign-off run, three jobs at once on the shared machine. Run alone at tt the bench took 62 s, of which 42 s went to run B (five single-tone transients on the transistors) and 17 s to run A. The fit of vsat2 adds under a second and no simulation.
 
 ## Layout
 
@@ -228,4 +237,4 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 `.ci/run` on a clean clone with an empty HOME took 272 s on this machine's 8 cores on this revision (pytest 27 s, the core's GDS and `signoff run signoff/lna_core.toml` about 15 s, `signoff run signoff/lna.toml` about 230 s), with 23 CPU minutes in all. Before the core was drawn it took 84 to 135 s. On a 2-core machine we expect about four times the sign-off part, near 16 minutes.
 
-The model bench came after that figure. In this revision's `signoff run signoff/lna.toml` (with -j 3 on the machine shared with other work) it took 55 to 86 s a corner, its planted fault reruns it at every corner, and the whole run took 964 s. `.ci/run` was not rerun on a clean clone.
+The model bench came after that figure. In this revision's `signoff run signoff/lna.toml` (with -j 3 on the machine shared with other work) it took 47 to 79 s a corner, its planted fault reruns it at every corner, and the whole run took 810 s. `.ci/run` was not rerun on a clean clone.
