@@ -150,9 +150,9 @@ The findings D1 to D6 come from a review of the first landed circuit, E1, E4 and
    * - E5
      - A bare cubic fitted to P1dB puts IIP3 at P1dB + 9.6 dB by construction, turns over 3.6 dB above P1dB and inverts 9.6 dB above it, and the small-signal S21 comparison sees none of it.
      - the model's IIP3 says nothing, long linearity records wrong
-     - a3 fitted at each corner from a two-tone run on the transistors at 27 and 28 GHz, -42 and -36 dBm a tone, with the third-order products held to 3 dB/dB within 0.3 and their phase deciding the sign. The model's nonlinearity is vsat tanh(v/vsat) with the same cubic, so it stays bounded. The bench prints the transistors' IP1dB beside the model's and names its IIP3 an estimate, and the docs state the valid input range.
-     - ``model`` bench, rows model_ip1db_agreement and model_iip3_estimate, ``tests/test_model.py``
-     - IIP3 estimate -16.5 (ff_cold) to -11.6 dBm (ss_hot). The transistors' own IIP3 lies 1.2 to 6.2 dB over their IP1dB, so the model compresses 2.8 to 7.7 dB (ff_cold) earlier than the transistors and is valid up to its own IP1dB, -25.9 dBm at ff_cold
+     - a3 fitted at each corner from a two-tone run on the transistors at 27 and 28 GHz, -42 and -36 dBm a tone, with the third-order products held to 3 dB/dB within 0.3 and their phase deciding the sign. The nonlinearity is two tanh in parallel, alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2) with alpha 0.08, which keeps that cubic, rises for every input and stays bounded. vsat2 is fitted so that the model's IP1dB at 28 GHz is the transistors' from the bench's own compression run, by a describing-function calculation with no further transistor run. The bench prints the transistors' IP1dB and low-drive two-tone IIP3 beside the model's, names the model's IIP3 an estimate, and the docs state the valid input range.
+     - ``model`` bench, rows model_ip1db_agreement (within 1 dB either way) and model_iip3_estimate, ``tests/test_model.py``
+     - model IP1dB 0.12 to 0.37 dB (ff_cold) over the transistors'. IIP3 estimate -15.7 (ff_cold) to -11.4 dBm (ss_hot), 0.35 to 1.38 dB (ff_cold) over the transistors' low-drive IIP3. The one-tanh model before it compressed 2.8 to 7.7 dB early
    * - L1
      - The drawn emitter wiring (about 32 fF a side in differential mode) resonates Le1 near 100 GHz, where the series-only coil gives the input a negative resistance; mu_dm_high read -1.07 at ff_cold.
      - misses mu_dm_high

@@ -192,7 +192,128 @@ Each time is the slower of the two stages, from a supply that ramps up with en l
 
 ## Behavioural model
 
-Placeholder. The figures of the Verilog-A model and its agreement with the transistors go here.
+`model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. It carries the port admittances, the forward gain, the noise and the compression of the amplifier at one corner, and nothing of its bias. A card of fitted parameters is written at each corner by the `model` bench of `signoff run signoff/lna.toml`.
+
+Unless a line says otherwise, the figures of this section come from `signoff run signoff/lna.toml` of revision c313c8a, the first with the present model. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, two-resistor coil form, in the model bench's own runs. Run A holds the S-parameters, `.noise` and the low-drive two-tone transients, run B the single-tone compression transients.
+
+### Ports
+
+| port | use |
+|---|---|
+| inp, inn | differential input |
+| outp, outn | differential output |
+| gnd | reference of the internal nodes, and 1 Mohm (rcm) from each pin to it |
+
+The model has no vcc, iref, en or trim pins. It is unilateral (no S12) and has no common mode. Temperature, supply, process and trim code enter only through the card, one card a corner at trim code 4.
+
+### Equations and parameters
+
+| parameters | equation | fitted from |
+|---|---|---|
+| gin, cin, ri1, li1, ci1v, ri2, li2, ci2v | Yin = gin + s cin + two series R-L-C branches | transistors' S11 with the output terminated in 100 ohm, 20 to 36 GHz, run A |
+| gout, cout, ro1, lo1, co1v, ro2, lo2, co2v | Yout of the same form | transistors' S22 with the input terminated, run A |
+| gm, f1, q1, f2, q2, f3, q3, tap | Y21 = -gm H1 H2 H3 (1 - s tap)/(1 + s tap), each Hk a unit-peak band-pass | transistors' S21, run A, with gm set to their S21 at 28 GHz |
+| vn2 | white input noise voltage density, V^2/Hz | transistors' NF at 28 GHz, run A |
+| a3 | u = v + a3 v^3 + ... of the nonlinearity | transistors' third-order products at 27 and 28 GHz, -42 and -36 dBm a tone, run A |
+| alpha | early share of the nonlinearity, 0.08 | fixed, not fitted |
+| vsat2 | late saturation voltage | transistors' IP1dB at 28 GHz, run B |
+| rcm | pin to gnd, 1 Mohm | fixed |
+
+The nonlinearity acts on the input voltage v ahead of the band-passes:
+
+u = alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2), with a3 = -(alpha/vsat1^2 + (1 - alpha)/vsat2^2)/3
+
+The early share carries most of a3 and levels off 0.72 dB down, and the late share sets the 1 dB point. The curve rises for every input and is bounded by alpha vsat1 + (1 - alpha) vsat2. The bench checks it up to +10 dBm available. The model has no memory in its nonlinearity, so it makes no AM-to-PM conversion.
+
+### Fit
+
+- The ports and the band-passes are fitted to run A's S-parameters from 20 to 36 GHz, with the channel weighted. The fit fails if the model misses the transistors' S21 by more than 1 dB in the channel.
+- a3 is taken from the third-order products of run A, referred to the input through the transistors' own vout/vin. The fit refuses products that do not rise 3 dB/dB within 0.3 between the two drives, a phase that leaves the sign undecided, or an expansive a3.
+- Run B reads the transistors' IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess, widened until the 1 dB point is inside.
+- vsat2 is fitted by a describing-function calculation on the static curve, at the amplitude that the model's own input port puts on the nonlinearity at the transistors' IP1dB. No transistor run is added for it. The fit fails if no vsat2 of its search can place the 1 dB point there.
+
+### Valid range
+
+- Frequency: 20 to 36 GHz for gain, ports and noise. Compression is matched at 28 GHz. Outside 20 to 36 GHz the equations mean nothing.
+- Input: the small-signal figures hold below compression. Compression at 28 GHz is set against the transistors up to the highest drive of run B, which lies 0.2 (ff_cold) to 5.2 dB (ss_hot) over their P1dB. Third-order products are set against the transistors at -42 and -36 dBm a tone only.
+- Above those drives the model stays rising and bounded, but its figures are its own.
+
+### Model against transistors
+
+Each table is one corner. A figure of the model bench is named by the figure it prints.
+
+tt
+
+| figure | model | transistors | run |
+|---|---|---|---|
+| S21 at 28 GHz (dB) | 19.45 | 19.45 | model run, run A |
+| S11 at 28 GHz (dB) | -15.67 | -15.50 | model run, run A |
+| S22 at 28 GHz (dB) | -13.52 | -13.50 | model run, run A |
+| NF at 28 GHz (dB) | 2.70 | 2.70 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -17.98 | -18.21 | model run, run B |
+| IIP3 (dBm) | -14.00, estimate | -14.65 at low drive | model two-tone, run A two-tone |
+| s21_error_db (dB) | 0.0004 | | both |
+
+ss_cold
+
+| figure | model | transistors | run |
+|---|---|---|---|
+| S21 at 28 GHz (dB) | 19.24 | 19.24 | model run, run A |
+| S11 at 28 GHz (dB) | -15.94 | -15.95 | model run, run A |
+| S22 at 28 GHz (dB) | -14.39 | -14.35 | model run, run A |
+| NF at 28 GHz (dB) | 2.51 | 2.51 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -20.48 | -20.68 | model run, run B |
+| IIP3 (dBm) | -14.47, estimate | -14.96 at low drive | model two-tone, run A two-tone |
+| s21_error_db (dB) | 0.0004 | | both |
+
+ss_hot
+
+| figure | model | transistors | run |
+|---|---|---|---|
+| S21 at 28 GHz (dB) | 16.05 | 16.05 | model run, run A |
+| S11 at 28 GHz (dB) | -14.69 | -14.80 | model run, run A |
+| S22 at 28 GHz (dB) | -14.17 | -14.15 | model run, run A |
+| NF at 28 GHz (dB) | 3.68 | 3.68 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -17.86 | -17.98 | model run, run B |
+| IIP3 (dBm) | -11.42, estimate | -11.77 at low drive | model two-tone, run A two-tone |
+| s21_error_db (dB) | 0.0004 | | both |
+
+ff_cold
+
+| figure | model | transistors | run |
+|---|---|---|---|
+| S21 at 28 GHz (dB) | 21.68 | 21.68 | model run, run A |
+| S11 at 28 GHz (dB) | -16.23 | -16.01 | model run, run A |
+| S22 at 28 GHz (dB) | -11.73 | -11.74 | model run, run A |
+| NF at 28 GHz (dB) | 2.06 | 2.06 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -17.88 | -18.25 | model run, run B |
+| IIP3 (dBm) | -15.70, estimate | -17.08 at low drive | model two-tone, run A two-tone |
+| s21_error_db (dB) | 0.0004 | | both |
+
+ff_hot
+
+| figure | model | transistors | run |
+|---|---|---|---|
+| S21 at 28 GHz (dB) | 18.85 | 18.85 | model run, run A |
+| S11 at 28 GHz (dB) | -13.41 | -13.20 | model run, run A |
+| S22 at 28 GHz (dB) | -11.76 | -11.78 | model run, run A |
+| NF at 28 GHz (dB) | 3.04 | 3.04 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -15.67 | -15.84 | model run, run B |
+| IIP3 (dBm) | -12.51, estimate | -13.67 at low drive | model two-tone, run A two-tone |
+| s21_error_db (dB) | 0.0004 | | both |
+
+- The model figures of S11 and S22 at 28 GHz and all the other model figures are printed by the bench (s11_model_db, s22_model_db and so on). The transistors' S11 and S22 at 28 GHz are not printed. We read them from run A's `fit_sp.txt` of each corner with the bench's own functions.
+- Across the channel the model reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (s21_channel_error_db, s11_channel_error_db, s22_channel_error_db).
+- The model's IP1dB lies 0.12 to 0.37 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way). At the other drives of run B its gain drop reads within 0.26 dB of theirs.
+- The IIP3 estimate comes from the model's two-tone run at 27 and 28 GHz, -42 dBm a tone, extrapolated at 3 dB/dB. It lies 0.35 to 1.38 dB over the transistors' figure from the same tones and drive, because the early tanh adds fifth-order products of opposite sign. The row model_iip3_estimate holds it at least at the specification's IP1dB limit.
+- The transistors' IP1dB comes from 1.2 ns records, as in the p1db bench, which have not fully settled. On 2 ns records it reads 1.3 dB higher at tt (Runs outside CI).
+
+### Build and use
+
+- `make model` compiles `model/lna.va` with OpenVAF to `build/model/lna.osdi`. Load it in ngspice with `osdi build/model/lna.osdi` in the start-up file.
+- The card of each corner is `build/signoff/lna/spec/model/CORNER/model.inc` after `signoff run signoff/lna.toml`, or `build/signoff/lna.sim.model/spec/model/CORNER/model.inc` after `signoff sim signoff/lna.toml model --corner CORNER`. It holds `.model lnafit lna` and one parameter a line.
+- Include the card and place the model as `ndut inp inn outp outn 0 lnafit`, as `benches/model_run.sp` does. The deck needs no kit.
+- `make model-sweep` and `make model-twotone` (CORNER=tt by default) run the model alone from the newest card of that corner, for gain and compression across the channel and for two tones at 27.8 and 28.2 GHz.
 
 ## Gain steps
 
