@@ -26,10 +26,13 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * STATES AND DRIVE LEVELS
-* One level far below compression, then five from -21 to -5 dBm, 4 dB apart, where the 1 dB
-* point lies in every state and corner. The lna bench steps 2 dB at 0.5 ps. Here the steps are
-* 1 ps at reltol 1e-3, to keep the five states within the run time. Stage-2 vce is read at the
-* fixed section, whose emitter sits lowest.
+* One level far below compression, then up to five from -21 to -5 dBm, 4 dB apart, where the
+* 1 dB point lies in every state and corner. The lna bench steps 2 dB at 0.5 ps. Here the steps
+* are 1 ps at reltol 1e-3, to keep the five states within the run time. Stage-2 vce is read at
+* the fixed section, whose emitter sits lowest.
+* A state ends at the first level that is 1.05 dB or more under the gain of the lowest level,
+* read from the fundamental of the last 20 periods as p1db_post.py reads it. The post script
+* uses no level past that one, so the levels left out change no figure.
 let k = 0
 while k <= 4
   let v0 = k lt 1
@@ -67,8 +70,26 @@ while k <= 4
     let vcb2n = v(xdut.c2n) - v(xdut.b2n)
     set level = $&j
     wrdata p1db_s{$state}_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n
+
+    * GAIN AT THIS LEVEL
+    let n = length(time)
+    let dt = time[1,n-1] - time[0,n-2]
+    let tm = (time[1,n-1] + time[0,n-2])/2
+    let ym = (vout[1,n-1] + vout[0,n-2])/2
+    let w = dt*(tm ge (1.2n - 20/28e9))
+    let re = mean(ym*cos(2*pi*28e9*tm)*w)
+    let im = mean(ym*sin(2*pi*28e9*tm)*w)
+    let gl = 20*log10(sqrt(re^2 + im^2)/(a*mean(w)))
+    if j = 0
+      set g0 = "$&gl"
+    end
+    let drop = $g0 - gl
+    set last = $&drop
     destroy all
     let j = j + 1
+    if $last ge 1.05
+      let j = 6
+    end
   end
   let k = k + 1
 end

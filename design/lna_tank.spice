@@ -1,4 +1,4 @@
-.subckt lna_tank c1p c1n b2p b2n vcc gnd form=1
+.subckt lna_tank c1p c1n b2p b2n vcc gnd form=1 lfeed=0.92e-6
 
 * TANK
 * Lt resonates the stage-1 collectors with their drawn wiring, the tap and the stage-2
@@ -6,7 +6,7 @@
 xlt c1p c1n ctt coil l=95p k=0.5 form={form}         ; 285 pH collector to collector
 xrtp c1p ctt gnd rppd w=2e-6 l=2.6e-6 b=0           ; Rt 370 ohm a side, sets stage-1 gain and bandwidth
 xrtn c1n ctt gnd rppd w=2e-6 l=2.6e-6 b=0
-xrf1 vcc ctt gnd rppd w=6e-6 l=0.92e-6 b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss
+xrf1 vcc ctt gnd rppd w=6e-6 l={lfeed} b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss
 
 * CAPACITIVE TAP
 * The neutralized stage-2 input and its drawn wiring (about 90 fF a side) form most of

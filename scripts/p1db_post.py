@@ -1,4 +1,5 @@
 import argparse
+import glob
 import math
 import re
 
@@ -54,9 +55,23 @@ def compression(paths, args):
     return [("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle
 
 
+def expand(paths):
+    # A pattern stands for the levels a deck wrote; one that matches nothing is an error.
+    found = []
+    for path in paths:
+        if not glob.has_magic(path):
+            found.append(path)
+            continue
+        matches = sorted(glob.glob(rf.run_path(path)))
+        if not matches:
+            raise rf.MeasureError(f"no file matches {path}")
+        found.extend(matches)
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
-    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive")
+    parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive, or glob patterns")
     parser.add_argument("--f0", type=rf.spice_number, default=28e9, help="tone, Hz (default 28e9)")
     parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
     parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
@@ -66,17 +81,23 @@ def main():
     args = parser.parse_args()
     if min(args.f0, args.rs, args.rl, args.periods) <= 0:
         parser.error("--f0, --rs, --rl and --periods must be positive")
-    if len(args.files) < 2:
-        parser.error("at least two drive levels are needed")
     if not args.states:
-        rf.print_figures(compression(args.files, args))
+        files = expand(args.files)
+        if len(files) < 2:
+            parser.error("at least two drive levels are needed")
+        rf.print_figures(compression(files, args))
         return
     if args.states < 2 or any("{k}" not in path for path in args.files):
         parser.error("--states needs at least two states and file names holding {k}")
 
     # STATES
     # Worst over states: least IP1dB, gain and collector-base voltage, highest vce.
-    per_state = [compression([path.replace("{k}", str(k)) for path in args.files], args) for k in range(args.states)]
+    per_state = []
+    for k in range(args.states):
+        files = expand([path.replace("{k}", str(k)) for path in args.files])
+        if len(files) < 2:
+            parser.error("at least two drive levels are needed")
+        per_state.append(compression(files, args))
     figures = [(f"{name}_s{k}", value) for k, result in enumerate(per_state) for name, value in result]
     for index, (name, _) in enumerate(per_state[0]):
         values = [result[index][1] for result in per_state]

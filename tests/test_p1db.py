@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -245,3 +246,21 @@ def test_vcb_column_missing_in_one_level(tmp_path):
     text = paths[4].read_text().replace(" vcb2n ", " vxx2n ")
     paths[4].write_text(text)
     assert_fails(run_script("p1db_post.py", *paths), "vcb columns differ")
+
+
+# LEVEL PATTERNS
+def test_pattern_reads_the_levels_written(tmp_path):
+    # the step deck ends a state at its first level past the 1 dB point
+    levels = np.arange(-40, -4.9, 1.0)
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15))
+    for rank, path in enumerate(paths):
+        Path(path).rename(tmp_path / f"lv_{rank}.txt")
+    listed = figures(run_script("p1db_post.py", *(str(tmp_path / f"lv_{rank}.txt") for rank in range(len(paths)))))
+    found = figures(run_script("p1db_post.py", str(tmp_path / "lv_0.txt"), str(tmp_path / "lv_[1-9]*.txt")))
+    assert found == listed
+
+
+def test_pattern_without_match_fails(tmp_path):
+    levels = np.arange(-40, -4.9, 1.0)
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15))
+    assert_fails(run_script("p1db_post.py", *paths, str(tmp_path / "none_*.txt")), "no file matches")
