@@ -8,7 +8,7 @@ xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form}
 xs1 pb1p pb1n c1p c1n e1p e1n ct1 vb1 gnd lna_stage1
 xs2 pb2p pb2n c2p c2n gnd gnd vb2 gnd gain0 gain1 gain2 gain3 lna_stage2_step form={form}
 xrep ir1 ir2 vb1 vb2 gnd lna_replica
-xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form} lfeed=1.55e-6
+xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form} lfeed=1.55e-6 ; Rfeed1 77 ohm
 xmo mc2p mc2n outp outn vcc gnd lna_match_out form={form}
 xbias vcc gnd iref en trim0 trim1 trim2 ir1 ir2 lna_bias
 

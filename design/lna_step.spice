@@ -1,10 +1,12 @@
 .subckt lna_step inp inn outp outn vcc gnd iref en trim0 trim1 trim2 gain0 gain1 gain2 gain3 form=1
 * The drawn lna_core holds lna_stage2, so this variant assembles the schematic blocks of the core.
+* Rfeed1 takes 0.08 V more than in lna. With stage-2 units off the amplifier compresses later,
+* so stage 1 swings further, and the lower collectors let it clip softly before 1.5 V of vce.
 xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form}
 xs1 b1p b1n c1p c1n e1p e1n ct1 vb1 gnd lna_stage1
 xs2 b2p b2n c2p c2n gnd gnd vb2 gnd gain0 gain1 gain2 gain3 lna_stage2_step form={form}
 xrep ir1 ir2 vb1 vb2 gnd lna_replica
-xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form} lfeed=1.55e-6
+xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form} lfeed=1.55e-6 ; Rfeed1 77 ohm
 xmo mc2p mc2n outp outn vcc gnd lna_match_out form={form}
 xbias vcc gnd iref en trim0 trim1 trim2 ir1 ir2 lna_bias
 

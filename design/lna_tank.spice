@@ -7,6 +7,7 @@ xlt c1p c1n ctt coil l=95p k=0.5 form={form}         ; 285 pH collector to colle
 xrtp c1p ctt gnd rppd w=2e-6 l=2.6e-6 b=0           ; Rt 370 ohm a side, sets stage-1 gain and bandwidth
 xrtn c1n ctt gnd rppd w=2e-6 l=2.6e-6 b=0
 xrf1 vcc ctt gnd rppd w=6e-6 l={lfeed} b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss
+* lfeed is longer in lna_step only, where it lowers the stage-1 collectors.
 
 * CAPACITIVE TAP
 * The neutralized stage-2 input and its drawn wiring (about 90 fF a side) form most of
