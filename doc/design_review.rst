@@ -87,7 +87,7 @@ Checked and found sound in the first review, and not reworked here: the power ov
 Review of the first circuit and the drawn core
 ----------------------------------------------
 
-The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run signoff/lna_step.toml`` of revision 1bd2223, worst over the five corners and the five gain states.
+The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run -j 3 signoff/lna_step.toml`` of revision db30cd3, worst over the five corners and the five gain states.
 
 .. list-table::
    :header-rows: 1
@@ -144,15 +144,15 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
    * - E2
      - With the stage-2 degeneration above 1 at 28 GHz, switching units of one shared-emitter pair steps the gain by far less than the unit count and turns its phase by tens of degrees, and output compression falls with the units that are off.
      - the variant misses its purpose; margin on ip1db
-     - Each section of ``lna_stage2_step`` has its own emitter coil with n.Le 364 pH for all (a fixed section of four units, four switched sections of one), switched by an nmos at the cold end of its coil. While a section is off, a pmos-switched RC on each base stands in for its input load, which would otherwise unload and detune the interstage tank (without it the range is 5.46 dB at tt and 5.02 dB at ss_hot, in the note Runs outside CI). The fixed section's 3 ohm raises the switched share of Gm so that ss_hot keeps 6 dB. IP1dB is a figure of every state.
+     - Each section of ``lna_stage2_step`` has its own emitter coil with n.Le 364 pH for all (a fixed section of four units, four switched sections of one), switched by an nmos at the cold end of its coil. While a section is off, a pmos-switched RC on each base stands in for its input load, which would otherwise unload and detune the interstage tank (without it the range is 5.46 dB at tt and 5.02 dB at ss_hot, in the note Runs outside CI). The fixed section's 3 ohm raises the switched share of Gm so that ss_hot keeps 6 dB. IP1dB is a figure of every state. As units go off the amplifier compresses later, so the variant's Rfeed1 is 77 ohm and its stage-1 collectors sit 0.08 V lower than in lna (doc/failures.md, three attempts).
      - ``lna_step.toml`` rows step_range, step_error, step_phase, step_ip1db, step_vce_max at every state and corner
-     - range 6.22 dB (ss_hot) to 7.21 dB; each step within 0.37 dB of its nominal (ff_hot); phase 1.48 deg at most (ss_hot); IP1dB -20.36 dBm at least (ss_cold, state 0). vce_max reaches 1.65 V at ff_hot in state 4, where stage 1 compresses last, and is open in ``signoff/pending``
+     - range 6.22 dB (ss_hot) to 7.23 dB; each step within 0.37 dB of its nominal (ff_hot); phase 1.51 deg at most (ss_hot); IP1dB -20.80 dBm at least (ss_cold, state 0); vce_max 1.39 V (ff_hot, state 3), with Rfeed1 of the variant at 77 ohm so that stage 1 clips softly before 1.5 V
    * - E3
      - An off section keeps most of its Cbc, so taking its CF away leaves Cbc uncancelled, and pulling its base to ground leaves CF over Cbc.
      - margin on neutralization, s12 and k_dm in the low states
      - A section is switched at its emitter, with its base on vb2 through Rb2 and its collector on the stage's collector, so its Cbc keeps its bias and the CF stays in every state. Both pairs' margins are swept in every state.
      - benches ``step_neut1`` and ``step_neut2``, rows step_neutralization1, step_neutralization2 and their _under rows
-     - stage 1 over 21.4 % (ff_cold), under 62.5 % (ff_hot); stage 2 over 67.9 % (ff_cold, state 0), rising as units go off, and past the sweep's +400 % in state 4 at every corner, where the sweep's top is printed as a bound; stage 2 under 100 % in every state
+     - stage 1 over 23.1 % (ff_cold), under 62.7 % (ff_hot); stage 2 over 67.9 % (ff_cold, state 0), rising as units go off, and past the sweep's +400 % in state 4 at every corner, where the sweep's top is printed as a bound; stage 2 under 100 % in every state
    * - E4
      - A mirrored ABBA row swaps nothing, so the CF routes can't be mirror images.
      - margin on k_dm and mu_dm

@@ -46,8 +46,8 @@ foreach bench {step_sparam step_noise step_p1db step_neut1 step_neut2} {
 
 # TABLE
 set lines {}
-lappend lines "| corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) |"
-lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+lappend lines "| corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     foreach k $states {
         set s21 [figure $logs step_sparam $corner s21_db_s$k]
@@ -66,10 +66,11 @@ foreach corner $corners {
         set mucm [least [figure $logs step_sparam $corner mu_cm_s$k] [figure $logs step_sparam $corner mu_cm_hi_s$k]]
         set over [least [figure $logs step_neut1 $corner margin_neut1s${k}_pct] [figure $logs step_neut2 $corner margin_neut2s${k}_pct]]
         set under [least [figure $logs step_neut1 $corner margin_under_neut1s${k}_pct] [figure $logs step_neut2 $corner margin_under_neut2s${k}_pct]]
-        lappend lines [format "| %s | %d | %.2f | %s | %s | %s | %.2f | %.2f | %.2f | %.2f | %.3f | %.2f | %.3f | %.1f | %.1f |" \
+        lappend lines [format "| %s | %d | %.2f | %s | %s | %s | %.2f | %.2f | %.2f | %.2f | %.3f | %.2f | %.3f | %.1f | %.1f | %.2f |" \
             $corner $k $s21 $step $error $phase \
             [figure $logs step_p1db $corner ip1db_dbm_s$k] [figure $logs step_noise $corner nf_db_s$k] \
-            [figure $logs step_sparam $corner s11_db_s$k] $kdm $mudm $kcm $mucm $over $under]
+            [figure $logs step_sparam $corner s11_db_s$k] $kdm $mudm $kcm $mucm $over $under \
+            [figure $logs step_p1db $corner vce_max_v_s$k]]
     }
 }
 set text "[join $lines \n]\n"

@@ -232,56 +232,55 @@ Another code with the same number of pins low gives the same state with other un
 
 | row | limit | worst over states and corners |
 |---|---|---|
-| step_range | >= 6 dB | 6.22 dB (ss_hot); 7.21 dB at most (ff_cold) |
-| step_error, each step against its nominal | <= 0.5 dB | 0.37 dB |
-| step_phase, S21 phase at 28 GHz against state 0 | <= 5 deg | 1.48 deg (ss_hot) |
-| step_s21_full, S21 of state 0 | >= 14 dB | 14.50 dB (ss_hot) |
-| step_s11, 27 to 29 GHz | <= -9 dB | -9.76 dB (ff_hot) |
-| step_k_dm, step_mu_dm, step_k_cm, step_mu_cm, 1 to 60 GHz | >= 1 | K 16.7 and 11.5, mu 1.092 and 1.101 |
-| the same from 60 to 100 GHz | >= 1 | K 16.7 and 11.5, mu 1.092 and 1.101HI |
-| step_neutralization1 and its under row | >= 0 % | over 21.4 % (ff_cold), under 62.5 % (ff_hot) |
+| step_range | >= 6 dB | 6.22 dB (ss_hot); 7.23 dB at most (ff_cold) |
+| step_error, each step against its nominal | <= 0.5 dB | 0.37 dB (ff_hot) |
+| step_phase, S21 phase at 28 GHz against state 0 | <= 5 deg | 1.51 deg (ss_hot) |
+| step_s21_full, S21 of state 0 | >= 14 dB | 14.34 dB (ss_hot) |
+| step_s11, 27 to 29 GHz | <= -9 dB | -9.84 dB (ff_hot) |
+| step_k_dm, step_mu_dm, step_k_cm, step_mu_cm, 1 to 60 GHz | >= 1 | K 16.4 and 11.2, mu 1.092 and 1.101 |
+| the same from 60 to 100 GHz | >= 1 | K 37.0 and 3.30, mu 1.061 and 1.142 |
+| step_neutralization1 and its under row | >= 0 % | over 23.1 % (ff_cold), under 62.7 % (ff_hot) |
 | step_neutralization2 and its under row | >= 0 % | over 67.9 % (ff_cold, state 0), under 100 % |
-| step_ip1db | >= -26 dBm | -20.36 dBm (ss_cold, state 0) |
-| step_vce_max | <= 1.5 V | 1.65 V (ff_hot, state 4), open |
-| step_nf | <= 5.5 dB | 4.74 dB (ss_hot, state 4) |
-| step_state_error (stretch), a state against its nominal from state 0 | <= 0.5 dB | 1.19 dB (ff_cold), missed |
+| step_ip1db | >= -26 dBm | -20.80 dBm (ss_cold, state 0) |
+| step_vce_max | <= 1.5 V | 1.39 V (ff_hot, state 3) |
+| step_nf | <= 5.5 dB | 4.79 dB (ss_hot, state 4) |
+| step_state_error (stretch), a state against its nominal from state 0 | <= 0.5 dB | 1.21 dB (ff_cold), missed |
 
-The figures above and in the table below come from `signoff run signoff/lna_step.toml` on revision 1bd2223, which ended in SIGNOFF OPEN after 255 s on this machine's 8 cores, shared with two other workers (load average 6 to 11 during the run). The run before it, on revision 0cdc5bd with one more P1dB level and a parse of the neutralization deck at every CF step, gave the same table in 242 s. The open items are listed in `signoff/pending`:
+The figures above and in the table below come from `signoff run -j 3 signoff/lna_step.toml` on revision db30cd3, which ended in SIGNOFF PASS after 311 s on this machine's 8 cores, shared with two other workers (load average 4 to 5 after the run). The run of revision 1bd2223 took 255 s, with other jobs and load. The one open item is the stretch row on a state's error from state 0, listed in `signoff/pending`. The hold and the fixed section's 3 ohm hold 6 dB of range at ss_hot, so the fast corners step more than nominal, by up to 1.21 dB in state 4 (ff_cold), while each step stays within 0.37 dB of its own nominal.
 
-- vce_max in the low states at the fast corners. As units go off, the input 1 dB point rises (to -8.5 dBm at ff_hot in state 4) and stage 1 swings past 1.5 V of vce before the amplifier compresses. No fix has been tried yet.
-- The stretch row on a state's error from state 0. The hold and the fixed section's 3 ohm hold 6 dB of range at ss_hot, so the fast corners step more than nominal, by up to 1.19 dB in state 4 (ff_cold), while each step stays within 0.37 dB of its own nominal.
+- Rfeed1 of the variant is 77 ohm against 50 ohm in lna (`lna_tank` parameter lfeed), which lowers the stage-1 collectors by 0.08 V. As units go off, the amplifier compresses later and stage 1 swings further, and the lower collectors let stage 1 clip softly before 1.5 V of vce. The cost is up to 0.95 dB of IP1dB in state 0 (tt) and a stage-1 collector-base reverse bias at idle of 0.04 V at ss_cold (0.19 V at ff_cold, 0.30 V at ff_hot). The attempts are in `doc/failures.md`.
+- The step P1dB bench runs 4 dB levels at 1 ps steps and reltol 1e-3, against 2 dB levels at 0.5 ps in the lna bench, so its IP1dB is the coarser of the two. A state ends at its first level past the 1 dB point, since the post script uses no level beyond it.
+- The stage-2 over-neutralization onset moves out as units go off. In state 4 it lies past the sweep's +400 % at every corner, and the post script prints the sweep's top as a lower bound.
 
-The step P1dB bench runs 4 dB levels at 1 ps steps and reltol 1e-3 to keep five states within the run time, against 2 dB levels at 0.5 ps in the lna bench, so its IP1dB is the coarser of the two. The stage-2 over-neutralization onset moves out as units go off; in state 4 it lies past the sweep's +400 % at every corner, and the post script prints the sweep's top as a lower bound.
+The table is generated by `scripts/step_table.tcl` (`make step-table`) from that run. S21 is that of the worse coil form, the step and phase are those of the two-resistor form against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz over both coil forms, the neutralization margins are the worse of the two pairs, and vce max is the highest of any transistor up to the state's 1 dB point.
 
-The table is generated by `scripts/step_table.tcl` (`make step-table`) from that run. S21 is that of the worse coil form, the step and phase are those of the two-resistor form against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz over both coil forms, and the neutralization margins are the worse of the two pairs.
-
-| corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 18.44 | 0 | - | 0 | -17.81 | 2.74 | -14.67 | 19.82 | 1.076 | 4.00 | 1.110 | 31.0 | 77.8 |
-| tt | 1 | 17.09 | -1.35 | 0.19 | 0.05 | -17.21 | 2.83 | -14.91 | 23.56 | 1.075 | 4.41 | 1.110 | 31.0 | 78.3 |
-| tt | 2 | 15.54 | -2.89 | 0.21 | 0.18 | -16.62 | 2.95 | -15.14 | 28.63 | 1.074 | 4.89 | 1.110 | 31.0 | 78.6 |
-| tt | 3 | 13.71 | -4.72 | 0.24 | 0.44 | -15.87 | 3.11 | -15.37 | 35.90 | 1.073 | 5.46 | 1.110 | 31.0 | 78.8 |
-| tt | 4 | 11.47 | -6.97 | 0.31 | 0.93 | -15.37 | 3.34 | -15.59 | 47.20 | 1.071 | 6.14 | 1.111 | 31.1 | 79.0 |
-| ss_cold | 0 | 17.85 | 0 | - | 0 | -20.36 | 2.54 | -14.88 | 19.70 | 1.065 | 3.37 | 1.101 | 30.6 | 89.1 |
-| ss_cold | 1 | 16.56 | -1.29 | 0.13 | 0.19 | -20.08 | 2.65 | -15.01 | 23.19 | 1.064 | 3.77 | 1.102 | 30.8 | 90.6 |
-| ss_cold | 2 | 15.07 | -2.77 | 0.15 | 0.45 | -19.81 | 2.78 | -15.14 | 27.90 | 1.063 | 4.22 | 1.102 | 31.0 | 92.7 |
-| ss_cold | 3 | 13.32 | -4.53 | 0.17 | 0.79 | -19.54 | 2.96 | -15.26 | 34.61 | 1.062 | 4.76 | 1.102 | 31.4 | 93.5 |
-| ss_cold | 4 | 11.15 | -6.70 | 0.23 | 1.32 | -19.27 | 3.21 | -15.39 | 44.97 | 1.061 | 5.33 | 1.103 | 31.9 | 94.2 |
-| ss_hot | 0 | 14.50 | 0 | - | 0 | -17.48 | 3.77 | -13.43 | 23.54 | 1.068 | 3.73 | 1.101 | 39.8 | 92.9 |
-| ss_hot | 1 | 13.34 | -1.15 | 0.01 | 0.26 | -17.08 | 3.92 | -13.45 | 27.24 | 1.066 | 4.12 | 1.101 | 40.4 | 94.0 |
-| ss_hot | 2 | 11.98 | -2.51 | 0.02 | 0.56 | -16.76 | 4.12 | -13.47 | 32.24 | 1.065 | 4.57 | 1.101 | 41.4 | 95.0 |
-| ss_hot | 3 | 10.34 | -4.15 | 0.06 | 0.94 | -16.46 | 4.38 | -13.49 | 39.40 | 1.064 | 5.10 | 1.102 | 43.1 | 95.8 |
-| ss_hot | 4 | 8.27 | -6.22 | 0.13 | 1.48 | -16.17 | 4.74 | -13.51 | 50.54 | 1.063 | 5.73 | 1.102 | 44.6 | 96.4 |
-| ff_cold | 0 | 20.50 | 0 | - | 0 | -18.53 | 2.15 | -10.91 | 16.69 | 1.091 | 4.40 | 1.120 | 21.4 | 64.0 |
-| ff_cold | 1 | 19.09 | -1.41 | 0.25 | -0.62 | -16.82 | 2.21 | -11.18 | 20.33 | 1.090 | 4.88 | 1.121 | 23.9 | 66.2 |
-| ff_cold | 2 | 17.47 | -3.02 | 0.27 | -1.09 | -16.47 | 2.28 | -11.45 | 25.29 | 1.088 | 5.45 | 1.121 | 23.9 | 69.3 |
-| ff_cold | 3 | 15.58 | -4.91 | 0.30 | -1.38 | -13.78 | 2.39 | -11.72 | 32.42 | 1.087 | 6.13 | 1.121 | 23.9 | 69.6 |
-| ff_cold | 4 | 13.28 | -7.21 | 0.36 | -1.34 | -12.55 | 2.54 | -11.99 | 43.49 | 1.086 | 6.96 | 1.121 | 23.9 | 69.7 |
-| ff_hot | 0 | 17.54 | 0 | - | 0 | -15.88 | 3.17 | -9.76 | 19.29 | 1.092 | 4.96 | 1.120 | 24.0 | 62.5 |
-| ff_hot | 1 | 16.15 | -1.38 | 0.23 | -0.31 | -13.60 | 3.26 | -9.94 | 23.36 | 1.091 | 5.45 | 1.120 | 24.1 | 62.7 |
-| ff_hot | 2 | 14.56 | -2.97 | 0.25 | -0.52 | -12.41 | 3.39 | -10.12 | 28.92 | 1.090 | 6.03 | 1.120 | 24.3 | 63.1 |
-| ff_hot | 3 | 12.69 | -4.85 | 0.29 | -0.58 | -11.35 | 3.55 | -10.30 | 36.92 | 1.089 | 6.73 | 1.120 | 24.5 | 63.5 |
-| ff_hot | 4 | 10.38 | -7.15 | 0.37 | -0.39 | -8.51 | 3.81 | -10.48 | 49.44 | 1.087 | 7.58 | 1.120 | 24.9 | 63.9 |
+| corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 18.35 | 0 | - | 0 | -18.76 | 2.74 | -14.45 | 19.31 | 1.076 | 3.92 | 1.110 | 29.8 | 77.2 | 1.17 |
+| tt | 1 | 17.00 | -1.35 | 0.19 | 0.07 | -18.39 | 2.84 | -14.68 | 22.97 | 1.075 | 4.32 | 1.110 | 29.9 | 78.0 | 1.17 |
+| tt | 2 | 15.46 | -2.90 | 0.21 | 0.22 | -18.03 | 2.96 | -14.91 | 27.93 | 1.074 | 4.80 | 1.110 | 29.9 | 78.6 | 1.16 |
+| tt | 3 | 13.63 | -4.72 | 0.24 | 0.50 | -17.75 | 3.12 | -15.14 | 35.03 | 1.073 | 5.36 | 1.110 | 30.0 | 78.7 | 1.16 |
+| tt | 4 | 11.38 | -6.97 | 0.31 | 1.00 | -17.52 | 3.35 | -15.36 | 46.07 | 1.072 | 6.03 | 1.111 | 30.0 | 78.9 | 1.17 |
+| ss_cold | 0 | 17.72 | 0 | - | 0 | -20.80 | 2.55 | -14.67 | 19.18 | 1.065 | 3.30 | 1.101 | 29.9 | 88.2 | 1.07 |
+| ss_cold | 1 | 16.43 | -1.29 | 0.13 | 0.21 | -20.60 | 2.66 | -14.80 | 22.58 | 1.064 | 3.69 | 1.102 | 30.5 | 89.0 | 1.08 |
+| ss_cold | 2 | 14.94 | -2.77 | 0.15 | 0.47 | -20.40 | 2.80 | -14.93 | 27.18 | 1.063 | 4.14 | 1.102 | 31.6 | 90.4 | 1.08 |
+| ss_cold | 3 | 13.19 | -4.53 | 0.17 | 0.83 | -20.20 | 2.98 | -15.05 | 33.72 | 1.062 | 4.67 | 1.102 | 34.6 | 92.6 | 1.09 |
+| ss_cold | 4 | 11.02 | -6.69 | 0.23 | 1.37 | -20.01 | 3.24 | -15.18 | 43.82 | 1.061 | 5.23 | 1.103 | 36.0 | 93.4 | 1.10 |
+| ss_hot | 0 | 14.34 | 0 | - | 0 | -18.30 | 3.79 | -13.35 | 22.79 | 1.068 | 3.65 | 1.101 | 42.8 | 91.3 | 1.06 |
+| ss_hot | 1 | 13.19 | -1.15 | 0.01 | 0.27 | -18.05 | 3.95 | -13.36 | 26.38 | 1.066 | 4.03 | 1.101 | 43.2 | 93.0 | 1.07 |
+| ss_hot | 2 | 11.84 | -2.51 | 0.02 | 0.58 | -17.79 | 4.15 | -13.39 | 31.23 | 1.065 | 4.48 | 1.101 | 43.3 | 94.1 | 1.07 |
+| ss_hot | 3 | 10.20 | -4.15 | 0.06 | 0.96 | -17.50 | 4.41 | -13.41 | 38.16 | 1.064 | 5.00 | 1.102 | 43.4 | 95.2 | 1.08 |
+| ss_hot | 4 | 8.13 | -6.22 | 0.13 | 1.51 | -17.20 | 4.79 | -13.43 | 48.95 | 1.063 | 5.62 | 1.102 | 43.4 | 95.9 | 1.09 |
+| ff_cold | 0 | 20.49 | 0 | - | 0 | -19.38 | 2.15 | -11.05 | 16.42 | 1.091 | 4.31 | 1.120 | 23.1 | 63.5 | 1.27 |
+| ff_cold | 1 | 19.07 | -1.42 | 0.26 | -0.61 | -18.10 | 2.21 | -11.34 | 20.01 | 1.090 | 4.79 | 1.121 | 23.2 | 64.3 | 1.27 |
+| ff_cold | 2 | 17.46 | -3.03 | 0.28 | -1.08 | -17.55 | 2.28 | -11.63 | 24.90 | 1.088 | 5.35 | 1.121 | 23.2 | 66.0 | 1.26 |
+| ff_cold | 3 | 15.56 | -4.92 | 0.31 | -1.35 | -17.26 | 2.39 | -11.91 | 31.93 | 1.087 | 6.02 | 1.121 | 23.2 | 68.2 | 1.25 |
+| ff_cold | 4 | 13.26 | -7.23 | 0.37 | -1.30 | -17.21 | 2.54 | -12.19 | 42.86 | 1.086 | 6.84 | 1.121 | 23.2 | 69.4 | 1.26 |
+| ff_hot | 0 | 17.54 | 0 | - | 0 | -16.44 | 3.17 | -9.84 | 18.89 | 1.092 | 4.87 | 1.120 | 23.3 | 62.7 | 1.33 |
+| ff_hot | 1 | 16.14 | -1.39 | 0.23 | -0.30 | -15.30 | 3.26 | -10.04 | 22.90 | 1.091 | 5.35 | 1.120 | 23.5 | 62.8 | 1.32 |
+| ff_hot | 2 | 14.55 | -2.98 | 0.25 | -0.49 | -13.40 | 3.39 | -10.23 | 28.35 | 1.090 | 5.93 | 1.120 | 23.9 | 63.1 | 1.32 |
+| ff_hot | 3 | 12.67 | -4.86 | 0.29 | -0.54 | -12.75 | 3.56 | -10.42 | 36.21 | 1.089 | 6.61 | 1.120 | 24.5 | 63.4 | 1.39 |
+| ff_hot | 4 | 10.37 | -7.16 | 0.37 | -0.34 | -11.95 | 3.81 | -10.60 | 48.51 | 1.087 | 7.45 | 1.120 | 25.8 | 63.6 | 1.38 |
 
 ## Use
 

@@ -196,7 +196,61 @@ Placeholder. The figures of the Verilog-A model and its agreement with the trans
 
 ## Gain steps
 
-Placeholder. The steps of the gain-step variant, their insertion phase and the figures of each state go here, with the plot of `make plots-step`.
+`lna_step` is `lna` with a gain step of four switched stage-2 units a side, for the amplitude taper of an array. It has the pins of `lna` and four more.
+
+| pin | direction | use |
+|---|---|---|
+| gain3..gain0 | input, static | each pin high keeps one stage-2 unit a side on; all high is the 0 dB state |
+
+| state | gain pins low | units on a side | nominal (dB) |
+|---|---|---|---|
+| 0 | none | 8 | 0 |
+| 1 | gain0 | 7 | -1.16 |
+| 2 | gain0, gain1 | 6 | -2.50 |
+| 3 | gain0 to gain2 | 5 | -4.08 |
+| 4 | gain0 to gain3 | 4 | -6.02 |
+
+- A unit is switched off by an nmos at the cold end of its own emitter coil, so its Cbc and the CF stay in every state. A pmos RC on its base stands in for its input load while it is off.
+- Rfeed1 is 77 ohm against 50 ohm in `lna`, which keeps stage 1 under 1.5 V of vce in the low states.
+- Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
+
+The table comes from the schematic, in the run `signoff run -j 3 signoff/lna_step.toml` on revision db30cd3 (SIGNOFF PASS, 311 s), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
+
+| corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 18.35 | 0 | - | 0 | -18.76 | 2.74 | -14.45 | 19.31 | 1.076 | 3.92 | 1.110 | 29.8 | 77.2 | 1.17 |
+| tt | 1 | 17.00 | -1.35 | 0.19 | 0.07 | -18.39 | 2.84 | -14.68 | 22.97 | 1.075 | 4.32 | 1.110 | 29.9 | 78.0 | 1.17 |
+| tt | 2 | 15.46 | -2.90 | 0.21 | 0.22 | -18.03 | 2.96 | -14.91 | 27.93 | 1.074 | 4.80 | 1.110 | 29.9 | 78.6 | 1.16 |
+| tt | 3 | 13.63 | -4.72 | 0.24 | 0.50 | -17.75 | 3.12 | -15.14 | 35.03 | 1.073 | 5.36 | 1.110 | 30.0 | 78.7 | 1.16 |
+| tt | 4 | 11.38 | -6.97 | 0.31 | 1.00 | -17.52 | 3.35 | -15.36 | 46.07 | 1.072 | 6.03 | 1.111 | 30.0 | 78.9 | 1.17 |
+| ss_cold | 0 | 17.72 | 0 | - | 0 | -20.80 | 2.55 | -14.67 | 19.18 | 1.065 | 3.30 | 1.101 | 29.9 | 88.2 | 1.07 |
+| ss_cold | 1 | 16.43 | -1.29 | 0.13 | 0.21 | -20.60 | 2.66 | -14.80 | 22.58 | 1.064 | 3.69 | 1.102 | 30.5 | 89.0 | 1.08 |
+| ss_cold | 2 | 14.94 | -2.77 | 0.15 | 0.47 | -20.40 | 2.80 | -14.93 | 27.18 | 1.063 | 4.14 | 1.102 | 31.6 | 90.4 | 1.08 |
+| ss_cold | 3 | 13.19 | -4.53 | 0.17 | 0.83 | -20.20 | 2.98 | -15.05 | 33.72 | 1.062 | 4.67 | 1.102 | 34.6 | 92.6 | 1.09 |
+| ss_cold | 4 | 11.02 | -6.69 | 0.23 | 1.37 | -20.01 | 3.24 | -15.18 | 43.82 | 1.061 | 5.23 | 1.103 | 36.0 | 93.4 | 1.10 |
+| ss_hot | 0 | 14.34 | 0 | - | 0 | -18.30 | 3.79 | -13.35 | 22.79 | 1.068 | 3.65 | 1.101 | 42.8 | 91.3 | 1.06 |
+| ss_hot | 1 | 13.19 | -1.15 | 0.01 | 0.27 | -18.05 | 3.95 | -13.36 | 26.38 | 1.066 | 4.03 | 1.101 | 43.2 | 93.0 | 1.07 |
+| ss_hot | 2 | 11.84 | -2.51 | 0.02 | 0.58 | -17.79 | 4.15 | -13.39 | 31.23 | 1.065 | 4.48 | 1.101 | 43.3 | 94.1 | 1.07 |
+| ss_hot | 3 | 10.20 | -4.15 | 0.06 | 0.96 | -17.50 | 4.41 | -13.41 | 38.16 | 1.064 | 5.00 | 1.102 | 43.4 | 95.2 | 1.08 |
+| ss_hot | 4 | 8.13 | -6.22 | 0.13 | 1.51 | -17.20 | 4.79 | -13.43 | 48.95 | 1.063 | 5.62 | 1.102 | 43.4 | 95.9 | 1.09 |
+| ff_cold | 0 | 20.49 | 0 | - | 0 | -19.38 | 2.15 | -11.05 | 16.42 | 1.091 | 4.31 | 1.120 | 23.1 | 63.5 | 1.27 |
+| ff_cold | 1 | 19.07 | -1.42 | 0.26 | -0.61 | -18.10 | 2.21 | -11.34 | 20.01 | 1.090 | 4.79 | 1.121 | 23.2 | 64.3 | 1.27 |
+| ff_cold | 2 | 17.46 | -3.03 | 0.28 | -1.08 | -17.55 | 2.28 | -11.63 | 24.90 | 1.088 | 5.35 | 1.121 | 23.2 | 66.0 | 1.26 |
+| ff_cold | 3 | 15.56 | -4.92 | 0.31 | -1.35 | -17.26 | 2.39 | -11.91 | 31.93 | 1.087 | 6.02 | 1.121 | 23.2 | 68.2 | 1.25 |
+| ff_cold | 4 | 13.26 | -7.23 | 0.37 | -1.30 | -17.21 | 2.54 | -12.19 | 42.86 | 1.086 | 6.84 | 1.121 | 23.2 | 69.4 | 1.26 |
+| ff_hot | 0 | 17.54 | 0 | - | 0 | -16.44 | 3.17 | -9.84 | 18.89 | 1.092 | 4.87 | 1.120 | 23.3 | 62.7 | 1.33 |
+| ff_hot | 1 | 16.14 | -1.39 | 0.23 | -0.30 | -15.30 | 3.26 | -10.04 | 22.90 | 1.091 | 5.35 | 1.120 | 23.5 | 62.8 | 1.32 |
+| ff_hot | 2 | 14.55 | -2.98 | 0.25 | -0.49 | -13.40 | 3.39 | -10.23 | 28.35 | 1.090 | 5.93 | 1.120 | 23.9 | 63.1 | 1.32 |
+| ff_hot | 3 | 12.67 | -4.86 | 0.29 | -0.54 | -12.75 | 3.56 | -10.42 | 36.21 | 1.089 | 6.61 | 1.120 | 24.5 | 63.4 | 1.39 |
+| ff_hot | 4 | 10.37 | -7.16 | 0.37 | -0.34 | -11.95 | 3.81 | -10.60 | 48.51 | 1.087 | 7.45 | 1.120 | 25.8 | 63.6 | 1.38 |
+
+- The range is 6.22 dB at ss_hot and 7.23 dB at most (ff_cold). Each step lies within 0.37 dB of its nominal, and the insertion phase within 1.51 degrees of state 0.
+- A state's gain from state 0 is up to 1.21 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
+- Not run on the variant: the crossings of the specification's ranges, mismatch samples, the function, kick and bias benches, and any extraction of `lna_stage2_step`.
+
+![Gain steps](plots/gain_steps.png)
+
+S21 and insertion phase of every state at tt, two-resistor coil form, from the `step_sparam` bench of the same run (`make plots-step`).
 
 ## Not simulated
 

@@ -135,5 +135,11 @@
 ## Stage-1 vce past 1.5 V in the low gain states
 
 - What failed: `signoff run signoff/lna_step.toml` on revision 1bd2223 reads vce_max 1.65 V at ff_hot and 1.56 V at ff_cold, in states 2 to 4, against 1.5 V.
-- Cause: with units off, stage 2 compresses later, so the input 1 dB point rises by up to 7 dB (to -8.5 dBm at ff_hot in state 4) and the stage-1 collector swings further before the amplifier compresses. Stage 2 stays under 1.37 V over the whole drive sweep.
-- Fix: none yet. The row is open in `signoff/pending`.
+- Cause: with units off, stage 2 compresses later, so the input 1 dB point rises by up to 7 dB (to -8.5 dBm at ff_hot in state 4) and the stage-1 collector swings further before the amplifier compresses. Stage 2 stays under 1.37 V over the whole drive sweep. The stage-1 vce at a given drive is the same in every state within 0.02 V, so only an earlier compression or a lower collector helps.
+- Fix: the third of three attempts below. Rfeed1 of the variant is 77 ohm in place of 50 ohm, which lowers the stage-1 collectors by 0.08 V, and stage 1 now clips softly before 1.5 V. The runs are in the note Runs outside CI, section Gain-step vce attempts.
+
+We made three attempts, each first run with `step_sparam` at tt:
+
+1. Step at the tap, with all eight stage-2 units on and switched pmos shunts across the stage-2 bases. Stage 2 would then compress at the same stage-1 swing in every state. It failed at tt. The base is the low side of the capacitive tap, tens of ohms differential, so 300 ohm of shunt gave 0.42 dB of range, and the off shunts took 0.56 dB from state 0 and put 7.8 degrees on state 4. We stopped before the P1dB runs.
+2. The same shunts across the stage-1 collectors. 500 ohm differential gave 1.6 dB of range with 9.1 degrees of phase, and shunts five times larger gave 3.6 dB with 25.5 degrees, while their off pmos took S21 of state 0 from 18.4 to 15.5 dB. The collector node is about 100 ohm differential near the tank peak and the shunt moves its Q, so a resistive step there rotates the phase. Stopped before the P1dB runs.
+3. Lower stage-1 collector dc in the variant only, by a parameter lfeed of lna_tank (lna keeps 0.92 um). With lfeed 1.55 um the worst vce_max is 1.39 V at ff_hot and 1.27 V at ff_cold, IP1dB of state 0 falls by 0.85 dB at ff_cold (to -19.38 dBm) and the step rows at tt hold. The final run of all rows at every corner is in the README section Gain-step variant.

@@ -286,3 +286,31 @@ These runs are on the schematic of `lna_step`. They take the `step_sparam` deck 
 - Without the hold the range misses 6 dB at all three corners, and the phase error reaches 4.5 degrees at ff_cold.
 - The hold adds 1.2 to 1.5 dB of range and brings the phase error under 1.5 degrees. It also lowers S21 of state 0 at ss_hot by 0.5 dB (14.50 against 15.00 dB without it), through the off capacitance of its pmos.
 - Not run: the other two corners, and the other benches without the hold.
+
+## Gain-step vce attempts
+
+These runs are on the schematic of `lna_step`, one bench at one corner without mismatch, each with `--out build/<name>`. Every run ended without an ngspice error. A run that read a row as missed exits 1, and we name those rows.
+
+| run | design | command | result |
+|---|---|---|---|
+| base_ff_hot, base_ff_cold | revision c15db02 | `signoff sim signoff/lna_step.toml step_p1db --corner X --samples 0` | vce_max 1.652 V (ff_hot, state 4) and 1.565 V (ff_cold, state 4), as the sign-off run of 1bd2223 |
+| sp_a1_tt, overwritten | attempt 1, shunts across the stage-2 bases | `signoff sim signoff/lna_step.toml step_sparam --corner tt --samples 0` | range 0.42 dB, phase 7.8 deg, S21 of state 0 17.88 dB |
+| sp_a1_tt, sp_a1b_tt | attempt 2, shunts across the stage-1 collectors, then five times larger | the same | range 1.61 and 3.56 dB, phase 9.1 and 25.5 deg, S21 of state 0 18.38 and 15.49 dB |
+| sp_a2_tt | attempt 3, lfeed 1.55 um | the same | range 6.97 dB, step error 0.31 dB, phase 1.00 deg, S21 of state 0 18.35 dB |
+| p1_a2_ff_hot, p1_a2_ff_cold | attempt 3 | `signoff sim signoff/lna_step.toml step_p1db --corner X --samples 0` | vce_max 1.395 V (ff_hot, state 3) and 1.274 V (ff_cold, state 0) |
+
+Attempts 1 and 2 missed the step rows at tt, so we did not run their P1dB benches. The design files of both stay in the build folder only and are not committed. The first run of attempt 2 took the folder name of attempt 1 and overwrote it, so the figures of attempt 1 stand as the run printed them.
+
+We wrote a parameter lfeed into lna_tank, which lna uses, with the drawn value as default. `signoff sim signoff/lna.toml sparam` and `p1db` at tt before and after the change gave identical `values.csv` (S21 19.369 dB, S11 -14.321 dB, IP1dB -18.189 dBm, vce_max 1.245 V).
+
+## Step P1dB run time
+
+The step P1dB deck now ends a state at its first drive level 1.05 dB or more under the gain of the lowest level, read in the deck from the fundamental of the last 20 periods. `p1db_post.py` uses no level past that one, so the figures can't change. We ran the deck of revision c15db02 and the new deck on the design of attempt 3, each once with `signoff sim signoff/lna_step.toml step_p1db --corner X --samples 0`, two runs at a time, on this machine's 8 cores shared with two other workers.
+
+| corner | old deck (s) | new deck (s) | IP1dB and vce_max of every state |
+|---|---|---|---|
+| tt | 86.4 | 41.9 | identical to all printed digits |
+| ff_hot | 109.7 | 68.2 | identical to all printed digits |
+
+- At tt every state ends after three levels. At ff_hot the low states still need up to the fifth level, so the gain there is smaller.
+- Not tried: a drive that steps up inside one transient, and a search of fixed count round the 1 dB point. Both would move the figures, which the early end does not.
