@@ -68,6 +68,12 @@ corners:
 crossings: setup gds
 	tclsh scripts/crossings.tcl build/crossings
 
+# RECORD LENGTH
+# The p1db bench at four corners with records of 1.2 to 8 ns, outside CI.
+.PHONY: p1db-settle
+p1db-settle: setup gds model
+	tclsh scripts/p1db_settle.tcl build/p1db_settle
+
 clean:
 	rm -rf build .pytest_cache
 

@@ -9,6 +9,14 @@ import rfmeas as rf
 SAME_DRIVE_DB = 0.01  # levels closer than this are one drive read twice
 
 
+def mean_over(t, v, f0, periods):
+    # over the same periods as the tone
+    stop = t[-1]
+    start = max(stop - periods / f0, t[0])
+    tw, vw = rf.window(t, v, start, stop)
+    return rf.trapezoid(vw, tw) / (stop - start)
+
+
 def level(path, args):
     table = rf.read_wrdata(path, ("time",))
     vce = [name for name in table.names if name.startswith("vce")]
@@ -28,8 +36,9 @@ def level(path, args):
             raise rf.MeasureError(f"{table.path}: column {name} names no stage")
         least = float(table.real(name).min())
         vcb[match.group(1)] = min(least, vcb.get(match.group(1), least))
+    dc = {name: mean_over(table.x, table.real(name), args.f0, args.periods) for name in args.dc}
     return {"path": table.path, "pav": available, "gain": output / available,
-            "vce_max": max(float(table.real(name).max()) for name in vce), "vcb": vcb, "vcb_names": vcb_names}
+            "vce_max": max(float(table.real(name).max()) for name in vce), "vcb": vcb, "vcb_names": vcb_names, "dc": dc}
 
 
 def main():
@@ -39,6 +48,9 @@ def main():
     parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
     parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
     parser.add_argument("--periods", type=int, default=20, help="whole periods analysed at the record end (default 20)")
+    parser.add_argument("--dc", action="append", default=[], metavar="COLUMN",
+                        help="also print the mean of COLUMN over the analysed periods at the lowest and highest drive")
+    parser.add_argument("--sweep-vce", action="store_true", help="also print the highest vce over the whole sweep")
     args = parser.parse_args()
     if min(args.f0, args.rs, args.rl, args.periods) <= 0:
         parser.error("--f0, --rs, --rl and --periods must be positive")
@@ -64,7 +76,14 @@ def main():
     vcb_min = [(f"vcb_min{stage}_v", min(item["vcb"][stage] for item in levels[:index + 1])) for stage in stages]
     vcb_idle = [(f"vcb_idle{stage}_v", levels[0]["vcb"][stage]) for stage in stages]
 
-    rf.print_figures([("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle)
+    # OUTSIDE CI
+    extra = []
+    if args.sweep_vce:
+        extra.append(("vce_max_sweep_v", max(item["vce_max"] for item in levels)))
+    for name in args.dc:
+        extra += [(f"{name}_idle", levels[0]["dc"][name]), (f"{name}_top", levels[-1]["dc"][name])]
+
+    rf.print_figures([("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle + extra)
 
 
 if __name__ == "__main__":
