@@ -245,3 +245,58 @@ def test_vcb_column_missing_in_one_level(tmp_path):
     text = paths[4].read_text().replace(" vcb2n ", " vxx2n ")
     paths[4].write_text(text)
     assert_fails(run_script("p1db_post.py", *paths), "vcb columns differ")
+
+
+# STEPPED DRIVE
+
+def write_stepped(path, levels_dbm, transfer, periods=25, seed=6):
+    # the levels one after another in one record, vce peaking at the level's rank
+    t_all, columns = [], {"vs": [], "vout": [], "vce1p": [], "i_stage1": []}
+    for rank, pav_dbm in enumerate(levels_dbm):
+        t = time_grid(periods, seed=seed * 1000 + rank)
+        if rank:
+            t = t[1:]
+        vs = drive_amplitude(pav_dbm) * np.sin(2 * np.pi * F0 * t)
+        t_all.append(t + rank * periods * PERIOD)
+        columns["vs"].append(vs)
+        columns["vout"].append(transfer(vs))
+        columns["vce1p"].append(1.0 + 0.01 * rank + 0.1 * np.cos(2 * np.pi * F0 * t))
+        columns["i_stage1"].append(1e-3 * (1 + rank) + 1e-4 * np.cos(2 * np.pi * F0 * t))
+    ends = [(rank + 1) * periods * PERIOD for rank in range(len(levels_dbm))]
+    stacked = [(name, np.concatenate(values)) for name, values in columns.items()]
+    return write_wrdata(path, "time", np.concatenate(t_all), stacked), ends
+
+
+def test_stepped_matches_separate_records(tmp_path):
+    levels = np.arange(-40, -4.9, 1.0)
+    transfer = tanh_amplifier(5.0, 0.15)
+    path, ends = write_stepped(tmp_path / "stepped.txt", levels, transfer)
+    ends_text = ",".join(f"{end / 1e-9:.6f}n" for end in ends)
+    stepped = figures(run_script("p1db_post.py", path, "--ends", ends_text, "--sweep-vce", "--dc", "i_stage1"))
+    separate = figures(run_script("p1db_post.py", *write_levels(tmp_path, levels, transfer)))
+    assert stepped["ip1db_dbm"] == pytest.approx(separate["ip1db_dbm"], abs=0.01)
+    assert stepped["gain_ss_db"] == pytest.approx(separate["gain_ss_db"], abs=0.01)
+    gains = [describing_gain(drive_amplitude(level) / 0.15) for level in levels]
+    past = next(i for i, gain in enumerate(gains) if 20 * math.log10(gain / gains[0]) <= -1)
+    assert stepped["vce_max_v"] == pytest.approx(1.1 + 0.01 * past, abs=1e-6)
+    assert stepped["vce_max_sweep_v"] == pytest.approx(1.1 + 0.01 * (len(levels) - 1), abs=1e-6)
+    assert stepped["i_stage1_idle"] == pytest.approx(1e-3, rel=1e-3)
+    assert stepped["i_stage1_top"] == pytest.approx(1e-3 * len(levels), rel=1e-3)
+
+
+def test_stepped_record_too_short(tmp_path):
+    path, ends = write_stepped(tmp_path / "stepped.txt", [-40, -30, -20], tanh_amplifier(5.0, 0.15))
+    ends_text = ",".join(f"{end:.6e}" for end in ends[:-1] + [ends[-1] * 1.1])
+    assert_fails(run_script("p1db_post.py", path, "--ends", ends_text), "before the last step end")
+
+
+@pytest.mark.parametrize("ends", ["1n,0.5n", "1n", "0,1n", "1n,x"])
+def test_stepped_bad_ends(tmp_path, ends):
+    path, _ = write_stepped(tmp_path / "stepped.txt", [-40, -30, -20], tanh_amplifier(5.0, 0.15))
+    assert run_script("p1db_post.py", path, "--ends", ends).returncode != 0
+
+
+def test_stepped_takes_one_file(tmp_path):
+    path, ends = write_stepped(tmp_path / "stepped.txt", [-40, -30, -20], tanh_amplifier(5.0, 0.15))
+    result = run_script("p1db_post.py", path, path, "--ends", ",".join(f"{end:.6e}" for end in ends))
+    assert result.returncode != 0 and "one file" in result.stderr
