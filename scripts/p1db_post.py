@@ -17,23 +17,8 @@ def mean_over(t, v, f0, periods):
     return rf.trapezoid(vw, tw) / (stop - start)
 
 
-def stepped_levels(path, ends):
-    # One record with the drive stepped up, cut into a table a level at its step ends.
+def level(path, args):
     table = rf.read_wrdata(path, ("time",))
-    t = table.x
-    if ends[-1] > t[-1] * (1 + 1e-9):
-        raise rf.MeasureError(f"{table.path}: record ends at {t[-1]:g} s, before the last step end {ends[-1]:g} s")
-    tables = []
-    for rank, (start, stop) in enumerate(zip([t[0]] + ends[:-1], ends)):
-        columns = {}
-        for name in table.names[1:]:
-            tw, columns[name] = rf.window(t, table.real(name), start, stop)
-        columns[table.scale] = tw
-        tables.append(rf.Table(f"{table.path} step {rank}", table.scale, table.names, columns))
-    return tables
-
-
-def level(table, args):
     vce = [name for name in table.names if name.startswith("vce")]
     if not vce:
         raise rf.MeasureError(f"{table.path}: no vce column")
@@ -56,10 +41,6 @@ def level(table, args):
             "vce_max": max(float(table.real(name).max()) for name in vce), "vcb": vcb, "vcb_names": vcb_names, "dc": dc}
 
 
-def spice_list(text):
-    return [rf.spice_number(item) for item in text.split(",")]
-
-
 def main():
     parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
     parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive")
@@ -67,26 +48,16 @@ def main():
     parser.add_argument("--rs", type=rf.spice_number, default=100.0, help="differential source resistance (default 100)")
     parser.add_argument("--rl", type=rf.spice_number, default=100.0, help="differential load resistance (default 100)")
     parser.add_argument("--periods", type=int, default=20, help="whole periods analysed at the record end (default 20)")
-    parser.add_argument("--ends", type=spice_list, metavar="T1,T2,...",
-                        help="one file whose drive steps up, each step ending at the time given")
     parser.add_argument("--dc", action="append", default=[], metavar="COLUMN",
                         help="also print the mean of COLUMN over the analysed periods at the lowest and highest drive")
     parser.add_argument("--sweep-vce", action="store_true", help="also print the highest vce over the whole sweep")
     args = parser.parse_args()
     if min(args.f0, args.rs, args.rl, args.periods) <= 0:
         parser.error("--f0, --rs, --rl and --periods must be positive")
-    if args.ends is None:
-        if len(args.files) < 2:
-            parser.error("at least two drive levels are needed")
-        tables = [rf.read_wrdata(path, ("time",)) for path in args.files]
-    else:
-        if len(args.files) != 1 or len(args.ends) < 2:
-            parser.error("--ends takes one file and at least two step ends")
-        if any(later <= earlier for earlier, later in zip(args.ends, args.ends[1:])) or args.ends[0] <= 0:
-            parser.error("--ends must be positive and increasing")
-        tables = stepped_levels(args.files[0], args.ends)
+    if len(args.files) < 2:
+        parser.error("at least two drive levels are needed")
 
-    levels = sorted((level(table, args) for table in tables), key=lambda item: item["pav"])
+    levels = sorted((level(path, args) for path in args.files), key=lambda item: item["pav"])
     for lower, upper in zip(levels, levels[1:]):
         if upper["pav"] <= lower["pav"] * 10 ** (SAME_DRIVE_DB / 10):
             raise rf.MeasureError(f"{lower['path']} and {upper['path']} have the same drive")

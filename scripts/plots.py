@@ -190,10 +190,10 @@ def draw_noise(curves, limits, run, path):
 # COMPRESSION
 
 def load_p1db(run_dir):
-    options = argparse.Namespace(f0=F0, rs=100.0, rl=100.0, periods=20, dc=[])
+    options = argparse.Namespace(f0=F0, rs=100.0, rl=100.0, periods=20)
     curves = {}
     for corner in CORNERS:
-        levels = [p1db_post.level(rf.read_wrdata(run_file(run_dir, "p1db", corner, f"p1db_{index}.txt"), ("time",)), options)
+        levels = [p1db_post.level(run_file(run_dir, "p1db", corner, f"p1db_{index}.txt"), options)
                   for index in range(P1DB_LEVELS)]
         levels.sort(key=lambda item: item["pav"])
         pin = np.array([10 * math.log10(item["pav"] / 1e-3) for item in levels])
