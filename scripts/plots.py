@@ -190,7 +190,7 @@ def draw_noise(curves, limits, run, path):
 # COMPRESSION
 
 def load_p1db(run_dir):
-    options = argparse.Namespace(f0=F0, rs=100.0, rl=100.0, periods=20)
+    options = argparse.Namespace(f0=F0, rs=100.0, rl=100.0, periods=20, dc=[])
     curves = {}
     for corner in CORNERS:
         levels = [p1db_post.level(run_file(run_dir, "p1db", corner, f"p1db_{index}.txt"), options)
