@@ -66,6 +66,8 @@ proc check_run {key folder status} {
 }
 
 set results {}
+set revision [exec git rev-parse --short HEAD]
+if {[exec git status --porcelain -- design benches scripts signoff Makefile] ne ""} { append revision " with uncommitted changes" }
 
 # RECORD COPIES
 # The template with the record, the currents and the bias nodes edited in.
@@ -96,11 +98,14 @@ proc copy {corner record template} {
         set text [fileutil::cat $template/run.sp]
         set edits [list \
             {(?n)^\* run at .*$} "* p1db_settle, $corner, record $record ns" \
-            {(?n)^tran 0\.5p 1\.2n 0 0\.5p$} "tran 0.5p ${record}n 0 0.5p" \
             {(?n)^(save .*)$} "\\1\nsave l.xdut.lwe1p#branch l.xdut.lwe1n#branch l.xdut.lwe2p#branch l.xdut.lwe2n#branch" \
             {(?n)^(wrdata p1db_\{\$level\}\.txt .*)$} "$lets\n\\1 $columns"]
         foreach {pattern replacement} $edits {
             if {[regsub -all $pattern $text $replacement text] != 1} { error "not one match for $pattern" }
+        }
+        # every record of the sweep, whatever the bench gives each level
+        if {[regsub -all {(?n)^[ \t]*tran 0\.5p \S+ 0 0\.5p$} $text "tran 0.5p ${record}n 0 0.5p" text] == 0} {
+            error "no tran line"
         }
         fileutil::writeFile $folder/run.sp $text
         file copy $template/cells.spice $folder/
@@ -157,8 +162,6 @@ proc ma {value} {
     return [format %.3f [expr {$value * 1e3}]]
 }
 
-set revision [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain -- design benches scripts signoff Makefile] ne ""} { append revision " with uncommitted changes" }
 set netlist "the schematic"
 foreach corner $corners {
     set cells $out/signoff/$corner/spec/p1db/$corner/cells.spice
@@ -242,15 +245,26 @@ foreach corner $corners {
 }
 
 # AGREEMENT WITH SIGNOFF
-# The $short ns copy runs signoff's own deck, so its figures should agree to the printed digits.
-lappend lines "" "## Agreement of the $short ns copies with signoff" "" "| corner | figure | signoff | copy |" "|---|---|---|---|"
+# A copy at the bench's own record runs signoff's deck, so its figures should agree to the
+# printed digits. A bench with more than one record has no such copy.
+set bench_records [regexp -all -inline -line {^[ \t]*tran 0\.5p (\S+)n 0 0\.5p$} [fileutil::cat benches/p1db.sp]]
+set bench_records [lsort -unique [lmap {line record} $bench_records { set record }]]
 set disagree 0
-foreach corner $corners {
-    foreach name {ip1db_dbm vce_max_v} {
-        set theirs [value [list signoff $corner] $name]
-        set ours [value [list $corner $short] $name]
-        if {$theirs eq "" || $ours eq "" || abs($ours - $theirs) > 1e-3 * max(abs($theirs), 1e-9)} { incr disagree }
-        lappend lines "| $corner | $name | [fmt $theirs 6] | [fmt $ours 6] |"
+if {[llength $bench_records] == 1 && [lindex $bench_records 0] in $records} {
+    set same [lindex $bench_records 0]
+    lappend lines "" "## Agreement of the $same ns copies with signoff" "" "| corner | figure | signoff | copy |" "|---|---|---|---|"
+    foreach corner $corners {
+        foreach name {ip1db_dbm vce_max_v} {
+            set theirs [value [list signoff $corner] $name]
+            set ours [value [list $corner $same] $name]
+            if {$theirs eq "" || $ours eq "" || abs($ours - $theirs) > 1e-3 * max(abs($theirs), 1e-9)} { incr disagree }
+            lappend lines "| $corner | $name | [fmt $theirs 6] | [fmt $ours 6] |"
+        }
+    }
+} else {
+    lappend lines "" "## Figures of signoff" "" "The bench records [join $bench_records { and }] ns, so no copy runs its deck unchanged." "" "| corner | ip1db_dbm | vce_max_v |" "|---|---|---|"
+    foreach corner $corners {
+        lappend lines "| $corner | [fmt [value [list signoff $corner] ip1db_dbm] 6] | [fmt [value [list signoff $corner] vce_max_v] 6] |"
     }
 }
 

@@ -245,3 +245,24 @@ def test_vcb_column_missing_in_one_level(tmp_path):
     text = paths[4].read_text().replace(" vcb2n ", " vxx2n ")
     paths[4].write_text(text)
     assert_fails(run_script("p1db_post.py", *paths), "vcb columns differ")
+
+
+# FIGURES OUTSIDE CI
+
+def test_sweep_vce_and_means(tmp_path):
+    levels = np.arange(-40, -4.9, 1.0)
+    peaks = 1.0 + 0.01 * np.arange(len(levels))
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15), vce_peaks=peaks)
+    plain = figures(run_script("p1db_post.py", *paths))
+    found = figures(run_script("p1db_post.py", *paths, "--sweep-vce", "--dc", "vbe_q1a"))
+    assert "vce_max_sweep_v" not in plain and "vbe_q1a_top" not in plain
+    assert found["vce_max_v"] == plain["vce_max_v"] < found["vce_max_sweep_v"]
+    assert found["vce_max_sweep_v"] == pytest.approx(peaks[-1], abs=1e-9)
+    # 2 + 0.5 + 0.5 cos over whole periods
+    assert found["vbe_q1a_idle"] == pytest.approx(2.5, abs=1e-3)
+    assert found["vbe_q1a_top"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_mean_of_missing_column(tmp_path):
+    paths = write_levels(tmp_path, np.arange(-40, -4.9, 1.0), tanh_amplifier(5.0, 0.15))
+    assert_fails(run_script("p1db_post.py", *paths, "--dc", "i_stage9"), "i_stage9", "missing")
