@@ -214,7 +214,11 @@ foreach corner $corners {
         set y [value $b $name]
         if {$x eq "" || $y eq ""} { lappend shown "-"; continue }
         set d [expr {$y - $x}]
-        lappend shown [expr {[string match i_* $name] ? [format %+.3f [expr {$d * 1e3}]] : [format %+.4f $d]}]
+        if {[string match i_* $name]} {
+            lappend shown [format %+.3f [expr {$d * 1e3}]]
+        } else {
+            lappend shown [format %+.4f $d]
+        }
     }
     set ok 1
     dict for {name tolerance} $settled {
