@@ -27,8 +27,8 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 
 * DRIVE SWEEP
 * 16 levels from -40 to -10 dBm available, 2 dB apart, each from idle.
-* Under drive the stage-2 base and current take about 2.5 ns to settle (make p1db-settle),
-* so from -28 dBm up each record is 3 ns. Below that the bias does not move and 1.2 ns does.
+* Under drive the stage-2 base and current move for 2 to 4 ns (make p1db-settle),
+* so from -28 dBm up each record is 4 ns. Below that the bias does not move and 1.2 ns does.
 let k = 0
 while k < 16
   let pav = 1e-3*10^((-40 + 2*k)/10)
@@ -38,7 +38,7 @@ while k < 16
   if k < 6
     tran 0.5p 1.2n 0 0.5p
   else
-    tran 0.5p 3n 0 0.5p
+    tran 0.5p 4n 0 0.5p
   end
   let vs = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
