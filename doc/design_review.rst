@@ -87,7 +87,7 @@ Checked and found sound in the first review, and not reworked here: the power ov
 Review of the first circuit and the drawn core
 ----------------------------------------------
 
-The findings D1 to D6 come from a review of the first landed circuit, E1, E4 and E5 from a review of the revised plan, and L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction. Every figure in the last column comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision and "wiring" from ``make wiring``, both recorded in the note Runs outside CI. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core.
+The findings D1 to D6 come from a review of the first landed circuit, E1, E4 and E5 from a review of the revised plan, L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction, and L4 in a check of the p1db bench's record length. Every figure in the last column comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision, "wiring" from ``make wiring`` and "settle" from ``make p1db-settle``, all recorded in the note Runs outside CI. The figures of L4 come from ``signoff sim signoff/lna.toml p1db --samples 0`` at each corner after its fix, since the sign-off run predates it. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +171,9 @@ The findings D1 to D6 come from a review of the first landed circuit, E1, E4 and
      - Series capacitor 110 fF, which steps up to about 100 ohm, and the match retuned.
      - ``p1db`` row vce_max
      - 1.416 V (ff_hot); crossings 1.449 V at ff_cold code 0
+   * - L4
+     - The p1db bench read each drive from a 1.2 ns record, while under drive the stage currents double and the stage-2 base feed and replica take 2 to 4 ns to follow. IP1dB read 0.5 to 2.8 dB low, and vce_max, read only up to it, 44 to 77 mV low at tt, ff_cold and ss_cold.
+     - vce_max read at an unsettled bias
+     - From -28 dBm up each level is a 4 ns record, each still from idle so that the turn-on swing counts. The model bench's transistor deck still reads 1.2 ns records.
+     - ``p1db`` rows ip1db and vce_max; ``make p1db-settle``
+     - vce_max 1.416 V (ff_hot), ip1db -17.84 dBm (ss_cold); settle: 4 ns within 0.013 dB and 0 mV of 8 ns at tt, ff_hot, ff_cold and ss_cold; ff_cold code 0 with the new bench 1.449 V

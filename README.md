@@ -116,7 +116,7 @@ S12 rose because CF is now drawn 23 % under the value of least S12 (see the desi
 - One input-referred noise voltage, white. ngspice 45 carries OpenVAF's white_noise into `.noise`, which `tests/test_model.py` checks on the compiled model (NF of a synthetic fit within 0.02 dB of its target).
 - u = vsat tanh(v/vsat) on the input voltage, with vsat = sqrt(-1/(3 a3)), so the cubic term is the fitted a3 and the output is bounded.
 
-The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner. One ngspice run on the amplifier (extracted core, blocks outside it as schematic) takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive. A second run finds the transistors' own IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess 4 dB under their low-drive IIP3, widened if the 1 dB point is not inside. It reads within 0.18 dB of the p1db bench at every corner. The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
+The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner. One ngspice run on the amplifier (extracted core, blocks outside it as schematic) takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive. A second run finds the transistors' own IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess 4 dB under their low-drive IIP3, widened if the 1 dB point is not inside. It read within 0.18 dB of the p1db bench at every corner while that bench also read 1.2 ns records. The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
 
 The figures below come from `signoff run signoff/lna.toml` of this revision. "transistors" is the amplifier with the extracted core and the two-resistor coil form. The `sparam` bench reports the worse of both coil forms, 0.06 to 0.09 dB lower. The IIP3 is an estimate from the model's two-tone run at -42 dBm a tone.
 
@@ -130,7 +130,7 @@ The figures below come from `signoff run signoff/lna.toml` of this revision. "tr
 
 - From 26.5 to 29.5 GHz the model's run reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (bench figures s21_channel_error_db, s11_channel_error_db, s22_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
 - The model compresses 2.8 to 7.7 dB earlier than the transistors. Their low-drive IIP3 lies only 1.2 to 6.2 dB over their IP1dB, where a cubic and this tanh put 9.6 dB (design review, E5). The model is therefore valid for available input power up to its own IP1dB at that corner, from -25.9 dBm (ff_cold) to -20.8 dBm (ss_hot) at 28 GHz, and from 20 to 36 GHz. Above that it saturates and stays bounded, but the transistors compress later.
-- The transistors' IP1dB is read on 1.2 ns records, as in the p1db bench, which have not settled (see Runs outside CI). On 2 ns records it reads 1.3 dB higher at tt.
+- The transistors' IP1dB is read on 1.2 ns records, which have not settled (see Runs outside CI). The p1db bench now reads 4 ns records from -28 dBm up, and its IP1dB reads 0.5 to 2.8 dB higher than on 1.2 ns records.
 - The bench times are wall-clock times of the bench inside that sign-off run, three jobs at once on the shared machine.
 
 ## Layout

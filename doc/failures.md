@@ -101,3 +101,9 @@
 - What failed: with a3 from the two-tone run, the tanh model's input 1 dB compression point sits 2.8 to 7.7 dB under the transistors' at every corner (-23.5 against -18.2 dBm at tt).
 - Cause: the transistors' low-drive IIP3 lies only 1.5 to 6 dB over their P1dB, where a cubic, and a tanh with its cubic, put 9.6 dB. Their third-order products at low drive are stronger than their compression alone implies, which a memoryless model can't hold at once.
 - Fix: none in the model, since a3 must come from the low-drive products (design review, E5). The row model_ip1db_agreement holds the model on the early side of the transistors, and the docs give the model's valid input range as its own P1dB.
+
+## p1db bench read compression before the bias settled
+
+- What failed: the p1db bench read each drive level from a 1.2 ns record, and its vce_max came out 44 to 77 mV under the settled figure at tt, ff_cold and ss_cold on the extracted core (`make p1db-settle`). Its IP1dB read 0.5 to 2.8 dB low.
+- Cause: under drive the stage currents roughly double, and the stage-2 base feed and the replica hold capacitors take 2 to 4 ns to follow. The unsettled gain puts IP1dB a level too low, and vce_max is read only up to IP1dB, so the swing of the next level was left out.
+- Fix: from -28 dBm up each level is a 4 ns record, within 0.013 dB of 8 ns at the four corners run. Each level still starts from idle, so the turn-on swing stays in vce_max.

@@ -254,17 +254,60 @@ The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which swe
 
 ## Record length of the compression transients
 
-Copies of the model bench's transistor compression deck (`fit_p1db_0.sp` of `signoff sim signoff/lna.toml model --corner tt`, extracted core) were run once each with the record cut to 0.95 ns and stretched to 2 ns, against the 1.2 ns that this deck and the p1db bench use. Each reads the last 20 periods, at -40 dBm and four drives 2 dB apart.
+A first look on copies of the model bench's transistor deck (`fit_p1db_0.sp` of `signoff sim signoff/lna.toml model --corner tt`, extracted core) read IP1dB -20.02, -18.21 and -16.86 dBm at tt with records of 0.95, 1.2 and 2 ns, while the gain at -40 dBm stayed at 19.38 to 19.39 dB. We then ran the p1db bench itself with longer records.
 
-| record (ns) | gain at -40 dBm (dB) | at -21.65 dBm | at -19.65 dBm | at -17.65 dBm | at -15.65 dBm | IP1dB (dBm) |
-|---|---|---|---|---|---|---|
-| 0.95 | 19.38 | 18.59 | 18.34 | 18.05 | 17.57 | -20.02 |
-| 1.2 | 19.38 | 18.74 | 18.55 | 18.32 | 17.75 | -18.21 |
-| 2.0 | 19.39 | 18.98 | 18.87 | 18.72 | 17.88 | -16.86 |
+- Command `make gds`, then `make p1db-settle` (`scripts/p1db_settle.tcl`), on revision a10a0e1, where the p1db bench read every level from a 1.2 ns record. The script's own table names 83cef06, the revision checked out when it ended; it now takes the revision when it starts.
+- The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`.
+- The script runs `signoff sim` for p1db at tt, ff_hot, ff_cold and ss_cold, and copies each deck with every record set to 1.2, 2, 4 or 8 ns. Each copy also writes the emitter current of each stage and the mean base, emitter and replica node voltages, and the bench's post script prints their means over the last 20 periods at the lowest and highest drive (`--dc`), and the highest vce over the whole sweep (`--sweep-vce`). Three ngspice runs at once, one thread each.
+- All 4 signoff runs and 16 copies ran with exit code 0 and every figure present. The 1.2 ns copies agree with `signoff sim` in ip1db and vce_max to the printed digits at all four corners.
 
-- The gain under drive still rises with the record, while the small-signal gain does not. We read it as the bias network settling after the drive starts. The 1.2 ns records of the p1db bench and the model bench have not settled, and their IP1dB sits on the low side by at least 1.3 dB at tt.
-- The locked ip1db row holds with more margin on longer records. The p1db bench is unchanged, and the model bench keeps its records so that its transistor figure is read as the p1db bench reads it.
-- Not run: longer records than 2 ns, and other corners.
+| corner | record (ns) | ip1db (dBm) | vce_max up to IP1dB (V) | vce_max whole sweep (V) | stage 1 at -10 dBm (mA) | stage 2 at -10 dBm (mA) | stage-2 base at -10 dBm (V) | stage-2 replica at -10 dBm (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | -18.19 | 1.245 | 1.464 | 5.480 | 9.029 | 0.7122 | 0.7887 |
+| tt | 2 | -16.87 | 1.289 | 1.464 | 5.629 | 9.074 | 0.7112 | 0.7924 |
+| tt | 4 | -16.75 | 1.289 | 1.464 | 5.685 | 9.076 | 0.7103 | 0.7918 |
+| tt | 8 | -16.74 | 1.289 | 1.464 | 5.686 | 9.076 | 0.7104 | 0.7919 |
+| ff_hot | 1.2 | -15.66 | 1.416 | 1.554 | 6.109 | 9.797 | 0.6565 | 0.7280 |
+| ff_hot | 2 | -15.16 | 1.416 | 1.554 | 6.288 | 9.855 | 0.6551 | 0.7313 |
+| ff_hot | 4 | -15.13 | 1.416 | 1.554 | 6.360 | 9.855 | 0.6538 | 0.7305 |
+| ff_hot | 8 | -15.13 | 1.416 | 1.554 | 6.364 | 9.855 | 0.6539 | 0.7307 |
+| ff_cold | 1.2 | -18.37 | 1.342 | 1.569 | 7.181 | 10.528 | 0.7387 | 0.8151 |
+| ff_cold | 2 | -17.84 | 1.392 | 1.569 | 7.428 | 10.586 | 0.7369 | 0.8158 |
+| ff_cold | 4 | -17.83 | 1.392 | 1.569 | 7.491 | 10.593 | 0.7364 | 0.8155 |
+| ff_cold | 8 | -17.83 | 1.392 | 1.569 | 7.493 | 10.594 | 0.7365 | 0.8157 |
+| ss_cold | 1.2 | -20.69 | 1.127 | 1.349 | 4.979 | 8.332 | 0.7705 | 0.8418 |
+| ss_cold | 2 | -18.38 | 1.163 | 1.349 | 5.111 | 8.370 | 0.7697 | 0.8449 |
+| ss_cold | 4 | -17.86 | 1.204 | 1.349 | 5.162 | 8.372 | 0.7690 | 0.8444 |
+| ss_cold | 8 | -17.85 | 1.204 | 1.349 | 5.163 | 8.372 | 0.7691 | 0.8446 |
+
+At the lowest drive the stages draw 2.86 to 3.06 mA and 3.89 to 4.18 mA at every record. From 4 to 8 ns, IP1dB moves by at most 0.013 dB (ss_cold), vce_max not at all, the stage currents by at most 5 uA and the base and replica nodes by at most 0.2 mV. We take the 8 ns records as settled at all four corners.
+
+- The 1.2 ns records read IP1dB low at every corner, by 0.53 dB (ff_hot) to 2.84 dB (ss_cold). That side is safe for the ip1db row.
+- They read vce_max low at tt (44 mV), ff_cold (50 mV) and ss_cold (77 mV). The settled IP1dB lies past another drive level, and the swing of that level then counts. At ff_hot the settled IP1dB stays between the same two levels and vce_max does not move. That side is not safe for the vce_max row, so the bench changed (below, and the design failure notes).
+- The highest vce of each level comes in the first periods, before the bias has moved, so vce_max over the whole sweep does not depend on the record. Past IP1dB it reaches 1.569 V (ff_cold) and 1.554 V (ff_hot), which the row does not cover.
+- Under drive the stage currents roughly double and the stage-2 base falls by about 0.1 V. The stage-2 base feed (1 kohm at each base) and the replica hold capacitors take 2 to 4 ns to follow, slowest at ss_cold, where 2 ns still reads IP1dB 0.52 dB low.
+
+### The p1db bench after the change
+
+From -28 dBm up each level is now a 4 ns record, and below that 1.2 ns, where the bias does not move. Every level still starts from idle, so the turn-on swing stays in vce_max. An IP1dB under -28 dBm would come from short records and read low, and it fails the ip1db row before its vce_max counts.
+
+We ran `signoff sim signoff/lna.toml p1db --corner X --samples 0` at each corner of the lock on revision 03f9f12, on the same extracted core. The figures before are those of the sign-off run of the previous revision (README), which the 1.2 ns runs above repeat.
+
+| corner | ip1db before (dBm) | ip1db after (dBm) | vce_max before (V) | vce_max after (V) | bench time after (s) |
+|---|---|---|---|---|---|
+| tt | -18.19 | -16.73 | 1.245 | 1.289 | 413 |
+| ss_cold | -20.69 | -17.84 | 1.127 | 1.204 | 333 |
+| ss_hot | -17.94 | -15.63 | 1.171 | 1.213 | 307 |
+| ff_cold | -18.37 | -17.82 | 1.342 | 1.392 | 388 |
+| ff_hot | -15.66 | -15.13 | 1.416 | 1.416 | 530 |
+
+- Both rows hold at every corner. vce_max is highest at ff_hot (1.416 V, unchanged), and the least ip1db is now -17.84 dBm (ss_cold).
+- At tt, ff_hot, ff_cold and ss_cold the bench reads within 0.02 dB and 1 mV of the 8 ns records above.
+- The bench simulates 47.2 ns a corner in place of 19.2 ns. At tt it took 147 s with 1.2 ns records and 413 s after, each wall clock with the other workers' runs on the machine, two or three at once. A trial with 3 ns records at tt read -16.75 dBm and 1.289 V, but ss_cold still moved 0.52 dB from 2 to 4 ns, so we kept 4 ns.
+- The least collector-base voltages up to IP1dB fall with it, since IP1dB is now read a level higher. vcb_min2 reads -0.68 V at tt and -0.78 V at ff_cold, against -0.53 V at tt before.
+
+- E1's worst vce came from 1.2 ns records at ff_cold with code 0. One copy of the new ff_cold deck with the trim pins tied for code 0 reads ip1db -15.45 dBm (-15.68 before) and vce_max 1.449 V, as before.
+- Not run: ss_hot in the record sweep, records between 2 and 4 ns at other corners than tt, the other crossings and trim extremes with the new bench, and the model bench's transistor deck with longer records.
 
 ## Not run yet
 
