@@ -256,7 +256,7 @@ The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which swe
 
 A first look on copies of the model bench's transistor deck (`fit_p1db_0.sp` of `signoff sim signoff/lna.toml model --corner tt`, extracted core) read IP1dB -20.02, -18.21 and -16.86 dBm at tt with records of 0.95, 1.2 and 2 ns, while the gain at -40 dBm stayed at 19.38 to 19.39 dB. We then ran the p1db bench itself with longer records.
 
-- Command `make gds`, then `make p1db-settle` (`scripts/p1db_settle.tcl`), on revision a10a0e1, where the p1db bench read every level from a 1.2 ns record. The script's own table names 83cef06, the revision checked out when it ended; it now takes the revision when it starts.
+- Command `make gds`, then `make p1db-settle` (`scripts/p1db_settle.tcl`), on revision a10a0e1, where the p1db bench read every level from a 1.2 ns record. The script's own table names 83cef06, the revision checked out when it ended. It now takes the revision when it starts.
 - The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`.
 - The script runs `signoff sim` for p1db at tt, ff_hot, ff_cold and ss_cold, and copies each deck with every record set to 1.2, 2, 4 or 8 ns. Each copy also writes the emitter current of each stage and the mean base, emitter and replica node voltages, and the bench's post script prints their means over the last 20 periods at the lowest and highest drive (`--dc`), and the highest vce over the whole sweep (`--sweep-vce`). Three ngspice runs at once, one thread each.
 - All 4 signoff runs and 16 copies ran with exit code 0 and every figure present. The 1.2 ns copies agree with `signoff sim` in ip1db and vce_max to the printed digits at all four corners.
