@@ -27,11 +27,17 @@ option numdgt=8
 save sp sn outp outn
 
 * DRIVE SWEEP
+* Records as in the p1db bench, 4 ns from -28 dBm up (EMF over 35.5 mV), where the bias moves under drive.
 let k = 0
 foreach a @DRIVES@
   alterparam amp = $a
   reset
-  tran 0.5p 1.2n 0 0.5p
+  let emf = $a
+  if emf < 0.0355
+    tran 0.5p 1.2n 0 0.5p
+  else
+    tran 0.5p 4n 0 0.5p
+  end
   let vs = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
   set level = $&k

@@ -139,7 +139,7 @@ The figures below come from `signoff run signoff/lna.toml` of this revision. "tr
 - The model's IIP3 estimate lies 0.35 to 1.38 dB (ff_cold) over the transistors' low-drive IIP3, because the early tanh adds fifth-order products of opposite sign at -42 dBm. a3 itself is the transistors'.
 - From 26.5 to 29.5 GHz the model's run reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (bench figures s21_channel_error_db, s11_channel_error_db, s22_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
 - The model is valid from 20 to 36 GHz for gain, ports and noise, and for compression at 28 GHz up to the highest drive of run B at that corner. Its IM3 is set against the transistors at -42 and -36 dBm a tone only. Above those drives it stays rising and bounded but is not checked against the transistors.
-- The transistors' IP1dB is read on 1.2 ns records, as in the p1db bench, which have not settled (see Runs outside CI). On 2 ns records it reads 1.3 dB higher at tt, and the model follows the 1.2 ns figure.
+- The transistors' IP1dB in run B is read on the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (see Runs outside CI, Record length of the compression transients).
 - The bench times are wall-clock times of the bench inside that sign-off run, three jobs at once on the shared machine. Run alone at tt the bench took 62 s, of which 42 s went to run B (five single-tone transients on the transistors) and 17 s to run A. The fit of vsat2 adds under a second and no simulation.
 
 ## Layout

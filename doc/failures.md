@@ -149,3 +149,9 @@ We made three attempts, each first run with `step_sparam` at tt:
 - What failed: the first build of the two-tanh model gave zero forward transmission in ngspice, in the S-parameter run and in every transient, with the parameters printed correct by a $strobe.
 - Cause: not found. Each tanh term alone passed the signal, and so did the sum with one of its factors changed, which points at OpenVAF's build of the sum when V(x, gnd) stands in both terms.
 - Fix: the model reads V(x, gnd) once into a variable v and writes the sum on v. `tests/test_model.py` checks the compiled model's S21, IM3 and IP1dB against the fit's own equations, which would catch a return of the fault.
+
+## p1db bench read compression before the bias settled
+
+- What failed: the p1db bench read each drive level from a 1.2 ns record, and its vce_max came out 44 to 77 mV under the settled figure at tt, ff_cold and ss_cold on the extracted core (`make p1db-settle`). Its IP1dB read 0.5 to 2.8 dB low.
+- Cause: under drive the stage currents roughly double, and the stage-2 base feed and the replica hold capacitors take 2 to 4 ns to follow. The unsettled gain puts IP1dB a level too low, and vce_max is read only up to IP1dB, so the swing of the next level was left out.
+- Fix: from -28 dBm up each level is a 4 ns record, within 0.013 dB of 8 ns at the four corners run. Each level still starts from idle, so the turn-on swing stays in vce_max.
