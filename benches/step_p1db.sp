@@ -30,6 +30,7 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 * 1 dB point lies in every state and corner. The lna bench steps 2 dB at 0.5 ps. Here the steps
 * are 1 ps at reltol 1e-3, to keep the five states within the run time. Stage-2 vce is read at
 * the fixed section, whose emitter sits lowest.
+* Levels from -21 dBm up are 4 ns records, where the bias moves under drive (design review, L4).
 * A state ends at the first level that is 1.05 dB or more under the gain of the lowest level,
 * read from the fundamental of the last 20 periods as p1db_post.py reads it. The post script
 * uses no level past that one, so the levels left out change no figure.
@@ -55,7 +56,11 @@ while k <= 4
     alterparam amp = $&a
     reset
     option reltol=1e-3
-    tran 1p 1.2n 0 1p
+    if j = 0
+      tran 1p 1.2n 0 1p
+    else
+      tran 1p 4n 0 1p
+    end
     let vs = v(sp) - v(sn)
     let vout = v(outp) - v(outn)
     let vce1p = v(xdut.c1p) - v(xdut.e1p)
@@ -76,7 +81,7 @@ while k <= 4
     let dt = time[1,n-1] - time[0,n-2]
     let tm = (time[1,n-1] + time[0,n-2])/2
     let ym = (vout[1,n-1] + vout[0,n-2])/2
-    let w = dt*(tm ge (1.2n - 20/28e9))
+    let w = dt*(tm ge (time[n-1] - 20/28e9))
     let re = mean(ym*cos(2*pi*28e9*tm)*w)
     let im = mean(ym*sin(2*pi*28e9*tm)*w)
     let gl = 20*log10(sqrt(re^2 + im^2)/(a*mean(w)))
