@@ -87,7 +87,7 @@ Checked and found sound in the first review, and not reworked here: the power ov
 Review of the first circuit and the drawn core
 ----------------------------------------------
 
-The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 from a review of the revised plan, L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction, and L4 in a check of the p1db bench's record length. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` of this revision, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on this revision, "wiring" from ``make wiring`` and "settle" from ``make p1db-settle``, all recorded in the note Runs outside CI. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run -j 3 signoff/lna_step.toml`` of revision db30cd3, worst over the five corners and the five gain states.
+The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 from a review of the revised plan, L1 to L3 were met while the core was drawn and the amplifier retuned on its extraction, and L4 in a check of the p1db bench's record length. Every figure in the last column, E2 and E3 aside, comes from the extracted core, from the sign-off run ``signoff run signoff/lna.toml`` in the ``make test`` run on revision 84f2165, worst over the five corners of the lock unless a corner is named. Figures marked "crossings" come from ``make crossings`` on revision 6eca07a, before the p1db bench read settled records (L4), "wiring" from ``make wiring`` and "settle" from ``make p1db-settle``, all recorded in the note Runs outside CI. The figures of E5 come from the Verilog-A model and the ``model`` bench of the same sign-off run, beside the extracted core. E2 and E3 concern the gain-step variant, and their figures come from the schematic of ``lna_step``, from the run ``signoff run signoff/lna_step.toml`` of ``make test`` on revision e21ccfd, worst over the five corners and the five gain states.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
      - the variant misses its purpose; margin on ip1db
      - Each section of ``lna_stage2_step`` has its own emitter coil with n.Le 364 pH for all (a fixed section of four units, four switched sections of one), switched by an nmos at the cold end of its coil. While a section is off, a pmos-switched RC on each base stands in for its input load, which would otherwise unload and detune the interstage tank (without it the range is 5.46 dB at tt and 5.02 dB at ss_hot, in the note Runs outside CI). The fixed section's 3 ohm raises the switched share of Gm so that ss_hot keeps 6 dB. IP1dB is a figure of every state. As units go off the amplifier compresses later, so the variant's Rfeed1 is 77 ohm and its stage-1 collectors sit 0.08 V lower than in lna (doc/failures.md, three attempts).
      - ``lna_step.toml`` rows step_range, step_error, step_phase, step_ip1db, step_vce_max at every state and corner
-     - range 6.22 dB (ss_hot) to 7.23 dB; each step within 0.37 dB of its nominal (ff_hot); phase 1.51 deg at most (ss_hot); IP1dB -20.80 dBm at least (ss_cold, state 0); vce_max 1.39 V (ff_hot, state 3), with Rfeed1 of the variant at 77 ohm so that stage 1 clips softly before 1.5 V
+     - range 6.22 dB (ss_hot) to 7.23 dB; each step within 0.37 dB of its nominal (ff_hot); phase 1.51 deg at most (ss_hot); IP1dB -17.52 dBm at least (ss_cold, state 0); vce_max 1.43 V (ff_hot, state 4), with Rfeed1 of the variant at 77 ohm so that stage 1 clips softly before 1.5 V
    * - E3
      - An off section keeps most of its Cbc, so taking its CF away leaves Cbc uncancelled, and pulling its base to ground leaves CF over Cbc.
      - margin on neutralization, s12 and k_dm in the low states
@@ -164,7 +164,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
      - the model's IIP3 says nothing, long linearity records wrong
      - a3 fitted at each corner from a two-tone run on the transistors at 27 and 28 GHz, -42 and -36 dBm a tone, with the third-order products held to 3 dB/dB within 0.3 and their phase deciding the sign. The nonlinearity is two tanh in parallel, alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2) with alpha 0.08, which keeps that cubic, rises for every input and stays bounded. vsat2 is fitted so that the model's IP1dB at 28 GHz is the transistors' from the bench's own compression run, by a describing-function calculation with no further transistor run. The bench prints the transistors' IP1dB and low-drive two-tone IIP3 beside the model's, names the model's IIP3 an estimate, and the docs state the valid input range.
      - ``model`` bench, rows model_ip1db_agreement (within 1 dB either way) and model_iip3_estimate, ``tests/test_model.py``
-     - model IP1dB 0.12 to 0.37 dB (ff_cold) over the transistors'. IIP3 estimate -15.7 (ff_cold) to -11.4 dBm (ss_hot), 0.35 to 1.38 dB (ff_cold) over the transistors' low-drive IIP3. The one-tanh model before it compressed 2.8 to 7.7 dB early
+     - model IP1dB 0.13 to 0.37 dB (ff_cold) over the transistors'. IIP3 estimate -15.7 (ff_cold) to -11.3 dBm (ss_hot), 0.43 to 1.40 dB (ff_cold) over the transistors' low-drive IIP3. The one-tanh model before it compressed 2.8 to 7.7 dB early
    * - L1
      - The drawn emitter wiring (about 32 fF a side in differential mode) resonates Le1 near 100 GHz, where the series-only coil gives the input a negative resistance; mu_dm_high read -1.07 at ff_cold.
      - misses mu_dm_high
@@ -186,6 +186,6 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
    * - L4
      - The p1db bench read each drive from a 1.2 ns record, while under drive the stage currents double and the stage-2 base feed and replica take 2 to 4 ns to follow. IP1dB read 0.5 to 2.8 dB low, and vce_max, read only up to it, 44 to 77 mV low at tt, ff_cold and ss_cold.
      - vce_max read at an unsettled bias
-     - From -28 dBm up each level is a 4 ns record, each still from idle so that the turn-on swing counts. The model bench's transistor deck still reads 1.2 ns records.
+     - From -28 dBm up each level is a 4 ns record, each still from idle so that the turn-on swing counts. The model bench's transistor deck and the gain-step P1dB bench read the same records.
      - ``p1db`` rows ip1db and vce_max; ``make p1db-settle``
-     - vce_max 1.416 V (ff_hot), ip1db -17.84 dBm (ss_cold); settle: 4 ns within 0.013 dB and 0 mV of 8 ns at tt, ff_hot, ff_cold and ss_cold; ff_cold code 0 with the new bench 1.449 V
+     - vce_max 1.416 V (ff_hot), ip1db -17.84 dBm (ss_cold), the same in the sign-off run; settle: 4 ns within 0.013 dB and 0 mV of 8 ns at tt, ff_hot, ff_cold and ss_cold; ff_cold code 0 with the new bench 1.449 V

@@ -34,13 +34,13 @@ proc read_config {path} {
         if {[regexp {^\[\[?([a-z_]+)\]?\]$} $line -> next]} {
             switch $section {
                 spec { dict lappend config rows $item }
-                bench { dict set config benches [dict get $item name] [dict get $item deck] }
+                bench { dict set config benches [dict get $item name] [dict create deck [dict get $item deck] cells [dict get $item cells]] }
                 cell {
                     if {[dict exists $item layout]} { dict lappend config cells [dict get $item name] }
                 }
             }
             set section $next
-            set item [dict create name "" min "" max "" unit "" stretch 0 figure "" deck "" samples 0]
+            set item [dict create name "" min "" max "" unit "" stretch 0 figure "" deck "" cells {} samples 0]
             continue
         }
         if {$section eq "" && [regexp {^include = "(.*)"} $line -> value]} {
@@ -49,6 +49,7 @@ proc read_config {path} {
         if {[regexp {^(name|unit|figure|deck|layout) = "(.*)"} $line -> key value]} { dict set item $key $value }
         if {[regexp {^(min|max|samples) = (\S+)} $line -> key value]} { dict set item $key $value }
         if {[regexp {^stretch = true} $line]} { dict set item stretch 1 }
+        if {[regexp {^cell = \[(.*)\]} $line -> value]} { dict set item cells [regsub -all {[",]} $value " "] }
     }
     return $config
 }
@@ -67,7 +68,15 @@ proc limit_text {row} {
 proc netlist_words {config row} {
     set bench [lindex [split [dict get $row figure] .] 0]
     if {![dict exists [dict get $config benches] $bench]} { return "not run" }
-    set deck [read_text [dict get [dict get $config benches] $bench]]
+    set entry [dict get [dict get $config benches] $bench]
+    # A command bench (the model) names its blocks in cell and prints the model's figures.
+    if {[dict get $entry deck] eq ""} {
+        foreach cell [dict get $config cells] {
+            if {$cell in [dict get $entry cells]} { return "model, fitted to extracted $cell" }
+        }
+        return "model, fitted to schematic"
+    }
+    set deck [read_text [dict get $entry deck]]
     foreach cell [dict get $config cells] {
         if {[regexp "\\m$cell\\M" $deck]} { return "extracted $cell" }
     }

@@ -133,3 +133,14 @@ def test_no_markers(tmp_path):
 def test_no_arguments(tmp_path):
     project(tmp_path)
     assert run(tmp_path).returncode != 0
+
+
+def test_command_bench_names_the_model(tmp_path):
+    # the model bench has a command and a cell list in place of a deck
+    project(tmp_path)
+    config = tmp_path / "signoff" / "datasheet_case.toml"
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "model"\ncell = ["bias", "core"]\n'
+                      'command = "python3 scripts/model_bench.py"\n')
+    result = run(tmp_path, "signoff/datasheet_case.toml")
+    assert result.returncode == 0, result.stderr
+    assert "| model_agreement | <= 1.0 |  | not measured |  | dB | model, fitted to extracted core |  |" in (tmp_path / "doc.md").read_text()

@@ -2,9 +2,9 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs, neutralized by a cap_cmim CF from each collector to the opposite base in place of a cascode. The input and output are matched to 100 ohm differential and DC-blocked inside. A PMOS mirror from a 10 uA reference biases both stages through diode-connected replicas, with an enable pin and a 3-bit static trim.
 
-At the typical corner it has 19.4 dB of differential gain and 2.7 dB of noise figure at 28 GHz, an input P1dB of -18.2 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 1 to 100 GHz at every corner of the lock.
+At the typical corner it has 19.4 dB of differential gain and 2.7 dB of noise figure at 28 GHz, an input P1dB of -16.7 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 1 to 100 GHz at every corner of the lock.
 
-This is a first draft. Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` on revision 5c38447. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-23 03:33 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-23 06:06 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
@@ -93,12 +93,12 @@ From `signoff run signoff/lna.toml` of 2026-12-23 03:33 UTC, read from `build/si
 | neutralization | >= 0 | 24.49 | 30.51 | 42.48 | % | extracted lna_core | yes |
 | nf | <= 5.5 | 2.063 | 2.704 | 3.681 | dB | extracted lna_core | yes |
 | nf_typical (stretch) | <= 4.0 |  | 2.704 |  | dB | extracted lna_core | yes |
-| ip1db | >= -26 | -20.69 | -18.19 | -15.66 | dBm | extracted lna_core | yes |
-| vce_max | <= 1.5 | 1.127 | 1.245 | 1.416 | V | extracted lna_core | yes |
+| ip1db | >= -26 | -17.84 | -16.73 | -15.12 | dBm | extracted lna_core | yes |
+| vce_max | <= 1.5 | 1.204 | 1.289 | 1.416 | V | extracted lna_core | yes |
 | function_tt | >= 14 |  | 19.42 |  | dB | extracted lna_core | yes |
 | function | >= 14 | 16 | 19.42 | 21.67 | dB | extracted lna_core | yes |
 | power | <= 18 |  | 8.79 |  | mW | extracted lna_core | yes |
-| model_agreement | <= 1.0 |  | not measured |  | dB | not run |  |
+| model_agreement | <= 1.0 | 0.0004081 | 0.0004262 | 0.0004347 | dB | model, fitted to extracted lna_core | yes |
 | s21_margin (stretch) | >= 15 | 15.96 | 19.37 | 21.61 | dB | extracted lna_core | yes |
 | k_dm_high | >= 1 | 32.64 | 40.08 | 52.08 |  | extracted lna_core | yes |
 | mu_dm_high | >= 1 | 1.063 | 1.068 | 1.076 |  | extracted lna_core | yes |
@@ -115,6 +115,38 @@ From `signoff run signoff/lna.toml` of 2026-12-23 03:33 UTC, read from `build/si
 | supply_off | <= 12 | 10.11 | 10.12 | 10.28 | uA | schematic | yes |
 | trim_error | <= 2 | 0.07978 | 0.1996 | 0.5178 | % | schematic | yes |
 | trim_settle | <= 1 | 0.4014 | 0.4267 | 0.4582 | us | schematic | yes |
+| model_s21 | >= 14 | 16.05 | 19.45 | 21.68 | dB | model, fitted to extracted lna_core | yes |
+| model_nf | <= 5.5 | 2.063 | 2.704 | 3.681 | dB | model, fitted to extracted lna_core | yes |
+| model_ip1db_agreement | -1 to 1 | -0.3651 | -0.2274 | -0.1281 | dB | model, fitted to extracted lna_core | yes |
+| model_iip3_estimate | >= -26 | -15.68 | -13.96 | -11.34 | dBm | model, fitted to extracted lna_core | yes |
+
+### lna_step
+
+From `signoff run signoff/lna_step.toml` of 2026-12-23 06:22 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+
+| row | limit | min | typ (tt) | max | unit | netlist | met |
+|---|---|---|---|---|---|---|---|
+| step_range | >= 6 | 6.217 | 6.97 | 7.226 | dB | schematic | yes |
+| step_error | <= 0.5 | 0.1324 | 0.3094 | 0.3695 | dB | schematic | yes |
+| step_state_error (stretch) | <= 0.5 | 0.1968 | 0.9492 | 1.206 | dB | schematic | no |
+| step_phase | <= 5 | 0.5431 | 1.002 | 1.51 | deg | schematic | yes |
+| step_s21_full | >= 14 | 14.34 | 18.35 | 20.49 | dB | schematic | yes |
+| step_s11 | <= -9 | -14.67 | -14.45 | -9.842 | dB | schematic | yes |
+| step_k_dm | >= 1 | 16.42 | 19.31 | 22.79 |  | schematic | yes |
+| step_mu_dm | >= 1 | 1.092 | 1.101 | 1.113 |  | schematic | yes |
+| step_k_cm | >= 1 | 11.25 | 13.16 | 15.76 |  | schematic | yes |
+| step_mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
+| step_k_dm_high | >= 1 | 37.02 | 57.12 | 83.09 |  | schematic | yes |
+| step_mu_dm_high | >= 1 | 1.061 | 1.072 | 1.087 |  | schematic | yes |
+| step_k_cm_high | >= 1 | 3.299 | 3.917 | 4.866 |  | schematic | yes |
+| step_mu_cm_high | >= 1 | 1.142 | 1.171 | 1.212 |  | schematic | yes |
+| step_neutralization1 | >= 0 | 23.12 | 29.83 | 42.82 | % | schematic | yes |
+| step_neutralization1_under | >= 0 | 62.67 | 77.19 | 91.28 | % | schematic | yes |
+| step_neutralization2 | >= 0 | 67.95 | 83.27 | 105 | % | schematic | yes |
+| step_neutralization2_under | >= 0 | 100 | 100 | 100 | % | schematic | yes |
+| step_ip1db | >= -26 | -17.52 | -16.25 | -14.65 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.099 | 1.326 | 1.434 | V | schematic | yes |
+| step_nf | <= 5.5 | 2.543 | 3.352 | 4.786 | dB | schematic | yes |
 
 <!-- datasheet table end -->
 
@@ -150,7 +182,7 @@ Both stage currents after enable rises at code 4, circles where each stays withi
 
 The three trim pins form a binary code. Code 4 is nominal, and each step moves both stage currents by 1/16 of nominal, so code 0 gives 75 % and code 7 gives 118.75 %. The trim legs switch at the mirror gates, so the pins carry no current and should be held static while enabled.
 
-The figures below come from the `trim` bench (`benches/trim.sp`) and the `bias` bench of `signoff run signoff/lna.toml` on revision 5c38447. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.4 % above the whole amplifier, which draws 7.33 mA (8.79 mW, `function` bench, extracted lna_core).
+The figures below come from the `trim` bench (`benches/trim.sp`) and the `bias` bench of `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.4 % above the whole amplifier, which draws 7.33 mA (8.79 mW, `function` bench, extracted lna_core).
 
 Supply current at each code (mA), `trim` bench:
 
@@ -194,7 +226,7 @@ Each time is the slower of the two stages, from a supply that ramps up with en l
 
 `model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. It carries the port admittances, the forward gain, the noise and the compression of the amplifier at one corner, and nothing of its bias. A card of fitted parameters is written at each corner by the `model` bench of `signoff run signoff/lna.toml`.
 
-Unless a line says otherwise, the figures of this section come from `signoff run signoff/lna.toml` of revision c313c8a, the first with the present model. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, two-resistor coil form, in the model bench's own runs. Run A holds the S-parameters, `.noise` and the low-drive two-tone transients, run B the single-tone compression transients.
+Unless a line says otherwise, the figures of this section come from `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, two-resistor coil form, in the model bench's own runs. Run A holds the S-parameters, `.noise` and the low-drive two-tone transients, run B the single-tone compression transients.
 
 ### Ports
 
@@ -235,7 +267,7 @@ The early share carries most of a3 and levels off 0.72 dB down, and the late sha
 ### Valid range
 
 - Frequency: 20 to 36 GHz for gain, ports and noise. Compression is matched at 28 GHz. Outside 20 to 36 GHz the equations mean nothing.
-- Input: the small-signal figures hold below compression. Compression at 28 GHz is set against the transistors up to the highest drive of run B, which lies 0.2 (ff_cold) to 5.2 dB (ss_hot) over their P1dB. Third-order products are set against the transistors at -42 and -36 dBm a tone only.
+- Input: the small-signal figures hold below compression. Compression at 28 GHz is set against the transistors up to the highest drive of run B, which lies 0.5 (ff_hot) to 3.8 dB (ff_cold) over their P1dB. Third-order products are set against the transistors at -42 and -36 dBm a tone only.
 - Above those drives the model stays rising and bounded, but its figures are its own.
 
 ### Model against transistors
@@ -250,8 +282,8 @@ tt
 | S11 at 28 GHz (dB) | -15.67 | -15.50 | model run, run A |
 | S22 at 28 GHz (dB) | -13.52 | -13.50 | model run, run A |
 | NF at 28 GHz (dB) | 2.70 | 2.70 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.98 | -18.21 | model run, run B |
-| IIP3 (dBm) | -14.00, estimate | -14.65 at low drive | model two-tone, run A two-tone |
+| IP1dB at 28 GHz (dBm) | -16.51 | -16.74 | model run, run B |
+| IIP3 (dBm) | -13.96, estimate | -14.65 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ss_cold
@@ -262,8 +294,8 @@ ss_cold
 | S11 at 28 GHz (dB) | -15.94 | -15.95 | model run, run A |
 | S22 at 28 GHz (dB) | -14.39 | -14.35 | model run, run A |
 | NF at 28 GHz (dB) | 2.51 | 2.51 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -20.48 | -20.68 | model run, run B |
-| IIP3 (dBm) | -14.47, estimate | -14.96 at low drive | model two-tone, run A two-tone |
+| IP1dB at 28 GHz (dBm) | -17.58 | -17.82 | model run, run B |
+| IIP3 (dBm) | -14.32, estimate | -14.96 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ss_hot
@@ -274,8 +306,8 @@ ss_hot
 | S11 at 28 GHz (dB) | -14.69 | -14.80 | model run, run A |
 | S22 at 28 GHz (dB) | -14.17 | -14.15 | model run, run A |
 | NF at 28 GHz (dB) | 3.68 | 3.68 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.86 | -17.98 | model run, run B |
-| IIP3 (dBm) | -11.42, estimate | -11.77 at low drive | model two-tone, run A two-tone |
+| IP1dB at 28 GHz (dBm) | -15.46 | -15.59 | model run, run B |
+| IIP3 (dBm) | -11.34, estimate | -11.77 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ff_cold
@@ -286,8 +318,8 @@ ff_cold
 | S11 at 28 GHz (dB) | -16.23 | -16.01 | model run, run A |
 | S22 at 28 GHz (dB) | -11.73 | -11.74 | model run, run A |
 | NF at 28 GHz (dB) | 2.06 | 2.06 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.88 | -18.25 | model run, run B |
-| IIP3 (dBm) | -15.70, estimate | -17.08 at low drive | model two-tone, run A two-tone |
+| IP1dB at 28 GHz (dBm) | -17.46 | -17.83 | model run, run B |
+| IIP3 (dBm) | -15.68, estimate | -17.08 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ff_hot
@@ -298,15 +330,15 @@ ff_hot
 | S11 at 28 GHz (dB) | -13.41 | -13.20 | model run, run A |
 | S22 at 28 GHz (dB) | -11.76 | -11.78 | model run, run A |
 | NF at 28 GHz (dB) | 3.04 | 3.04 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -15.67 | -15.84 | model run, run B |
-| IIP3 (dBm) | -12.51, estimate | -13.67 at low drive | model two-tone, run A two-tone |
+| IP1dB at 28 GHz (dBm) | -14.94 | -15.13 | model run, run B |
+| IIP3 (dBm) | -12.50, estimate | -13.67 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 - The model figures of S11 and S22 at 28 GHz and all the other model figures are printed by the bench (s11_model_db, s22_model_db and so on). The transistors' S11 and S22 at 28 GHz are not printed. We read them from run A's `fit_sp.txt` of each corner with the bench's own functions.
 - Across the channel the model reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (s21_channel_error_db, s11_channel_error_db, s22_channel_error_db).
-- The model's IP1dB lies 0.12 to 0.37 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way). At the other drives of run B its gain drop reads within 0.26 dB of theirs.
-- The IIP3 estimate comes from the model's two-tone run at 27 and 28 GHz, -42 dBm a tone, extrapolated at 3 dB/dB. It lies 0.35 to 1.38 dB over the transistors' figure from the same tones and drive, because the early tanh adds fifth-order products of opposite sign. The row model_iip3_estimate holds it at least at the specification's IP1dB limit.
-- The transistors' IP1dB comes from 1.2 ns records, as in the p1db bench, which have not fully settled. On 2 ns records it reads 1.3 dB higher at tt (Runs outside CI).
+- The model's IP1dB lies 0.13 to 0.37 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way).
+- The IIP3 estimate comes from the model's two-tone run at 27 and 28 GHz, -42 dBm a tone, extrapolated at 3 dB/dB. It lies 0.43 to 1.40 dB over the transistors' figure from the same tones and drive, because the early tanh adds fifth-order products of opposite sign. The row model_iip3_estimate holds it at least at the specification's IP1dB limit.
+- The transistors' IP1dB comes from the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (Runs outside CI, Record length of the compression transients). It reads within 0.04 dB of the p1db bench of the same run.
 
 ### Build and use
 
@@ -335,38 +367,39 @@ ff_hot
 - Rfeed1 is 77 ohm against 50 ohm in `lna`, which keeps stage 1 under 1.5 V of vce in the low states.
 - Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
 
-The table comes from the schematic, in the run `signoff run -j 3 signoff/lna_step.toml` on revision db30cd3 (SIGNOFF PASS, 311 s), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
+The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `make test` on revision e21ccfd (SIGNOFF PASS, 383 s), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
 
 | corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 18.35 | 0 | - | 0 | -18.76 | 2.74 | -14.45 | 19.31 | 1.076 | 3.92 | 1.110 | 29.8 | 77.2 | 1.17 |
-| tt | 1 | 17.00 | -1.35 | 0.19 | 0.07 | -18.39 | 2.84 | -14.68 | 22.97 | 1.075 | 4.32 | 1.110 | 29.9 | 78.0 | 1.17 |
-| tt | 2 | 15.46 | -2.90 | 0.21 | 0.22 | -18.03 | 2.96 | -14.91 | 27.93 | 1.074 | 4.80 | 1.110 | 29.9 | 78.6 | 1.16 |
-| tt | 3 | 13.63 | -4.72 | 0.24 | 0.50 | -17.75 | 3.12 | -15.14 | 35.03 | 1.073 | 5.36 | 1.110 | 30.0 | 78.7 | 1.16 |
-| tt | 4 | 11.38 | -6.97 | 0.31 | 1.00 | -17.52 | 3.35 | -15.36 | 46.07 | 1.072 | 6.03 | 1.111 | 30.0 | 78.9 | 1.17 |
-| ss_cold | 0 | 17.72 | 0 | - | 0 | -20.80 | 2.55 | -14.67 | 19.18 | 1.065 | 3.30 | 1.101 | 29.9 | 88.2 | 1.07 |
-| ss_cold | 1 | 16.43 | -1.29 | 0.13 | 0.21 | -20.60 | 2.66 | -14.80 | 22.58 | 1.064 | 3.69 | 1.102 | 30.5 | 89.0 | 1.08 |
-| ss_cold | 2 | 14.94 | -2.77 | 0.15 | 0.47 | -20.40 | 2.80 | -14.93 | 27.18 | 1.063 | 4.14 | 1.102 | 31.6 | 90.4 | 1.08 |
-| ss_cold | 3 | 13.19 | -4.53 | 0.17 | 0.83 | -20.20 | 2.98 | -15.05 | 33.72 | 1.062 | 4.67 | 1.102 | 34.6 | 92.6 | 1.09 |
-| ss_cold | 4 | 11.02 | -6.69 | 0.23 | 1.37 | -20.01 | 3.24 | -15.18 | 43.82 | 1.061 | 5.23 | 1.103 | 36.0 | 93.4 | 1.10 |
-| ss_hot | 0 | 14.34 | 0 | - | 0 | -18.30 | 3.79 | -13.35 | 22.79 | 1.068 | 3.65 | 1.101 | 42.8 | 91.3 | 1.06 |
-| ss_hot | 1 | 13.19 | -1.15 | 0.01 | 0.27 | -18.05 | 3.95 | -13.36 | 26.38 | 1.066 | 4.03 | 1.101 | 43.2 | 93.0 | 1.07 |
-| ss_hot | 2 | 11.84 | -2.51 | 0.02 | 0.58 | -17.79 | 4.15 | -13.39 | 31.23 | 1.065 | 4.48 | 1.101 | 43.3 | 94.1 | 1.07 |
-| ss_hot | 3 | 10.20 | -4.15 | 0.06 | 0.96 | -17.50 | 4.41 | -13.41 | 38.16 | 1.064 | 5.00 | 1.102 | 43.4 | 95.2 | 1.08 |
-| ss_hot | 4 | 8.13 | -6.22 | 0.13 | 1.51 | -17.20 | 4.79 | -13.43 | 48.95 | 1.063 | 5.62 | 1.102 | 43.4 | 95.9 | 1.09 |
-| ff_cold | 0 | 20.49 | 0 | - | 0 | -19.38 | 2.15 | -11.05 | 16.42 | 1.091 | 4.31 | 1.120 | 23.1 | 63.5 | 1.27 |
-| ff_cold | 1 | 19.07 | -1.42 | 0.26 | -0.61 | -18.10 | 2.21 | -11.34 | 20.01 | 1.090 | 4.79 | 1.121 | 23.2 | 64.3 | 1.27 |
-| ff_cold | 2 | 17.46 | -3.03 | 0.28 | -1.08 | -17.55 | 2.28 | -11.63 | 24.90 | 1.088 | 5.35 | 1.121 | 23.2 | 66.0 | 1.26 |
-| ff_cold | 3 | 15.56 | -4.92 | 0.31 | -1.35 | -17.26 | 2.39 | -11.91 | 31.93 | 1.087 | 6.02 | 1.121 | 23.2 | 68.2 | 1.25 |
-| ff_cold | 4 | 13.26 | -7.23 | 0.37 | -1.30 | -17.21 | 2.54 | -12.19 | 42.86 | 1.086 | 6.84 | 1.121 | 23.2 | 69.4 | 1.26 |
-| ff_hot | 0 | 17.54 | 0 | - | 0 | -16.44 | 3.17 | -9.84 | 18.89 | 1.092 | 4.87 | 1.120 | 23.3 | 62.7 | 1.33 |
-| ff_hot | 1 | 16.14 | -1.39 | 0.23 | -0.30 | -15.30 | 3.26 | -10.04 | 22.90 | 1.091 | 5.35 | 1.120 | 23.5 | 62.8 | 1.32 |
-| ff_hot | 2 | 14.55 | -2.98 | 0.25 | -0.49 | -13.40 | 3.39 | -10.23 | 28.35 | 1.090 | 5.93 | 1.120 | 23.9 | 63.1 | 1.32 |
-| ff_hot | 3 | 12.67 | -4.86 | 0.29 | -0.54 | -12.75 | 3.56 | -10.42 | 36.21 | 1.089 | 6.61 | 1.120 | 24.5 | 63.4 | 1.39 |
-| ff_hot | 4 | 10.37 | -7.16 | 0.37 | -0.34 | -11.95 | 3.81 | -10.60 | 48.51 | 1.087 | 7.45 | 1.120 | 25.8 | 63.6 | 1.38 |
+| tt | 0 | 18.35 | 0 | - | 0 | -16.25 | 2.74 | -14.45 | 19.31 | 1.076 | 3.92 | 1.110 | 29.8 | 77.2 | 1.26 |
+| tt | 1 | 17.00 | -1.35 | 0.19 | 0.07 | -15.51 | 2.84 | -14.68 | 22.97 | 1.075 | 4.32 | 1.110 | 29.9 | 78.0 | 1.25 |
+| tt | 2 | 15.46 | -2.90 | 0.21 | 0.22 | -12.88 | 2.96 | -14.91 | 27.93 | 1.074 | 4.80 | 1.110 | 29.9 | 78.6 | 1.33 |
+| tt | 3 | 13.63 | -4.72 | 0.24 | 0.50 | -12.34 | 3.12 | -15.14 | 35.03 | 1.073 | 5.36 | 1.110 | 30.0 | 78.7 | 1.32 |
+| tt | 4 | 11.38 | -6.97 | 0.31 | 1.00 | -11.29 | 3.35 | -15.36 | 46.07 | 1.072 | 6.03 | 1.111 | 30.0 | 78.9 | 1.30 |
+| ss_cold | 0 | 17.72 | 0 | - | 0 | -17.52 | 2.55 | -14.67 | 19.18 | 1.065 | 3.30 | 1.101 | 29.9 | 88.2 | 1.07 |
+| ss_cold | 1 | 16.43 | -1.29 | 0.13 | 0.21 | -17.21 | 2.66 | -14.80 | 22.58 | 1.064 | 3.69 | 1.102 | 30.5 | 89.0 | 1.08 |
+| ss_cold | 2 | 14.94 | -2.77 | 0.15 | 0.47 | -17.10 | 2.80 | -14.93 | 27.18 | 1.063 | 4.14 | 1.102 | 31.6 | 90.4 | 1.08 |
+| ss_cold | 3 | 13.19 | -4.53 | 0.17 | 0.83 | -17.14 | 2.98 | -15.05 | 33.72 | 1.062 | 4.67 | 1.102 | 34.6 | 92.6 | 1.09 |
+| ss_cold | 4 | 11.02 | -6.69 | 0.23 | 1.37 | -17.32 | 3.24 | -15.18 | 43.82 | 1.061 | 5.23 | 1.103 | 36.0 | 93.4 | 1.10 |
+| ss_hot | 0 | 14.34 | 0 | - | 0 | -15.28 | 3.79 | -13.35 | 22.79 | 1.068 | 3.65 | 1.101 | 42.8 | 91.3 | 1.11 |
+| ss_hot | 1 | 13.19 | -1.15 | 0.01 | 0.27 | -14.79 | 3.95 | -13.36 | 26.38 | 1.066 | 4.03 | 1.101 | 43.2 | 93.0 | 1.11 |
+| ss_hot | 2 | 11.84 | -2.51 | 0.02 | 0.58 | -14.33 | 4.15 | -13.39 | 31.23 | 1.065 | 4.48 | 1.101 | 43.3 | 94.1 | 1.10 |
+| ss_hot | 3 | 10.20 | -4.15 | 0.06 | 0.96 | -14.01 | 4.41 | -13.41 | 38.16 | 1.064 | 5.00 | 1.102 | 43.4 | 95.2 | 1.10 |
+| ss_hot | 4 | 8.13 | -6.22 | 0.13 | 1.51 | -13.89 | 4.79 | -13.43 | 48.95 | 1.063 | 5.62 | 1.102 | 43.4 | 95.9 | 1.10 |
+| ff_cold | 0 | 20.49 | 0 | - | 0 | -16.84 | 2.15 | -11.05 | 16.42 | 1.091 | 4.31 | 1.120 | 23.1 | 63.5 | 1.35 |
+| ff_cold | 1 | 19.07 | -1.42 | 0.26 | -0.61 | -16.01 | 2.21 | -11.34 | 20.01 | 1.090 | 4.79 | 1.121 | 23.2 | 64.3 | 1.35 |
+| ff_cold | 2 | 17.46 | -3.03 | 0.28 | -1.08 | -15.17 | 2.28 | -11.63 | 24.90 | 1.088 | 5.35 | 1.121 | 23.2 | 66.0 | 1.34 |
+| ff_cold | 3 | 15.56 | -4.92 | 0.31 | -1.35 | -12.55 | 2.39 | -11.91 | 31.93 | 1.087 | 6.02 | 1.121 | 23.2 | 68.2 | 1.41 |
+| ff_cold | 4 | 13.26 | -7.23 | 0.37 | -1.30 | -11.49 | 2.54 | -12.19 | 42.86 | 1.086 | 6.84 | 1.121 | 23.2 | 69.4 | 1.40 |
+| ff_hot | 0 | 17.54 | 0 | - | 0 | -14.65 | 3.17 | -9.84 | 18.89 | 1.092 | 4.87 | 1.120 | 23.3 | 62.7 | 1.33 |
+| ff_hot | 1 | 16.14 | -1.39 | 0.23 | -0.30 | -12.63 | 3.26 | -10.04 | 22.90 | 1.091 | 5.35 | 1.120 | 23.5 | 62.8 | 1.42 |
+| ff_hot | 2 | 14.55 | -2.98 | 0.25 | -0.49 | -11.51 | 3.39 | -10.23 | 28.35 | 1.090 | 5.93 | 1.120 | 23.9 | 63.1 | 1.41 |
+| ff_hot | 3 | 12.67 | -4.86 | 0.29 | -0.54 | -10.03 | 3.56 | -10.42 | 36.21 | 1.089 | 6.61 | 1.120 | 24.5 | 63.4 | 1.39 |
+| ff_hot | 4 | 10.37 | -7.16 | 0.37 | -0.34 | -8.05 | 3.81 | -10.60 | 48.51 | 1.087 | 7.45 | 1.120 | 25.8 | 63.6 | 1.43 |
 
 - The range is 6.22 dB at ss_hot and 7.23 dB at most (ff_cold). Each step lies within 0.37 dB of its nominal, and the insertion phase within 1.51 degrees of state 0.
 - A state's gain from state 0 is up to 1.21 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
+- IP1dB is -17.52 dBm at least (ss_cold, state 0) and vce_max 1.43 V at most (ff_hot, state 4). Like the lna bench, the step P1dB bench reads each level from -21 dBm up on a 4 ns record, where the bias has settled (design review, L4).
 - Not run on the variant: the crossings of the specification's ranges, mismatch samples, the function, kick and bias benches, and any extraction of `lna_stage2_step`.
 
 ![Gain steps](plots/gain_steps.png)
@@ -387,7 +420,7 @@ We did not simulate the following, and the figures above hold none of it.
 - Thermal coupling between devices.
 - Mismatch other than in the `sparam` bench, which runs 20 fixed seeds at tt. Every other bench runs the nominal sample.
 - Trim codes other than 4 on the RF benches in CI. Codes 0 and 7 ran once outside CI for p1db, function and bias (note Runs outside CI), and never for sparam, noise, neutralization or kick.
-- Two-tone intermodulation, IIP3 and harmonic levels. IP1dB is from single-tone transients up to -10 dBm available.
+- Two-tone intermodulation on the transistors other than the model bench's low-drive run (tones at 27 and 28 GHz, -42 and -36 dBm a tone). The IIP3 figures are extrapolations from that drive, and the model's is an estimate. Harmonic levels were not simulated. IP1dB is from single-tone transients up to -10 dBm available.
 - Noise at large signal. NF comes from `.noise` at the operating point.
 - Toggling en or the trim pins while RF is present, and supply ramps other than the 50 ns of the bias benches.
 - Source and load impedances other than 100 ohm differential, apart from what K and mu say about unconditional stability in small signal.

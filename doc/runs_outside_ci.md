@@ -215,42 +215,42 @@ The noise bench swept 27 to 29 GHz in 5 points until revision a6def9f, which swe
 
 ## Model gain and compression across the channel
 
-`make model-sweep` (`scripts/model_records.py sweep`, deck `benches/model_sweep.sp`) runs the compiled Verilog-A model alone, with the parameters that the model bench fitted in the sign-off run of this revision (`build/signoff/lna/spec/model/CORNER/model.inc`, two-tanh nonlinearity with vsat2 fitted to the transistors' IP1dB). It drives single tones from -40 dBm and from -36 to -4 dBm available, 1 dB apart, at seven frequencies from 26.5 to 29.5 GHz. The runs are in `build/records/sweep_CORNER`. Every figure here comes from the model, not from the transistors.
+`make model-sweep` (`scripts/model_records.py sweep`, deck `benches/model_sweep.sp`) runs the compiled Verilog-A model alone, with the parameters that the model bench fitted in the `make test` run on revision 84f2165 (`build/signoff/lna/spec/model/CORNER/model.inc`, two-tanh nonlinearity with vsat2 fitted to the transistors' IP1dB on settled records). It drives single tones from -40 dBm and from -36 to -4 dBm available, 1 dB apart, at seven frequencies from 26.5 to 29.5 GHz. The runs are in `build/records/sweep_CORNER`. Every figure here comes from the model, not from the transistors.
 
 | frequency (GHz) | tt: gain at -40 dBm (dB) | tt: IP1dB (dBm) | tt: gain at -10 dBm (dB) | ff_cold: gain at -40 dBm (dB) | ff_cold: IP1dB (dBm) | ff_cold: gain at -10 dBm (dB) |
 |---|---|---|---|---|---|---|
-| 26.5 | 19.04 | -17.79 | 15.93 | 20.04 | -16.67 | 17.57 |
-| 27.0 | 19.49 | -17.96 | 16.29 | 20.87 | -17.28 | 18.14 |
-| 27.5 | 19.56 | -18.01 | 16.34 | 21.41 | -17.67 | 18.51 |
-| 28.0 | 19.36 | -17.98 | 16.15 | 21.62 | -17.88 | 18.63 |
-| 28.5 | 18.98 | -17.90 | 15.81 | 21.55 | -17.96 | 18.51 |
-| 29.0 | 18.52 | -17.80 | 15.40 | 21.27 | -17.96 | 18.23 |
-| 29.5 | 18.01 | -17.71 | 14.94 | 20.88 | -17.90 | 17.87 |
+| 26.5 | 19.04 | -16.30 | 16.66 | 20.04 | -16.24 | 17.74 |
+| 27.0 | 19.49 | -16.49 | 17.03 | 20.87 | -16.85 | 18.33 |
+| 27.5 | 19.56 | -16.54 | 17.09 | 21.41 | -17.24 | 18.72 |
+| 28.0 | 19.36 | -16.51 | 16.90 | 21.62 | -17.46 | 18.84 |
+| 28.5 | 18.98 | -16.43 | 16.55 | 21.55 | -17.55 | 18.72 |
+| 29.0 | 18.52 | -16.32 | 16.12 | 21.27 | -17.55 | 18.45 |
+| 29.5 | 18.01 | -16.22 | 15.65 | 20.88 | -17.49 | 18.08 |
 
 - The gain at -40 dBm in these transients reads 0.06 to 0.09 dB under the model's S21 at 28 GHz, as the transistors' transient does against their S-parameters. Compression is read against the -40 dBm gain of the same run.
-- At 28 GHz the model's IP1dB reads -17.98 dBm (tt) and -17.88 dBm (ff_cold), against the transistors' -18.21 and -18.25 dBm in the model bench of the same sign-off run. Across the channel it stays within 0.3 dB (tt) and 1.2 dB (ff_cold) of its 28 GHz figure. The transistors were not run for compression away from 28 GHz, so the model's spread across the channel is its own.
-- At -10 dBm the model is 3.2 dB (tt) and 3.0 dB (ff_cold) compressed. Its output power at 28 GHz rises at every step up to -4 dBm, where it is 8.2 dBm (tt) and 10.8 dBm (ff_cold), read from the run files with `rfmeas.fundamental`, so the curve does not fold over.
-- The sweep of the previous revision (one tanh of the same a3) read IP1dB of -23.50 dBm (tt) and -25.94 dBm (ff_cold) at 28 GHz.
+- At 28 GHz the model's IP1dB reads -16.51 dBm (tt) and -17.46 dBm (ff_cold), against the transistors' -16.74 and -17.83 dBm in the model bench of the same run. Across the channel it stays within 0.3 dB (tt) and 1.3 dB (ff_cold) of its 28 GHz figure. The transistors were not run for compression away from 28 GHz, so the model's spread across the channel is its own.
+- At -10 dBm the model is 2.5 dB (tt) and 2.8 dB (ff_cold) compressed at 28 GHz. Its output power at 28 GHz rises at every step up to -4 dBm, where it is 9.6 dBm (tt) and 11.2 dBm (ff_cold), read from the run files with the script's own `gain_at`, so the curve does not fold over.
+- A one-tanh model of the same a3, in an earlier revision on the 1.2 ns records, read IP1dB of -23.50 dBm (tt) and -25.94 dBm (ff_cold) at 28 GHz.
 - Not run: the other three corners, and any frequency outside the channel.
 
 ## Model two-tone at 27.8 and 28.2 GHz
 
-`make model-twotone` (`scripts/model_records.py twotone`, deck `benches/model_twotone.sp`) runs the same model, two tones at 27.8 and 28.2 GHz from -40 to -10 dBm a tone, 2 dB apart, each read over 5 ns after 0.5 ns of settling. The runs are in `build/records/twotone_CORNER`. The IIP3 column extrapolates each drive's IM3 at 3 dB/dB, an estimate from the model.
+`make model-twotone` (`scripts/model_records.py twotone`, deck `benches/model_twotone.sp`) runs the same model with the same cards, two tones at 27.8 and 28.2 GHz from -40 to -10 dBm a tone, 2 dB apart, each read over 5 ns after 0.5 ns of settling. The runs are in `build/records/twotone_CORNER`. The IIP3 column extrapolates each drive's IM3 at 3 dB/dB, an estimate from the model.
 
 | tone (dBm) | tt: gain (dB) | tt: IM3 (dBc) | tt: IIP3 estimate (dBm) | ff_cold: gain (dB) | ff_cold: IM3 (dBc) | ff_cold: IIP3 estimate (dBm) |
 |---|---|---|---|---|---|---|
-| -40 | 19.42 | -52.23 | -13.89 | 21.51 | -48.49 | -15.76 |
-| -36 | 19.34 | -45.96 | -13.02 | 21.40 | -43.52 | -14.24 |
-| -32 | 19.20 | -41.08 | -11.46 | 21.24 | -40.30 | -11.85 |
-| -28 | 18.98 | -37.30 | -9.35 | 21.03 | -37.91 | -9.04 |
-| -24 | 18.64 | -33.30 | -7.35 | 20.73 | -34.44 | -6.78 |
-| -20 | 18.03 | -28.07 | -5.96 | 20.19 | -29.15 | -5.43 |
-| -16 | 16.87 | -22.35 | -4.83 | 19.13 | -23.22 | -4.39 |
-| -12 | 14.89 | -17.36 | -3.32 | 17.26 | -18.00 | -3.00 |
+| -40 | 19.42 | -52.37 | -13.81 | 21.51 | -48.53 | -15.73 |
+| -36 | 19.35 | -46.30 | -12.85 | 21.40 | -43.62 | -14.19 |
+| -32 | 19.21 | -41.79 | -11.11 | 21.24 | -40.51 | -11.75 |
+| -28 | 19.03 | -38.68 | -8.66 | 21.05 | -38.32 | -8.84 |
+| -24 | 18.76 | -35.53 | -6.24 | 20.77 | -35.09 | -6.46 |
+| -20 | 18.31 | -30.85 | -4.57 | 20.27 | -29.94 | -5.03 |
+| -16 | 17.46 | -25.06 | -3.47 | 19.30 | -23.97 | -4.02 |
+| -12 | 15.88 | -19.53 | -2.23 | 17.54 | -18.59 | -2.70 |
 
 - Every other drive of the run is left out of the table. The full table is printed by the make target.
-- At -40 dBm the estimate agrees within 0.2 dB with the model bench's, which uses tones at 27 and 28 GHz (-14.00 dBm at tt, -15.70 dBm at ff_cold). The transistors' low-drive two-tone IIP3 of that bench is -14.65 dBm (tt) and -17.08 dBm (ff_cold), from -42 dBm a tone.
-- The model's IM3 relative to the tones rises 1.6 dB/dB (tt) and 1.2 dB/dB (ff_cold) from -40 to -36 dBm, 2.6 and 2.2 dB/dB in absolute power, because the early tanh is already leaving its cubic range. The transistors' products rise within 0.3 of 3 dB/dB between -42 and -36 dBm. Above -40 dBm a tone the model's IM3 is the two-tanh's own and has not been set against the transistors, so only the low-drive figure is an IIP3 estimate.
+- At -40 dBm the estimate agrees within 0.2 dB with the model bench's, which uses tones at 27 and 28 GHz (-13.96 dBm at tt, -15.68 dBm at ff_cold). The transistors' low-drive two-tone IIP3 of that bench is -14.65 dBm (tt) and -17.08 dBm (ff_cold), from -42 dBm a tone.
+- The model's IM3 relative to the tones rises 1.5 dB/dB (tt) and 1.2 dB/dB (ff_cold) from -40 to -36 dBm, because the early tanh is already leaving its cubic range. The transistors' products rise within 0.3 of 3 dB/dB between -42 and -36 dBm. Above -40 dBm a tone the model's IM3 is the two-tanh's own and has not been set against the transistors, so only the low-drive figure is an IIP3 estimate.
 - Not run: the transistors at these tones, and the other three corners.
 
 ## Record length of the compression transients
@@ -310,12 +310,26 @@ We ran `signoff sim signoff/lna.toml p1db --corner X --samples 0` at each corner
 - E1's worst vce came from 1.2 ns records at ff_cold with code 0. One copy of the new ff_cold deck with the trim pins tied for code 0 reads ip1db -15.45 dBm (-15.68 before) and vce_max 1.449 V, as before.
 - Not run: ss_hot in the record sweep, records between 2 and 4 ns at other corners than tt, the other crossings and trim extremes with the new bench, and the model bench's transistor deck with longer records.
 
+## Step P1dB on settled records
+
+After finding L4 the step P1dB bench reads each level from -21 dBm up on a 4 ns record, as the lna bench does from -28 dBm up. We ran `signoff sim signoff/lna_step.toml step_p1db --corner X --samples 0` once at tt, ff_hot and ff_cold with the deck of revision e21ccfd (schematic of `lna_step`), three runs at once, before the `make test` run of the same revision, which read the same figures.
+
+| corner | IP1dB, least state (dBm) | vce_max, worst state (V) | vce_max on 1.2 ns records, revision db30cd3 (V) |
+|---|---|---|---|
+| tt | -16.25 (state 0) | 1.326 (state 2) | 1.17 |
+| ff_hot | -14.65 (state 0) | 1.434 (state 4) | 1.39 (state 3) |
+| ff_cold | -16.84 (state 0) | 1.411 (state 3) | 1.27 |
+
+- vce_max rose by 44 to 160 mV on settled records, as L4 found on the lna bench, and holds 1.5 V with 66 mV to spare at ff_hot.
+- Not run: records of 8 ns on the variant, to check that 4 ns has settled there too.
+
 ## Not run yet
 
 - `coil` at the crossings, since the lumped coil has no corner dependence.
 - Mismatch samples at the crossings. Every run is the nominal sample.
 - On the schematic, the least collector-base voltage of each stage up to P1dB (Architecture, section Headroom). The p1db bench did not print it then, so E1 was read there from ip1db alone. The extracted core's crossing section has it.
 - Trim extremes of sparam, noise, neutralization and kick, on either netlist.
+- The crossings and trim extremes with the p1db bench's settled records, except ff_cold with code 0 (Record length of the compression transients).
 
 ## Gain-step stage 2 without its input hold
 
