@@ -324,4 +324,6 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 | `make gds` and `signoff run signoff/lna_core.toml` | about 20 |
 | `signoff run signoff/lna_step.toml` | 383 |
 
+`.ci/run` on a clean clone with an empty HOME took 25.5 minutes on revision 4919b91 (pytest 83 s, lna rows 616 s and faults 499 s, lna_step 316 s) and ended with SIGNOFF PASS for lna, lna_core and lna_step.
+
 The p1db bench at the five corners and the model bench, which its planted fault runs again at every corner, take most of it, since both read 4 ns records from -28 dBm up (design review, L4). Before the model, the settled records and the gain-step variant, `.ci/run` took 272 s. On a 2-core machine we expect about four times the sign-off part, near 100 minutes.

@@ -18,3 +18,10 @@ The ports of every block are those of the architecture's table. The contents dif
 - The output series capacitor is 110 fF, not about 75 fF, so that the stage-2 collector sees about 100 ohm and vce stays under 1.5 V at ff_cold.
 - C2 of the tap stays at 6 fF. The stage-2 input and its drawn wiring form nearly all of the shunt arm.
 - CF is set from the neutralization sweep on the extracted core, 23 % under the value of least S12 (26.7 fF in stage 1, 13.8 fF in stage 2), so 20.5 and 10.6 fF. At least S12 the passives-against-transistors crossing with cap wcs missed S11 (see the design failure notes).
+
+## Gain-step variant and model
+
+- `lna_stage2_step` holds the emitter coils of its five sections (`coil_se`), since each section needs an emitter node of its own while the block keeps the ports of `lna_stage2`. Its ep and en are the coils' return to gnd.
+- Each switched section has a pmos-switched RC on its base that stands in for the unit's input load while the unit is off. The architecture names only the emitter switch with the base held at vb2, which left the range 0.5 to 1 dB short.
+- `lna_step` uses `lna_tank` with Rfeed1 of 77 ohm (parameter lfeed) in place of 50 ohm, so that stage 1 stays under 1.5 V of vce in the low states. `lna` keeps 50 ohm.
+- The model's nonlinearity is two tanh in parallel, not one, so that a3 from the low-drive two-tone run and the transistors' IP1dB both hold (design review, E5).
