@@ -82,42 +82,6 @@ proc fmt {value} {
     return [format %.4g $value]
 }
 
-# JOB POOL
-# At most $jobs commands at once, each one ngspice process.
-set queue {}
-set running 0
-proc submit {command done} {
-    lappend ::queue [list $command $done]
-}
-proc pump {} {
-    while {$::running < $::jobs && [llength $::queue]} {
-        set ::queue [lassign $::queue job]
-        lassign $job command done
-        set channel [open |[list sh -c $command 2>@1] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finish $channel $done]
-        incr ::running
-    }
-}
-proc finish {channel done} {
-    read $channel
-    if {![eof $channel]} { return }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
-    incr ::running -1
-    {*}$done $status
-    pump
-    if {$::running == 0} { set ::idle 1 }
-}
-proc drain {} {
-    pump
-    if {$::running} { vwait ::idle }
-}
-
 proc check_run {key folder status} {
     set problems {}
     if {$status != 0} { lappend problems "exit code $status" }

@@ -14,39 +14,6 @@ set records {1.2 2 4 8}
 # settled when the two longest records agree this closely
 set settled {ip1db_dbm 0.1 vce_max_v 0.005}
 
-# JOB POOL
-# At most $jobs commands at once, each one ngspice process, the longest queued first.
-set queue {}
-set running 0
-proc submit {cost command done} {
-    lappend ::queue [list $cost $command $done]
-    set ::queue [lsort -real -decreasing -index 0 $::queue]
-}
-proc pump {} {
-    while {$::running < $::jobs && [llength $::queue]} {
-        set ::queue [lassign $::queue job]
-        lassign $job cost command done
-        set channel [open |[list sh -c $command 2>@1] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finish $channel $done]
-        incr ::running
-    }
-}
-proc finish {channel done} {
-    read $channel
-    if {![eof $channel]} { return }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
-    incr ::running -1
-    {*}$done $status
-    pump
-    if {$::running == 0 && ![llength $::queue]} { set ::idle 1 }
-}
-
 # FIGURES
 set figures {ip1db_dbm gain_ss_db vce_max_v vce_max_sweep_v}
 set dc {i_stage1 i_stage2 v_b1 v_b2 v_e1 v_e2 vcer1 vcer2}
@@ -120,7 +87,7 @@ proc copy {corner record template} {
         puts "[join $key { }]: FAILED: $message"
         return
     }
-    submit $record $run [list copy_done $key $folder $post]
+    submit $run [list copy_done $key $folder $post] $record
 }
 proc copy_done {key folder post status} {
     if {$status == 0} {
@@ -141,11 +108,10 @@ if {$option eq "--table"} {
     file delete -force $out
     file mkdir $out/signoff
     foreach corner $corners {
-        submit 100 "signoff sim $config p1db --corner $corner --samples 0 --out $out/signoff/$corner > $out/signoff/$corner.log" \
-            [list template_done $corner]
+        submit "signoff sim $config p1db --corner $corner --samples 0 --out $out/signoff/$corner > $out/signoff/$corner.log" \
+            [list template_done $corner] 100
     }
-    pump
-    vwait ::idle
+    drain
 }
 
 # TABLE

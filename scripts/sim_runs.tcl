@@ -39,3 +39,41 @@ proc log_problems {folder} {
     }
     return $problems
 }
+
+# JOB POOL
+# At most $::jobs commands at once, each one ngspice process. A job of higher cost starts
+# first; jobs of equal cost keep their order.
+set queue {}
+set running 0
+proc submit {command done {cost 0}} {
+    lappend ::queue [list $cost $command $done]
+    set ::queue [lsort -real -decreasing -index 0 $::queue]
+}
+proc pump {} {
+    while {$::running < $::jobs && [llength $::queue]} {
+        set ::queue [lassign $::queue job]
+        lassign $job cost command done
+        set channel [open |[list sh -c $command 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list finish $channel $done]
+        incr ::running
+    }
+}
+proc finish {channel done} {
+    read $channel
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    incr ::running -1
+    {*}$done $status
+    pump
+    if {$::running == 0 && ![llength $::queue]} { set ::idle 1 }
+}
+proc drain {} {
+    pump
+    if {$::running} { vwait ::idle }
+}
