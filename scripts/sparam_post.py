@@ -98,7 +98,7 @@ def state_figures(states, units):
         phases.append(math.degrees(np.angle(s21[k] / s21[0])))
         figures += [(f"step_db_s{k}", gain[k] - gain[0]), (f"step_err_db_s{k}", step_errors[-1]),
                     (f"state_err_db_s{k}", state_errors[-1]), (f"phase_err_deg_s{k}", phases[-1])]
-    figures += [(name, float(worst(item[name] for item in per_state))) for name, worst in FIGURES]
+    figures += list(worst_of(per_state).items())
     figures += [("range_db", gain[0] - min(gain)), ("step_max_db", max(steps)),
                 ("step_err_db", max(step_errors)), ("state_err_db", max(state_errors)),
                 ("phase_err_deg", max(abs(value) for value in phases))]
