@@ -11,10 +11,14 @@ iref iref 0 10u
 rref iref 0 10meg
 ven enx 0 pwl(0 0 100n 0 100.1n {vdd})
 ren enx en 1k
-vt2 t2x 0 {vdd}
+.param code=4
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+vt0 t0x 0 {bit0*vdd}
+rt0 t0x trim0 1k
+vt1 t1x 0 {bit1*vdd}
+rt1 t1x trim1 1k
+vt2 t2x 0 {bit2*vdd}
 rt2 t2x trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
 
 * SOURCE AND LOAD
 * The tone starts 1 us after enable at -40 dBm available (8.9 mV differential EMF).

@@ -138,14 +138,8 @@ proc crossing {name bench code} {
             {(?n)^\.temp \S+$} ".temp $temp" \
             {(?n)^\.param vdd=\S+$} ".param vdd=$vdd" \
             {(?n)^\.param tcorner=\S+$} ".param tcorner=$temp"]
-        if {$code != 4 && $bench eq "bias"} {
+        if {$code != 4} {
             lappend edits {(?n)^\.param code=\S+$} ".param code=$code"
-        } elseif {$code != 4} {
-            # Whole-amplifier trim pins, tied through 1 kohm to vdd (t2x) or ground.
-            foreach bit {0 1 2} {
-                set high [expr {($code >> $bit) & 1}]
-                lappend edits "(?n)^rt$bit .*\$" [expr {$high ? "rt$bit t2x trim$bit 1k" : "rt$bit trim$bit 0 1k"}]
-            }
         }
         foreach {pattern replacement} $edits {
             if {[regsub -all $pattern $text $replacement text] == 0} { error "no match for $pattern" }
