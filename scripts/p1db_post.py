@@ -52,6 +52,9 @@ def compression(paths, args):
     pin_dbm = np.array([10 * math.log10(item["pav"] / 1e-3) for item in levels])
     gain_db = np.array([10 * math.log10(item["gain"]) for item in levels])
     ip1db, index = rf.compression_point(pin_dbm, gain_db)
+    if args.bracket_db and pin_dbm[index] - pin_dbm[index - 1] > args.bracket_db + SAME_DRIVE_DB:
+        raise rf.MeasureError(f"{levels[index - 1]['path']} and {levels[index]['path']} bracket the 1 dB point "
+                              f"{pin_dbm[index] - pin_dbm[index - 1]:.2f} dB apart, over {args.bracket_db:g} dB")
     vce_max = max(item["vce_max"] for item in levels[:index + 1])
 
     # LEAST COLLECTOR-BASE VOLTAGE
@@ -62,8 +65,29 @@ def compression(paths, args):
     vcb_min = [(f"vcb_min{stage}_v", min(item["vcb"][stage] for item in levels[:index + 1])) for stage in stages]
     vcb_idle = [(f"vcb_idle{stage}_v", levels[0]["vcb"][stage]) for stage in stages]
 
-    # OUTSIDE CI
+    # ABSOLUTE MAXIMUM INPUT
+    # The drive at which the highest vce of a level reaches the limit, between the last level
+    # under it and the first over it. Where no level reaches it, the top level is a lower bound.
     extra = []
+    if args.vce_limit:
+        over = [rank for rank, item in enumerate(levels) if item["vce_max"] > args.vce_limit]
+        if not over:
+            extra += [("pin_vce_limit_dbm", pin_dbm[-1]), ("pin_vce_limit_bound", 1)]
+        elif over[0] == 0:
+            raise rf.MeasureError(f"{levels[0]['path']}: vce {levels[0]['vce_max']:.4f} V is over "
+                                  f"{args.vce_limit:g} V at the lowest drive")
+        else:
+            upper = over[0]
+            if args.bracket_db and pin_dbm[upper] - pin_dbm[upper - 1] > args.bracket_db + SAME_DRIVE_DB:
+                raise rf.MeasureError(f"{levels[upper - 1]['path']} and {levels[upper]['path']} bracket "
+                                      f"{args.vce_limit:g} V of vce {pin_dbm[upper] - pin_dbm[upper - 1]:.2f} dB apart, "
+                                      f"over {args.bracket_db:g} dB")
+            v0, v1 = levels[upper - 1]["vce_max"], levels[upper]["vce_max"]
+            fraction = (args.vce_limit - v0) / (v1 - v0)
+            pin = pin_dbm[upper - 1] + fraction * (pin_dbm[upper] - pin_dbm[upper - 1])
+            extra += [("pin_vce_limit_dbm", pin), ("pin_vce_limit_bound", 0)]
+
+    # OUTSIDE CI
     if args.sweep_vce:
         extra.append(("vce_max_sweep_v", max(item["vce_max"] for item in levels)))
     for name in args.dc:
@@ -96,6 +120,10 @@ def main():
                         help="gain states: each file name holds {k}, the state from 0; prints each and the worst")
     parser.add_argument("--dc", action="append", default=[], metavar="COLUMN",
                         help="also print the mean of COLUMN over the analysed periods at the lowest and highest drive")
+    parser.add_argument("--bracket-db", type=float, default=0.0,
+                        help="refuse levels that bracket the 1 dB point or the vce limit further apart than this, dB")
+    parser.add_argument("--vce-limit", type=float, default=0.0,
+                        help="also print the available power at which the highest vce reaches this, V")
     parser.add_argument("--sweep-vce", action="store_true", help="also print the highest vce over the whole sweep")
     args = parser.parse_args()
     if min(args.f0, args.rs, args.rl, args.periods) <= 0:

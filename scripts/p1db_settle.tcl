@@ -4,18 +4,20 @@ source [file join [file dirname [info script]] sim_runs.tcl]
 
 set config signoff/lna.toml
 lassign $argv out option
-if {$out eq "" || $option ni {"" --table}} {
-    puts stderr "usage: p1db_settle.tcl OUT_FOLDER ?--table?"
+if {$out eq "" || $option ni {"" --table --search}} {
+    puts stderr "usage: p1db_settle.tcl OUT_FOLDER ?--table|--search?"
     exit 2
 }
 set jobs 3
 set corners {tt ff_hot ff_cold ss_cold}
 set records {1.2 2 4 8}
-# settled when the two longest records agree this closely
+# --search runs only the bench's level search against the full grid
+if {$option eq "--search"} { set records {} }
+# settled when the two longest records agree this closely, and the search is the grid's
 set settled {ip1db_dbm 0.1 vce_max_v 0.005}
 
 # FIGURES
-set figures {ip1db_dbm gain_ss_db vce_max_v vce_max_sweep_v}
+set figures {ip1db_dbm gain_ss_db vce_max_v vce_max_sweep_v pin_vce_limit_dbm}
 set dc {i_stage1 i_stage2 v_b1 v_b2 v_e1 v_e2 vcer1 vcer2}
 foreach name $dc { lappend figures ${name}_idle ${name}_top }
 
@@ -45,13 +47,15 @@ proc template_done {corner status} {
         foreach record $::records {
             dict set ::results [list $corner $record] [dict create folder "" values {} problems [list "no template"]]
         }
+        dict set ::results [list $corner grid] [dict create folder "" values {} problems [list "no template"]]
         return
     }
     foreach record $::records { copy $corner $record $template }
+    copy $corner grid $template
 }
 proc copy {corner record template} {
     set key [list $corner $record]
-    set folder $::out/$corner/rec$record
+    set folder $::out/$corner/[expr {$record eq "grid" ? "grid" : "rec$record"}]
     file mkdir $folder
     set columns "i_stage1 i_stage2 v_b1 v_b2 v_e1 v_e2"
     set lets [join [list \
@@ -64,14 +68,17 @@ proc copy {corner record template} {
     if {[catch {
         set text [fileutil::cat $template/run.sp]
         set edits [list \
-            {(?n)^\* run at .*$} "* p1db_settle, $corner, record $record ns" \
+            {(?n)^\* run at .*$} "* p1db_settle, $corner, [expr {$record eq "grid" ? "every level of the grid" : "record $record ns"}]" \
             {(?n)^(save .*)$} "\\1\nsave l.xdut.lwe1p#branch l.xdut.lwe1n#branch l.xdut.lwe2p#branch l.xdut.lwe2n#branch" \
             {(?n)^(wrdata p1db_\{\$level\}\.txt .*)$} "$lets\n\\1 $columns"]
         foreach {pattern replacement} $edits {
             if {[regsub -all $pattern $text $replacement text] != 1} { error "not one match for $pattern" }
         }
-        # every record of the sweep, whatever the bench gives each level
-        if {[regsub -all {(?n)^[ \t]*tran 0\.5p \S+ 0 0\.5p$} $text "tran 0.5p ${record}n 0 0.5p" text] == 0} {
+        if {$record eq "grid"} {
+            # the bench's own records at every level of its grid
+            if {[regsub -all {(?n)^([ \t]*set fullgrid = )0$} $text {\11} text] != 1} { error "no fullgrid line" }
+        } elseif {[regsub -all {(?n)^[ \t]*tran 0\.5p \S+ 0 0\.5p$} $text "tran 0.5p ${record}n 0 0.5p" text] == 0} {
+            # every record of the sweep, whatever the bench gives each level
             error "no tran line"
         }
         fileutil::writeFile $folder/run.sp $text
@@ -87,7 +94,7 @@ proc copy {corner record template} {
         puts "[join $key { }]: FAILED: $message"
         return
     }
-    submit $run [list copy_done $key $folder $post] $record
+    submit $run [list copy_done $key $folder $post] [expr {$record eq "grid" ? 16 : $record}]
 }
 proc copy_done {key folder post status} {
     if {$status == 0} {
@@ -103,6 +110,7 @@ if {$option eq "--table"} {
     foreach corner $corners {
         check_run [list signoff $corner] $out/signoff/$corner/spec/p1db/$corner 0
         foreach record $records { check_run [list $corner $record] $out/$corner/rec$record 0 }
+        check_run [list $corner grid] $out/$corner/grid 0
     }
 } else {
     file delete -force $out
@@ -166,53 +174,83 @@ foreach corner $corners {
 
 # MOVES AND VERDICT
 # Between the two longest records, and the 1.2 ns figures against the longest.
-set long [lindex $records end]
-set longer [lindex $records end-1]
-set moved {ip1db_dbm vce_max_v vce_max_sweep_v i_stage1_top i_stage2_top v_b1_top v_b2_top vcer1_top vcer2_top}
-lappend lines "" "## Moved from $longer to $long ns" "" "| corner | [join $moved { | }] | settled |" "|---|[string repeat ---| [llength $moved]]---|"
 set verdicts {}
-foreach corner $corners {
-    set a [list $corner $longer]
-    set b [list $corner $long]
-    set shown {}
-    foreach name $moved {
-        set x [value $a $name]
-        set y [value $b $name]
-        if {$x eq "" || $y eq ""} { lappend shown "-"; continue }
-        set d [expr {$y - $x}]
-        if {[string match i_* $name]} {
-            lappend shown [format %+.3f [expr {$d * 1e3}]]
-        } else {
-            lappend shown [format %+.4f $d]
+if {[llength $records] >= 2} {
+    set long [lindex $records end]
+    set longer [lindex $records end-1]
+    set moved {ip1db_dbm vce_max_v vce_max_sweep_v i_stage1_top i_stage2_top v_b1_top v_b2_top vcer1_top vcer2_top}
+    lappend lines "" "## Moved from $longer to $long ns" "" "| corner | [join $moved { | }] | settled |" "|---|[string repeat ---| [llength $moved]]---|"
+    set verdicts {}
+    foreach corner $corners {
+        set a [list $corner $longer]
+        set b [list $corner $long]
+        set shown {}
+        foreach name $moved {
+            set x [value $a $name]
+            set y [value $b $name]
+            if {$x eq "" || $y eq ""} { lappend shown "-"; continue }
+            set d [expr {$y - $x}]
+            if {[string match i_* $name]} {
+                lappend shown [format %+.3f [expr {$d * 1e3}]]
+            } else {
+                lappend shown [format %+.4f $d]
+            }
         }
+        set ok 1
+        dict for {name tolerance} $settled {
+            set x [value $a $name]
+            set y [value $b $name]
+            if {$x eq "" || $y eq "" || abs($y - $x) > $tolerance} { set ok 0 }
+        }
+        lappend lines "| $corner | [join $shown { | }] | [expr {$ok ? "yes" : "no"}] |"
+        dict set verdicts $corner settled $ok
     }
+    lappend lines "" "Currents in mA, voltages in V, ip1db in dB. Settled means ip1db within [dict get $settled ip1db_dbm] dB and vce_max within [expr {1e3 * [dict get $settled vce_max_v]}] mV."
+
+    set short [lindex $records 0]
+    lappend lines "" "## The bench's $short ns records against $long ns" "" \
+        "| corner | ip1db $short ns | ip1db $long ns | ip1db side | vce_max $short ns | vce_max $long ns | vce_max side |" "|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set a [list $corner $short]
+        set b [list $corner $long]
+        set p [value $a ip1db_dbm]
+        set q [value $b ip1db_dbm]
+        set u [value $a vce_max_v]
+        set w [value $b vce_max_v]
+        if {"" in [list $p $q $u $w]} {
+            lappend lines "| $corner | [fmt $p] | [fmt $q] | not compared | [fmt $u] | [fmt $w] | not compared |"
+            continue
+        }
+        lappend lines "| $corner | [fmt $p] | [fmt $q] | [expr {$p <= $q ? "safe" : "unsafe"}] | [fmt $u] | [fmt $w] | [expr {$u >= $w ? "safe" : "unsafe"}] |"
+    }
+}
+
+# SEARCH AGAINST THE GRID
+# The bench's level search against every level of its grid, both at the bench's own records.
+lappend lines "" "## The bench's level search against every level of its grid" "" \
+    "| corner | ip1db search | ip1db grid | vce_max search | vce_max grid | abs max input search (dBm) | abs max input grid (dBm) | levels search / grid | same |" \
+    "|---|---|---|---|---|---|---|---|---|"
+set search_differs 0
+foreach corner $corners {
+    set a [list signoff $corner]
+    set b [list $corner grid]
+    set counts [lmap key [list $a $b] {
+        if {[dict exists $results $key folder] && [dict get $results $key folder] ne ""} {
+            llength [glob -nocomplain [dict get $results $key folder]/p1db_*.txt]
+        } else { string cat - }
+    }]
     set ok 1
-    dict for {name tolerance} $settled {
+    foreach {name tolerance} {ip1db_dbm 0.1 vce_max_v 0.005 pin_vce_limit_dbm 0.1} {
         set x [value $a $name]
         set y [value $b $name]
-        if {$x eq "" || $y eq "" || abs($y - $x) > $tolerance} { set ok 0 }
+        if {$x eq "" || $y eq "" || abs($y - $x) >= $tolerance} { set ok 0 }
     }
-    lappend lines "| $corner | [join $shown { | }] | [expr {$ok ? "yes" : "no"}] |"
-    dict set verdicts $corner settled $ok
+    if {!$ok} { incr search_differs }
+    lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $corner \
+        [fmt [value $a ip1db_dbm] 5] [fmt [value $b ip1db_dbm] 5] [fmt [value $a vce_max_v] 5] [fmt [value $b vce_max_v] 5] \
+        [fmt [value $a pin_vce_limit_dbm] 5] [fmt [value $b pin_vce_limit_dbm] 5] [join $counts { / }] [expr {$ok ? "yes" : "no"}]]
 }
-lappend lines "" "Currents in mA, voltages in V, ip1db in dB. Settled means ip1db within [dict get $settled ip1db_dbm] dB and vce_max within [expr {1e3 * [dict get $settled vce_max_v]}] mV."
-
-set short [lindex $records 0]
-lappend lines "" "## The bench's $short ns records against $long ns" "" \
-    "| corner | ip1db $short ns | ip1db $long ns | ip1db side | vce_max $short ns | vce_max $long ns | vce_max side |" "|---|---|---|---|---|---|---|"
-foreach corner $corners {
-    set a [list $corner $short]
-    set b [list $corner $long]
-    set p [value $a ip1db_dbm]
-    set q [value $b ip1db_dbm]
-    set u [value $a vce_max_v]
-    set w [value $b vce_max_v]
-    if {"" in [list $p $q $u $w]} {
-        lappend lines "| $corner | [fmt $p] | [fmt $q] | not compared | [fmt $u] | [fmt $w] | not compared |"
-        continue
-    }
-    lappend lines "| $corner | [fmt $p] | [fmt $q] | [expr {$p <= $q ? "safe" : "unsafe"}] | [fmt $u] | [fmt $w] | [expr {$u >= $w ? "safe" : "unsafe"}] |"
-}
+lappend lines "" "Same means ip1db and the absolute maximum input within 0.1 dB and vce_max within 5 mV."
 
 # AGREEMENT WITH SIGNOFF
 # A copy at the bench's own record runs signoff's deck, so its figures should agree to the
@@ -239,9 +277,12 @@ if {[llength $bench_records] == 1 && [lindex $bench_records 0] in $records} {
 }
 
 foreach corner $corners {
-    set key [list signoff $corner]
-    if {[dict exists $results $key] && [dict get $results $key problems] ne {}} {
-        lappend failed "signoff $corner: [join [dict get $results $key problems] {; }]"
+    foreach key [list [list signoff $corner] [list $corner grid]] {
+        if {![dict exists $results $key]} {
+            lappend failed "[join $key { }]: not run"
+        } elseif {[dict get $results $key problems] ne {}} {
+            lappend failed "[join $key { }]: [join [dict get $results $key problems] {; }]"
+        }
     }
 }
 lappend lines "" "## Runs that did not run" ""
@@ -250,7 +291,7 @@ foreach line $failed { lappend lines "- $line" }
 fileutil::writeFile $out/table.md [join $lines \n]\n
 puts "p1db_settle: table in $out/table.md"
 
-if {$failed ne {} || $disagree} {
-    puts stderr "p1db_settle: [llength $failed] runs failed, $disagree figures differ from signoff"
+if {$failed ne {} || $disagree || $search_differs} {
+    puts stderr "p1db_settle: [llength $failed] runs failed, $disagree figures differ from signoff, $search_differs corners where the search differs from the grid"
     exit 1
 }

@@ -1,4 +1,5 @@
 import argparse
+import glob
 import io
 import math
 import os
@@ -20,7 +21,6 @@ F0 = 28e9
 ZOOM = (20e9, 36e9)
 SIZE = (8, 5)  # 800 x 500 px at 100 dpi
 DPI = 100
-P1DB_LEVELS = 16  # drive levels of benches/p1db.sp
 TRIM_CODES = range(8)
 SETTLE_CODE = 4
 ENABLE_AT = 200e-9  # enable edge of benches/trim.sp
@@ -193,8 +193,12 @@ def load_p1db(run_dir):
     options = argparse.Namespace(f0=F0, rs=100.0, rl=100.0, periods=20, dc=[])
     curves = {}
     for corner in CORNERS:
-        levels = [p1db_post.level(run_file(run_dir, "p1db", corner, f"p1db_{index}.txt"), options)
-                  for index in range(P1DB_LEVELS)]
+        # the levels that the bench's search ran
+        folder = os.path.join(run_dir, "p1db", corner)
+        paths = sorted(glob.glob(os.path.join(folder, "p1db_*.txt")))
+        if len(paths) < 2:
+            raise rf.MeasureError(f"{folder}: fewer than two p1db levels")
+        levels = [p1db_post.level(path, options) for path in paths]
         levels.sort(key=lambda item: item["pav"])
         pin = np.array([10 * math.log10(item["pav"] / 1e-3) for item in levels])
         gain = np.array([10 * math.log10(item["gain"]) for item in levels])

@@ -285,3 +285,70 @@ def test_sweep_vce_and_means(tmp_path):
 def test_mean_of_missing_column(tmp_path):
     paths = write_levels(tmp_path, np.arange(-40, -4.9, 1.0), tanh_amplifier(5.0, 0.15))
     assert_fails(run_script("p1db_post.py", *paths, "--dc", "i_stage9"), "i_stage9", "missing")
+
+
+# LEVEL SEARCH OF THE BENCH
+# The bench's own sources, load and control section run on a behavioural stand-in, once with
+# its level search and once over every level of its grid.
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "p1db.sp"
+CASE = Path(__file__).resolve().parent / "cases" / "p1db_search_dut.cir"
+POST_ARGS = ("--bracket-db", "2", "--vce-limit", "1.5")
+
+
+def run_bench_search(folder, fullgrid, params=""):
+    import shutil
+    import subprocess
+    bench = BENCH.read_text()
+    body = bench[bench.index("* SOURCE AND LOAD"):].replace("xdut.", "")
+    if fullgrid:
+        assert body.count("set fullgrid = 0") == 1
+        body = body.replace("set fullgrid = 0", "set fullgrid = 1")
+    deck = "p1db bench on a stand-in\n" + CASE.read_text() + params + body
+    folder.mkdir()
+    (folder / "run.sp").write_text(deck)
+    run = subprocess.run([shutil.which("ngspice"), "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0 and "error" not in (run.stdout + run.stderr).lower(), run.stdout + run.stderr
+    levels = sorted(folder.glob("p1db_*.txt"))
+    found = figures(run_script("p1db_post.py", *POST_ARGS, *levels, folder=folder))
+    return found, len(levels)
+
+
+@pytest.mark.parametrize("params, bound", [("", 0), (".param kvce=0.5\n", 1)])
+def test_search_matches_the_grid(tmp_path, params, bound):
+    search, searched = run_bench_search(tmp_path / "search", False, params)
+    grid, gridded = run_bench_search(tmp_path / "grid", True, params)
+    assert gridded == 21 and searched < 12
+    for name in ("ip1db_dbm", "gain_ss_db", "vce_max_v", "vcb_min1_v", "vcb_min2_v", "pin_vce_limit_dbm"):
+        assert search[name] == pytest.approx(grid[name], abs=1e-9), name
+    assert search["pin_vce_limit_bound"] == bound
+    if bound:
+        assert search["pin_vce_limit_dbm"] == pytest.approx(0.0, abs=0.01)
+
+
+# ABSOLUTE MAXIMUM INPUT
+
+def test_vce_limit_interpolated(tmp_path):
+    levels = np.arange(-40, -4.9, 2.0)
+    peaks = 1.0 + 0.025 * np.arange(len(levels))
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15), vce_peaks=peaks)
+    found = figures(run_script("p1db_post.py", "--vce-limit", "1.3", *paths))
+    # 1.3 V lies 12 levels up, 2 dB each
+    assert found["pin_vce_limit_dbm"] == pytest.approx(-40 + 2 * 12, abs=0.01)
+    assert found["pin_vce_limit_bound"] == 0
+    top = figures(run_script("p1db_post.py", "--vce-limit", "2.0", *paths))
+    assert top["pin_vce_limit_dbm"] == pytest.approx(levels[-1], abs=0.01)
+    assert top["pin_vce_limit_bound"] == 1
+
+
+def test_bracket_wider_than_allowed_fails(tmp_path):
+    levels = [-40, -24, -20, -16, -12, -8, -4]
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15))
+    assert_fails(run_script("p1db_post.py", "--bracket-db", "2", *paths), "bracket the 1 dB point")
+    figures(run_script("p1db_post.py", *paths))
+
+
+def test_vce_bracket_wider_than_allowed_fails(tmp_path):
+    levels = np.concatenate((np.arange(-40, -9.9, 2.0), [-6.0]))
+    peaks = np.where(levels < -7, 1.0, 1.6)
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15), vce_peaks=peaks)
+    assert_fails(run_script("p1db_post.py", "--bracket-db", "2", "--vce-limit", "1.5", *paths), "1.5 V of vce")

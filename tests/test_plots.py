@@ -143,7 +143,7 @@ def write_run(folder, corners=plots.CORNERS):
 
         bench = folder / "p1db" / corner
         bench.mkdir(parents=True)
-        for level in range(plots.P1DB_LEVELS):
+        for level in range(16):
             write_p1db_level(bench / f"p1db_{level}.txt", 1e-3 * 10 ** ((-40 + 2 * level) / 10), 8.0 + number)
 
         bench = folder / "trim" / corner
@@ -179,7 +179,7 @@ def test_run_folder_figures(tmp_path):
     assert rf.to_db(sparam["ss_cold"][1][:, 1, 0]) == pytest.approx(np.full(199, 20 * math.log10(6.0)))
     # IP1dB agrees with the sign-off post script on the same files, and differs by corner.
     p1db = plots.load_p1db(str(tmp_path))
-    files = [tmp_path / "p1db" / "ff_hot" / f"p1db_{level}.txt" for level in range(plots.P1DB_LEVELS)]
+    files = [tmp_path / "p1db" / "ff_hot" / f"p1db_{level}.txt" for level in range(16)]
     post = figures(run_script("p1db_post.py", *files))
     assert p1db["ff_hot"][2] == pytest.approx(post["ip1db_dbm"], abs=1e-6)
     assert p1db["tt"][2] > p1db["ff_hot"][2] + 1
@@ -189,14 +189,15 @@ def test_run_folder_figures(tmp_path):
 
 @pytest.mark.parametrize("remove, words", [
     ("noise/ss_hot/noise.txt", ("noise.txt", "missing")),
-    ("p1db/ff_cold/p1db_15.txt", ("p1db_15.txt", "missing")),
+    ("p1db/ff_cold/p1db_*.txt", ("ff_cold", "fewer than two p1db levels")),
     ("sparam/tt/sparam_series.txt", ("sparam_series.txt", "missing")),
     ("trim/ss_cold/trim_settle_code4.txt", ("trim_settle_code4.txt", "missing")),
 ])
 def test_run_folder_missing_file(tmp_path, remove, words):
     run = tmp_path / "spec"
     write_run(run)
-    (run / remove).unlink()
+    for path in run.glob(remove):
+        path.unlink()
     out = tmp_path / "plots"
     assert_fails(run_script("plots.py", "lna", run, out), *words)
     assert not out.exists()
