@@ -34,6 +34,11 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 * A state ends at the first level that is 1.05 dB or more under the gain of the lowest level,
 * read from the fundamental of the last 20 periods as p1db_post.py reads it. The post script
 * uses no level past that one, so the levels left out change no figure.
+* A unit switched off lowers the gain and moves the 1 dB point up, so each state after the first
+* starts at the highest level that read under 0.97 dB in the state before. The levels below it
+* have less drive and lower vce. The post script refuses a bracket wider than 4 dB, which
+* catches a state that compresses before its first level.
+let jstart = 1
 let k = 0
 while k <= 4
   let v0 = k lt 1
@@ -45,6 +50,7 @@ while k <= 4
   alterparam g2 = $&v2
   alterparam g3 = $&v3
   set state = $&k
+  let jlow = jstart
   let j = 0
   while j < 6
     let pdbm = -21 + 4*(j - 1)
@@ -91,11 +97,19 @@ while k <= 4
     let drop = $g0 - gl
     set last = $&drop
     destroy all
-    let j = j + 1
+    if (j > 0) & ($last < 0.97)
+      let jlow = j
+    end
+    if j = 0
+      let j = jstart
+    else
+      let j = j + 1
+    end
     if $last ge 1.05
       let j = 6
     end
   end
+  let jstart = jlow
   let k = k + 1
 end
 .endc

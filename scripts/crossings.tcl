@@ -8,7 +8,8 @@ if {$out eq ""} {
     puts stderr "usage: crossings.tcl OUT_FOLDER"
     exit 2
 }
-set jobs 3
+# at most JOBS ngspice runs at once (default 3)
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
 set benches {sparam noise p1db function neutralization kick bias}
 
 # CROSSINGS

@@ -8,7 +8,8 @@ if {$out eq "" || $option ni {"" --table --search}} {
     puts stderr "usage: p1db_settle.tcl OUT_FOLDER ?--table|--search?"
     exit 2
 }
-set jobs 3
+# at most JOBS ngspice runs at once (default 3)
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
 set corners {tt ff_hot ff_cold ss_cold}
 set records {1.2 2 4 8}
 # --search runs only the bench's level search against the full grid

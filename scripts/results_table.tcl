@@ -88,18 +88,31 @@ foreach row $rows {
     set cells {}
     set samples {}
     foreach corner $corners { dict set cells $corner "" }
+    # A row with a trim code shows each code's value in its corner's cell.
+    set codes {}
     foreach pair [dict get $values $name] {
         lassign $pair where value
-        if {[regexp {^(\S+) sample} $where -> corner]} {
+        set corner [lindex $where 0]
+        if {$corner ni $corners} {
+            puts stderr "results_table: $name at '$where' names no corner of the table"
+            exit 1
+        }
+        set code ""
+        if {[regexp {code=(\d+)(\.0*)?(\s|$)} $where -> code]} { lappend codes $code }
+        if {[string match "* sample*" $where]} {
             lappend samples $value
+        } elseif {$code ne ""} {
+            set shown [dict get $cells $corner]
+            dict set cells $corner [string trimleft "$shown, code $code: [fmt $value]" ", "]
         } else {
-            dict set cells $where [fmt $value]
+            dict set cells $corner [fmt $value]
         }
     }
     if {[llength $samples] > 0} {
         set low [tcl::mathfunc::min {*}$samples]
         set high [tcl::mathfunc::max {*}$samples]
-        dict set cells tt "[fmt $low] to [fmt $high] ([llength $samples] seeds)"
+        set seeds [expr {$codes eq {} ? "[llength $samples] seeds" : "[llength $samples] runs, codes [join [lsort -unique $codes] {, }]"}]
+        dict set cells tt "[fmt $low] to [fmt $high] ($seeds)"
     }
     set label $name
     if {[dict get $row stretch]} { append label " (stretch)" }
