@@ -82,10 +82,11 @@ crossings: setup gds
 	tclsh scripts/crossings.tcl build/crossings
 
 # RECORD LENGTH
-# The p1db bench at four corners with records of 1.2 to 8 ns, outside CI.
+# The p1db bench at four corners with records of 1.2 to 8 ns, and its level search against
+# every level of its grid, outside CI. SETTLE=--search runs the search against the grid alone.
 .PHONY: p1db-settle
 p1db-settle: setup gds model
-	tclsh scripts/p1db_settle.tcl build/p1db_settle
+	tclsh scripts/p1db_settle.tcl build/p1db_settle $(SETTLE)
 
 clean:
 	rm -rf build .pytest_cache
