@@ -99,14 +99,18 @@ proc read_values {path corners} {
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             fail "$path: garbled, line $number value '$value'"
         }
-        if {[regexp {^(\S+) sample (\d+)$} $where -> corner]} {
+        # a row at a trim code reads "CORNER code=N.0"
+        set code ""
+        set place $where
+        if {[regexp {^(.*\S) code=(\d+)(\.0+)?$} $where -> place code]} {}
+        if {[regexp {^(\S+) sample (\d+)$} $place -> corner]} {
             set kind sample
         } else {
-            set corner $where
+            set corner $place
             set kind corner
         }
         if {$corner ni $corners} { fail "$path: garbled, line $number where '$where'" }
-        dict lappend values $name [list $kind $corner $value]
+        dict lappend values $name [list $kind $corner $value $code]
     }
     return $values
 }
@@ -148,10 +152,14 @@ proc table {config_path values_path corners} {
         if {[dict exists $values $name]} {
             set samples {}
             set by_corner [dict create]
+            set typ_codes {}
             foreach entry [dict get $values $name] {
-                lassign $entry kind corner value
+                lassign $entry kind corner value code
                 if {$kind eq "sample"} {
                     lappend samples $value
+                } elseif {$code ne ""} {
+                    dict set by_corner "$corner code $code" $value
+                    if {$corner eq "tt"} { lappend typ_codes "code $code: [fmt $value]" }
                 } else {
                     dict set by_corner $corner $value
                 }
@@ -165,6 +173,8 @@ proc table {config_path values_path corners} {
                 set typ "worst [fmt $worst] of [llength $samples] samples"
             } elseif {[dict exists $by_corner tt]} {
                 set typ [fmt [dict get $by_corner tt]]
+            } elseif {$typ_codes ne {}} {
+                set typ [join $typ_codes ", "]
             }
             # A row of one corner has no spread to show.
             if {[llength $all] > 1} {

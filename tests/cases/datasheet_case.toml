@@ -30,3 +30,11 @@ min = 14.85
 max = 15.15
 about = "coil Q"
 corners = ["tt"]
+
+[[spec]]
+name = "gain_trim"
+figure = "amp.gain_db"
+min = 14
+unit = "dB"
+about = "gain at trim codes 0 and 7"
+at = {code = [0, 7]}
