@@ -60,7 +60,7 @@ Every figure in the last column of this first table comes from the schematic, fr
    * - R8
      - bcs rppd and trim code 0 leave Vc2 at 1.04 to 1.09 V at ff_cold, and a 0.5 V swing reaches 1.59 V.
      - misses vce_max
-     - Rc sets the stage-2 collector load, so the swing at compression is near 0.3 V; Rfeed2 raised to 55 ohm after the code-0 run below.
+     - Rc sets the stage-2 collector load, meant to hold the swing at compression near 0.3 V; Rfeed2 raised to 55 ohm after the code-0 run below. Stage 2 was later found to clip in saturation at P1dB, not by current (M3).
      - ``p1db`` vce_max_v at ff_cold; trim extremes outside CI
      - 1.33 V at ff_cold code 4; outside CI 1.35 V (code 0) and 1.29 V (code 7) at ff_cold, ip1db -23.0 dBm at ss_cold code 7
    * - C1
@@ -138,7 +138,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
    * - E1
      - Rfeed2 must hold vce at ff_cold with code 0 and keep the stage-2 collector-base junction reverse-biased at ss_cold with code 7.
      - vce_max, or stage 2 saturating
-     - Rfeed2 kept at 55 ohm and the stage-2 collector load cut (L3). The p1db bench prints each stage's least collector-base voltage. At ss_cold with code 7 the junction sits 56 mV forward at idle, so that budget is missed, but the input compression point moves by only 0.43 dB from code 4 while the gain rises 0.9 dB, so stage 2 does not saturate there. No margin is left to raise Vc2 without passing 1.5 V at ff_cold with code 0.
+     - Rfeed2 kept at 55 ohm and the stage-2 collector load cut (L3). The p1db bench prints each stage's least collector-base voltage. At ss_cold with code 7 the junction sits 56 mV forward at idle, so that budget is missed. The input compression point moves by only 0.43 dB from code 4 while the gain rises 0.9 dB, which was read as stage 2 not saturating there. It was a wrong reading: at P1dB the stage-2 collector-base junction is 0.56 to 0.78 V forward at the trough at every corner, so stage 2 clips in saturation at every code (M3). No margin is left to raise Vc2 without passing 1.5 V at ff_cold with code 0.
      - ``p1db`` figures vcb_min and vcb_idle; crossings
      - crossings: vce_max 1.449 V at ff_cold code 0; vcb_idle2 -0.056 V at ss_cold code 7
    * - E2
