@@ -124,8 +124,13 @@ foreach k 4 0 1 2 3 5 6 7
   end
 
   * STEP ERROR
-  * Nominal is (12 + code)/16 of the code-4 current, in both stages.
-  let nominal = (12 + $k)/16
+  * Nominal is (28 + code)/32 of the code-4 current below code 4 and (12 + code)/16 from
+  * code 4 up, in both stages.
+  if $k < 4
+    let nominal = (28 + $k)/32
+  else
+    let nominal = (12 + $k)/16
+  end
   let err1 = abs(i1/$i1_code4/nominal - 1)*100
   let err2 = abs(i2/$i2_code4/nominal - 1)*100
   if err1 > $err_max

@@ -279,7 +279,7 @@ def draw_trim(data, limits, run, path):
     figure, axes = new_figure(1, 2, f"Trim, code 4 nominal ({run})")
     supply_ax, error_ax = axes[0]
     codes = np.array(TRIM_CODES)
-    nominal = (12 + codes) / 16
+    nominal = np.where(codes < 4, (28 + codes) / 32, (12 + codes) / 16)
     for corner in CORNERS:
         supply_ax.plot(codes, data[corner]["i_vdd_ma"], color=COLOURS[corner], marker="o", markersize=4, label=corner)
         for kind, style in (("i_stage1_ma", "-"), ("i_stage2_ma", "--")):
@@ -290,7 +290,7 @@ def draw_trim(data, limits, run, path):
     for value in (bound, -bound):
         error_ax.axhline(value, color=LIMIT_STYLE["color"], linewidth=1.5)
     supply_ax.set_ylabel("supply current (mA)", fontsize=9)
-    error_ax.set_ylabel("stage current against (12 + code)/16 of code 4 (%)", fontsize=8)
+    error_ax.set_ylabel("stage current against its share of code 4 (%)", fontsize=8)
     for ax in (supply_ax, error_ax):
         ax.set_xlabel("trim code", fontsize=9)
         ax.set_xticks(codes)

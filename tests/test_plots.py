@@ -150,7 +150,7 @@ def write_run(folder, corners=plots.CORNERS):
         bench.mkdir(parents=True)
         lines = []
         for code in plots.TRIM_CODES:
-            share = (12 + code) / 16
+            share = (28 + code) / 32 if code < 4 else (12 + code) / 16
             lines += [f"i_stage1_ma_code{code} = {3 * share}", f"i_stage2_ma_code{code} = {4 * share}",
                       f"i_vdd_ma_code{code} = {7.4 * share}"]
         lines += ["t_settle1_us_code4 = 0.36", "t_settle2_us_code4 = 0.37"]
@@ -184,7 +184,8 @@ def test_run_folder_figures(tmp_path):
     assert p1db["ff_hot"][2] == pytest.approx(post["ip1db_dbm"], abs=1e-6)
     assert p1db["tt"][2] > p1db["ff_hot"][2] + 1
     trim = plots.load_trim(str(tmp_path))
-    assert trim["tt"]["i_vdd_ma"] == pytest.approx(7.4 * (12 + np.arange(8)) / 16)
+    codes = np.arange(8)
+    assert trim["tt"]["i_vdd_ma"] == pytest.approx(7.4 * np.where(codes < 4, (28 + codes) / 32, (12 + codes) / 16))
 
 
 @pytest.mark.parametrize("remove, words", [
