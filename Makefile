@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
-BENCHES := sparam noise p1db function neutralization kick bias coil trim model
+BENCHES := sparam noise p1db function neutralization kick blocker bias coil trim model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
