@@ -372,3 +372,24 @@ The step P1dB deck now ends a state at its first drive level 1.05 dB or more und
 
 - At tt every state ends after three levels. At ff_hot the low states still need up to the fifth level, so the gain there is smaller.
 - Not tried: a drive that steps up inside one transient, and a search of fixed count round the 1 dB point. Both would move the figures, which the early end does not.
+
+## Level search of the p1db bench
+
+The p1db bench no longer runs all 16 levels from -40 to -10 dBm. Its levels sit on the same 2 dB grid, now up to 0 dBm, with the same records (1.2 ns below -28 dBm, 4 ns from there up). The deck runs the lowest level, then levels 4 dB apart from -18 dBm up or down until two of them bracket a 0.97 dB drop, then the level between, and the level above where its drop is under 1.03 dB. It then goes on up to the first level where any vce passes 1.5 V, for the absolute maximum input. `p1db_post.py --bracket-db 2` refuses a bracket wider than 2 dB, for the 1 dB point and for the vce limit.
+
+- Command `make gds model`, then `JOBS=2 make p1db-settle SETTLE=--search` on revision c21dd1b, trim law of that revision (code 4, whose currents the later trim change left alone).
+- The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`.
+- For each of tt, ff_hot, ff_cold and ss_cold the script runs `signoff sim` for p1db (the search) and a copy of its deck with `set fullgrid = 1`, which runs all 21 levels of the grid. Both copies are read by the bench's own post script. All 8 runs ran with exit code 0 and every figure present.
+
+| corner | ip1db search (dBm) | ip1db grid (dBm) | vce_max search (V) | vce_max grid (V) | abs max input search (dBm) | abs max input grid (dBm) | levels search / grid |
+|---|---|---|---|---|---|---|---|
+| tt | -16.73 | -16.73 | 1.2893 | 1.2893 | -9.027 | -9.027 | 7 / 21 |
+| ff_hot | -15.125 | -15.125 | 1.4164 | 1.4164 | -11.425 | -11.425 | 6 / 21 |
+| ff_cold | -17.82 | -17.82 | 1.392 | 1.392 | -12.128 | -12.128 | 6 / 21 |
+| ss_cold | -17.844 | -17.844 | 1.2038 | 1.2038 | -4.218 | -4.218 | 8 / 21 |
+
+- The search and the grid agree to every printed digit at all four corners, against the 0.1 dB and 5 mV that we allowed. The figures are also those of the 16-level bench in the sign-off run of revision 84f2165 (README).
+- `signoff sim` of the search took 191 s at tt and 281 s at ff_hot, and 161 s at ff_hot with code 0, against 307 to 530 s for the 16 levels (The p1db bench after the change), each with other workers' runs on the machine.
+- `tests/test_p1db.py` runs the bench's own sources, load and control section on a tanh stand-in, once with the search and once over the grid, and requires the same figures.
+- The step P1dB deck now starts each state after the first at the highest level that read under 0.97 dB in the state before. At ff_hot with code 0 (`signoff sim signoff/lna_step.toml step_p1db --corner ff_hot --samples 0 --at code=0`, revision e31ada9) it printed the same IP1dB and vce_max of every state as the deck before, in 164 s against 229 s.
+- Not run: the search against the grid at ss_hot and at codes 0 and 7.
