@@ -26,10 +26,14 @@ lwe2p e2p me2p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * EMITTER COILS
-xle1p me1p gnd coil_se l=45p form={form}              ; Le1 57 pH with the wire, wT Le1 gives the input its real part
-xle1n me1n gnd coil_se l=45p form={form}
-xrd1p me1p gnd gnd rppd w=2e-6 l=1.3e-6 b=0          ; 200 ohm across Le1
-xrd1n me1n gnd gnd rppd w=2e-6 l=1.3e-6 b=0
+xle1p me1p gnd coil_se l=42p form={form}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
+xle1n me1n gnd coil_se l=42p form={form}
+xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1
+xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
+xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0          ; 12 ohm, under the 32 ohm of Le1 at 120 GHz
+xcs1p ms1p gnd cap_cmim w=8.9e-6 l=8.9e-6           ; 120 fF, 11 ohm at 120 GHz, 47 ohm at 28 GHz
+xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
+xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
 xle2p me2p gnd coil_se l=34p form={form}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
 xle2n me2n gnd coil_se l=34p form={form}
 

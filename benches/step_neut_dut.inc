@@ -26,10 +26,14 @@ lwe1p e1p me1p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe1n e1n me1n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * STAGE-1 COIL
-xle1p me1p gnd coil_se l=45p form={form}
-xle1n me1n gnd coil_se l=45p form={form}
-xrd1p me1p gnd gnd rppd w=2e-6 l=1.3e-6 b=0
-xrd1n me1n gnd gnd rppd w=2e-6 l=1.3e-6 b=0
+xle1p me1p gnd coil_se l=42p form={form}
+xle1n me1n gnd coil_se l=42p form={form}
+xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
+xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
+xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0
+xcs1p ms1p gnd cap_cmim w=8.9e-6 l=8.9e-6
+xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
+xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
 
 * CORE WIRE LOADS
 * Stage 1 and the replica come without their drawn wiring, so it is added here as read from

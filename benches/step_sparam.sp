@@ -1,4 +1,4 @@
-lna_step mixed-mode S-parameters at every gain state, both coil loss forms
+lna_step mixed-mode S-parameters from 10 MHz to 300 GHz at every gain state, both coil loss forms
 .include ../design/lna_step.spice
 .param cform=1
 
@@ -32,15 +32,19 @@ while k <= 4
   alterparam g3 = $&v3
   set state = $&k
 
-  * two-resistor form
+  * two-resistor form, log sweep past 300 GHz and the linear grid of 1 to 100 GHz
   alterparam cform = 1
   reset
+  sp dec 100 10e6 303e9
+  wrdata sparam_state{$state}_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
   sp lin 199 1e9 100e9
   wrdata sparam_state{$state}.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
   * series-only form
   alterparam cform = 0
   reset
+  sp dec 100 10e6 303e9
+  wrdata sparam_series_state{$state}_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
   sp lin 199 1e9 100e9
   wrdata sparam_series_state{$state}.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
   let k = k + 1

@@ -23,13 +23,20 @@ lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * EMITTER COILS
 * Coil plus wire keeps the emitter inductance that the match needs. The drawn emitter wiring
-* (about 30 fF a side in differential mode) resonates Le1 near 100 GHz, where the input turns
-* negative with the series-only coil, so Le1 is damped by 200 ohm. It adds 0.4 ohm of series
-* noise resistance at 28 GHz.
-xle1p me1p gnd coil_se l=45p form={form}              ; Le1 57 pH with the wire, wT Le1 gives the input its real part
-xle1n me1n gnd coil_se l=45p form={form}
-xrd1p me1p gnd gnd rppd w=2e-6 l=1.3e-6 b=0          ; 200 ohm across Le1
-xrd1n me1n gnd gnd rppd w=2e-6 l=1.3e-6 b=0
+* (about 30 fF a side in differential mode) resonates Le1 and its wire near 120 GHz. Above that
+* the emitter looks capacitive and the stage-1 input resistance turns negative, up to 160 GHz
+* with the series-only coil. A series R-C from each coil end to ground keeps the emitter
+* resistive there. Its capacitor raises Le1's reactance at 28 GHz by a fifth, so the coil is
+* 42 pH in place of 45 pH, and it forms a tank with Le1 near 90 GHz, which 100 ohm across Le1
+* damps. S21 at 28 GHz is 0.2 dB lower and NF 0.08 dB higher than without the R-C.
+xle1p me1p gnd coil_se l=42p form={form}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
+xle1n me1n gnd coil_se l=42p form={form}
+xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1
+xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
+xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0          ; 12 ohm, under the 32 ohm of Le1 at 120 GHz
+xcs1p ms1p gnd cap_cmim w=8.9e-6 l=8.9e-6           ; 120 fF, 11 ohm at 120 GHz, 47 ohm at 28 GHz
+xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
+xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
 xle2p me2p gnd coil_se l=34p form={form}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
 xle2n me2n gnd coil_se l=34p form={form}
 .ends lna

@@ -189,6 +189,23 @@ def band_values(table, values, low, high, what):
     return np.concatenate((values[inside], edges))
 
 
+def sweep_end(table, values, low, high, what):
+    # Where the least over the band sits on a sweep end inside the band, the figure may go on
+    # falling past the data, so this says so. A band edge where the sweep ends is the band's own end.
+    x = table.x
+    inside = (x >= low * (1 - REL_EDGE)) & (x <= high * (1 + REL_EDGE))
+    if not inside.any():
+        return None
+    index = np.flatnonzero(inside)[np.argmin(values[inside])]
+    ends = {0: ("first", low), len(x) - 1: ("last", high)}
+    if index not in ends:
+        return None
+    end, edge = ends[index]
+    if abs(x[index] - edge) <= REL_EDGE * edge:
+        return None
+    return f"least {what} ({values[index]:.6g}) on the sweep's {end} point, {x[index]:g} Hz, inside {low:g} to {high:g} Hz"
+
+
 def to_db(magnitude):
     return 20 * np.log10(np.maximum(np.abs(magnitude), 1e-300))
 
@@ -215,8 +232,33 @@ def mixed_mode(s):
     return smm[:, :2, :2], smm[:, 2:, 2:]
 
 
-def read_sparam4(path):
-    table = read_wrdata(path, ("frequency",))
+def merge_sweeps(tables):
+    # The first table is the wide sweep. Each later one replaces it over its own span, so a fine
+    # linear sweep keeps its grid inside a log sweep.
+    base = tables[0]
+    if len(tables) == 1:
+        return base
+    x = base.x
+    columns = dict(base.columns)
+    for table in tables[1:]:
+        if table.scale != base.scale or sorted(table.names) != sorted(base.names):
+            raise MeasureError(f"{table.path}: columns differ from {base.path}")
+        low, high = table.x[0], table.x[-1]
+        if low < x[0] * (1 - REL_EDGE) or high > x[-1] * (1 + REL_EDGE):
+            raise MeasureError(f"{table.path}: {table.scale} {low:g} to {high:g} runs outside "
+                               f"{base.path}, {x[0]:g} to {x[-1]:g}")
+        keep = (x < low * (1 - REL_EDGE)) | (x > high * (1 + REL_EDGE))
+        order = np.argsort(np.concatenate((x[keep], table.x)), kind="stable")
+        for name in base.names:
+            columns[name] = np.concatenate((columns[name][keep], table.columns[name]))[order]
+        x = columns[base.scale]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{tables[-1].path}: {base.scale} repeats a point of the sweep before it")
+    return Table(" + ".join(str(table.path) for table in tables), base.scale, base.names, columns)
+
+
+def read_sparam4(path, *finer):
+    table = merge_sweeps([read_wrdata(name, ("frequency",)) for name in (path, *finer)])
     s = np.empty((len(table.x), 4, 4), dtype=complex)
     for row in range(4):
         for col in range(4):

@@ -12,11 +12,16 @@ MATCH_BAND = (27e9, 29e9)
 CHANNEL = (26.5e9, 29.5e9)
 STABILITY_BAND = (1e9, 60e9)
 HIGH_BAND = (60e9, 100e9)
+LOW_BAND = (10e6, 1e9)
+TOP_BAND = (100e9, 300e9)
+STABILITY_BANDS = (("", STABILITY_BAND), ("_hi", HIGH_BAND), ("_lo", LOW_BAND), ("_vhi", TOP_BAND))
 
 # name, worst
 FIGURES = [("s21_db", min), ("s21_lo_db", min), ("s21_hi_db", min), ("s21_peak_ghz", min), ("s22_db", max), ("s11_db", max), ("s11_wide_db", max), ("s12_db", max),
            ("k_dm", min), ("mu_dm", min), ("k_cm", min), ("mu_cm", min),
-           ("k_dm_hi", min), ("mu_dm_hi", min), ("k_cm_hi", min), ("mu_cm_hi", min)]
+           ("k_dm_hi", min), ("mu_dm_hi", min), ("k_cm_hi", min), ("mu_cm_hi", min),
+           ("k_dm_lo", min), ("mu_dm_lo", min), ("k_cm_lo", min), ("mu_cm_lo", min),
+           ("k_dm_vhi", min), ("mu_dm_vhi", min), ("k_cm_vhi", min), ("mu_cm_vhi", min)]
 
 
 def port_order(text):
@@ -48,7 +53,8 @@ def unit_counts(text):
 
 
 def measure(path, order):
-    table, s = rf.read_sparam4(path)
+    # path: one coil form, a wide sweep and any finer sweeps inside it, joined by commas
+    table, s = rf.read_sparam4(*path.split(","))
     sdd, scc = rf.mixed_mode(rf.reorder_ports(s, order))
     figures = {}
 
@@ -66,11 +72,18 @@ def measure(path, order):
     figures["s12_db"] = rf.band_values(table, rf.to_db(sdd[:, 0, 1]), *CHANNEL, "s12_db").max()
 
     # STABILITY
+    # Every band whose least sits on a sweep end is named in one message, before coverage.
+    stability = []
     for mode, s2 in (("dm", sdd), ("cm", scc)):
-        for suffix, band in (("", STABILITY_BAND), ("_hi", HIGH_BAND)):
+        for suffix, band in STABILITY_BANDS:
             for kind, value in (("k", rf.rollett_k(s2)), ("mu", rf.edwards_mu(s2))):
-                name = f"{kind}_{mode}{suffix}"
-                figures[name] = rf.band_values(table, value, *band, name).min()
+                stability.append((f"{kind}_{mode}{suffix}", value, band))
+    ends = [rf.sweep_end(table, value, *band, name) for name, value, band in stability]
+    ends = [message for message in ends if message]
+    if ends:
+        raise rf.MeasureError(f"{table.path}: {'; '.join(ends)}; the sweep must run past it")
+    for name, value, band in stability:
+        figures[name] = rf.band_values(table, value, *band, name).min()
     return figures
 
 
@@ -107,7 +120,9 @@ def state_figures(states, units):
 
 def main():
     parser = argparse.ArgumentParser(description="Mixed-mode S-parameter figures of a 4-port sweep")
-    parser.add_argument("files", nargs="+", help="wrdata files with S_1_1 to S_4_4, one per coil form")
+    parser.add_argument("files", nargs="+",
+                        help="wrdata files with S_1_1 to S_4_4, one per coil form; WIDE,FINE takes a finer "
+                             "sweep in place of the wide one over its span")
     parser.add_argument("--ports", type=port_order, default=rf.PORT_NAMES,
                         help="circuit port at file ports 1 to 4 (default inp,inn,outp,outn)")
     parser.add_argument("--units", type=unit_counts,

@@ -14,7 +14,8 @@ TEXTBOOK = {
     "potentially_unstable": ((0.894, -60.6), (0.020, 62.4), (3.122, 123.6), (0.781, -27.6), 0.607),
     "stable": ((0.72, -116.0), (0.03, 57.0), (2.60, 76.0), (0.73, -54.0), 1.195),
 }
-FREQ = np.arange(1, 201) * 0.5e9  # 0.5 to 100 GHz
+# 10 and 100 MHz, 0.5 to 100 GHz by 0.5 GHz, 102 to 300 GHz by 2 GHz
+FREQ = np.concatenate(([10e6, 100e6], np.arange(1, 201) * 0.5e9, np.arange(51, 151) * 2e9))
 
 
 def polar(magnitude, degrees):
@@ -240,7 +241,7 @@ def test_peak_frequency_at_band_edge(tmp_path):
 
 
 def test_28_ghz_between_grid_points(tmp_path):
-    freq = np.arange(1e9, 102e9, 2e9)
+    freq = np.concatenate(([10e6], np.arange(1e9, 302e9, 2e9)))
     sdd = np.zeros((len(freq), 2, 2), dtype=complex)
     sdd[:, 1, 0] = 10 ** ((10 + 0.1 * freq / 1e9) / 20) * np.exp(-1j * freq / 1e10)
     sdd[:, 0, 1] = 0.01
@@ -251,10 +252,10 @@ def test_28_ghz_between_grid_points(tmp_path):
 
 
 def test_band_edges_between_grid_points(tmp_path):
-    freq = np.array([1e9, 26e9, 30e9, 60e9, 100e9])
+    freq = np.array([10e6, 1e9, 26e9, 30e9, 60e9, 100e9, 300e9])
     stable, _ = textbook("stable")
     sdd = np.broadcast_to(stable, (len(freq), 2, 2)).copy()
-    sdd[:, 0, 0] = 10 ** (np.array([-30, -20, -12, -30, -30]) / 20)
+    sdd[:, 0, 0] = 10 ** (np.array([-30, -30, -20, -12, -30, -30, -30]) / 20)
     found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", freq, four_port(sdd, stable, freq))))
     # linear in dB from -20 at 26 GHz to -12 at 30 GHz
     assert found["s11_db"] == pytest.approx(-14.0, abs=1e-6)
@@ -285,11 +286,126 @@ def test_stability_band_edges_inclusive(tmp_path, spike, low, high):
     assert found["k_cm"] == pytest.approx(1.195, abs=1e-3)
 
 
+@pytest.mark.parametrize("spike, lowest, top", [(10e6, 0.607, 1.195), (1e9, 0.607, 1.195), (1.5e9, 1.195, 1.195),
+                                                (100e9, 1.195, 0.607), (300e9, 1.195, 0.607), (298e9, 1.195, 0.607)])
+def test_outer_bands_edges_inclusive(tmp_path, spike, lowest, top):
+    # The sweep starts at the low band's own edge and ends at the top band's, so a least there stands.
+    stable, _ = textbook("stable")
+    unstable, _ = textbook("potentially_unstable")
+    sdd = np.broadcast_to(stable, (len(FREQ), 2, 2)).copy()
+    sdd[FREQ == spike] = unstable
+    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, four_port(sdd, stable))))
+    assert found["k_dm_lo"] == pytest.approx(lowest, abs=1e-3)
+    assert found["k_dm_vhi"] == pytest.approx(top, abs=1e-3)
+    assert found["mu_cm_lo"] == pytest.approx(found["mu_cm_vhi"], rel=1e-9)
+
+
+# SWEEP ENDS
+
+def test_least_on_last_point_inside_band(tmp_path):
+    # amplifier() has its least mu_dm at its last point; cut at 200 GHz, that point is inside 100 to 300 GHz
+    keep = FREQ <= 200e9
+    path = write_sparam4(tmp_path / "sp.txt", FREQ[keep], amplifier()[keep])
+    message = assert_fails(run_script("sparam_post.py", path), "mu_dm_vhi", "last point", "2e+11")
+    assert "_lo" not in message and "mu_dm_hi" not in message
+
+
+def test_least_on_last_point_at_band_edge(tmp_path):
+    s = amplifier()
+    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, s)))
+    assert found["mu_dm_vhi"] == pytest.approx(rf.edwards_mu(rf.mixed_mode(s)[0])[-1], rel=1e-9)
+
+
+def test_least_on_first_point_inside_band(tmp_path):
+    stable, _ = textbook("stable")
+    unstable, _ = textbook("potentially_unstable")
+    freq = FREQ[1:]  # from 100 MHz
+    sdd = np.broadcast_to(stable, (len(freq), 2, 2)).copy()
+    sdd[0] = unstable
+    path = write_sparam4(tmp_path / "sp.txt", freq, four_port(sdd, stable, freq))
+    message = assert_fails(run_script("sparam_post.py", path), "k_dm_lo", "mu_dm_lo", "first point", "1e+08")
+    assert "vhi" not in message
+
+
+def test_least_inside_band_short_sweep_needs(tmp_path):
+    # least away from the sweep end: the band is still not covered
+    stable, _ = textbook("stable")
+    unstable, _ = textbook("potentially_unstable")
+    keep = FREQ <= 200e9
+    sdd = np.broadcast_to(stable, (len(FREQ), 2, 2)).copy()
+    sdd[FREQ == 150e9] = unstable
+    path = write_sparam4(tmp_path / "sp.txt", FREQ[keep], four_port(sdd, stable)[keep])
+    assert_fails(run_script("sparam_post.py", path), "k_dm_vhi", "needs")
+
+
+def test_sweep_end_case_fails(tmp_path):
+    run_ngspice(tmp_path, "sparam_sweep_end.cir")
+    assert_fails(run_script("sparam_post.py", "sp_wide.txt,sp.txt", folder=tmp_path), "mu_dm_vhi", "last point")
+
+
+def test_sweep_end_case_swept_past_band(tmp_path):
+    run_ngspice(tmp_path, "sparam_sweep_end.cir", [("sp dec 10 10e6 200e9", "sp dec 10 10e6 320e9")])
+    found = figures(run_script("sparam_post.py", "sp_wide.txt,sp.txt", folder=tmp_path))
+    # mu of a matched pad is its loss, which falls with frequency here
+    assert 1 < found["mu_dm_vhi"] < found["mu_dm_hi"] < found["mu_dm"] < found["mu_dm_lo"] < 2
+
+
+# WIDE AND FINE SWEEPS
+
+WIDE = np.logspace(7, np.log10(320e9), 91)
+FINE = np.arange(41) * 0.5e9 + 20e9  # 20 to 40 GHz
+
+
+def test_fine_sweep_replaces_wide_one(tmp_path):
+    # different circuits in the two files show which one each figure reads
+    wide = write_sparam4(tmp_path / "wide.txt", WIDE, amplifier(WIDE, gm=0.05))
+    fine = write_sparam4(tmp_path / "fine.txt", FINE, amplifier(FINE, gm=0.11))
+    found = figures(run_script("sparam_post.py", f"{wide},{fine}"))
+    fine_sdd = rf.mixed_mode(amplifier(FINE, gm=0.11))[0]
+    wide_sdd = rf.mixed_mode(amplifier(WIDE, gm=0.05))[0]
+    assert found["s21_db"] == pytest.approx(rf.to_db(fine_sdd[FINE == 28e9, 1, 0])[0], abs=1e-9)
+    table = rf.read_wrdata(str(wide), ("frequency",))
+    least = rf.band_values(table, rf.edwards_mu(wide_sdd), 100e9, 300e9, "mu").min()
+    assert found["mu_dm_vhi"] == pytest.approx(least, rel=1e-9)
+    # the wide sweep alone has no point at 28 GHz
+    alone = figures(run_script("sparam_post.py", wide))
+    assert alone["s21_db"] != pytest.approx(found["s21_db"], abs=0.5)
+
+
+def test_merged_sweep_order(tmp_path):
+    table_wide = write_sparam4(tmp_path / "wide.txt", WIDE, amplifier(WIDE))
+    table_fine = write_sparam4(tmp_path / "fine.txt", FINE, amplifier(FINE))
+    merged = rf.merge_sweeps([rf.read_wrdata(str(path), ("frequency",)) for path in (table_wide, table_fine)])
+    outside = WIDE[(WIDE < 20e9) | (WIDE > 40e9)]
+    assert np.allclose(merged.x, np.sort(np.concatenate((outside, FINE))), rtol=1e-11)
+    assert np.all(np.diff(merged.x) > 0)
+    assert merged.column("s_2_1")[merged.x == 28e9] == pytest.approx(amplifier(np.array([28e9]))[0, 1, 0], rel=1e-11)
+
+
+def test_fine_sweep_outside_wide_one(tmp_path):
+    wide = write_sparam4(tmp_path / "wide.txt", WIDE, amplifier(WIDE))
+    fine = write_sparam4(tmp_path / "fine.txt", FINE, amplifier(FINE))
+    assert_fails(run_script("sparam_post.py", f"{fine},{wide}"), "wide.txt", "runs outside")
+
+
+def test_fine_sweep_missing_column(tmp_path):
+    wide = write_sparam4(tmp_path / "wide.txt", WIDE, amplifier(WIDE))
+    s = amplifier(FINE)
+    columns = [(f"S_{r + 1}_{c + 1}", s[:, r, c]) for r in range(4) for c in range(4) if (r, c) != (0, 3)]
+    fine = write_wrdata(tmp_path / "fine.txt", "frequency", FINE, columns)
+    assert_fails(run_script("sparam_post.py", f"{wide},{fine}"), "fine.txt", "columns differ")
+
+
+def test_fine_sweep_missing_file(tmp_path):
+    write_sparam4(tmp_path / "wide.txt", WIDE, amplifier(WIDE))
+    assert_fails(run_script("sparam_post.py", "wide.txt,gone.txt", folder=tmp_path), "gone.txt", "missing")
+
+
 # NGSPICE PAD
 
 def test_ngspice_pad(tmp_path):
     run_ngspice(tmp_path, "sparam_pad.cir")
-    found = figures(run_script("sparam_post.py", "sp.txt", folder=tmp_path))
+    found = figures(run_script("sparam_post.py", "sp_wide.txt,sp.txt", folder=tmp_path))
     # matched pad of loss L: K = (L^2 + 1) / 2L and mu = L; series arms alone give K = mu = 1
     assert found["s21_db"] == pytest.approx(-10 * np.log10(2), abs=1e-6)
     assert found["s12_db"] == pytest.approx(-10 * np.log10(2), abs=1e-6)
@@ -298,26 +414,35 @@ def test_ngspice_pad(tmp_path):
     assert found["mu_dm"] == pytest.approx(2.0, abs=1e-6)
     assert found["k_cm"] == pytest.approx(1.0, abs=1e-6)
     assert found["mu_cm"] == pytest.approx(1.0, abs=1e-6)
+    for name in ("k_dm", "mu_dm"):
+        for band in ("_lo", "_hi", "_vhi"):
+            assert found[name + band] == pytest.approx(found[name], abs=1e-6)
+    # the linear sweep alone stops at 1 and 100 GHz
+    assert_fails(run_script("sparam_post.py", "sp.txt", folder=tmp_path), "sp.txt")
 
 
 def test_ngspice_pad_ports_in_both_orders(tmp_path):
     run_ngspice(tmp_path, "sparam_pad.cir")
-    reference = figures(run_script("sparam_post.py", "sp.txt", folder=tmp_path))
+    reference = figures(run_script("sparam_post.py", "sp_wide.txt,sp.txt", folder=tmp_path))
     swap = [("portnum=1", "portnum=x"), ("portnum=3", "portnum=1"), ("portnum=x", "portnum=3"),
             ("portnum=2", "portnum=y"), ("portnum=4", "portnum=2"), ("portnum=y", "portnum=4")]
     run_ngspice(tmp_path, "sparam_pad.cir", swap)
-    again = figures(run_script("sparam_post.py", "sp.txt", "--ports", "outp,outn,inp,inn", folder=tmp_path))
+    again = figures(run_script("sparam_post.py", "sp_wide.txt,sp.txt", "--ports", "outp,outn,inp,inn", folder=tmp_path))
     for name in reference:
         assert again[name] == pytest.approx(reference[name], abs=1e-6), name
 
 
 # FAILURES
 
-@pytest.mark.parametrize("low, high, word", [(1e9, 60e9, "k_dm_hi"), (2e9, 100e9, "k_dm"), (28.5e9, 100e9, "s21_db")])
-def test_band_not_covered(tmp_path, low, high, word):
+@pytest.mark.parametrize("low, high, words", [(0.5e9, 300e9, ("k_dm_lo", "needs")), (10e6, 55e9, ("s21_peak_ghz", "needs")),
+                                              (28.5e9, 300e9, ("s21_db", "needs")),
+                                              (1e9, 60e9, ("mu_dm_hi", "last point", "mu_dm_lo", "first point"))])
+def test_band_not_covered(tmp_path, low, high, words):
+    # K and mu of amplifier() fall with frequency, so a sweep that stops inside a band of theirs
+    # has its least on that end; a band with no point inside is not covered
     keep = (FREQ >= low) & (FREQ <= high)
     path = write_sparam4(tmp_path / "sp.txt", FREQ[keep], amplifier()[keep])
-    assert_fails(run_script("sparam_post.py", path), word, "needs")
+    assert_fails(run_script("sparam_post.py", path), *words)
 
 
 def test_one_bad_file_fails_all(tmp_path):

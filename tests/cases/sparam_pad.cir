@@ -22,6 +22,8 @@ r3n midn outn {rseries/2}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+sp dec 10 10e6 320e9
+wrdata sp_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp lin 100 1e9 100e9
 wrdata sp.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
