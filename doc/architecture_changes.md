@@ -14,7 +14,7 @@ The ports of every block are those of the architecture's table. The contents dif
 - The stages are built of the kit's fixed Nx 1 npn13G2 cell, sixteen a side in stage 1 and eight a side in stage 2, since the Nx 4 PCell fails LVS. At tt the schematic figures moved by at most 0.3 dB (S21 19.48 to 19.24 dB, NF 2.64 to 2.62 dB).
 - lna_stage1, lna_stage2 and lna_replica lost their wire loads. lna_core is simulated in every bench from its Magic extraction.
 - lna carries twelve named wiring inductances between the core ports and the blocks outside it, estimated from the drawn wires. Le1 and Le2 are the coil plus the wire.
-- Each Le1 coil has a 200 ohm rppd across it, which damps the emitter node above 60 GHz (see the design failure notes).
+- Each Le1 coil is 42 pH, with 100 ohm of rsil across it and a series R-C (12 ohm of rsil, 120 fF of cap_cmim) from its end to ground. The drawn emitter wiring resonates Le1 and its wire near 120 GHz, and above that the stage-1 input resistance turns negative; the R-C keeps the emitter resistive there, and the 100 ohm damps the tank that its capacitor forms with Le1 near 90 GHz. The first cut had a 200 ohm rppd across a 45 pH coil (see the design failure notes).
 - The output series capacitor is 110 fF, not about 75 fF, so that the stage-2 collector sees about 100 ohm and vce stays under 1.5 V at ff_cold.
 - C2 of the tap stays at 6 fF. The stage-2 input and its drawn wiring form nearly all of the shunt arm.
 - CF is set from the neutralization sweep on the extracted core, 23 % under the value of least S12 (26.7 fF in stage 1, 13.8 fF in stage 2), so 20.5 and 10.6 fF. At least S12 the passives-against-transistors crossing with cap wcs missed S11 (see the design failure notes).
