@@ -23,10 +23,9 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Every configuration at once; the logs print in turn when all have ended.
 signoff: gds model
-	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	tclsh scripts/signoff_all.tcl build/signoff_logs $(CONFIGS)
 
 # LAYOUT
 # The core is drawn by one script with the kit's PCells, run by KLayout's Python.
