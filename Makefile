@@ -18,7 +18,9 @@ tt: setup gds model
 	@$(MAKE) --no-print-directory corners CORNERS=tt
 
 # TESTS
-test: setup pytest signoff
+# pytest runs beside the sign-off runs, which take the cores it leaves.
+test: setup
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

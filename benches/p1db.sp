@@ -26,7 +26,7 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * DRIVE LEVELS
-* Levels sit on a grid from -40 dBm available, 2 dB apart, level k at -40 + 2k dBm, each
+* Levels sit on a grid from -40 to -4 dBm available, 2 dB apart, level k at -40 + 2k dBm, each
 * from idle. Under drive the stage-2 base and current move for 2 to 4 ns (make p1db-settle),
 * so from -28 dBm up each record is 4 ns. Below that the bias does not move and 1.2 ns does.
 * The search runs the lowest level, then levels 4 dB apart from -18 dBm, up or down, until
@@ -36,9 +36,10 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 * finds the same 2 dB bracket as on the full grid, and every level below it that the search
 * leaves out has less drive and lower vce. Then the search goes on up, 4 dB and then 2 dB
 * apart, to the first level with a vce over 1.5 V, or to the top of the grid, for the
-* absolute maximum input. fullgrid = 1 runs every level of the grid (make p1db-settle).
+* absolute maximum input. The slow corners stay under 1.5 V up to 0 dBm, so the top is
+* -4 dBm, a lower bound there that keeps their run short. fullgrid = 1 runs every level of the grid (make p1db-settle).
 set fullgrid = 0
-let kmax = 20
+let kmax = 18
 let kstart = 11
 let drops = vector(kmax + 1)*0 - 1
 let vces = vector(kmax + 1)*0 - 1

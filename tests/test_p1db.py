@@ -317,12 +317,12 @@ def run_bench_search(folder, fullgrid, params=""):
 def test_search_matches_the_grid(tmp_path, params, bound):
     search, searched = run_bench_search(tmp_path / "search", False, params)
     grid, gridded = run_bench_search(tmp_path / "grid", True, params)
-    assert gridded == 21 and searched < 12
+    assert gridded == 19 and searched < 12
     for name in ("ip1db_dbm", "gain_ss_db", "vce_max_v", "vcb_min1_v", "vcb_min2_v", "pin_vce_limit_dbm"):
         assert search[name] == pytest.approx(grid[name], abs=1e-9), name
     assert search["pin_vce_limit_bound"] == bound
     if bound:
-        assert search["pin_vce_limit_dbm"] == pytest.approx(0.0, abs=0.01)
+        assert search["pin_vce_limit_dbm"] == pytest.approx(-4.0, abs=0.01)
 
 
 # ABSOLUTE MAXIMUM INPUT

@@ -197,18 +197,19 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 
 | bench | deck | figures |
 |---|---|---|
-| `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes, 1 to 100 GHz, both coil forms |
+| `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes from 10 MHz to 300 GHz, both coil forms |
 | `noise` | `benches/noise.sp`, `scripts/noise_post.py` | NF at 28 GHz with the source held at 290 K |
 | `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from single-tone transients on a 2 dB grid, found by a level search in the deck, highest Vce and each stage's least collector-base voltage up to it, and the absolute maximum input (the drive at which any Vce reaches 1.5 V) |
 | `function` | `benches/function.sp`, `scripts/function_post.py` | gain of a 28 GHz tone 1 us after enable, idle power |
+| `blocker` | `benches/blocker.sp`, `scripts/blocker_post.py` | gain of a -40 dBm probe at 27 GHz before, during and after a 20 ns burst of -10 dBm at 28 GHz, its recovery time to within 0.5 dB, and the highest vce from the burst on |
 | `neutralization` | `benches/neutralization.sp`, `scripts/neutral_post.py` | CF margins of both pairs against negative input conductance |
-| `kick` | `benches/kick.sp`, `scripts/kick_post.py` | decay of the ring after a current kick in both modes |
+| `kick` | `benches/kick.sp`, `scripts/kick_post.py` | decay of the ring after a current kick in both modes, and after a kick at the stage-1 bases with the input resonated near 120 GHz |
 | `bias` | `benches/bias.sp` | lna_bias settling from enable and the supply current with en low, with stand-in stages |
 | `coil` | `benches/coil.sp` | differential and single-ended Q of both coil forms at 28 GHz |
 | `trim` | `benches/trim.sp` | both stage currents and the supply current at every trim code, settling after enable at codes 0, 4 and 7, with stand-in stages |
 | `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and beside them the transistors' S21, NF, IP1dB and low-drive two-tone IIP3 |
 
-Besides the locked rows, the configuration carries our own rows: K and mu in both modes from 60 to 100 GHz, the kick decay, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target and for S21 of 15 dB (1 dB over the limit), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
+Besides the locked rows, the configuration carries our own rows: K and mu in both modes below 1 GHz, from 60 to 100 GHz and from 100 to 300 GHz, at every corner and in the 20 seeds, the kick decay, the blocker recovery time, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target, for S21 of 15 dB (1 dB over the limit) and for an absolute maximum input of at least -10 dBm, and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. The trim code is a pin state, so rows carry `at = {code = [0, 7]}` beside the code-4 run: K and mu over every band and the kick decay (binding), vce_max up to P1dB (binding), and S21, S11, NF, IP1dB and the absolute maximum input (stretch). `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
 
 `signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 

@@ -2,7 +2,7 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs, neutralized by a cap_cmim CF from each collector to the opposite base in place of a cascode. The input and output are matched to 100 ohm differential and DC-blocked inside. A PMOS mirror from a 10 uA reference biases both stages through diode-connected replicas, with an enable pin and a 3-bit static trim.
 
-At the typical corner it has 19.4 dB of differential gain and 2.7 dB of noise figure at 28 GHz, an input P1dB of -16.7 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 1 to 100 GHz at every corner of the lock.
+At the typical corner it has 19.4 dB of differential gain and 2.7 dB of noise figure at 28 GHz, an input P1dB of -16.7 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with the lumped coil model.
 
 Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
@@ -42,7 +42,7 @@ The drawn core is shown below (`make layout-png`, from the GDS of `make gds`).
 | gnd | supply | ground |
 | iref | input | 10 uA reference current, drawn out of the pin |
 | en | input | high enables, low turns the mirror and both stages off |
-| trim2, trim1, trim0 | input | static bias trim of both stages, binary, code 4 nominal |
+| trim2, trim1, trim0 | input | static bias trim of both stages, binary, code 4 nominal; a step is 1/32 of nominal below code 4 and 1/16 from code 4 up |
 
 ## Operating conditions
 
@@ -178,9 +178,17 @@ Supply current at each trim code, and each stage current against its nominal (12
 
 Both stage currents after enable rises at code 4, circles where each stays within 1 % of final, bias block schematic with dc stand-in stages, `signoff run signoff/lna.toml`.
 
+## Stability above 100 GHz
+
+The sparam bench sweeps from 10 MHz to 303 GHz, 100 points a decade, with the 1 to 100 GHz grid of 0.5 GHz merged in, and the rows hold K and mu above 1 in both modes below 1 GHz, from 1 to 60, 60 to 100 and 100 to 300 GHz. The post script refuses a band whose least value sits on a sweep end inside it.
+
+Above 100 GHz these rows hold for our lumped coil model, not for a drawn coil. Each coil is two coupled inductors with a series resistor, and in the two-resistor form a shunt resistor, sized for a Q of 15 at 28 GHz. It has no winding or substrate capacitance, so it has no self-resonance, and it has no skin or proximity effect. The series-only form's Q rises in proportion to frequency, and the two-resistor form's loss stays as its 28 GHz sizing sets it. From 100 to 300 GHz the rows show that the amplifier does not oscillate against coils that stay inductive. A drawn coil that resonates below 300 GHz must be checked again with its own model.
+
+The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). The kick bench now also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
+
 ## Enable and trim
 
-The three trim pins form a binary code. Code 4 is nominal, and each step moves both stage currents by 1/16 of nominal, so code 0 gives 75 % and code 7 gives 118.75 %. The trim legs switch at the mirror gates, so the pins carry no current and should be held static while enabled.
+The three trim pins form a binary code. Code 4 is nominal. Below it each step moves both stage currents by 1/32 of nominal, and from it up by 1/16, so code 0 gives 87.5 % and code 7 gives 118.75 %. The down steps are halved because a slow part at 85 C has only 2 dB of S21 over the limit at code 4, and the full step of an earlier revision took S21 at ss_hot with code 0 to 13.75 dB (design review, M1). The trim legs switch at the mirror gates, so the pins carry no current and should be held static while enabled.
 
 The figures below come from the `trim` bench (`benches/trim.sp`) and the `bias` bench of `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.4 % above the whole amplifier, which draws 7.33 mA (8.79 mW, `function` bench, extracted lna_core).
 
@@ -410,7 +418,7 @@ S21 and insertion phase of every state at tt, two-resistor coil form, from the `
 
 We did not simulate the following, and the figures above hold none of it.
 
-- Electromagnetic behaviour of the coils. They are lumped models with a Q of exactly 15 at 28 GHz, with no self-resonance, no substrate loss of their own and no coupling between coils.
+- Electromagnetic behaviour of the coils. They are lumped models with a Q of exactly 15 at 28 GHz, with no self-resonance, no substrate loss of their own and no coupling between coils. The stability rows from 100 to 300 GHz hold for that model (section Stability above 100 GHz).
 - Electromagnetic behaviour of the wiring. Magic's extraction of the core gives capacitance only. The inductance of each RF wire from the array to a core port is an estimate from its length and width (Grover's formula), without the coupling between the two sides, and the wires outside the core are estimated loads.
 - Resistance of the drawn wiring, and substrate coupling between the stages and the coils.
 - Layout of everything outside the core. The matches, tank, coils and bias block are not drawn.
@@ -419,8 +427,8 @@ We did not simulate the following, and the figures above hold none of it.
 - Long-term ageing of the HBT and MOS devices, and electromigration.
 - Thermal coupling between devices.
 - Mismatch other than in the `sparam` bench, which runs 20 fixed seeds at tt. Every other bench runs the nominal sample.
-- Trim codes other than 4 on the RF benches in CI. Codes 0 and 7 ran once outside CI for p1db, function and bias (note Runs outside CI), and never for sparam, noise, neutralization or kick.
-- Two-tone intermodulation on the transistors other than the model bench's low-drive run (tones at 27 and 28 GHz, -42 and -36 dBm a tone). The IIP3 figures are extrapolations from that drive, and the model's is an estimate. Harmonic levels were not simulated. IP1dB is from single-tone transients up to -10 dBm available.
+- Trim codes 1, 2, 3, 5 and 6 on the RF benches. CI runs sparam, noise, p1db and kick at codes 0, 4 and 7, and the trim bench at every code. neutralization, function, blocker and the model run at code 4 only.
+- Two-tone intermodulation on the transistors other than the model bench's low-drive run (tones at 27 and 28 GHz, -42 and -36 dBm a tone). The IIP3 figures are extrapolations from that drive, and the model's is an estimate. Harmonic levels were not simulated. IP1dB and the absolute maximum input are from single-tone transients on a 2 dB grid up to 0 dBm available, and the blocker bench holds one burst of -10 dBm.
 - Noise at large signal. NF comes from `.noise` at the operating point.
 - Toggling en or the trim pins while RF is present, and supply ramps other than the 50 ns of the bias benches.
 - Source and load impedances other than 100 ohm differential, apart from what K and mu say about unconditional stability in small signal.

@@ -155,3 +155,27 @@ We made three attempts, each first run with `step_sparam` at tt:
 - What failed: the p1db bench read each drive level from a 1.2 ns record, and its vce_max came out 44 to 77 mV under the settled figure at tt, ff_cold and ss_cold on the extracted core (`make p1db-settle`). Its IP1dB read 0.5 to 2.8 dB low.
 - Cause: under drive the stage currents roughly double, and the stage-2 base feed and the replica hold capacitors take 2 to 4 ns to follow. The unsettled gain puts IP1dB a level too low, and vce_max is read only up to IP1dB, so the swing of the next level was left out.
 - Fix: from -28 dBm up each level is a 4 ns record, within 0.013 dB of 8 ns at the four corners run. Each level still starts from idle, so the turn-on swing stays in vce_max.
+
+## S21 under 14 dB at ss_hot with trim code 0
+
+- What failed: with the trim pins tied for code 0, S21 at 28 GHz read 13.75 dB at ss_hot on the extracted core (11.9 dB at 29.5 GHz), under the specification's 14 dB. The trim was only run at code 4 in CI.
+- Cause: code 0 took both stage currents to 12/16 of nominal, which cost 2.2 dB of S21, against 1.96 dB of margin at ss_hot with code 4.
+- Fix: the trim steps below code 4 are halved, so code 0 keeps 28/32 of nominal and codes 4 to 7 are unchanged. `lna_bias` adds two legs, each switched by a NAND of two trim bits. S21 at ss_hot with code 0 reads 14.99 dB (`signoff sim`, before the emitter damping below) and vce_max at ff_hot with code 0 1.478 V. Two other attempts were not kept: Rc at 400 ohm a side (14.06 dB, and vce_max 1.450 V at ff_cold with code 0), and a uniform step of 1/32 (14.99 dB, but code 7 only 109 % of nominal, half the up-trim a slow part needs).
+
+## Negative stage-1 input from 112 to 158 GHz
+
+- What failed: with the S-parameter sweep taken to 300 GHz, abs(Sdd11) passed 1 from 112 to 158 GHz at tt with the series-only coil (mu_dm -1.035, K_dm -11), and mu_dm read -1.054 at ff_cold with code 7. The rows stopped at 100 GHz, so CI did not see it.
+- Cause: the drawn emitter wiring (about 30 fF a side in differential mode) resonates with Le1 and its wire near 120 GHz. Above that the emitter looks capacitive, which turns the stage-1 input resistance negative, the mechanism of L1 one octave up.
+- Fix: a series 12 ohm rsil and 120 fF cap_cmim from each Le1 end to ground keeps the emitter resistive there. Its capacitor forms a tank with Le1 near 90 GHz, so the 200 ohm across Le1 became 100 ohm of rsil, and Le1 went from 45 to 42 pH to keep the match. A first cut with 10 ohm and 100 fF held with ideal elements but gave mu_dm_hi -1.13 at ff_cold with the kit's devices, whose bcs resistance left that tank underdamped. Damping at the stage-1 base with 1 to 2 ohm also worked but cost 0.4 to 0.8 dB of S21. The fix costs 0.18 dB of S21 and 0.10 dB of NF at tt, and s11_wide at ff_cold moves from -10.8 to -9.8 dB.
+
+## Kick bench blind to a slow ring near 120 GHz
+
+- What failed: the kick bench read the old emitter network as decaying, although the input was negative near 120 GHz.
+- Cause: its kicks went into the stage-1 collectors and stage-2 bases, and gear integration at 0.5 ps damps a 120 GHz ring by about 10 % a period, which hid a growth of a few percent a period.
+- Fix: two more runs kick the stage-1 bases with each input ended in 13 pH, which resonates it near 120 GHz, with trapezoidal integration at 0.25 ps. On the old network they grow by 14.1 dB at tt and 40.3 dB at ff_cold, and with the fix they fall by more than 100 dB.
+
+## Stage 1 past 1.5 V of vce under a -10 dBm blocker
+
+- What failed: a 20 ns burst of -10 dBm at 28 GHz drives the stage-1 vce to 1.55 V at ff_cold and 1.54 V at ff_hot (blocker bench, code 4). The p1db bench, taken on past P1dB, puts the drive at which any vce reaches 1.5 V at -11.4 dBm at ff_hot and -12.1 dBm at ff_cold.
+- Cause: stage 1 idles near 1.11 V of collector at the fast corners, and 1 to 3 dB past P1dB its swing takes the peak over 1.5 V. The locked vce row is read only up to P1dB.
+- Fix: none yet. The absolute maximum input is given in the datasheet for each corner and code, and the stretch row of -10 dBm stays listed as missed in `signoff/pending`. Lower stage-1 collectors would cost collector-base reverse bias at ss_cold (the gain-step variant's Rfeed1 of 77 ohm left 0.04 V).
