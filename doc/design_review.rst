@@ -189,3 +189,37 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
      - From -28 dBm up each level is a 4 ns record, each still from idle so that the turn-on swing counts. The model bench's transistor deck and the gain-step P1dB bench read the same records.
      - ``p1db`` rows ip1db and vce_max; ``make p1db-settle``
      - vce_max 1.416 V (ff_hot), ip1db -17.84 dBm (ss_cold), the same in the sign-off run; settle: 4 ns within 0.013 dB and 0 mV of 8 ns at tt, ff_hot, ff_cold and ss_cold; ff_cold code 0 with the new bench 1.449 V
+
+Review of the signed-off amplifier
+----------------------------------
+
+The findings M1 to M3 come from the review of the signed-off amplifier. Figures come from ``.ci/run`` on a clean clone on revision 5f39a1f (extracted core, worst over the five corners unless one is named), which ended SIGNOFF FAIL only on the planted fault tap_c2_size (listed in ``signoff/pending``) and took 30.1 minutes. Revision 7a0319d tops the p1db grid at -4 dBm and runs pytest beside the sign-off runs to bring CI under 30 minutes; its CI run had not ended when these notes were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 16 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure
+   * - M1
+     - Only trim code 4 ran in CI. At ss_hot with code 0 S21 read 13.75 dB, and vce_max at ff_hot with code 0 1.474 V.
+     - misses S21 at a pin state
+     - Trim steps of 1/32 below code 4 (code 0 at 87.5 %), two more legs in ``lna_bias``; rows at ``code = [0, 7]`` for K, mu, kick_decay and vce_max (binding) and S21, S11, NF, IP1dB and the absolute maximum input (stretch), and the same binding rows on ``lna_step``.
+     - rows ``*_trim_ends``, trim_error with the new law
+     - S21 14.83 dB at ss_hot code 0; vce_max 1.479 V at ff_hot code 0; IP1dB -19.20 dBm at ss_cold code 7
+   * - M2
+     - With the sweep taken to 300 GHz the differential input turned negative from 112 to 158 GHz (mu_dm -1.035 at tt, series-only coil).
+     - oscillation out of band
+     - A series 12 ohm and 120 fF from each Le1 end to ground, 100 ohm across Le1, Le1 42 pH; the sweep runs from 10 MHz to 303 GHz and the post script refuses a least on a sweep end inside its band; the kick bench kicks the stage-1 bases with the input resonated near 120 GHz.
+     - rows ``*_low``, ``*_top`` and their ``_mismatch`` and ``_trim_ends`` rows; kick_decay; ``tests/cases/sparam_sweep_end.cir``
+     - mu_dm_top 1.007 (ff_cold code 7), mu_cm_top 1.046; kick_decay -26.4 dB (ss_hot code 7)
+   * - M3
+     - Stage 2 clips in saturation at P1dB (collector-base 0.56 to 0.78 V forward at the trough), not by current as the documents said.
+     - recovery and overload unknown
+     - A ``blocker`` bench (-40 dBm probe at 27 GHz, 20 ns burst of -10 dBm at 28 GHz); the p1db bench goes on to the drive at which any vce reaches 1.5 V. Stage 1 passes 1.5 V first at the fast corners; no design fix yet (``signoff/pending``).
+     - rows blocker_recovery, abs_max_input and abs_max_input_trim_ends
+     - recovery 1.22 ns at most (ff_cold); absolute maximum input -12.39 dBm at ff_cold code 0, -11.47 dBm at ff_hot, -9.06 dBm at tt, over -4 dBm at ss
