@@ -273,14 +273,19 @@ def test_match_band_edges_inclusive(tmp_path, spike, s11, s11_wide):
     assert found["s11_wide_db"] == pytest.approx(s11_wide, abs=1e-6)
 
 
-@pytest.mark.parametrize("spike, low, high", [(1e9, 0.607, 1.195), (60e9, 0.607, 0.607),
-                                              (60.5e9, 1.195, 0.607), (0.5e9, 1.195, 1.195)])
-def test_stability_band_edges_inclusive(tmp_path, spike, low, high):
+def spiked_figures(tmp_path, spike):
+    # a stable amplifier, potentially unstable in differential mode at one frequency
     stable, _ = textbook("stable")
     unstable, _ = textbook("potentially_unstable")
     sdd = np.broadcast_to(stable, (len(FREQ), 2, 2)).copy()
     sdd[FREQ == spike] = unstable
-    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, four_port(sdd, stable))))
+    return figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, four_port(sdd, stable))))
+
+
+@pytest.mark.parametrize("spike, low, high", [(1e9, 0.607, 1.195), (60e9, 0.607, 0.607),
+                                              (60.5e9, 1.195, 0.607), (0.5e9, 1.195, 1.195)])
+def test_stability_band_edges_inclusive(tmp_path, spike, low, high):
+    found = spiked_figures(tmp_path, spike)
     assert found["k_dm"] == pytest.approx(low, abs=1e-3)
     assert found["k_dm_hi"] == pytest.approx(high, abs=1e-3)
     assert found["k_cm"] == pytest.approx(1.195, abs=1e-3)
@@ -290,11 +295,7 @@ def test_stability_band_edges_inclusive(tmp_path, spike, low, high):
                                                 (100e9, 1.195, 0.607), (300e9, 1.195, 0.607), (298e9, 1.195, 0.607)])
 def test_outer_bands_edges_inclusive(tmp_path, spike, lowest, top):
     # The sweep starts at the low band's own edge and ends at the top band's, so a least there stands.
-    stable, _ = textbook("stable")
-    unstable, _ = textbook("potentially_unstable")
-    sdd = np.broadcast_to(stable, (len(FREQ), 2, 2)).copy()
-    sdd[FREQ == spike] = unstable
-    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, four_port(sdd, stable))))
+    found = spiked_figures(tmp_path, spike)
     assert found["k_dm_lo"] == pytest.approx(lowest, abs=1e-3)
     assert found["k_dm_vhi"] == pytest.approx(top, abs=1e-3)
     assert found["mu_cm_lo"] == pytest.approx(found["mu_cm_vhi"], rel=1e-9)
