@@ -41,12 +41,14 @@ save sp sn outp outn env xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n x
 * BURST
 * The probe settles for 2 ns and is read from 2 to 6 ns. The burst rises from 6 to 7 ns, holds,
 * and falls from 26 to 27 ns, so it lasts 20 ns between its half-amplitude points. The record
-* runs 80 ns past the burst's end. A 1 ps ceiling keeps 37 points in each probe period.
+* runs 55 ns past the burst's end, so the post script reads a recovery up to the row's 50 ns
+* and a little beyond; a later one reads as never recovered and fails the row. A 1 ps ceiling
+* keeps 37 points in each probe period.
 set fprobe = 27e9
 set fblock = 28e9
 set ton = 6e-9
 set toff = 27e-9
-set tstop = 107e-9
+set tstop = 82e-9
 alterparam fprobe = $fprobe
 alterparam fblock = $fblock
 alterparam ton = $ton

@@ -33,15 +33,18 @@ foreach a @DRIVES@
   alterparam amp = $a
   reset
   let emf = $a
+  let trec = 4e-9
   if emf < 0.0355
-    tran 0.5p 1.2n 0 0.5p
-  else
-    tran 0.5p 4n 0 0.5p
+    let trec = 1.2e-9
   end
+  set trec = "$&trec"
+  tran 0.5p $trec 0 0.5p
   let vs = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
+  * the intended stop travels with the record
+  let tstop = 0*time + $trec
   set level = $&k
-  wrdata fit_p1db_{$level}.txt vs vout
+  wrdata fit_p1db_{$level}.txt vs vout tstop
   let k = k + 1
 end
 .endc

@@ -56,8 +56,9 @@ foreach a @SWEEP@
   tran 0.5p 1.2n 0 0.5p
   let vp = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
+  let tstop = 0*time + 1.2e-9
   set level = $&k
-  wrdata model_p1db_{$level}.txt vp vout
+  wrdata model_p1db_{$level}.txt vp vout tstop
   let k = k + 1
 end
 .endc

@@ -38,6 +38,10 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 * apart, to the first level with a vce over 1.5 V, or to the top of the grid, for the
 * absolute maximum input. The slow corners stay under 1.5 V up to 0 dBm, so the top is
 * -4 dBm, a lower bound there that keeps their run short. fullgrid = 1 runs every level of the grid (make p1db-settle).
+* Levels of the vce search are 2 ns records marked vceonly, and the post script reads no gain
+* from them. Their highest vce comes in the first 1.2 ns, before the bias moves, and 2 ns read
+* it within 0.2 mV of 4 ns at tt at all three codes (design failure notes, CI time).
+* Each record carries its intended stop, tstop, and the post script refuses a shorter one.
 set fullgrid = 0
 let kmax = 18
 let kstart = 11
@@ -56,11 +60,16 @@ while phase < 3
   let a = sqrt(800*pav)
   alterparam amp = $&a
   reset
+  let trec = 4e-9
   if k < 6
-    tran 0.5p 1.2n 0 0.5p
-  else
-    tran 0.5p 4n 0 0.5p
+    let trec = 1.2e-9
   end
+  let vcerec = 0
+  if phase = 2
+    let trec = 2e-9
+    let vcerec = 1
+  end
+  tran 0.5p $&trec 0 0.5p
   let vs = v(sp) - v(sn)
   let vout = v(outp) - v(outn)
   let vce1p = v(xdut.c1p) - v(xdut.e1p)
@@ -74,7 +83,9 @@ while phase < 3
   let vcb2p = v(xdut.c2p) - v(xdut.b2p)
   let vcb2n = v(xdut.c2n) - v(xdut.b2n)
   set level = $&k
-  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n
+  let tstop = 0*time + trec
+  let vceonly = 0*time + vcerec
+  wrdata p1db_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n tstop vceonly
 
   * GAIN AND VCE AT THIS LEVEL
   let n = length(time)

@@ -62,11 +62,11 @@ while k <= 4
     alterparam amp = $&a
     reset
     option reltol=1e-3
+    let trec = 4e-9
     if j = 0
-      tran 1p 1.2n 0 1p
-    else
-      tran 1p 4n 0 1p
+      let trec = 1.2e-9
     end
+    tran 1p $&trec 0 1p
     let vs = v(sp) - v(sn)
     let vout = v(outp) - v(outn)
     let vce1p = v(xdut.c1p) - v(xdut.e1p)
@@ -80,7 +80,9 @@ while k <= 4
     let vcb2p = v(xdut.c2p) - v(xdut.b2p)
     let vcb2n = v(xdut.c2n) - v(xdut.b2n)
     set level = $&j
-    wrdata p1db_s{$state}_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n
+    * the intended stop travels with the record
+    let tstop = 0*time + trec
+    wrdata p1db_s{$state}_{$level}.txt vs vout vce1p vce1n vce2p vce2n vcer1 vcer2 vcb1p vcb1n vcb2p vcb2n tstop
 
     * GAIN AT THIS LEVEL
     let n = length(time)

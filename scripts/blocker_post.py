@@ -6,7 +6,6 @@ import numpy as np
 import rfmeas as rf
 
 HZ_GRID = 1.0  # tones are rounded to this grid to find their common period
-SAME_TIME = 1e-6  # relative, for the record's end against its intended stop
 
 
 def common_period(fprobe, fblock):
@@ -58,15 +57,14 @@ def recovery(table, args):
         raise rf.MeasureError(f"{table.path}: settle {args.settle:g}, ton {on:g}, toff {off:g} and tstop {stop:g} s "
                               "are not in order")
     t = table.x
-    if t[-1] < stop * (1 - SAME_TIME):
-        raise rf.MeasureError(f"{table.path}: record stops at {t[-1] * 1e9:.3f} ns, intended {stop * 1e9:.3f} ns")
+    rf.record_stop(table)
     length = common_period(fprobe, fblock)
     if on - args.settle < length or stop - off < length:
         raise rf.MeasureError(f"{table.path}: a {length * 1e9:g} ns window does not fit before or after the burst")
 
     # BURST ENVELOPE
     envelope = table.real("envelope")
-    outside = (t < on * (1 - SAME_TIME)) | (t > off * (1 + SAME_TIME))
+    outside = (t < on * (1 - rf.SAME_TIME)) | (t > off * (1 + rf.SAME_TIME))
     if np.any(np.abs(envelope[outside]) > 1e-9):
         raise rf.MeasureError(f"{table.path}: blocker envelope is not zero outside {on * 1e9:g} to {off * 1e9:g} ns")
     full = t[envelope >= 1 - 1e-6]

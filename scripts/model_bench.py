@@ -90,6 +90,7 @@ def gain_from_sparams(f, sdd):
 
 def single_tone_gain(path, amplitude):
     table = rf.read_wrdata(path, ("time",))
+    rf.record_stop(table)
     periods = 20
     vout = rf.fundamental(table.x, table.real("vout"), lm.F0, periods, f"{table.path}: vout")
     if "vs" in table.names:

@@ -20,7 +20,10 @@ def mean_over(t, v, f0, periods):
 
 def level(path, args):
     table = rf.read_wrdata(path, ("time",))
-    vce = [name for name in table.names if name.startswith("vce")]
+    rf.record_stop(table)
+    # a level of the vce search is read for its vce alone
+    vce_only = "vceonly" in table.names and table.constant("vceonly") != 0
+    vce = [name for name in table.names if name.startswith("vce") and name != "vceonly"]
     if not vce:
         raise rf.MeasureError(f"{table.path}: no vce column")
     vs = rf.fundamental(table.x, table.real("vs"), args.f0, args.periods, f"{table.path}: vs")
@@ -38,7 +41,7 @@ def level(path, args):
         least = float(table.real(name).min())
         vcb[match.group(1)] = min(least, vcb.get(match.group(1), least))
     dc = {name: mean_over(table.x, table.real(name), args.f0, args.periods) for name in args.dc}
-    return {"path": table.path, "pav": available, "gain": output / available,
+    return {"path": table.path, "pav": available, "gain": output / available, "vce_only": vce_only,
             "vce_max": max(float(table.real(name).max()) for name in vce), "vcb": vcb, "vcb_names": vcb_names, "dc": dc}
 
 
@@ -49,12 +52,18 @@ def compression(paths, args):
             raise rf.MeasureError(f"{lower['path']} and {upper['path']} have the same drive")
 
     # COMPRESSION
+    # Gain comes from the levels read for it, vce from every level up to the 1 dB bracket's top.
     pin_dbm = np.array([10 * math.log10(item["pav"] / 1e-3) for item in levels])
-    gain_db = np.array([10 * math.log10(item["gain"]) for item in levels])
-    ip1db, index = rf.compression_point(pin_dbm, gain_db)
-    if args.bracket_db and pin_dbm[index] - pin_dbm[index - 1] > args.bracket_db + SAME_DRIVE_DB:
-        raise rf.MeasureError(f"{levels[index - 1]['path']} and {levels[index]['path']} bracket the 1 dB point "
-                              f"{pin_dbm[index] - pin_dbm[index - 1]:.2f} dB apart, over {args.bracket_db:g} dB")
+    read = [rank for rank, item in enumerate(levels) if not item["vce_only"]]
+    if len(read) < 2 or read[0] != 0:
+        raise rf.MeasureError(f"{levels[0]['path']}: the lowest drive and one more must be read for gain, "
+                              f"not for vce alone")
+    gain_db = np.array([10 * math.log10(levels[rank]["gain"]) for rank in read])
+    ip1db, index = rf.compression_point(pin_dbm[read], gain_db)
+    lower, index = read[index - 1], read[index]
+    if args.bracket_db and pin_dbm[index] - pin_dbm[lower] > args.bracket_db + SAME_DRIVE_DB:
+        raise rf.MeasureError(f"{levels[lower]['path']} and {levels[index]['path']} bracket the 1 dB point "
+                              f"{pin_dbm[index] - pin_dbm[lower]:.2f} dB apart, over {args.bracket_db:g} dB")
     vce_max = max(item["vce_max"] for item in levels[:index + 1])
 
     # LEAST COLLECTOR-BASE VOLTAGE

@@ -78,9 +78,9 @@ proc copy {corner record template} {
         if {$record eq "grid"} {
             # the bench's own records at every level of its grid
             if {[regsub -all {(?n)^([ \t]*set fullgrid = )0$} $text {\11} text] != 1} { error "no fullgrid line" }
-        } elseif {[regsub -all {(?n)^[ \t]*tran 0\.5p \S+ 0 0\.5p$} $text "tran 0.5p ${record}n 0 0.5p" text] == 0} {
+        } elseif {[regsub -all {(?n)^([ \t]*let trec = )[0-9.e-]+$} $text "\\1${record}e-9" text] == 0} {
             # every record of the sweep, whatever the bench gives each level
-            error "no tran line"
+            error "no record line"
         }
         fileutil::writeFile $folder/run.sp $text
         file copy $template/cells.spice $folder/
@@ -256,8 +256,8 @@ lappend lines "" "Same means ip1db and the absolute maximum input within 0.1 dB 
 # AGREEMENT WITH SIGNOFF
 # A copy at the bench's own record runs signoff's deck, so its figures should agree to the
 # printed digits. A bench with more than one record has no such copy.
-set bench_records [regexp -all -inline -line {^[ \t]*tran 0\.5p (\S+)n 0 0\.5p$} [fileutil::cat benches/p1db.sp]]
-set bench_records [lsort -unique [lmap {line record} $bench_records { set record }]]
+set bench_records [regexp -all -inline -line {^[ \t]*let trec = ([0-9.e-]+)$} [fileutil::cat benches/p1db.sp]]
+set bench_records [lsort -unique -real [lmap {line record} $bench_records { expr {$record * 1e9} }]]
 set disagree 0
 if {[llength $bench_records] == 1 && [lindex $bench_records 0] in $records} {
     set same [lindex $bench_records 0]

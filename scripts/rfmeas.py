@@ -94,6 +94,17 @@ class Table:
         return float(values[0])
 
 
+SAME_TIME = 1e-6  # relative, for a record's end against its intended stop
+
+
+def record_stop(table, name="tstop"):
+    # A transient carries its intended stop as a constant column, and one that ended early is refused.
+    stop = table.constant(name)
+    if stop <= 0 or table.x[-1] < stop * (1 - SAME_TIME):
+        raise MeasureError(f"{table.path}: record stops at {table.x[-1] * 1e9:.3f} ns, intended {stop * 1e9:.3f} ns")
+    return stop
+
+
 def parse_float(text):
     try:
         return float(text)

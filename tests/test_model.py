@@ -89,7 +89,7 @@ def write_compression(folder, model, a3, vsat2, centre_dbm, alpha=lm.ALPHA):
         vs = amplitude * np.cos(2 * math.pi * lm.F0 * t)
         port = amplitude * divider
         vout = gain * lm.describing_gain(a3, vsat2, port, alpha) * port * np.cos(2 * math.pi * lm.F0 * t + 1.0)
-        write_wrdata(folder / f"fit_p1db_{level:+.2f}dbm.txt", "time", t, [("vs", vs), ("vout", vout)])
+        write_wrdata(folder / f"fit_p1db_{level:+.2f}dbm.txt", "time", t, [("vs", vs), ("vout", vout), ("tstop", t[-1] + 0 * t)])
     return levels
 
 

@@ -63,7 +63,8 @@ def write_levels(folder, levels_dbm, transfer, vce_peaks=None, seed=0, rs=100.0)
         high = (peak - 0.8) * wave + 0.8
         low = 0.3 * wave + 0.5
         first, second = (high, low) if rank % 2 else (low, high)
-        columns = [("vs", vs), ("vout", transfer(vs)), ("vce_q1a", first), ("vce_q2b", second), ("vbe_q1a", 2 + wave)]
+        columns = [("vs", vs), ("vout", transfer(vs)), ("vce_q1a", first), ("vce_q2b", second), ("vbe_q1a", 2 + wave),
+                   ("tstop", t[-1] + 0 * t)]
         paths.append(write_wrdata(folder / f"tone_{rng.integers(1e9)}.txt", "time", t, columns))
     return paths
 
@@ -185,7 +186,7 @@ def test_one_level():
 def test_no_vce_column(tmp_path):
     t = time_grid(25, seed=4)
     vs = np.sin(2 * np.pi * F0 * t)
-    paths = [write_wrdata(tmp_path / f"{name}.txt", "time", t, [("vs", vs * scale), ("vout", vs * scale)])
+    paths = [write_wrdata(tmp_path / f"{name}.txt", "time", t, [("vs", vs * scale), ("vout", vs * scale), ("tstop", t[-1] + 0 * t)])
              for name, scale in (("a", 1), ("b", 2))]
     assert_fails(run_script("p1db_post.py", *paths), "no vce column")
 
@@ -207,6 +208,50 @@ def test_missing_level(tmp_path):
     assert_fails(run_script("p1db_post.py", *paths, tmp_path / "absent.txt"), "absent.txt", "missing")
 
 
+# RECORD LENGTH
+
+def test_record_cut_short_fails(tmp_path):
+    # a 4 ns level that stopped at 2 ns
+    run_ngspice(tmp_path, "p1db_cut_record.cir")
+    assert_fails(run_script("p1db_post.py", *sorted(tmp_path.glob("level_*.txt"))),
+                 "level_-16.txt", "record stops at 2.000 ns, intended 4.000 ns")
+    figures(run_script("p1db_post.py", tmp_path / "level_-40.txt", tmp_path / "level_-10.txt"))
+
+
+def test_record_without_stop_fails(tmp_path):
+    paths = write_levels(tmp_path, np.arange(-40, -4.9, 1.0), tanh_amplifier(5.0, 0.15))
+    text = paths[2].read_text().splitlines()
+    # drop the last column, tstop
+    paths[2].write_text("\n".join(line[:line.rstrip().rindex(" ")] for line in text) + "\n")
+    assert_fails(run_script("p1db_post.py", *paths), paths[2].name, "tstop", "missing")
+
+
+def mark_vce_only(path, gain_scale):
+    # a level of the vce search, its output scaled to show that its gain is not read
+    table = rf.read_wrdata(str(path), ("time",))
+    columns = [(name, table.real(name) * (gain_scale if name == "vout" else 1)) for name in table.names[1:]]
+    write_wrdata(path, "time", table.x, columns + [("vceonly", 1 + 0 * table.x)])
+
+
+def test_vce_only_levels(tmp_path):
+    levels = np.arange(-40, -4.9, 2.0)
+    peaks = 1.0 + 0.03 * np.arange(len(levels))
+    paths = write_levels(tmp_path, levels, tanh_amplifier(5.0, 0.15), vce_peaks=peaks)
+    whole = figures(run_script("p1db_post.py", "--vce-limit", "1.4", *paths))
+    # every level past the bracket read for vce alone, with a gain that would move the 1 dB point
+    past = next(rank for rank in range(len(levels)) if levels[rank] > whole["ip1db_dbm"]) + 1
+    for path in paths[past:]:
+        mark_vce_only(path, 0.1)
+    marked = figures(run_script("p1db_post.py", "--vce-limit", "1.4", *paths))
+    for name in ("ip1db_dbm", "gain_ss_db", "vce_max_v", "pin_vce_limit_dbm"):
+        assert marked[name] == pytest.approx(whole[name], abs=1e-9), name
+    # a vce level under the bracket, not one of its two ends, gives its vce but no gain
+    mark_vce_only(paths[past - 3], 0.1)
+    assert figures(run_script("p1db_post.py", *paths))["ip1db_dbm"] == pytest.approx(whole["ip1db_dbm"], abs=1e-9)
+    mark_vce_only(paths[0], 1.0)
+    assert_fails(run_script("p1db_post.py", *paths), "lowest drive", "gain")
+
+
 # COLLECTOR-BASE VOLTAGE
 
 def write_vcb_levels(folder, levels_dbm, transfer, troughs, seed=5):
@@ -219,7 +264,7 @@ def write_vcb_levels(folder, levels_dbm, transfer, troughs, seed=5):
         low1, low2 = troughs[rank]
         columns = [("vs", vs), ("vout", transfer(vs)), ("vce1p", 1.0 + 0 * t),
                    ("vcb1p", 0.6 + (low1 - 0.6) * wave), ("vcb1n", 0.6 + 0 * t),
-                   ("vcb2p", 0.5 + 0 * t), ("vcb2n", 0.5 + (low2 - 0.5) * wave)]
+                   ("vcb2p", 0.5 + 0 * t), ("vcb2n", 0.5 + (low2 - 0.5) * wave), ("tstop", t[-1] + 0 * t)]
         paths.append(write_wrdata(folder / f"vcb_{rank:02d}.txt", "time", t, columns))
     return paths
 

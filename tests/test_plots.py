@@ -119,7 +119,8 @@ def write_p1db_level(path, pav, gain):
     time = np.arange(0, 24 / F_TONE, 1 / (32 * F_TONE))
     vs = amp * np.sin(2 * math.pi * F_TONE * time)
     vout = COMPRESS_V * np.tanh(gain * vs / 2 / COMPRESS_V)
-    write_wrdata(path, "time", time, [("vs", vs), ("vout", vout), ("vce1p", 1.0 + 0 * time)])
+    write_wrdata(path, "time", time, [("vs", vs), ("vout", vout), ("vce1p", 1.0 + 0 * time),
+                                          ("tstop", time[-1] + 0 * time)])
 
 
 def write_run(folder, corners=plots.CORNERS):

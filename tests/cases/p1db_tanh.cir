@@ -27,8 +27,9 @@ while step < 49
   let vs = v(sp,sn)
   let vout = v(outp,outn)
   let vce_out = 1 + 0.1*v(outp)
+  let tstop = 0*time + 900p
   set name = tone_{$&step}.txt
-  wrdata $name vs vout vce_out
+  wrdata $name vs vout vce_out tstop
   let step = step + 1
 end
 .endc

@@ -19,7 +19,7 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 
 | block | file | contents |
 |---|---|---|
-| `lna` | `design/lna.spice` | top level, emitter coils Le1 (45 pH, damped by 200 ohm) and Le2 (34 pH), twelve wiring inductances of the drawn core |
+| `lna` | `design/lna.spice` | top level, emitter coils Le1 (42 pH with 100 ohm across it and 12 ohm and 120 fF from each end to ground) and Le2 (34 pH), twelve wiring inductances of the drawn core |
 | `lna_match_in` | `design/lna_match_in.spice` | series Cs 200 fF a side, shunt coil 264 pH differential, stage-1 bias at its centre tap |
 | `lna_core` | `design/lna_core.spice`, `layout/lna_core.py` | both stages and the replica, the drawn cell |
 | `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |
@@ -27,7 +27,7 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 | `lna_tank` | `design/lna_tank.spice` | Lt 285 pH differential, Rt 370 ohm a side, Rfeed1 50 ohm, C1 164 fF, C2 6 fF |
 | `lna_match_out` | `design/lna_match_out.spice` | Lc 393 pH differential, Rc 320 ohm a side, Rfeed2 55 ohm, series 110 fF, 1 kohm shunt |
 | `lna_replica` | `design/lna_replica.spice` | one Nx 1 diode a stage with its scaled base resistor, 0.6 pF on each bias line |
-| `lna_bias` | `design/lna_bias.spice` | PMOS mirror of 4 um fingers, enable, trim legs switched at their gates |
+| `lna_bias` | `design/lna_bias.spice` | PMOS mirror of 2 um fingers in 32 units a leg, enable, trim legs switched at their gates |
 | `coil`, `coil_se` | `design/coil.spice`, `design/coil_se.spice` | lumped coil, differential Q 15 at 28 GHz, series-only or two-resistor loss |
 
 ## Pins
@@ -39,7 +39,7 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 | vcc, gnd | supply | 1.2 V nominal, 1.14 to 1.26 V |
 | iref | input | 10 uA reference, drawn out of the pin |
 | en | input | 1 enables, 0 turns the mirror and both stages off |
-| trim2..trim0 | input | static bias trim for both stages, code 4 nominal, one step 1/16 of nominal |
+| trim2..trim0 | input | static bias trim for both stages, code 4 nominal, one step 1/32 of nominal below code 4 and 1/16 above |
 
 ## Results
 
