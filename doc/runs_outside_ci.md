@@ -393,3 +393,27 @@ The p1db bench no longer runs all 16 levels from -40 to -10 dBm. Its levels sit 
 - `tests/test_p1db.py` runs the bench's own sources, load and control section on a tanh stand-in, once with the search and once over the grid, and requires the same figures.
 - The step P1dB deck now starts each state after the first at the highest level that read under 0.97 dB in the state before. At ff_hot with code 0 (`signoff sim signoff/lna_step.toml step_p1db --corner ff_hot --samples 0 --at code=0`, revision e31ada9) it printed the same IP1dB and vce_max of every state as the deck before, in 164 s against 229 s.
 - Not run: the search against the grid at ss_hot and at codes 0 and 7.
+
+## Levels of the vce search on 2 ns records
+
+After the 1 dB bracket is found, the p1db bench goes on up for the absolute maximum input. Those levels are read for their vce alone, and their highest vce comes in the first periods, before the bias moves. On the 4 ns records of `signoff sim signoff/lna.toml p1db --corner tt --samples 0` (revision 7bba44b, codes 0, 4 and 7) the highest vce of each of the 21 records came at 0.24 to 1.20 ns, with one at 3.67 ns (code 0, -8 dBm) that stood 0.2 mV over the first 2 ns. Every level of the vce search is now a 2 ns record, written with a constant column vceonly, and `p1db_post.py` reads no gain from it. Each record also carries its intended stop, tstop, and the post script refuses one that ends before it (design review, M5; `tests/cases/p1db_cut_record.cir`).
+
+- Command `make gds model`, then `JOBS=4 make p1db-settle SETTLE=--search` on the tree of revision f41c448, whose p1db deck and post script it ran.
+- The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`.
+- The grid copy runs every level with `set fullgrid = 1`, so every level from -28 dBm up is a 4 ns record there. All 8 runs ran with exit code 0 and every figure present.
+
+| corner | ip1db search (dBm) | ip1db grid (dBm) | vce_max search (V) | vce_max grid (V) | abs max input search (dBm) | abs max input grid (dBm) | levels search / grid |
+|---|---|---|---|---|---|---|---|
+| tt | -16.506 | -16.506 | 1.2859 | 1.2859 | -9.0402 | -9.0402 | 7 / 19 |
+| ff_hot | -14.926 | -14.926 | 1.4153 | 1.4153 | -11.479 | -11.481 | 6 / 19 |
+| ff_cold | -17.651 | -17.651 | 1.3909 | 1.3909 | -12.286 | -12.286 | 6 / 19 |
+| ss_cold | -17.789 | -17.789 | 1.1984 | 1.1984 | -3.9984 | -3.9984 | 7 / 19 |
+
+- IP1dB and vce_max agree to every printed digit, and the absolute maximum input within 0.002 dB, against the 0.1 dB and 5 mV that we allowed.
+- At tt, codes 0, 4 and 7 read the same figures as the 4 ns records of revision 7bba44b but for the absolute maximum input at code 0 (-9.0535 against -9.0553 dBm).
+- Of the seven levels at tt, three are now 2 ns records, so a p1db run simulates 18.8 ns in place of 24.8 ns.
+- Not run: the search against the grid at ss_hot and at codes 0 and 7.
+
+## Blocker record after the burst
+
+The blocker bench's record now ends 55 ns after the burst in place of 80 ns, so the post script can still read a recovery up to the row's 50 ns, and a later one reads as never recovered and fails the row. `signoff sim signoff/lna.toml blocker --corner tt --samples 0` on revision f41c448 read the same recovery (1.1769 ns), gain before (19.129 dB), gain in the burst and vce_max as on revision 7bba44b. The gain at the record's end moved from 19.127 to 19.124 dB. The run took 265 s of CPU time against 379 s.
