@@ -329,7 +329,7 @@ After finding L4 the step P1dB bench reads each level from -21 dBm up on a 4 ns 
 - Mismatch samples at the crossings. Every run is the nominal sample.
 - On the schematic, the least collector-base voltage of each stage up to P1dB (Architecture, section Headroom). The p1db bench did not print it then, so E1 was read there from ip1db alone. The extracted core's crossing section has it.
 - Trim extremes of sparam, noise, neutralization and kick, on either netlist.
-- The crossings and trim extremes with the p1db bench's settled records, except ff_cold with code 0 (Record length of the compression transients).
+- The crossings and trim extremes with the p1db bench's settled records were run later (Crossings on settled records, with the trim ends).
 
 ## Gain-step stage 2 without its input hold
 
@@ -417,3 +417,49 @@ After the 1 dB bracket is found, the p1db bench goes on up for the absolute maxi
 ## Blocker record after the burst
 
 The blocker bench's record now ends 55 ns after the burst in place of 80 ns, so the post script can still read a recovery up to the row's 50 ns, and a later one reads as never recovered and fails the row. `signoff sim signoff/lna.toml blocker --corner tt --samples 0` on revision f41c448 read the same recovery (1.1769 ns), gain before (19.129 dB), gain in the burst and vce_max as on revision 7bba44b. The gain at the record's end moved from 19.127 to 19.124 dB. The run took 265 s of CPU time against 379 s.
+
+## Crossings on settled records, with the trim ends
+
+`make crossings` again, after the settled p1db records (finding L4), the trim law with half steps below code 4, the stage-1 emitter R-C and the level search. Every binding row holds at every crossing and trim extreme.
+
+- Command `make gds`, then `JOBS=6 make crossings` on revision f41c448. It took 16.6 minutes on this machine's 8 cores.
+- The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`. The bias bench holds lna_bias and the replica with dc stand-in stages.
+- All 38 crossing runs and the 7 runs of `signoff sim` at ss_cold ran with exit code 0, every figure present and no error in the logs. At ss_cold all 39 figures agree with `signoff sim` to the printed digits.
+- The crossings run sparam, noise, neutralization and kick at code 4 only. The rows named `_trim_ends` in the script's table are read there from the code-4 runs. Those benches run at codes 0 and 7 in CI, at the lock's corners.
+
+### Results at code 4
+
+| crossing | s21 (dB) | s11 (dB) | s12 (dB) | mu_dm, mu_cm | 100 to 300 GHz: mu_dm, mu_cm | nf (dB) | ip1db (dBm) | vce_max (V) | function (dB) | neutralization over, under (%) | kick (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 18.96 | -16.57 | -50.8 | 1.093, 1.101 | 1.017, 1.070 | 2.61 | -17.79 | 1.198 | 19.01 | 29.3, 87.9 | -28.6 |
+| ff_hot_low | 18.42 | -10.84 | -50.4 | 1.112, 1.120 | 1.011, 1.053 | 3.15 | -15.69 | 1.294 | 18.47 | 23.5, 62.8 | -35.3 |
+| ff_hot_rc_wcs | 20.51 | -9.64 | -67.4 | 1.092, 1.100 | 1.008, 1.047 | 3.06 | -17.12 | 1.358 | 20.55 | 27.6, 73.5 | -24.5 |
+| ss_cold_rc_bcs | 17.10 | -10.74 | -45.1 | 1.113, 1.120 | 1.020, 1.078 | 2.72 | -15.53 | 1.256 | 17.15 | 27.4, 79.2 | -41.9 |
+
+### Trim extremes
+
+| run | code 0 | code 7 |
+|---|---|---|
+| p1db at ff_hot_rc_wcs (highest vce_max): ip1db, vce_max | -15.67 dBm, 1.418 V | -18.93 dBm, 1.293 V |
+| p1db at ss_cold (lowest ip1db): ip1db, vce_max | -16.13 dBm, 1.208 V | -19.20 dBm, 1.138 V |
+| p1db at ff_cold: ip1db, vce_max | -16.64 dBm, 1.394 V | -19.15 dBm, 1.326 V |
+| function at ss_cold_rc_bcs: gain | 16.40 dB | 17.99 dB |
+| bias at ff_hot_low (slowest): settling | 0.311 us | 0.422 us |
+
+- The highest vce is now 1.418 V at ff_hot_rc_wcs with code 0, against 1.449 V at ff_cold with code 0 on the 1.2 ns records of revision 6eca07a, when code 0 ran stages at 75 % of nominal in place of 87.5 %.
+- The least margins of binding rows are s11 at ff_hot_rc_wcs (-9.64 dB against -10.27 dB before the emitter R-C), mu_dm from 100 to 300 GHz at the same crossing (1.008) and the function gain at ss_cold_rc_bcs with code 0 (16.40 dB).
+- Stretch rows missed: s11_wide at ff_hot_rc_wcs (-8.52 dB), the neutralization target at ff_hot_low (23.5 %), and the absolute maximum input at ff_hot_rc_wcs (-11.57 dBm) and ff_cold (-12.39 dBm at code 0). The slow crossings stay under 1.5 V of vce up to the grid's top, -4 dBm.
+- Headroom: the stage-2 collector-base junction sits 3 mV forward at idle at ss_cold with code 4 and 55 mV forward with code 7 (`signoff/pending`). Every other idle junction is reverse-biased, stage 2 by 32 mV at least (ss_cold, code 0) and stage 1 by 89 mV (ss_cold, code 7).
+
+## p1db records at 1 ps steps
+
+To cut CI time we tried the p1db deck with a 1 ps step ceiling in place of 0.5 ps, reltol 1e-4 as before. `signoff sim signoff/lna.toml p1db --corner X --samples 0 --out build/try1p/X` at tt, ff_hot, ff_cold and ss_cold, on the tree of revision 6546573 with that one line changed, ran with exit code 0.
+
+| corner | ip1db at 0.5 ps (dBm) | ip1db at 1 ps (dBm) | vce_max at 0.5 ps (V) | vce_max at 1 ps (V) |
+|---|---|---|---|---|
+| tt | -16.506 | -15.918 | 1.2859 | 1.3383 |
+| ff_hot | -14.926 | -14.779 | 1.4153 | 1.4152 |
+| ff_cold | -17.651 | -17.516 | 1.3909 | 1.3909 |
+| ss_cold | -17.789 | -16.947 | 1.1984 | 1.1978 |
+
+IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at tt the 1 dB point moved past another level, so vce_max rose by 52 mV. Each run took about 20 % less time. We kept 0.5 ps.
