@@ -462,4 +462,4 @@ To cut CI time we tried the p1db deck with a 1 ps step ceiling in place of 0.5 p
 | ff_cold | -17.651 | -17.516 | 1.3909 | 1.3909 |
 | ss_cold | -17.789 | -16.947 | 1.1984 | 1.1978 |
 
-IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at tt the 1 dB point moved past another level, so vce_max rose by 52 mV. Each run took about 20 % less time. We kept 0.5 ps.
+IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at tt the 1 dB point moved past another level, so vce_max rose by 52 mV. The runs were not timed against the 0.5 ps deck under the same load. We kept 0.5 ps.
