@@ -193,7 +193,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
 Review of the signed-off amplifier
 ----------------------------------
 
-The findings M1 to M3 come from the review of the signed-off amplifier. Figures come from ``.ci/run`` on a clean clone on revision 5f39a1f (extracted core, worst over the five corners unless one is named), which ended SIGNOFF FAIL only on the planted fault tap_c2_size (listed in ``signoff/pending``) and took 30.1 minutes. Revision 7a0319d tops the p1db grid at -4 dBm and runs pytest beside the sign-off runs to bring CI under 30 minutes; its CI run had not ended when these notes were written.
+The findings M1 to M3 come from the review of the signed-off amplifier. Figures come from ``.ci/run`` on a clean clone on revision 6546573 (extracted core, worst over the five corners unless one is named), which ended SIGNOFF OPEN for lna, with all 75 rows met and the planted fault tap_c2_size not caught (listed in ``signoff/pending``), and SIGNOFF PASS for lna_core and lna_step.
 
 .. list-table::
    :header-rows: 1
@@ -222,4 +222,4 @@ The findings M1 to M3 come from the review of the signed-off amplifier. Figures 
      - recovery and overload unknown
      - A ``blocker`` bench (-40 dBm probe at 27 GHz, 20 ns burst of -10 dBm at 28 GHz); the p1db bench goes on to the drive at which any vce reaches 1.5 V. Stage 1 passes 1.5 V first at the fast corners; no design fix yet (``signoff/pending``).
      - rows blocker_recovery, abs_max_input and abs_max_input_trim_ends
-     - recovery 1.22 ns at most (ff_cold); absolute maximum input -12.39 dBm at ff_cold code 0, -11.47 dBm at ff_hot, -9.06 dBm at tt, over -4 dBm at ss
+     - recovery 1.22 ns at most (ff_cold); absolute maximum input -12.39 dBm at ff_cold code 0, -11.48 dBm at ff_hot, -9.05 dBm at tt, over -4 dBm at ss

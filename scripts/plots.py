@@ -198,7 +198,10 @@ def load_p1db(run_dir):
         paths = sorted(glob.glob(os.path.join(folder, "p1db_*.txt")))
         if len(paths) < 2:
             raise rf.MeasureError(f"{folder}: fewer than two p1db levels")
-        levels = [p1db_post.level(path, options) for path in paths]
+        # levels of the vce search are short records with no settled gain
+        levels = [item for item in (p1db_post.level(path, options) for path in paths) if not item["vce_only"]]
+        if len(levels) < 2:
+            raise rf.MeasureError(f"{folder}: fewer than two p1db levels read for gain")
         levels.sort(key=lambda item: item["pav"])
         pin = np.array([10 * math.log10(item["pav"] / 1e-3) for item in levels])
         gain = np.array([10 * math.log10(item["gain"]) for item in levels])

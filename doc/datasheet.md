@@ -2,9 +2,9 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs, neutralized by a cap_cmim CF from each collector to the opposite base in place of a cascode. The input and output are matched to 100 ohm differential and DC-blocked inside. A PMOS mirror from a 10 uA reference biases both stages through diode-connected replicas, with an enable pin and a 3-bit static trim.
 
-At the typical corner it has 19.4 dB of differential gain and 2.7 dB of noise figure at 28 GHz, an input P1dB of -16.7 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with the lumped coil model.
+At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.5 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with the lumped coil model.
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,79 +74,149 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-23 06:06 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-23 22:05 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| s21 | >= 14 | 15.96 | 19.37 | 21.61 | dB | extracted lna_core | yes |
-| s11 | <= -9 | -15.07 | -14.32 | -11.22 | dB | extracted lna_core | yes |
-| s12 | <= -25 | -52.88 | -51.54 | -49.77 | dB | extracted lna_core | yes |
-| s11_wide (stretch) | <= -10 | -14.88 | -14.05 | -9.72 | dB | extracted lna_core | no |
-| k_dm | >= 1 | 17.4 | 18.79 | 20.63 |  | extracted lna_core | yes |
+| s21 | >= 14 | 15.8 | 19.19 | 21.41 | dB | extracted lna_core | yes |
+| s11 | <= -9 | -16.57 | -15.28 | -10.74 | dB | extracted lna_core | yes |
+| s12 | <= -25 | -52.26 | -51.09 | -49.48 | dB | extracted lna_core | yes |
+| s11_wide (stretch) | <= -10 | -16.39 | -13.64 | -9.262 | dB | extracted lna_core | no |
+| k_dm | >= 1 | 16.68 | 18.51 | 20.55 |  | extracted lna_core | yes |
 | mu_dm | >= 1 | 1.092 | 1.102 | 1.113 |  | extracted lna_core | yes |
-| k_cm | >= 1 | 10.3 | 12.21 | 14.95 |  | extracted lna_core | yes |
+| k_cm | >= 1 | 8.893 | 10.47 | 12.79 |  | extracted lna_core | yes |
 | mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | extracted lna_core | yes |
-| k_dm_mismatch | >= 1 | 13.63 | worst 13.63 of 20 samples | 22.37 |  | extracted lna_core | yes |
+| k_dm_mismatch | >= 1 | 13.42 | worst 13.42 of 20 samples | 21.71 |  | extracted lna_core | yes |
 | mu_dm_mismatch | >= 1 | 1.1 | worst 1.1 of 20 samples | 1.103 |  | extracted lna_core | yes |
-| k_cm_mismatch | >= 1 | 10.73 | worst 10.73 of 20 samples | 13.62 |  | extracted lna_core | yes |
+| k_cm_mismatch | >= 1 | 9.244 | worst 9.244 of 20 samples | 11.33 |  | extracted lna_core | yes |
 | mu_cm_mismatch | >= 1 | 1.108 | worst 1.108 of 20 samples | 1.111 |  | extracted lna_core | yes |
-| neutralization | >= 0 | 24.49 | 30.51 | 42.48 | % | extracted lna_core | yes |
-| nf | <= 5.5 | 2.063 | 2.704 | 3.681 | dB | extracted lna_core | yes |
-| nf_typical (stretch) | <= 4.0 |  | 2.704 |  | dB | extracted lna_core | yes |
-| ip1db | >= -26 | -17.84 | -16.73 | -15.12 | dBm | extracted lna_core | yes |
-| vce_max | <= 1.5 | 1.204 | 1.289 | 1.416 | V | extracted lna_core | yes |
-| function_tt | >= 14 |  | 19.42 |  | dB | extracted lna_core | yes |
-| function | >= 14 | 16 | 19.42 | 21.67 | dB | extracted lna_core | yes |
-| power | <= 18 |  | 8.79 |  | mW | extracted lna_core | yes |
-| model_agreement | <= 1.0 | 0.0004081 | 0.0004262 | 0.0004347 | dB | model, fitted to extracted lna_core | yes |
-| s21_margin (stretch) | >= 15 | 15.96 | 19.37 | 21.61 | dB | extracted lna_core | yes |
-| k_dm_high | >= 1 | 32.64 | 40.08 | 52.08 |  | extracted lna_core | yes |
-| mu_dm_high | >= 1 | 1.063 | 1.068 | 1.076 |  | extracted lna_core | yes |
-| k_cm_high | >= 1 | 3.224 | 3.638 | 4.293 |  | extracted lna_core | yes |
-| mu_cm_high | >= 1 | 1.154 | 1.179 | 1.214 |  | extracted lna_core | yes |
-| kick_decay | <= -10 | -41.18 | -31.45 | -26.67 | dB | extracted lna_core | yes |
-| neutralization_under | >= 0 | 62.53 | 77.82 | 93.14 | % | extracted lna_core | yes |
-| neutralization_target (stretch) | >= 25 | 24.49 | 30.51 | 42.48 | % | extracted lna_core | no |
-| neutralization_under_target (stretch) | >= 25 | 62.53 | 77.82 | 93.14 | % | extracted lna_core | yes |
+| neutralization | >= 0 | 23.68 | 29.98 | 41.98 | % | extracted lna_core | yes |
+| nf | <= 5.5 | 2.158 | 2.802 | 3.784 | dB | extracted lna_core | yes |
+| nf_typical (stretch) | <= 4.0 |  | 2.802 |  | dB | extracted lna_core | yes |
+| ip1db | >= -26 | -17.79 | -16.51 | -14.93 | dBm | extracted lna_core | yes |
+| vce_max | <= 1.5 | 1.198 | 1.286 | 1.415 | V | extracted lna_core | yes |
+| function_tt | >= 14 |  | 19.24 |  | dB | extracted lna_core | yes |
+| function | >= 14 | 15.83 | 19.24 | 21.47 | dB | extracted lna_core | yes |
+| power | <= 18 |  | 8.797 |  | mW | extracted lna_core | yes |
+| model_agreement | <= 1.0 | 0.0004071 | 0.0004266 | 0.0004352 | dB | model, fitted to extracted lna_core | yes |
+| vce_max_trim_ends | <= 1.5 | 1.138 | code 0: 1.343, code 7: 1.272 | 1.479 | V | extracted lna_core | yes |
+| blocker_recovery | <= 50 | 1.009 | 1.177 | 1.218 | ns | extracted lna_core | yes |
+| s21_margin (stretch) | >= 15 | 15.8 | 19.19 | 21.41 | dB | extracted lna_core | yes |
+| k_dm_high | >= 1 | 60.92 | 119 | 194 |  | extracted lna_core | yes |
+| mu_dm_high | >= 1 | 1.063 | 1.068 | 1.077 |  | extracted lna_core | yes |
+| k_cm_high | >= 1 | 3.666 | 3.981 | 4.483 |  | extracted lna_core | yes |
+| mu_cm_high | >= 1 | 1.145 | 1.167 | 1.2 |  | extracted lna_core | yes |
+| k_dm_low | >= 1 | 66281256900000 | 121837155000000 | 244485014900000 |  | extracted lna_core | yes |
+| mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_cm_low | >= 1 | 2161 | 4221 | 8851 |  | extracted lna_core | yes |
+| mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_dm_top | >= 1 | 1.369 | 3.221 | 6.055 |  | extracted lna_core | yes |
+| mu_dm_top | >= 1 | 1.008 | 1.014 | 1.021 |  | extracted lna_core | yes |
+| k_cm_top | >= 1 | 1.557 | 1.747 | 1.927 |  | extracted lna_core | yes |
+| mu_cm_top | >= 1 | 1.046 | 1.061 | 1.076 |  | extracted lna_core | yes |
+| k_dm_high_mismatch | >= 1 | 87.2 | worst 87.2 of 20 samples | 134 |  | extracted lna_core | yes |
+| mu_dm_high_mismatch | >= 1 | 1.066 | worst 1.066 of 20 samples | 1.069 |  | extracted lna_core | yes |
+| k_cm_high_mismatch | >= 1 | 3.703 | worst 3.703 of 20 samples | 4.112 |  | extracted lna_core | yes |
+| mu_cm_high_mismatch | >= 1 | 1.16 | worst 1.16 of 20 samples | 1.169 |  | extracted lna_core | yes |
+| k_dm_low_mismatch | >= 1 | 8983587543000 | worst 8983587543000 of 20 samples | 135044972300000 |  | extracted lna_core | yes |
+| mu_dm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
+| k_cm_low_mismatch | >= 1 | 3717 | worst 3717 of 20 samples | 4775 |  | extracted lna_core | yes |
+| mu_cm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
+| k_dm_top_mismatch | >= 1 | 2.962 | worst 2.962 of 20 samples | 3.473 |  | extracted lna_core | yes |
+| mu_dm_top_mismatch | >= 1 | 1.013 | worst 1.013 of 20 samples | 1.015 |  | extracted lna_core | yes |
+| k_cm_top_mismatch | >= 1 | 1.704 | worst 1.704 of 20 samples | 1.784 |  | extracted lna_core | yes |
+| mu_cm_top_mismatch | >= 1 | 1.06 | worst 1.06 of 20 samples | 1.062 |  | extracted lna_core | yes |
+| k_dm_trim_ends | >= 1 | 15.37 | code 0: 19.91, code 7: 16.91 | 22.27 |  | extracted lna_core | yes |
+| mu_dm_trim_ends | >= 1 | 1.092 | code 0: 1.101, code 7: 1.102 | 1.113 |  | extracted lna_core | yes |
+| k_cm_trim_ends | >= 1 | 8.117 | code 0: 11.41, code 7: 9.44 | 14.08 |  | extracted lna_core | yes |
+| mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
+| k_dm_high_trim_ends | >= 1 | 47.81 | code 0: 135, code 7: 100 | 216 |  | extracted lna_core | yes |
+| mu_dm_high_trim_ends | >= 1 | 1.063 | code 0: 1.068, code 7: 1.068 | 1.077 |  | extracted lna_core | yes |
+| k_cm_high_trim_ends | >= 1 | 3.483 | code 0: 4.174, code 7: 3.762 | 4.729 |  | extracted lna_core | yes |
+| mu_cm_high_trim_ends | >= 1 | 1.143 | code 0: 1.17, code 7: 1.164 | 1.203 |  | extracted lna_core | yes |
+| k_dm_low_trim_ends | >= 1 | 50707593710000 | code 0: 152305288200000, code 7: 91825445490000 | 308922033800000 |  | extracted lna_core | yes |
+| mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_cm_low_trim_ends | >= 1 | 1840 | code 0: 4982, code 7: 3386 | 11040 |  | extracted lna_core | yes |
+| mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_dm_top_trim_ends | >= 1 | 1.325 | code 0: 3.415, code 7: 3.015 | 6.352 |  | extracted lna_core | yes |
+| mu_dm_top_trim_ends | >= 1 | 1.007 | code 0: 1.014, code 7: 1.014 | 1.021 |  | extracted lna_core | yes |
+| k_cm_top_trim_ends | >= 1 | 1.52 | code 0: 1.778, code 7: 1.71 | 1.95 |  | extracted lna_core | yes |
+| mu_cm_top_trim_ends | >= 1 | 1.046 | code 0: 1.061, code 7: 1.061 | 1.077 |  | extracted lna_core | yes |
+| kick_decay_trim_ends | <= -10 | -41.94 | code 0: -32.26, code 7: -30.46 | -26.43 | dB | extracted lna_core | yes |
+| kick_decay | <= -10 | -41.19 | -31.45 | -26.68 | dB | extracted lna_core | yes |
+| neutralization_under | >= 0 | 62.6 | 77.42 | 93.92 | % | extracted lna_core | yes |
+| neutralization_target (stretch) | >= 25 | 23.68 | 29.98 | 41.98 | % | extracted lna_core | no |
+| neutralization_under_target (stretch) | >= 25 | 62.6 | 77.42 | 93.92 | % | extracted lna_core | yes |
 | coil_q_series | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
 | coil_q_two | 14.85 to 15.15 |  | 14.99 |  |  | schematic | yes |
-| bias_settle_stage1 | <= 1 | 0.3384 | 0.3602 | 0.3871 | us | schematic | yes |
-| bias_settle_stage2 | <= 1 | 0.3389 | 0.3601 | 0.3864 | us | schematic | yes |
-| supply_off | <= 12 | 10.11 | 10.12 | 10.28 | uA | schematic | yes |
-| trim_error | <= 2 | 0.07978 | 0.1996 | 0.5178 | % | schematic | yes |
-| trim_settle | <= 1 | 0.4014 | 0.4267 | 0.4582 | us | schematic | yes |
-| model_s21 | >= 14 | 16.05 | 19.45 | 21.68 | dB | model, fitted to extracted lna_core | yes |
-| model_nf | <= 5.5 | 2.063 | 2.704 | 3.681 | dB | model, fitted to extracted lna_core | yes |
-| model_ip1db_agreement | -1 to 1 | -0.3651 | -0.2274 | -0.1281 | dB | model, fitted to extracted lna_core | yes |
-| model_iip3_estimate | >= -26 | -15.68 | -13.96 | -11.34 | dBm | model, fitted to extracted lna_core | yes |
+| bias_settle_stage1 | <= 1 | 0.3295 | 0.3495 | 0.372 | us | schematic | yes |
+| bias_settle_stage2 | <= 1 | 0.33 | 0.3494 | 0.3714 | us | schematic | yes |
+| supply_off | <= 12 | 10.11 | 10.12 | 10.3 | uA | schematic | yes |
+| trim_error | <= 2 | 0.05067 | 0.1177 | 0.3258 | % | schematic | yes |
+| trim_settle | <= 1 | 0.3925 | 0.4161 | 0.4436 | us | schematic | yes |
+| s21_trim_ends (stretch) | >= 14 | 14.83 | code 0: 18.29, code 7: 20.21 | 22.39 | dB | extracted lna_core | yes |
+| s11_trim_ends (stretch) | <= -9 | -16.98 | code 0: -14.02, code 7: -16.04 | -9.849 | dB | extracted lna_core | yes |
+| nf_trim_ends (stretch) | <= 5.5 | 2.073 | code 0: 2.913, code 7: 2.683 | 3.954 | dB | extracted lna_core | yes |
+| ip1db_trim_ends (stretch) | >= -26 | -19.2 | code 0: -15.25, code 7: -17.82 | -13.54 | dBm | extracted lna_core | yes |
+| abs_max_input (stretch) | >= -10 | -12.29 | -9.04 | -3.998 | dBm | extracted lna_core | no |
+| abs_max_input_trim_ends (stretch) | >= -10 | -12.39 | code 0: -9.053, code 7: -8.956 | -3.998 | dBm | extracted lna_core | no |
+| model_s21 | >= 14 | 15.89 | 19.26 | 21.48 | dB | model, fitted to extracted lna_core | yes |
+| model_nf | <= 5.5 | 2.158 | 2.802 | 3.784 | dB | model, fitted to extracted lna_core | yes |
+| model_ip1db_agreement | -1 to 1 | -0.3503 | -0.2138 | -0.1038 | dB | model, fitted to extracted lna_core | yes |
+| model_iip3_estimate | >= -26 | -15.52 | -13.81 | -11.21 | dBm | model, fitted to extracted lna_core | yes |
 
 ### lna_step
 
-From `signoff run signoff/lna_step.toml` of 2026-12-23 06:22 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+From `signoff run signoff/lna_step.toml` of 2026-12-23 22:05 UTC, read from `build/signoff/lna_step/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| step_range | >= 6 | 6.217 | 6.97 | 7.226 | dB | schematic | yes |
-| step_error | <= 0.5 | 0.1324 | 0.3094 | 0.3695 | dB | schematic | yes |
-| step_state_error (stretch) | <= 0.5 | 0.1968 | 0.9492 | 1.206 | dB | schematic | no |
-| step_phase | <= 5 | 0.5431 | 1.002 | 1.51 | deg | schematic | yes |
-| step_s21_full | >= 14 | 14.34 | 18.35 | 20.49 | dB | schematic | yes |
-| step_s11 | <= -9 | -14.67 | -14.45 | -9.842 | dB | schematic | yes |
-| step_k_dm | >= 1 | 16.42 | 19.31 | 22.79 |  | schematic | yes |
+| step_range | >= 6 | 6.222 | 6.977 | 7.215 | dB | schematic | yes |
+| step_error | <= 0.5 | 0.1334 | 0.311 | 0.3678 | dB | schematic | yes |
+| step_state_error (stretch) | <= 0.5 | 0.2014 | 0.9559 | 1.194 | dB | schematic | no |
+| step_phase | <= 5 | 0.6218 | 0.9111 | 1.504 | deg | schematic | yes |
+| step_s21_full | >= 14 | 14.21 | 18.2 | 20.27 | dB | schematic | yes |
+| step_s11 | <= -9 | -15.99 | -15.43 | -9.364 | dB | schematic | yes |
+| step_k_dm | >= 1 | 15.74 | 18.93 | 22.57 |  | schematic | yes |
 | step_mu_dm | >= 1 | 1.092 | 1.101 | 1.113 |  | schematic | yes |
-| step_k_cm | >= 1 | 11.25 | 13.16 | 15.76 |  | schematic | yes |
+| step_k_cm | >= 1 | 9.666 | 11.32 | 13.66 |  | schematic | yes |
 | step_mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
-| step_k_dm_high | >= 1 | 37.02 | 57.12 | 83.09 |  | schematic | yes |
-| step_mu_dm_high | >= 1 | 1.061 | 1.072 | 1.087 |  | schematic | yes |
-| step_k_cm_high | >= 1 | 3.299 | 3.917 | 4.866 |  | schematic | yes |
-| step_mu_cm_high | >= 1 | 1.142 | 1.171 | 1.212 |  | schematic | yes |
-| step_neutralization1 | >= 0 | 23.12 | 29.83 | 42.82 | % | schematic | yes |
-| step_neutralization1_under | >= 0 | 62.67 | 77.19 | 91.28 | % | schematic | yes |
-| step_neutralization2 | >= 0 | 67.95 | 83.27 | 105 | % | schematic | yes |
+| step_k_dm_high | >= 1 | 68.17 | 132 | 218 |  | schematic | yes |
+| step_mu_dm_high | >= 1 | 1.061 | 1.071 | 1.087 |  | schematic | yes |
+| step_k_cm_high | >= 1 | 3.772 | 4.194 | 4.823 |  | schematic | yes |
+| step_mu_cm_high | >= 1 | 1.137 | 1.163 | 1.202 |  | schematic | yes |
+| step_k_dm_low | >= 1 | 77802663270000 | 140934689600000 | 278125060500000 |  | schematic | yes |
+| step_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
+| step_k_cm_low | >= 1 | 1154 | 2184 | 4674 |  | schematic | yes |
+| step_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
+| step_k_dm_top | >= 1 | 6.599 | 9.666 | 13.77 |  | schematic | yes |
+| step_mu_dm_top | >= 1 | 1.012 | 1.017 | 1.023 |  | schematic | yes |
+| step_k_cm_top | >= 1 | 1.609 | 1.72 | 1.791 |  | schematic | yes |
+| step_mu_cm_top | >= 1 | 1.059 | 1.064 | 1.072 |  | schematic | yes |
+| step_k_dm_trim_ends | >= 1 | 14.51 | code 0: 20.5, code 7: 17.17 | 24.73 |  | schematic | yes |
+| step_mu_dm_trim_ends | >= 1 | 1.092 | code 0: 1.101, code 7: 1.101 | 1.113 |  | schematic | yes |
+| step_k_cm_trim_ends | >= 1 | 8.851 | code 0: 12.29, code 7: 10.27 | 14.94 |  | schematic | yes |
+| step_mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
+| step_k_dm_high_trim_ends | >= 1 | 54.78 | code 0: 154, code 7: 108 | 253 |  | schematic | yes |
+| step_mu_dm_high_trim_ends | >= 1 | 1.061 | code 0: 1.072, code 7: 1.071 | 1.088 |  | schematic | yes |
+| step_k_cm_high_trim_ends | >= 1 | 3.582 | code 0: 4.394, code 7: 3.968 | 5.072 |  | schematic | yes |
+| step_mu_cm_high_trim_ends | >= 1 | 1.136 | code 0: 1.165, code 7: 1.162 | 1.203 |  | schematic | yes |
+| step_k_dm_low_trim_ends | >= 1 | 59535799250000 | code 0: 175565009500000, code 7: 106546255000000 | 349505897400000 |  | schematic | yes |
+| step_mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
+| step_k_cm_low_trim_ends | >= 1 | 1031 | code 0: 2460, code 7: 1889 | 5425 |  | schematic | yes |
+| step_mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
+| step_k_dm_top_trim_ends | >= 1 | 5.838 | code 0: 10.65, code 7: 8.542 | 14.8 |  | schematic | yes |
+| step_mu_dm_top_trim_ends | >= 1 | 1.012 | code 0: 1.017, code 7: 1.017 | 1.023 |  | schematic | yes |
+| step_k_cm_top_trim_ends | >= 1 | 1.558 | code 0: 1.751, code 7: 1.681 | 1.812 |  | schematic | yes |
+| step_mu_cm_top_trim_ends | >= 1 | 1.059 | code 0: 1.065, code 7: 1.064 | 1.072 |  | schematic | yes |
+| step_neutralization1 | >= 0 | 22.65 | 29.24 | 42.02 | % | schematic | yes |
+| step_neutralization1_under | >= 0 | 62.67 | 75.33 | 92.64 | % | schematic | yes |
+| step_neutralization2 | >= 0 | 67.93 | 83.25 | 105 | % | schematic | yes |
 | step_neutralization2_under | >= 0 | 100 | 100 | 100 | % | schematic | yes |
-| step_ip1db | >= -26 | -17.52 | -16.25 | -14.65 | dBm | schematic | yes |
-| step_vce_max | <= 1.5 | 1.099 | 1.326 | 1.434 | V | schematic | yes |
-| step_nf | <= 5.5 | 2.543 | 3.352 | 4.786 | dB | schematic | yes |
+| step_ip1db | >= -26 | -17.23 | -16.2 | -14.31 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.104 | 1.33 | 1.471 | V | schematic | yes |
+| step_vce_max_trim_ends | <= 1.5 | 1.089 | code 0: 1.364, code 7: 1.236 | 1.488 | V | schematic | yes |
+| step_nf | <= 5.5 | 2.654 | 3.461 | 4.896 | dB | schematic | yes |
 
 <!-- datasheet table end -->
 
@@ -164,7 +234,7 @@ Noise figure with the source held at 290 K, extracted lna_core, `signoff run sig
 
 ![Compression](plots/p1db.png)
 
-Output power and gain against available input power at 28 GHz, circles at IP1dB, extracted lna_core, `signoff run signoff/lna.toml`.
+Output power and gain against available input power at 28 GHz at the levels that the p1db bench's search read for gain, circles at IP1dB, extracted lna_core, `signoff run signoff/lna.toml`.
 
 ![Stability](plots/stability.png)
 
@@ -172,11 +242,45 @@ K and mu in differential and common mode from 1 to 100 GHz, both coil forms, ext
 
 ![Trim](plots/trim.png)
 
-Supply current at each trim code, and each stage current against its nominal (12 + code)/16 of its code-4 value, bias block schematic with dc stand-in stages, `signoff run signoff/lna.toml`.
+Supply current at each trim code, and each stage current against its nominal share of its code-4 value, (28 + code)/32 below code 4 and (12 + code)/16 from code 4 up, bias block schematic with dc stand-in stages, `signoff run signoff/lna.toml`.
 
 ![Settling](plots/settle.png)
 
 Both stage currents after enable rises at code 4, circles where each stays within 1 % of final, bias block schematic with dc stand-in stages, `signoff run signoff/lna.toml`.
+
+## Trim ends, absolute maximum input and blockers
+
+The figures of this section come from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, extracted lna_core, at codes 0, 4 and 7 at every corner of the lock.
+
+- Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 14.83 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -9.85 dB (ff_hot, code 0), the worst NF 3.95 dB (ss_hot, code 0), the least IP1dB -19.20 dBm (ss_cold, code 7) and the highest vce up to P1dB 1.479 V (ff_hot, code 0). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.007 (differential, 100 to 300 GHz, ff_cold, code 7).
+- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at code 4, and reads 13.24 dB at ss_hot with code 0 (`signoff sim`, listed in `signoff/pending`). Its codes 1 to 3 were not run at ss_hot.
+
+Absolute maximum input: the available power at 28 GHz at which the first collector-emitter voltage of any transistor reaches the specification's 1.5 V, interpolated between 2 dB levels of the p1db bench.
+
+| corner | code 0 (dBm) | code 4 (dBm) | code 7 (dBm) |
+|---|---|---|---|
+| tt | -9.05 | -9.04 | -8.96 |
+| ss_cold | above -4.0 | above -4.0 | above -4.0 |
+| ss_hot | above -4.0 | above -4.0 | above -4.0 |
+| ff_cold | -12.39 | -12.29 | -12.01 |
+| ff_hot | -11.47 | -11.48 | -11.43 |
+
+- At the fast corners stage 1 reaches 1.5 V first, 1 to 3 dB above its P1dB. Our own target of -10 dBm is missed there (`signoff/pending`).
+- At the slow corners no vce reaches 1.5 V up to -4 dBm, the top of the bench's grid, so the figure is a lower bound.
+- Stage 2 clips in saturation at P1dB at every corner (design review, M3): its collector-base junction is 0.49 (ss_hot, code 7) to 0.77 V (ff_cold) forward at the trough up to P1dB.
+
+Blocker: a -40 dBm probe at 27 GHz through a 20 ns burst of -10 dBm at 28 GHz, both available from the 100 ohm source, with raised-cosine edges of 1 ns (`blocker` bench).
+
+| corner | probe gain before (dB) | probe gain in the burst (dB) | recovery to within 0.5 dB (ns) | highest vce from the burst on (V) |
+|---|---|---|---|---|
+| tt | 19.13 | 5.00 | 1.18 | 1.439 |
+| ss_cold | 19.35 | 5.47 | 1.19 | 1.310 |
+| ss_hot | 16.24 | 6.99 | 1.01 | 1.284 |
+| ff_cold | 20.83 | 3.09 | 1.22 | 1.570 |
+| ff_hot | 17.91 | 3.29 | 1.22 | 1.549 |
+
+- The gain is back within 0.5 dB of its value before the burst in 1.0 to 1.2 ns at every corner (row blocker_recovery, at most 50 ns), and within 0.006 dB 55 ns after the burst.
+- A -10 dBm burst lies over the absolute maximum input at the fast corners, and vce reaches 1.57 V there in the burst. The bench runs at reltol 1e-3, where vce reads up to 34 mV low at tt, so its vce is an indication and the p1db bench's is the figure.
 
 ## Stability above 100 GHz
 
@@ -190,43 +294,43 @@ The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF 
 
 The three trim pins form a binary code. Code 4 is nominal. Below it each step moves both stage currents by 1/32 of nominal, and from it up by 1/16, so code 0 gives 87.5 % and code 7 gives 118.75 %. The down steps are halved because a slow part at 85 C has only 2 dB of S21 over the limit at code 4, and the full step of an earlier revision took S21 at ss_hot with code 0 to 13.75 dB (design review, M1). The trim legs switch at the mirror gates, so the pins carry no current and should be held static while enabled.
 
-The figures below come from the `trim` bench (`benches/trim.sp`) and the `bias` bench of `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.4 % above the whole amplifier, which draws 7.33 mA (8.79 mW, `function` bench, extracted lna_core).
+The figures below come from the `trim` bench (`benches/trim.sp`) and the `bias` bench of `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.4 % above the whole amplifier, which draws 7.33 mA (8.80 mW, `function` bench, extracted lna_core).
 
 Supply current at each code (mA), `trim` bench:
 
 | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 5.61 | 5.42 | 5.34 | 5.79 | 5.80 |
-| 1 | 6.08 | 5.87 | 5.79 | 6.28 | 6.29 |
-| 2 | 6.55 | 6.33 | 6.23 | 6.77 | 6.78 |
-| 3 | 7.02 | 6.78 | 6.68 | 7.26 | 7.27 |
-| 4 | 7.50 | 7.23 | 7.12 | 7.75 | 7.75 |
-| 5 | 7.97 | 7.68 | 7.56 | 8.24 | 8.24 |
-| 6 | 8.44 | 8.13 | 8.01 | 8.74 | 8.73 |
-| 7 | 8.91 | 8.58 | 8.45 | 9.23 | 9.23 |
+| 0 | 6.56 | 6.33 | 6.23 | 6.78 | 6.77 |
+| 1 | 6.79 | 6.56 | 6.46 | 7.02 | 7.02 |
+| 2 | 7.03 | 6.78 | 6.68 | 7.27 | 7.26 |
+| 3 | 7.26 | 7.01 | 6.90 | 7.51 | 7.51 |
+| 4 | 7.50 | 7.23 | 7.12 | 7.76 | 7.75 |
+| 5 | 7.97 | 7.68 | 7.57 | 8.25 | 8.24 |
+| 6 | 8.44 | 8.14 | 8.01 | 8.74 | 8.73 |
+| 7 | 8.91 | 8.59 | 8.45 | 9.23 | 9.23 |
 
 Stage currents at each code (mA), `trim` bench:
 
 | code | stage 1, tt | stage 1, ss_hot | stage 1, ff_cold | stage 2, tt | stage 2, ss_hot | stage 2, ff_cold |
 |---|---|---|---|---|---|---|
-| 0 | 2.25 | 2.11 | 2.34 | 3.09 | 2.96 | 3.18 |
-| 1 | 2.44 | 2.29 | 2.53 | 3.34 | 3.20 | 3.45 |
-| 2 | 2.63 | 2.47 | 2.73 | 3.60 | 3.45 | 3.72 |
-| 3 | 2.82 | 2.64 | 2.93 | 3.86 | 3.69 | 3.99 |
-| 4 | 3.01 | 2.82 | 3.13 | 4.12 | 3.94 | 4.26 |
-| 5 | 3.20 | 3.00 | 3.32 | 4.38 | 4.18 | 4.53 |
-| 6 | 3.39 | 3.17 | 3.52 | 4.64 | 4.43 | 4.81 |
+| 0 | 2.63 | 2.47 | 2.73 | 3.61 | 3.45 | 3.72 |
+| 1 | 2.73 | 2.56 | 2.83 | 3.74 | 3.57 | 3.86 |
+| 2 | 2.82 | 2.65 | 2.93 | 3.87 | 3.69 | 3.99 |
+| 3 | 2.92 | 2.73 | 3.03 | 3.99 | 3.82 | 4.13 |
+| 4 | 3.01 | 2.82 | 3.13 | 4.12 | 3.94 | 4.27 |
+| 5 | 3.20 | 3.00 | 3.32 | 4.38 | 4.18 | 4.54 |
+| 6 | 3.39 | 3.18 | 3.52 | 4.64 | 4.43 | 4.81 |
 | 7 | 3.58 | 3.35 | 3.72 | 4.90 | 4.67 | 5.08 |
 
-- Every code lies within 0.52 % of its nominal share of the code-4 current, at every corner (row trim_error, bound 2 %).
-- With en low the supply draws 10.11 to 10.28 uA over the corners (row supply_off, `bias` bench). Nearly all of it is the 10 uA reference, which the bench keeps drawing from iref. Each stage then carries under 0.2 nA.
-- After en rises, both stage currents come within 1 % of final in 0.34 to 0.39 us at code 4 (rows bias_settle_stage1 and bias_settle_stage2). Code 7 is the slowest, 0.40 to 0.46 us, and code 0 the fastest, 0.25 to 0.29 us (row trim_settle, limit 1 us).
+- Every code lies within 0.33 % of its nominal share of the code-4 current, at every corner (row trim_error, bound 2 %).
+- With en low the supply draws 10.11 to 10.30 uA over the corners (row supply_off, `bias` bench). Nearly all of it is the 10 uA reference, which the bench keeps drawing from iref. Each stage then carries under 0.2 nA.
+- After en rises, both stage currents come within 1 % of final in 0.33 to 0.37 us at code 4 (rows bias_settle_stage1 and bias_settle_stage2). Code 7 is the slowest, 0.39 to 0.44 us, and code 0 the fastest, 0.29 to 0.32 us (row trim_settle, limit 1 us).
 
 | settling after enable (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code 0 | 0.269 | 0.264 | 0.285 | 0.255 | 0.273 |
-| code 4 | 0.360 | 0.386 | 0.387 | 0.339 | 0.363 |
-| code 7 | 0.427 | 0.451 | 0.458 | 0.401 | 0.430 |
+| code 0 | 0.306 | 0.300 | 0.324 | 0.289 | 0.310 |
+| code 4 | 0.349 | 0.350 | 0.372 | 0.330 | 0.354 |
+| code 7 | 0.416 | 0.417 | 0.444 | 0.392 | 0.421 |
 
 Each time is the slower of the two stages, from a supply that ramps up with en low and en rising 150 ns after the ramp ends.
 
@@ -234,7 +338,7 @@ Each time is the slower of the two stages, from a supply that ramps up with en l
 
 `model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. It carries the port admittances, the forward gain, the noise and the compression of the amplifier at one corner, and nothing of its bias. A card of fitted parameters is written at each corner by the `model` bench of `signoff run signoff/lna.toml`.
 
-Unless a line says otherwise, the figures of this section come from `signoff run signoff/lna.toml` in the `make test` run on revision 84f2165. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, two-resistor coil form, in the model bench's own runs. Run A holds the S-parameters, `.noise` and the low-drive two-tone transients, run B the single-tone compression transients.
+Unless a line says otherwise, the figures of this section come from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, two-resistor coil form, in the model bench's own runs. Run A holds the S-parameters, `.noise` and the low-drive two-tone transients, run B the single-tone compression transients.
 
 ### Ports
 
@@ -286,67 +390,67 @@ tt
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 19.45 | 19.45 | model run, run A |
-| S11 at 28 GHz (dB) | -15.67 | -15.50 | model run, run A |
-| S22 at 28 GHz (dB) | -13.52 | -13.50 | model run, run A |
-| NF at 28 GHz (dB) | 2.70 | 2.70 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -16.51 | -16.74 | model run, run B |
-| IIP3 (dBm) | -13.96, estimate | -14.65 at low drive | model two-tone, run A two-tone |
+| S21 at 28 GHz (dB) | 19.26 | 19.26 | model run, run A |
+| S11 at 28 GHz (dB) | -16.36 | -16.19 | model run, run A |
+| S22 at 28 GHz (dB) | -13.57 | -13.55 | model run, run A |
+| NF at 28 GHz (dB) | 2.80 | 2.80 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -16.36 | -16.58 | model run, run B |
+| IIP3 (dBm) | -13.81, estimate | -14.45 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ss_cold
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 19.24 | 19.24 | model run, run A |
-| S11 at 28 GHz (dB) | -15.94 | -15.95 | model run, run A |
-| S22 at 28 GHz (dB) | -14.39 | -14.35 | model run, run A |
-| NF at 28 GHz (dB) | 2.51 | 2.51 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.58 | -17.82 | model run, run B |
-| IIP3 (dBm) | -14.32, estimate | -14.96 at low drive | model two-tone, run A two-tone |
+| S21 at 28 GHz (dB) | 19.05 | 19.05 | model run, run A |
+| S11 at 28 GHz (dB) | -17.50 | -17.50 | model run, run A |
+| S22 at 28 GHz (dB) | -14.48 | -14.45 | model run, run A |
+| NF at 28 GHz (dB) | 2.61 | 2.61 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -17.44 | -17.67 | model run, run B |
+| IIP3 (dBm) | -14.15, estimate | -14.78 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ss_hot
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 16.05 | 16.05 | model run, run A |
-| S11 at 28 GHz (dB) | -14.69 | -14.80 | model run, run A |
-| S22 at 28 GHz (dB) | -14.17 | -14.15 | model run, run A |
-| NF at 28 GHz (dB) | 3.68 | 3.68 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -15.46 | -15.59 | model run, run B |
-| IIP3 (dBm) | -11.34, estimate | -11.77 at low drive | model two-tone, run A two-tone |
+| S21 at 28 GHz (dB) | 15.89 | 15.89 | model run, run A |
+| S11 at 28 GHz (dB) | -15.68 | -15.78 | model run, run A |
+| S22 at 28 GHz (dB) | -14.22 | -14.20 | model run, run A |
+| NF at 28 GHz (dB) | 3.78 | 3.78 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -15.37 | -15.48 | model run, run B |
+| IIP3 (dBm) | -11.21, estimate | -11.63 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ff_cold
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 21.68 | 21.68 | model run, run A |
-| S11 at 28 GHz (dB) | -16.23 | -16.01 | model run, run A |
-| S22 at 28 GHz (dB) | -11.73 | -11.74 | model run, run A |
-| NF at 28 GHz (dB) | 2.06 | 2.06 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.46 | -17.83 | model run, run B |
-| IIP3 (dBm) | -15.68, estimate | -17.08 at low drive | model two-tone, run A two-tone |
+| S21 at 28 GHz (dB) | 21.48 | 21.48 | model run, run A |
+| S11 at 28 GHz (dB) | -15.19 | -15.01 | model run, run A |
+| S22 at 28 GHz (dB) | -11.76 | -11.78 | model run, run A |
+| NF at 28 GHz (dB) | 2.16 | 2.16 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -17.28 | -17.63 | model run, run B |
+| IIP3 (dBm) | -15.52, estimate | -16.86 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 ff_hot
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 18.85 | 18.85 | model run, run A |
-| S11 at 28 GHz (dB) | -13.41 | -13.20 | model run, run A |
+| S21 at 28 GHz (dB) | 18.64 | 18.64 | model run, run A |
+| S11 at 28 GHz (dB) | -13.26 | -13.07 | model run, run A |
 | S22 at 28 GHz (dB) | -11.76 | -11.78 | model run, run A |
-| NF at 28 GHz (dB) | 3.04 | 3.04 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -14.94 | -15.13 | model run, run B |
-| IIP3 (dBm) | -12.50, estimate | -13.67 at low drive | model two-tone, run A two-tone |
+| NF at 28 GHz (dB) | 3.14 | 3.14 | model run, run A |
+| IP1dB at 28 GHz (dBm) | -14.75 | -14.92 | model run, run B |
+| IIP3 (dBm) | -12.32, estimate | -13.46 at low drive | model two-tone, run A two-tone |
 | s21_error_db (dB) | 0.0004 | | both |
 
 - The model figures of S11 and S22 at 28 GHz and all the other model figures are printed by the bench (s11_model_db, s22_model_db and so on). The transistors' S11 and S22 at 28 GHz are not printed. We read them from run A's `fit_sp.txt` of each corner with the bench's own functions.
-- Across the channel the model reads within 0.36 dB of the transistors in S21, 0.76 dB in S11 and 0.25 dB in S22 at every corner (s21_channel_error_db, s11_channel_error_db, s22_channel_error_db).
-- The model's IP1dB lies 0.13 to 0.37 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way).
-- The IIP3 estimate comes from the model's two-tone run at 27 and 28 GHz, -42 dBm a tone, extrapolated at 3 dB/dB. It lies 0.43 to 1.40 dB over the transistors' figure from the same tones and drive, because the early tanh adds fifth-order products of opposite sign. The row model_iip3_estimate holds it at least at the specification's IP1dB limit.
-- The transistors' IP1dB comes from the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (Runs outside CI, Record length of the compression transients). It reads within 0.04 dB of the p1db bench of the same run.
+- Across the channel the model reads within 0.33 dB of the transistors in S21, 0.72 dB in S11 and 0.25 dB in S22 at every corner (s21_channel_error_db, s11_channel_error_db, s22_channel_error_db).
+- The model's IP1dB lies 0.10 to 0.35 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way).
+- The IIP3 estimate comes from the model's two-tone run at 27 and 28 GHz, -42 dBm a tone, extrapolated at 3 dB/dB. It lies 0.43 to 1.34 dB over the transistors' figure from the same tones and drive, because the early tanh adds fifth-order products of opposite sign. The row model_iip3_estimate holds it at least at the specification's IP1dB limit.
+- The transistors' IP1dB comes from the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (Runs outside CI, Record length of the compression transients). It reads within 0.12 dB (ss_cold) of the p1db bench of the same run, and within 0.07 dB at the other corners.
 
 ### Build and use
 
@@ -375,39 +479,39 @@ ff_hot
 - Rfeed1 is 77 ohm against 50 ohm in `lna`, which keeps stage 1 under 1.5 V of vce in the low states.
 - Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
 
-The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `make test` on revision e21ccfd (SIGNOFF PASS, 383 s), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
+The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 6546573 (SIGNOFF PASS), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
 
 | corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 18.35 | 0 | - | 0 | -16.25 | 2.74 | -14.45 | 19.31 | 1.076 | 3.92 | 1.110 | 29.8 | 77.2 | 1.26 |
-| tt | 1 | 17.00 | -1.35 | 0.19 | 0.07 | -15.51 | 2.84 | -14.68 | 22.97 | 1.075 | 4.32 | 1.110 | 29.9 | 78.0 | 1.25 |
-| tt | 2 | 15.46 | -2.90 | 0.21 | 0.22 | -12.88 | 2.96 | -14.91 | 27.93 | 1.074 | 4.80 | 1.110 | 29.9 | 78.6 | 1.33 |
-| tt | 3 | 13.63 | -4.72 | 0.24 | 0.50 | -12.34 | 3.12 | -15.14 | 35.03 | 1.073 | 5.36 | 1.110 | 30.0 | 78.7 | 1.32 |
-| tt | 4 | 11.38 | -6.97 | 0.31 | 1.00 | -11.29 | 3.35 | -15.36 | 46.07 | 1.072 | 6.03 | 1.111 | 30.0 | 78.9 | 1.30 |
-| ss_cold | 0 | 17.72 | 0 | - | 0 | -17.52 | 2.55 | -14.67 | 19.18 | 1.065 | 3.30 | 1.101 | 29.9 | 88.2 | 1.07 |
-| ss_cold | 1 | 16.43 | -1.29 | 0.13 | 0.21 | -17.21 | 2.66 | -14.80 | 22.58 | 1.064 | 3.69 | 1.102 | 30.5 | 89.0 | 1.08 |
-| ss_cold | 2 | 14.94 | -2.77 | 0.15 | 0.47 | -17.10 | 2.80 | -14.93 | 27.18 | 1.063 | 4.14 | 1.102 | 31.6 | 90.4 | 1.08 |
-| ss_cold | 3 | 13.19 | -4.53 | 0.17 | 0.83 | -17.14 | 2.98 | -15.05 | 33.72 | 1.062 | 4.67 | 1.102 | 34.6 | 92.6 | 1.09 |
-| ss_cold | 4 | 11.02 | -6.69 | 0.23 | 1.37 | -17.32 | 3.24 | -15.18 | 43.82 | 1.061 | 5.23 | 1.103 | 36.0 | 93.4 | 1.10 |
-| ss_hot | 0 | 14.34 | 0 | - | 0 | -15.28 | 3.79 | -13.35 | 22.79 | 1.068 | 3.65 | 1.101 | 42.8 | 91.3 | 1.11 |
-| ss_hot | 1 | 13.19 | -1.15 | 0.01 | 0.27 | -14.79 | 3.95 | -13.36 | 26.38 | 1.066 | 4.03 | 1.101 | 43.2 | 93.0 | 1.11 |
-| ss_hot | 2 | 11.84 | -2.51 | 0.02 | 0.58 | -14.33 | 4.15 | -13.39 | 31.23 | 1.065 | 4.48 | 1.101 | 43.3 | 94.1 | 1.10 |
-| ss_hot | 3 | 10.20 | -4.15 | 0.06 | 0.96 | -14.01 | 4.41 | -13.41 | 38.16 | 1.064 | 5.00 | 1.102 | 43.4 | 95.2 | 1.10 |
-| ss_hot | 4 | 8.13 | -6.22 | 0.13 | 1.51 | -13.89 | 4.79 | -13.43 | 48.95 | 1.063 | 5.62 | 1.102 | 43.4 | 95.9 | 1.10 |
-| ff_cold | 0 | 20.49 | 0 | - | 0 | -16.84 | 2.15 | -11.05 | 16.42 | 1.091 | 4.31 | 1.120 | 23.1 | 63.5 | 1.35 |
-| ff_cold | 1 | 19.07 | -1.42 | 0.26 | -0.61 | -16.01 | 2.21 | -11.34 | 20.01 | 1.090 | 4.79 | 1.121 | 23.2 | 64.3 | 1.35 |
-| ff_cold | 2 | 17.46 | -3.03 | 0.28 | -1.08 | -15.17 | 2.28 | -11.63 | 24.90 | 1.088 | 5.35 | 1.121 | 23.2 | 66.0 | 1.34 |
-| ff_cold | 3 | 15.56 | -4.92 | 0.31 | -1.35 | -12.55 | 2.39 | -11.91 | 31.93 | 1.087 | 6.02 | 1.121 | 23.2 | 68.2 | 1.41 |
-| ff_cold | 4 | 13.26 | -7.23 | 0.37 | -1.30 | -11.49 | 2.54 | -12.19 | 42.86 | 1.086 | 6.84 | 1.121 | 23.2 | 69.4 | 1.40 |
-| ff_hot | 0 | 17.54 | 0 | - | 0 | -14.65 | 3.17 | -9.84 | 18.89 | 1.092 | 4.87 | 1.120 | 23.3 | 62.7 | 1.33 |
-| ff_hot | 1 | 16.14 | -1.39 | 0.23 | -0.30 | -12.63 | 3.26 | -10.04 | 22.90 | 1.091 | 5.35 | 1.120 | 23.5 | 62.8 | 1.42 |
-| ff_hot | 2 | 14.55 | -2.98 | 0.25 | -0.49 | -11.51 | 3.39 | -10.23 | 28.35 | 1.090 | 5.93 | 1.120 | 23.9 | 63.1 | 1.41 |
-| ff_hot | 3 | 12.67 | -4.86 | 0.29 | -0.54 | -10.03 | 3.56 | -10.42 | 36.21 | 1.089 | 6.61 | 1.120 | 24.5 | 63.4 | 1.39 |
-| ff_hot | 4 | 10.37 | -7.16 | 0.37 | -0.34 | -8.05 | 3.81 | -10.60 | 48.51 | 1.087 | 7.45 | 1.120 | 25.8 | 63.6 | 1.43 |
+| tt | 0 | 18.20 | 0 | - | 0 | -16.20 | 2.84 | -15.43 | 18.93 | 1.076 | 4.19 | 1.110 | 29.2 | 75.3 | 1.26 |
+| tt | 1 | 16.84 | -1.35 | 0.19 | 0.05 | -15.33 | 2.94 | -15.70 | 22.52 | 1.075 | 4.58 | 1.110 | 29.3 | 77.6 | 1.25 |
+| tt | 2 | 15.29 | -2.90 | 0.21 | 0.18 | -12.78 | 3.06 | -15.97 | 27.38 | 1.074 | 5.02 | 1.110 | 29.3 | 78.3 | 1.33 |
+| tt | 3 | 13.46 | -4.73 | 0.25 | 0.43 | -12.24 | 3.22 | -16.24 | 34.34 | 1.073 | 5.54 | 1.110 | 29.4 | 78.7 | 1.32 |
+| tt | 4 | 11.22 | -6.98 | 0.31 | 0.91 | -10.81 | 3.46 | -16.50 | 45.17 | 1.071 | 6.17 | 1.111 | 29.4 | 78.9 | 1.31 |
+| ss_cold | 0 | 17.56 | 0 | - | 0 | -17.23 | 2.64 | -15.99 | 18.59 | 1.065 | 3.77 | 1.101 | 28.8 | 87.6 | 1.07 |
+| ss_cold | 1 | 16.26 | -1.29 | 0.13 | 0.20 | -16.94 | 2.75 | -16.15 | 21.90 | 1.064 | 4.15 | 1.102 | 29.4 | 88.1 | 1.13 |
+| ss_cold | 2 | 14.78 | -2.78 | 0.15 | 0.45 | -16.79 | 2.89 | -16.31 | 26.36 | 1.063 | 4.59 | 1.102 | 30.3 | 88.8 | 1.12 |
+| ss_cold | 3 | 13.01 | -4.54 | 0.18 | 0.80 | -16.81 | 3.08 | -16.47 | 32.71 | 1.062 | 5.11 | 1.102 | 32.6 | 89.8 | 1.11 |
+| ss_cold | 4 | 10.85 | -6.70 | 0.23 | 1.34 | -17.01 | 3.34 | -16.62 | 42.51 | 1.061 | 5.69 | 1.103 | 34.8 | 91.5 | 1.10 |
+| ss_hot | 0 | 14.21 | 0 | - | 0 | -15.02 | 3.88 | -14.20 | 22.57 | 1.068 | 4.50 | 1.101 | 42.0 | 92.6 | 1.10 |
+| ss_hot | 1 | 13.05 | -1.15 | 0.01 | 0.27 | -14.48 | 4.05 | -14.22 | 26.13 | 1.066 | 4.94 | 1.101 | 42.5 | 93.7 | 1.10 |
+| ss_hot | 2 | 11.70 | -2.51 | 0.02 | 0.57 | -13.99 | 4.25 | -14.25 | 30.93 | 1.065 | 5.45 | 1.101 | 42.5 | 94.8 | 1.10 |
+| ss_hot | 3 | 10.05 | -4.15 | 0.06 | 0.96 | -13.64 | 4.52 | -14.27 | 37.79 | 1.064 | 6.04 | 1.102 | 42.6 | 95.7 | 1.09 |
+| ss_hot | 4 | 7.98 | -6.22 | 0.13 | 1.50 | -13.53 | 4.90 | -14.30 | 48.49 | 1.063 | 6.73 | 1.102 | 42.6 | 96.3 | 1.10 |
+| ff_cold | 0 | 20.27 | 0 | - | 0 | -16.67 | 2.25 | -9.97 | 15.74 | 1.090 | 4.13 | 1.120 | 22.7 | 62.7 | 1.36 |
+| ff_cold | 1 | 18.86 | -1.41 | 0.25 | -0.65 | -15.91 | 2.31 | -10.22 | 19.21 | 1.089 | 4.52 | 1.121 | 22.7 | 62.8 | 1.35 |
+| ff_cold | 2 | 17.24 | -3.02 | 0.27 | -1.16 | -14.88 | 2.39 | -10.47 | 23.92 | 1.088 | 4.97 | 1.121 | 22.7 | 63.1 | 1.34 |
+| ff_cold | 3 | 15.35 | -4.91 | 0.30 | -1.48 | -12.35 | 2.50 | -10.72 | 30.69 | 1.087 | 5.52 | 1.121 | 22.7 | 63.3 | 1.43 |
+| ff_cold | 4 | 13.05 | -7.22 | 0.36 | -1.47 | -11.17 | 2.65 | -10.97 | 41.20 | 1.086 | 6.18 | 1.121 | 22.8 | 63.4 | 1.42 |
+| ff_hot | 0 | 17.31 | 0 | - | 0 | -14.31 | 3.27 | -9.36 | 18.70 | 1.092 | 4.82 | 1.120 | 23.0 | 62.8 | 1.34 |
+| ff_hot | 1 | 15.92 | -1.39 | 0.23 | -0.32 | -12.42 | 3.37 | -9.54 | 22.66 | 1.091 | 5.26 | 1.120 | 23.2 | 63.0 | 1.43 |
+| ff_hot | 2 | 14.33 | -2.97 | 0.25 | -0.55 | -11.28 | 3.50 | -9.72 | 28.06 | 1.090 | 5.78 | 1.120 | 23.6 | 63.2 | 1.42 |
+| ff_hot | 3 | 12.45 | -4.85 | 0.29 | -0.62 | -9.52 | 3.67 | -9.89 | 35.84 | 1.088 | 6.39 | 1.120 | 24.2 | 63.4 | 1.41 |
+| ff_hot | 4 | 10.15 | -7.16 | 0.37 | -0.44 | -7.82 | 3.93 | -10.06 | 48.01 | 1.087 | 7.14 | 1.120 | 25.5 | 63.6 | 1.47 |
 
-- The range is 6.22 dB at ss_hot and 7.23 dB at most (ff_cold). Each step lies within 0.37 dB of its nominal, and the insertion phase within 1.51 degrees of state 0.
-- A state's gain from state 0 is up to 1.21 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
-- IP1dB is -17.52 dBm at least (ss_cold, state 0) and vce_max 1.43 V at most (ff_hot, state 4). Like the lna bench, the step P1dB bench reads each level from -21 dBm up on a 4 ns record, where the bias has settled (design review, L4).
+- The range is 6.22 dB at ss_hot and 7.22 dB at most (ff_cold). Each step lies within 0.37 dB of its nominal, and the insertion phase within 1.50 degrees of state 0.
+- A state's gain from state 0 is up to 1.19 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
+- IP1dB is -17.23 dBm at least (ss_cold, state 0) and vce_max 1.471 V at most (ff_hot, state 4), 1.488 V at ff_hot with trim code 0. Like the lna bench, the step P1dB bench reads each level from -21 dBm up on a 4 ns record, where the bias has settled (design review, L4).
 - Not run on the variant: the crossings of the specification's ranges, mismatch samples, the function, kick and bias benches, and any extraction of `lna_stage2_step`.
 
 ![Gain steps](plots/gain_steps.png)
