@@ -223,3 +223,31 @@ The findings M1 to M3 come from the review of the signed-off amplifier. Figures 
      - A ``blocker`` bench (-40 dBm probe at 27 GHz, 20 ns burst of -10 dBm at 28 GHz); the p1db bench goes on to the drive at which any vce reaches 1.5 V. Stage 1 passes 1.5 V first at the fast corners; no design fix yet (``signoff/pending``).
      - rows blocker_recovery, abs_max_input and abs_max_input_trim_ends
      - recovery 1.22 ns at most (ff_cold); absolute maximum input -12.39 dBm at ff_cold code 0, -11.48 dBm at ff_hot, -9.05 dBm at tt, over -4 dBm at ss
+
+Review of the pin states and blockers
+-------------------------------------
+
+This review found N1 to N6 on revision 7bba44b. N5 and N6 belong to the work on pin states and blockers and are below. N1 to N3 belong to the work on real coils, and N4 waits for the gain-step core. Figures come from two runs of ``.ci/run`` on a clean clone with an empty HOME, on revisions 6546573 and 2e2c23d, which gave the same figures in every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 16 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure
+   * - N5
+     - CI took 1963 s on a clean clone of revision 7bba44b, lna alone 1946 s, against the 30 minutes aimed at.
+     - CI over its time
+     - Levels of the p1db vce search on 2 ns records that the post script reads for vce alone, the search against every level of the grid at four corners agreeing within 0.002 dB and 0 mV; the blocker record ends 55 ns after the burst; the rows of the longest runs come first in ``lna.toml``. A 1 ps step ceiling in the p1db deck moved IP1dB by up to 0.84 dB and was not taken. Not met: the runs need 15460 s of CPU time, so 8 cores take at least 1933 s (``signoff/pending``, ci_time).
+     - the clean-clone runs; ``make p1db-settle SETTLE=--search``
+     - 2318 s (6546573) and 2238 s (2e2c23d), missed
+   * - N6
+     - The README's results and block tables came from revision 84f2165, before the emitter R-C and the half trim steps.
+     - a reader takes figures for a design that no longer exists
+     - The results, block, model and gain-step tables of the README and the datasheet's tables and plots regenerated from the clean-clone run of revision 6546573.
+     - ``make results``, ``make step-table``, ``make datasheet-table``, ``make plots``
+     - S21 19.19 dB at tt, 15.80 dB at ss_hot; 14.83 dB at ss_hot with code 0

@@ -364,16 +364,17 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 ## CI time
 
-`make test`, which `.ci/run` calls, took 27 minutes on this machine's 8 cores on revision e21ccfd, with the machine otherwise idle:
+`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running, two runs on the same design:
 
-| part | time (s) |
-|---|---|
-| pytest, 207 cases | 81 |
-| `signoff run signoff/lna.toml`, rows | 585 |
-| `signoff run signoff/lna.toml`, both planted faults | 554 |
-| `make gds` and `signoff run signoff/lna_core.toml` | about 20 |
-| `signoff run signoff/lna_step.toml` | 383 |
+| part | revision 6546573 (s) | revision 2e2c23d (s) |
+|---|---|---|
+| `.ci/run`, whole | 2318 | 2238 |
+| pytest, 248 cases, beside the sign-off runs | 271 | 364 |
+| `make gds` and `signoff run signoff/lna_core.toml` | about 25 | about 35 |
+| `signoff run signoff/lna.toml`, rows | 1886 | 1819 |
+| `signoff run signoff/lna.toml`, both planted faults | 429 | 416 |
+| `signoff run signoff/lna_step.toml`, beside lna | 1368 | 1427 |
 
-`.ci/run` on a clean clone with an empty HOME took 25.5 minutes on revision 4919b91 (pytest 83 s, lna rows 616 s and faults 499 s, lna_step 316 s) and ended with SIGNOFF PASS for lna, lna_core and lna_step.
+Both runs gave the same figures in every row. The second puts the rows of the longest runs (the p1db bench at the trim ends and the blocker) first in `lna.toml`, so that short runs fill the end. It used 15460 s of CPU time, read from the kernel's counters, and the cores stood idle for 13 % of it, most of that while the model bench reran at five corners for the planted C2 slip.
 
-The p1db bench at the five corners and the model bench, which its planted fault runs again at every corner, take most of it, since both read 4 ns records from -28 dBm up (design review, L4). Before the model, the settled records and the gain-step variant, `.ci/run` took 272 s. On a 2-core machine we expect about four times the sign-off part, near 100 minutes.
+CI misses its 30 minutes. At 15460 s of CPU even a perfect packing on 8 cores takes 1933 s. The p1db runs (15 a configuration), the step P1dB runs of lna_step (15), the kick runs (15) and the model bench, twice, take most of it. Levels of the p1db vce search on 2 ns records and a blocker record that ends 55 ns after its burst cut about 1800 s of CPU time, by our estimate from single runs at tt, and moved no row's figure by more than 0.002 dB (Runs outside CI). A 1 ps step ceiling in the p1db deck moved IP1dB by up to 0.84 dB and was not taken. The open item is in `signoff/pending`.
