@@ -193,7 +193,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
 Review of the signed-off amplifier
 ----------------------------------
 
-The findings M1 to M3 come from the review of the signed-off amplifier. Figures come from ``.ci/run`` on a clean clone on revision 6546573 (extracted core, worst over the five corners unless one is named), which ended SIGNOFF OPEN for lna, with all 75 rows met and the planted fault tap_c2_size not caught (listed in ``signoff/pending``), and SIGNOFF PASS for lna_core and lna_step.
+The findings M1 to M3 come from the review of the signed-off amplifier. M5 belongs to the issue on the model check and came with the cheaper p1db records, so it is here too; M4 and M6 are not built yet. Figures come from ``.ci/run`` on a clean clone on revision 6546573 (extracted core, worst over the five corners unless one is named), which ended SIGNOFF OPEN for lna, with all 75 rows met and the planted fault tap_c2_size not caught (listed in ``signoff/pending``), and SIGNOFF PASS for lna_core and lna_step.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,12 @@ The findings M1 to M3 come from the review of the signed-off amplifier. Figures 
      - A ``blocker`` bench (-40 dBm probe at 27 GHz, 20 ns burst of -10 dBm at 28 GHz); the p1db bench goes on to the drive at which any vce reaches 1.5 V. Stage 1 passes 1.5 V first at the fast corners; no design fix yet (``signoff/pending``).
      - rows blocker_recovery, abs_max_input and abs_max_input_trim_ends
      - recovery 1.22 ns at most (ff_cold); absolute maximum input -12.39 dBm at ff_cold code 0, -11.48 dBm at ff_hot, -9.05 dBm at tt, over -4 dBm at ss
+   * - M5
+     - The post scripts read the last 20 periods of whatever a compression record holds, so a level that stopped early would be measured at an unsettled bias.
+     - IP1dB read 0.5 to 2.8 dB off would pass (L4)
+     - Every compression record (p1db, step P1dB, the model bench's run B and the model's own sweep) carries its intended stop as a constant column tstop, and the readers refuse a shorter record.
+     - ``tests/cases/p1db_cut_record.cir`` (a 4 ns level cut at 2 ns must fail), ``tests/test_p1db.py``
+     - the cut record fails with "record stops at 2.000 ns, intended 4.000 ns"
 
 Review of the pin states and blockers
 -------------------------------------
