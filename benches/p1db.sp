@@ -40,7 +40,7 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 * -4 dBm, a lower bound there that keeps their run short. fullgrid = 1 runs every level of the grid (make p1db-settle).
 * Levels of the vce search are 2 ns records marked vceonly, and the post script reads no gain
 * from them. Their highest vce comes in the first 1.2 ns, before the bias moves, and 2 ns read
-* it within 0.2 mV of 4 ns at tt at all three codes (design failure notes, CI time).
+* it within 0.2 mV of 4 ns at tt at all three codes (Runs outside CI, vce search on 2 ns records).
 * Each record carries its intended stop, tstop, and the post script refuses a shorter one.
 set fullgrid = 0
 let kmax = 18
