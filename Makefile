@@ -3,8 +3,9 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
 BENCHES := sparam noise p1db function neutralization kick blocker bias coil trim model
+# lna first: signoff_all.tcl runs the first at full priority, since its planted faults run last.
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIGS))
 
 .PHONY: setup tt test pytest signoff gds model layout-png coil corners results plots plots-step datasheet-table clean step
 
@@ -18,12 +19,12 @@ tt: setup gds model
 	@$(MAKE) --no-print-directory corners CORNERS=tt
 
 # TESTS
-# pytest runs beside the sign-off runs, which take the cores it leaves.
+# pytest runs beside the sign-off runs, at low priority, so that it takes the cores they leave.
 test: setup
 	@$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	nice -n 10 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration at once; the logs print in turn when all have ended.
 signoff: gds model

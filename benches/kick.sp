@@ -30,7 +30,8 @@ ikbn 0 xdut.b1n pwl(0 0 100p 0 102p {kbase*ksign*1m} 104p 0)
 ikref 0 kref pwl(0 0 100p 0 102p 1m 104p 0)
 rkref kref 0 1
 
-.options method=gear
+* KLU, as in the p1db bench
+.options method=gear klu
 .control
 set wr_vecnames
 set wr_singlescale

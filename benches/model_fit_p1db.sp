@@ -1,5 +1,5 @@
 lna transistors, input 1 dB compression for the model bench
-* The model bench fills in the @...@ fields and runs this deck once a corner.
+* The model bench fills in the @...@ fields and runs this deck once for each drive level.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/design/lna.spice
@@ -19,7 +19,8 @@ rsn sn inn 50
 rlp outp 0 50
 rln outn 0 50
 
-.options method=gear
+* KLU, as in the p1db bench
+.options method=gear klu
 .control
 set wr_vecnames
 set wr_singlescale
@@ -28,7 +29,7 @@ save sp sn outp outn
 
 * DRIVE SWEEP
 * Records as in the p1db bench, 4 ns from -28 dBm up (EMF over 35.5 mV), where the bias moves under drive.
-let k = 0
+let k = @FIRST@
 foreach a @DRIVES@
   alterparam amp = $a
   reset

@@ -17,7 +17,8 @@ rsn sn inn 50
 rlp outp 0 50
 rln outn 0 50
 
-.options method=gear
+* KLU, as in the p1db bench
+.options method=gear klu
 .control
 set wr_vecnames
 set wr_singlescale

@@ -46,16 +46,29 @@ def fill(template, folder, name, fields):
 
 
 def ngspice(deck, env=None):
+    ngspice_side_by_side([deck], env)
+
+
+def ngspice_side_by_side(decks, env=None):
+    # one single-threaded ngspice process a deck, all started at once, each logged beside its deck
     program = shutil.which("ngspice")
     if program is None:
         raise rf.MeasureError("ngspice is not on PATH")
-    run = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=env, capture_output=True, text=True)
-    log = deck.with_suffix(".log")
-    log.write_text(run.stdout + run.stderr)
-    bad = [line for line in (run.stdout + run.stderr).splitlines() if "error" in line.lower()]
-    if run.returncode != 0 or bad:
-        first = bad[0].strip() if bad else f"exit code {run.returncode}"
-        raise rf.MeasureError(f"{deck.name}: ngspice failed ({first}), see {log}")
+    runs = []
+    for deck in decks:
+        log = deck.with_suffix(".log")
+        with log.open("w") as out:
+            runs.append((deck, log, subprocess.Popen([program, "-b", deck.name], cwd=deck.parent, env=env,
+                                                     stdout=out, stderr=subprocess.STDOUT)))
+    failures = []
+    for deck, log, run in runs:
+        code = run.wait()
+        bad = [line for line in log.read_text().splitlines() if "error" in line.lower()]
+        if code != 0 or bad:
+            first = bad[0].strip() if bad else f"exit code {code}"
+            failures.append(f"{deck.name}: ngspice failed ({first}), see {log}")
+    if failures:
+        raise rf.MeasureError("; ".join(failures))
 
 
 def drives(levels_dbm):
@@ -119,8 +132,10 @@ def transistor_p1db(folder, fields, start_dbm):
     gains = {}
     todo = [REFERENCE_DBM] + [start_dbm + step * SWEEP_STEP_DB for step in (-1.5, -0.5, 0.5, 1.5)]
     for widening in range(SWEEP_WIDENINGS + 1):
-        deck = fill("model_fit_p1db.sp", folder, f"fit_p1db_{widening}.sp", dict(fields, DRIVES=drives(todo)))
-        ngspice(deck)
+        # each level is simulated from idle, so the levels run side by side, a deck each
+        decks = [fill("model_fit_p1db.sp", folder, f"fit_p1db_{widening}_{index}.sp",
+                      dict(fields, DRIVES=drives([level]), FIRST=index)) for index, level in enumerate(todo)]
+        ngspice_side_by_side(decks)
         for index, level in enumerate(todo):
             path = folder / f"fit_p1db_{index}.txt"
             gains[level] = single_tone_gain(path, emf(level))

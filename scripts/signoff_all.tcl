@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh scripts/signoff_all.tcl LOG_FOLDER CONFIG ?CONFIG ...?
 # Runs every configuration's `signoff run` at once, so that one run's faults, which use few
-# cores, overlap the others' rows. Each log is printed whole when all have ended, in the order
-# given, and any run that fails fails the whole.
+# cores, overlap the others' rows. The first configuration runs at full priority and the rest
+# under nice, so that the first reaches its faults early and the rest fill the cores that its
+# faults leave. Each log is printed whole when all have ended, in the order given, and any run
+# that fails fails the whole.
 lassign $argv out
 set configs [lrange $argv 1 end]
 if {$out eq "" || [llength $configs] == 0} {
@@ -20,12 +22,13 @@ foreach config $configs {
     }
     set name [file rootname [file tail $config]]
     set log [file join $out $name.log]
-    set channel [open |[list sh -c "signoff run $config > $log 2>&1; echo \$?"] r]
+    set priority [expr {$running > 0 ? "nice -n 10 " : ""}]
+    set channel [open |[list sh -c "${priority}signoff run $config > $log 2>&1; echo \$?"] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ended $channel $config]
     dict set runs $config [dict create log $log status "" started [clock seconds]]
     incr running
-    puts "signoff_all: started $config"
+    puts "signoff_all: started $config[expr {$priority eq "" ? "" : " under nice"}]"
 }
 
 proc ended {channel config} {

@@ -463,3 +463,42 @@ To cut CI time we tried the p1db deck with a 1 ps step ceiling in place of 0.5 p
 | ss_cold | -17.789 | -16.947 | 1.1984 | 1.1978 |
 
 IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at tt the 1 dB point moved past another level, so vce_max rose by 52 mV. The runs were not timed against the 0.5 ps deck under the same load. We kept 0.5 ps.
+
+## CPU time per bench at tt
+
+`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` (and `signoff/lna_step.toml` for the step benches) on revision 660d5be, extracted core, each timed by `/usr/bin/time`. Runs of several benches went at once, 6 to 20 ngspice processes on the 8 cores, so each figure is CPU time under load, as CI has it. A CI run repeats each bench at five corners. The default solver ran everywhere but the blocker, which used KLU already.
+
+| bench | runs at tt | CPU time at tt (s) | runs in CI |
+|---|---|---|---|
+| p1db | 3 (codes 0, 4, 7) | 599 | 15 |
+| step_p1db | 3 | 545 | 15 |
+| blocker | 1 | 239 | 5 |
+| kick | 3 | 195 | 15 |
+| model (command bench) | 1 | 148 | 5, and 5 more for the planted C2 slip |
+| step_neut2 | 1 | 63 | 5 |
+| neutralization | 1 | 47 | 5 |
+| step_neut1 | 1 | 47 | 5 |
+| step_sparam | 3 | 30 | 15 |
+| function | 1 | 26 | 5 |
+| trim | 1 | 12 | 5 |
+| sparam | 3 | 8 | 15, and 20 seeds |
+| noise | 3 | 5 | 15 |
+| bias | 1 | 4 | 5 |
+| step_noise | 1 | 4 | 5 |
+| coil | 1 | 1 | 1 |
+
+`make pytest` alone took 346 s of CPU time in 183 s. The compression runs (p1db, step_p1db and the model bench's run B), the blocker and the kick take nine tenths of the whole.
+
+## Cheaper transient runs for CI time
+
+Where the time goes, from `rusage all` on one 4 ns level of the p1db deck at -16 dBm, tt, extracted core: 38.8 s of analysis, of which 27.0 s load the devices, 7.3 s factor the matrix and 1.9 s solve it, over 13214 time points (3193 of them rejected) at 3.2 iterations each. The load is 98 npn13G2 units (VBIC with self-heating), the bias generator's 59 PSP devices and 45 r3_cmc resistors. With KLU the factor took 4.3 s and the solve 1.3 s, and the load the same.
+
+- KLU. The p1db deck as it was and a copy with `klu` in its options ran side by side at tt (six ngspice at once): 534 s of CPU time against 599 s for the three runs, IP1dB -16.5066 against -16.5062 dBm, vce_max the same to 0.1 uV and the absolute maximum input within 0.002 dB. KLU now solves p1db, step_p1db, kick and the model bench's run B (it breaks `.noise`, so not run A).
+- Level search from -16 dBm. The p1db deck now starts its search at -16 dBm and steps 2 dB up or down until two neighbours bracket the 0.97 dB drop, in place of 4 dB steps from -18 dBm and the level between. `signoff sim signoff/lna.toml p1db --samples 0 -j 8` at all five corners and codes 0, 4 and 7, on the tree of the commit that made this change, with KLU, read every figure as the clean-clone runs of 6546573 and 2e2c23d: IP1dB within 0.0009 dB, vce_max within 0.5 uV, the absolute maximum input within 0.0041 dB. Twelve of the 15 runs need one level fewer, two the same and ff_hot with code 0 one more. The 15 runs took 2660 s of CPU time in 402 s, eight at a time.
+- step_p1db with KLU, `signoff sim signoff/lna_step.toml step_p1db --samples 0 -j 4` beside eight p1db runs: every state's IP1dB within 0.0002 dB and every vce_max the same, against the clean-clone runs. The 15 runs took 3398 s of CPU time.
+- kick with KLU at tt and ff_cold, codes 0, 4 and 7: kick_decay within 0.006 dB.
+- Run B of the model bench now runs its drive levels as one ngspice process each, side by side, since each starts from idle. With KLU, tt and ss_cold read every figure within 1e-5 dB of the clean-clone runs, and the two corners took 80 s of wall time at once against 149 s for tt alone before.
+- Tried and not taken: vce search levels on 1.2 ns records in place of 2 ns. At every corner and code the absolute maximum input moved by 0.0021 dB at most, but the deck's own test on a behavioural stand-in (`tests/test_p1db.py`, search against grid) asks the search to match the grid to 1e-9, and the shorter records sample the stand-in's crests elsewhere (5e-6 dB). We kept 2 ns rather than loosen that test.
+- Not changed: the blocker's record, which must run 50 ns past the burst to read the row's limit, and every step ceiling (1 ps moved IP1dB by up to 0.84 dB, p1db records at 1 ps steps).
+
+`make test` now runs `signoff/lna.toml` at full priority and `lna_core`, `lna_step` and pytest under `nice -n 10`, so that lna reaches its planted faults early and the others fill the cores that those leave.
