@@ -364,17 +364,23 @@ The measurement scripts need Python 3 with numpy; their tests also need pytest a
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running, two runs on the same design:
+`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running:
 
-| part | revision 6546573 (s) | revision 2e2c23d (s) |
-|---|---|---|
-| `.ci/run`, whole | 2318 | 2238 |
-| pytest, 248 cases, beside the sign-off runs | 271 | 364 |
-| `make gds` and `signoff run signoff/lna_core.toml` | about 25 | about 35 |
-| `signoff run signoff/lna.toml`, rows | 1886 | 1819 |
-| `signoff run signoff/lna.toml`, both planted faults | 429 | 416 |
-| `signoff run signoff/lna_step.toml`, beside lna | 1368 | 1427 |
+| part | revision 6546573 (s) | revision 2e2c23d (s) | revision 1ac0571 (s) |
+|---|---|---|---|
+| `.ci/run`, whole | 2318 | 2238 | 1615 |
+| pytest, 248 cases, beside the sign-off runs | 271 | 364 | 1165, under nice |
+| `make gds` and `signoff run signoff/lna_core.toml` | about 25 | about 35 | 224, under nice |
+| `signoff run signoff/lna.toml`, rows | 1886 | 1819 | 982 |
+| `signoff run signoff/lna.toml`, both planted faults | 429 | 416 | 226 |
+| `signoff run signoff/lna_step.toml`, beside lna | 1368 | 1427 | 1611, under nice |
+| CPU time, from the kernel's counters | not read | 15460 | 12092 |
 
-Both runs gave the same figures in every row. The second puts the rows of the longest runs (the p1db bench at the trim ends and the blocker) first in `lna.toml`, so that short runs fill the end. It used 15460 s of CPU time, read from the kernel's counters, and the cores stood idle for 13 % of it, most of that while the model bench reran at five corners for the planted C2 slip.
+The three runs gave the same figures in every row to within 0.006 dB and 1.2 uV. Revision 1ac0571 changed how the runs are made, not what they read.
 
-CI misses its 30 minutes. At 15460 s of CPU even a perfect packing on 8 cores takes 1933 s. The p1db runs (15 a configuration), the step P1dB runs of lna_step (15), the kick runs (15) and the model bench, twice, take most of it. Levels of the p1db vce search on 2 ns records and a blocker record that ends 55 ns after its burst cut about 1800 s of CPU time, by our estimate from single runs at tt, and moved no row's figure by more than 0.002 dB (Runs outside CI). A 1 ps step ceiling in the p1db deck moved IP1dB by up to 0.84 dB and was not taken. The open item is in `signoff/pending`.
+- KLU solves the p1db, step P1dB, kick and model compression decks, in about 11 % less time than the default solver with the same figures.
+- The p1db search starts at -16 dBm and steps 2 dB, so most runs need one 4 ns level fewer.
+- The model bench runs its compression levels as one ngspice process each, side by side.
+- `make test` runs `lna.toml` at full priority and the rest under `nice -n 10`, so lna reaches its planted faults early, and lna_step and pytest fill the cores that the faults leave. The cores stood idle for 6 % of the run.
+
+The CPU time per bench and the trials behind each change are in Runs outside CI.

@@ -375,7 +375,7 @@ The step P1dB deck now ends a state at its first drive level 1.05 dB or more und
 
 ## Level search of the p1db bench
 
-The p1db bench no longer runs all 16 levels from -40 to -10 dBm. Its levels sit on the same 2 dB grid, now up to 0 dBm, with the same records (1.2 ns below -28 dBm, 4 ns from there up). The deck runs the lowest level, then levels 4 dB apart from -18 dBm up or down until two of them bracket a 0.97 dB drop, then the level between, and the level above where its drop is under 1.03 dB. It then goes on up to the first level where any vce passes 1.5 V, for the absolute maximum input. `p1db_post.py --bracket-db 2` refuses a bracket wider than 2 dB, for the 1 dB point and for the vce limit.
+The p1db bench no longer runs all 16 levels from -40 to -10 dBm. Its levels sit on the same 2 dB grid, now up to 0 dBm, with the same records (1.2 ns below -28 dBm, 4 ns from there up). The deck runs the lowest level, then levels 4 dB apart from -18 dBm up or down until two of them bracket a 0.97 dB drop, then the level between, and the level above where its drop is under 1.03 dB (since revision 1ac0571 it steps 2 dB from -16 dBm, see Cheaper transient runs for CI time). It then goes on up to the first level where any vce passes 1.5 V, for the absolute maximum input. `p1db_post.py --bracket-db 2` refuses a bracket wider than 2 dB, for the 1 dB point and for the vce limit.
 
 - Command `make gds model`, then `JOBS=2 make p1db-settle SETTLE=--search` on revision c21dd1b, trim law of that revision (code 4, whose currents the later trim change left alone).
 - The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`.
@@ -502,3 +502,5 @@ Where the time goes, from `rusage all` on one 4 ns level of the p1db deck at -16
 - Not changed: the blocker's record, which must run 50 ns past the burst to read the row's limit, and every step ceiling (1 ps moved IP1dB by up to 0.84 dB, p1db records at 1 ps steps).
 
 `make test` now runs `signoff/lna.toml` at full priority and `lna_core`, `lna_step` and pytest under `nice -n 10`, so that lna reaches its planted faults early and the others fill the cores that those leave.
+
+The clean-clone `.ci/run` of revision 1ac0571 then took 1615 s and 12092 s of CPU time, against 2238 s and 15460 s on revision 2e2c23d, with every figure of lna and lna_step within 0.006 dB and 1.2 uV of that run (README, CI time).
