@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
-BENCHES := sparam noise p1db function neutralization kick blocker bias coil trim model
+BENCHES := sparam noise p1db function neutralization kick blocker bias coil trim model model_large
 # lna first: signoff_all.tcl runs the first at full priority, since its planted faults run last.
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIGS))
@@ -36,7 +36,7 @@ gds:
 	$(PYTHON_EXE) layout/lna_core.py $(GDS)
 
 # MODEL
-# OpenVAF compiles the behavioural model; the model bench of lna.toml loads it.
+# OpenVAF compiles the behavioural model; the model benches of lna.toml load it.
 model: build/model/lna.osdi
 
 # A failed link can still exit 0, so the file is checked before it takes the name.
@@ -119,7 +119,7 @@ datasheet-table:
 
 # MODEL RECORDS
 # Long records on the Verilog-A model, outside CI, with the parameters of the last
-# sign-off or signoff sim run of the model bench at CORNER.
+# sign-off or signoff sim run of the large-signal model bench, model_large, at CORNER.
 CORNER ?= tt
 .PHONY: model-sweep model-twotone
 model-sweep: model

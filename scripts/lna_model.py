@@ -13,6 +13,8 @@ CHANNEL_WEIGHT = 3.0
 PORT_CHANNEL_WEIGHT = 10.0  # the match dips in the channel, where dB errors grow
 TONES = (27e9, 28e9)
 WINDOW = 1e-9  # every tone and third-order product is a whole number of periods in it
+# Bins of the 1 ns window that only products of order 15 to 21 reach, so they read the record's residue.
+RESIDUE_BINS = (17e9, 18e9, 19e9, 20e9)
 SLOPE_LIMIT = 0.3  # dB/dB off 3 for the IM3 slope between the two drives
 SIGN_LIMIT = 0.5  # least |cos| of the a3 phase that decides its sign
 FIT_LIMIT_DB = 1.0  # largest S21 miss of the fitted equations across the channel
@@ -226,11 +228,11 @@ def fit_linear(f, sdd):
     gain = fit_transfer(f, needed)
     model = {"in": port_in, "out": port_out, "gain": gain}
 
-    # gm set so that S21 at 28 GHz is the transistors'
-    measured = abs(complex_at(f, sdd[:, 1, 0], F0))
-    gain["gm"] *= measured / abs(model_s(model, F0)[1, 0])
-    s21_err = np.abs(rf.to_db(model_s(model, f)[:, 1, 0]) - rf.to_db(sdd[:, 1, 0]))
+    # gm by least squares of the S21 error in dB over the channel, not pinned at 28 GHz
     channel = (f >= CHANNEL[0]) & (f <= CHANNEL[1])
+    miss_db = rf.to_db(model_s(model, f[channel])[:, 1, 0]) - rf.to_db(sdd[channel, 1, 0])
+    gain["gm"] *= 10 ** (-float(np.mean(miss_db)) / 20)
+    s21_err = np.abs(rf.to_db(model_s(model, f)[:, 1, 0]) - rf.to_db(sdd[:, 1, 0]))
     quality = {"s11_error_db": error_in, "s22_error_db": error_out,
                "s21_channel_error_db": float(np.max(s21_err[channel]))}
     if quality["s21_channel_error_db"] > FIT_LIMIT_DB:
@@ -283,19 +285,28 @@ def two_tone_a3(table, gain_at):
     a3_lower = im_lower / gain_at(lower) / (0.75 * p1 * p1 * np.conj(p2))
     a3_upper = im_upper / gain_at(upper) / (0.75 * p2 * p2 * np.conj(p1))
     im3_dbc = 0.5 * (rf.to_db(abs(im_lower) / abs(o1)) + rf.to_db(abs(im_upper) / abs(o2)))
+    residue = max(abs(tone(table, vout, f, f"{table.path}: vout")) for f in RESIDUE_BINS)
     return {"a3": (a3_lower, a3_upper), "im3_dbc": float(im3_dbc), "vp": (abs(p1), abs(p2)),
-            "out": (abs(o1), abs(o2)), "im": (abs(im_lower), abs(im_upper))}
+            "out": (abs(o1), abs(o2)), "im": (abs(im_lower), abs(im_upper)), "residue": float(residue)}
 
 
-def fit_a3(records):
-    # records: two_tone_a3 results at two drives, the lower first
+def im3_slopes(records):
+    # records: two_tone_a3 results at two drives, the lower first; dB/dB of each product
     if len(records) != 2:
         raise rf.MeasureError("the a3 fit needs two two-tone drives")
     rise = rf.to_db(math.sqrt(records[1]["vp"][0] * records[1]["vp"][1] / (records[0]["vp"][0] * records[0]["vp"][1])))
     if rise < 1:
         raise rf.MeasureError(f"the two drives differ by {rise:.2f} dB at the input, need 1 dB or more")
-    for side in (0, 1):
-        slope = rf.to_db(records[1]["im"][side] / records[0]["im"][side]) / rise
+    return [rf.to_db(records[1]["im"][side] / records[0]["im"][side]) / rise for side in (0, 1)]
+
+
+def im3_over_residue_db(record):
+    # the weaker product over the record's residue
+    return min(rf.to_db(im / max(record["residue"], 1e-300)) for im in record["im"])
+
+
+def fit_a3(records):
+    for slope in im3_slopes(records):
         if abs(slope - 3) > SLOPE_LIMIT:
             raise rf.MeasureError(f"IM3 rises {slope:.2f} dB/dB between the drives, not 3: the drive is not low")
     values = np.array([a for record in records for a in record["a3"]])
@@ -386,7 +397,9 @@ def port_divider(port, f=F0):
 
 # MODEL CARD
 
-def va_parameters(model, vn2, a3, vsat2, alpha=ALPHA):
+def va_parameters(model, vn2, a3=None, vsat2=None, alpha=ALPHA):
+    # Without a3 and vsat2 the card leaves the nonlinearity at the module's defaults, which no
+    # AC or noise run sees, since du/dv is 1 at zero input whatever they are.
     values = {}
     for side, prefix, names in (("in", "i", ("gin", "cin")), ("out", "o", ("gout", "cout"))):
         port = model[side]
@@ -404,9 +417,10 @@ def va_parameters(model, vn2, a3, vsat2, alpha=ALPHA):
         values[f"q{k}"] = gain[f"q{k}"]
     values["tap"] = gain["tap"]
     values["vn2"] = vn2
-    values["a3"] = a3
-    values["alpha"] = alpha
-    values["vsat2"] = vsat2
+    if a3 is not None:
+        values["a3"] = a3
+        values["alpha"] = alpha
+        values["vsat2"] = vsat2
     for name, value in values.items():
         if not math.isfinite(value):
             raise rf.MeasureError(f"model parameter {name} is not finite")

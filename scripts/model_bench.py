@@ -13,10 +13,15 @@ import rfmeas as rf
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "lna.osdi"
-TWO_TONE_DBM = (-42.0, -36.0)  # available power a tone
+TWO_TONE_DBM = (-42.0, -36.0)  # first pair, available power a tone
+TWO_TONE_STEP_DB = 6.0  # the pair steps down by this until IM3 rises 3 dB/dB
+TWO_TONE_STEPS = 3
+RESIDUE_MARGIN_DB = 20.0  # least IM3 over the record's residue
 REFERENCE_DBM = -40.0
 SWEEP_STEP_DB = 2.0
-SWEEP_START_DB = -4.0  # first guess of IP1dB against the transistors' low-drive IIP3
+# Fixed centre of the first four single-tone levels, so that run B needs nothing from run A.
+# IP1dB lies from -17.8 to -14.9 dBm over the corners at code 4.
+SWEEP_CENTRE_DBM = -17.0
 SWEEP_WIDENINGS = 3
 MODEL_SWEEP_DBM = np.arange(-36.0, -3.0, 1.0)
 CURVE_TOP_DBM = 10.0  # the static curve is checked up to this available power
@@ -77,8 +82,8 @@ def drives(levels_dbm):
 
 # TRANSISTOR FIGURES
 
-def transistor_sparams(folder):
-    table, s = rf.read_sparam4(folder / "fit_sp.txt")
+def transistor_sparams(folder, name="fit_sp.txt"):
+    table, s = rf.read_sparam4(Path(folder) / name)
     sdd, _ = rf.mixed_mode(s)
     return table.x, sdd
 
@@ -125,17 +130,22 @@ def compression(levels_dbm, gains_db):
     return ip1db
 
 
-def transistor_p1db(folder, fields, start_dbm):
-    # Four levels round the first guess, widened two levels at a time until the 1 dB point is inside.
-    for stale in folder.glob("fit_p1db_*dbm.txt"):
-        stale.unlink()
+def p1db_decks(folder, fields, levels, widening):
+    # one deck a level, each simulated from idle, so they run side by side
+    return [fill("model_fit_p1db.sp", folder, f"fit_p1db_{widening}_{index}.sp",
+                 dict(fields, DRIVES=drives([level]), FIRST=index)) for index, level in enumerate(levels)]
+
+
+def first_levels():
+    return [REFERENCE_DBM] + [SWEEP_CENTRE_DBM + step * SWEEP_STEP_DB for step in (-1.5, -0.5, 0.5, 1.5)]
+
+
+def transistor_p1db(folder, fields, todo, first_ran=False):
+    # Four levels round the fixed centre, widened two levels at a time until the 1 dB point is inside.
     gains = {}
-    todo = [REFERENCE_DBM] + [start_dbm + step * SWEEP_STEP_DB for step in (-1.5, -0.5, 0.5, 1.5)]
     for widening in range(SWEEP_WIDENINGS + 1):
-        # each level is simulated from idle, so the levels run side by side, a deck each
-        decks = [fill("model_fit_p1db.sp", folder, f"fit_p1db_{widening}_{index}.sp",
-                      dict(fields, DRIVES=drives([level]), FIRST=index)) for index, level in enumerate(todo)]
-        ngspice_side_by_side(decks)
+        if widening > 0 or not first_ran:
+            ngspice_side_by_side(p1db_decks(folder, fields, todo, widening))
         for index, level in enumerate(todo):
             path = folder / f"fit_p1db_{index}.txt"
             gains[level] = single_tone_gain(path, emf(level))
@@ -150,6 +160,30 @@ def transistor_p1db(folder, fields, start_dbm):
             return compression(levels, [gains[level] for level in levels])
     raise rf.MeasureError(f"no 1 dB point found from {sorted(gains)[1]:.1f} "
                           f"to {max(gains):.1f} dBm")
+
+
+def two_tone_pair(folder, fields, first_ran=False, run_pair=None):
+    # Run A from the first pair down, 6 dB a step, until both products rise 3 dB/dB.
+    if run_pair is None:
+        def run_pair(pair, step):
+            ngspice(fill("model_fit.sp", folder, f"fit_{step}.sp", dict(fields, DRIVES=drives(pair))))
+    pair = TWO_TONE_DBM
+    for step in range(TWO_TONE_STEPS + 1):
+        if step > 0:
+            pair = tuple(level - TWO_TONE_STEP_DB for level in pair)
+        if step > 0 or not first_ran:
+            run_pair(pair, step)
+        records = low_drive_records(folder)
+        over = min(lm.im3_over_residue_db(record) for record in records)
+        if over < RESIDUE_MARGIN_DB:
+            raise rf.MeasureError(f"IM3 stands {over:.1f} dB over the record's residue with {pair[0]:g} and "
+                                  f"{pair[1]:g} dBm a tone, under {RESIDUE_MARGIN_DB:g} dB")
+        slopes = lm.im3_slopes(records)
+        if all(abs(slope - 3) <= lm.SLOPE_LIMIT for slope in slopes):
+            return pair, records, over
+    worst = max(slopes, key=lambda slope: abs(slope - 3))
+    raise rf.MeasureError(f"IM3 still rises {worst:.2f} dB/dB with {pair[0]:g} and {pair[1]:g} dBm a tone, "
+                          f"after {TWO_TONE_STEPS} steps down")
 
 
 def transistor_compression(folder):
@@ -171,7 +205,8 @@ def transistor_compression(folder):
 
 # MODEL RUN
 
-def run_model(folder, card, osdi=OSDI):
+def run_model(folder, card, osdi=OSDI, pair=TWO_TONE_DBM, small=False):
+    # small runs the S-parameters and noise alone
     model_dir = Path(folder) / "model"
     model_dir.mkdir(exist_ok=True)
     if not Path(osdi).is_file():
@@ -179,8 +214,11 @@ def run_model(folder, card, osdi=OSDI):
     # own start-up file: one thread and the compiled model, no kit
     (model_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(osdi).resolve()}\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(model_dir))
-    deck = fill("model_run.sp", model_dir, "model_run.sp",
-                {"CARD": card, "DRIVES": drives(TWO_TONE_DBM), "SWEEP": drives([REFERENCE_DBM, *MODEL_SWEEP_DBM])})
+    if small:
+        deck = fill("model_run_small.sp", model_dir, "model_run_small.sp", {"CARD": card})
+    else:
+        deck = fill("model_run.sp", model_dir, "model_run.sp",
+                    {"CARD": card, "DRIVES": drives(pair), "SWEEP": drives([REFERENCE_DBM, *MODEL_SWEEP_DBM])})
     ngspice(deck, env)
     return model_dir
 
@@ -224,19 +262,31 @@ def fit_from_results(folder):
     return fit
 
 
-def model_figures(model_dir, f):
+def model_small_figures(model_dir, f):
     model_dir = Path(model_dir)
     table, s_model = rf.read_sparam4(model_dir / "model_sp.txt")
     sdd, _ = rf.mixed_mode(s_model)
+    same_frequencies(table, f)
+    return {"sdd": sdd, "nf_db": noise_figure_db(model_dir / "model_noise.txt", f, sdd[:, 1, 0])}
+
+
+def same_frequencies(table, f):
     if len(table.x) != len(f) or np.any(np.abs(table.x - f) > rf.REL_EDGE * f):
         raise rf.MeasureError(f"{table.path}: frequencies differ from the transistor run")
+
+
+def model_figures(model_dir, f, pair=TWO_TONE_DBM):
+    model_dir = Path(model_dir)
+    table, s_model = rf.read_sparam4(model_dir / "model_sp.txt")
+    sdd, _ = rf.mixed_mode(s_model)
+    same_frequencies(table, f)
     records = [lm.two_tone_a3(rf.read_wrdata(model_dir / f"model_tt_{k}.txt", ("time",)), gain_from_sparams(f, sdd))
                for k in (0, 1)]
     sweep = [REFERENCE_DBM, *MODEL_SWEEP_DBM]
     gains = [single_tone_gain(model_dir / f"model_p1db_{k}.txt", emf(level)) for k, level in enumerate(sweep)]
     return {"sdd": sdd, "nf_db": noise_figure_db(model_dir / "model_noise.txt", f, sdd[:, 1, 0]),
             "records": records, "ip1db": compression(sweep, gains),
-            "iip3_estimate": iip3_from(records[0], TWO_TONE_DBM[0])}
+            "iip3_estimate": iip3_from(records[0], pair[0])}
 
 
 # MAIN
@@ -246,6 +296,8 @@ def main():
     parser.add_argument("--header", help="corner header ($SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="cells of the bench ($SIGNOFF_NETLIST)")
     parser.add_argument("--fit", metavar="FOLDER", help="only fit the transistor results already in FOLDER")
+    parser.add_argument("--small", action="store_true",
+                        help="the small-signal check alone: S-parameters and noise, the fit judged on a held-out coil form")
     args = parser.parse_args()
     if args.fit:
         fit = fit_from_results(args.fit)
@@ -261,37 +313,80 @@ def main():
             raise rf.MeasureError(f"{path} missing")
     fields = {"HEADER": Path(args.header).resolve(), "NETLIST": Path(args.netlist).resolve(), "ROOT": ROOT}
 
+    if args.small:
+        small_signal(folder, fields)
+    else:
+        large_signal(folder, fields)
+
+
+def channel_error(f, model_sdd, sdd, row, col):
+    # largest difference across the channel, model run against transistor run
+    channel = (f >= lm.CHANNEL[0] * (1 - rf.REL_EDGE)) & (f <= lm.CHANNEL[1] * (1 + rf.REL_EDGE))
+    difference = rf.to_db(model_sdd[channel, row, col]) - rf.to_db(sdd[channel, row, col])
+    return float(np.max(np.abs(difference)))
+
+
+def db_at(f, values):
+    return rf.to_db(abs(lm.complex_at(f, values, lm.F0)))
+
+
+def small_signal(folder, fields):
     # TRANSISTORS
-    # Run A gives ports, noise and the low-drive two tones, run B the compression point.
-    deck = fill("model_fit.sp", folder, "fit.sp", dict(fields, DRIVES=drives(TWO_TONE_DBM)))
-    ngspice(deck)
-    iip3_transistors = iip3_from(low_drive_records(folder)[0], TWO_TONE_DBM[0])
-    ip1db_transistors = transistor_p1db(folder, fields, iip3_transistors + SWEEP_START_DB)
+    # The fit sees the two-resistor coil form alone. The series-only form is held out, and the
+    # model's S21 at 28 GHz is judged against it.
+    ngspice(fill("model_fit_small.sp", folder, "fit_small.sp", fields))
+    f, sdd = transistor_sparams(folder)
+    table, s_check = rf.read_sparam4(folder / "check_sp.txt")
+    same_frequencies(table, f)
+    sdd_check, _ = rf.mixed_mode(s_check)
+    nf_db = noise_figure_db(folder / "fit_noise.txt", f, sdd[:, 1, 0])
+    model, quality = lm.fit_linear(f, sdd)
+    vn2 = lm.fit_noise(model, nf_db)
+    card = folder / "model_small.inc"
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    card.write_text(f"* fitted by scripts/model_bench.py --small at corner {corner}, small-signal parameters\n"
+                    + lm.model_card(lm.va_parameters(model, vn2)))
+
+    # MODEL
+    figures = model_small_figures(run_model(folder, card, small=True), f)
+    s21_model_db = db_at(f, figures["sdd"][:, 1, 0])
+    s21_check_db = db_at(f, sdd_check[:, 1, 0])
+    rf.print_figures([
+        ("s21_error_db", abs(s21_model_db - s21_check_db)),
+        ("s21_model_db", s21_model_db),
+        ("s21_held_out_db", s21_check_db),
+        ("s21_db", db_at(f, sdd[:, 1, 0])),
+        ("s11_model_db", db_at(f, figures["sdd"][:, 0, 0])),
+        ("s22_model_db", db_at(f, figures["sdd"][:, 1, 1])),
+        ("s21_channel_error_db", channel_error(f, figures["sdd"], sdd, 1, 0)),
+        ("s11_channel_error_db", channel_error(f, figures["sdd"], sdd, 0, 0)),
+        ("s22_channel_error_db", channel_error(f, figures["sdd"], sdd, 1, 1)),
+        ("nf_model_db", figures["nf_db"]),
+        ("nf_db", nf_db),
+        ("gm_s", model["gain"]["gm"]),
+    ])
+
+
+def large_signal(folder, fields):
+    # TRANSISTORS
+    # Run A gives ports, noise and the low-drive two tones, run B the compression point. Run B
+    # starts from fixed levels, so the first of each runs side by side.
+    for stale in list(folder.glob("fit_p1db_*.txt")) + list(folder.glob("fit_tt_*.txt")):
+        stale.unlink()
+    todo = first_levels()
+    ngspice_side_by_side([fill("model_fit.sp", folder, "fit_0.sp", dict(fields, DRIVES=drives(TWO_TONE_DBM)))]
+                         + p1db_decks(folder, fields, todo, 0))
+    pair, records, over_residue = two_tone_pair(folder, fields, first_ran=True)
+    iip3_transistors = iip3_from(records[0], pair[0])
+    ip1db_transistors = transistor_p1db(folder, fields, todo, first_ran=True)
     fit = fit_from_results(folder)
 
     # MODEL
-    f, sdd = fit["f"], fit["sdd"]
-    model = model_figures(run_model(folder, fit["card"]), f)
-    s21_db = rf.to_db(abs(lm.complex_at(f, sdd[:, 1, 0], lm.F0)))
-    s21_model_db = rf.to_db(abs(lm.complex_at(f, model["sdd"][:, 1, 0], lm.F0)))
-    channel = (f >= lm.CHANNEL[0] * (1 - rf.REL_EDGE)) & (f <= lm.CHANNEL[1] * (1 + rf.REL_EDGE))
-
-    def channel_error(row, col):
-        # largest difference across the channel, model run against transistor run
-        difference = rf.to_db(model["sdd"][channel, row, col]) - rf.to_db(sdd[channel, row, col])
-        return float(np.max(np.abs(difference)))
-
+    f = fit["f"]
+    model = model_figures(run_model(folder, fit["card"], pair=pair), f, pair)
     rf.print_figures([
-        ("s21_error_db", abs(s21_model_db - s21_db)),
-        ("s21_model_db", s21_model_db),
-        ("s21_db", s21_db),
-        ("s11_model_db", rf.to_db(abs(lm.complex_at(f, model["sdd"][:, 0, 0], lm.F0)))),
-        ("s22_model_db", rf.to_db(abs(lm.complex_at(f, model["sdd"][:, 1, 1], lm.F0)))),
-        ("s21_channel_error_db", channel_error(1, 0)),
-        ("s11_channel_error_db", channel_error(0, 0)),
-        ("s22_channel_error_db", channel_error(1, 1)),
+        ("s21_model_db", db_at(f, model["sdd"][:, 1, 0])),
         ("nf_model_db", model["nf_db"]),
-        ("nf_db", fit["nf_db"]),
         ("ip1db_model_dbm", model["ip1db"]),
         ("ip1db_transistors_dbm", ip1db_transistors),
         ("ip1db_margin_db", ip1db_transistors - model["ip1db"]),
@@ -299,6 +394,9 @@ def main():
         ("a3_spread_db", fit["a3_spread_db"]),
         ("vsat1_v", fit["vsat1"]),
         ("vsat2_v", fit["vsat2"]),
+        ("two_tone_low_dbm", pair[0]),
+        ("two_tone_high_dbm", pair[1]),
+        ("im3_over_residue_db", over_residue),
         ("im3_dbc", fit["records"][0]["im3_dbc"]),
         ("im3_model_dbc", model["records"][0]["im3_dbc"]),
         ("iip3_estimate_dbm", model["iip3_estimate"]),

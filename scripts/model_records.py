@@ -9,7 +9,7 @@ import lna_model as lm
 import model_bench as mb
 import rfmeas as rf
 
-RUN_FOLDERS = ("build/signoff/lna/spec/model/{corner}", "build/signoff/lna.sim.model/spec/model/{corner}")
+RUN_FOLDERS = ("build/signoff/lna/spec/model_large/{corner}", "build/signoff/lna.sim.model_large/spec/model_large/{corner}")
 SWEEP_FREQS = np.arange(26.5e9, 29.51e9, 0.5e9)
 SWEEP_DBM = np.arange(-36.0, -3.0, 1.0)
 TWO_TONES = (27.8e9, 28.2e9)
@@ -18,11 +18,11 @@ TWO_TONE_DBM = np.arange(-40.0, -9.0, 2.0)
 
 
 def last_card(corner):
-    # the newer of the last sign-off run and the last signoff sim run of the model bench
+    # the newer of the last sign-off run and the last signoff sim run of the large-signal model bench
     cards = [mb.ROOT / pattern.format(corner=corner) / "model.inc" for pattern in RUN_FOLDERS]
     cards = [card for card in cards if card.is_file()]
     if not cards:
-        raise rf.MeasureError(f"no model.inc of corner {corner}: run the model bench first")
+        raise rf.MeasureError(f"no model.inc of corner {corner}: run the model_large bench first")
     card = max(cards, key=lambda path: path.stat().st_mtime)
     lm.read_model_card(card)
     return card

@@ -45,9 +45,11 @@ def time_grid(duration, seed, step=0.5e-12):
     return np.append(t[t < duration], duration)
 
 
-def two_tone_wave(model, a3, pav_dbm, seed):
-    # port tones through a memoryless cubic, then the model's own vout/vin for each product
-    t = time_grid(1.5e-9, seed)
+def two_tone_wave(model, a3, pav_dbm, seed, a5=0.0):
+    # port tones through a memoryless cubic (and fifth order, in the third-order products
+    # alone), then the model's own vout/vin for each product
+    # 0.25 ps steps keep the record's residue near -100 dBc, as ngspice's records have it
+    t = time_grid(1.5e-9, seed, step=0.25e-12)
     f1, f2 = lm.TONES
     zin = 1 / lm.port_admittance(model["in"], np.array(lm.TONES))
     ports = mb.emf(pav_dbm) * zin / (zin + lm.Z0)
@@ -55,8 +57,8 @@ def two_tone_wave(model, a3, pav_dbm, seed):
     products = {
         f1: p1 + 0.75 * a3 * (abs(p1) ** 2 * p1 + 2 * abs(p2) ** 2 * p1),
         f2: p2 + 0.75 * a3 * (abs(p2) ** 2 * p2 + 2 * abs(p1) ** 2 * p2),
-        2 * f1 - f2: 0.75 * a3 * p1 * p1 * np.conj(p2),
-        2 * f2 - f1: 0.75 * a3 * p2 * p2 * np.conj(p1),
+        2 * f1 - f2: p1 * p1 * np.conj(p2) * (0.75 * a3 + a5 * (1.25 * abs(p1) ** 2 + 1.875 * abs(p2) ** 2)),
+        2 * f2 - f1: p2 * p2 * np.conj(p1) * (0.75 * a3 + a5 * (1.25 * abs(p2) ** 2 + 1.875 * abs(p1) ** 2)),
     }
     vp = np.real(p1 * np.exp(2j * math.pi * f1 * t) + p2 * np.exp(2j * math.pi * f2 * t))
     vout = np.zeros_like(t)
@@ -125,6 +127,20 @@ def test_fit_gives_back_s21(gm):
     assert math.copysign(1, model["gain"]["gm"]) == math.copysign(1, gm)
 
 
+def test_gm_is_least_squares_over_the_channel():
+    # a ripple with its crest at 28 GHz: the fitted S21 misses by nothing on average over the
+    # channel in dB, and so misses the crest, where a gm pinned at 28 GHz would not
+    truth = synthetic()
+    sdd = lm.model_s(truth, F)
+    sdd[:, 1, 0] *= 1 + 0.04 * np.cos(2 * math.pi * (F - lm.F0) / 2e9)
+    model, _ = lm.fit_linear(F, sdd)
+    channel = (F >= lm.CHANNEL[0]) & (F <= lm.CHANNEL[1])
+    miss_db = rf.to_db(np.abs(lm.model_s(model, F)[:, 1, 0])) - rf.to_db(np.abs(sdd[:, 1, 0]))
+    assert abs(np.mean(miss_db[channel])) < 1e-9
+    at_f0 = int(np.argmin(np.abs(F - lm.F0)))
+    assert abs(miss_db[at_f0]) > 0.01
+
+
 def test_fit_needs_the_band():
     inside = F <= 30e9
     with pytest.raises(rf.MeasureError, match="needs"):
@@ -158,6 +174,70 @@ def test_a3_needs_low_drive(tmp_path):
     write_wrdata(tmp_path / "fit_tt_1.txt", "time", t, [("vp", vp), ("vout", vout)])
     with pytest.raises(rf.MeasureError, match="not low"):
         mb.fit_from_results(tmp_path)
+
+
+# TWO-TONE DRIVE
+# The model bench steps its two-tone pair down 6 dB at a time until IM3 rises 3 dB/dB.
+
+def fifth_order(model, ratio, pav_dbm, a3=A3):
+    # a5 whose share of IM3 is ratio times the cubic's at pav_dbm a tone
+    zin = 1 / lm.port_admittance(model["in"], lm.F0)
+    port = abs(mb.emf(pav_dbm) * zin / (zin + lm.Z0))
+    return ratio * 0.75 * a3 / (25 / 8 * port ** 2)
+
+
+def pair_writer(folder, model, a3=A3, a5=0.0):
+    written = []
+
+    def write(pair, step):
+        written.append(tuple(pair))
+        for k, level in enumerate(pair):
+            t, vp, vout = two_tone_wave(model, a3, level, seed=k, a5=a5)
+            write_wrdata(folder / f"fit_tt_{k}.txt", "time", t, [("vp", vp), ("vout", vout)])
+    return write, written
+
+
+def test_two_tone_steps_down(tmp_path):
+    # fifth order worth half the cubic at -36 dBm bends the first pair (3.4 dB/dB), a quarter as much at the next
+    model = synthetic()
+    write_results(tmp_path, model)
+    write, written = pair_writer(tmp_path, model, a5=fifth_order(model, 0.5, -36.0))
+    write(mb.TWO_TONE_DBM, 0)
+    pair, records, over = mb.two_tone_pair(tmp_path, {}, first_ran=True, run_pair=write)
+    assert written == [(-42.0, -36.0), (-48.0, -42.0)]
+    assert pair == (-48.0, -42.0)
+    assert all(abs(slope - 3) <= lm.SLOPE_LIMIT for slope in lm.im3_slopes(records))
+    assert over > mb.RESIDUE_MARGIN_DB
+
+
+def test_two_tone_first_pair_kept(tmp_path):
+    model = synthetic()
+    write_results(tmp_path, model)
+    write, written = pair_writer(tmp_path, model)
+    pair, _, _ = mb.two_tone_pair(tmp_path, {}, first_ran=True, run_pair=write)
+    assert pair == mb.TWO_TONE_DBM and written == []
+
+
+def test_two_tone_steps_run_out(tmp_path):
+    # still bent at the last pair, -60 and -54 dBm, with a cubic strong enough to stand clear
+    # of the record's residue there
+    model = synthetic()
+    write_results(tmp_path, model)
+    write, written = pair_writer(tmp_path, model, a3=16 * A3, a5=fifth_order(model, 0.5, -54.0, 16 * A3))
+    write(mb.TWO_TONE_DBM, 0)
+    with pytest.raises(rf.MeasureError, match="after 3 steps down"):
+        mb.two_tone_pair(tmp_path, {}, first_ran=True, run_pair=write)
+    assert len(written) == 1 + mb.TWO_TONE_STEPS
+
+
+def test_two_tone_under_residue_fails(tmp_path):
+    # a cubic so weak that IM3 sinks into the record's residue
+    model = synthetic()
+    write_results(tmp_path, model)
+    write, _ = pair_writer(tmp_path, model, a3=A3 * 1e-9)
+    write(mb.TWO_TONE_DBM, 0)
+    with pytest.raises(rf.MeasureError, match="residue"):
+        mb.two_tone_pair(tmp_path, {}, first_ran=True, run_pair=write)
 
 
 # COMPRESSION
@@ -275,6 +355,22 @@ def test_compiled_model_follows_its_equations(tmp_path, osdi):
     assert figures["records"][0]["im3_dbc"] == pytest.approx(expected_im3_dbc(fit), abs=0.3)
     # the model compresses where the synthetic transistors do
     assert figures["ip1db"] == pytest.approx(fit["ip1db"], abs=0.5)
+
+
+def test_compiled_small_signal_card(tmp_path, osdi):
+    # a card without the nonlinearity, as the short model bench writes it, gives the fitted S21 and NF
+    sdd = write_results(tmp_path, synthetic())
+    model, _ = lm.fit_linear(F, sdd)
+    vn2 = lm.fit_noise(model, NF_DB)
+    values = lm.va_parameters(model, vn2)
+    assert not {"a3", "alpha", "vsat2"} & set(values)
+    card = tmp_path / "model_small.inc"
+    card.write_text(lm.model_card(values))
+    figures = mb.model_small_figures(mb.run_model(tmp_path, card, osdi, small=True), F)
+    at_f0 = int(np.argmin(np.abs(F - lm.F0)))
+    wanted = rf.to_db(abs(lm.model_s(model, F)[at_f0, 1, 0]))
+    assert rf.to_db(abs(figures["sdd"][at_f0, 1, 0])) == pytest.approx(wanted, abs=0.01)
+    assert figures["nf_db"] == pytest.approx(NF_DB, abs=0.02)
 
 
 def expected_im3_dbc(fit):
