@@ -193,7 +193,7 @@ The findings D1 to D6 come from a review of the first landed circuit, E1 to E5 f
 Review of the signed-off amplifier
 ----------------------------------
 
-The findings M1 to M3 come from the review of the signed-off amplifier. M5 belongs to the issue on the model check and came with the cheaper p1db records, so it is here too; M4 and M6 are not built yet. Figures come from ``.ci/run`` on a clean clone on revision 6546573 (extracted core, worst over the five corners unless one is named), which ended SIGNOFF OPEN for lna, with all 75 rows met and the planted fault tap_c2_size not caught (listed in ``signoff/pending``), and SIGNOFF PASS for lna_core and lna_step.
+The findings M1 to M3 come from the review of the signed-off amplifier. M4 to M6 belong to the issue on the model check. M5 came with the cheaper p1db records. Figures come from ``.ci/run`` on a clean clone on revision 6546573 (extracted core, worst over the five corners unless one is named), which ended SIGNOFF OPEN for lna, with all 75 rows met and the planted fault tap_c2_size not caught (listed in ``signoff/pending``), and SIGNOFF PASS for lna_core and lna_step.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,12 @@ The findings M1 to M3 come from the review of the signed-off amplifier. M5 belon
      - A ``blocker`` bench (-40 dBm probe at 27 GHz, 20 ns burst of -10 dBm at 28 GHz); the p1db bench goes on to the drive at which any vce reaches 1.5 V. Stage 1 passes 1.5 V first at the fast corners; no design fix yet (``signoff/pending``).
      - rows blocker_recovery, abs_max_input and abs_max_input_trim_ends
      - recovery 1.22 ns at most (ff_cold); absolute maximum input -12.39 dBm at ff_cold code 0, -11.48 dBm at ff_hot, -9.05 dBm at tt, over -4 dBm at ss
+   * - M4
+     - gm was set so that the model's S21 at 28 GHz was the transistors', and model_agreement compared the same two numbers, so it read 0.0004 dB whatever the fit did.
+     - a model check that can't fail
+     - A short ``model`` bench: gm by least squares of the S21 error in dB over the channel, and model_agreement against the S21 at 28 GHz of the series-only coil form, which the fit never sees. The nonlinearity moved to ``model_large``. The model's valid range names the tone spacing (1 GHz, the only one checked) and the envelope rate (slower than the bias, 2 to 4 ns). A planted slip in the card, two band-pass centres swapped, must fail model_agreement.
+     - row model_agreement; fault fit_centres_swapped; ``tests/test_model.py`` (gm least squares, the small-signal card compiled)
+     - model_agreement 0.015 to 0.183 dB (ff_hot); with the slip 3.98 dB at ff_hot (``signoff sim`` on revision 4efac4e and a patched copy)
    * - M5
      - The post scripts read the last 20 periods of whatever a compression record holds, so a level that stopped early would be measured at an unsettled bias.
      - IP1dB read 0.5 to 2.8 dB off would pass (L4)
@@ -233,7 +239,7 @@ The findings M1 to M3 come from the review of the signed-off amplifier. M5 belon
 Review of the pin states and blockers
 -------------------------------------
 
-This review found N1 to N6 on revision 7bba44b. N5 and N6 belong to the work on pin states and blockers and are below. N1 to N3 belong to the work on real coils, and N4 waits for the gain-step core. Figures come from two runs of ``.ci/run`` on a clean clone with an empty HOME, on revisions 6546573 and 2e2c23d, which gave the same figures in every row.
+This review found N1 to N6 on revision 7bba44b. N5 and N6 belong to the work on pin states and blockers and are below. N1 to N3 belong to the work on real coils, and N4 waits for the gain-step core. N2 sits in the model benches, so it was built with the model check and is below too. Figures come from two runs of ``.ci/run`` on a clean clone with an empty HOME, on revisions 6546573 and 2e2c23d, which gave the same figures in every row.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +251,12 @@ This review found N1 to N6 on revision 7bba44b. N5 and N6 belong to the work on 
      - fix, or reason for none
      - covered by
      - figure
+   * - N2
+     - The planted C2 slip was not caught: the model bench refused its own two-tone fit on the slipped tank at ss_hot (IM3 rose 3.32 dB/dB between -42 and -36 dBm a tone), so model_s21 gave no value there.
+     - a planted fault not caught
+     - model_s21 now comes from the short ``model`` bench, which has no two-tone run. In ``model_large`` the two-tone pair starts at -42 and -36 dBm and steps down 6 dB until IM3 rises 3 dB/dB within 0.3, stops with an error where IM3 stands under 20 dB over the record's residue, and prints the pair used. Run B starts from fixed levels round -17 dBm. On the slipped tank at ss_hot IM3 stands 8.9 dB over the residue at the first pair, so ``model_large`` stops there, as it should.
+     - fault tap_c2_size on row model_s21; ``tests/test_model.py`` (a synthetic fifth-order record steps down once, a weak cubic under the residue fails, steps that run out fail)
+     - with the slip, model_s21 10.19 dB at ss_hot and under 14 dB at one more corner (``signoff sim`` on a patched copy of revision 4efac4e)
    * - N5
      - CI took 1963 s on a clean clone of revision 7bba44b, lna alone 1946 s, against the 30 minutes aimed at.
      - CI over its time

@@ -59,6 +59,11 @@ module lna(inp, inn, outp, outn, gnd);
   // input 1 dB compression point. The small early share carries most of a3 and levels off
   // 0.72 dB down, and the late share sets P1dB. Rising and bounded by alpha vsat1 + (1 - alpha)
   // vsat2 for any input. Valid from 20 to 36 GHz, with compression matched at 28 GHz.
+  // The curve has no memory. a3 is fitted to tones 1 GHz apart and vsat2 to a drive held 4 ns,
+  // after the amplifier's bias has followed it (2 to 4 ns). So the IIP3 figure holds for tones
+  // near 1 GHz apart, the only spacing checked, and the compression for envelopes slower than
+  // the bias. Under about 0.5 GHz the beat is as slow as the bias and the transistors' IM3 may
+  // differ, and in the first nanoseconds of a burst the transistors compress earlier.
   parameter real a3 = -1 from (-inf:0);
   parameter real alpha = 0.08 from (0:1);
   parameter real vsat2 = 1 from (0:inf);

@@ -161,31 +161,29 @@ S12 rose because CF is now drawn 23 % under the value of least S12 (see the desi
 - One input-referred noise voltage, white. ngspice 45 carries OpenVAF's white_noise into `.noise`, which `tests/test_model.py` checks on the compiled model (NF of a synthetic fit within 0.02 dB of its target).
 - u = alpha vsat1 tanh(v/vsat1) + (1 - alpha) vsat2 tanh(v/vsat2) on the input voltage, with a3 = -(alpha/vsat1^2 + (1 - alpha)/vsat2^2)/3. alpha is fixed at 0.08, so the early share levels off 0.72 dB down and the late share sets P1dB. The curve rises for every input and is bounded by alpha vsat1 + (1 - alpha) vsat2.
 
-The `model` bench (`scripts/model_bench.py`, `scripts/lna_model.py`) fits it at each corner from two ngspice runs on the amplifier (extracted core, blocks outside it as schematic).
+Two command benches (`scripts/model_bench.py`, `scripts/lna_model.py`) fit it at each corner from ngspice runs on the amplifier (extracted core, blocks outside it as schematic).
 
-- Run A takes the S-parameters and `.noise` from 20 to 36 GHz and two two-tone transients at 27 and 28 GHz, -42 and -36 dBm a tone. The ports and the band-passes are fitted to the S-parameters, gm is set so that S21 at 28 GHz is the transistors', the noise voltage gives the transistors' NF at 28 GHz, and a3 comes from the third-order products referred to the input. The fit refuses a3 whose products do not rise 3 dB/dB within 0.3, whose sign is undecided, or that is expansive.
-- Run B finds the transistors' own IP1dB at 28 GHz as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess 4 dB under their low-drive IIP3, widened if the 1 dB point is not inside. It reads within 0.04 dB of the p1db bench at every corner.
+- `model` is the short small-signal check. It takes the S-parameters and `.noise` from 20 to 36 GHz with the two-resistor coil form, and the S-parameters again with the series-only form, which the fit never sees. The ports and the band-passes are fitted to the first, gm by least squares of the S21 error in dB over the channel (not pinned at 28 GHz), and the noise voltage gives the transistors' NF at 28 GHz. The card then runs without its nonlinearity, which no AC or noise run sees. The locked row model_agreement compares the model's S21 at 28 GHz with the held-out series-only form's, a transistor figure that the fit did not use. Both coil forms hold a Q of 15 at 28 GHz, so the two amplifiers differ there by 0.05 to 0.09 dB. It took 7 to 22 s of wall time a corner in the run below.
+- `model_large` fits the nonlinearity. Run A adds two two-tone transients at 27 and 28 GHz, from -42 and -36 dBm a tone, stepped down 6 dB at a time (three steps at most) until both third-order products rise 3 dB/dB within 0.3. It stops with an error where IM3 stands less than 20 dB over the record's residue (the bins at 17 to 20 GHz, which only products of order 15 and more reach), and it prints the pair used. a3 comes from the products referred to the input. Run B finds the transistors' own IP1dB at 28 GHz as the p1db bench does, from -40 dBm and four levels 2 dB apart round -17 dBm, widened if the 1 dB point is not inside. Its levels start from fixed drives, so they run beside run A, one ngspice process each.
 - vsat2 is then fitted with no further transistor run. A describing-function calculation on the model's static curve, at the amplitude that the model's own input port puts on the nonlinearity at the transistors' IP1dB, places the model's 1 dB point there (a grid of 64 values of vsat2 and 60 halvings). The fit fails when no vsat2 of the search can place it, and checks the curve rising and bounded up to +10 dBm available.
 
-The model then runs in ngspice without the kit, and the bench prints its S21, NF, IP1dB and an IIP3 estimate beside the transistors' figures. The fitted card is `model.inc` in the bench's run folder.
+The model then runs in ngspice without the kit, and each bench prints the model's figures beside the transistors'. The fitted cards are `model_small.inc` and `model.inc` in the benches' run folders.
 
-The figures below come from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. "transistors" is the amplifier with the extracted core and the two-resistor coil form, in the model bench's runs A and B. The `sparam` bench reports the worse of both coil forms, 0.06 to 0.09 dB lower. The model's IIP3 is an estimate from its own two-tone run at -42 dBm a tone, and the transistors' IIP3 is their two-tone figure at the same low drive (run A).
+The figures below come from `signoff sim signoff/lna.toml model model_large --samples 0` on revision 4efac4e, every corner at once. "transistors" is the amplifier with the extracted core, in the benches' own runs. The model's IIP3 is an estimate from its own two-tone run at the pair used, and the transistors' IIP3 is their two-tone figure at the same low drive.
 
-| corner | S21 model (dB) | S21 transistors (dB) | s21_error_db | NF model (dB) | IP1dB model (dBm) | IP1dB transistors (dBm) | a3 (1/V^2) | vsat2 (mV) | IIP3 estimate, model (dBm) | IIP3 at low drive, transistors (dBm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 19.26 | 19.26 | 0.0004 | 2.80 | -16.36 | -16.58 | -144 | 161.4 | -13.81 | -14.45 |
-| ss_cold | 19.05 | 19.05 | 0.0004 | 2.61 | -17.44 | -17.67 | -176 | 130.6 | -14.15 | -14.78 |
-| ss_hot | 15.89 | 15.89 | 0.0004 | 3.78 | -15.37 | -15.48 | -81 | 169.6 | -11.21 | -11.63 |
-| ff_cold | 21.48 | 21.48 | 0.0004 | 2.16 | -17.28 | -17.63 | -260 | 147.1 | -15.52 | -16.86 |
-| ff_hot | 18.64 | 18.64 | 0.0004 | 3.14 | -14.75 | -14.92 | -111 | 207.0 | -12.32 | -13.46 |
+| corner | S21 model (dB) | S21 fitted form (dB) | S21 held-out form (dB) | s21_error_db | NF model (dB) | IP1dB model (dBm) | IP1dB transistors (dBm) | a3 (1/V^2) | vsat2 (mV) | IIP3 estimate, model (dBm) | IIP3 at low drive, transistors (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.27 | 19.26 | 19.19 | 0.086 | 2.80 | -16.28 | -16.50 | -144 | 163.2 | -13.81 | -14.45 |
+| ss_cold | 19.01 | 19.05 | 18.96 | 0.048 | 2.61 | -17.56 | -17.79 | -176 | 128.4 | -14.15 | -14.78 |
+| ss_hot | 15.82 | 15.89 | 15.80 | 0.015 | 3.78 | -15.39 | -15.52 | -81 | 169.1 | -11.21 | -11.63 |
+| ff_cold | 21.59 | 21.48 | 21.41 | 0.174 | 2.16 | -17.30 | -17.65 | -260 | 146.8 | -15.52 | -16.86 |
+| ff_hot | 18.77 | 18.64 | 18.59 | 0.183 | 3.14 | -14.76 | -14.92 | -111 | 206.7 | -12.32 | -13.46 |
 
-- The model's IP1dB lies 0.10 to 0.35 dB above the transistors' at every corner (row model_ip1db_agreement, within 1 dB either way). The transistors' IP1dB of run B reads within 0.12 dB of the p1db bench of the same run (ss_cold), within 0.07 dB at the other corners. The one-tanh model of an earlier revision compressed 2.8 to 7.7 dB early (design failure notes).
-- The highest drive of run B lies 1.1 (tt), 1.9 (ss_cold), 2.9 (ss_hot), 3.8 (ff_cold) and 0.5 dB (ff_hot) over the transistors' P1dB.
-- The model's IIP3 estimate lies 0.43 to 1.34 dB (ff_cold) over the transistors' low-drive IIP3, because the early tanh adds fifth-order products of opposite sign at -42 dBm. a3 itself is the transistors'.
-- From 26.5 to 29.5 GHz the model's run reads within 0.33 dB of the transistors in S21, 0.72 dB in S11 and 0.25 dB in S22 at every corner (bench figures s21_channel_error_db, s11_channel_error_db, s22_channel_error_db). The NF of the model matches theirs at 28 GHz by construction.
-- The model is valid from 20 to 36 GHz for gain, ports and noise, and for compression at 28 GHz up to the highest drive of run B at that corner. Its IM3 is set against the transistors at -42 and -36 dBm a tone only. Above those drives it stays rising and bounded but is not checked against the transistors.
-- The transistors' IP1dB in run B is read on the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (see Runs outside CI, Record length of the compression transients).
-- Run at tt on revision f41c448 beside the blocker bench, the bench took 163 s of CPU time, most of it in run B, whose records from -28 dBm up are 4 ns long.
+- The model's S21 at 28 GHz is within 0.19 dB of the held-out form's at every corner (row model_agreement, at most 1 dB). With gm fitted over the channel, it misses the fitted form's by up to 0.13 dB at 28 GHz, and by 0.20 dB at most across the channel (bench figure s21_channel_error_db).
+- The planted fault fit_centres_swapped writes the first two band-pass centres into each other's place in the card. On a copy with its patch, the same command read s21_error_db of 3.98 dB at ff_hot and over 1 dB at one more corner, so model_agreement fails.
+- The two-tone pair stayed at -42 and -36 dBm at every corner, with IM3 35 to 48 dB over the record's residue. On a copy with the planted C2 slip, model_large stops at ss_hot: IM3 stands 8.9 dB over the residue at the first pair. Products that close to the residue can bend the slope, which we take to be the cause of the 3.32 dB/dB that the old bench refused there (not shown by a run). The slip is caught by model_s21 of the short bench (10.19 dB at ss_hot, under the 14 dB limit).
+- The model's IP1dB lies 0.12 to 0.35 dB above the transistors' at every corner (row model_ip1db_agreement, within 1 dB either way). The model's IIP3 estimate lies 0.43 to 1.34 dB (ff_cold) over the transistors' low-drive IIP3, because the early tanh adds fifth-order products of opposite sign at -42 dBm. a3 itself is the transistors'.
+- The model is valid from 20 to 36 GHz for gain, ports and noise, and for compression at 28 GHz up to the highest drive of run B at that corner. Its IM3 is set against the transistors at the pair printed, tones 1 GHz apart, the only spacing checked. Its compression is the settled figure of a drive held 4 ns. The curve has no memory, so below a spacing of about 0.5 GHz, where the beat is as slow as the bias (2 to 4 ns), and in the first nanoseconds of a burst, where the transistors compress up to 2.8 dB earlier (Runs outside CI, record length of the compression transients), the transistors may differ from it.
 
 ## Layout
 

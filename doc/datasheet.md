@@ -336,9 +336,9 @@ Each time is the slower of the two stages, from a supply that ramps up with en l
 
 ## Behavioural model
 
-`model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. It carries the port admittances, the forward gain, the noise and the compression of the amplifier at one corner, and nothing of its bias. A card of fitted parameters is written at each corner by the `model` bench of `signoff run signoff/lna.toml`.
+`model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. It carries the port admittances, the forward gain, the noise and the compression of the amplifier at one corner, and nothing of its bias. A card of fitted parameters is written at each corner by the `model_large` bench of `signoff run signoff/lna.toml`, and a card of the small-signal parameters alone by the `model` bench.
 
-Unless a line says otherwise, the figures of this section come from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, two-resistor coil form, in the model bench's own runs. Run A holds the S-parameters, `.noise` and the low-drive two-tone transients, run B the single-tone compression transients.
+Unless a line says otherwise, the figures of this section come from `signoff sim signoff/lna.toml model model_large --samples 0` on revision 4efac4e, every corner at once. "model" is the compiled Verilog-A model with the card of that corner. "transistors" is the amplifier with Magic's extraction of lna_core and the blocks around it as schematic, in the benches' own runs. The small-signal run of `model` holds the S-parameters and `.noise` of the two-resistor coil form, which the fit uses, and the S-parameters of the series-only form, which it holds out. In `model_large`, run A holds the S-parameters, `.noise` and the low-drive two-tone transients, and run B the single-tone compression transients, all with the two-resistor form.
 
 ### Ports
 
@@ -354,11 +354,11 @@ The model has no vcc, iref, en or trim pins. It is unilateral (no S12) and has n
 
 | parameters | equation | fitted from |
 |---|---|---|
-| gin, cin, ri1, li1, ci1v, ri2, li2, ci2v | Yin = gin + s cin + two series R-L-C branches | transistors' S11 with the output terminated in 100 ohm, 20 to 36 GHz, run A |
-| gout, cout, ro1, lo1, co1v, ro2, lo2, co2v | Yout of the same form | transistors' S22 with the input terminated, run A |
-| gm, f1, q1, f2, q2, f3, q3, tap | Y21 = -gm H1 H2 H3 (1 - s tap)/(1 + s tap), each Hk a unit-peak band-pass | transistors' S21, run A, with gm set to their S21 at 28 GHz |
-| vn2 | white input noise voltage density, V^2/Hz | transistors' NF at 28 GHz, run A |
-| a3 | u = v + a3 v^3 + ... of the nonlinearity | transistors' third-order products at 27 and 28 GHz, -42 and -36 dBm a tone, run A |
+| gin, cin, ri1, li1, ci1v, ri2, li2, ci2v | Yin = gin + s cin + two series R-L-C branches | transistors' S11 with the output terminated in 100 ohm, 20 to 36 GHz, two-resistor coil form |
+| gout, cout, ro1, lo1, co1v, ro2, lo2, co2v | Yout of the same form | transistors' S22 with the input terminated |
+| gm, f1, q1, f2, q2, f3, q3, tap | Y21 = -gm H1 H2 H3 (1 - s tap)/(1 + s tap), each Hk a unit-peak band-pass | transistors' S21, with gm by least squares of the S21 error in dB from 26.5 to 29.5 GHz |
+| vn2 | white input noise voltage density, V^2/Hz | transistors' NF at 28 GHz |
+| a3 | u = v + a3 v^3 + ... of the nonlinearity | transistors' third-order products at 27 and 28 GHz, from -42 and -36 dBm a tone, stepped down 6 dB until they rise 3 dB/dB, run A |
 | alpha | early share of the nonlinearity, 0.08 | fixed, not fitted |
 | vsat2 | late saturation voltage | transistors' IP1dB at 28 GHz, run B |
 | rcm | pin to gnd, 1 Mohm | fixed |
@@ -371,91 +371,94 @@ The early share carries most of a3 and levels off 0.72 dB down, and the late sha
 
 ### Fit
 
-- The ports and the band-passes are fitted to run A's S-parameters from 20 to 36 GHz, with the channel weighted. The fit fails if the model misses the transistors' S21 by more than 1 dB in the channel.
-- a3 is taken from the third-order products of run A, referred to the input through the transistors' own vout/vin. The fit refuses products that do not rise 3 dB/dB within 0.3 between the two drives, a phase that leaves the sign undecided, or an expansive a3.
-- Run B reads the transistors' IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round a first guess, widened until the 1 dB point is inside.
+- The ports and the band-passes are fitted to the S-parameters from 20 to 36 GHz, with the channel weighted, and gm by least squares of the S21 error in dB over the channel, so S21 at 28 GHz is not forced onto the transistors'. The fit fails if the model misses the transistors' S21 by more than 1 dB in the channel.
+- The row model_agreement compares the model's S21 at 28 GHz with the transistors' S21 of the series-only coil form, which the fit never sees. Both forms hold a Q of 15 at 28 GHz, and the two amplifiers differ there by 0.05 to 0.09 dB. A slip in the fit, such as two band-pass centres swapped in the card (planted fault fit_centres_swapped), moves it by 3.98 dB at ff_hot.
+- a3 is taken from the third-order products of run A, referred to the input through the transistors' own vout/vin. The pair starts at -42 and -36 dBm a tone and steps down 6 dB, three times at most, until both products rise 3 dB/dB within 0.3. The bench stops where IM3 stands under 20 dB over the record's residue, read in the bins from 17 to 20 GHz, which only products of order 15 and more reach, and it prints the pair used. The fit refuses a phase that leaves the sign undecided, or an expansive a3.
+- Run B reads the transistors' IP1dB as the p1db bench does, from -40 dBm and four levels 2 dB apart round -17 dBm, widened until the 1 dB point is inside. Its levels are fixed, so they run beside run A.
 - vsat2 is fitted by a describing-function calculation on the static curve, at the amplitude that the model's own input port puts on the nonlinearity at the transistors' IP1dB. No transistor run is added for it. The fit fails if no vsat2 of its search can place the 1 dB point there.
 
 ### Valid range
 
 - Frequency: 20 to 36 GHz for gain, ports and noise. Compression is matched at 28 GHz. Outside 20 to 36 GHz the equations mean nothing.
-- Input: the small-signal figures hold below compression. Compression at 28 GHz is set against the transistors up to the highest drive of run B, which lies 0.5 (ff_hot) to 3.8 dB (ff_cold) over their P1dB. Third-order products are set against the transistors at -42 and -36 dBm a tone only.
+- Input: the small-signal figures hold below compression. Compression at 28 GHz is set against the transistors up to the highest drive of run B, -14 dBm, which lies 0.9 (ff_hot) to 3.8 dB (ss_cold) over their P1dB. Third-order products are set against the transistors at the pair printed, -42 and -36 dBm a tone at every corner of this run.
+- Tone spacing: a3 is fitted to tones 1 GHz apart, the only spacing checked. The nonlinearity has no memory, and under about 0.5 GHz the beat is as slow as the amplifier's bias (2 to 4 ns), so there the transistors' IM3 may differ from the model's.
+- Envelope rate: vsat2 is fitted to drives held 4 ns, after the bias has followed them, so the model's compression is the settled figure. In the first nanoseconds of a burst the transistors compress up to 2.8 dB earlier (Runs outside CI, record length of the compression transients).
 - Above those drives the model stays rising and bounded, but its figures are its own.
 
 ### Model against transistors
 
-Each table is one corner. A figure of the model bench is named by the figure it prints.
+Each table is one corner. A figure of a model bench is named by the figure it prints.
 
 tt
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 19.26 | 19.26 | model run, run A |
-| S11 at 28 GHz (dB) | -16.36 | -16.19 | model run, run A |
-| S22 at 28 GHz (dB) | -13.57 | -13.55 | model run, run A |
-| NF at 28 GHz (dB) | 2.80 | 2.80 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -16.36 | -16.58 | model run, run B |
-| IIP3 (dBm) | -13.81, estimate | -14.45 at low drive | model two-tone, run A two-tone |
-| s21_error_db (dB) | 0.0004 | | both |
+| S21 at 28 GHz (dB) | 19.27 | 19.26 fitted form, 19.19 held-out form | model, small-signal run |
+| S11 at 28 GHz (dB) | -16.36 | -16.19 | model, small-signal run |
+| S22 at 28 GHz (dB) | -13.57 | -13.55 | model, small-signal run |
+| NF at 28 GHz (dB) | 2.80 | 2.80 | model, small-signal run |
+| IP1dB at 28 GHz (dBm) | -16.28 | -16.50 | model_large, model sweep and run B |
+| IIP3 (dBm) | -13.81, estimate | -14.45 at low drive | model_large, model two-tone and run A |
+| s21_error_db (dB) | 0.086 | | model, against the held-out form |
 
 ss_cold
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 19.05 | 19.05 | model run, run A |
-| S11 at 28 GHz (dB) | -17.50 | -17.50 | model run, run A |
-| S22 at 28 GHz (dB) | -14.48 | -14.45 | model run, run A |
-| NF at 28 GHz (dB) | 2.61 | 2.61 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.44 | -17.67 | model run, run B |
-| IIP3 (dBm) | -14.15, estimate | -14.78 at low drive | model two-tone, run A two-tone |
-| s21_error_db (dB) | 0.0004 | | both |
+| S21 at 28 GHz (dB) | 19.01 | 19.05 fitted form, 18.96 held-out form | model, small-signal run |
+| S11 at 28 GHz (dB) | -17.50 | -17.50 | model, small-signal run |
+| S22 at 28 GHz (dB) | -14.48 | -14.45 | model, small-signal run |
+| NF at 28 GHz (dB) | 2.61 | 2.61 | model, small-signal run |
+| IP1dB at 28 GHz (dBm) | -17.56 | -17.79 | model_large, model sweep and run B |
+| IIP3 (dBm) | -14.15, estimate | -14.78 at low drive | model_large, model two-tone and run A |
+| s21_error_db (dB) | 0.048 | | model, against the held-out form |
 
 ss_hot
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 15.89 | 15.89 | model run, run A |
-| S11 at 28 GHz (dB) | -15.68 | -15.78 | model run, run A |
-| S22 at 28 GHz (dB) | -14.22 | -14.20 | model run, run A |
-| NF at 28 GHz (dB) | 3.78 | 3.78 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -15.37 | -15.48 | model run, run B |
-| IIP3 (dBm) | -11.21, estimate | -11.63 at low drive | model two-tone, run A two-tone |
-| s21_error_db (dB) | 0.0004 | | both |
+| S21 at 28 GHz (dB) | 15.82 | 15.89 fitted form, 15.80 held-out form | model, small-signal run |
+| S11 at 28 GHz (dB) | -15.68 | -15.78 | model, small-signal run |
+| S22 at 28 GHz (dB) | -14.22 | -14.20 | model, small-signal run |
+| NF at 28 GHz (dB) | 3.78 | 3.78 | model, small-signal run |
+| IP1dB at 28 GHz (dBm) | -15.39 | -15.52 | model_large, model sweep and run B |
+| IIP3 (dBm) | -11.21, estimate | -11.63 at low drive | model_large, model two-tone and run A |
+| s21_error_db (dB) | 0.015 | | model, against the held-out form |
 
 ff_cold
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 21.48 | 21.48 | model run, run A |
-| S11 at 28 GHz (dB) | -15.19 | -15.01 | model run, run A |
-| S22 at 28 GHz (dB) | -11.76 | -11.78 | model run, run A |
-| NF at 28 GHz (dB) | 2.16 | 2.16 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -17.28 | -17.63 | model run, run B |
-| IIP3 (dBm) | -15.52, estimate | -16.86 at low drive | model two-tone, run A two-tone |
-| s21_error_db (dB) | 0.0004 | | both |
+| S21 at 28 GHz (dB) | 21.59 | 21.48 fitted form, 21.41 held-out form | model, small-signal run |
+| S11 at 28 GHz (dB) | -15.19 | -15.01 | model, small-signal run |
+| S22 at 28 GHz (dB) | -11.76 | -11.78 | model, small-signal run |
+| NF at 28 GHz (dB) | 2.16 | 2.16 | model, small-signal run |
+| IP1dB at 28 GHz (dBm) | -17.30 | -17.65 | model_large, model sweep and run B |
+| IIP3 (dBm) | -15.52, estimate | -16.86 at low drive | model_large, model two-tone and run A |
+| s21_error_db (dB) | 0.174 | | model, against the held-out form |
 
 ff_hot
 
 | figure | model | transistors | run |
 |---|---|---|---|
-| S21 at 28 GHz (dB) | 18.64 | 18.64 | model run, run A |
-| S11 at 28 GHz (dB) | -13.26 | -13.07 | model run, run A |
-| S22 at 28 GHz (dB) | -11.76 | -11.78 | model run, run A |
-| NF at 28 GHz (dB) | 3.14 | 3.14 | model run, run A |
-| IP1dB at 28 GHz (dBm) | -14.75 | -14.92 | model run, run B |
-| IIP3 (dBm) | -12.32, estimate | -13.46 at low drive | model two-tone, run A two-tone |
-| s21_error_db (dB) | 0.0004 | | both |
+| S21 at 28 GHz (dB) | 18.77 | 18.64 fitted form, 18.59 held-out form | model, small-signal run |
+| S11 at 28 GHz (dB) | -13.26 | -13.07 | model, small-signal run |
+| S22 at 28 GHz (dB) | -11.76 | -11.78 | model, small-signal run |
+| NF at 28 GHz (dB) | 3.14 | 3.14 | model, small-signal run |
+| IP1dB at 28 GHz (dBm) | -14.76 | -14.92 | model_large, model sweep and run B |
+| IIP3 (dBm) | -12.32, estimate | -13.46 at low drive | model_large, model two-tone and run A |
+| s21_error_db (dB) | 0.183 | | model, against the held-out form |
 
-- The model figures of S11 and S22 at 28 GHz and all the other model figures are printed by the bench (s11_model_db, s22_model_db and so on). The transistors' S11 and S22 at 28 GHz are not printed. We read them from run A's `fit_sp.txt` of each corner with the bench's own functions.
-- Across the channel the model reads within 0.33 dB of the transistors in S21, 0.72 dB in S11 and 0.25 dB in S22 at every corner (s21_channel_error_db, s11_channel_error_db, s22_channel_error_db).
-- The model's IP1dB lies 0.10 to 0.35 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way).
+- The model figures of S11 and S22 at 28 GHz and all the other model figures are printed by the benches (s11_model_db, s22_model_db and so on). The transistors' S11 and S22 at 28 GHz are not printed. We read them from the small-signal run's `fit_sp.txt` of each corner with the bench's own functions.
+- Across the channel the model reads within 0.20 dB of the transistors' fitted form in S21, 0.72 dB in S11 and 0.25 dB in S22 at every corner (s21_channel_error_db, s11_channel_error_db, s22_channel_error_db).
+- The model's IP1dB lies 0.12 to 0.35 dB over the transistors' (row model_ip1db_agreement, within 1 dB either way).
 - The IIP3 estimate comes from the model's two-tone run at 27 and 28 GHz, -42 dBm a tone, extrapolated at 3 dB/dB. It lies 0.43 to 1.34 dB over the transistors' figure from the same tones and drive, because the early tanh adds fifth-order products of opposite sign. The row model_iip3_estimate holds it at least at the specification's IP1dB limit.
-- The transistors' IP1dB comes from the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (Runs outside CI, Record length of the compression transients). It reads within 0.12 dB (ss_cold) of the p1db bench of the same run, and within 0.07 dB at the other corners.
+- The transistors' IP1dB comes from the records of the p1db bench, 1.2 ns below -28 dBm and 4 ns from -28 dBm up, which have settled (Runs outside CI, Record length of the compression transients). Its levels now sit on the p1db bench's 2 dB grid, and it reads within 0.005 dB of that bench's figure in the clean-clone CI run of revision 1ac0571 at every corner.
 
 ### Build and use
 
 - `make model` compiles `model/lna.va` with OpenVAF to `build/model/lna.osdi`. Load it in ngspice with `osdi build/model/lna.osdi` in the start-up file.
-- The card of each corner is `build/signoff/lna/spec/model/CORNER/model.inc` after `signoff run signoff/lna.toml`, or `build/signoff/lna.sim.model/spec/model/CORNER/model.inc` after `signoff sim signoff/lna.toml model --corner CORNER`. It holds `.model lnafit lna` and one parameter a line.
+- The card of each corner is `build/signoff/lna/spec/model_large/CORNER/model.inc` after `signoff run signoff/lna.toml`, or `build/signoff/lna.sim.model_large/spec/model_large/CORNER/model.inc` after `signoff sim signoff/lna.toml model_large --corner CORNER`. It holds `.model lnafit lna` and one parameter a line.
 - Include the card and place the model as `ndut inp inn outp outn 0 lnafit`, as `benches/model_run.sp` does. The deck needs no kit.
 - `make model-sweep` and `make model-twotone` (CORNER=tt by default) run the model alone from the newest card of that corner, for gain and compression across the channel and for two tones at 27.8 and 28.2 GHz.
 

@@ -504,3 +504,13 @@ Where the time goes, from `rusage all` on one 4 ns level of the p1db deck at -16
 `make test` now runs `signoff/lna.toml` at full priority and `lna_core`, `lna_step` and pytest under `nice -n 10`, so that lna reaches its planted faults early and the others fill the cores that those leave.
 
 The clean-clone `.ci/run` of revision 1ac0571 then took 1615 s and 12092 s of CPU time, against 2238 s and 15460 s on revision 2e2c23d, with every figure of lna and lna_step within 0.006 dB and 1.2 uV of that run (README, CI time).
+
+## Model check on a held-out coil form
+
+After the model bench was split into `model` (small signal, judged on the series-only coil form that the fit never sees) and `model_large` (nonlinearity), we ran `signoff sim signoff/lna.toml model model_large --samples 0` on revision 4efac4e, every corner at once, extracted core. The README and the datasheet give its figures. Besides that run:
+
+- The same command for `model` on a copy of the tree with the planted fault fit_centres_swapped applied read model_agreement 3.98 dB at ff_hot and over 1 dB at one more corner, so the row fails. The other three corners stayed under 1 dB.
+- On a copy with the planted C2 slip (tap_c2_size), `model` read model_s21 10.19 dB at ss_hot and under 14 dB at one more corner, so the row fails.
+- On the same C2 copy, `signoff sim signoff/lna.toml model_large --corner ss_hot --samples 0` stopped with "IM3 stands 8.9 dB over the record's residue with -42 and -36 dBm a tone, under 20 dB". Stepping the pair down would not help there, since the residue of a record falls with the drive as well.
+- On the design as it is, the two-tone pair stayed at -42 and -36 dBm at every corner, with IM3 35 to 48 dB over the residue. On the clean-clone records of revision 1ac0571 the residue stood 96 dB under the output tone at tt at -42 dBm a tone and 85 dB under it at -36 dBm, so it rises about 3 dB/dB with the drive.
+- `model` took 7 to 22 s of wall time a corner and `model_large` 124 to 159 s, ten runs at once on the 8 cores.
