@@ -11,7 +11,8 @@ CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIG
 
 # SET-UP
 setup:
-	PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	@PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check \
+	  --root-user-action=ignore -r requirements.txt
 
 # MAIN JOB
 # Every bench once at the typical corner, without mismatch samples.
