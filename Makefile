@@ -97,7 +97,7 @@ clean:
 # RESULTS TABLE
 # Rewrites the README's results section from the last sign-off run.
 results:
-	tclsh scripts/results_table.tcl build/signoff/lna/spec/values.csv README.md
+	@tclsh scripts/results_table.tcl build/signoff/lna/spec/values.csv README.md
 
 # WIRING ESTIMATES
 # sparam and noise at tt with the wiring inductances of lna and with them shorted, outside CI.
