@@ -49,7 +49,7 @@ build/model/lna.osdi: model/lna.va
 	mv build/model/lna.new.osdi $@
 
 layout-png: gds
-	$(PYTHON_EXE) layout/png.py $(GDS) doc/lna_core.png
+	@$(PYTHON_EXE) layout/png.py $(GDS) doc/lna_core.png
 
 # COIL
 coil:
