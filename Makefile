@@ -15,9 +15,11 @@ setup:
 	  --root-user-action=ignore -r requirements.txt
 
 # MAIN JOB
-# Every bench once at the typical corner, without mismatch samples.
+# Every bench once at the typical corner, without mismatch samples, on JOBS cores (default all).
+# It ends with the table of every figure, also in build/tt/table.md.
+JOBS ?=
 tt: setup gds model
-	@$(MAKE) --no-print-directory corners CORNERS=tt
+	@SIGNOFF="$(SIGNOFF)" JOBS="$(JOBS)" tclsh scripts/bench_runs.tcl signoff/lna.toml build/tt tt $(BENCHES)
 
 # TESTS
 # pytest runs beside the sign-off runs, at low priority, so that it takes the cores they leave.
@@ -56,14 +58,11 @@ coil:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_coil.py
 
 # CORNERS
-# Each bench at every corner of the lock, without mismatch, for design work.
+# Each bench at every corner of the lock, without mismatch, for design work, into build/corners.
+# Every corner and bench name is checked before the first bench runs.
 CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
-corners:
-	@for corner in $(CORNERS); do \
-	  for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
-	done
+corners: gds model
+	@SIGNOFF="$(SIGNOFF)" JOBS="$(JOBS)" tclsh scripts/bench_runs.tcl signoff/lna.toml build/corners "$(CORNERS)" $(BENCHES)
 
 # GAIN-STEP VARIANT
 # Every bench of lna_step once at the typical corner, each stepping through all gain states.
