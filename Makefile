@@ -106,10 +106,12 @@ wiring: setup gds
 
 # DATASHEET
 # Plots and the datasheet's table from the last sign-off run of each configuration.
-RUN_DIR ?= build/signoff/lna/spec
+# PLOTS_FROM=build/tt draws the last make tt run instead, into build/tt/plots.
+PLOTS_FROM ?= build/signoff/lna/spec
+PLOTS_TO ?= $(if $(filter build/signoff/lna/spec,$(PLOTS_FROM)),doc/plots,$(PLOTS_FROM)/plots)
 STEP_DIR ?= build/signoff/lna_step/spec/step_sparam/tt
 plots:
-	$(PYTHON) scripts/plots.py lna $(RUN_DIR) doc/plots
+	@$(PYTHON) scripts/plots.py lna $(PLOTS_FROM) $(PLOTS_TO)
 
 plots-step:
 	$(PYTHON) scripts/plots.py steps $(STEP_DIR) doc/plots/gain_steps.png

@@ -56,9 +56,30 @@ def limit(limits, name):
 
 
 # RUN FOLDERS
+# A sign-off run keeps a bench's runs in RUN/BENCH/CORNER. make tt and make corners run each
+# bench as a signoff sim of its own, into RUN/BENCH/spec/BENCH/CORNER, at the corners they name.
+
+def bench_runs(run_dir):
+    return os.path.isdir(os.path.join(run_dir, "sparam", "spec", "sparam"))
+
+
+def bench_dir(run_dir, bench):
+    return os.path.join(run_dir, bench, "spec", bench) if bench_runs(run_dir) else os.path.join(run_dir, bench)
+
+
+def run_corners(run_dir):
+    # Every corner of a sign-off run; the corners that a run of signoff sim holds.
+    if not bench_runs(run_dir):
+        return CORNERS
+    folder = bench_dir(run_dir, "sparam")
+    corners = tuple(corner for corner in CORNERS if os.path.isdir(os.path.join(folder, corner)))
+    if not corners:
+        raise rf.MeasureError(f"{folder}: no run at {', '.join(CORNERS)}")
+    return corners
+
 
 def run_file(run_dir, bench, corner, name):
-    path = os.path.join(run_dir, bench, corner, name)
+    path = os.path.join(bench_dir(run_dir, bench), corner, name)
     if not os.path.isfile(path):
         raise rf.MeasureError(f"{path}: missing")
     return path
@@ -123,9 +144,9 @@ def save(figure, path):
 
 # S-PARAMETERS
 
-def load_sparam(run_dir):
+def load_sparam(run_dir, corners=CORNERS):
     data = {}
-    for corner in CORNERS:
+    for corner in corners:
         path = run_file(run_dir, "sparam", corner, "sparam_two.txt")
         data[corner] = differential(path)
         freq = data[corner][0]
@@ -140,8 +161,7 @@ def draw_sparam(data, limits, run, path):
               (axes[1, 0], "S22", (1, 1)), (axes[1, 1], "S12", (0, 1))]
     for ax, name, (row, col) in panels:
         shade_channel(ax)
-        for corner in CORNERS:
-            freq, sdd, _ = data[corner]
+        for corner, (freq, sdd, _) in data.items():
             keep = (freq >= ZOOM[0]) & (freq <= ZOOM[1])
             ax.plot(freq[keep] / 1e9, rf.to_db(sdd[keep, row, col]), color=COLOURS[corner], linewidth=1.2, label=corner)
         ax.set_ylabel(f"{name} (dB)", fontsize=9)
@@ -159,9 +179,9 @@ def draw_sparam(data, limits, run, path):
 
 # NOISE
 
-def load_noise(run_dir):
+def load_noise(run_dir, corners=CORNERS):
     curves = {}
-    for corner in CORNERS:
+    for corner in corners:
         table = rf.read_wrdata(run_file(run_dir, "noise", corner, "noise.txt"), ("frequency",))
         inoise = table.real("inoise_spectrum")
         if (inoise <= 0).any():
@@ -175,8 +195,7 @@ def draw_noise(curves, limits, run, path):
     figure, axes = new_figure(1, 1, f"Noise figure, 100 ohm source at 290 K ({run})")
     ax = axes[0, 0]
     shade_channel(ax)
-    for corner in CORNERS:
-        freq, nf = curves[corner]
+    for corner, (freq, nf) in curves.items():
         ax.plot(freq / 1e9, nf, color=COLOURS[corner], linewidth=1.2, marker=".", markersize=3, label=corner)
     band_limit(ax, (F0 - 0.4e9, F0 + 0.4e9), limit(limits, "nf"), "limit at 28 GHz")
     band_limit(ax, (F0 - 0.4e9, F0 + 0.4e9), limit(limits, "nf_typical"), "stretch at 28 GHz, tt", linestyle=":", linewidth=1.5)
@@ -189,12 +208,12 @@ def draw_noise(curves, limits, run, path):
 
 # COMPRESSION
 
-def load_p1db(run_dir):
+def load_p1db(run_dir, corners=CORNERS):
     options = argparse.Namespace(f0=F0, rs=100.0, rl=100.0, periods=20, dc=[])
     curves = {}
-    for corner in CORNERS:
+    for corner in corners:
         # the levels that the bench's search ran
-        folder = os.path.join(run_dir, "p1db", corner)
+        folder = os.path.join(bench_dir(run_dir, "p1db"), corner)
         paths = sorted(glob.glob(os.path.join(folder, "p1db_*.txt")))
         if len(paths) < 2:
             raise rf.MeasureError(f"{folder}: fewer than two p1db levels")
@@ -213,8 +232,7 @@ def load_p1db(run_dir):
 def draw_p1db(curves, limits, run, path):
     figure, axes = new_figure(1, 2, f"Compression at 28 GHz, 100 ohm source and load ({run})")
     out_ax, gain_ax = axes[0]
-    for corner in CORNERS:
-        pin, gain, ip1db = curves[corner]
+    for corner, (pin, gain, ip1db) in curves.items():
         gain_at = float(np.interp(ip1db, pin, gain))
         out_ax.plot(pin, pin + gain, color=COLOURS[corner], linewidth=1.2, marker=".", markersize=3, label=corner)
         out_ax.plot([ip1db], [ip1db + gain_at], color=COLOURS[corner], marker="o", markersize=6, fillstyle="none")
@@ -231,16 +249,16 @@ def draw_p1db(curves, limits, run, path):
 
 # STABILITY
 
-def load_stability(run_dir):
+def load_stability(run_dir, corners=CORNERS):
     curves = {}
-    for corner in CORNERS:
+    for corner in corners:
         for form, name in (("two", "sparam_two.txt"), ("series", "sparam_series.txt")):
             freq, sdd, scc = differential(run_file(run_dir, "sparam", corner, name))
             curves[corner, form] = (freq, {"K, differential": rf.rollett_k(sdd), "mu, differential": rf.edwards_mu(sdd),
                                            "K, common mode": rf.rollett_k(scc), "mu, common mode": rf.edwards_mu(scc)})
             for key, values in curves[corner, form][1].items():
                 if not np.all(np.isfinite(values)):
-                    raise rf.MeasureError(f"{run_dir}/sparam/{corner}/{name}: {key} is not finite")
+                    raise rf.MeasureError(f"{bench_dir(run_dir, 'sparam')}/{corner}/{name}: {key} is not finite")
     return curves
 
 
@@ -249,7 +267,7 @@ def draw_stability(curves, limits, run, path):
     panels = [(axes[0, 0], "K, differential", "k_dm"), (axes[0, 1], "mu, differential", "mu_dm"),
               (axes[1, 0], "K, common mode", "k_cm"), (axes[1, 1], "mu, common mode", "mu_cm")]
     for ax, key, row in panels:
-        for corner in CORNERS:
+        for corner in dict.fromkeys(corner for corner, _ in curves):
             for form, style in (("two", "-"), ("series", "--")):
                 freq, values = curves[corner, form]
                 label = corner if form == "two" else None
@@ -273,9 +291,9 @@ def trim_names():
     return [f"{kind}_code{code}" for code in TRIM_CODES for kind in ("i_stage1_ma", "i_stage2_ma", "i_vdd_ma")]
 
 
-def load_trim(run_dir):
+def load_trim(run_dir, corners=CORNERS):
     data = {}
-    for corner in CORNERS:
+    for corner in corners:
         found = log_figures(run_file(run_dir, "trim", corner, "run.log"), trim_names())
         data[corner] = {kind: np.array([found[f"{kind}_code{code}"] for code in TRIM_CODES])
                         for kind in ("i_stage1_ma", "i_stage2_ma", "i_vdd_ma")}
@@ -287,7 +305,7 @@ def draw_trim(data, limits, run, path):
     supply_ax, error_ax = axes[0]
     codes = np.array(TRIM_CODES)
     nominal = np.where(codes < 4, (28 + codes) / 32, (12 + codes) / 16)
-    for corner in CORNERS:
+    for corner in data:
         supply_ax.plot(codes, data[corner]["i_vdd_ma"], color=COLOURS[corner], marker="o", markersize=4, label=corner)
         for kind, style in (("i_stage1_ma", "-"), ("i_stage2_ma", "--")):
             current = data[corner][kind]
@@ -306,10 +324,10 @@ def draw_trim(data, limits, run, path):
     save(figure, path)
 
 
-def load_settle(run_dir):
+def load_settle(run_dir, corners=CORNERS):
     curves = {}
     names = [f"t_settle{stage}_us_code{SETTLE_CODE}" for stage in (1, 2)]
-    for corner in CORNERS:
+    for corner in corners:
         table = rf.read_wrdata(run_file(run_dir, "trim", corner, f"trim_settle_code{SETTLE_CODE}.txt"), ("time",))
         found = log_figures(run_file(run_dir, "trim", corner, "run.log"), names)
         curves[corner] = (table.x, table.real("i_stage1"), table.real("i_stage2"),
@@ -320,8 +338,7 @@ def load_settle(run_dir):
 def draw_settle(curves, limits, run, path):
     figure, axes = new_figure(1, 2, f"Stage currents after enable, code {SETTLE_CODE} ({run})")
     for ax, stage in zip(axes[0], (1, 2)):
-        for corner in CORNERS:
-            time, *currents, settle1, settle2 = curves[corner]
+        for corner, (time, *currents, settle1, settle2) in curves.items():
             current = currents[stage - 1] * 1e3
             settle = (settle1, settle2)[stage - 1]
             since = (time - ENABLE_AT) * 1e6
@@ -391,7 +408,7 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from sign-off run folders")
     commands = parser.add_subparsers(dest="command", required=True)
     lna = commands.add_parser("lna", help="every plot of the lna run")
-    lna.add_argument("run_dir", help="spec folder of the run, for example build/signoff/lna/spec")
+    lna.add_argument("run_dir", help="spec folder of a sign-off run, for example build/signoff/lna/spec, or the folder of a make tt run")
     lna.add_argument("out_dir", help="folder for the PNG files")
     lna.add_argument("--config", default="signoff/lna.toml", help="configuration that holds the limits")
     steps = commands.add_parser("steps", help="S21 and insertion phase of every gain state")
@@ -407,15 +424,18 @@ def main():
 
     # Every input is read before the first file is written.
     limits = read_limits(args.config)
-    extracted = f"signoff run {args.config}, extracted lna_core"
-    bias = f"signoff run {args.config}, bias block schematic"
+    corners = run_corners(args.run_dir)
+    source = f"{os.path.normpath(args.run_dir)}, signoff sim at {', '.join(corners)}" if bench_runs(args.run_dir) \
+        else f"signoff run {args.config}"
+    extracted = f"{source}, extracted lna_core"
+    bias = f"{source}, bias block schematic"
     data = [(load_sparam, draw_sparam, extracted, "sparam.png"),
             (load_noise, draw_noise, extracted, "nf.png"),
             (load_p1db, draw_p1db, extracted, "p1db.png"),
             (load_stability, draw_stability, extracted, "stability.png"),
             (load_trim, draw_trim, bias, "trim.png"),
             (load_settle, draw_settle, bias, "settle.png")]
-    loaded = [(load(args.run_dir), draw, run, name) for load, draw, run, name in data]
+    loaded = [(load(args.run_dir, corners), draw, run, name) for load, draw, run, name in data]
     os.makedirs(args.out_dir, exist_ok=True)
     for values, draw, run, name in loaded:
         draw(values, limits, run, os.path.join(args.out_dir, name))
