@@ -71,15 +71,16 @@ def test_runs_and_table(tmp_path, fake):
     env, calls = fake
     layout = tmp_path / "core.gds"
     layout.write_text("stand-in\n")
+    config = with_core(tmp_path, layout)
     out = tmp_path / "out"
-    result = bench_runs(env, with_core(tmp_path, layout), out, "tt", "gain", "broken", "quiet")
+    result = bench_runs(env, config, out, "tt", "gain", "broken", "quiet")
     assert result.returncode == 1, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert "start  gain, 3 runs on 3 cores" in lines
     assert any(line.startswith("pass   gain after ") for line in lines)
     failed = [line for line in lines if line.startswith("FAIL   ")]
     assert len(failed) == 2
-    assert "broken" in failed[0] + failed[1] and "ngspice: Error: no such vector vout" in "".join(failed)
+    assert any("broken" in line and "ngspice: Error: no such vector vout" in line for line in failed)
     assert any("quiet" in line and "no figure printed" in line for line in failed)
     # the table comes after the last bench has ended
     header = lines.index(next(line for line in lines if line.startswith("| bench")))
@@ -97,7 +98,7 @@ def test_runs_and_table(tmp_path, fake):
     assert row in table
     # one signoff sim a bench, without mismatch, into its own folder
     called = calls.read_text().splitlines()
-    assert sorted(called) == sorted(f"sim {with_core(tmp_path, layout)} {bench} --corner tt --samples 0 -j {cores} --out {out}/{bench}"
+    assert sorted(called) == sorted(f"sim {config} {bench} --corner tt --samples 0 -j {cores} --out {out}/{bench}"
                                     for bench, cores in (("gain", 3), ("broken", 1), ("quiet", 1)))
 
 
