@@ -337,7 +337,7 @@ foreach {cell layout} [dict get $settings drawn] {
         lappend words "$cell is simulated from Magic's extraction of the drawn core, $layout, in [join $extracted {, }]"
     }
     if {[llength $schematic]} { lappend words "from its schematic in [join $schematic {, }]" }
-    if {[llength $without]} { lappend words "[join $without {, }] hold no $cell" }
+    if {[llength $without]} { lappend words "[join $without {, }] [expr {[llength $without] == 1 ? "holds" : "hold"}] no $cell" }
     lappend notes "[join $words {; }]."
     if {[llength $extracted]} {
         lappend notes "The row verdicts are signoff's. Its lines say \"on the schematic\" in the benches with the extracted core too."
