@@ -18,7 +18,12 @@ setup:
 # Every bench once at the typical corner, without mismatch samples, on JOBS cores (default all).
 # It ends with the table of every figure, also in build/tt/table.md.
 JOBS ?=
-tt: setup gds model
+# The GDS and the model build quietly, into build/tt_build.log.
+tt: setup
+	@mkdir -p build
+	@$(MAKE) --no-print-directory gds model > build/tt_build.log 2>&1 \
+	  || { echo "tt: the GDS or the model did not build, see build/tt_build.log" >&2; exit 1; }
+	@echo "built $(GDS) and build/model/lna.osdi, log in build/tt_build.log"
 	@SIGNOFF="$(SIGNOFF)" JOBS="$(JOBS)" tclsh scripts/bench_runs.tcl signoff/lna.toml build/tt tt $(BENCHES)
 
 # TESTS

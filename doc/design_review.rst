@@ -235,6 +235,12 @@ The findings M1 to M3 come from the review of the signed-off amplifier. M4 to M6
      - Every compression record (p1db, step P1dB, the model bench's run B and the model's own sweep) carries its intended stop as a constant column tstop, and the readers refuse a shorter record.
      - ``tests/cases/p1db_cut_record.cir`` (a 4 ns level cut at 2 ns must fail), ``tests/test_p1db.py``
      - the cut record fails with "record stops at 2.000 ns, intended 4.000 ns"
+   * - M6
+     - The two set-up commands sat near the end of the README; ``make tt`` ran nine minutes with no progress line and no summary; ``make corners`` without a GDS printed the same error 16 times, passed an empty CORNERS and caught a bad corner name only after the corners before it ran; ``make results`` and ``layout/png.py`` ended in tracebacks; ``build_gds.log`` was committed.
+     - first use
+     - The README's first paragraph gives the four headline figures and the two commands, and a Quick start follows the results. ``scripts/bench_runs.tcl`` runs ``make tt`` and ``make corners`` side by side on JOBS cores with a line as each bench starts and ends and a closing table that names the extracted core; ``corners`` builds the GDS and the model first and checks every corner and bench name before any run. ``make results`` and ``layout/png.py`` stop with one line on a missing or broken input. ``make plots PLOTS_FROM=build/tt`` draws a ``make tt`` run. ``build_gds.log`` left the repository and pip's root warning is off.
+     - ``tests/test_first_use.py`` (27 cases); ``make tt`` from a fresh clone
+     - ``make tt`` 313 s from a fresh clone of revision bcba867, 12 benches passed
 
 Review of the pin states and blockers
 -------------------------------------

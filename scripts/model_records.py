@@ -9,7 +9,8 @@ import lna_model as lm
 import model_bench as mb
 import rfmeas as rf
 
-RUN_FOLDERS = ("build/signoff/lna/spec/model_large/{corner}", "build/signoff/lna.sim.model_large/spec/model_large/{corner}")
+RUN_FOLDERS = ("build/signoff/lna/spec/model_large/{corner}", "build/signoff/lna.sim.model_large/spec/model_large/{corner}",
+               "build/tt/model_large/spec/model_large/{corner}", "build/corners/model_large/spec/model_large/{corner}")
 SWEEP_FREQS = np.arange(26.5e9, 29.51e9, 0.5e9)
 SWEEP_DBM = np.arange(-36.0, -3.0, 1.0)
 TWO_TONES = (27.8e9, 28.2e9)
@@ -18,7 +19,7 @@ TWO_TONE_DBM = np.arange(-40.0, -9.0, 2.0)
 
 
 def last_card(corner):
-    # the newer of the last sign-off run and the last signoff sim run of the large-signal model bench
+    # the newest card of the large-signal model bench: sign-off, signoff sim, make tt or make corners
     cards = [mb.ROOT / pattern.format(corner=corner) / "model.inc" for pattern in RUN_FOLDERS]
     cards = [card for card in cards if card.is_file()]
     if not cards:

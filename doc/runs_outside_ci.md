@@ -514,3 +514,14 @@ After the model bench was split into `model` (small signal, judged on the series
 - On the same C2 copy, `signoff sim signoff/lna.toml model_large --corner ss_hot --samples 0` stopped with "IM3 stands 8.9 dB over the record's residue with -42 and -36 dBm a tone, under 20 dB". Stepping the pair down would not help there, since the residue of a record falls with the drive as well.
 - On the design as it is, the two-tone pair stayed at -42 and -36 dBm at every corner, with IM3 35 to 48 dB over the residue. On the clean-clone records of revision 1ac0571 the residue stood 96 dB under the output tone at tt at -42 dBm a tone and 85 dB under it at -36 dBm, so it rises about 3 dB/dB with the drive.
 - `model` took 7 to 22 s of wall time a corner and `model_large` 124 to 159 s, ten runs at once on the 8 cores.
+
+## First use from a fresh clone
+
+On a fresh clone of revision bcba867 (with the shared folder beside it), as a new user would:
+
+- `make tt` took 313 s of wall time and 1477 s of CPU time. It printed a line as each of the 12 benches started and ended, all 12 passed, and it closed with a table of 180 figures at tt and codes 0 and 7 with their rows, naming the extracted core. The blocker bench, one ngspice run of about 300 s, sets its time.
+- With a bench broken on purpose in the clone, `make tt` printed "FAIL coil after 1 s" with the missed row, then the table, and exited 1.
+- `make corners` with an empty CORNERS, a corner named bogus, a bench named nobench or an empty bench list each printed one line naming the problem and the valid names, made no run folder, and exited 2.
+- `make results` with no run, with an empty values file and with one of the wrong columns, and `layout/png.py` with a missing GDS and with a cut GDS, each printed one line.
+- `make plots PLOTS_FROM=build/tt` drew the six plots of that run into `build/tt/plots`. `make setup` printed nothing.
+- Not run from the clone: `make tt` after the commit that writes the GDS and model build into `build/tt_build.log` (checked with `make -n tt`), and a full `make corners`.
