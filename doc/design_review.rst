@@ -268,7 +268,7 @@ This review found N1 to N6 on revision 7bba44b. N5 and N6 belong to the work on 
      - CI over its time
      - Levels of the p1db vce search on 2 ns records that the post script reads for vce alone, the search against every level of the grid at four corners agreeing within 0.002 dB and 0 mV; the blocker record ends 55 ns after the burst; the rows of the longest runs come first in ``lna.toml``. Then KLU in the compression and kick decks, the p1db search in 2 dB steps from -16 dBm, the model bench's compression levels side by side, and lna at full priority with the other configurations and pytest under nice. Every figure moved by 0.006 dB or less. A 1 ps step ceiling in the p1db deck moved IP1dB by up to 0.84 dB and was not taken.
      - the clean-clone runs; ``make p1db-settle SETTLE=--search``; Runs outside CI, cheaper transient runs for CI time
-     - 2318 s (6546573) and 2238 s (2e2c23d), missed; 1615 s and 12092 s of CPU time (1ac0571), met
+     - 2318 s (6546573) and 2238 s (2e2c23d), missed; 1615 s and 12092 s of CPU time (1ac0571), met; 1399 s and 10746 s (52eeb44, with the split model bench)
    * - N6
      - The README's results and block tables came from revision 84f2165, before the emitter R-C and the half trim steps.
      - a reader takes figures for a design that no longer exists

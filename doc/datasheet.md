@@ -4,7 +4,7 @@ oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5
 
 At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.5 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with the lumped coil model.
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, and the generated tables and the plots from the same command on a clean clone of revision 52eeb44, which read every row but the model's as that run did to the printed digits, but for four absolute maximum inputs that moved by one in the last digit. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-23 22:05 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-24 01:56 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
@@ -98,9 +98,11 @@ From `signoff run signoff/lna.toml` of 2026-12-23 22:05 UTC, read from `build/si
 | function_tt | >= 14 |  | 19.24 |  | dB | extracted lna_core | yes |
 | function | >= 14 | 15.83 | 19.24 | 21.47 | dB | extracted lna_core | yes |
 | power | <= 18 |  | 8.797 |  | mW | extracted lna_core | yes |
-| model_agreement | <= 1.0 | 0.0004071 | 0.0004266 | 0.0004352 | dB | model, fitted to extracted lna_core | yes |
+| model_agreement | <= 1.0 | 0.01488 | 0.08602 | 0.1831 | dB | model, fitted to extracted lna_core | yes |
 | vce_max_trim_ends | <= 1.5 | 1.138 | code 0: 1.343, code 7: 1.272 | 1.479 | V | extracted lna_core | yes |
 | blocker_recovery | <= 50 | 1.009 | 1.177 | 1.218 | ns | extracted lna_core | yes |
+| model_ip1db_agreement | -1 to 1 | -0.3509 | -0.2226 | -0.1236 | dB | model, fitted to extracted lna_core | yes |
+| model_iip3_estimate | >= -26 | -15.52 | -13.81 | -11.21 | dBm | model, fitted to extracted lna_core | yes |
 | s21_margin (stretch) | >= 15 | 15.8 | 19.19 | 21.41 | dB | extracted lna_core | yes |
 | k_dm_high | >= 1 | 60.92 | 119 | 194 |  | extracted lna_core | yes |
 | mu_dm_high | >= 1 | 1.063 | 1.068 | 1.077 |  | extracted lna_core | yes |
@@ -158,19 +160,20 @@ From `signoff run signoff/lna.toml` of 2026-12-23 22:05 UTC, read from `build/si
 | s11_trim_ends (stretch) | <= -9 | -16.98 | code 0: -14.02, code 7: -16.04 | -9.849 | dB | extracted lna_core | yes |
 | nf_trim_ends (stretch) | <= 5.5 | 2.073 | code 0: 2.913, code 7: 2.683 | 3.954 | dB | extracted lna_core | yes |
 | ip1db_trim_ends (stretch) | >= -26 | -19.2 | code 0: -15.25, code 7: -17.82 | -13.54 | dBm | extracted lna_core | yes |
-| abs_max_input (stretch) | >= -10 | -12.29 | -9.04 | -3.998 | dBm | extracted lna_core | no |
-| abs_max_input_trim_ends (stretch) | >= -10 | -12.39 | code 0: -9.053, code 7: -8.956 | -3.998 | dBm | extracted lna_core | no |
-| model_s21 | >= 14 | 15.89 | 19.26 | 21.48 | dB | model, fitted to extracted lna_core | yes |
+| abs_max_input (stretch) | >= -10 | -12.28 | -9.04 | -3.998 | dBm | extracted lna_core | no |
+| abs_max_input_trim_ends (stretch) | >= -10 | -12.39 | code 0: -9.053, code 7: -8.955 | -3.998 | dBm | extracted lna_core | no |
+| model_s21 | >= 14 | 15.82 | 19.27 | 21.59 | dB | model, fitted to extracted lna_core | yes |
 | model_nf | <= 5.5 | 2.158 | 2.802 | 3.784 | dB | model, fitted to extracted lna_core | yes |
-| model_ip1db_agreement | -1 to 1 | -0.3503 | -0.2138 | -0.1038 | dB | model, fitted to extracted lna_core | yes |
-| model_iip3_estimate | >= -26 | -15.52 | -13.81 | -11.21 | dBm | model, fitted to extracted lna_core | yes |
 
 ### lna_step
 
-From `signoff run signoff/lna_step.toml` of 2026-12-23 22:05 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+From `signoff run signoff/lna_step.toml` of 2026-12-24 01:56 UTC, read from `build/signoff/lna_step/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
+| step_vce_max_trim_ends | <= 1.5 | 1.089 | code 0: 1.364, code 7: 1.236 | 1.488 | V | schematic | yes |
+| step_ip1db | >= -26 | -17.23 | -16.2 | -14.31 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.104 | 1.33 | 1.471 | V | schematic | yes |
 | step_range | >= 6 | 6.222 | 6.977 | 7.215 | dB | schematic | yes |
 | step_error | <= 0.5 | 0.1334 | 0.311 | 0.3678 | dB | schematic | yes |
 | step_state_error (stretch) | <= 0.5 | 0.2014 | 0.9559 | 1.194 | dB | schematic | no |
@@ -213,9 +216,6 @@ From `signoff run signoff/lna_step.toml` of 2026-12-23 22:05 UTC, read from `bui
 | step_neutralization1_under | >= 0 | 62.67 | 75.33 | 92.64 | % | schematic | yes |
 | step_neutralization2 | >= 0 | 67.93 | 83.25 | 105 | % | schematic | yes |
 | step_neutralization2_under | >= 0 | 100 | 100 | 100 | % | schematic | yes |
-| step_ip1db | >= -26 | -17.23 | -16.2 | -14.31 | dBm | schematic | yes |
-| step_vce_max | <= 1.5 | 1.104 | 1.33 | 1.471 | V | schematic | yes |
-| step_vce_max_trim_ends | <= 1.5 | 1.089 | code 0: 1.364, code 7: 1.236 | 1.488 | V | schematic | yes |
 | step_nf | <= 5.5 | 2.654 | 3.461 | 4.896 | dB | schematic | yes |
 
 <!-- datasheet table end -->

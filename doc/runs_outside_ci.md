@@ -525,3 +525,5 @@ On a fresh clone of revision bcba867 (with the shared folder beside it), as a ne
 - `make results` with no run, with an empty values file and with one of the wrong columns, and `layout/png.py` with a missing GDS and with a cut GDS, each printed one line.
 - `make plots PLOTS_FROM=build/tt` drew the six plots of that run into `build/tt/plots`. `make setup` printed nothing.
 - Not run from the clone: `make tt` after the commit that writes the GDS and model build into `build/tt_build.log` (checked with `make -n tt`), and a full `make corners`.
+
+The clean-clone `.ci/run` of revision 52eeb44, after the model bench was split and the step P1dB rows moved first, took 1399 s and 10746 s of CPU time, with the cores idle for 4 % of it. lna, lna_core and lna_step ended in SIGNOFF PASS, all three planted faults of lna caught in 10 s.
