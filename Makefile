@@ -66,7 +66,11 @@ coil:
 # Each bench at every corner of the lock, without mismatch, for design work, into build/corners.
 # Every corner and bench name is checked before the first bench runs.
 CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
-corners: gds model
+# The GDS and the model build quietly first, into build/corners_build.log.
+corners:
+	@mkdir -p build
+	@$(MAKE) --no-print-directory gds model > build/corners_build.log 2>&1 \
+	  || { echo "corners: the GDS or the model did not build, see build/corners_build.log" >&2; exit 1; }
 	@SIGNOFF="$(SIGNOFF)" JOBS="$(JOBS)" tclsh scripts/bench_runs.tcl signoff/lna.toml build/corners "$(CORNERS)" $(BENCHES)
 
 # GAIN-STEP VARIANT

@@ -240,7 +240,7 @@ The findings M1 to M3 come from the review of the signed-off amplifier. M4 to M6
      - first use
      - The README's first paragraph gives the four headline figures and the two commands, and a Quick start follows the results. ``scripts/bench_runs.tcl`` runs ``make tt`` and ``make corners`` side by side on JOBS cores with a line as each bench starts and ends and a closing table that names the extracted core; ``corners`` builds the GDS and the model first and checks every corner and bench name before any run. ``make results`` and ``layout/png.py`` stop with one line on a missing or broken input. ``make plots PLOTS_FROM=build/tt`` draws a ``make tt`` run. ``build_gds.log`` left the repository and pip's root warning is off.
      - ``tests/test_first_use.py`` (27 cases); ``make tt`` from a fresh clone
-     - ``make tt`` 313 s from a fresh clone of revision bcba867, 12 benches passed
+     - ``make tt`` 313 s from a fresh clone of revision bcba867 and 276 s from one of 5e5ad8d, 12 benches passed
 
 Review of the pin states and blockers
 -------------------------------------

@@ -165,7 +165,7 @@ What must be on the machine:
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make tt` | draws the core, compiles the model and runs every bench once at tt, a line as each starts and ends, then a table of the run's figures | 5 minutes (313 s from a fresh clone of revision bcba867) |
+| `make tt` | draws the core, compiles the model and runs every bench once at tt, a line as each starts and ends, then a table of the run's figures | 5 minutes (276 s from a fresh clone of revision 5e5ad8d) |
 | `make test` | pytest, then `signoff run` on every configuration, as CI does | 23 minutes (1399 s on a clean clone of revision 52eeb44) |
 
 Both work from a fresh clone. `make corners CORNERS="ss_hot ff_cold"` runs every bench at the corners named into `build/corners`, `JOBS=N` holds either to N cores, `make plots PLOTS_FROM=build/tt` draws the datasheet plots from a `make tt` run into `build/tt/plots`, and `make results` rewrites the results table above from the last `make test`.

@@ -524,6 +524,8 @@ On a fresh clone of revision bcba867 (with the shared folder beside it), as a ne
 - `make corners` with an empty CORNERS, a corner named bogus, a bench named nobench or an empty bench list each printed one line naming the problem and the valid names, made no run folder, and exited 2.
 - `make results` with no run, with an empty values file and with one of the wrong columns, and `layout/png.py` with a missing GDS and with a cut GDS, each printed one line.
 - `make plots PLOTS_FROM=build/tt` drew the six plots of that run into `build/tt/plots`. `make setup` printed nothing.
-- Not run from the clone: `make tt` after the commit that writes the GDS and model build into `build/tt_build.log` (checked with `make -n tt`), and a full `make corners`.
+- Not run from the clone: a full `make corners`.
+
+On a fresh clone of revision 5e5ad8d, where `make tt` builds the GDS and the model quietly into `build/tt_build.log`, `make tt` printed one line for that build, then the bench lines, passed all 12 benches and closed with its table, in 276 s of wall time and 1233 s of CPU time. In the same clone `make results` with no run, `make corners CORNERS="tt bogus"` and `layout/png.py` with a missing GDS each printed one line. `make corners` then still printed the layout script's report before its line, so it now builds quietly too, into `build/corners_build.log`.
 
 The clean-clone `.ci/run` of revision 52eeb44, after the model bench was split and the step P1dB rows moved first, took 1399 s and 10746 s of CPU time, with the cores idle for 4 % of it. lna, lna_core and lna_step ended in SIGNOFF PASS, all three planted faults of lna caught in 10 s.
