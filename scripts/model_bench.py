@@ -83,6 +83,7 @@ def drives(levels_dbm):
 # TRANSISTOR FIGURES
 
 def transistor_sparams(folder, name="fit_sp.txt"):
+    # differential S-parameters of a 4-port file, the transistors' or the model's
     table, s = rf.read_sparam4(Path(folder) / name)
     sdd, _ = rf.mixed_mode(s)
     return table.x, sdd
@@ -262,31 +263,28 @@ def fit_from_results(folder):
     return fit
 
 
+def same_frequencies(x, f, path):
+    if len(x) != len(f) or np.any(np.abs(x - f) > rf.REL_EDGE * f):
+        raise rf.MeasureError(f"{path}: frequencies differ from the transistor run")
+
+
 def model_small_figures(model_dir, f):
+    # S-parameters and noise of the model run
     model_dir = Path(model_dir)
-    table, s_model = rf.read_sparam4(model_dir / "model_sp.txt")
-    sdd, _ = rf.mixed_mode(s_model)
-    same_frequencies(table, f)
+    x, sdd = transistor_sparams(model_dir, "model_sp.txt")
+    same_frequencies(x, f, model_dir / "model_sp.txt")
     return {"sdd": sdd, "nf_db": noise_figure_db(model_dir / "model_noise.txt", f, sdd[:, 1, 0])}
 
 
-def same_frequencies(table, f):
-    if len(table.x) != len(f) or np.any(np.abs(table.x - f) > rf.REL_EDGE * f):
-        raise rf.MeasureError(f"{table.path}: frequencies differ from the transistor run")
-
-
 def model_figures(model_dir, f, pair=TWO_TONE_DBM):
+    # the small-signal figures, then the two tones and the single-tone sweep
     model_dir = Path(model_dir)
-    table, s_model = rf.read_sparam4(model_dir / "model_sp.txt")
-    sdd, _ = rf.mixed_mode(s_model)
-    same_frequencies(table, f)
-    records = [lm.two_tone_a3(rf.read_wrdata(model_dir / f"model_tt_{k}.txt", ("time",)), gain_from_sparams(f, sdd))
-               for k in (0, 1)]
+    figures = model_small_figures(model_dir, f)
+    records = [lm.two_tone_a3(rf.read_wrdata(model_dir / f"model_tt_{k}.txt", ("time",)),
+                              gain_from_sparams(f, figures["sdd"])) for k in (0, 1)]
     sweep = [REFERENCE_DBM, *MODEL_SWEEP_DBM]
     gains = [single_tone_gain(model_dir / f"model_p1db_{k}.txt", emf(level)) for k, level in enumerate(sweep)]
-    return {"sdd": sdd, "nf_db": noise_figure_db(model_dir / "model_noise.txt", f, sdd[:, 1, 0]),
-            "records": records, "ip1db": compression(sweep, gains),
-            "iip3_estimate": iip3_from(records[0], pair[0])}
+    return dict(figures, records=records, ip1db=compression(sweep, gains), iip3_estimate=iip3_from(records[0], pair[0]))
 
 
 # MAIN
@@ -336,9 +334,8 @@ def small_signal(folder, fields):
     # model's S21 at 28 GHz is judged against it.
     ngspice(fill("model_fit_small.sp", folder, "fit_small.sp", fields))
     f, sdd = transistor_sparams(folder)
-    table, s_check = rf.read_sparam4(folder / "check_sp.txt")
-    same_frequencies(table, f)
-    sdd_check, _ = rf.mixed_mode(s_check)
+    f_check, sdd_check = transistor_sparams(folder, "check_sp.txt")
+    same_frequencies(f_check, f, folder / "check_sp.txt")
     nf_db = noise_figure_db(folder / "fit_noise.txt", f, sdd[:, 1, 0])
     model, quality = lm.fit_linear(f, sdd)
     vn2 = lm.fit_noise(model, nf_db)
