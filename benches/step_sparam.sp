@@ -32,21 +32,17 @@ while k <= 4
   alterparam g3 = $&v3
   set state = $&k
 
-  * two-resistor form, log sweep past 300 GHz and the linear grid of 1 to 100 GHz
+  * two-resistor form, log sweep past 300 GHz with its fine sweeps, and the linear grid of 1 to 100 GHz
   alterparam cform = 1
   reset
-  sp dec 100 10e6 303e9
-  wrdata sparam_state{$state}_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-  sp lin 199 1e9 100e9
-  wrdata sparam_state{$state}.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  set run = state{$state}
+  .include sparam_sweeps.inc
 
   * series-only form
   alterparam cform = 0
   reset
-  sp dec 100 10e6 303e9
-  wrdata sparam_series_state{$state}_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-  sp lin 199 1e9 100e9
-  wrdata sparam_series_state{$state}.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+  set run = series_state{$state}
+  .include sparam_sweeps.inc
   let k = k + 1
 end
 .endc

@@ -1,8 +1,8 @@
-.subckt lna inp inn outp outn vcc gnd iref en trim0 trim1 trim2 form=1
-xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form}
+.subckt lna inp inn outp outn vcc gnd iref en trim0 trim1 trim2 form=1 cscale=1
+xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form} cscale={cscale}
 xcore b1p b1n ct1 c1p c1n e1p e1n b2p b2n c2p c2n e2p e2n ir1 ir2 gnd lna_core
-xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form}
-xmo mc2p mc2n outp outn vcc gnd lna_match_out form={form}
+xtank mc1p mc1n mb2p mb2n vcc gnd lna_tank form={form} cscale={cscale}
+xmo mc2p mc2n outp outn vcc gnd lna_match_out form={form} cscale={cscale}
 xbias vcc gnd iref en trim0 trim1 trim2 ir1 ir2 lna_bias
 
 * WIRING INDUCTANCE
@@ -29,14 +29,14 @@ lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
 * resistive there. Its capacitor raises Le1's reactance at 28 GHz by a fifth, so the coil is
 * 42 pH in place of 45 pH, and it forms a tank with Le1 near 90 GHz, which 100 ohm across Le1
 * damps. S21 at 28 GHz is 0.2 dB lower and NF 0.08 dB higher than without the R-C.
-xle1p me1p gnd coil_se l=42p form={form}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
-xle1n me1n gnd coil_se l=42p form={form}
+xle1p me1p gnd coil_se l=42p form={form} cscale={cscale}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
+xle1n me1n gnd coil_se l=42p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1
 xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0          ; 12 ohm, under the 32 ohm of Le1 at 120 GHz
 xcs1p ms1p gnd cap_cmim w=8.9e-6 l=8.9e-6           ; 120 fF, 11 ohm at 120 GHz, 47 ohm at 28 GHz
 xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
 xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
-xle2p me2p gnd coil_se l=34p form={form}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
-xle2n me2n gnd coil_se l=34p form={form}
+xle2p me2p gnd coil_se l=34p form={form} cscale={cscale}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
+xle2n me2n gnd coil_se l=34p form={form} cscale={cscale}
 .ends lna

@@ -1,4 +1,4 @@
-.subckt lna_match_in inp inn bp bn ct gnd form=1
+.subckt lna_match_in inp inn bp bn ct gnd form=1 cscale=1
 
 * SERIES ARM
 * Le1 gives the stage-1 input a real part above 50 ohm, and the high-pass L
@@ -8,7 +8,7 @@ xcsn inn bn cap_cmim w=11.5e-6 l=11.5e-6
 
 * SHUNT COIL
 * Resonates the rest of the input capacitance. Stage-1 bias enters at the centre tap.
-xlsh bp bn ct coil l=88p k=0.5 form={form}           ; 264 pH across the bases
+xlsh bp bn ct coil l=88p k=0.5 form={form} cscale={cscale}           ; 264 pH across the bases
 
 * WIRE LOADS
 xwip inp gnd cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt lna_stage2_step bp bn cp cn ep en vb gnd gain0 gain1 gain2 gain3 form=1
+.subckt lna_stage2_step bp bn cp cn ep en vb gnd gain0 gain1 gain2 gain3 form=1 cscale=1
 
 * SECTIONS
 * Eight Nx 1 units a side at 2 mA, as in lna_stage2: a fixed section of four and four switched
@@ -23,13 +23,13 @@ xqp1 cp bp eap gnd npn13G2 Nx=1                     ; side p, 0.25 mA a unit
 xqp2 cp bp eap gnd npn13G2 Nx=1
 xqp3 cp bp eap gnd npn13G2 Nx=1
 xqp4 cp bp eap gnd npn13G2 Nx=1
-xlap eap rap coil_se l={lsec/4} form={form}         ; 91 pH, four units
+xlap eap rap coil_se l={lsec/4} form={form} cscale={cscale}         ; 91 pH, four units
 xrap rap ep gnd rsil w=2.5e-6 l=0.5e-6 b=0          ; 3 ohm
 xqn1 cn bn ean gnd npn13G2 Nx=1                     ; side n, 0.25 mA a unit
 xqn2 cn bn ean gnd npn13G2 Nx=1
 xqn3 cn bn ean gnd npn13G2 Nx=1
 xqn4 cn bn ean gnd npn13G2 Nx=1
-xlan ean ran coil_se l={lsec/4} form={form}
+xlan ean ran coil_se l={lsec/4} form={form} cscale={cscale}
 xran ran en gnd rsil w=2.5e-6 l=0.5e-6 b=0
 
 * SWITCHED SECTIONS
@@ -38,41 +38,41 @@ xran ran en gnd rsil w=2.5e-6 l=0.5e-6 b=0
 
 * SECTION 0
 xqp5 cp bp e0p gnd npn13G2 Nx=1                     ; one unit
-xl0p e0p s0p coil_se l={lsec} form={form}           ; 364 pH
+xl0p e0p s0p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
 xm0p s0p gain0 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs0p s0p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn5 cn bn e0n gnd npn13G2 Nx=1
-xl0n e0n s0n coil_se l={lsec} form={form}
+xl0n e0n s0n coil_se l={lsec} form={form} cscale={cscale}
 xm0n s0n gain0 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
 xrs0n s0n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 1
 xqp6 cp bp e1p gnd npn13G2 Nx=1                     ; one unit
-xl1p e1p s1p coil_se l={lsec} form={form}           ; 364 pH
+xl1p e1p s1p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
 xm1p s1p gain1 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs1p s1p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn6 cn bn e1n gnd npn13G2 Nx=1
-xl1n e1n s1n coil_se l={lsec} form={form}
+xl1n e1n s1n coil_se l={lsec} form={form} cscale={cscale}
 xm1n s1n gain1 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
 xrs1n s1n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 2
 xqp7 cp bp e2p gnd npn13G2 Nx=1                     ; one unit
-xl2p e2p s2p coil_se l={lsec} form={form}           ; 364 pH
+xl2p e2p s2p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
 xm2p s2p gain2 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs2p s2p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn7 cn bn e2n gnd npn13G2 Nx=1
-xl2n e2n s2n coil_se l={lsec} form={form}
+xl2n e2n s2n coil_se l={lsec} form={form} cscale={cscale}
 xm2n s2n gain2 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
 xrs2n s2n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 3
 xqp8 cp bp e3p gnd npn13G2 Nx=1                     ; one unit
-xl3p e3p s3p coil_se l={lsec} form={form}           ; 364 pH
+xl3p e3p s3p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
 xm3p s3p gain3 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs3p s3p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn8 cn bn e3n gnd npn13G2 Nx=1
-xl3n e3n s3n coil_se l={lsec} form={form}
+xl3n e3n s3n coil_se l={lsec} form={form} cscale={cscale}
 xm3n s3n gain3 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
 xrs3n s3n en gnd rppd w=0.5e-6 l=96e-6 b=0
 

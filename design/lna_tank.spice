@@ -1,9 +1,9 @@
-.subckt lna_tank c1p c1n b2p b2n vcc gnd form=1 lfeed=0.92e-6
+.subckt lna_tank c1p c1n b2p b2n vcc gnd form=1 cscale=1 lfeed=0.92e-6
 
 * TANK
 * Lt resonates the stage-1 collectors with their drawn wiring, the tap and the stage-2
 * input at 28 GHz.
-xlt c1p c1n ctt coil l=95p k=0.5 form={form}         ; 285 pH collector to collector
+xlt c1p c1n ctt coil l=95p k=0.5 form={form} cscale={cscale}         ; 285 pH collector to collector
 xrtp c1p ctt gnd rppd w=2e-6 l=2.6e-6 b=0           ; Rt 370 ohm a side, sets stage-1 gain and bandwidth
 xrtn c1n ctt gnd rppd w=2e-6 l=2.6e-6 b=0
 xrf1 vcc ctt gnd rppd w=6e-6 l={lfeed} b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss

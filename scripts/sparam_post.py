@@ -1,4 +1,5 @@
 import argparse
+import glob
 import math
 
 import numpy as np
@@ -15,6 +16,7 @@ HIGH_BAND = (60e9, 100e9)
 LOW_BAND = (10e6, 1e9)
 TOP_BAND = (100e9, 300e9)
 STABILITY_BANDS = (("", STABILITY_BAND), ("_hi", HIGH_BAND), ("_lo", LOW_BAND), ("_vhi", TOP_BAND))
+FLAT = 1e-7
 
 # name, worst
 FIGURES = [("s21_db", min), ("s21_lo_db", min), ("s21_hi_db", min), ("s21_peak_ghz", min), ("s22_db", max), ("s11_db", max), ("s11_wide_db", max), ("s12_db", max),
@@ -52,9 +54,36 @@ def unit_counts(text):
     return units
 
 
-def measure(path, order):
+def sweep_files(path):
+    # A name with a glob pattern stands for every fine file that it matches, none included.
+    names = []
+    for name in path.split(","):
+        if glob.has_magic(name):
+            names += sorted(glob.glob(rf.run_path(name)))
+        else:
+            names.append(name)
+    return names
+
+
+def unresolved_least(table, value, low, high, name, fine_step):
+    # A local least from low to high whose neighbours are not both on a fine grid. A run flat to
+    # 1e-7, as the deck takes it, is not a least.
+    inside = np.flatnonzero((table.x >= low) & (table.x <= high))
+    for i in inside:
+        if i == 0 or i == len(table.x) - 1:
+            continue
+        if (value[i] <= min(value[i - 1], value[i + 1])
+                and value[i - 1] + value[i + 1] - 2 * value[i] > FLAT * abs(value[i])):
+            step = max(table.x[i] - table.x[i - 1], table.x[i + 1] - table.x[i])
+            if step > 1.5 * fine_step:
+                return (f"{name} has a local least of {value[i]:.4g} at {table.x[i] / 1e9:.2f} GHz "
+                        f"that no fine sweep resolved ({step / 1e9:.2f} GHz between points)")
+    return ""
+
+
+def measure(path, order, fine_step):
     # path: one coil form, a wide sweep and any finer sweeps inside it, joined by commas
-    table, s = rf.read_sparam4(*path.split(","))
+    table, s = rf.read_sparam4(*sweep_files(path))
     sdd, scc = rf.mixed_mode(rf.reorder_ports(s, order))
     figures = {}
 
@@ -82,6 +111,12 @@ def measure(path, order):
     ends = [message for message in ends if message]
     if ends:
         raise rf.MeasureError(f"{table.path}: {'; '.join(ends)}; the sweep must run past it")
+    # Above 100 GHz the log sweep is coarser than a dip (design review, P1).
+    coarse = [unresolved_least(table, value, *band, name, fine_step)
+              for name, value, band in stability if band == TOP_BAND]
+    coarse = [message for message in coarse if message]
+    if coarse:
+        raise rf.MeasureError(f"{table.path}: {'; '.join(coarse)}")
     for name, value, band in stability:
         figures[name] = rf.band_values(table, value, *band, name).min()
     return figures
@@ -89,6 +124,21 @@ def measure(path, order):
 
 def worst_of(results):
     return {name: float(worst(result[name] for result in results)) for name, worst in FIGURES}
+
+
+def split_tag(path):
+    # TAG=FILES marks a coil form whose stability figures are also printed with _TAG
+    tag, _, files = path.rpartition("=")
+    return tag, files
+
+
+def tagged_figures(tagged):
+    stability = [name for name, _ in FIGURES if name.startswith(("k_", "mu_"))]
+    figures = []
+    for tag in dict.fromkeys(tag for tag, _ in tagged if tag):
+        results = [result for t, result in tagged if t == tag]
+        figures += [(f"{name}_{tag}", float(min(result[name] for result in results))) for name in stability]
+    return figures
 
 
 def state_figures(states, units):
@@ -122,22 +172,27 @@ def main():
     parser = argparse.ArgumentParser(description="Mixed-mode S-parameter figures of a 4-port sweep")
     parser.add_argument("files", nargs="+",
                         help="wrdata files with S_1_1 to S_4_4, one per coil form; WIDE,FINE takes a finer "
-                             "sweep in place of the wide one over its span")
+                             "sweep in place of the wide one over its span, and a FINE with a glob pattern "
+                             "every file it matches; TAG=FILES also prints that form's K and mu with _TAG")
     parser.add_argument("--ports", type=port_order, default=rf.PORT_NAMES,
                         help="circuit port at file ports 1 to 4 (default inp,inn,outp,outn)")
+    parser.add_argument("--fine-ghz", type=float, default=0.1,
+                        help="step of the fine sweeps; a local least of K or mu from 100 to 300 GHz must have "
+                             "both neighbours within 1.5 times it (default 0.1)")
     parser.add_argument("--units", type=unit_counts,
                         help="gain states: units on in each state, comma list; each file name holds {k}, "
                              "the state from 0, and the first file of a state gives its phase")
     args = parser.parse_args()
 
     if args.units is None:
-        rf.print_figures(list(worst_of([measure(path, args.ports) for path in args.files]).items()))
+        tagged = [(tag, measure(files, args.ports, args.fine_ghz * 1e9)) for tag, files in map(split_tag, args.files)]
+        rf.print_figures(list(worst_of([result for _, result in tagged]).items()) + tagged_figures(tagged))
         return
     if len(args.units) < 2:
         parser.error("--units needs at least two states")
     if any("{k}" not in path for path in args.files):
         parser.error("with --units every file name must hold {k}")
-    states = [[measure(path.replace("{k}", str(k)), args.ports) for path in args.files]
+    states = [[measure(path.replace("{k}", str(k)), args.ports, args.fine_ghz * 1e9) for path in args.files]
               for k in range(len(args.units))]
     rf.print_figures(state_figures(states, args.units))
 

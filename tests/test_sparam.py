@@ -3,7 +3,7 @@ import pytest
 import skrf
 
 import rfmeas as rf
-from conftest import (assert_fails, figures, run_ngspice, run_script,
+from conftest import (ROOT, assert_fails, figures, run_ngspice, run_script,
                       sparams_from_nodes, write_sparam4, write_wrdata)
 
 # Pozar, Microwave Engineering, chapter on microwave amplifier design: the stability example at
@@ -15,6 +15,7 @@ TEXTBOOK = {
     "stable": ((0.72, -116.0), (0.03, 57.0), (2.60, 76.0), (0.73, -54.0), 1.195),
 }
 # 10 and 100 MHz, 0.5 to 100 GHz by 0.5 GHz, 102 to 300 GHz by 2 GHz
+COARSE = ("--fine-ghz", "2")  # the grid above 100 GHz counts as fine in cases not about the fine sweep
 FREQ = np.concatenate(([10e6, 100e6], np.arange(1, 201) * 0.5e9, np.arange(51, 151) * 2e9))
 
 
@@ -216,7 +217,7 @@ def resonant_sdd(freq, peak_ghz, gain_db=20.0, q=3.0):
 def test_peak_frequency_between_grid_points(tmp_path):
     scc = np.broadcast_to(np.array([[0.5, 0.01], [0.1, 0.5]]), (len(FREQ), 2, 2))
     path = write_sparam4(tmp_path / "sp.txt", FREQ, four_port(resonant_sdd(FREQ, 27.3), scc))
-    found = figures(run_script("sparam_post.py", path))
+    found = figures(run_script("sparam_post.py", path, *COARSE))
     # a parabola through three points 0.5 GHz apart on a Q 3 resonance in dB
     assert found["s21_peak_ghz"] == pytest.approx(27.3, abs=0.02)
     ratio = np.array([26.5, 29.5]) / 27.3
@@ -230,9 +231,9 @@ def test_peak_frequency_worst_in_both_orders(tmp_path):
     low = write_sparam4(tmp_path / "low.txt", FREQ, four_port(resonant_sdd(FREQ, 26.2, 22.0), scc))
     high = write_sparam4(tmp_path / "high.txt", FREQ, four_port(resonant_sdd(FREQ, 29.1, 18.0), scc))
     for files in ((low, high), (high, low)):
-        found = figures(run_script("sparam_post.py", *files))
+        found = figures(run_script("sparam_post.py", *files, *COARSE))
         assert found["s21_peak_ghz"] == pytest.approx(26.2, abs=0.02)
-        assert found["s21_db"] == pytest.approx(figures(run_script("sparam_post.py", high))["s21_db"], abs=1e-9)
+        assert found["s21_db"] == pytest.approx(figures(run_script("sparam_post.py", high, *COARSE))["s21_db"], abs=1e-9)
 
 
 def test_peak_frequency_at_band_edge(tmp_path):
@@ -247,7 +248,7 @@ def test_28_ghz_between_grid_points(tmp_path):
     sdd[:, 0, 1] = 0.01
     sdd[:, 0, 0] = sdd[:, 1, 1] = 0.2
     scc = np.broadcast_to(np.array([[0.5, 0.01], [0.1, 0.5]]), sdd.shape)
-    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", freq, four_port(sdd, scc, freq))))
+    found = figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", freq, four_port(sdd, scc, freq)), *COARSE))
     assert found["s21_db"] == pytest.approx(12.8, abs=1e-6)
 
 
@@ -279,7 +280,7 @@ def spiked_figures(tmp_path, spike):
     unstable, _ = textbook("potentially_unstable")
     sdd = np.broadcast_to(stable, (len(FREQ), 2, 2)).copy()
     sdd[FREQ == spike] = unstable
-    return figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, four_port(sdd, stable))))
+    return figures(run_script("sparam_post.py", write_sparam4(tmp_path / "sp.txt", FREQ, four_port(sdd, stable)), *COARSE))
 
 
 @pytest.mark.parametrize("spike, low, high", [(1e9, 0.607, 1.195), (60e9, 0.607, 0.607),
@@ -336,7 +337,7 @@ def test_least_inside_band_short_sweep_needs(tmp_path):
     sdd = np.broadcast_to(stable, (len(FREQ), 2, 2)).copy()
     sdd[FREQ == 150e9] = unstable
     path = write_sparam4(tmp_path / "sp.txt", FREQ[keep], four_port(sdd, stable)[keep])
-    assert_fails(run_script("sparam_post.py", path), "k_dm_vhi", "needs")
+    assert_fails(run_script("sparam_post.py", path, *COARSE), "k_dm_vhi", "needs")
 
 
 def test_sweep_end_case_fails(tmp_path):
@@ -346,9 +347,46 @@ def test_sweep_end_case_fails(tmp_path):
 
 def test_sweep_end_case_swept_past_band(tmp_path):
     run_ngspice(tmp_path, "sparam_sweep_end.cir", [("sp dec 10 10e6 200e9", "sp dec 10 10e6 320e9")])
-    found = figures(run_script("sparam_post.py", "sp_wide.txt,sp.txt", folder=tmp_path))
+    found = figures(run_script("sparam_post.py", "sp_wide.txt,sp.txt", "--fine-ghz", "40", folder=tmp_path))
     # mu of a matched pad is its loss, which falls with frequency here
     assert 1 < found["mu_dm_vhi"] < found["mu_dm_hi"] < found["mu_dm"] < found["mu_dm_lo"] < 2
+
+
+# NARROW DIP ABOVE 100 GHZ
+# The case runs the bench's own sweeps on a pad whose output turns negative over a fraction of a
+# GHz between two log points (design review, P1).
+
+DIP_SWEEPS = [("BENCHES", str(ROOT / "benches"))]
+DIP_FILES = "sparam_dip_wide.txt,sparam_dip.txt,sparam_dip_fine*.txt"
+
+
+def test_narrow_dip_case_fails(tmp_path):
+    run_ngspice(tmp_path, "sparam_narrow_dip.cir", DIP_SWEEPS)
+    found = figures(run_script("sparam_post.py", DIP_FILES, folder=tmp_path))
+    assert found["mu_dm_vhi"] < 1 and found["k_dm_vhi"] < 1
+
+
+def test_narrow_dip_hidden_by_log_sweep(tmp_path):
+    # read as if the log grid were fine, the dip falls between points
+    run_ngspice(tmp_path, "sparam_narrow_dip.cir", DIP_SWEEPS)
+    found = figures(run_script("sparam_post.py", "sparam_dip_wide.txt,sparam_dip.txt", "--fine-ghz", "10",
+                               folder=tmp_path))
+    assert found["mu_dm_vhi"] > 1.5
+
+
+def test_narrow_dip_without_fine_sweep_refused(tmp_path):
+    run_ngspice(tmp_path, "sparam_narrow_dip.cir", DIP_SWEEPS)
+    assert_fails(run_script("sparam_post.py", "sparam_dip_wide.txt,sparam_dip.txt", folder=tmp_path),
+                 "mu_dm_vhi", "no fine sweep resolved")
+
+
+def test_tagged_form_figures(tmp_path):
+    # a tag prints its own forms' K and mu beside the worst over all forms
+    run_ngspice(tmp_path, "sparam_narrow_dip.cir", DIP_SWEEPS)
+    pad = write_sparam4(tmp_path / "pad.txt", FREQ, amplifier())
+    found = figures(run_script("sparam_post.py", f"{pad}", f"dip={DIP_FILES}", *COARSE, folder=tmp_path))
+    assert found["mu_dm_vhi_dip"] == found["mu_dm_vhi"] < 1
+    assert "mu_dm_vhi_pad" not in found
 
 
 # WIDE AND FINE SWEEPS
