@@ -2,11 +2,12 @@
 * A log sweep from 10 MHz past 300 GHz for stability, and the linear 0.5 GHz grid from 1 to
 * 100 GHz that holds 26.5, 28 and 29.5 GHz. The log sweep stops at its last point under its stop
 * frequency, so it is asked for 303 GHz to reach 302 GHz. Its points are 2.3 % apart, wider than a
-* dip near 165 GHz (design review, P1), so every local least of K and mu in either mode and every
-* local most of abs(Sdd11) and abs(Sdd22) from 100 to 300 GHz is swept again at 0.1 GHz over 5 GHz
+* dip near 165 GHz (design review, P1), so every local least of mu in either mode and every local
+* most of abs(Sdd11) and abs(Sdd22) from 100 to 300 GHz is swept again at 0.1 GHz over 5 GHz
 * either side, or out to its neighbours where they are further, windows that overlap merged. A run
-* flat to 1e-7 is not a least. The post script reads each fine file in place of the log sweep
-* over its span.
+* flat to 1e-7 is not a least. K needs no window of its own, since mu above 1 holds exactly where
+* K is above 1 with abs(delta) under 1. The post script reads each fine file in place of the log
+* sweep over its span.
 sp dec 100 10e6 303e9
 wrdata sparam_{$run}_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
@@ -24,8 +25,6 @@ let ddel = d11*d22 - d12*d21
 let cdel = c11*c22 - c12*c21
 let mud = (1 - mag(d11)^2)/(mag(d22 - (real(d11) - j(imag(d11)))*ddel) + mag(d12*d21))
 let muc = (1 - mag(c11)^2)/(mag(c22 - (real(c11) - j(imag(c11)))*cdel) + mag(c12*c21))
-let kd = (1 - mag(d11)^2 - mag(d22)^2 + mag(ddel)^2)/(2*mag(d12*d21))
-let kc = (1 - mag(c11)^2 - mag(c22)^2 + mag(cdel)^2)/(2*mag(c12*c21))
 let a11 = -mag(d11)
 let a22 = -mag(d22)
 
@@ -42,12 +41,6 @@ while i < n - 1
       let hit = 1
     end
     if muc[i] <= muc[i-1] & muc[i] <= muc[i+1] & muc[i-1] + muc[i+1] - 2*muc[i] > 1e-7*abs(muc[i])
-      let hit = 1
-    end
-    if kd[i] <= kd[i-1] & kd[i] <= kd[i+1] & kd[i-1] + kd[i+1] - 2*kd[i] > 1e-7*abs(kd[i])
-      let hit = 1
-    end
-    if kc[i] <= kc[i-1] & kc[i] <= kc[i+1] & kc[i-1] + kc[i+1] - 2*kc[i] > 1e-7*abs(kc[i])
       let hit = 1
     end
     if a11[i] <= a11[i-1] & a11[i] <= a11[i+1] & a11[i-1] + a11[i+1] - 2*a11[i] > 1e-7*abs(a11[i])

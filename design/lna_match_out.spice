@@ -19,6 +19,17 @@ xcon c2n outn cap_cmim w=8.5e-6 l=8.5e-6
 xrop outp gnd gnd rppd w=1e-6 l=3.6e-6 b=0          ; 1 kohm
 xron outn gnd gnd rppd w=1e-6 l=3.6e-6 b=0
 
+* OUTPUT DAMPING
+* With its emitter coil and a reactive base, stage 2 shows a negative differential resistance of
+* about 0.8 ohm at its collectors from 150 to 170 GHz, and above their self-resonance Lc and the
+* series C pass it to the pins, so the output port is near lossless there on coils that carry
+* capacitance (design review, N1). A series R-C at each pin loads it from 150 GHz up (45-j63 ohm at
+* 169 GHz) and barely at 28 GHz (50-j380 ohm).
+xrdop outp xdop gnd rsil w=1e-6 l=6.1e-6 b=0         ; 50 ohm
+xcdop xdop gnd cap_cmim w=3.1e-6 l=3.1e-6            ; 15 fF
+xrdon outn xdon gnd rsil w=1e-6 l=6.1e-6 b=0
+xcdon xdon gnd cap_cmim w=3.1e-6 l=3.1e-6
+
 * WIRE LOADS
 xwcp c2p gnd cparasitic c=10f
 xwcn c2n gnd cparasitic c=10f

@@ -112,8 +112,9 @@ def measure(path, order, fine_step):
     if ends:
         raise rf.MeasureError(f"{table.path}: {'; '.join(ends)}; the sweep must run past it")
     # Above 100 GHz the log sweep is coarser than a dip (design review, P1).
+    # mu above 1 holds exactly where K is above 1 with abs(delta) under 1, so mu is the one checked.
     coarse = [unresolved_least(table, value, *band, name, fine_step)
-              for name, value, band in stability if band == TOP_BAND]
+              for name, value, band in stability if band == TOP_BAND and name.startswith("mu_")]
     coarse = [message for message in coarse if message]
     if coarse:
         raise rf.MeasureError(f"{table.path}: {'; '.join(coarse)}")
@@ -177,7 +178,7 @@ def main():
     parser.add_argument("--ports", type=port_order, default=rf.PORT_NAMES,
                         help="circuit port at file ports 1 to 4 (default inp,inn,outp,outn)")
     parser.add_argument("--fine-ghz", type=float, default=0.1,
-                        help="step of the fine sweeps; a local least of K or mu from 100 to 300 GHz must have "
+                        help="step of the fine sweeps; a local least of mu from 100 to 300 GHz must have "
                              "both neighbours within 1.5 times it (default 0.1)")
     parser.add_argument("--units", type=unit_counts,
                         help="gain states: units on in each state, comma list; each file name holds {k}, "
