@@ -179,3 +179,9 @@ We made three attempts, each first run with `step_sparam` at tt:
 - What failed: a 20 ns burst of -10 dBm at 28 GHz drives the stage-1 vce to 1.55 V at ff_cold and 1.54 V at ff_hot (blocker bench, code 4). The p1db bench, taken on past P1dB, puts the drive at which any vce reaches 1.5 V at -11.4 dBm at ff_hot and -12.1 dBm at ff_cold.
 - Cause: stage 1 idles near 1.11 V of collector at the fast corners, and 1 to 3 dB past P1dB its swing takes the peak over 1.5 V. The locked vce row is read only up to P1dB.
 - Fix: none yet. The absolute maximum input is given in the datasheet for each corner and code, and the stretch row of -10 dBm stays listed as missed in `signoff/pending`. Lower stage-1 collectors would cost collector-base reverse bias at ss_cold (the gain-step variant's Rfeed1 of 77 ohm left 0.04 V).
+
+## Output port near lossless from 150 to 170 GHz on coils with capacitance
+
+- What failed: on the coil form with the kit inductor cell's capacitance (issue on real coils), the sparam bench at ff_cold on the extracted core read mu_dm from 100 to 300 GHz of 0.9893 at twice the cell's capacitance with code 4 and 0.9847 with code 7, both near 169 GHz, and 1.0010 at once the cell's figures (`signoff sim signoff/lna.toml sparam --corner ff_cold --samples 0` on revision 1dc5333). abs(Sdd22) read 0.996 and abs(Sdd11) 0.989 there. S21 at 28 GHz showed nothing of it.
+- Cause: stage 2. With the output network taken off and the collectors fed through ideal chokes, the differential resistance into the stage-2 collectors is negative from 150 to 170 GHz, least -0.8 ohm at 169 GHz (ff_cold, code 7, capacitive form at twice its figures). It needs both the emitter inductance (emitters shorted, it is gone) and a reactive base (50 ohm at each stage-2 base, it is gone). Above their self-resonance Lc and the series C pass it to the pins, so the output port turns nearly lossless. An R-C at the tank's tap changed nothing. An R-C at each stage-2 emitter or a resistor across Le2 moved the dip (to 154 and 159 to 165 GHz) and cost 0.2 to 0.4 dB of S21.
+- Fix: a series R-C at each output pin in lna_match_out, 50 ohm of rsil and 15 fF of cap_cmim, which loads the pins from 150 GHz up and barely at 28 GHz. mu_dm from 100 to 300 GHz now reads at least 1.0117 on every coil form, corner and trim end (ff_cold, code 7), and 1.0206 over the 20 seeds at tt. At 28 GHz it cost 0.02 dB of S21 at tt (19.19 to 19.17 dB) and at ss_hot (15.80 to 15.78 dB), S11 -15.28 dB at tt as before and -14.89 to -14.82 dB at ss_hot, NF 2.80 dB at tt as before and 3.784 to 3.786 dB at ss_hot. Before from the clean-clone CI run of 52eeb44, after from `signoff sim signoff/lna.toml sparam` and `noise` at every corner on revision d45679b, both on the extracted core.
