@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db function neutralization kick blocker bias coil trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tt test pytest signoff gds model layout-png coil corners results plots plots-step datasheet-table clean step
+.PHONY: setup tt test pytest signoff gds model layout-png coil coil-caps corners results plots plots-step datasheet-table clean step
 
 # SET-UP
 setup:
@@ -61,6 +61,10 @@ layout-png: gds
 # COIL
 coil:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_coil.py
+
+# The capacitance laws in design/coil.spice and design/coil_se.spice come from this table.
+coil-caps:
+	$(PYTHON_EXE) scripts/coil_caps.py
 
 # CORNERS
 # Each bench at every corner of the lock, without mismatch, for design work, into build/corners.

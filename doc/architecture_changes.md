@@ -25,3 +25,21 @@ The ports of every block are those of the architecture's table. The contents dif
 - Each switched section has a pmos-switched RC on its base that stands in for the unit's input load while the unit is off. The architecture names only the emitter switch with the base held at vb2, which left the range 0.5 to 1 dB short.
 - `lna_step` uses `lna_tank` with Rfeed1 of 77 ohm (parameter lfeed) in place of 50 ohm, so that stage 1 stays under 1.5 V of vce in the low states. `lna` keeps 50 ohm.
 - The model's nonlinearity is two tanh in parallel, not one, so that a3 from the low-drive two-tone run and the transistors' IP1dB both hold (design review, E5).
+
+## Real coils
+
+- The coil models have a third form (`form=2`) with the capacitance of the kit's own inductor cell drawn at each coil's inductance, times a scale `cscale` that `lna` passes down. Its loss is a series resistor alone, the form least damped above the band. Its series resistor and inductance are resized so that the impedance at 28 GHz is that of the series-only form, Q 15 included, as a coil drawn to its inductance at 28 GHz would be. S21 at 28 GHz is then the same on every form.
+- The capacitance comes from the kit's KLayout PCells inductor3 (centre-tapped, two turns) and inductor2 (one turn), w 2 um and s 2.1 um, drawn at each coil's inductance, with the TopMetal2 and TopMetal1 area, perimeter and sidewall coefficients of the kit's Magic extraction tech (TopMetal2 to substrate 3.233 aF/um2 and 31.175 aF/um, sidewall 227.323 aF/um over the spacing plus 1.893 um). The inductance of a drawn cell is the current-sheet expression for an octagon (Mohan and others, 1999), scaled to the kit's own estimate at the cell's default size (221.5 pH for inductor3, 33.3 pH for inductor2). `scripts/coil_caps.py` prints the table below and fits a power law in L for each cell, which the coil models carry (worst miss 0.16 fF, on Le1).
+
+| coil | L end to end | cell | inner diameter | to substrate | between turns |
+|---|---|---|---|---|---|
+| Lsh | 264 pH | inductor3 | 30.2 um | 18.4 fF | 6.8 fF |
+| Lt | 285 pH | inductor3 | 32.2 um | 19.4 fF | 7.2 fF |
+| Lc | 393 pH | inductor3 | 42.5 um | 24.1 fF | 9.1 fF |
+| Le1 | 42 pH | inductor2 | 18.8 um | 4.7 fF | 0.1 fF |
+| Le2 | 34 pH | inductor2 | 15.8 um | 4.0 fF | 0.1 fF |
+| gain-step section, a quarter | 91 pH | inductor2 | 36.0 um | 8.6 fF | 0.1 fF |
+| gain-step section | 364 pH | inductor2 | 115.0 um | 26.7 fF | 0.1 fF |
+
+- The sparam bench runs all three forms, the capacitive one at 0.5, 1 and 2 times, and the kick bench runs the capacitive form in place of the series-only one.
+- `lna_match_out` carries a series R-C from each output pin to ground, 50 ohm of rsil and 15 fF of cap_cmim, that the architecture does not list. Stage 2 shows a negative differential resistance of about 0.8 ohm at its collectors from 150 to 170 GHz, and with coil capacitance the output port turned nearly lossless there (design review, N1). The R-C costs 0.02 dB of S21 at 28 GHz.

@@ -2,7 +2,7 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs, neutralized by a cap_cmim CF from each collector to the opposite base in place of a cascode. The input and output are matched to 100 ohm differential and DC-blocked inside. A PMOS mirror from a 10 uA reference biases both stages through diode-connected replicas, with an enable pin and a 3-bit static trim.
 
-At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.5 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with the lumped coil model.
+At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.5 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell.
 
 Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, and the generated tables and the plots from the same command on a clean clone of revision 52eeb44, which read every row but the model's as that run did to the printed digits, but for four absolute maximum inputs that moved by one in the last digit. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
@@ -284,11 +284,31 @@ Blocker: a -40 dBm probe at 27 GHz through a 20 ns burst of -10 dBm at 28 GHz, b
 
 ## Stability above 100 GHz
 
-The sparam bench sweeps from 10 MHz to 303 GHz, 100 points a decade, with the 1 to 100 GHz grid of 0.5 GHz merged in, and the rows hold K and mu above 1 in both modes below 1 GHz, from 1 to 60, 60 to 100 and 100 to 300 GHz. The post script refuses a band whose least value sits on a sweep end inside it.
+The sparam bench sweeps from 10 MHz to 303 GHz, 100 points a decade, with the 1 to 100 GHz grid of 0.5 GHz merged in. Above 100 GHz the log points are 2.3 % apart, wider than a dip near 165 GHz, so the deck sweeps again at 0.1 GHz over 5 GHz either side of every local least of mu in either mode and every local most of abs(Sdd11) and abs(Sdd22), and the rows read the fine sweeps. The rows hold K and mu above 1 in both modes below 1 GHz, from 1 to 60, 60 to 100 and 100 to 300 GHz. The post script refuses a band whose least value sits on a sweep end inside it, and a local least of mu above 100 GHz that no fine sweep resolved.
 
-Above 100 GHz these rows hold for our lumped coil model, not for a drawn coil. Each coil is two coupled inductors with a series resistor, and in the two-resistor form a shunt resistor, sized for a Q of 15 at 28 GHz. It has no winding or substrate capacitance, so it has no self-resonance, and it has no skin or proximity effect. The series-only form's Q rises in proportion to frequency, and the two-resistor form's loss stays as its 28 GHz sizing sets it. From 100 to 300 GHz the rows show that the amplifier does not oscillate against coils that stay inductive. A drawn coil that resonates below 300 GHz must be checked again with its own model.
+The coils are lumped models in three forms, each with a differential Q of 15 at 28 GHz.
 
-The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). The kick bench now also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
+| form | loss | capacitance |
+|---|---|---|
+| series-only | series R, Q rising with frequency | none |
+| two-resistor | series and shunt R, half the loss each | none |
+| capacitive | series R | the kit inductor cell's, at 0.5, 1 and 2 times |
+
+The capacitive form carries the capacitance of the kit's own inductor cell drawn at each coil's inductance, from winding to substrate at each end and between turns. Its series resistor and inductance are resized so that the impedance at 28 GHz is that of the series-only form. We drew the kit's KLayout PCells (inductor3 for the centre-tapped coils, inductor2 for the emitter coils, w 2 um, s 2.1 um) at each inductance and took their TopMetal2 and TopMetal1 area, perimeter and facing edges with the coefficients of the kit's Magic extraction tech (`scripts/coil_caps.py`, `make coil-caps`). Inductance is the current-sheet expression for an octagon, scaled to the kit's own estimate at the cell's default size. Magic's extraction of the cell was not tried, since it reads the winding as one net and shows no capacitance between turns.
+
+| coil | inductance end to end | cell, inner diameter | to substrate, total | between turns | self-resonance at 0.5, 1, 2 times |
+|---|---|---|---|---|---|
+| Lsh | 264 pH | inductor3, 30.2 um | 18.4 fF | 6.8 fF | 219, 155, 109 GHz |
+| Lt | 285 pH | inductor3, 32.2 um | 19.4 fF | 7.2 fF | 205, 145, 103 GHz |
+| Lc | 393 pH | inductor3, 42.5 um | 24.1 fF | 9.1 fF | 156, 110, 78 GHz |
+| Le1 | 42 pH | inductor2, 18.8 um | 4.7 fF | 0.1 fF | 698, 494, 349 GHz |
+| Le2 | 34 pH | inductor2, 15.8 um | 4.0 fF | 0.1 fF | 837, 592, 419 GHz |
+
+The substrate share goes half to each end of a two-terminal coil, and a quarter to each end and half to the tap of a centre-tapped one. A quarter of the capacitance between turns lies across the ends, since neighbouring turns sit at about half the end-to-end voltage. The self-resonance is that of the lumped form in differential mode.
+
+Stability is shown for coils whose capacitance lies from half to twice these figures, so a drawn coil with self-resonances inside the range of the last column is covered. On that range the least mu_dm from 100 to 300 GHz is 1.0117 (ff_cold, code 7, twice the figures, 169 GHz), and over the 20 seeds at tt 1.0206 (`signoff sim signoff/lna.toml sparam` on revision d45679b, extracted lna_core). We aimed at 1.02 and miss it at the fast corners (1.0132 at ff_cold, 1.0172 at ff_hot, code 4), a listed stretch miss.
+
+The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). With coil capacitance the output port turned nearly lossless from 150 to 170 GHz at ff_cold (mu_dm 0.985 with twice the cell's capacitance, design review, N1) before a series 50 ohm and 15 fF from each output pin to ground was added. The kick bench also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
 
 ## Enable and trim
 
@@ -525,7 +545,7 @@ S21 and insertion phase of every state at tt, two-resistor coil form, from the `
 
 We did not simulate the following, and the figures above hold none of it.
 
-- Electromagnetic behaviour of the coils. They are lumped models with a Q of exactly 15 at 28 GHz, with no self-resonance, no substrate loss of their own and no coupling between coils. The stability rows from 100 to 300 GHz hold for that model (section Stability above 100 GHz).
+- Electromagnetic behaviour of the coils. They are lumped models with a Q of exactly 15 at 28 GHz, with no substrate loss of their own and no coupling between coils. The capacitive form's capacitance is a geometry estimate from the kit cell (section Stability above 100 GHz), not a field solution.
 - Electromagnetic behaviour of the wiring. Magic's extraction of the core gives capacitance only. The inductance of each RF wire from the array to a core port is an estimate from its length and width (Grover's formula), without the coupling between the two sides, and the wires outside the core are estimated loads.
 - Resistance of the drawn wiring, and substrate coupling between the stages and the coils.
 - Layout of everything outside the core. The matches, tank, coils and bias block are not drawn.
