@@ -25,10 +25,10 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 | `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |
 | `lna_stage2` | `design/lna_stage2.spice` | eight npn13G2 Nx 1 a side at 2 mA, CF 10.6 fF, Rb2 1 kohm a base |
 | `lna_tank` | `design/lna_tank.spice` | Lt 285 pH differential, Rt 370 ohm a side, Rfeed1 50 ohm, C1 164 fF, C2 6 fF |
-| `lna_match_out` | `design/lna_match_out.spice` | Lc 393 pH differential, Rc 320 ohm a side, Rfeed2 55 ohm, series 110 fF, 1 kohm shunt |
+| `lna_match_out` | `design/lna_match_out.spice` | Lc 393 pH differential, Rc 320 ohm a side, Rfeed2 55 ohm, series 110 fF, 1 kohm shunt, 50 ohm and 15 fF from each pin to ground |
 | `lna_replica` | `design/lna_replica.spice` | one Nx 1 diode a stage with its scaled base resistor, 0.6 pF on each bias line |
 | `lna_bias` | `design/lna_bias.spice` | PMOS mirror of 2 um fingers in 32 units a leg, enable, trim legs switched at their gates |
-| `coil`, `coil_se` | `design/coil.spice`, `design/coil_se.spice` | lumped coil, differential Q 15 at 28 GHz, series-only or two-resistor loss |
+| `coil`, `coil_se` | `design/coil.spice`, `design/coil_se.spice` | lumped coil, differential Q 15 at 28 GHz, series-only or two-resistor loss, or series loss with the capacitance of the kit's inductor cell times a scale (`scripts/coil_caps.py`) |
 
 ## Pins
 
@@ -258,7 +258,7 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 
 | bench | deck | figures |
 |---|---|---|
-| `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes from 10 MHz to 300 GHz, both coil forms |
+| `sparam` | `benches/sparam.sp`, `benches/sparam_sweeps.inc`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes from 10 MHz to 300 GHz with fine sweeps round every least above 100 GHz, all three coil forms with the capacitive one at 0.5, 1 and 2 times |
 | `noise` | `benches/noise.sp`, `scripts/noise_post.py` | NF at 28 GHz with the source held at 290 K |
 | `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from single-tone transients on a 2 dB grid, found by a level search in the deck, highest Vce and each stage's least collector-base voltage up to it, and the absolute maximum input (the drive at which any Vce reaches 1.5 V), read on 2 ns records of their own; every record carries its intended stop and a shorter one fails |
 | `function` | `benches/function.sp`, `scripts/function_post.py` | gain of a 28 GHz tone 1 us after enable, idle power |
@@ -266,7 +266,7 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | `neutralization` | `benches/neutralization.sp`, `scripts/neutral_post.py` | CF margins of both pairs against negative input conductance |
 | `kick` | `benches/kick.sp`, `scripts/kick_post.py` | decay of the ring after a current kick in both modes, and after a kick at the stage-1 bases with the input resonated near 120 GHz |
 | `bias` | `benches/bias.sp` | lna_bias settling from enable and the supply current with en low, with stand-in stages |
-| `coil` | `benches/coil.sp` | differential and single-ended Q of both coil forms at 28 GHz |
+| `coil` | `benches/coil.sp` | differential and single-ended Q of the three coil forms at 28 GHz |
 | `trim` | `benches/trim.sp` | both stage currents and the supply current at every trim code, settling after enable at codes 0, 4 and 7, with stand-in stages |
 | `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and beside them the transistors' S21, NF, IP1dB and low-drive two-tone IIP3 |
 
