@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
-BENCHES := sparam noise p1db function neutralization kick blocker bias coil trim model model_large
+BENCHES := sparam noise p1db function neutralization kick blocker sparam_off off_input bias coil trim model model_large
 # lna first: signoff_all.tcl runs the first at full priority, since its planted faults run last.
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIGS))

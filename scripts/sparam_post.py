@@ -168,6 +168,25 @@ def state_figures(states, units):
     return figures
 
 
+def off_figures(paths, order):
+    # EN LOW
+    # Highest S21 over the channel of every form, and the differential input impedance of the first
+    # form at the channel's edges and centre, R and X in ohm, for the designer of the T/R switch.
+    s21_max = []
+    for path in paths:
+        table, s = rf.read_sparam4(*sweep_files(path))
+        sdd, _ = rf.mixed_mode(rf.reorder_ports(s, order))
+        s21_max.append(rf.band_values(table, rf.to_db(sdd[:, 1, 0]), *CHANNEL, "s21_max_db").max())
+        if len(s21_max) == 1:
+            first, s11 = table, sdd[:, 0, 0]
+    figures = [("s21_max_db", float(max(s21_max)))]
+    for suffix, point in (("_lo", CHANNEL_EDGES[0]), ("", F0), ("_hi", CHANNEL_EDGES[1])):
+        gamma = complex(rf.value_at(first, s11.real, point, "zin"), rf.value_at(first, s11.imag, point, "zin"))
+        z = 100 * (1 + gamma) / (1 - gamma)
+        figures += [(f"zin_re{suffix}_ohm", z.real), (f"zin_im{suffix}_ohm", z.imag)]
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Mixed-mode S-parameter figures of a 4-port sweep")
     parser.add_argument("files", nargs="+",
@@ -182,11 +201,15 @@ def main():
     parser.add_argument("--units", type=unit_counts,
                         help="gain states: units on in each state, comma list; each file name holds {k}, "
                              "the state from 0, and the first file of a state gives its phase")
+    parser.add_argument("--off", action="store_true",
+                        help="en low: also print s21_max_db over 26.5 to 29.5 GHz and the differential input "
+                             "impedance of the first file at 26.5, 28 and 29.5 GHz")
     args = parser.parse_args()
 
     if args.units is None:
         tagged = [(tag, measure(files, args.ports, args.fine_ghz * 1e9)) for tag, files in map(split_tag, args.files)]
-        rf.print_figures(list(worst_of([result for _, result in tagged]).items()) + tagged_figures(tagged))
+        off = off_figures([files for _, files in map(split_tag, args.files)], args.ports) if args.off else []
+        rf.print_figures(list(worst_of([result for _, result in tagged]).items()) + tagged_figures(tagged) + off)
         return
     if len(args.units) < 2:
         parser.error("--units needs at least two states")
