@@ -334,6 +334,55 @@ Stage currents at each code (mA), `trim` bench:
 
 Each time is the slower of the two stages, from a supply that ramps up with en low and en rising 150 ns after the ramp ends.
 
+## Off state
+
+In a time-division array the amplifier is off while the transmitter is on, and its input then takes the transmitter's leakage through the T/R switch. With en low the mirror and both stages are off and every npn13G2 sits at nearly zero current, so the amplifier is a passive network between its ports.
+
+The figures of this section come from `signoff sim signoff/lna.toml sparam_off --corner CORNER --samples 0` and `signoff sim signoff/lna.toml off_input --corner CORNER --samples 0` on revision 8188dc0, at each corner of the lock with trim code 4. In these runs lna_core is Magic's extraction of the drawn cell, and the other blocks are schematic with lumped coils.
+
+S-parameters with en low (`sparam_off` bench). Each figure is the worst of three coil forms: two-resistor, series-only, and the form with the kit inductor cell's capacitance at once its figures. K and mu are the least from 10 MHz to 300 GHz.
+
+| corner | S21, highest from 26.5 to 29.5 GHz (dB) | S21 at 28 GHz (dB) | S11, 27 to 29 GHz (dB) | S11, 26.5 to 29.5 GHz (dB) | S22 at 28 GHz (dB) | K dm, K cm | mu dm, mu cm |
+|---|---|---|---|---|---|---|---|
+| tt | -48.04 | -50.02 | -4.50 | -4.21 | -8.88 | 15.6, 2.00 | 1.019, 1.059 |
+| ss_cold | -48.11 | -48.52 | -4.79 | -4.47 | -8.83 | 21.5, 2.14 | 1.021, 1.062 |
+| ss_hot | -46.99 | -47.33 | -4.87 | -4.52 | -8.91 | 16.3, 1.93 | 1.022, 1.066 |
+| ff_cold | -49.51 | -53.29 | -3.82 | -3.52 | -8.46 | 15.0, 2.05 | 1.015, 1.054 |
+| ff_hot | -48.47 | -52.26 | -3.88 | -3.57 | -8.54 | 11.4, 1.85 | 1.016, 1.056 |
+
+- The row off_s21 (at most -30 dB) holds with 17 dB to spare, and the sixteen rows of K and mu with en low hold in both modes and every band. The least mu is 1.015, differential, from 100 to 300 GHz at ff_cold.
+- The highest S12 over the channel equals the highest S21 to every printed digit at every corner, as it must in a passive network. The rows therefore check that en low turns every device off, not a stability margin.
+- The half and twice scales of the capacitive coil form are not run with en low, since a network without gain can't turn a port negative.
+
+Differential input impedance with en low, R + jX in ohm, from Sdd11 of the two-resistor coil form with the output in 100 ohm differential (figures zin_re_lo_ohm to zin_im_hi_ohm of the `sparam_off` bench):
+
+| corner | 26.5 GHz | 28 GHz | 29.5 GHz |
+|---|---|---|---|
+| tt | 35.6 + j67.4 | 73.6 + j116.4 | 189.2 + j176.4 |
+| ss_cold | 53.7 + j90.0 | 127.6 + j143.9 | 337.6 + j113.4 |
+| ss_hot | 55.6 + j90.5 | 132.0 + j142.8 | 341.0 + j102.5 |
+| ff_cold | 24.3 + j45.6 | 43.8 + j84.3 | 94.6 + j143.2 |
+| ff_hot | 24.8 + j46.2 | 44.9 + j85.3 | 97.8 + j144.3 |
+
+- The input is inductive across the channel at every corner, and its resistance rises from 26.5 to 29.5 GHz. The slow corners read two to four times the resistance of the fast ones.
+- At tt the series-only and capacitive coil forms read 75.6 + j118.5 ohm at 28 GHz.
+
+Absolute maximum input while disabled: the highest available power at 28 GHz from the 100 ohm differential source at which every collector-emitter voltage stays at or under the specification's 1.5 V, and every abs(vbe) and abs(vbc) under 1.6 and 5.1 V, the safe-operating-area limits vbe_max and vbc_max of the kit's npn13G2 model card (`off_input` bench). The bench reads both pairs and both replicas on 1.5 ns records and bisects from 0 dBm between -10 and +10 dBm, so each figure lies up to 2.5 dB under the true limit.
+
+| corner | highest level within the limits (dBm) | first level over (dBm) | limited by | vce, abs(vbe), abs(vbc) at the highest level within (V) |
+|---|---|---|---|---|
+| tt | +5.0 | +7.5 | vce of stage 1, 1.604 V | 1.276, 0.879, 2.081 |
+| ss_cold | +7.5 | +10.0 | abs(vbe) of stage 1, 1.732 V | 1.419, 1.165, 2.548 |
+| ss_hot | +5.0 | +7.5 | vce of stage 1, 1.512 V | 1.223, 0.860, 1.989 |
+| ff_cold | +5.0 | +7.5 | vce of stage 1, 1.757 V | 1.324, 0.879, 2.130 |
+| ff_hot | +5.0 | +7.5 | vce of stage 1, 1.769 V | 1.364, 0.896, 2.218 |
+
+- The absolute maximum input with en low is +5 dBm available at 28 GHz, at every corner of the lock. The stretch row off_abs_max_input (at least 0 dBm) holds with 5 dB to spare.
+- Stage 1 sets the limit everywhere. Its base-emitter junction conducts on the drive's peaks and its collector swings past 1.5 V, and at ss_cold the reverse base-emitter peak passes 1.6 V first. At +7.5 dBm at tt stage 2 reads 1.28 V of vce and the replicas' junctions stay under 0.04 V.
+- The records include the first 0.5 ns, where the drive starts at full swing and vce overshoots its settled peak by about 35 mV at +10 dBm at tt.
+- Once, outside CI, a copy of the tt deck ran 4 ns records: every junction read within 1 mV of the 1.5 ns records at +5 and +7.5 dBm, +6.25 dBm was within the limits (vce 1.397 V) and +7.19 dBm over them (vce 1.584 V). At tt the true limit therefore lies between +6.25 and +7.19 dBm.
+- Every record and sweep of both benches ran to its end at all five corners, ss_cold and ff_cold included. At every corner but ss_cold the operating point with en low needs ngspice's gmin stepping, and ngspice notes once a run that the HBT model's temperature limit received NaN, as it also does at tt with en high.
+
 ## Behavioural model
 
 `model/lna.va` is a Verilog-A model of the whole amplifier for OpenVAF, differential in and out. It carries the port admittances, the forward gain, the noise and the compression of the amplifier at one corner, and nothing of its bias. A card of fitted parameters is written at each corner by the `model_large` bench of `signoff run signoff/lna.toml`, and a card of the small-signal parameters alone by the `model` bench.
