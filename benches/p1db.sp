@@ -27,7 +27,7 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * DRIVE LEVELS
-* Levels sit on a grid from -40 to -4 dBm available, 2 dB apart, level k at -40 + 2k dBm, each
+* Levels sit on a grid from -40 to -2 dBm available, 2 dB apart, level k at -40 + 2k dBm, each
 * from idle. Under drive the stage-2 base and current move for 2 to 4 ns (make p1db-settle),
 * so from -28 dBm up each record is 4 ns. Below that the bias does not move and 1.2 ns does.
 * The search runs the lowest level, then levels 2 dB apart from -16 dBm, up or down, until two
@@ -38,14 +38,21 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 * finds the same 2 dB bracket as on the full grid, and every level below it that the search
 * leaves out has less drive and lower vce. Then the search goes on up, 4 dB and then 2 dB
 * apart, to the first level with a vce over 1.5 V, or to the top of the grid, for the
-* absolute maximum input. The slow corners stay under 1.5 V up to 0 dBm, so the top is
-* -4 dBm, a lower bound there that keeps their run short. fullgrid = 1 runs every level of the grid (make p1db-settle).
+* absolute maximum input. Where no vce reaches 1.5 V by the top, the post script prints the
+* top as a lower bound (pin_vce_limit_bound = 1).
+* The top is -2 dBm. At the slow corners the stage-1 vce levels off under 1.5 V: 1.478 to
+* 1.485 V at -2 dBm at every code, and at ss_cold with code 0 1.485 V at 0 dBm and 1.471 V at
+* +4 dBm (Runs outside CI, top of the p1db grid). A higher top would add levels there and still
+* end in a bound. A 4 dB step that would land one level under the top goes to the top instead,
+* so a run that stays under 1.5 V up to it needs no more levels than with the top at -4 dBm,
+* and one that passes it needs one more. fullgrid = 1 runs every level of the grid
+* (make p1db-settle).
 * Levels of the vce search are 2 ns records marked vceonly, and the post script reads no gain
 * from them. Their highest vce comes in the first 1.2 ns, before the bias moves, and 2 ns read
 * it within 0.2 mV of 4 ns at tt at all three codes (Runs outside CI, vce search on 2 ns records).
 * Each record carries its intended stop, tstop, and the post script refuses a shorter one.
 set fullgrid = 0
-let kmax = 18
+let kmax = 19
 let kstart = 12
 let drops = vector(kmax + 1)*0 - 1
 let vces = vector(kmax + 1)*0 - 1
@@ -168,7 +175,7 @@ while phase < 3
     end
     if vhi < 0
       let knext = top + 2
-      if knext > kmax
+      if knext ge kmax - 1
         let knext = kmax
       end
       if vces[kmax] ge 0

@@ -101,30 +101,58 @@ proc read_values {path corners} {
         }
         # a row at a trim code reads "CORNER code=N.0"
         set code ""
+        set sample ""
         set place $where
         if {[regexp {^(.*\S) code=(\d+)(\.0+)?$} $where -> place code]} {}
-        if {[regexp {^(\S+) sample (\d+)$} $place -> corner]} {
+        if {[regexp {^(\S+) sample (\d+)$} $place -> corner sample]} {
             set kind sample
         } else {
             set corner $place
             set kind corner
         }
         if {$corner ni $corners} { fail "$path: garbled, line $number where '$where'" }
-        dict lappend values $name [list $kind $corner $value $code]
+        dict lappend values $name [list $kind $corner $value $code $sample]
     }
     return $values
 }
 
-proc fmt {value} {
-    if {abs($value) >= 100} { return [format %.0f $value] }
-    return [format %.4g $value]
+proc fmt {value {bound 0}} {
+    if {abs($value) >= 100} { set text [format %.0f $value] } else { set text [format %.4g $value] }
+    if {$bound} { return "above $text" }
+    return $text
 }
 
-proc met {row worst} {
+# A lower bound meets a min when it is over it, and misses a max when it is over it. Otherwise
+# it shows nothing, and the row reads "not shown" unless another value misses.
+proc met {row entries} {
     set low [dict get $row min]
     set high [dict get $row max]
-    if {($low ne "" && $worst < $low) || ($high ne "" && $worst > $high)} { return no }
-    return yes
+    set verdict yes
+    foreach {value bound} $entries {
+        set under [expr {$low ne "" && $value < $low}]
+        set over [expr {$high ne "" && $value > $high}]
+        if {$over || ($under && !$bound)} { return no }
+        if {($under && $bound) || ($high ne "" && $bound)} { set verdict "not shown" }
+    }
+    return $verdict
+}
+
+# BOUND FLAGS
+# A row named after another with _bound flags each of its values: 1 for a lower bound.
+proc bound_keys {values path} {
+    set keys [dict create]
+    foreach name [dict keys $values] {
+        if {![string match *_bound $name]} { continue }
+        foreach entry [dict get $values $name] {
+            lassign $entry kind corner flag code sample
+            if {$flag != 0 && $flag != 1} {
+                set where [string trim "$corner [expr {$sample ne "" ? "sample $sample" : ""}] [expr {$code ne "" ? "code $code" : ""}]"]
+                fail "$path: $name at $where is $flag, not a bound flag of 0 or 1"
+            }
+            if {$flag == 1} { dict set keys [list [string range $name 0 end-6] $kind $corner $code $sample] 1 }
+        }
+    }
+    return $keys
 }
 
 # TABLE
@@ -136,6 +164,7 @@ proc table {config_path values_path corners} {
     }
     set rows [concat $rows [dict get $config rows]]
     set values [read_values $values_path $corners]
+    set bounds [bound_keys $values $values_path]
     set known [lmap row $rows { dict get $row name }]
     foreach name [dict keys $values] {
         if {$name ni $known} { fail "$values_path: row $name is not in $config_path or its include" }
@@ -150,39 +179,42 @@ proc table {config_path values_path corners} {
         if {[dict get $row stretch]} { append label " (stretch)" }
         set cells [list $label [limit_text $row] "" "not measured" "" [dict get $row unit] [netlist_words $config $row] ""]
         if {[dict exists $values $name]} {
+            # each value with its bound flag
             set samples {}
             set by_corner [dict create]
             set typ_codes {}
             foreach entry [dict get $values $name] {
-                lassign $entry kind corner value code
+                lassign $entry kind corner value code sample
+                set bound [dict exists $bounds [list $name $kind $corner $code $sample]]
                 if {$kind eq "sample"} {
-                    lappend samples $value
+                    lappend samples [list $value $bound]
                 } elseif {$code ne ""} {
-                    dict set by_corner "$corner code $code" $value
-                    if {$corner eq "tt"} { lappend typ_codes "code $code: [fmt $value]" }
+                    dict set by_corner "$corner code $code" [list $value $bound]
+                    if {$corner eq "tt"} { lappend typ_codes "code $code: [fmt $value $bound]" }
                 } else {
-                    dict set by_corner $corner $value
+                    dict set by_corner $corner [list $value $bound]
                 }
             }
             set all [expr {[llength $samples] > 0 ? $samples : [dict values $by_corner]}]
-            set low [tcl::mathfunc::min {*}$all]
-            set high [tcl::mathfunc::max {*}$all]
+            # a measurement wins a tie with a bound
+            set low [lindex [lsort -real -index 0 [lsort -integer -index 1 $all]] 0]
+            set high [lindex [lsort -real -index 0 [lsort -integer -decreasing -index 1 $all]] end]
             set worst [expr {[dict get $row min] ne "" ? $low : $high}]
             set typ ""
             if {[llength $samples] > 0} {
-                set typ "worst [fmt $worst] of [llength $samples] samples"
+                set typ "worst [fmt {*}$worst] of [llength $samples] samples"
             } elseif {[dict exists $by_corner tt]} {
-                set typ [fmt [dict get $by_corner tt]]
+                set typ [fmt {*}[dict get $by_corner tt]]
             } elseif {$typ_codes ne {}} {
                 set typ [join $typ_codes ", "]
             }
             # A row of one corner has no spread to show.
             if {[llength $all] > 1} {
-                lset cells 2 [fmt $low]
-                lset cells 4 [fmt $high]
+                lset cells 2 [fmt {*}$low]
+                lset cells 4 [fmt {*}$high]
             }
             lset cells 3 $typ
-            lset cells 7 [met $row $worst]
+            lset cells 7 [met $row [concat {*}$all]]
         }
         lappend lines "| [join $cells { | }] |"
     }

@@ -18,7 +18,7 @@ if {$option eq "--search"} { set records {} }
 set settled {ip1db_dbm 0.1 vce_max_v 0.005}
 
 # FIGURES
-set figures {ip1db_dbm gain_ss_db vce_max_v vce_max_sweep_v pin_vce_limit_dbm}
+set figures {ip1db_dbm gain_ss_db vce_max_v vce_max_sweep_v pin_vce_limit_dbm pin_vce_limit_bound}
 set dc {i_stage1 i_stage2 v_b1 v_b2 v_e1 v_e2 vcer1 vcer2}
 foreach name $dc { lappend figures ${name}_idle ${name}_top }
 
@@ -131,6 +131,12 @@ proc value {key name} {
 proc fmt {value {digits 4}} {
     if {![string is double -strict $value]} { return "-" }
     return [format %.${digits}g $value]
+}
+# a lower bound where no vce reached the limit by the bench's top level
+proc abs_max {key} {
+    set text [fmt [value $key pin_vce_limit_dbm] 5]
+    if {[value $key pin_vce_limit_bound] == 1} { return "above $text" }
+    return $text
 }
 proc ma {value} {
     if {![string is double -strict $value]} { return "-" }
@@ -246,12 +252,13 @@ foreach corner $corners {
         set y [value $b $name]
         if {$x eq "" || $y eq "" || abs($y - $x) >= $tolerance} { set ok 0 }
     }
+    if {[value $a pin_vce_limit_bound] ne [value $b pin_vce_limit_bound]} { set ok 0 }
     if {!$ok} { incr search_differs }
     lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $corner \
         [fmt [value $a ip1db_dbm] 5] [fmt [value $b ip1db_dbm] 5] [fmt [value $a vce_max_v] 5] [fmt [value $b vce_max_v] 5] \
-        [fmt [value $a pin_vce_limit_dbm] 5] [fmt [value $b pin_vce_limit_dbm] 5] [join $counts { / }] [expr {$ok ? "yes" : "no"}]]
+        [abs_max $a] [abs_max $b] [join $counts { / }] [expr {$ok ? "yes" : "no"}]]
 }
-lappend lines "" "Same means ip1db and the absolute maximum input within 0.1 dB and vce_max within 5 mV."
+lappend lines "" "Same means ip1db and the absolute maximum input within 0.1 dB, vce_max within 5 mV, and the absolute maximum input a bound in both or in neither."
 
 # AGREEMENT WITH SIGNOFF
 # A copy at the bench's own record runs signoff's deck, so its figures should agree to the

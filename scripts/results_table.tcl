@@ -49,10 +49,25 @@ proc main {values_file readme_file config} {
         dict lappend values $row [list $where $value]
     }
 
+    # BOUND FLAGS
+    # A row named after another with _bound flags each of its values: 1 for a lower bound.
+    set bounds [dict create]
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![string match *_bound $name] || ![dict exists $values $name]} { continue }
+        set target [string range $name 0 end-6]
+        foreach pair [dict get $values $name] {
+            lassign $pair where flag
+            if {$flag != 0 && $flag != 1} { fail "$values_file: $name at $where is $flag, not a bound flag of 0 or 1" }
+            if {$flag == 1} { dict set bounds [list $target $where] 1 }
+        }
+    }
+
     # TABLE
-    proc fmt {value} {
-        if {abs($value) >= 100} { return [format %.0f $value] }
-        return [format %.4g $value]
+    proc fmt {value {bound 0}} {
+        if {abs($value) >= 100} { set text [format %.0f $value] } else { set text [format %.4g $value] }
+        if {$bound} { return "above $text" }
+        return $text
     }
     set lines {}
     lappend lines "| row | limit | unit | [join $corners { | }] |"
@@ -71,6 +86,7 @@ proc main {values_file readme_file config} {
         set codes {}
         foreach pair [dict get $values $name] {
             lassign $pair where value
+            set bound [dict exists $bounds [list $name $where]]
             set corner [lindex $where 0]
             if {$corner ni $corners} {
                 fail "$values_file: $name at '$where' names no corner of the table"
@@ -78,19 +94,18 @@ proc main {values_file readme_file config} {
             set code ""
             if {[regexp {code=(\d+)(\.0*)?(\s|$)} $where -> code]} { lappend codes $code }
             if {[string match "* sample*" $where]} {
-                lappend samples $value
+                lappend samples [list $value $bound]
             } elseif {$code ne ""} {
                 set shown [dict get $cells $corner]
-                dict set cells $corner [string trimleft "$shown, code $code: [fmt $value]" ", "]
+                dict set cells $corner [string trimleft "$shown, code $code: [fmt $value $bound]" ", "]
             } else {
-                dict set cells $corner [fmt $value]
+                dict set cells $corner [fmt $value $bound]
             }
         }
         if {[llength $samples] > 0} {
-            set low [tcl::mathfunc::min {*}$samples]
-            set high [tcl::mathfunc::max {*}$samples]
+            set sorted [lsort -real -index 0 $samples]
             set seeds [expr {$codes eq {} ? "[llength $samples] seeds" : "[llength $samples] runs, codes [join [lsort -unique $codes] {, }]"}]
-            dict set cells [lindex $corners 0] "[fmt $low] to [fmt $high] ($seeds)"
+            dict set cells [lindex $corners 0] "[fmt {*}[lindex $sorted 0]] to [fmt {*}[lindex $sorted end]] ($seeds)"
         }
         set label $name
         if {[dict get $row stretch] eq "true"} { append label " (stretch)" }

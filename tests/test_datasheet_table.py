@@ -155,3 +155,40 @@ def test_rows_at_trim_codes(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "doc.md").read_text()
     assert "| gain_trim | >= 14 | 13.75 | code 0: 18.5, code 7: 20.1 | 20.1 | dB | extracted core | no |" in text
+
+
+def bound_values(run_dir, edit=lambda text: text):
+    values = (CASES / "datasheet_values.csv").read_text()
+    bounds = (CASES / "datasheet_values_bound.csv").read_text().split("\n", 1)[1]
+    (run_dir / "values.csv").write_text(values + edit(bounds))
+
+
+def test_bound_shown_above(tmp_path):
+    # ss_cold is a lower bound and the most of the row
+    bound_values(project(tmp_path))
+    result = run(tmp_path, "signoff/datasheet_case.toml")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "doc.md").read_text()
+    assert "| headroom (stretch) | >= -10 | -12.28 | -9.04 | above -2 | dBm | extracted core | no |" in text
+    assert "| headroom_bound | 0 to 1 | 0 | 0 | 1 |  | extracted core | yes |" in text
+
+
+def test_bound_tied_with_a_measurement(tmp_path):
+    bound_values(project(tmp_path), lambda text: text.replace("headroom,ss_hot,-2.61", "headroom,ss_hot,-2.0"))
+    assert run(tmp_path, "signoff/datasheet_case.toml").returncode == 0
+    assert "| headroom (stretch) | >= -10 | -12.28 | -9.04 | -2 | dBm |" in (tmp_path / "doc.md").read_text()
+
+
+def test_bound_under_a_min_shows_nothing(tmp_path):
+    # every measurement meets -10 dBm, and ff_hot is a bound under it
+    edit = lambda text: (text.replace("headroom,ff_cold,-12.28", "headroom,ff_cold,-9.5")
+                         .replace("headroom_bound,ff_hot,0", "headroom_bound,ff_hot,1"))
+    bound_values(project(tmp_path), edit)
+    assert run(tmp_path, "signoff/datasheet_case.toml").returncode == 0
+    text = (tmp_path / "doc.md").read_text()
+    assert "| headroom (stretch) | >= -10 | above -11.48 | -9.04 | above -2 | dBm | extracted core | not shown |" in text
+
+
+def test_bound_flag_garbled(tmp_path):
+    bound_values(project(tmp_path), lambda text: text.replace("headroom_bound,ss_cold,1", "headroom_bound,ss_cold,2"))
+    assert_fails(run(tmp_path, "signoff/datasheet_case.toml"), tmp_path, "headroom_bound at ss_cold is 2", "not a bound flag")

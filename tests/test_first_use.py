@@ -190,6 +190,7 @@ def results_table(values, readme):
     ("results_header_only.csv", ("results_header_only.csv", "no value")),
     ("results_text_value.csv", ("results_text_value.csv:2", "'nan dB'", "not a number")),
     ("results_short_row.csv", ("results_short_row.csv:2", "4 fields, not 5")),
+    ("results_bound_flag.csv", ("abs_max_input_bound at ss_cold is 0.5", "not a bound flag")),
     (".", ("cannot be read",)),
 ])
 def test_results_inputs(tmp_path, values, words):
@@ -219,6 +220,18 @@ def test_results_table(tmp_path):
     assert "| k_dm_trim_ends | >= 1 |  | code 0: 19.91, code 7: 16.91 |  |  |  |  |" in lines
     assert "| k_dm_mismatch | >= 1 |  | 13.42 to 21.71 (2 seeds) |  |  |  |  |" in lines
     assert "| s11 | <= -9 | dB | not measured | not measured | not measured | not measured | not measured |" in lines
+
+
+def test_results_table_bounds(tmp_path):
+    # a value whose _bound row reads 1 is a lower bound
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    result = results_table(CASES / "results_values_bound.csv", readme)
+    assert result.returncode == 0, result.stderr
+    lines = readme.read_text().splitlines()
+    assert "| abs_max_input (stretch) | >= -10 | dBm | -9.04 | above -2 |  |  | -11.48 |" in lines
+    assert "| abs_max_input_trim_ends (stretch) | >= -10 | dBm |  |  | code 0: above -2, code 7: -2.61 |  |  |" in lines
+    assert "| abs_max_input_bound | 0 to 1 |  | 0 | 1 |  |  | 0 |" in lines
 
 
 # LAYOUT PICTURE

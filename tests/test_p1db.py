@@ -358,16 +358,31 @@ def run_bench_search(folder, fullgrid, params=""):
     return found, len(levels)
 
 
-@pytest.mark.parametrize("params, bound", [("", 0), (".param kvce=0.5\n", 1)])
+def stand_in_crossing(kvce):
+    # The stand-in's c1p swings kvce times half the EMF about 0.9 V of vce, and the post script
+    # interpolates its highest vce linearly between the two levels round 1.5 V.
+    def vce(pin_dbm):
+        return 0.9 + kvce * drive_amplitude(pin_dbm) / 2
+    lower = max(level for level in range(-40, 0, 2) if vce(level) <= 1.5)
+    return lower + 2 * (1.5 - vce(lower)) / (vce(lower + 2) - vce(lower))
+
+
+# kvce 2.5 crosses 1.5 V near -5.4 dBm, 1.9 between -4 dBm and the top, and 0.5 never does
+@pytest.mark.parametrize("params, bound", [("", 0), (".param kvce=1.9\n", 0), (".param kvce=0.5\n", 1)])
 def test_search_matches_the_grid(tmp_path, params, bound):
     search, searched = run_bench_search(tmp_path / "search", False, params)
     grid, gridded = run_bench_search(tmp_path / "grid", True, params)
-    assert gridded == 19 and searched < 12
-    for name in ("ip1db_dbm", "gain_ss_db", "vce_max_v", "vcb_min1_v", "vcb_min2_v", "pin_vce_limit_dbm"):
+    assert gridded == 20 and searched < 12
+    for name in ("ip1db_dbm", "gain_ss_db", "vce_max_v", "vcb_min1_v", "vcb_min2_v", "pin_vce_limit_dbm",
+                 "pin_vce_limit_bound"):
         assert search[name] == pytest.approx(grid[name], abs=1e-9), name
     assert search["pin_vce_limit_bound"] == bound
     if bound:
-        assert search["pin_vce_limit_dbm"] == pytest.approx(-4.0, abs=0.01)
+        # the top of the grid, as a lower bound
+        assert search["pin_vce_limit_dbm"] == pytest.approx(-2.0, abs=0.01)
+    else:
+        kvce = float(params.split("=")[1]) if params else 2.5
+        assert search["pin_vce_limit_dbm"] == pytest.approx(stand_in_crossing(kvce), abs=0.02)
 
 
 # ABSOLUTE MAXIMUM INPUT

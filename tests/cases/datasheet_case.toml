@@ -38,3 +38,18 @@ min = 14
 unit = "dB"
 about = "gain at trim codes 0 and 7"
 at = {code = [0, 7]}
+
+[[spec]]
+name = "headroom"
+figure = "amp.pin_limit_dbm"
+min = -10
+unit = "dBm"
+about = "highest input with every junction within its limit"
+stretch = true
+
+[[spec]]
+name = "headroom_bound"
+figure = "amp.pin_limit_bound"
+min = 0
+max = 1
+about = "bound flag of headroom: 1 where headroom is a lower bound"
