@@ -136,7 +136,7 @@ Every figure below comes from the extracted layout of the core (Magic's extracti
 | model_nf | <= 5.5 | dB | 2.802 | 2.611 | 3.784 | 2.158 | 3.141 |
 <!-- results end -->
 
-The verdict of that run is SIGNOFF PASS. All 75 rows pass, and every binding row holds at every corner, at codes 0 and 7 and in the 20 seeds, the model's rows included. All three planted faults are caught: the crossed tap by the s21 row, the C2 slip by model_s21 (under 14 dB at two corners), and the swapped band-pass centres of the model fit by model_agreement. The rows model_agreement, model_s21 and model_nf come from the short `model` bench, and model_ip1db_agreement and model_iip3_estimate from `model_large`, each fitting the Verilog-A model at the same corner (see Behavioural model). Stretch rows gate nothing and are printed. s11_wide misses at ff_cold (-9.80 dB) and ff_hot (-9.26 dB), neutralization_target at ff_cold (23.7 %) and ff_hot (24.4 %), and abs_max_input at ff_cold (-12.28 dBm, -12.39 dBm at code 0) and ff_hot (-11.48 dBm). At ss_cold and ss_hot no vce reaches 1.5 V up to the p1db grid's top, so -3.998 dBm there is a lower bound, not a measurement. What is not built or not met is listed, with its reason, in `signoff/pending`, which CI prints. At tt S21 peaks at 27.58 GHz, with 18.53 dB at 26.5 GHz and 18.08 dB at 29.5 GHz.
+The verdict of that run is SIGNOFF PASS. All 75 rows pass, and every binding row holds at every corner, at codes 0 and 7 and in the 20 seeds, the model's rows included. All three planted faults are caught: the crossed tap by the s21 row, the C2 slip by model_s21 (under 14 dB at two corners), and the swapped band-pass centres of the model fit by model_agreement. The rows model_agreement, model_s21 and model_nf come from the short `model` bench, and model_ip1db_agreement and model_iip3_estimate from `model_large`, each fitting the Verilog-A model at the same corner (see Behavioural model). Stretch rows gate nothing and are printed. s11_wide misses at ff_cold (-9.80 dB) and ff_hot (-9.26 dB), neutralization_target at ff_cold (23.7 %) and ff_hot (24.4 %), and abs_max_input at ff_cold (-12.28 dBm, -12.39 dBm at code 0) and ff_hot (-11.48 dBm). At ss_cold and ss_hot no vce reaches 1.5 V up to the p1db grid's top, so -3.998 dBm there is a lower bound, not a measurement. The grid now tops at -2 dBm, and `signoff sim` of the p1db bench on revision 68671ba reads the absolute maximum input above -2.0 dBm at both slow corners and every code, printed as "above" by `make results` and `make datasheet-table` from the rows abs_max_input_bound and abs_max_input_trim_ends_bound. What is not built or not met is listed, with its reason, in `signoff/pending`, which CI prints. At tt S21 peaks at 27.58 GHz, with 18.53 dB at 26.5 GHz and 18.08 dB at 29.5 GHz.
 
 The table below sets the schematic before the layout against the extracted core. The schematic column is the sign-off run of revision 0a359c2 (Nx 1 units, estimated wire loads, the first cut's tuning). The extracted column is the run of revision 6546573, whose figures the run above repeats to the printed digits, after the retune on the extraction, the stage-1 emitter R-C (design review, M2) and the half trim steps (M1). Worst means worst over the five corners, with the corner named. The schematic column's IP1dB was read on 1.2 ns records, which had not settled (design review, L4), so it reads low by 0.5 to 2.8 dB against the extracted column's settled records.
 
@@ -260,7 +260,7 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 |---|---|---|
 | `sparam` | `benches/sparam.sp`, `scripts/sparam_post.py` | mixed-mode S-parameters, S21 at the channel edges and its peak, K and mu in both modes from 10 MHz to 300 GHz, both coil forms |
 | `noise` | `benches/noise.sp`, `scripts/noise_post.py` | NF at 28 GHz with the source held at 290 K |
-| `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from single-tone transients on a 2 dB grid, found by a level search in the deck, highest Vce and each stage's least collector-base voltage up to it, and the absolute maximum input (the drive at which any Vce reaches 1.5 V), read on 2 ns records of their own; every record carries its intended stop and a shorter one fails |
+| `p1db` | `benches/p1db.sp`, `scripts/p1db_post.py` | input P1dB from single-tone transients on a 2 dB grid, found by a level search in the deck, highest Vce and each stage's least collector-base voltage up to it, and the absolute maximum input (the drive at which any Vce reaches 1.5 V, or the grid's top of -2 dBm as a lower bound where none does), read on 2 ns records of their own; every record carries its intended stop and a shorter one fails |
 | `function` | `benches/function.sp`, `scripts/function_post.py` | gain of a 28 GHz tone 1 us after enable, idle power |
 | `blocker` | `benches/blocker.sp`, `scripts/blocker_post.py` | gain of a -40 dBm probe at 27 GHz before, during and after a 20 ns burst of -10 dBm at 28 GHz, its recovery time to within 0.5 dB, and the highest vce from the burst on |
 | `neutralization` | `benches/neutralization.sp`, `scripts/neutral_post.py` | CF margins of both pairs against negative input conductance |
@@ -270,7 +270,7 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | `trim` | `benches/trim.sp` | both stage currents and the supply current at every trim code, settling after enable at codes 0, 4 and 7, with stand-in stages |
 | `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and beside them the transistors' S21, NF, IP1dB and low-drive two-tone IIP3 |
 
-Besides the locked rows, the configuration carries our own rows: K and mu in both modes below 1 GHz, from 60 to 100 GHz and from 100 to 300 GHz, at every corner and in the 20 seeds, the kick decay, the blocker recovery time, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target, for S21 of 15 dB (1 dB over the limit) and for an absolute maximum input of at least -10 dBm, and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. The trim code is a pin state, so rows carry `at = {code = [0, 7]}` beside the code-4 run: K and mu over every band and the kick decay (binding), vce_max up to P1dB (binding), and S21, S11, NF, IP1dB and the absolute maximum input (stretch). `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
+Besides the locked rows, the configuration carries our own rows: K and mu in both modes below 1 GHz, from 60 to 100 GHz and from 100 to 300 GHz, at every corner and in the 20 seeds, the kick decay, the blocker recovery time, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target, for S21 of 15 dB (1 dB over the limit) and for an absolute maximum input of at least -10 dBm (beside each, a row for its bound flag, 1 where the figure is a lower bound), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. The trim code is a pin state, so rows carry `at = {code = [0, 7]}` beside the code-4 run: K and mu over every band and the kick decay (binding), vce_max up to P1dB (binding), and S21, S11, NF, IP1dB and the absolute maximum input (stretch). `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
 
 `signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 

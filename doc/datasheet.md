@@ -255,18 +255,18 @@ The figures of this section come from `signoff run signoff/lna.toml` in `.ci/run
 - Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 14.83 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -9.85 dB (ff_hot, code 0), the worst NF 3.95 dB (ss_hot, code 0), the least IP1dB -19.20 dBm (ss_cold, code 7) and the highest vce up to P1dB 1.479 V (ff_hot, code 0). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.007 (differential, 100 to 300 GHz, ff_cold, code 7).
 - The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at code 4, and reads 13.24 dB at ss_hot with code 0 (`signoff sim`, listed in `signoff/pending`). Its codes 1 to 3 were not run at ss_hot.
 
-Absolute maximum input: the available power at 28 GHz at which the first collector-emitter voltage of any transistor reaches the specification's 1.5 V, interpolated between 2 dB levels of the p1db bench.
+Absolute maximum input: the available power at 28 GHz at which the first collector-emitter voltage of any transistor reaches the specification's 1.5 V, interpolated between 2 dB levels of the p1db bench. Where no vce reaches 1.5 V up to the bench's top level, -2 dBm, the table gives the top as a lower bound ("above").
 
 | corner | code 0 (dBm) | code 4 (dBm) | code 7 (dBm) |
 |---|---|---|---|
 | tt | -9.05 | -9.04 | -8.96 |
-| ss_cold | above -4.0 | above -4.0 | above -4.0 |
-| ss_hot | above -4.0 | above -4.0 | above -4.0 |
+| ss_cold | above -2.00 | above -2.00 | above -2.00 |
+| ss_hot | above -2.00 | above -2.00 | above -2.00 |
 | ff_cold | -12.39 | -12.29 | -12.01 |
 | ff_hot | -11.47 | -11.48 | -11.43 |
 
 - At the fast corners stage 1 reaches 1.5 V first, 1 to 3 dB above its P1dB. Our own target of -10 dBm is missed there (`signoff/pending`).
-- At the slow corners no vce reaches 1.5 V up to -4 dBm, the top of the bench's grid, so the figure is a lower bound.
+- The slow rows come from `signoff sim signoff/lna.toml p1db --corner X --samples 0` on revision 68671ba (extracted lna_core), after the grid's top moved from -4 to -2 dBm, and the others from the run named above. At the slow corners no vce reaches 1.5 V up to -2 dBm at any code. Stage 1's vce levels off there at 1.478 to 1.485 V, and one probe outside CI at ss_cold with code 0 read 1.485 V at 0 dBm and 1.471 V at +4 dBm (Runs outside CI, top of the p1db grid).
 - Stage 2 clips in saturation at P1dB at every corner (design review, M3): its collector-base junction is 0.49 (ss_hot, code 7) to 0.77 V (ff_cold) forward at the trough up to P1dB.
 
 Blocker: a -40 dBm probe at 27 GHz through a 20 ns burst of -10 dBm at 28 GHz, both available from the 100 ohm source, with raised-cosine edges of 1 ns (`blocker` bench).
@@ -535,7 +535,7 @@ We did not simulate the following, and the figures above hold none of it.
 - Thermal coupling between devices.
 - Mismatch other than in the `sparam` bench, which runs 20 fixed seeds at tt. Every other bench runs the nominal sample.
 - Trim codes 1, 2, 3, 5 and 6 on the RF benches. CI runs sparam, noise, p1db and kick at codes 0, 4 and 7, and the trim bench at every code. neutralization, function, blocker and the model run at code 4 only.
-- Two-tone intermodulation on the transistors other than the model bench's low-drive run (tones at 27 and 28 GHz, -42 and -36 dBm a tone). The IIP3 figures are extrapolations from that drive, and the model's is an estimate. Harmonic levels were not simulated. IP1dB and the absolute maximum input are from single-tone transients on a 2 dB grid up to 0 dBm available, and the blocker bench holds one burst of -10 dBm.
+- Two-tone intermodulation on the transistors other than the model bench's low-drive run (tones at 27 and 28 GHz, -42 and -36 dBm a tone). The IIP3 figures are extrapolations from that drive, and the model's is an estimate. Harmonic levels were not simulated. IP1dB and the absolute maximum input are from single-tone transients on a 2 dB grid up to -2 dBm available, and the blocker bench holds one burst of -10 dBm.
 - Noise at large signal. NF comes from `.noise` at the operating point.
 - Toggling en or the trim pins while RF is present, and supply ramps other than the 50 ns of the bias benches.
 - Source and load impedances other than 100 ohm differential, apart from what K and mu say about unconditional stability in small signal.

@@ -470,7 +470,7 @@ IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at 
 
 | bench | runs at tt | CPU time at tt (s) | runs in CI |
 |---|---|---|---|
-| p1db | 3 (codes 0, 4, 7) | 599 | 15 |
+| p1db | 3 (codes 0, 4, 7) | 490 (revision 68671ba, two ngspice at a time, see Top of the p1db grid) | 15 |
 | step_p1db | 3 | 545 | 15 |
 | blocker | 1 | 239 | 5 |
 | kick | 3 | 195 | 15 |
@@ -504,6 +504,44 @@ Where the time goes, from `rusage all` on one 4 ns level of the p1db deck at -16
 `make test` now runs `signoff/lna.toml` at full priority and `lna_core`, `lna_step` and pytest under `nice -n 10`, so that lna reaches its planted faults early and the others fill the cores that those leave.
 
 The clean-clone `.ci/run` of revision 1ac0571 then took 1615 s and 12092 s of CPU time, against 2238 s and 15460 s on revision 2e2c23d, with every figure of lna and lna_step within 0.006 dB and 1.2 uV of that run (README, CI time).
+
+## Top of the p1db grid
+
+At the slow corners no vce reached 1.5 V up to -4 dBm, the top of the p1db grid then, so the absolute maximum input read -3.998 dBm there at every code, a bound printed as a figure. The grid now tops at -2 dBm. A 4 dB step of the vce search that would land one level under the top goes to the top instead. Where no vce reaches 1.5 V by the top, `p1db_post.py` prints the top as pin_vce_limit_dbm with pin_vce_limit_bound = 1. spec/values.csv holds row figures only, so the rows abs_max_input_bound and abs_max_input_trim_ends_bound carry the flag, and `make results`, `make datasheet-table` and `make p1db-settle` print a bound as "above" its level.
+
+- Command `signoff sim signoff/lna.toml p1db --corner X --samples 0 --out /tmp/... -j 2`, one corner at a time: ss_cold on revision 1dc5333 (before), and ss_cold, ss_hot and tt on the tree of revision 68671ba (after). The ss_cold run after started before the flag rows went into `lna.toml`, so it printed the flag only in its post logs.
+- The netlist is lna_core extracted by Magic, with the wiring inductance estimates of `lna`.
+- Every run ended with exit code 0 and every figure present.
+
+| corner | code | levels after (k, at -40 + 2k dBm) | highest vce at -4 dBm (V) | highest vce at -2 dBm (V) | absolute maximum input before (dBm) | after (dBm) |
+|---|---|---|---|---|---|---|
+| ss_cold | 4 | 0, 11, 12, 14, 16, 19 | 1.4747 | 1.4823 | -3.998, bound | above -1.999 |
+| ss_cold | 0 | 0, 11, 12, 13, 15, 17, 19 | 1.4790 | 1.4854 | -3.998, bound | above -1.999 |
+| ss_cold | 7 | 0, 10, 11, 12, 14, 16, 19 | 1.4694 | 1.4782 | -3.999, bound | above -1.999 |
+| ss_hot | 4 | 0, 12, 13, 15, 17, 19 | not run | 1.4838 | not run | above -1.998 |
+| ss_hot | 0 | 0, 12, 13, 14, 16, 19 | not run | 1.4851 | not run | above -1.998 |
+| ss_hot | 7 | 0, 11, 12, 14, 16, 19 | not run | 1.4815 | not run | above -1.998 |
+
+- Every slow run is still a bound. The highest vce is stage 1's, and it levels off under 1.5 V: it rose 6 to 9 mV from -4 to -2 dBm at ss_cold. It came at 0.99 to 1.17 ns in the 2 ns records at -2 dBm.
+- Two more levels ran once at ss_cold with code 0, each as a one-level copy of that run's deck: 1.4851 V at 0 dBm and 1.4713 V at +4 dBm, stage 1 again. A higher top would add levels and still end in a bound.
+- At ss_cold every other figure (IP1dB, gain, vce_max, the collector-base voltages) is the same as before to every printed digit at all three codes. The level at -2 dBm replaced the one at -4 dBm, so no slow run needs more levels than before. At ss_hot, which had no run before, IP1dB and vce_max at every code agree with the README's results table to its printed digits.
+- At tt the search ran the same levels as before at every code, since the new step applies only to a run whose vce stays under 1.5 V up to -8 dBm. It read IP1dB -16.506, -15.247 and -17.816 dBm, vce_max 1.2859, 1.3429 and 1.2718 V, and the absolute maximum input -9.0408, -9.0535 and -8.9553 dBm at codes 4, 0 and 7, each a measurement (flag 0). These agree with the README's results table to its printed digits. The fast corners cross 1.5 V below -11 dBm at every code (README's results table), so the new step does not apply there either. They were not run.
+
+CPU time of each run, `/usr/bin/time`, three ngspice runs a corner, two at a time:
+
+| run | CPU time (s) | wall time (s) |
+|---|---|---|
+| ss_cold before | 548 | 356 |
+| ss_cold after | 639 | 401 |
+| ss_hot after | 399 | 266 |
+| tt after | 490 | 310 |
+| ss_cold, code 4, the level at -4 dBm alone | 26.7 | 26.8 |
+| ss_cold, code 4, the level at -2 dBm alone | 28.4 | 28.5 |
+| ss_cold, code 0, the level at 0 dBm alone | 33.2 | 33.2 |
+| ss_cold, code 0, the level at +4 dBm alone | 35.9 | 35.9 |
+
+- The two ss_cold totals ran the same number of levels. Other workers loaded the machine more during the run after, and at code 4 each level that both runs share took 11 to 53 % longer in it (time between the records' files), so their difference is load, not the change.
+- Each one-level copy is a whole ngspice run, deck load and operating point included. The copies at -4 and -2 dBm ran side by side. The level at -2 dBm costs 1.7 s more than the one at -4 dBm that it replaces, so the change adds about 10 s over the six slow runs and nothing at tt or the fast corners.
 
 ## Model check on a held-out coil form
 
