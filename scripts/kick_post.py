@@ -14,6 +14,7 @@ LATE = 200e-12  # at the record end
 LEAST_AFTER = 600e-12
 ROUND_OFF = 1e-12  # of the column's largest magnitude
 EXCITED = 1e-6  # of the file's largest early swing
+AIM = ("tstop", "faim", "xin", "xout", "gaim")  # constant columns of the aimed record
 
 
 def kick_window(table):
@@ -63,11 +64,31 @@ def growth(table, voltages, start, stop):
     return max(20 * math.log10(late / early) for early, late in judged)
 
 
+def aim_figures(path):
+    table = rf.read_wrdata(path, ("time",))
+    rf.record_stop(table)
+    faim, xin, xout, gaim = (table.constant(name) for name in AIM[1:])
+    if faim <= 0 or gaim <= 0:
+        raise rf.MeasureError(f"{table.path}: aimed frequency {faim:g} Hz or reflection {gaim:g} not positive")
+    voltages = [name for name in table.names if name not in (table.scale, "ikick") + AIM]
+    if not voltages:
+        raise rf.MeasureError(f"{table.path}: no voltage column")
+    start, stop = kick_window(table)
+    return [("kick_aim_growth_db", growth(table, voltages, start, stop)),
+            ("kick_aim_freq_ghz", faim / 1e9),
+            ("kick_aim_reflection", gaim),
+            ("kick_aim_x_in_ohm", xin),
+            ("kick_aim_x_out_ohm", xout)]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Growth of the ring after a current kick")
-    parser.add_argument("files", nargs="+", help="wrdata files with time, ikick and node voltages")
+    parser.add_argument("files", nargs="*", help="wrdata files with time, ikick and node voltages")
+    parser.add_argument("--aim", help="record of the kick into aimed ends, with its constant columns " + " ".join(AIM))
     args = parser.parse_args()
 
+    if not args.files and not args.aim:
+        raise rf.MeasureError("no record given")
     figures = []
     for path in args.files:
         table = rf.read_wrdata(path, ("time",))
@@ -79,7 +100,11 @@ def main():
         figures.append((f"kick_growth_{stem}_db", growth(table, voltages, start, stop)))
     if len({name for name, _ in figures}) < len(figures):
         raise rf.MeasureError("two files have the same stem")
-    rf.print_figures([("kick_growth_db", max(value for _, value in figures))] + figures)
+    if figures:
+        figures.insert(0, ("kick_growth_db", max(value for _, value in figures)))
+    if args.aim:
+        figures += aim_figures(args.aim)
+    rf.print_figures(figures)
 
 
 if __name__ == "__main__":

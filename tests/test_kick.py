@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_fails, figures, run_ngspice, run_script, write_wrdata
+from conftest import ROOT, assert_fails, figures, run_ngspice, run_script, write_wrdata
 
 PS = 1e-12
 START, END = 100 * PS, 110 * PS  # kick pulse, 2 ps edges
@@ -129,3 +129,98 @@ def test_damaged_file(tmp_path, damage, word):
 
 def test_missing_file(tmp_path):
     assert_fails(run_script("kick_post.py", "absent.txt", folder=tmp_path), "missing")
+
+
+# AIMED KICK
+
+AIM_CONSTANTS = {"faim": 168.9e9, "xin": 0.83, "xout": -22.9, "gaim": 1.011}
+
+
+def write_aim(path, rates, record=1600 * PS, stop=None, drop=()):
+    t = np.arange(0, record + 0.05 * PS, 0.1 * PS)
+    columns = [("ikick", kick(t))]
+    for index, rate in enumerate(rates):
+        ring = 0.01 * np.exp(rate * (t - T_STOP)) * np.sin(2 * np.pi * 168.9e9 * np.maximum(t - T_STOP, 0))
+        columns.append((f"vd{index}", np.where(t > T_STOP, ring, 0.0)))
+    constants = {"tstop": record if stop is None else stop, **AIM_CONSTANTS}
+    columns += [(name, np.full_like(t, value)) for name, value in constants.items() if name not in drop]
+    return write_wrdata(path, "time", t, columns)
+
+
+def aim_growth(rate, record=1600 * PS):
+    # envelope peaks within a period of each window start
+    return 20 / math.log(10) * rate * (record - 200 * PS - (T_STOP + 20 * PS))
+
+
+@pytest.mark.parametrize("rate", [4e8, -1.5e9])
+def test_aim_growth_and_decay(tmp_path, rate):
+    found = figures(run_script("kick_post.py", "--aim", write_aim(tmp_path / "aim.txt", [rate, rate / 3])))
+    # the slower of the two columns is the worse
+    assert found["kick_aim_growth_db"] == pytest.approx(max(aim_growth(rate), aim_growth(rate / 3)), abs=0.2)
+    assert (found["kick_aim_growth_db"] > 0) == (rate > 0)
+    assert found["kick_aim_freq_ghz"] == pytest.approx(168.9)
+    assert found["kick_aim_reflection"] == pytest.approx(1.011)
+    assert (found["kick_aim_x_in_ohm"], found["kick_aim_x_out_ohm"]) == (0.83, -22.9)
+    assert "kick_growth_db" not in found
+
+
+def test_aim_kept_apart_from_mode_kicks(tmp_path):
+    mode = write_kick(tmp_path / "dm.txt", [-3e9])
+    aim = write_aim(tmp_path / "aim.txt", [4e8])
+    found = figures(run_script("kick_post.py", mode, "--aim", aim))
+    assert found["kick_growth_db"] == found["kick_growth_dm_db"] == pytest.approx(expected_growth(-3e9), abs=0.01)
+    assert found["kick_aim_growth_db"] == pytest.approx(aim_growth(4e8), abs=0.2)
+
+
+@pytest.mark.parametrize("column", ["tstop", "faim", "xin", "xout", "gaim"])
+def test_aim_column_missing(tmp_path, column):
+    path = write_aim(tmp_path / "aim.txt", [4e8], drop=(column,))
+    assert_fails(run_script("kick_post.py", "--aim", path), f"column {column} missing")
+
+
+def test_aim_record_cut(tmp_path):
+    path = write_aim(tmp_path / "aim.txt", [4e8], record=1200 * PS, stop=1600 * PS)
+    assert_fails(run_script("kick_post.py", "--aim", path), "record stops at 1.200 ns")
+
+
+def test_aim_missing(tmp_path):
+    mode = write_kick(tmp_path / "dm.txt", [-3e9])
+    assert_fails(run_script("kick_post.py", mode, "--aim", "kick_aim.txt", folder=tmp_path), "kick_aim.txt", "missing")
+
+
+def test_no_record(tmp_path):
+    assert_fails(run_script("kick_post.py"), "no record")
+
+
+# AIMED KICK ON A TANK
+# The deck reads its own two-port with kick_aim.inc, so these cases run the bench's aiming logic.
+
+AIM_DECK = [("BENCHES", str(ROOT / "benches"))]
+FIFTY_OHM = ("* AIMED ENDS SET", "alterparam rsrc = 50\nalterparam rload = 50\n"
+             "alterparam ril = 1g\nalterparam ric = 1g\nalterparam rol = 1g\nalterparam roc = 1g")
+MISAIMED = ("* AIMED ENDS SET", "alterparam lao = 1n\nalterparam rol = 1m\nalterparam roc = 1g")
+
+
+def test_aimed_tank_grows(tmp_path):
+    run = run_ngspice(tmp_path, "kick_aim_tank.cir", AIM_DECK)
+    found = figures(run_script("kick_post.py", "--aim", "kick_aim.txt", folder=tmp_path))
+    assert found["kick_aim_growth_db"] > 10
+    assert found["kick_aim_freq_ghz"] == pytest.approx(30, abs=1)
+    # the output is 0.1 pF across the port where the notch opens, so the aim is its inductor
+    assert found["kick_aim_x_out_ohm"] == pytest.approx(1 / (2 * math.pi * found["kick_aim_freq_ghz"] * 1e9 * 0.1e-12),
+                                                        rel=0.05)
+    assert found["kick_aim_reflection"] > 1
+    assert "kick aim:" in run.stdout
+
+
+@pytest.mark.parametrize("ends", [FIFTY_OHM, MISAIMED])
+def test_tank_decays_into_other_ends(tmp_path, ends):
+    run_ngspice(tmp_path, "kick_aim_tank.cir", AIM_DECK + [ends])
+    assert figures(run_script("kick_post.py", "--aim", "kick_aim.txt", folder=tmp_path))["kick_aim_growth_db"] < -10
+
+
+def test_negative_input_leaves_no_aim(tmp_path):
+    run = run_ngspice(tmp_path, "kick_aim_tank.cir", AIM_DECK + [("rip inp 0 500", "rip inp 0 -400"),
+                                                                ("rin inn 0 500", "rin inn 0 -400")])
+    assert "abs(Sdd11) reaches 1" in run.stdout
+    assert_fails(run_script("kick_post.py", "--aim", "kick_aim.txt", folder=tmp_path), "missing")
