@@ -106,7 +106,7 @@ end
 * mu under 1 grows a ring only into lossless ends at the right phase, so both ports are ended in the
 * reactances that kick_aim.inc finds on the circuit itself. Gear at 0.5 ps damps a 165 GHz ring by
 * about 1.1 dB a period, and trapezoids at 0.25 ps still damp it: on the unmended circuit at ff_cold
-* the ring fell by 27 dB/ns at 0.25 ps and grew by 2, 7 and 9 dB/ns at 0.125, 0.1 and 0.05 ps,
+* the ring fell by 28 dB/ns at 0.25 ps and grew by 4, 7 and 9 dB/ns at 0.125, 0.1 and 0.05 ps,
 * against 9.6 dB/ns from the poles of its AC response.
 * The coil capacitance is twice the kit cell's, the scale of least mu. At the cell's own figures no
 * lossless ends give an output reflection over 1 at ff_cold (0.999 at codes 4 and 7), so no ring can

@@ -179,3 +179,15 @@ We made three attempts, each first run with `step_sparam` at tt:
 - What failed: a 20 ns burst of -10 dBm at 28 GHz drives the stage-1 vce to 1.55 V at ff_cold and 1.54 V at ff_hot (blocker bench, code 4). The p1db bench, taken on past P1dB, puts the drive at which any vce reaches 1.5 V at -11.4 dBm at ff_hot and -12.1 dBm at ff_cold.
 - Cause: stage 1 idles near 1.11 V of collector at the fast corners, and 1 to 3 dB past P1dB its swing takes the peak over 1.5 V. The locked vce row is read only up to P1dB.
 - Fix: none yet. The absolute maximum input is given in the datasheet for each corner and code, and the stretch row of -10 dBm stays listed as missed in `signoff/pending`. Lower stage-1 collectors would cost collector-base reverse bias at ss_cold (the gain-step variant's Rfeed1 of 77 ohm left 0.04 V).
+
+## Ring near 169 GHz into reactive ends on the capacitive coil form
+
+- What failed: with the coil capacitance at twice the kit cell's figures, the amplifier rings near 169 GHz at ff_cold into lossless ends. The kick bench's aimed run, a 1 mA differential kick at the outputs with both ports ended in the reactances that the deck's own AC reading gives, reads the table below (`signoff sim signoff/lna.toml kick --corner ff_cold --samples 0` on revision 55d45d6, design files of 7bba44b, extracted core), against the row kick_aim_decay of -10 dB.
+- Cause: as far as we can tell, the output port turning negative once the input is nearly shorted. With the inputs in 50 ohm a side abs(Sdd22) peaks at 0.997 near 168.7 GHz, so no load alone grows a ring (such a run decayed by about 20 dB/ns). With 0.83 ohm across the inputs the output reflection reaches 1.011, the point where mu_dm is 0.9893, and a rational fit to the AC response of the same ended circuit has a pole at 168.9 GHz that grows by 9.6 dB/ns. At the kit cell's own capacitance the largest output reflection that lossless ends give is 0.999 at codes 4 and 7 at ff_cold, and the same run decays (-7.7 and -6.1 dB).
+- Fix: the mend near 165 GHz, see below.
+
+| code | kick_aim_growth_db | aimed frequency (GHz) | output reflection | reactance across the inputs (ohm) | reactance across the outputs (ohm) |
+|---|---|---|---|---|---|
+| 0 | +5.95 | 168.66 | 1.0078 | 0.61 | 23.3 |
+| 4 | +6.57 | 168.87 | 1.0108 | 0.83 | 22.9 |
+| 7 | +5.89 | 169.06 | 1.0155 | 1.13 | 22.3 |

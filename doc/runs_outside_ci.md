@@ -529,3 +529,45 @@ On a fresh clone of revision bcba867 (with the shared folder beside it), as a ne
 On a fresh clone of revision 5e5ad8d, where `make tt` builds the GDS and the model quietly into `build/tt_build.log`, `make tt` printed one line for that build, then the bench lines, passed all 12 benches and closed with its table, in 276 s of wall time and 1233 s of CPU time. In the same clone `make results` with no run, `make corners CORNERS="tt bogus"` and `layout/png.py` with a missing GDS each printed one line. `make corners` then still printed the layout script's report before its line, so it now builds quietly too, into `build/corners_build.log`.
 
 The clean-clone `.ci/run` of revision 52eeb44, after the model bench was split and the step P1dB rows moved first, took 1399 s and 10746 s of CPU time, with the cores idle for 4 % of it. lna, lna_core and lna_step ended in SIGNOFF PASS, all three planted faults of lna caught in 10 s.
+
+## Aimed kick near 169 GHz
+
+The kick bench's aimed run was shaped at ff_cold with code 4 on the capacitive coil form at twice the kit cell's capacitance, on revision 1dc5333 (design files of 7bba44b), extracted core. The runs below used copies of the bench outside the project (the header and cells of a `signoff sim` run with the bench's body, changed as each line says), and rational fits (AAA) in numpy to the AC response of the ended circuit for its poles. A growth rate is the slope of the ring's envelope in vd_out from 0.6 ns to the record's end.
+
+| ends | poles of the AC response | transient |
+|---|---|---|
+| outputs in 11.7 pH from each side to ground (Gamma_L Sdd22 on the positive real axis at the most of abs(Sdd22), 168.7 GHz), inputs in 50 ohm a side | -20.5 dB/ns at 168.70 GHz | -20.1 dB/ns at 167.70 GHz, trapezoids at 0.25 ps |
+| inputs in 0.36 pH and outputs in 10.8 pH from each side to ground, the largest output reflection with a lossless source | -22.8 dB/ns at 169.35 GHz | -21.9 dB/ns at 169.32 GHz, 0.05 ps |
+| the same ends on the differential two-port alone (the 4-port made symmetric) | +3.7 dB/ns at 168.81 GHz | not run |
+| 0.83 ohm across the inputs and 22.9 ohm across the outputs, common mode open (the bench) | +9.6 dB/ns at 168.89 GHz | as below |
+
+- With the inputs in 50 ohm no load grows the ring, since abs(Sdd22) stays at 0.997. Ends from each side to ground also end the common mode, and the p/n asymmetry of the drawn wiring passes the ring into it, so the bench puts its reactances across the ports.
+- The ends across the ports grew by 9.1, 8.3, 6.7 and 4.2 dB/ns with trapezoids at 0.05, 0.075, 0.1 and 0.125 ps, and fell by 27.7 dB/ns at 0.25 ps, where the ring sat at 165.3 GHz. The bench uses 0.1 ps.
+- At the kit cell's own capacitance (cscale 1) the largest output reflection is 0.9990 at code 4 and 0.9996 at code 7, and the run at 0.1 ps decayed by 4.0 and 2.7 dB/ns (kick_aim_growth_db -7.7 and -6.1 dB). At twice it with code 7 it grew by 6.4 dB/ns. The bench keeps cscale 2.
+- Kicked at the stage-2 collectors in place of the outputs, the same run grew by 6.7 dB/ns and read kick_aim_growth_db 6.05 dB against 6.57 dB. The bench kicks the outputs.
+
+`signoff sim signoff/lna.toml kick --corner CORNER --samples 0 -j 2` at every corner, extracted core. ff_cold ran on revision 55d45d6, the other corners on a tree that differs from it in comments alone. The aimed frequency is that of the largest output reflection that a lossless source gives from 100 to 300 GHz, and the reactances are across the ports (positive inductive).
+
+| corner | code | kick_aim_growth_db | aimed frequency (GHz) | output reflection | across the inputs (ohm) | across the outputs (ohm) |
+|---|---|---|---|---|---|---|
+| tt | 0 | -101.5 | 197.88 | 0.9865 | -8.71 | 16.92 |
+| tt | 4 | -98.0 | 198.55 | 0.9867 | -8.31 | 16.78 |
+| tt | 7 | -95.2 | 199.38 | 0.9869 | -7.94 | 16.60 |
+| ff_cold | 0 | +5.95 | 168.66 | 1.0078 | 0.61 | 23.33 |
+| ff_cold | 4 | +6.57 | 168.87 | 1.0108 | 0.83 | 22.94 |
+| ff_cold | 7 | +5.89 | 169.06 | 1.0155 | 1.13 | 22.32 |
+| ff_hot | 0 | -19.04 | 166.77 | 0.9958 | -0.10 | 24.53 |
+| ff_hot | 4 | -11.03 | 167.24 | 0.9978 | 0.17 | 24.15 |
+| ff_hot | 7 | -4.10 | 167.69 | 1.0007 | 0.55 | 23.64 |
+| ss_cold | 0 | -136.5 | 185.61 | 0.9839 | -9.62 | 17.71 |
+| ss_cold | 4 | -136.5 | 186.13 | 0.9840 | -8.82 | 17.60 |
+| ss_cold | 7 | -136.4 | 186.73 | 0.9841 | -8.03 | 17.46 |
+| ss_hot | 0 | -136.8 | 179.84 | 0.9811 | -43.22 | 18.88 |
+| ss_hot | 4 | -136.7 | 180.10 | 0.9812 | -28.88 | 18.81 |
+| ss_hot | 7 | -136.7 | 180.35 | 0.9812 | -20.25 | 18.74 |
+
+- kick_aim_decay misses at ff_cold, and kick_aim_decay_trim_ends at ff_cold with both codes and at ff_hot with code 7. At the slow corners the ring falls to the post script's round-off floor.
+- At ff_hot with code 7 the reflection passes 1 by 0.0007 and the run still decays. Trapezoids at 0.1 ps take about 3 dB/ns from a ring near 169 GHz (6.7 against 9.6 dB/ns at ff_cold), so a reflection this close to 1 reads as a slow decay.
+- The mode kicks on the capacitive form at cscale 1 read within 0.5 dB of the two-resistor form at every corner and code (for example -49.52 and -41.42 dB in differential and common mode at ff_cold, against -49.61 and -41.19 dB).
+
+CPU time of `signoff sim signoff/lna.toml kick --corner tt --samples 0 -j 2` (codes 0, 4 and 7), timed by `/usr/bin/time`, with other work on the machine: 225 s on revision 1dc5333 and 314 s on revision 55d45d6. The aimed run alone, a copy of the deck at tt with code 4 holding only that run, took 39 s, of which the four AC sweeps and their operating points take about 6 s. The kick bench at ff_cold took 327 s.
