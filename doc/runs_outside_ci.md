@@ -570,4 +570,4 @@ The kick bench's aimed run was shaped at ff_cold with code 4 on the capacitive c
 - At ff_hot with code 7 the reflection passes 1 by 0.0007 and the run still decays. Trapezoids at 0.1 ps take about 3 dB/ns from a ring near 169 GHz (6.7 against 9.6 dB/ns at ff_cold), so a reflection this close to 1 reads as a slow decay.
 - The mode kicks on the capacitive form at cscale 1 read within 0.5 dB of the two-resistor form at every corner and code (for example -49.52 and -41.42 dB in differential and common mode at ff_cold, against -49.61 and -41.19 dB).
 
-CPU time of `signoff sim signoff/lna.toml kick --corner tt --samples 0 -j 2` (codes 0, 4 and 7), timed by `/usr/bin/time`, with other work on the machine: 225 s on revision 1dc5333 and 314 s on revision 55d45d6. The aimed run alone, a copy of the deck at tt with code 4 holding only that run, took 39 s, of which the four AC sweeps and their operating points take about 6 s. The kick bench at ff_cold took 327 s.
+CPU time of `signoff sim signoff/lna.toml kick --corner tt --samples 0 -j 2` (codes 0, 4 and 7), timed by `/usr/bin/time`, with other work on the machine: 225 s on revision 1dc5333 and 314 s with the aimed run, on the tree of revision 55d45d6 before a change of comments. The aimed run alone, a copy of the deck at tt with code 4 holding only that run, took 39 s, of which the four AC sweeps and their operating points take about 6 s. The kick bench at ff_cold took 327 s.
