@@ -8,6 +8,7 @@ lna ringing after a current kick at the stage-1 collectors and stage-2 bases, at
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna form={cform} cscale={cscale}
 
 .include lna_pins.inc
+.include lna_nodeset.inc
 
 * TERMINATIONS
 * The input run ends each input in lsrc alone, a lossless source that resonates the input

@@ -7,6 +7,7 @@ lna mixed-mode S-parameters from 10 MHz to 300 GHz, all coil forms
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna form={cform} cscale={cscale}
 
 .include lna_pins.inc
+.include lna_nodeset.inc
 
 * PORTS
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
