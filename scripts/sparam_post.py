@@ -65,26 +65,30 @@ def sweep_files(path):
     return names
 
 
-def unresolved_least(table, value, low, high, name, fine_step):
-    # A local least from low to high whose neighbours are not both on a fine grid. A run flat to
-    # 1e-7, as the deck takes it, is not a least.
-    inside = np.flatnonzero((table.x >= low) & (table.x <= high))
+def unresolved_least(wide, value, merged, low, high, name, fine_step):
+    # A local least of the wide sweep from low to high, as the deck finds it, where the merged
+    # sweep is not fine on both sides. A run flat to 1e-7 is not a least, as in the deck.
+    inside = np.flatnonzero((wide.x >= low) & (wide.x <= high))
     for i in inside:
-        if i == 0 or i == len(table.x) - 1:
+        if i == 0 or i == len(wide.x) - 1:
             continue
         if (value[i] <= min(value[i - 1], value[i + 1])
                 and value[i - 1] + value[i + 1] - 2 * value[i] > FLAT * abs(value[i])):
-            step = max(table.x[i] - table.x[i - 1], table.x[i + 1] - table.x[i])
+            j = int(np.argmin(abs(merged.x - wide.x[i])))
+            step = max(merged.x[j] - merged.x[max(j - 1, 0)], merged.x[min(j + 1, len(merged.x) - 1)] - merged.x[j])
             if step > 1.5 * fine_step:
-                return (f"{name} has a local least of {value[i]:.4g} at {table.x[i] / 1e9:.2f} GHz "
+                return (f"{name} has a local least of {value[i]:.4g} at {wide.x[i] / 1e9:.2f} GHz "
                         f"that no fine sweep resolved ({step / 1e9:.2f} GHz between points)")
     return ""
 
 
 def measure(path, order, fine_step):
     # path: one coil form, a wide sweep and any finer sweeps inside it, joined by commas
-    table, s = rf.read_sparam4(*sweep_files(path))
+    files = sweep_files(path)
+    table, s = rf.read_sparam4(*files)
     sdd, scc = rf.mixed_mode(rf.reorder_ports(s, order))
+    wide, s_wide = rf.read_sparam4(files[0])
+    modes_wide = dict(zip(("dm", "cm"), rf.mixed_mode(rf.reorder_ports(s_wide, order))))
     figures = {}
 
     # GAIN AND MATCH
@@ -112,9 +116,10 @@ def measure(path, order, fine_step):
     if ends:
         raise rf.MeasureError(f"{table.path}: {'; '.join(ends)}; the sweep must run past it")
     # Above 100 GHz the log sweep is coarser than a dip (design review, P1).
-    # mu above 1 holds exactly where K is above 1 with abs(delta) under 1, so mu is the one checked.
-    coarse = [unresolved_least(table, value, *band, name, fine_step)
-              for name, value, band in stability if band == TOP_BAND and name.startswith("mu_")]
+    # The deck sweeps finely round every local least of mu on its log sweep. mu above 1 holds
+    # exactly where K is above 1 with abs(delta) under 1, so mu is the one checked.
+    coarse = [unresolved_least(wide, rf.edwards_mu(modes_wide[mode]), table, *TOP_BAND, f"mu_{mode}_vhi", fine_step)
+              for mode in ("dm", "cm")]
     coarse = [message for message in coarse if message]
     if coarse:
         raise rf.MeasureError(f"{table.path}: {'; '.join(coarse)}")
@@ -197,8 +202,8 @@ def main():
     parser.add_argument("--ports", type=port_order, default=rf.PORT_NAMES,
                         help="circuit port at file ports 1 to 4 (default inp,inn,outp,outn)")
     parser.add_argument("--fine-ghz", type=float, default=0.1,
-                        help="step of the fine sweeps; a local least of mu from 100 to 300 GHz must have "
-                             "both neighbours within 1.5 times it (default 0.1)")
+                        help="step of the fine sweeps; round each local least of mu from 100 to 300 GHz on the "
+                             "first (log) sweep, the merged sweep must step by at most 1.5 times it (default 0.1)")
     parser.add_argument("--units", type=unit_counts,
                         help="gain states: units on in each state, comma list; each file name holds {k}, "
                              "the state from 0, and the first file of a state gives its phase")
