@@ -24,7 +24,7 @@ xron outn gnd gnd rppd w=1e-6 l=3.6e-6 b=0
 * about 0.8 ohm at its collectors from 150 to 170 GHz, and above their self-resonance Lc and the
 * series C pass it to the pins, so the output port is near lossless there on coils that carry
 * capacitance (design review, N1). A series R-C at each pin loads it from 150 GHz up (45-j63 ohm at
-* 169 GHz) and barely at 28 GHz (50-j380 ohm). 100 ohm across each Le2 in lna damps the source.
+* 169 GHz) and barely at 28 GHz (50-j380 ohm). 200 ohm across each Le2 in lna damps the source.
 xrdop outp xdop gnd rsil w=1e-6 l=6.1e-6 b=0         ; 50 ohm
 xcdop xdop gnd cap_cmim w=3.1e-6 l=3.1e-6            ; 15 fF
 xrdon outn xdon gnd rsil w=1e-6 l=6.1e-6 b=0
