@@ -275,3 +275,67 @@ This review found N1 to N6 on revision 7bba44b. N5 and N6 belong to the work on 
      - The results, block, model and gain-step tables of the README and the datasheet's tables and plots regenerated from the clean-clone run of revision 6546573.
      - ``make results``, ``make step-table``, ``make datasheet-table``, ``make plots``
      - S21 19.19 dB at tt, 15.80 dB at ss_hot; 14.83 dB at ss_hot with code 0
+
+Review of the plan for real coils
+---------------------------------
+
+N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from the review of the plan for real coils, which shaped the work. The coil form with capacitance, the mend near 169 GHz and the fine sweeps were built on revisions 1dc5333 to 9b0a4e9; the aimed kick, the bound on the absolute maximum input and the off state came in beside them and were merged. Figures come from ``signoff sim signoff/lna.toml BENCH --samples 0`` at every corner on the revision named, extracted core, unless the clean-clone run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 16 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure
+   * - N1
+     - Stability above 100 GHz held only for coils with no capacitance. With the kit inductor cell's capacitance at twice its figures, mu_dm from 100 to 300 GHz read 0.9893 at ff_cold with code 4 and 0.9847 with code 7, near 169 GHz, and 1.0010 at once its figures (revision 1dc5333). Stage 2 is the source: with the output network off, its collectors show a negative differential resistance from 150 to 170 GHz (least -0.8 ohm at 169 GHz), which needs both its emitter inductance and a reactive base, and above their self-resonance Lc and the series C pass it to the pins.
+     - the amplifier may oscillate near 169 GHz with drawn coils at the fast cold corner
+     - A third coil form carries the capacitance of the kit's inductor3 and inductor2 cells drawn at each coil's inductance (TopMetal2 and TopMetal1 area, perimeter and facing edges with the kit's Magic coefficients, ``scripts/coil_caps.py``), resized to the series-only form's impedance at 28 GHz. 200 ohm of rsil across each Le2 damps the source, and a series 50 ohm and 15 fF at each output pin loads the port from 150 GHz up. Cost at 28 GHz, from the clean-clone run of 52eeb44 to 9b0a4e9: S21 19.19 to 19.14 dB at tt and 15.80 to 15.75 dB at ss_hot, S11 -15.28 to -15.24 dB at tt, NF 2.80 dB at tt as before and 3.78 to 3.79 dB at ss_hot, stage-1 neutralization margin at ff_cold 23.7 to 21.6 % (a listed stretch miss either way).
+     - every K and mu row from 10 MHz to 300 GHz on the five forms; rows mu_dm_top_cap_margin and mu_cm_top_cap_margin (stretch); kick_aim_decay; ``tests/test_coil.py`` (Q of each form, the laws the models carry)
+     - least mu_dm from 100 to 300 GHz 1.013 (ff_cold, code 7, revision 9b0a4e9); the 1.02 stretch missed at the fast corners (listed)
+   * - N3
+     - abs_max_input read -3.998 dBm at ss_cold and ss_hot at every code, the top of the p1db grid with every vce still under 1.5 V.
+     - a bound printed as a measurement
+     - The grid tops at -2 dBm, where stage 1's vce flattens out at 1.478 to 1.485 V (1.471 V at +4 dBm in one probe at ss_cold), and a search that reaches the top with no vce at 1.5 V prints the top with the flag pin_vce_limit_bound. The results and datasheet tables print such a figure as "above".
+     - rows abs_max_input_bound and abs_max_input_trim_ends_bound; ``tests/test_p1db.py``, ``tests/test_first_use.py``, ``tests/test_datasheet_table.py``
+     - above -2.00 dBm at ss_cold and ss_hot at codes 0, 4 and 7 (revision 68671ba); about 10 s more CPU time over the five corners
+   * - N4
+     - lna_step misses the specification's gain at ss_hot with code 0 (13.24 dB).
+     - a legal pin state below the limit
+     - Waits for the gain-step core to be drawn, as the review placed it. Listed in ``signoff/pending`` (step_s21_trim_ends).
+     - not yet
+     - 13.24 dB (``signoff/pending``)
+   * - P1
+     - The log sweep's points above 100 GHz are 2.3 % apart, wider than the dip.
+     - a negative port passes the row
+     - ``benches/sparam_sweeps.inc`` sweeps again at 0.1 GHz over 5 GHz either side (or out to the log neighbours) of every local least of mu in either mode and every local most of abs(Sdd11) and abs(Sdd22), and the rows read the merged sweep. The post script refuses a least of mu on the log sweep that no fine sweep covers. K has no windows of its own, since mu above 1 holds exactly where K is above 1 with abs(delta) under 1.
+     - ``tests/cases/sparam_narrow_dip.cir`` runs the bench's sweeps on a pad whose output turns negative over a fraction of a GHz between two log points; ``tests/test_sparam.py``
+     - the case reads mu_dm_vhi -0.138 with the fine sweeps and 1.656 on the log sweep alone, which the post script refuses
+   * - P2
+     - A kick into 50 ohm can't show a port near abs(S) of 1.
+     - the aimed kick passes on the unmended circuit
+     - The kick bench finds, from its own AC run at each corner and code, the frequency of the largest output reflection that a lossless source gives, ends both ports in the reactances across them that put it on the real axis, and kicks the outputs. Three points differ from the plan and are recorded in Runs outside CI: the input must be ended too (an output reactance with 50 ohm inputs never grew, abs(Sdd22) 0.997), trapezoids at 0.1 ps (0.25 ps damped the ring by 28 dB/ns), and the capacitive form at twice its figures (at once, the reflection stays at 0.999).
+     - rows kick_aim_decay and kick_aim_decay_trim_ends; ``tests/cases/kick_aim_tank.cir``, ``tests/test_kick.py``; Design failures, ring near 169 GHz
+     - +5.95, +6.57 and +5.89 dB at ff_cold with codes 0, 4 and 7 on revision 1dc5333 (the circuit of 7bba44b); -112.5 dB at ff_cold after the mend (revision 9b0a4e9)
+   * - P3
+     - One capacitance value does not cover the coils an integrator draws.
+     - a mend aimed at one band fails on the drawn coil
+     - The sparam bench runs the capacitive form at 0.5, 1 and 2 times the cell's figures, and the datasheet states that range with each coil's self-resonance (Lc 78 to 156 GHz, Lt 103 to 205 GHz).
+     - every K and mu row; datasheet, Stability above 100 GHz
+     - least mu_dm 1.013 on the range (ff_cold, code 7)
+   * - P4
+     - A two-tone drive taken from the compression point rises on the slipped tank.
+     - tap_c2_size stays uncaught
+     - Built with the model check (N2 above): the pair starts at -42 dBm a tone and steps down.
+     - fault tap_c2_size
+     - see N2
+   * - P5
+     - The added runs put CI near 42 minutes.
+     - "Done when" can't be met
+     - The aimed kick runs on the capacitive form alone, which replaced the series-only form in the mode kicks; the en-low input search is a bisection of three levels on 1.5 ns records; the p1db grid's new top replaces a level rather than adding one; the fine sweeps have windows round mu and abs(S) alone. The CPU table per bench is in Runs outside CI.
+     - the clean-clone run
+     - see the clean-clone run below

@@ -75,7 +75,7 @@ proc bench_runs {bench} {
 # ORDER
 # Rough seconds of one run at tt, for the order alone: the longest start first, so that no long
 # run starts last. A bench not listed counts as 100 s.
-set cost {blocker 240 p1db 200 model_large 80 kick 90 neutralization 47 function 26 trim 12 model 10 bias 4 sparam 3 noise 2 coil 1}
+set cost {blocker 240 p1db 200 model_large 80 kick 90 off_input 50 neutralization 47 function 26 sparam 25 sparam_off 18 trim 12 model 10 bias 4 noise 2 coil 1}
 # ngspice processes that a command bench starts at once, whatever -j says.
 set wide {model_large 6}
 set queue [lsort -stride 2 -index 1 -integer -decreasing [concat {*}[lmap bench $benches {

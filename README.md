@@ -19,7 +19,7 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 
 | block | file | contents |
 |---|---|---|
-| `lna` | `design/lna.spice` | top level, emitter coils Le1 (42 pH with 100 ohm across it and 12 ohm and 120 fF from each end to ground) and Le2 (34 pH), twelve wiring inductances of the drawn core |
+| `lna` | `design/lna.spice` | top level, emitter coils Le1 (42 pH with 100 ohm across it and 12 ohm and 120 fF from each end to ground) and Le2 (34 pH with 200 ohm across it), twelve wiring inductances of the drawn core |
 | `lna_match_in` | `design/lna_match_in.spice` | series Cs 200 fF a side, shunt coil 264 pH differential, stage-1 bias at its centre tap |
 | `lna_core` | `design/lna_core.spice`, `layout/lna_core.py` | both stages and the replica, the drawn cell |
 | `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |

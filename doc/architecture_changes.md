@@ -42,4 +42,4 @@ The ports of every block are those of the architecture's table. The contents dif
 | gain-step section | 364 pH | inductor2 | 115.0 um | 26.7 fF | 0.1 fF |
 
 - The sparam bench runs all three forms, the capacitive one at 0.5, 1 and 2 times, and the kick bench runs the capacitive form in place of the series-only one.
-- `lna_match_out` carries a series R-C from each output pin to ground, 50 ohm of rsil and 15 fF of cap_cmim, that the architecture does not list. Stage 2 shows a negative differential resistance of about 0.8 ohm at its collectors from 150 to 170 GHz, and with coil capacitance the output port turned nearly lossless there (design review, N1). The R-C costs 0.02 dB of S21 at 28 GHz.
+- `lna_match_out` carries a series R-C from each output pin to ground, 50 ohm of rsil and 15 fF of cap_cmim, and `lna` 200 ohm of rsil across each Le2, which the architecture does not list. Stage 2 shows a negative differential resistance of about 0.8 ohm at its collectors from 150 to 170 GHz, and with coil capacitance the output port turned nearly lossless there (design review, N1). The resistor damps the source and the R-C loads the port. Together they cost 0.05 dB of S21 at 28 GHz at tt.

@@ -306,9 +306,9 @@ The capacitive form carries the capacitance of the kit's own inductor cell drawn
 
 The substrate share goes half to each end of a two-terminal coil, and a quarter to each end and half to the tap of a centre-tapped one. A quarter of the capacitance between turns lies across the ends, since neighbouring turns sit at about half the end-to-end voltage. The self-resonance is that of the lumped form in differential mode.
 
-Stability is shown for coils whose capacitance lies from half to twice these figures, so a drawn coil with self-resonances inside the range of the last column is covered. On that range the least mu_dm from 100 to 300 GHz is 1.0117 (ff_cold, code 7, twice the figures, 169 GHz), and over the 20 seeds at tt 1.0206 (`signoff sim signoff/lna.toml sparam` on revision d45679b, extracted lna_core). We aimed at 1.02 and miss it at the fast corners (1.0132 at ff_cold, 1.0172 at ff_hot, code 4), a listed stretch miss.
+Stability is shown for coils whose capacitance lies from half to twice these figures, so a drawn coil with self-resonances inside the range of the last column is covered. On that range the least mu_dm from 100 to 300 GHz is 1.013 (ff_cold, code 7, `signoff sim signoff/lna.toml sparam` on revision 9b0a4e9, extracted lna_core). We aimed at 1.02 and miss it at the fast corners (1.014 at ff_cold and 1.018 at ff_hot with code 4), a listed stretch miss.
 
-The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). With coil capacitance the output port turned nearly lossless from 150 to 170 GHz at ff_cold (mu_dm 0.985 with twice the cell's capacitance, design review, N1) before a series 50 ohm and 15 fF from each output pin to ground was added. The kick bench also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
+The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). With coil capacitance the output port turned nearly lossless from 150 to 170 GHz at ff_cold (mu_dm 0.985 with twice the cell's capacitance, design review, N1) before 200 ohm across each Le2 and a series 50 ohm and 15 fF from each output pin to ground were added. The kick bench's aimed run ends both ports in the reactances that make the output reflection largest near there, and it grew by 6.6 dB at ff_cold on the earlier network (design failure notes). The kick bench also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
 
 ## Enable and trim
 

@@ -184,7 +184,7 @@ We made three attempts, each first run with `step_sparam` at tt:
 
 - What failed: with the coil capacitance at twice the kit cell's figures, the amplifier rings near 169 GHz at ff_cold into lossless ends. The kick bench's aimed run, a 1 mA differential kick at the outputs with both ports ended in the reactances that the deck's own AC reading gives, reads the table below (`signoff sim signoff/lna.toml kick --corner ff_cold --samples 0` on revision 55d45d6, design files of 7bba44b, extracted core), against the row kick_aim_decay of -10 dB.
 - Cause: as far as we can tell, the output port turning negative once the input is nearly shorted. With the inputs in 50 ohm a side abs(Sdd22) peaks at 0.997 near 168.7 GHz, so no load alone grows a ring (such a run decayed by about 20 dB/ns). With 0.83 ohm across the inputs the output reflection reaches 1.011, the point where mu_dm is 0.9893, and a rational fit to the AC response of the same ended circuit has a pole at 168.9 GHz that grows by 9.6 dB/ns. At the kit cell's own capacitance the largest output reflection that lossless ends give is 0.999 at codes 4 and 7 at ff_cold, and the same run decays (-7.7 and -6.1 dB).
-- Fix: the mend near 165 GHz, see below.
+- Fix: 200 ohm across each Le2 and a series R-C at each output pin (next note). The aimed run then aims near 260 GHz at ff_cold and decays by 112.5 dB (`signoff sim signoff/lna.toml kick --corner ff_cold --samples 0` on revision 9b0a4e9, extracted core).
 
 | code | kick_aim_growth_db | aimed frequency (GHz) | output reflection | reactance across the inputs (ohm) | reactance across the outputs (ohm) |
 |---|---|---|---|---|---|
@@ -196,4 +196,4 @@ We made three attempts, each first run with `step_sparam` at tt:
 
 - What failed: on the coil form with the kit inductor cell's capacitance (issue on real coils), the sparam bench at ff_cold on the extracted core read mu_dm from 100 to 300 GHz of 0.9893 at twice the cell's capacitance with code 4 and 0.9847 with code 7, both near 169 GHz, and 1.0010 at once the cell's figures (`signoff sim signoff/lna.toml sparam --corner ff_cold --samples 0` on revision 1dc5333). abs(Sdd22) read 0.996 and abs(Sdd11) 0.989 there. S21 at 28 GHz showed nothing of it.
 - Cause: stage 2. With the output network taken off and the collectors fed through ideal chokes, the differential resistance into the stage-2 collectors is negative from 150 to 170 GHz, least -0.8 ohm at 169 GHz (ff_cold, code 7, capacitive form at twice its figures). It needs both the emitter inductance (emitters shorted, it is gone) and a reactive base (50 ohm at each stage-2 base, it is gone). Above their self-resonance Lc and the series C pass it to the pins, so the output port turns nearly lossless. An R-C at the tank's tap changed nothing. An R-C at each stage-2 emitter or a resistor across Le2 moved the dip (to 154 and 159 to 165 GHz) and cost 0.2 to 0.4 dB of S21.
-- Fix: a series R-C at each output pin in lna_match_out, 50 ohm of rsil and 15 fF of cap_cmim, which loads the pins from 150 GHz up and barely at 28 GHz. mu_dm from 100 to 300 GHz now reads at least 1.0117 on every coil form, corner and trim end (ff_cold, code 7), and 1.0206 over the 20 seeds at tt. At 28 GHz it cost 0.02 dB of S21 at tt (19.19 to 19.17 dB) and at ss_hot (15.80 to 15.78 dB), S11 -15.28 dB at tt as before and -14.89 to -14.82 dB at ss_hot, NF 2.80 dB at tt as before and 3.784 to 3.786 dB at ss_hot. Before from the clean-clone CI run of 52eeb44, after from `signoff sim signoff/lna.toml sparam` and `noise` at every corner on revision d45679b, both on the extracted core.
+- Fix: 200 ohm of rsil across each Le2 damps the source, and a series R-C at each output pin in lna_match_out, 50 ohm of rsil and 15 fF of cap_cmim, loads the pins from 150 GHz up and barely at 28 GHz. The R-C alone lifted mu_dm to 1.0117, but the aimed kick then decayed by only 10.5 dB at ff_cold with code 7; with the resistor too it decays by 112 dB. 100 ohm across Le2 did as well on both and cost the stage-1 neutralization margin 4 points at ff_cold (19.7 %), 200 ohm costs 2 (21.6 %). mu_dm from 100 to 300 GHz now reads at least 1.013 on every coil form, corner and trim end (ff_cold, code 7). At 28 GHz S21 fell from 19.19 to 19.14 dB at tt and from 15.80 to 15.75 dB at ss_hot, S11 moved from -15.28 to -15.24 dB at tt, and NF stayed at 2.80 dB at tt and moved from 3.784 to 3.787 dB at ss_hot. Before from the clean-clone CI run of 52eeb44, after from `signoff sim signoff/lna.toml sparam`, `noise`, `kick` and `neutralization` on revision 9b0a4e9, extracted core.
