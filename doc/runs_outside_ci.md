@@ -466,28 +466,37 @@ IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at 
 
 ## CPU time per bench at tt
 
-`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` (and `signoff/lna_step.toml` for the step benches) on revision 660d5be, extracted core, each timed by `/usr/bin/time`. Runs of several benches went at once, 6 to 20 ngspice processes on the 8 cores, so each figure is CPU time under load, as CI has it. A CI run repeats each bench at five corners. The default solver ran everywhere but the blocker, which used KLU already.
+`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` (and `signoff/lna_step.toml` for the step benches), extracted core, each timed by `/usr/bin/time`. The first table came from revision 660d5be, with runs of several benches at once (6 to 20 ngspice processes on the 8 cores), so each figure there is CPU time under load, as CI has it. The second holds the benches that the work on real coils changed or added, each run on its own unless a line says otherwise. A CI run repeats each bench at five corners. The default solver ran everywhere but the blocker, which used KLU already.
 
 | bench | runs at tt | CPU time at tt (s) | runs in CI |
 |---|---|---|---|
-| p1db | 3 (codes 0, 4, 7) | 490 (revision 68671ba, two ngspice at a time, see Top of the p1db grid) | 15 |
 | step_p1db | 3 | 545 | 15 |
 | blocker | 1 | 239 | 5 |
-| kick | 3 | 195 | 15 |
 | model (command bench) | 1 | 148 | 5, and 5 more for the planted C2 slip |
 | step_neut2 | 1 | 63 | 5 |
 | neutralization | 1 | 47 | 5 |
 | step_neut1 | 1 | 47 | 5 |
-| step_sparam | 3 | 30 | 15 |
 | function | 1 | 26 | 5 |
 | trim | 1 | 12 | 5 |
-| sparam | 3 | 8 | 15, and 20 seeds |
 | noise | 3 | 5 | 15 |
 | bias | 1 | 4 | 5 |
 | step_noise | 1 | 4 | 5 |
-| coil | 1 | 1 | 1 |
 
-`make pytest` alone took 346 s of CPU time in 183 s. The compression runs (p1db, step_p1db and the model bench's run B), the blocker and the kick take nine tenths of the whole.
+| bench | runs at tt | CPU time at tt (s) | revision | runs in CI |
+|---|---|---|---|---|
+| p1db | 3 (codes 0, 4, 7) | 490 (two ngspice at a time, see Top of the p1db grid) | 68671ba | 15 |
+| kick | 3 | 314, against 225 before the aimed run (39 s of it) | 55d45d6 | 15 |
+| step_sparam | 3 | 110, against 30 before the fine sweeps | 9b0a4e9 | 15 |
+| sparam | 3 | 58, against 8 with two coil forms and no fine sweeps | 9b0a4e9 | 15, and 20 seeds |
+| off_input | 1 | 42 to 51 | 8188dc0 | 5 |
+| sparam_off | 1 | 18 to 20 | 8188dc0 | 5 |
+| coil | 1 | 1 | 1dc5333 | 1 |
+
+- The sparam bench runs five coil forms with their fine sweeps, about 4600 frequency points a run against 1300 before. KLU made it slower, 136 s against 63 s for the three runs at ff_cold, so it keeps the default solver.
+- The kick bench's mode kicks run the capacitive form in place of the series-only one, and its aimed run adds an AC search and a 1.6 ns record at 0.1 ps.
+- Over CI the changes add some 2500 s of CPU time: about 750 s in sparam with its seeds, 400 s in step_sparam, 450 to 600 s in kick, 330 s in the two off-state benches and 10 s in p1db.
+
+`make pytest` alone took 346 s of CPU time in 183 s on revision 660d5be and 361 s in 167 s on revision 9b0a4e9 (339 cases). The compression runs (p1db, step_p1db and the model bench's run B), the blocker and the kick take most of the whole.
 
 ## Cheaper transient runs for CI time
 
