@@ -494,7 +494,7 @@ IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at 
 
 - The sparam bench runs five coil forms with their fine sweeps, about 4600 frequency points a run against 1300 before. KLU made it slower, 136 s against 63 s for the three runs at ff_cold, so it keeps the default solver.
 - The kick bench's mode kicks run the capacitive form in place of the series-only one, and its aimed run adds an AC search and a 1.6 ns record at 0.1 ps.
-- Over CI the changes add some 2500 s of CPU time: about 750 s in sparam with its seeds, 400 s in step_sparam, 450 to 600 s in kick, 330 s in the two off-state benches and 10 s in p1db.
+- Over CI the changes add some 1900 s of CPU time: about 670 s in sparam with its seeds and the planted fault on s21, 400 s in step_sparam, 450 to 600 s in kick, 330 s in the two off-state benches and 10 s in p1db.
 
 `make pytest` alone took 346 s of CPU time in 183 s on revision 660d5be and 361 s in 167 s on revision 9b0a4e9 (339 cases). The compression runs (p1db, step_p1db and the model bench's run B), the blocker and the kick take most of the whole.
 
