@@ -1,5 +1,4 @@
 import argparse
-import glob
 import math
 import re
 
@@ -92,20 +91,6 @@ def search(paths, args):
     return result
 
 
-def expand(paths):
-    # A pattern stands for the levels a deck wrote; one that matches nothing is an error.
-    found = []
-    for path in paths:
-        if not glob.has_magic(path):
-            found.append(path)
-            continue
-        matches = sorted(glob.glob(rf.run_path(path)))
-        if not matches:
-            raise rf.MeasureError(f"no file matches {path}")
-        found.extend(matches)
-    return found
-
-
 def main():
     parser = argparse.ArgumentParser(description="Highest available input with every junction within its limits, "
                                                  "from single-tone transients")
@@ -126,7 +111,7 @@ def main():
     if min(args.f0, args.rs, args.periods, args.vce_max, args.vbe_max, args.vbc_max, args.bracket_db) <= 0:
         parser.error("--f0, --rs, --periods, the limits and --bracket-db must be positive")
 
-    rf.print_figures(search(expand(args.files), args))
+    rf.print_figures(search(rf.expand_patterns(args.files), args))
 
 
 if __name__ == "__main__":

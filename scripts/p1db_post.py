@@ -1,5 +1,4 @@
 import argparse
-import glob
 import math
 import re
 
@@ -104,20 +103,6 @@ def compression(paths, args):
     return [("ip1db_dbm", ip1db), ("gain_ss_db", gain_db[0]), ("vce_max_v", vce_max)] + vcb_min + vcb_idle + extra
 
 
-def expand(paths):
-    # A pattern stands for the levels a deck wrote; one that matches nothing is an error.
-    found = []
-    for path in paths:
-        if not glob.has_magic(path):
-            found.append(path)
-            continue
-        matches = sorted(glob.glob(rf.run_path(path)))
-        if not matches:
-            raise rf.MeasureError(f"no file matches {path}")
-        found.extend(matches)
-    return found
-
-
 def main():
     parser = argparse.ArgumentParser(description="Input 1 dB compression point from single-tone transients")
     parser.add_argument("files", nargs="+", help="wrdata files with time, vs, vout, vce and optional vcb columns, one per drive, or glob patterns")
@@ -138,7 +123,7 @@ def main():
     if min(args.f0, args.rs, args.rl, args.periods) <= 0:
         parser.error("--f0, --rs, --rl and --periods must be positive")
     if not args.states:
-        files = expand(args.files)
+        files = rf.expand_patterns(args.files)
         if len(files) < 2:
             parser.error("at least two drive levels are needed")
         rf.print_figures(compression(files, args))
@@ -150,7 +135,7 @@ def main():
     # Worst over states: least IP1dB, gain and collector-base voltage, highest vce.
     per_state = []
     for k in range(args.states):
-        files = expand([path.replace("{k}", str(k)) for path in args.files])
+        files = rf.expand_patterns([path.replace("{k}", str(k)) for path in args.files])
         if len(files) < 2:
             parser.error("at least two drive levels are needed")
         per_state.append(compression(files, args))

@@ -1,3 +1,4 @@
+import glob
 import math
 import os
 import sys
@@ -266,6 +267,20 @@ def merge_sweeps(tables):
     if np.any(np.diff(x) <= 0):
         raise MeasureError(f"{tables[-1].path}: {base.scale} repeats a point of the sweep before it")
     return Table(" + ".join(str(table.path) for table in tables), base.scale, base.names, columns)
+
+
+def expand_patterns(paths):
+    # A pattern stands for the levels a deck wrote; one that matches nothing is an error.
+    found = []
+    for path in paths:
+        if not glob.has_magic(path):
+            found.append(path)
+            continue
+        matches = sorted(glob.glob(run_path(path)))
+        if not matches:
+            raise MeasureError(f"no file matches {path}")
+        found.extend(matches)
+    return found
 
 
 def read_sparam4(path, *finer):

@@ -89,6 +89,24 @@ def run_ngspice(folder, deck, replace=()):
 
 # NODAL S-PARAMETERS
 
+def add_branch(y, a, b, admittance):
+    # an admittance from node a to node b, or to ground where b is None, into nodal y
+    y[:, a, a] += admittance
+    if b is not None:
+        y[:, b, b] += admittance
+        y[:, a, b] -= admittance
+        y[:, b, a] -= admittance
+
+
+def time_grid(periods, seed, period=1 / 28e9, points_per_period=40):
+    # Uneven steps, as a transient with step control gives.
+    rng = np.random.default_rng(seed)
+    steps = period / points_per_period * rng.uniform(0.4, 1.6, int(periods * points_per_period * 1.2))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < periods * period]
+    return np.append(t, periods * period)
+
+
 def sparams_from_nodes(y_nodes, port_nodes, z0=50.0):
     # S = (2/z0) P^T (Y + P P^T / z0)^-1 P - I with P the port incidence, so several ports may share a node.
     y_nodes = np.asarray(y_nodes, dtype=complex)

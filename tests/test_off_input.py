@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, assert_fails, figures, run_script, write_wrdata
+from conftest import CASES, ROOT, assert_fails, figures, run_script, time_grid, write_wrdata
 
 F0 = 28e9
 PERIOD = 1 / F0
@@ -17,15 +17,6 @@ POST_ARGS = (*LIMITS, "--top-dbm", "10", "--bracket-db", "2.5")
 def emf(pin_dbm, rs=100.0):
     # amplitude of the differential EMF for an available power into rs
     return math.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10))
-
-
-def time_grid(periods, seed, points_per_period=40):
-    # Uneven steps, as a transient with step control gives.
-    rng = np.random.default_rng(seed)
-    steps = PERIOD / points_per_period * rng.uniform(0.4, 1.6, int(periods * points_per_period * 1.2))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < periods * PERIOD]
-    return np.append(t, periods * PERIOD)
 
 
 # SYNTHETIC RECORDS

@@ -5,19 +5,10 @@ import numpy as np
 import pytest
 
 import rfmeas as rf
-from conftest import assert_fails, figures, run_ngspice, run_script, write_wrdata
+from conftest import assert_fails, figures, run_ngspice, run_script, time_grid, write_wrdata
 
 F0 = 28e9
 PERIOD = 1 / F0
-
-
-def time_grid(periods, seed, points_per_period=40):
-    # Uneven steps, as a transient with step control gives.
-    rng = np.random.default_rng(seed)
-    steps = PERIOD / points_per_period * rng.uniform(0.4, 1.6, int(periods * points_per_period * 1.2))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < periods * PERIOD]
-    return np.append(t, periods * PERIOD)
 
 
 # DFT

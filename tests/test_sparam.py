@@ -3,7 +3,7 @@ import pytest
 import skrf
 
 import rfmeas as rf
-from conftest import (ROOT, assert_fails, figures, run_ngspice, run_script,
+from conftest import (ROOT, add_branch, assert_fails, figures, run_ngspice, run_script,
                       sparams_from_nodes, write_sparam4, write_wrdata)
 
 # Pozar, Microwave Engineering, chapter on microwave amplifier design: the stability example at
@@ -53,22 +53,15 @@ def amplifier(freq=FREQ, gm=0.08, rin=60.0, rout=150.0, cbc=12e-15, cf=9e-15, im
     w = 2j * np.pi * freq
     y = np.zeros((len(freq), 4, 4), dtype=complex)
 
-    def branch(a, b, admittance):
-        y[:, a, a] += admittance
-        if b is not None:
-            y[:, b, b] += admittance
-            y[:, a, b] -= admittance
-            y[:, b, a] -= admittance
-
-    branch(0, None, 1 / rin + w * 150e-15)
-    branch(1, None, 1 / (rin * (1 + imbalance)) + w * 150e-15)
-    branch(0, 1, 1 / 400.0)
-    branch(2, None, 1 / rout + w * 60e-15)
-    branch(3, None, 1 / rout + w * 60e-15 + 1 / 5e3)
-    branch(0, 2, w * cbc)
-    branch(1, 3, w * cbc * (1 + imbalance))
-    branch(0, 3, w * cf)
-    branch(1, 2, w * cf)
+    add_branch(y, 0, None, 1 / rin + w * 150e-15)
+    add_branch(y, 1, None, 1 / (rin * (1 + imbalance)) + w * 150e-15)
+    add_branch(y, 0, 1, 1 / 400.0)
+    add_branch(y, 2, None, 1 / rout + w * 60e-15)
+    add_branch(y, 3, None, 1 / rout + w * 60e-15 + 1 / 5e3)
+    add_branch(y, 0, 2, w * cbc)
+    add_branch(y, 1, 3, w * cbc * (1 + imbalance))
+    add_branch(y, 0, 3, w * cf)
+    add_branch(y, 1, 2, w * cf)
     y[:, 2, 0] += gm / (1 + w * 2e-12)
     y[:, 3, 1] += gm * (1 - imbalance) / (1 + w * 2e-12)
     return sparams_from_nodes(y, [0, 1, 2, 3])

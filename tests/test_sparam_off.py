@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import assert_fails, figures, run_script, sparams_from_nodes, write_sparam4
+from conftest import add_branch, assert_fails, figures, run_script, sparams_from_nodes, write_sparam4
 
 # 10 and 100 MHz, 0.5 to 100 GHz by 0.5 GHz, 102 to 300 GHz by 2 GHz, the grid above 100 GHz
 # counted as fine
@@ -18,19 +18,12 @@ def off_network(coupling=1e-15, shunt=60.0, cin=80e-15):
     w = 2j * np.pi * FREQ
     y = np.zeros((len(FREQ), 4, 4), dtype=complex)
 
-    def branch(a, b, admittance):
-        y[:, a, a] += admittance
-        if b is not None:
-            y[:, b, b] += admittance
-            y[:, a, b] -= admittance
-            y[:, b, a] -= admittance
-
-    branch(0, None, 1 / shunt + w * cin)
-    branch(1, None, 1 / shunt + w * cin)
-    branch(2, None, 1 / 200.0)
-    branch(3, None, 1 / 200.0)
-    branch(0, 2, w * coupling)
-    branch(1, 3, w * coupling)
+    add_branch(y, 0, None, 1 / shunt + w * cin)
+    add_branch(y, 1, None, 1 / shunt + w * cin)
+    add_branch(y, 2, None, 1 / 200.0)
+    add_branch(y, 3, None, 1 / 200.0)
+    add_branch(y, 0, 2, w * coupling)
+    add_branch(y, 1, 3, w * coupling)
     return y
 
 
