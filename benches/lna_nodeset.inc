@@ -1,4 +1,5 @@
 * OPERATING-POINT START
+* For decks that name the amplifier xdut, lna or lna_step, whose nets carry the same names.
 * At ss_hot the sweep's own operating point failed for some coil parameters and not for others
 * (cscale 0.49 passed, 0.45, 0.5 and 0.7 failed), with singular-matrix warnings in the core's
 * dummy units, whose every terminal sits on gnd. From a start near the bias of every corner it

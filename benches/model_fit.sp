@@ -9,6 +9,7 @@ lna transistors for the model fit
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
 
 .include @ROOT@/benches/lna_pins.inc
+.include @ROOT@/benches/lna_nodeset.inc
 
 * PORTS
 * 50 ohm a side, noiseless. In the two-tone runs each input port carries the 27 GHz tone

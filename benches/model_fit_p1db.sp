@@ -9,6 +9,7 @@ lna transistors, input 1 dB compression for the model bench
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna
 
 .include @ROOT@/benches/lna_pins.inc
+.include @ROOT@/benches/lna_nodeset.inc
 
 * SOURCE AND LOAD
 * amp is the differential EMF, as in the p1db bench.

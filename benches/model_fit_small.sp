@@ -9,6 +9,7 @@ lna transistors for the model's small-signal check
 xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 lna form={cform}
 
 .include @ROOT@/benches/lna_pins.inc
+.include @ROOT@/benches/lna_nodeset.inc
 
 * PORTS
 * 50 ohm a side, noiseless

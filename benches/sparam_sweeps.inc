@@ -5,9 +5,10 @@
 * dip near 165 GHz (design review, P1), so every local least of mu in either mode and every local
 * most of abs(Sdd11) and abs(Sdd22) from 100 to 300 GHz is swept again at 0.1 GHz over 5 GHz
 * either side, or out to its neighbours where they are further, windows that overlap merged. A run
-* flat to 1e-7 is not a least. K needs no window of its own, since mu above 1 holds exactly where
-* K is above 1 with abs(delta) under 1. The post script reads each fine file in place of the log
-* sweep over its span.
+* flat to 1e-7 is not a least. The deck looks from 99 to 301 GHz, so that a least on a band edge,
+* where 100 GHz sits on the log grid, is swept too. K needs no window of its own, since mu above 1
+* holds exactly where K is above 1 with abs(delta) under 1. The post script reads each fine file
+* in place of the log sweep over its span.
 sp dec 100 10e6 303e9
 wrdata sparam_{$run}_wide.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
@@ -36,7 +37,7 @@ let i = 1
 let n = length(fr)
 while i < n - 1
   let hit = 0
-  if fr[i] >= 100e9 & fr[i] <= 300e9
+  if fr[i] >= 99e9 & fr[i] <= 301e9
     if mud[i] <= mud[i-1] & mud[i] <= mud[i+1] & mud[i-1] + mud[i+1] - 2*mud[i] > 1e-7*abs(mud[i])
       let hit = 1
     end

@@ -6,6 +6,7 @@ xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 gain0 gain1 gain2 gain3 l
 
 .include lna_pins.inc
 .include step_pins.inc
+.include lna_nodeset.inc
 
 * SOURCE AND LOAD
 * Source resistors held at 290 K, load noiseless, as in the lna noise bench.

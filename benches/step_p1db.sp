@@ -7,6 +7,7 @@ xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 gain0 gain1 gain2 gain3 l
 
 .include lna_pins.inc
 .include step_pins.inc
+.include lna_nodeset.inc
 
 * SOURCE AND LOAD
 * amp is the differential EMF, so the available power is amp^2/800.

@@ -7,6 +7,7 @@ xdut inp inn outp outn vcc 0 iref en trim0 trim1 trim2 gain0 gain1 gain2 gain3 l
 
 .include lna_pins.inc
 .include step_pins.inc
+.include lna_nodeset.inc
 
 * PORTS
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
