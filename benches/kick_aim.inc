@@ -49,15 +49,10 @@ foreach pass coarse fine
   let cen = s22 + s12*s21*(real(s11) - j(imag(s11)))/g11
   let rad = mag(s12*s21)/g11
   let gout = mag(cen) + rad
-  let k = 0
-  let i = 1
+  * first index of the most, by whole-vector operations in place of a loop over the points
   let n = length(fr)
-  while i < n
-    if gout[i] > gout[k]
-      let k = i
-    end
-    let i = i + 1
-  end
+  let idx = vector(n)
+  let k = vecmin(idx + (gout lt vecmax(gout))*1e9)
 
   * fine span, one coarse step either side
   let lo = fr[0]

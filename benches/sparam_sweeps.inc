@@ -3,7 +3,7 @@
 * 100 GHz that holds 26.5, 28 and 29.5 GHz. The log sweep stops at its last point under its stop
 * frequency, so it is asked for 303 GHz to reach 302 GHz. Its points are 2.3 % apart, wider than a
 * dip near 165 GHz (design review, P1), so every local least of mu in either mode and every local
-* most of abs(Sdd11) and abs(Sdd22) from 100 to 300 GHz is swept again at 0.1 GHz over 5 GHz
+* most of abs(Sdd11) and abs(Sdd22) from 100 to 300 GHz is swept again at 0.2 GHz over 5 GHz
 * either side, or out to its neighbours where they are further, windows that overlap merged. A run
 * flat to 1e-7 is not a least. The deck looks from 99 to 301 GHz, so that a least on a band edge,
 * where 100 GHz sits on the log grid, is swept too. K needs no window of its own, since mu above 1
@@ -30,28 +30,28 @@ let a11 = -mag(d11)
 let a22 = -mag(d22)
 
 * WINDOWS
+* Local leasts by whole-vector comparisons of each point with both neighbours, since a loop over
+* every point costs more than the sweep. The loop walks the band alone to merge the windows.
+let n = length(fr)
+let ihi = n - 1
+let imid = n - 2
+let ilo = n - 3
+let hit = vector(n - 2)*0
+foreach curve mud muc a11 a22
+  let c = {$curve}[1,$&imid]
+  let l = {$curve}[0,$&ilo]
+  let r = {$curve}[2,$&ihi]
+  let hit = hit + (c le l)*(c le r)*((l + r - 2*c) gt 1e-7*abs(c))
+end
+let fc = fr[1,$&imid]
+let hit = hit*(fc ge 99e9)*(fc le 301e9)
 set windows = ( )
 let wlo = 0
 let whi = 0
-let i = 1
-let n = length(fr)
-while i < n - 1
-  let hit = 0
-  if fr[i] >= 99e9 & fr[i] <= 301e9
-    if mud[i] <= mud[i-1] & mud[i] <= mud[i+1] & mud[i-1] + mud[i+1] - 2*mud[i] > 1e-7*abs(mud[i])
-      let hit = 1
-    end
-    if muc[i] <= muc[i-1] & muc[i] <= muc[i+1] & muc[i-1] + muc[i+1] - 2*muc[i] > 1e-7*abs(muc[i])
-      let hit = 1
-    end
-    if a11[i] <= a11[i-1] & a11[i] <= a11[i+1] & a11[i-1] + a11[i+1] - 2*a11[i] > 1e-7*abs(a11[i])
-      let hit = 1
-    end
-    if a22[i] <= a22[i-1] & a22[i] <= a22[i+1] & a22[i-1] + a22[i+1] - 2*a22[i] > 1e-7*abs(a22[i])
-      let hit = 1
-    end
-  end
-  if hit > 0.5
+let k = floor(mean(fc lt 99e9)*length(fc) + 0.5)
+while k < n - 2
+  if hit[k] > 0.5
+    let i = k + 1
     let lo_i = fr[i] - 5e9
     if fr[i-1] < lo_i
       let lo_i = fr[i-1]
@@ -73,7 +73,7 @@ while i < n - 1
       let whi = fr[n-1]
     end
   end
-  let i = i + 1
+  let k = k + 1
 end
 if whi > 0
   set windows = ( $windows $&wlo $&whi )
@@ -86,7 +86,7 @@ foreach edge $windows
   if $lo = 0
     set lo = $edge
   else
-    let npts = floor(($edge - $lo)/0.1e9 + 0.5) + 1
+    let npts = floor(($edge - $lo)/0.2e9 + 0.5) + 1
     sp lin $&npts $lo $edge
     let knext = $nfine + 1
     set nfine = $&knext

@@ -312,7 +312,7 @@ N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from
    * - P1
      - The log sweep's points above 100 GHz are 2.3 % apart, wider than the dip.
      - a negative port passes the row
-     - ``benches/sparam_sweeps.inc`` sweeps again at 0.1 GHz over 5 GHz either side (or out to the log neighbours) of every local least of mu in either mode and every local most of abs(Sdd11) and abs(Sdd22), and the rows read the merged sweep. The post script refuses a least of mu on the log sweep that no fine sweep covers. K has no windows of its own, since mu above 1 holds exactly where K is above 1 with abs(delta) under 1.
+     - ``benches/sparam_sweeps.inc`` sweeps again at 0.2 GHz over 5 GHz (the review suggested 0.1 GHz; 0.2 GHz halves the fine points and still puts three points or more inside the narrowest dip tested) either side (or out to the log neighbours) of every local least of mu in either mode and every local most of abs(Sdd11) and abs(Sdd22), and the rows read the merged sweep. The post script refuses a least of mu on the log sweep that no fine sweep covers. K has no windows of its own, since mu above 1 holds exactly where K is above 1 with abs(delta) under 1.
      - ``tests/cases/sparam_narrow_dip.cir`` runs the bench's sweeps on a pad whose output turns negative over a fraction of a GHz between two log points; ``tests/test_sparam.py``
      - the case reads mu_dm_vhi -0.138 with the fine sweeps and 1.656 on the log sweep alone, which the post script refuses
    * - P2

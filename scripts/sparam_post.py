@@ -201,9 +201,9 @@ def main():
                              "every file it matches; TAG=FILES also prints that form's K and mu with _TAG")
     parser.add_argument("--ports", type=port_order, default=rf.PORT_NAMES,
                         help="circuit port at file ports 1 to 4 (default inp,inn,outp,outn)")
-    parser.add_argument("--fine-ghz", type=float, default=0.1,
+    parser.add_argument("--fine-ghz", type=float, default=0.2,
                         help="step of the fine sweeps; round each local least of mu from 100 to 300 GHz on the "
-                             "first (log) sweep, the merged sweep must step by at most 1.5 times it (default 0.1)")
+                             "first (log) sweep, the merged sweep must step by at most 1.5 times it (default 0.2)")
     parser.add_argument("--units", type=unit_counts,
                         help="gain states: units on in each state, comma list; each file name holds {k}, "
                              "the state from 0, and the first file of a state gives its phase")

@@ -284,7 +284,7 @@ Blocker: a -40 dBm probe at 27 GHz through a 20 ns burst of -10 dBm at 28 GHz, b
 
 ## Stability above 100 GHz
 
-The sparam bench sweeps from 10 MHz to 303 GHz, 100 points a decade, with the 1 to 100 GHz grid of 0.5 GHz merged in. Above 100 GHz the log points are 2.3 % apart, wider than a dip near 165 GHz, so the deck sweeps again at 0.1 GHz over 5 GHz either side of every local least of mu in either mode and every local most of abs(Sdd11) and abs(Sdd22), and the rows read the fine sweeps. The rows hold K and mu above 1 in both modes below 1 GHz, from 1 to 60, 60 to 100 and 100 to 300 GHz. The post script refuses a band whose least value sits on a sweep end inside it, and a local least of mu above 100 GHz that no fine sweep resolved.
+The sparam bench sweeps from 10 MHz to 303 GHz, 100 points a decade, with the 1 to 100 GHz grid of 0.5 GHz merged in. Above 100 GHz the log points are 2.3 % apart, wider than a dip near 165 GHz, so the deck sweeps again at 0.2 GHz over 5 GHz either side of every local least of mu in either mode and every local most of abs(Sdd11) and abs(Sdd22), and the rows read the fine sweeps. The rows hold K and mu above 1 in both modes below 1 GHz, from 1 to 60, 60 to 100 and 100 to 300 GHz. The post script refuses a band whose least value sits on a sweep end inside it, and a local least of mu above 100 GHz that no fine sweep resolved.
 
 The coils are lumped models in three forms, each with a differential Q of 15 at 28 GHz.
 
