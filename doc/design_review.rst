@@ -294,7 +294,7 @@ N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from
    * - N1
      - Stability above 100 GHz held only for coils with no capacitance. With the kit inductor cell's capacitance at twice its figures, mu_dm from 100 to 300 GHz read 0.9893 at ff_cold with code 4 and 0.9847 with code 7, near 169 GHz, and 1.0010 at once its figures (revision 1dc5333). Stage 2 is the source: with the output network off, its collectors show a negative differential resistance from 150 to 170 GHz (least -0.8 ohm at 169 GHz), which needs both its emitter inductance and a reactive base, and above their self-resonance Lc and the series C pass it to the pins.
      - the amplifier may oscillate near 169 GHz with drawn coils at the fast cold corner
-     - A third coil form carries the capacitance of the kit's inductor3 and inductor2 cells drawn at each coil's inductance (TopMetal2 and TopMetal1 area, perimeter and facing edges with the kit's Magic coefficients, ``scripts/coil_caps.py``), resized to the series-only form's impedance at 28 GHz. 200 ohm of rsil across each Le2 damps the source, and a series 50 ohm and 15 fF at each output pin loads the port from 150 GHz up. Cost at 28 GHz, from the clean-clone run of 52eeb44 to 9b0a4e9: S21 19.19 to 19.14 dB at tt and 15.80 to 15.75 dB at ss_hot, S11 -15.28 to -15.24 dB at tt, NF 2.80 dB at tt as before and 3.78 to 3.79 dB at ss_hot, stage-1 neutralization margin at ff_cold 23.7 to 21.6 % (a listed stretch miss either way).
+     - A third coil form carries the capacitance of the kit's inductor3 and inductor2 cells drawn at each coil's inductance (TopMetal2 and TopMetal1 area, perimeter and facing edges with the kit's Magic coefficients, ``scripts/coil_caps.py``), resized to the series-only form's impedance at 28 GHz. 200 ohm of rsil across each Le2 damps the source, and a series 50 ohm and 15 fF at each output pin loads the port from 150 GHz up. Cost at 28 GHz, from the clean-clone run of 52eeb44 to 9b0a4e9: S21 19.19 to 19.14 dB at tt and 15.80 to 15.75 dB at ss_hot, S11 -15.28 to -15.24 dB at tt, NF 2.80 dB at tt as before and 3.78 to 3.79 dB at ss_hot, IP1dB -16.51 to -16.73 dBm at tt, stage-1 neutralization margin at ff_cold 23.7 to 21.6 % (a listed stretch miss either way).
      - every K and mu row from 10 MHz to 300 GHz on the five forms; rows mu_dm_top_cap_margin and mu_cm_top_cap_margin (stretch); kick_aim_decay; ``tests/test_coil.py`` (Q of each form, the laws the models carry)
      - least mu_dm from 100 to 300 GHz 1.013 (ff_cold, code 7, revision 9b0a4e9); the 1.02 stretch missed at the fast corners (listed)
    * - N3

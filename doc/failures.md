@@ -196,4 +196,4 @@ We made three attempts, each first run with `step_sparam` at tt:
 
 - What failed: on the coil form with the kit inductor cell's capacitance (issue on real coils), the sparam bench at ff_cold on the extracted core read mu_dm from 100 to 300 GHz of 0.9893 at twice the cell's capacitance with code 4 and 0.9847 with code 7, both near 169 GHz, and 1.0010 at once the cell's figures (`signoff sim signoff/lna.toml sparam --corner ff_cold --samples 0` on revision 1dc5333). abs(Sdd22) read 0.996 and abs(Sdd11) 0.989 there. S21 at 28 GHz showed nothing of it.
 - Cause: stage 2. With the output network taken off and the collectors fed through ideal chokes, the differential resistance into the stage-2 collectors is negative from 150 to 170 GHz, least -0.8 ohm at 169 GHz (ff_cold, code 7, capacitive form at twice its figures). It needs both the emitter inductance (emitters shorted, it is gone) and a reactive base (50 ohm at each stage-2 base, it is gone). Above their self-resonance Lc and the series C pass it to the pins, so the output port turns nearly lossless. An R-C at the tank's tap changed nothing. An R-C at each stage-2 emitter or a resistor across Le2 moved the dip (to 154 and 159 to 165 GHz) and cost 0.2 to 0.4 dB of S21.
-- Fix: 200 ohm of rsil across each Le2 damps the source, and a series R-C at each output pin in lna_match_out, 50 ohm of rsil and 15 fF of cap_cmim, loads the pins from 150 GHz up and barely at 28 GHz. The R-C alone lifted mu_dm to 1.0117, but the aimed kick then decayed by only 10.5 dB at ff_cold with code 7; with the resistor too it decays by 112 dB. 100 ohm across Le2 did as well on both and cost the stage-1 neutralization margin 4 points at ff_cold (19.7 %), 200 ohm costs 2 (21.6 %). mu_dm from 100 to 300 GHz now reads at least 1.013 on every coil form, corner and trim end (ff_cold, code 7). At 28 GHz S21 fell from 19.19 to 19.14 dB at tt and from 15.80 to 15.75 dB at ss_hot, S11 moved from -15.28 to -15.24 dB at tt, and NF stayed at 2.80 dB at tt and moved from 3.784 to 3.787 dB at ss_hot. Before from the clean-clone CI run of 52eeb44, after from `signoff sim signoff/lna.toml sparam`, `noise`, `kick` and `neutralization` on revision 9b0a4e9, extracted core.
+- Fix: 200 ohm of rsil across each Le2 damps the source, and a series R-C at each output pin in lna_match_out, 50 ohm of rsil and 15 fF of cap_cmim, loads the pins from 150 GHz up and barely at 28 GHz. The R-C alone lifted mu_dm to 1.0117, but the aimed kick then decayed by only 10.5 dB at ff_cold with code 7; with the resistor too it decays by 112 dB. 100 ohm across Le2 did as well on both and cost the stage-1 neutralization margin 4 points at ff_cold (19.7 %), 200 ohm costs 2 (21.6 %). mu_dm from 100 to 300 GHz now reads at least 1.013 on every coil form, corner and trim end (ff_cold, code 7). At 28 GHz S21 fell from 19.19 to 19.14 dB at tt and from 15.80 to 15.75 dB at ss_hot, S11 moved from -15.28 to -15.24 dB at tt, NF stayed at 2.80 dB at tt and moved from 3.784 to 3.787 dB at ss_hot, and IP1dB at tt moved from -16.51 to -16.73 dBm, of which the R-C takes 0.27 dB (-16.46 dBm without it, `signoff sim signoff/lna.toml p1db --corner tt --at code=4` on acb78af and on a copy without the R-C). Before from the clean-clone CI run of 52eeb44, after from `signoff sim signoff/lna.toml sparam`, `noise`, `kick` and `neutralization` on revision 9b0a4e9, extracted core.

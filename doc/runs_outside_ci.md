@@ -487,12 +487,13 @@ IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at 
 | p1db | 3 (codes 0, 4, 7) | 490 (two ngspice at a time, see Top of the p1db grid) | 68671ba | 15 |
 | kick | 3 | 314, against 225 before the aimed run (39 s of it) | 55d45d6 | 15 |
 | step_sparam | 3 | 110, against 30 before the fine sweeps | 9b0a4e9 | 15 |
-| sparam | 3 | 58, against 8 with two coil forms and no fine sweeps | 9b0a4e9 | 15, and 20 seeds |
+| sparam | 3 | 45, against 8 with two coil forms and no fine sweeps (85 on acb78af, before the window search lost its loop over every point) | 819263d | 15, and 20 seeds |
 | off_input | 1 | 42 to 51 | 8188dc0 | 5 |
 | sparam_off | 1 | 18 to 20 | 8188dc0 | 5 |
 | coil | 1 | 1 | 1dc5333 | 1 |
 
-- The sparam bench runs five coil forms with their fine sweeps, about 4600 frequency points a run against 1300 before. KLU made it slower, 136 s against 63 s for the three runs at ff_cold, so it keeps the default solver.
+- The sparam bench runs five coil forms with their fine sweeps, about 3300 frequency points a run against 1300 before. Each sweep has its own operating point, which takes about 0.4 s with gmin stepping, so the 30 sweeps of a run cost as much as their points. The deck's first window search looped over every log point in nutmeg, 1.8 s a form, and now compares whole vectors. KLU made the bench slower, 136 s against 63 s for the three runs at ff_cold, so it keeps the default solver.
+- The clean-clone run of caf1384 took 1946 s and about 15500 s of CPU time (with some 800 s of our own runs beside it), over the 30 minutes, and lost three operating points (see the note on the operating-point start in the benches). The fine step went from 0.1 to 0.2 GHz and the window search lost its loop for the next run.
 - The kick bench's mode kicks run the capacitive form in place of the series-only one, and its aimed run adds an AC search and a 1.6 ns record at 0.1 ps.
 - Over CI the changes add some 1900 s of CPU time: about 670 s in sparam with its seeds and the planted fault on s21, 400 s in step_sparam, 450 to 600 s in kick, 330 s in the two off-state benches and 10 s in p1db.
 
