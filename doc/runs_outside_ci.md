@@ -493,7 +493,7 @@ IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at 
 | coil | 1 | 1 | 1dc5333 | 1 |
 
 - The sparam bench runs five coil forms with their fine sweeps, about 3300 frequency points a run against 1300 before. Each sweep has its own operating point, which takes about 0.4 s with gmin stepping, so the 30 sweeps of a run cost as much as their points. The deck's first window search looped over every log point in nutmeg, 1.8 s a form, and now compares whole vectors. KLU made the bench slower, 136 s against 63 s for the three runs at ff_cold, so it keeps the default solver.
-- The clean-clone run of caf1384 took 1946 s and about 15500 s of CPU time (with some 800 s of our own runs beside it), over the 30 minutes, and lost three operating points (see the note on the operating-point start in the benches). The fine step went from 0.1 to 0.2 GHz and the window search lost its loop for the next run.
+- The clean-clone run of caf1384 took 1946 s and about 15500 s of CPU time (with some 800 s of our own runs beside it), over the 30 minutes. It lost two operating points (the model bench at ss_hot, the step P1dB at ff_cold with code 7), which `benches/lna_nodeset.inc` now starts near the bias, and the en-low sparam refused a least on 100 GHz that the deck had not swept. The fine step went from 0.1 to 0.2 GHz and the window search lost its loop for the next run.
 - The kick bench's mode kicks run the capacitive form in place of the series-only one, and its aimed run adds an AC search and a 1.6 ns record at 0.1 ps.
 - Over CI the changes add some 1900 s of CPU time: about 670 s in sparam with its seeds and the planted fault on s21, 400 s in step_sparam, 450 to 600 s in kick, 330 s in the two off-state benches and 10 s in p1db.
 
