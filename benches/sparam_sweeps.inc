@@ -31,7 +31,8 @@ let a22 = -mag(d22)
 
 * WINDOWS
 * Local leasts by whole-vector comparisons of each point with both neighbours, since a loop over
-* every point costs more than the sweep. The loop walks the band alone to merge the windows.
+* every point costs more than the sweep. The loop walks the band alone to merge the windows. Its
+* vectors keep clear of k, which the step deck counts its states with.
 let n = length(fr)
 let ihi = n - 1
 let imid = n - 2
@@ -48,10 +49,10 @@ let hit = hit*(fc ge 99e9)*(fc le 301e9)
 set windows = ( )
 let wlo = 0
 let whi = 0
-let k = floor(mean(fc lt 99e9)*length(fc) + 0.5)
-while k < n - 2
-  if hit[k] > 0.5
-    let i = k + 1
+let wk = floor(mean(fc lt 99e9)*length(fc) + 0.5)
+while wk < n - 2
+  if hit[wk] > 0.5
+    let i = wk + 1
     let lo_i = fr[i] - 5e9
     if fr[i-1] < lo_i
       let lo_i = fr[i-1]
@@ -73,7 +74,7 @@ while k < n - 2
       let whi = fr[n-1]
     end
   end
-  let k = k + 1
+  let wk = wk + 1
 end
 if whi > 0
   set windows = ( $windows $&wlo $&whi )

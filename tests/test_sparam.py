@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 import skrf
@@ -505,3 +506,10 @@ def test_bad_port_order(tmp_path):
     path = write_sparam4(tmp_path / "sp.txt", FREQ, amplifier())
     result = run_script("sparam_post.py", path, "--ports", "inp,inp,outp,outn")
     assert result.returncode != 0 and "inp,inp" in result.stderr
+
+
+def test_sweeps_keep_clear_of_step_counter():
+    # step_sparam counts its gain states in the vector k round each inclusion of the sweeps
+    text = (ROOT / "benches" / "sparam_sweeps.inc").read_text()
+    assert not re.search(r"^\s*let k\b", text, re.M)
+    assert "let k = k + 1" in (ROOT / "benches" / "step_sparam.sp").read_text()
