@@ -296,7 +296,7 @@ N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from
      - the amplifier may oscillate near 169 GHz with drawn coils at the fast cold corner
      - A third coil form carries the capacitance of the kit's inductor3 and inductor2 cells drawn at each coil's inductance (TopMetal2 and TopMetal1 area, perimeter and facing edges with the kit's Magic coefficients, ``scripts/coil_caps.py``), resized to the series-only form's impedance at 28 GHz. 200 ohm of rsil across each Le2 damps the source, and a series 50 ohm and 15 fF at each output pin loads the port from 150 GHz up. Cost at 28 GHz, from the clean-clone run of 52eeb44 to 9b0a4e9: S21 19.19 to 19.14 dB at tt and 15.80 to 15.75 dB at ss_hot, S11 -15.28 to -15.24 dB at tt, NF 2.80 dB at tt as before and 3.78 to 3.79 dB at ss_hot, IP1dB -16.51 to -16.73 dBm at tt, stage-1 neutralization margin at ff_cold 23.7 to 21.6 % (a listed stretch miss either way).
      - every K and mu row from 10 MHz to 300 GHz on the five forms; rows mu_dm_top_cap_margin and mu_cm_top_cap_margin (stretch); kick_aim_decay; ``tests/test_coil.py`` (Q of each form, the laws the models carry)
-     - least mu_dm from 100 to 300 GHz 1.013 (ff_cold, code 7, revision 9b0a4e9); the 1.02 stretch missed at the fast corners (listed)
+     - least mu_dm from 100 to 300 GHz 1.013 (ff_cold, code 7, revision 9b0a4e9), 1.014 at code 4 in the clean-clone run of 38aa8d1; the 1.02 stretch missed at the fast corners (listed)
    * - N3
      - abs_max_input read -3.998 dBm at ss_cold and ss_hot at every code, the top of the p1db grid with every vce still under 1.5 V.
      - a bound printed as a measurement
@@ -338,4 +338,4 @@ N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from
      - "Done when" can't be met
      - The aimed kick runs on the capacitive form alone, which replaced the series-only form in the mode kicks; the en-low input search is a bisection of three levels on 1.5 ns records; the p1db grid's new top replaces a level rather than adding one; the fine sweeps have windows round mu and abs(S) alone. The CPU table per bench is in Runs outside CI.
      - the clean-clone run
-     - see the clean-clone run below
+     - 1946 s on caf1384 (over), 1616 s and 12926 s of CPU time on 38aa8d1, SIGNOFF PASS for lna, lna_core and lna_step, all three faults caught

@@ -4,7 +4,7 @@ oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5
 
 At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.5 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell.
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, and the generated tables and the plots from the same command on a clean clone of revision 52eeb44, which read every row but the model's as that run did to the printed digits, but for four absolute maximum inputs that moved by one in the last digit. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, and the generated tables and the plots from the same command on a clean clone of revision 38aa8d1 (SIGNOFF PASS for lna, lna_core and lna_step), which adds the coil form with capacitance, the damping of the stage-2 dip near 169 GHz (0.05 dB of S21 and 0.2 dB of IP1dB at tt) and the off state. The hand-written figures of the older run are within those amounts of the tables. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,149 +74,174 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-24 01:56 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-24 07:21 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| s21 | >= 14 | 15.8 | 19.19 | 21.41 | dB | extracted lna_core | yes |
-| s11 | <= -9 | -16.57 | -15.28 | -10.74 | dB | extracted lna_core | yes |
-| s12 | <= -25 | -52.26 | -51.09 | -49.48 | dB | extracted lna_core | yes |
-| s11_wide (stretch) | <= -10 | -16.39 | -13.64 | -9.262 | dB | extracted lna_core | no |
-| k_dm | >= 1 | 16.68 | 18.51 | 20.55 |  | extracted lna_core | yes |
-| mu_dm | >= 1 | 1.092 | 1.102 | 1.113 |  | extracted lna_core | yes |
-| k_cm | >= 1 | 8.893 | 10.47 | 12.79 |  | extracted lna_core | yes |
+| s21 | >= 14 | 15.75 | 19.14 | 21.31 | dB | extracted lna_core | yes |
+| s11 | <= -9 | -16.55 | -15.24 | -10.74 | dB | extracted lna_core | yes |
+| s12 | <= -25 | -52.2 | -51.05 | -49.46 | dB | extracted lna_core | yes |
+| s11_wide (stretch) | <= -10 | -16.3 | -13.66 | -9.257 | dB | extracted lna_core | no |
+| k_dm | >= 1 | 16.77 | 18.68 | 20.89 |  | extracted lna_core | yes |
+| mu_dm | >= 1 | 1.093 | 1.102 | 1.112 |  | extracted lna_core | yes |
+| k_cm | >= 1 | 10.97 | 12.61 | 15.05 |  | extracted lna_core | yes |
 | mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | extracted lna_core | yes |
-| k_dm_mismatch | >= 1 | 13.42 | worst 13.42 of 20 samples | 21.71 |  | extracted lna_core | yes |
-| mu_dm_mismatch | >= 1 | 1.1 | worst 1.1 of 20 samples | 1.103 |  | extracted lna_core | yes |
-| k_cm_mismatch | >= 1 | 9.244 | worst 9.244 of 20 samples | 11.33 |  | extracted lna_core | yes |
+| k_dm_mismatch | >= 1 | 13.63 | worst 13.63 of 20 samples | 21.97 |  | extracted lna_core | yes |
+| mu_dm_mismatch | >= 1 | 1.101 | worst 1.101 of 20 samples | 1.103 |  | extracted lna_core | yes |
+| k_cm_mismatch | >= 1 | 11.17 | worst 11.17 of 20 samples | 13.71 |  | extracted lna_core | yes |
 | mu_cm_mismatch | >= 1 | 1.108 | worst 1.108 of 20 samples | 1.111 |  | extracted lna_core | yes |
-| neutralization | >= 0 | 23.68 | 29.98 | 41.98 | % | extracted lna_core | yes |
-| nf | <= 5.5 | 2.158 | 2.802 | 3.784 | dB | extracted lna_core | yes |
-| nf_typical (stretch) | <= 4.0 |  | 2.802 |  | dB | extracted lna_core | yes |
-| ip1db | >= -26 | -17.79 | -16.51 | -14.93 | dBm | extracted lna_core | yes |
-| vce_max | <= 1.5 | 1.198 | 1.286 | 1.415 | V | extracted lna_core | yes |
-| function_tt | >= 14 |  | 19.24 |  | dB | extracted lna_core | yes |
-| function | >= 14 | 15.83 | 19.24 | 21.47 | dB | extracted lna_core | yes |
-| power | <= 18 |  | 8.797 |  | mW | extracted lna_core | yes |
-| model_agreement | <= 1.0 | 0.01488 | 0.08602 | 0.1831 | dB | model, fitted to extracted lna_core | yes |
-| vce_max_trim_ends | <= 1.5 | 1.138 | code 0: 1.343, code 7: 1.272 | 1.479 | V | extracted lna_core | yes |
-| blocker_recovery | <= 50 | 1.009 | 1.177 | 1.218 | ns | extracted lna_core | yes |
-| model_ip1db_agreement | -1 to 1 | -0.3509 | -0.2226 | -0.1236 | dB | model, fitted to extracted lna_core | yes |
-| model_iip3_estimate | >= -26 | -15.52 | -13.81 | -11.21 | dBm | model, fitted to extracted lna_core | yes |
-| s21_margin (stretch) | >= 15 | 15.8 | 19.19 | 21.41 | dB | extracted lna_core | yes |
-| k_dm_high | >= 1 | 60.92 | 119 | 194 |  | extracted lna_core | yes |
-| mu_dm_high | >= 1 | 1.063 | 1.068 | 1.077 |  | extracted lna_core | yes |
-| k_cm_high | >= 1 | 3.666 | 3.981 | 4.483 |  | extracted lna_core | yes |
-| mu_cm_high | >= 1 | 1.145 | 1.167 | 1.2 |  | extracted lna_core | yes |
-| k_dm_low | >= 1 | 66281256900000 | 121837155000000 | 244485014900000 |  | extracted lna_core | yes |
+| neutralization | >= 0 | 21.57 | 29.98 | 42.1 | % | extracted lna_core | yes |
+| nf | <= 5.5 | 2.16 | 2.804 | 3.787 | dB | extracted lna_core | yes |
+| nf_typical (stretch) | <= 4.0 |  | 2.804 |  | dB | extracted lna_core | yes |
+| ip1db | >= -26 | -17.82 | -16.73 | -15.07 | dBm | extracted lna_core | yes |
+| vce_max | <= 1.5 | 1.198 | 1.286 | 1.416 | V | extracted lna_core | yes |
+| function_tt | >= 14 |  | 19.19 |  | dB | extracted lna_core | yes |
+| function | >= 14 | 15.79 | 19.19 | 21.36 | dB | extracted lna_core | yes |
+| power | <= 18 |  | 8.798 |  | mW | extracted lna_core | yes |
+| model_agreement | <= 1.0 | 0.01687 | 0.08442 | 0.1789 | dB | model, fitted to extracted lna_core | yes |
+| vce_max_trim_ends | <= 1.5 | 1.138 | code 0: 1.343, code 7: 1.271 | 1.48 | V | extracted lna_core | yes |
+| blocker_recovery | <= 50 | 0.9818 | 1.152 | 1.2 | ns | extracted lna_core | yes |
+| model_ip1db_agreement | -1 to 1 | -0.3348 | -0.2099 | -0.1185 | dB | model, fitted to extracted lna_core | yes |
+| model_iip3_estimate | >= -26 | -15.42 | -13.71 | -11.07 | dBm | model, fitted to extracted lna_core | yes |
+| s21_margin (stretch) | >= 15 | 15.75 | 19.14 | 21.31 | dB | extracted lna_core | yes |
+| k_dm_high | >= 1 | 107 | 270 | 517 |  | extracted lna_core | yes |
+| mu_dm_high | >= 1 | 1.086 | 1.096 | 1.107 |  | extracted lna_core | yes |
+| k_cm_high | >= 1 | 5.385 | 6.066 | 7.11 |  | extracted lna_core | yes |
+| mu_cm_high | >= 1 | 1.159 | 1.176 | 1.197 |  | extracted lna_core | yes |
+| k_dm_low | >= 1 | 66313732230000 | 121892126500000 | 244564117200000 |  | extracted lna_core | yes |
 | mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low | >= 1 | 2161 | 4221 | 8851 |  | extracted lna_core | yes |
+| k_cm_low | >= 1 | 2162 | 4223 | 8854 |  | extracted lna_core | yes |
 | mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_top | >= 1 | 1.369 | 3.221 | 6.055 |  | extracted lna_core | yes |
-| mu_dm_top | >= 1 | 1.008 | 1.014 | 1.021 |  | extracted lna_core | yes |
-| k_cm_top | >= 1 | 1.557 | 1.747 | 1.927 |  | extracted lna_core | yes |
-| mu_cm_top | >= 1 | 1.046 | 1.061 | 1.076 |  | extracted lna_core | yes |
-| k_dm_high_mismatch | >= 1 | 87.2 | worst 87.2 of 20 samples | 134 |  | extracted lna_core | yes |
-| mu_dm_high_mismatch | >= 1 | 1.066 | worst 1.066 of 20 samples | 1.069 |  | extracted lna_core | yes |
-| k_cm_high_mismatch | >= 1 | 3.703 | worst 3.703 of 20 samples | 4.112 |  | extracted lna_core | yes |
-| mu_cm_high_mismatch | >= 1 | 1.16 | worst 1.16 of 20 samples | 1.169 |  | extracted lna_core | yes |
-| k_dm_low_mismatch | >= 1 | 8983587543000 | worst 8983587543000 of 20 samples | 135044972300000 |  | extracted lna_core | yes |
+| k_dm_top | >= 1 | 2.611 | 6.941 | 13.06 |  | extracted lna_core | yes |
+| mu_dm_top | >= 1 | 1.014 | 1.022 | 1.031 |  | extracted lna_core | yes |
+| k_cm_top | >= 1 | 1.811 | 2.044 | 2.224 |  | extracted lna_core | yes |
+| mu_cm_top | >= 1 | 1.067 | 1.089 | 1.106 |  | extracted lna_core | yes |
+| mu_dm_top_cap_margin (stretch) | >= 1.02 | 1.014 | 1.022 | 1.032 |  | extracted lna_core | no |
+| mu_cm_top_cap_margin (stretch) | >= 1.02 | 1.069 | 1.089 | 1.106 |  | extracted lna_core | yes |
+| k_dm_high_mismatch | >= 1 | 179 | worst 179 of 20 samples | 322 |  | extracted lna_core | yes |
+| mu_dm_high_mismatch | >= 1 | 1.095 | worst 1.095 of 20 samples | 1.097 |  | extracted lna_core | yes |
+| k_cm_high_mismatch | >= 1 | 5.656 | worst 5.656 of 20 samples | 6.288 |  | extracted lna_core | yes |
+| mu_cm_high_mismatch | >= 1 | 1.172 | worst 1.172 of 20 samples | 1.177 |  | extracted lna_core | yes |
+| k_dm_low_mismatch | >= 1 | 9053908892000 | worst 9053908892000 of 20 samples | 134096933700000 |  | extracted lna_core | yes |
 | mu_dm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
-| k_cm_low_mismatch | >= 1 | 3717 | worst 3717 of 20 samples | 4775 |  | extracted lna_core | yes |
+| k_cm_low_mismatch | >= 1 | 3706 | worst 3706 of 20 samples | 4761 |  | extracted lna_core | yes |
 | mu_cm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
-| k_dm_top_mismatch | >= 1 | 2.962 | worst 2.962 of 20 samples | 3.473 |  | extracted lna_core | yes |
-| mu_dm_top_mismatch | >= 1 | 1.013 | worst 1.013 of 20 samples | 1.015 |  | extracted lna_core | yes |
-| k_cm_top_mismatch | >= 1 | 1.704 | worst 1.704 of 20 samples | 1.784 |  | extracted lna_core | yes |
-| mu_cm_top_mismatch | >= 1 | 1.06 | worst 1.06 of 20 samples | 1.062 |  | extracted lna_core | yes |
-| k_dm_trim_ends | >= 1 | 15.37 | code 0: 19.91, code 7: 16.91 | 22.27 |  | extracted lna_core | yes |
-| mu_dm_trim_ends | >= 1 | 1.092 | code 0: 1.101, code 7: 1.102 | 1.113 |  | extracted lna_core | yes |
-| k_cm_trim_ends | >= 1 | 8.117 | code 0: 11.41, code 7: 9.44 | 14.08 |  | extracted lna_core | yes |
+| k_dm_top_mismatch | >= 1 | 5.977 | worst 5.977 of 20 samples | 7.466 |  | extracted lna_core | yes |
+| mu_dm_top_mismatch | >= 1 | 1.021 | worst 1.021 of 20 samples | 1.022 |  | extracted lna_core | yes |
+| k_cm_top_mismatch | >= 1 | 1.981 | worst 1.981 of 20 samples | 2.094 |  | extracted lna_core | yes |
+| mu_cm_top_mismatch | >= 1 | 1.087 | worst 1.087 of 20 samples | 1.09 |  | extracted lna_core | yes |
+| k_dm_trim_ends | >= 1 | 15.45 | code 0: 20.12, code 7: 17.06 | 22.65 |  | extracted lna_core | yes |
+| mu_dm_trim_ends | >= 1 | 1.093 | code 0: 1.102, code 7: 1.102 | 1.112 |  | extracted lna_core | yes |
+| k_cm_trim_ends | >= 1 | 9.997 | code 0: 13.76, code 7: 11.36 | 16.59 |  | extracted lna_core | yes |
 | mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
-| k_dm_high_trim_ends | >= 1 | 47.81 | code 0: 135, code 7: 100 | 216 |  | extracted lna_core | yes |
-| mu_dm_high_trim_ends | >= 1 | 1.063 | code 0: 1.068, code 7: 1.068 | 1.077 |  | extracted lna_core | yes |
-| k_cm_high_trim_ends | >= 1 | 3.483 | code 0: 4.174, code 7: 3.762 | 4.729 |  | extracted lna_core | yes |
-| mu_cm_high_trim_ends | >= 1 | 1.143 | code 0: 1.17, code 7: 1.164 | 1.203 |  | extracted lna_core | yes |
-| k_dm_low_trim_ends | >= 1 | 50707593710000 | code 0: 152305288200000, code 7: 91825445490000 | 308922033800000 |  | extracted lna_core | yes |
+| k_dm_high_trim_ends | >= 1 | 84.18 | code 0: 321, code 7: 217 | 580 |  | extracted lna_core | yes |
+| mu_dm_high_trim_ends | >= 1 | 1.086 | code 0: 1.096, code 7: 1.096 | 1.107 |  | extracted lna_core | yes |
+| k_cm_high_trim_ends | >= 1 | 5.12 | code 0: 6.369, code 7: 5.723 | 7.499 |  | extracted lna_core | yes |
+| mu_cm_high_trim_ends | >= 1 | 1.158 | code 0: 1.177, code 7: 1.174 | 1.199 |  | extracted lna_core | yes |
+| k_dm_low_trim_ends | >= 1 | 50739129870000 | code 0: 152350929700000, code 7: 91860167940000 | 309014558200000 |  | extracted lna_core | yes |
 | mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low_trim_ends | >= 1 | 1840 | code 0: 4982, code 7: 3386 | 11040 |  | extracted lna_core | yes |
+| k_cm_low_trim_ends | >= 1 | 1841 | code 0: 4984, code 7: 3388 | 11044 |  | extracted lna_core | yes |
 | mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_top_trim_ends | >= 1 | 1.325 | code 0: 3.415, code 7: 3.015 | 6.352 |  | extracted lna_core | yes |
-| mu_dm_top_trim_ends | >= 1 | 1.007 | code 0: 1.014, code 7: 1.014 | 1.021 |  | extracted lna_core | yes |
-| k_cm_top_trim_ends | >= 1 | 1.52 | code 0: 1.778, code 7: 1.71 | 1.95 |  | extracted lna_core | yes |
-| mu_cm_top_trim_ends | >= 1 | 1.046 | code 0: 1.061, code 7: 1.061 | 1.077 |  | extracted lna_core | yes |
-| kick_decay_trim_ends | <= -10 | -41.94 | code 0: -32.26, code 7: -30.46 | -26.43 | dB | extracted lna_core | yes |
-| kick_decay | <= -10 | -41.19 | -31.45 | -26.68 | dB | extracted lna_core | yes |
-| neutralization_under | >= 0 | 62.6 | 77.42 | 93.92 | % | extracted lna_core | yes |
-| neutralization_target (stretch) | >= 25 | 23.68 | 29.98 | 41.98 | % | extracted lna_core | no |
-| neutralization_under_target (stretch) | >= 25 | 62.6 | 77.42 | 93.92 | % | extracted lna_core | yes |
+| k_dm_top_trim_ends | >= 1 | 2.247 | code 0: 7.588, code 7: 6.26 | 14.02 |  | extracted lna_core | yes |
+| mu_dm_top_trim_ends | >= 1 | 1.013 | code 0: 1.022, code 7: 1.021 | 1.031 |  | extracted lna_core | yes |
+| k_cm_top_trim_ends | >= 1 | 1.757 | code 0: 2.092, code 7: 1.986 | 2.276 |  | extracted lna_core | yes |
+| mu_cm_top_trim_ends | >= 1 | 1.066 | code 0: 1.089, code 7: 1.088 | 1.106 |  | extracted lna_core | yes |
+| kick_decay_trim_ends | <= -10 | -41.94 | code 0: -32.26, code 7: -30.47 | -26.35 | dB | extracted lna_core | yes |
+| kick_decay | <= -10 | -41.19 | -31.46 | -26.59 | dB | extracted lna_core | yes |
+| kick_aim_decay_trim_ends | <= -10 | -119 | code 0: -116, code 7: -116 | -109 | dB | extracted lna_core | yes |
+| kick_aim_decay | <= -10 | -119 | -116 | -113 | dB | extracted lna_core | yes |
+| neutralization_under | >= 0 | 62.57 | 77.27 | 93.76 | % | extracted lna_core | yes |
+| neutralization_target (stretch) | >= 25 | 21.57 | 29.98 | 42.1 | % | extracted lna_core | no |
+| neutralization_under_target (stretch) | >= 25 | 62.57 | 77.27 | 93.76 | % | extracted lna_core | yes |
 | coil_q_series | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
 | coil_q_two | 14.85 to 15.15 |  | 14.99 |  |  | schematic | yes |
+| coil_q_cap | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
 | bias_settle_stage1 | <= 1 | 0.3295 | 0.3495 | 0.372 | us | schematic | yes |
 | bias_settle_stage2 | <= 1 | 0.33 | 0.3494 | 0.3714 | us | schematic | yes |
 | supply_off | <= 12 | 10.11 | 10.12 | 10.3 | uA | schematic | yes |
 | trim_error | <= 2 | 0.05067 | 0.1177 | 0.3258 | % | schematic | yes |
 | trim_settle | <= 1 | 0.3925 | 0.4161 | 0.4436 | us | schematic | yes |
-| s21_trim_ends (stretch) | >= 14 | 14.83 | code 0: 18.29, code 7: 20.21 | 22.39 | dB | extracted lna_core | yes |
-| s11_trim_ends (stretch) | <= -9 | -16.98 | code 0: -14.02, code 7: -16.04 | -9.849 | dB | extracted lna_core | yes |
-| nf_trim_ends (stretch) | <= 5.5 | 2.073 | code 0: 2.913, code 7: 2.683 | 3.954 | dB | extracted lna_core | yes |
-| ip1db_trim_ends (stretch) | >= -26 | -19.2 | code 0: -15.25, code 7: -17.82 | -13.54 | dBm | extracted lna_core | yes |
-| abs_max_input (stretch) | >= -10 | -12.28 | -9.04 | -3.998 | dBm | extracted lna_core | no |
-| abs_max_input_trim_ends (stretch) | >= -10 | -12.39 | code 0: -9.053, code 7: -8.955 | -3.998 | dBm | extracted lna_core | no |
-| model_s21 | >= 14 | 15.82 | 19.27 | 21.59 | dB | model, fitted to extracted lna_core | yes |
-| model_nf | <= 5.5 | 2.158 | 2.802 | 3.784 | dB | model, fitted to extracted lna_core | yes |
+| s21_trim_ends (stretch) | >= 14 | 14.79 | code 0: 18.24, code 7: 20.15 | 22.28 | dB | extracted lna_core | yes |
+| s11_trim_ends (stretch) | <= -9 | -16.99 | code 0: -14.04, code 7: -16 | -9.846 | dB | extracted lna_core | yes |
+| nf_trim_ends (stretch) | <= 5.5 | 2.075 | code 0: 2.916, code 7: 2.684 | 3.958 | dB | extracted lna_core | yes |
+| ip1db_trim_ends (stretch) | >= -26 | -19.22 | code 0: -15.39, code 7: -17.89 | -13.7 | dBm | extracted lna_core | yes |
+| abs_max_input (stretch) | >= -10 | -12.31 | -9.099 | above -1.999 | dBm | extracted lna_core | no |
+| abs_max_input_trim_ends (stretch) | >= -10 | -12.42 | code 0: -9.108, code 7: -9.018 | above -1.999 | dBm | extracted lna_core | no |
+| abs_max_input_bound | 0 to 1 | 0 | 0 | 1 |  | extracted lna_core | yes |
+| abs_max_input_trim_ends_bound | 0 to 1 | 0 | code 0: 0, code 7: 0 | 1 |  | extracted lna_core | yes |
+| model_s21 | >= 14 | 15.77 | 19.22 | 21.48 | dB | model, fitted to extracted lna_core | yes |
+| model_nf | <= 5.5 | 2.16 | 2.804 | 3.787 | dB | model, fitted to extracted lna_core | yes |
+| off_s21 | <= -30 | -49.45 | -47.97 | -46.92 | dB | extracted lna_core | yes |
+| off_k_dm | >= 1 | 15825 | 19042 | 22434 |  | extracted lna_core | yes |
+| off_k_cm | >= 1 | 117 | 143 | 164 |  | extracted lna_core | yes |
+| off_mu_dm | >= 1 | 1.093 | 1.101 | 1.112 |  | extracted lna_core | yes |
+| off_mu_cm | >= 1 | 1.103 | 1.112 | 1.122 |  | extracted lna_core | yes |
+| off_k_dm_high | >= 1 | 2517 | 3241 | 4835 |  | extracted lna_core | yes |
+| off_k_cm_high | >= 1 | 46.7 | 56.12 | 63.71 |  | extracted lna_core | yes |
+| off_mu_dm_high | >= 1 | 1.091 | 1.102 | 1.115 |  | extracted lna_core | yes |
+| off_mu_cm_high | >= 1 | 1.151 | 1.163 | 1.179 |  | extracted lna_core | yes |
+| off_k_dm_low | >= 1 | 335153384399999991808 | 765942310800000024576 | 1945662772000000049152 |  | extracted lna_core | yes |
+| off_k_cm_low | >= 1 | 23558623 | 73148121 | 265694621 |  | extracted lna_core | yes |
+| off_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
+| off_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
+| off_k_dm_top | >= 1 | 35.94 | 53.16 | 79.53 |  | extracted lna_core | yes |
+| off_k_cm_top | >= 1 | 2.397 | 2.654 | 2.997 |  | extracted lna_core | yes |
+| off_mu_dm_top | >= 1 | 1.019 | 1.025 | 1.032 |  | extracted lna_core | yes |
+| off_mu_cm_top | >= 1 | 1.082 | 1.09 | 1.099 |  | extracted lna_core | yes |
+| off_abs_max_input (stretch) | >= 0 | 5 | 5.002 | 7.504 | dBm | extracted lna_core | yes |
 
 ### lna_step
 
-From `signoff run signoff/lna_step.toml` of 2026-12-24 01:56 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+From `signoff run signoff/lna_step.toml` of 2026-12-24 07:21 UTC, read from `build/signoff/lna_step/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| step_vce_max_trim_ends | <= 1.5 | 1.089 | code 0: 1.364, code 7: 1.236 | 1.488 | V | schematic | yes |
-| step_ip1db | >= -26 | -17.23 | -16.2 | -14.31 | dBm | schematic | yes |
-| step_vce_max | <= 1.5 | 1.104 | 1.33 | 1.471 | V | schematic | yes |
-| step_range | >= 6 | 6.222 | 6.977 | 7.215 | dB | schematic | yes |
-| step_error | <= 0.5 | 0.1334 | 0.311 | 0.3678 | dB | schematic | yes |
-| step_state_error (stretch) | <= 0.5 | 0.2014 | 0.9559 | 1.194 | dB | schematic | no |
-| step_phase | <= 5 | 0.6218 | 0.9111 | 1.504 | deg | schematic | yes |
-| step_s21_full | >= 14 | 14.21 | 18.2 | 20.27 | dB | schematic | yes |
-| step_s11 | <= -9 | -15.99 | -15.43 | -9.364 | dB | schematic | yes |
-| step_k_dm | >= 1 | 15.74 | 18.93 | 22.57 |  | schematic | yes |
-| step_mu_dm | >= 1 | 1.092 | 1.101 | 1.113 |  | schematic | yes |
-| step_k_cm | >= 1 | 9.666 | 11.32 | 13.66 |  | schematic | yes |
+| step_vce_max_trim_ends | <= 1.5 | 1.095 | code 0: 1.364, code 7: 1.235 | 1.49 | V | schematic | yes |
+| step_ip1db | >= -26 | -17.18 | -16.26 | -14.57 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.107 | 1.33 | 1.472 | V | schematic | yes |
+| step_range | >= 6 | 6.182 | 6.954 | 7.216 | dB | schematic | yes |
+| step_error | <= 0.5 | 0.1234 | 0.3057 | 0.3681 | dB | schematic | yes |
+| step_state_error (stretch) | <= 0.5 | 0.1618 | 0.9333 | 1.195 | dB | schematic | no |
+| step_phase | <= 5 | 0.4834 | 1.134 | 1.616 | deg | schematic | yes |
+| step_s21_full | >= 14 | 14.2 | 18.19 | 20.22 | dB | schematic | yes |
+| step_s11 | <= -9 | -16.05 | -15.51 | -9.371 | dB | schematic | yes |
+| step_k_dm | >= 1 | 15.88 | 19.12 | 22.9 |  | schematic | yes |
+| step_mu_dm | >= 1 | 1.093 | 1.102 | 1.112 |  | schematic | yes |
+| step_k_cm | >= 1 | 11.96 | 13.63 | 16.51 |  | schematic | yes |
 | step_mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
-| step_k_dm_high | >= 1 | 68.17 | 132 | 218 |  | schematic | yes |
-| step_mu_dm_high | >= 1 | 1.061 | 1.071 | 1.087 |  | schematic | yes |
-| step_k_cm_high | >= 1 | 3.772 | 4.194 | 4.823 |  | schematic | yes |
-| step_mu_cm_high | >= 1 | 1.137 | 1.163 | 1.202 |  | schematic | yes |
-| step_k_dm_low | >= 1 | 77802663270000 | 140934689600000 | 278125060500000 |  | schematic | yes |
+| step_k_dm_high | >= 1 | 117 | 284 | 539 |  | schematic | yes |
+| step_mu_dm_high | >= 1 | 1.108 | 1.12 | 1.136 |  | schematic | yes |
+| step_k_cm_high | >= 1 | 5.625 | 6.346 | 7.424 |  | schematic | yes |
+| step_mu_cm_high | >= 1 | 1.172 | 1.196 | 1.228 |  | schematic | yes |
+| step_k_dm_low | >= 1 | 77841428680000 | 140990672200000 | 278245801500000 |  | schematic | yes |
 | step_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low | >= 1 | 1154 | 2184 | 4674 |  | schematic | yes |
+| step_k_cm_low | >= 1 | 1155 | 2185 | 4676 |  | schematic | yes |
 | step_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top | >= 1 | 6.599 | 9.666 | 13.77 |  | schematic | yes |
-| step_mu_dm_top | >= 1 | 1.012 | 1.017 | 1.023 |  | schematic | yes |
-| step_k_cm_top | >= 1 | 1.609 | 1.72 | 1.791 |  | schematic | yes |
-| step_mu_cm_top | >= 1 | 1.059 | 1.064 | 1.072 |  | schematic | yes |
-| step_k_dm_trim_ends | >= 1 | 14.51 | code 0: 20.5, code 7: 17.17 | 24.73 |  | schematic | yes |
-| step_mu_dm_trim_ends | >= 1 | 1.092 | code 0: 1.101, code 7: 1.101 | 1.113 |  | schematic | yes |
-| step_k_cm_trim_ends | >= 1 | 8.851 | code 0: 12.29, code 7: 10.27 | 14.94 |  | schematic | yes |
-| step_mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
-| step_k_dm_high_trim_ends | >= 1 | 54.78 | code 0: 154, code 7: 108 | 253 |  | schematic | yes |
-| step_mu_dm_high_trim_ends | >= 1 | 1.061 | code 0: 1.072, code 7: 1.071 | 1.088 |  | schematic | yes |
-| step_k_cm_high_trim_ends | >= 1 | 3.582 | code 0: 4.394, code 7: 3.968 | 5.072 |  | schematic | yes |
-| step_mu_cm_high_trim_ends | >= 1 | 1.136 | code 0: 1.165, code 7: 1.162 | 1.203 |  | schematic | yes |
-| step_k_dm_low_trim_ends | >= 1 | 59535799250000 | code 0: 175565009500000, code 7: 106546255000000 | 349505897400000 |  | schematic | yes |
+| step_k_dm_top | >= 1 | 12.62 | 19.76 | 28.89 |  | schematic | yes |
+| step_mu_dm_top | >= 1 | 1.017 | 1.023 | 1.031 |  | schematic | yes |
+| step_k_cm_top | >= 1 | 1.828 | 1.96 | 2.062 |  | schematic | yes |
+| step_mu_cm_top | >= 1 | 1.075 | 1.076 | 1.081 |  | schematic | yes |
+| step_k_dm_trim_ends | >= 1 | 14.64 | code 0: 20.7, code 7: 17.34 | 25.1 |  | schematic | yes |
+| step_mu_dm_trim_ends | >= 1 | 1.093 | code 0: 1.102, code 7: 1.102 | 1.112 |  | schematic | yes |
+| step_k_cm_trim_ends | >= 1 | 10.92 | code 0: 14.83, code 7: 12.32 | 18.16 |  | schematic | yes |
+| step_mu_cm_trim_ends | >= 1 | 1.101 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
+| step_k_dm_high_trim_ends | >= 1 | 93.69 | code 0: 338, code 7: 229 | 625 |  | schematic | yes |
+| step_mu_dm_high_trim_ends | >= 1 | 1.108 | code 0: 1.12, code 7: 1.12 | 1.136 |  | schematic | yes |
+| step_k_cm_high_trim_ends | >= 1 | 5.361 | code 0: 6.66, code 7: 5.988 | 7.827 |  | schematic | yes |
+| step_mu_cm_high_trim_ends | >= 1 | 1.171 | code 0: 1.197, code 7: 1.195 | 1.229 |  | schematic | yes |
+| step_k_dm_low_trim_ends | >= 1 | 59569540320000 | code 0: 175650031800000, code 7: 106606636800000 | 349701070800000 |  | schematic | yes |
 | step_mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_trim_ends | >= 1 | 1031 | code 0: 2460, code 7: 1889 | 5425 |  | schematic | yes |
+| step_k_cm_low_trim_ends | >= 1 | 1032 | code 0: 2461, code 7: 1890 | 5427 |  | schematic | yes |
 | step_mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_trim_ends | >= 1 | 5.838 | code 0: 10.65, code 7: 8.542 | 14.8 |  | schematic | yes |
-| step_mu_dm_top_trim_ends | >= 1 | 1.012 | code 0: 1.017, code 7: 1.017 | 1.023 |  | schematic | yes |
-| step_k_cm_top_trim_ends | >= 1 | 1.558 | code 0: 1.751, code 7: 1.681 | 1.812 |  | schematic | yes |
-| step_mu_cm_top_trim_ends | >= 1 | 1.059 | code 0: 1.065, code 7: 1.064 | 1.072 |  | schematic | yes |
-| step_neutralization1 | >= 0 | 22.65 | 29.24 | 42.02 | % | schematic | yes |
-| step_neutralization1_under | >= 0 | 62.67 | 75.33 | 92.64 | % | schematic | yes |
-| step_neutralization2 | >= 0 | 67.93 | 83.25 | 105 | % | schematic | yes |
+| step_k_dm_top_trim_ends | >= 1 | 11.1 | code 0: 21.86, code 7: 17.38 | 30.91 |  | schematic | yes |
+| step_mu_dm_top_trim_ends | >= 1 | 1.017 | code 0: 1.024, code 7: 1.023 | 1.031 |  | schematic | yes |
+| step_k_cm_top_trim_ends | >= 1 | 1.778 | code 0: 1.998, code 7: 1.915 | 2.085 |  | schematic | yes |
+| step_mu_cm_top_trim_ends | >= 1 | 1.074 | code 0: 1.076, code 7: 1.075 | 1.081 |  | schematic | yes |
+| step_neutralization1 | >= 0 | 22.66 | 29.25 | 42.04 | % | schematic | yes |
+| step_neutralization1_under | >= 0 | 62.66 | 75.08 | 92.46 | % | schematic | yes |
+| step_neutralization2 | >= 0 | 61.56 | 74.71 | 93.99 | % | schematic | yes |
 | step_neutralization2_under | >= 0 | 100 | 100 | 100 | % | schematic | yes |
-| step_nf | <= 5.5 | 2.654 | 3.461 | 4.896 | dB | schematic | yes |
+| step_nf | <= 5.5 | 2.654 | 3.462 | 4.902 | dB | schematic | yes |
 
 <!-- datasheet table end -->
 
@@ -370,6 +395,7 @@ S-parameters with en low (`sparam_off` bench). Each figure is the worst of three
 | ff_cold | -49.51 | -53.29 | -3.82 | -3.52 | -8.46 | 15.0, 2.05 | 1.015, 1.054 |
 | ff_hot | -48.47 | -52.26 | -3.88 | -3.57 | -8.54 | 11.4, 1.85 | 1.016, 1.056 |
 
+- The clean-clone run of 38aa8d1, after the resistor across Le2 and the output R-C of the mend near 169 GHz, reads the highest S21, S11 and the input impedance below to within 0.1 dB and 0.1 ohm, and S22 at 28 GHz of -9.58, -10.21, -10.30, -8.50 and -8.58 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. Its least mu is 1.019, differential, from 100 to 300 GHz at ff_cold, and its absolute maximum inputs while disabled are those of the table further below.
 - The row off_s21 (at most -30 dB) holds with 17 dB to spare, and the sixteen rows of K and mu with en low hold in both modes and every band. The least mu is 1.015, differential, from 100 to 300 GHz at ff_cold.
 - The highest S12 over the channel equals the highest S21 to every printed digit at every corner, as it must in a passive network. The rows therefore check that en low turns every device off, not a stability margin.
 - The half and twice scales of the capacitive coil form are not run with en low, since a network without gain can't turn a port negative.
