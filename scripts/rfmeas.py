@@ -269,27 +269,32 @@ def merge_sweeps(tables):
     return Table(" + ".join(str(table.path) for table in tables), base.scale, base.names, columns)
 
 
-def expand_patterns(paths):
-    # A pattern stands for the levels a deck wrote; one that matches nothing is an error.
+def expand_patterns(paths, empty_ok=False):
+    # A pattern stands for the files a deck wrote; one that matches nothing is an error unless
+    # the deck may write none.
     found = []
     for path in paths:
         if not glob.has_magic(path):
             found.append(path)
             continue
         matches = sorted(glob.glob(run_path(path)))
-        if not matches:
+        if not matches and not empty_ok:
             raise MeasureError(f"no file matches {path}")
         found.extend(matches)
     return found
 
 
-def read_sparam4(path, *finer):
-    table = merge_sweeps([read_wrdata(name, ("frequency",)) for name in (path, *finer)])
+def sparam4(table):
     s = np.empty((len(table.x), 4, 4), dtype=complex)
     for row in range(4):
         for col in range(4):
             s[:, row, col] = table.complex(f"s_{row + 1}_{col + 1}")
-    return table, s
+    return s
+
+
+def read_sparam4(path, *finer):
+    table = merge_sweeps([read_wrdata(name, ("frequency",)) for name in (path, *finer)])
+    return table, sparam4(table)
 
 
 # STABILITY

@@ -1,5 +1,4 @@
 import argparse
-import glob
 import math
 
 import numpy as np
@@ -54,17 +53,6 @@ def unit_counts(text):
     return units
 
 
-def sweep_files(path):
-    # A name with a glob pattern stands for every fine file that it matches, none included.
-    names = []
-    for name in path.split(","):
-        if glob.has_magic(name):
-            names += sorted(glob.glob(rf.run_path(name)))
-        else:
-            names.append(name)
-    return names
-
-
 def unresolved_least(wide, value, merged, low, high, name, fine_step):
     # A local least of the wide sweep from low to high, as the deck finds it, where the merged
     # sweep is not fine on both sides. A run flat to 1e-7 is not a least, as in the deck.
@@ -84,11 +72,12 @@ def unresolved_least(wide, value, merged, low, high, name, fine_step):
 
 def measure(path, order, fine_step):
     # path: one coil form, a wide sweep and any finer sweeps inside it, joined by commas
-    files = sweep_files(path)
-    table, s = rf.read_sparam4(*files)
-    sdd, scc = rf.mixed_mode(rf.reorder_ports(s, order))
-    wide, s_wide = rf.read_sparam4(files[0])
-    modes_wide = dict(zip(("dm", "cm"), rf.mixed_mode(rf.reorder_ports(s_wide, order))))
+    # A fine file's glob pattern stands for every file it matches, none included.
+    tables = [rf.read_wrdata(name, ("frequency",)) for name in rf.expand_patterns(path.split(","), empty_ok=True)]
+    table = rf.merge_sweeps(tables)
+    sdd, scc = rf.mixed_mode(rf.reorder_ports(rf.sparam4(table), order))
+    wide = tables[0]
+    modes_wide = dict(zip(("dm", "cm"), rf.mixed_mode(rf.reorder_ports(rf.sparam4(wide), order))))
     figures = {}
 
     # GAIN AND MATCH
@@ -103,6 +92,11 @@ def measure(path, order, fine_step):
     figures["s11_db"] = rf.band_values(table, rf.to_db(sdd[:, 0, 0]), *MATCH_BAND, "s11_db").max()
     figures["s11_wide_db"] = rf.band_values(table, rf.to_db(sdd[:, 0, 0]), *CHANNEL, "s11_wide_db").max()
     figures["s12_db"] = rf.band_values(table, rf.to_db(sdd[:, 0, 1]), *CHANNEL, "s12_db").max()
+    # for en low alone
+    figures["s21_max_db"] = rf.band_values(table, rf.to_db(sdd[:, 1, 0]), *CHANNEL, "s21_max_db").max()
+    figures["gamma_in"] = {point: complex(rf.value_at(table, sdd[:, 0, 0].real, point, "zin"),
+                                          rf.value_at(table, sdd[:, 0, 0].imag, point, "zin"))
+                           for point in (CHANNEL_EDGES[0], F0, CHANNEL_EDGES[1])}
 
     # STABILITY
     # Every band whose least sits on a sweep end is named in one message, before coverage.
@@ -174,20 +168,13 @@ def state_figures(states, units):
     return figures
 
 
-def off_figures(paths, order):
+def off_figures(results):
     # EN LOW
     # Highest S21 over the channel of every form, and the differential input impedance of the first
     # form at the channel's edges and centre, R and X in ohm, for the designer of the T/R switch.
-    s21_max = []
-    for path in paths:
-        table, s = rf.read_sparam4(*sweep_files(path))
-        sdd, _ = rf.mixed_mode(rf.reorder_ports(s, order))
-        s21_max.append(rf.band_values(table, rf.to_db(sdd[:, 1, 0]), *CHANNEL, "s21_max_db").max())
-        if len(s21_max) == 1:
-            first, s11 = table, sdd[:, 0, 0]
-    figures = [("s21_max_db", float(max(s21_max)))]
+    figures = [("s21_max_db", float(max(result["s21_max_db"] for result in results)))]
     for suffix, point in (("_lo", CHANNEL_EDGES[0]), ("", F0), ("_hi", CHANNEL_EDGES[1])):
-        gamma = complex(rf.value_at(first, s11.real, point, "zin"), rf.value_at(first, s11.imag, point, "zin"))
+        gamma = results[0]["gamma_in"][point]
         z = 100 * (1 + gamma) / (1 - gamma)
         figures += [(f"zin_re{suffix}_ohm", z.real), (f"zin_im{suffix}_ohm", z.imag)]
     return figures
@@ -214,7 +201,7 @@ def main():
 
     if args.units is None:
         tagged = [(tag, measure(files, args.ports, args.fine_ghz * 1e9)) for tag, files in map(split_tag, args.files)]
-        off = off_figures([files for _, files in map(split_tag, args.files)], args.ports) if args.off else []
+        off = off_figures([result for _, result in tagged]) if args.off else []
         rf.print_figures(list(worst_of([result for _, result in tagged]).items()) + tagged_figures(tagged) + off)
         return
     if len(args.units) < 2:
