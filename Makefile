@@ -20,8 +20,8 @@ setup:
 JOBS ?=
 # The GDS and the model build quietly, into build/tt_build.log.
 tt: setup
-	@mkdir -p build
-	@$(MAKE) --no-print-directory gds model > build/tt_build.log 2>&1 \
+	@SIGNOFF="$(SIGNOFF)" tclsh scripts/bench_runs.tcl --names-only signoff/lna.toml build/tt tt $(BENCHES)
+	@mkdir -p build && $(MAKE) --no-print-directory gds model > build/tt_build.log 2>&1 \
 	  || { echo "tt: the GDS or the model did not build, see build/tt_build.log" >&2; exit 1; }
 	@echo "built $(GDS) and build/model/lna.osdi, log in build/tt_build.log"
 	@SIGNOFF="$(SIGNOFF)" JOBS="$(JOBS)" tclsh scripts/bench_runs.tcl signoff/lna.toml build/tt tt $(BENCHES)
@@ -70,10 +70,10 @@ coil-caps:
 # Each bench at every corner of the lock, without mismatch, for design work, into build/corners.
 # Every corner and bench name is checked before the first bench runs.
 CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
-# The GDS and the model build quietly first, into build/corners_build.log.
+# The names are checked first, then the GDS and the model build quietly, into build/corners_build.log.
 corners:
-	@mkdir -p build
-	@$(MAKE) --no-print-directory gds model > build/corners_build.log 2>&1 \
+	@SIGNOFF="$(SIGNOFF)" tclsh scripts/bench_runs.tcl --names-only signoff/lna.toml build/corners "$(CORNERS)" $(BENCHES)
+	@mkdir -p build && $(MAKE) --no-print-directory gds model > build/corners_build.log 2>&1 \
 	  || { echo "corners: the GDS or the model did not build, see build/corners_build.log" >&2; exit 1; }
 	@SIGNOFF="$(SIGNOFF)" JOBS="$(JOBS)" tclsh scripts/bench_runs.tcl signoff/lna.toml build/corners "$(CORNERS)" $(BENCHES)
 

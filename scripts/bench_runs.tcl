@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/bench_runs.tcl CONFIG OUT CORNERS BENCH ?BENCH ...?
+# Usage: tclsh scripts/bench_runs.tcl ?--names-only? CONFIG OUT CORNERS BENCH ?BENCH ...?
 # CORNERS is one word, names split by spaces or commas. SIGNOFF and JOBS come from the environment.
+# --names-only checks the corner and bench names and runs nothing, so that make can name a typing
+# slip before it builds the GDS and the model.
 source [file join [file dirname [info script]] config_read.tcl]
 
 proc fail {message {code 2}} {
@@ -8,6 +10,8 @@ proc fail {message {code 2}} {
     exit $code
 }
 
+set names_only [expr {[lindex $argv 0] eq "--names-only"}]
+if {$names_only} { set argv [lrange $argv 1 end] }
 lassign $argv config out corner_list
 set benches [lrange $argv 3 end]
 if {$config eq "" || $out eq ""} {
@@ -40,6 +44,7 @@ foreach bench $benches {
 # A name given twice runs once.
 set corners [dict keys [dict create {*}[concat {*}[lmap name $corners { list $name 1 }]]]]
 set benches [dict keys [dict create {*}[concat {*}[lmap name $benches { list $name 1 }]]]]
+if {$names_only} { exit 0 }
 
 # INPUTS
 if {[auto_execok [lindex $signoff 0]] eq ""} { fail "[lindex $signoff 0] is not on PATH" }

@@ -1,5 +1,4 @@
 import os
-import shlex
 import subprocess
 import sys
 
@@ -155,17 +154,21 @@ def test_missing_config(tmp_path, fake):
     ("", ("no corner given",)),
 ])
 def test_make_corners_checks_names(tmp_path, fake, corners, words):
-    # The recipe line of make corners, run as make would after gds and model.
+    # A real make corners: the names are checked before the GDS and the model build.
     env, calls = fake
-    dry = subprocess.run(["make", "-n", "--no-print-directory", "corners", f"CORNERS={corners}"],
-                         cwd=ROOT, env=env, capture_output=True, text=True)
-    assert dry.returncode == 0, dry.stderr
-    recipe = [line for line in dry.stdout.splitlines() if "bench_runs.tcl" in line]
-    assert len(recipe) == 1, dry.stdout
-    line = recipe[0].replace("build/corners", shlex.quote(str(tmp_path / "out")))
-    assert_fails(subprocess.run(["sh", "-c", line], cwd=ROOT, env=env, capture_output=True, text=True), *words)
+    log = ROOT / "build" / "corners_build.log"
+    before = log.stat().st_mtime_ns if log.exists() else None
+    result = subprocess.run(["make", "--no-print-directory", "corners", f"CORNERS={corners}"],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode != 0, result.stdout
+    # make adds its own line after the script's one-line message
+    message = [line for line in result.stderr.splitlines() if not line.startswith("make:")]
+    assert len(message) == 1, result.stderr
+    for word in words:
+        assert word in message[0], message[0]
+    assert "corners_build.log" not in result.stdout + result.stderr
+    assert (log.stat().st_mtime_ns if log.exists() else None) == before
     assert not calls.exists()
-    assert not (tmp_path / "out").exists()
 
 
 def test_setup_quiet_as_root():
