@@ -92,9 +92,13 @@ step-table:
 
 # CROSSINGS
 # Each bench once at the crossings of the specification's ranges and the trim extremes, outside CI.
-.PHONY: crossings
+.PHONY: crossings crossings-step
 crossings: setup gds
-	tclsh scripts/crossings.tcl build/crossings
+	tclsh scripts/crossings.tcl build/crossings lna
+
+# The same for the gain-step variant, every state in each run.
+crossings-step: setup
+	tclsh scripts/crossings.tcl build/crossings_step lna_step
 
 # RECORD LENGTH
 # The p1db bench at four corners with records of 1.2 to 8 ns, and its level search against

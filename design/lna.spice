@@ -29,11 +29,13 @@ lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
 * resistive there. Its capacitor raises Le1's reactance at 28 GHz by a fifth, so the coil is
 * 42 pH in place of 45 pH, and it forms a tank with Le1 near 90 GHz, which 100 ohm across Le1
 * damps. S21 at 28 GHz is 0.2 dB lower and NF 0.08 dB higher than without the R-C.
+* Le1 went on to 40 pH with the wider input match (lna_match_in), which would otherwise cost
+* 0.1 dB of S21 at ss_hot.
 * Stage 2 with Le2 and a reactive base shows a negative resistance at its collectors near
 * 169 GHz on coils with capacitance (design review, N1). 200 ohm across Le2 damps it at its
 * source, beside the output R-C in lna_match_out.
-xle1p me1p gnd coil_se l=42p form={form} cscale={cscale}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
-xle1n me1n gnd coil_se l=42p form={form} cscale={cscale}
+xle1p me1p gnd coil_se l=40p form={form} cscale={cscale}              ; Le1 52 pH with the wire, wT Le1 gives the input its real part
+xle1n me1n gnd coil_se l=40p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1
 xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0          ; 12 ohm, under the 32 ohm of Le1 at 120 GHz

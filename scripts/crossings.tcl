@@ -2,15 +2,23 @@
 package require fileutil
 source [file join [file dirname [info script]] sim_runs.tcl]
 
-set config signoff/lna.toml
-set out [lindex $argv 0]
-if {$out eq ""} {
-    puts stderr "usage: crossings.tcl OUT_FOLDER"
+lassign $argv out variant
+if {$out eq "" || $variant ni {"" lna lna_step}} {
+    puts stderr "usage: crossings.tcl OUT_FOLDER ?lna|lna_step?"
     exit 2
 }
 # at most JOBS ngspice runs at once (default 3)
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
-set benches {sparam noise p1db function neutralization kick bias}
+if {$variant eq "lna_step"} {
+    set config signoff/lna_step.toml
+    set benches {step_sparam step_noise step_p1db step_neut1 step_neut2}
+    set p1db step_p1db
+} else {
+    set config signoff/lna.toml
+    set benches {sparam noise p1db function neutralization kick bias}
+    set p1db p1db
+}
+set config_name [file rootname [file tail $config]]
 
 # CROSSINGS
 # process res cap hbt temp vdd; ff_cold is the lock's corner, for trim runs only
@@ -45,13 +53,12 @@ proc read_rows {path} {
     }
     return $rows
 }
-set rows [concat [read_rows signoff/lna.limits.toml] [read_rows $config]]
+# lna_step carries its own rows and includes no locked file.
+set rows [read_rows $config]
+if {$variant ne "lna_step"} { set rows [concat [read_rows signoff/lna.limits.toml] $rows] }
 # Figures without a row at these crossings, printed and required all the same.
-set extra {
-    p1db {gain_ss_db vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v}
-    function p_mw
-    bias {i_stage1_ma i_stage2_ma}
-}
+set extra [dict create $p1db {gain_ss_db vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v}]
+if {$variant ne "lna_step"} { dict set extra function p_mw; dict set extra bias {i_stage1_ma i_stage2_ma} }
 
 proc bench_rows {bench} {
     lmap row $::rows { if {[lindex [split [dict get $row figure] .] 0] ne $bench} continue; set row }
@@ -123,7 +130,7 @@ proc crossing {name bench code} {
         dict set ::results $key [dict create folder "" values {} problems [list "no template at tt"]]
         return
     }
-    set template build/signoff/lna.sim.$bench/spec/$bench/tt
+    set template build/signoff/$::config_name.sim.$bench/spec/$bench/tt
     set folder $::out/$name/$bench.code$code
     file mkdir $folder
     lassign [dict get $::crossings $name] process res cap hbt temp vdd
@@ -148,7 +155,7 @@ proc crossing {name bench code} {
         if {[regexp {\.lib \S+ \w+_(tt|typ)\s} $text]} { error "a typical section is left" }
         fileutil::writeFile $folder/run.sp $text
         file copy $template/cells.spice $folder/
-        file copy build/signoff/lna.sim.$bench/spice/.spiceinit $folder/
+        file copy build/signoff/$::config_name.sim.$bench/spice/.spiceinit $folder/
         set run "cd $folder && SPICE_USERINIT_DIR=. PDK=ihp-sg13g2 stdbuf -oL ngspice -b run.sp > run.log 2>&1"
         set post [post_command $template]
         set commands [list $run]
@@ -202,10 +209,8 @@ proc slowest_bias {} {
     }
     lindex [lsort -real -decreasing -index 1 $times] 0 0
 }
-set trims [list \
-    p1db [worst p1db vce_max_v max] p1db [worst p1db ip1db_dbm min] \
-    function [worst function gain_db min] bias [slowest_bias] \
-    p1db ff_cold p1db ss_cold]
+set trims [list $p1db [worst $p1db vce_max_v max] $p1db [worst $p1db ip1db_dbm min] $p1db ff_cold $p1db ss_cold]
+if {$variant ne "lna_step"} { lappend trims function [worst function gain_db min] bias [slowest_bias] }
 foreach {bench name} $trims {
     if {$name eq ""} { continue }
     foreach code {0 7} { crossing $name $bench $code }
@@ -217,12 +222,12 @@ set revision [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain -- design benches scripts signoff Makefile] ne ""} { append revision " with uncommitted changes" }
 # The netlist is the one signoff wrote for the templates, lna_core extracted or not.
 set netlist "the schematic"
-foreach cells [glob -nocomplain build/signoff/lna.sim.*/spec/*/tt/cells.spice] {
+foreach cells [glob -nocomplain build/signoff/$config_name.sim.*/spec/*/tt/cells.spice] {
     if {[string match "*lna_core, extracted by Magic*" [fileutil::cat $cells]]} {
         set netlist "lna_core extracted by Magic, with the wiring inductance estimates of lna"
     }
 }
-set lines [list "# Crossing runs" "" "Made by `make crossings` on revision $revision, on $netlist." ""]
+set lines [list "# Crossing runs of $config_name" "" "Made by `make crossings` on revision $revision, on $netlist." ""]
 lappend lines "| crossing | mos | res | cap | hbt | temp (C) | vdd (V) |" "|---|---|---|---|---|---|---|"
 dict for {name corner} $crossings { lappend lines "| $name | [join $corner { | }] |" }
 
@@ -277,7 +282,7 @@ set e1 {ip1db_dbm vce_max_v vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v}
 lappend lines "" "## Headroom at the trim extremes" "" "| crossing | code | [join $e1 { | }] |" "|---|---|[string repeat ---| [llength $e1]]"
 foreach name {ff_cold ss_cold} {
     foreach code {0 4 7} {
-        set key [list $name p1db $code]
+        set key [list $name $p1db $code]
         if {![dict exists $results $key values]} { continue }
         set shown [lmap figure $e1 { fmt [value $key $figure] }]
         if {[dict get $results $key problems] ne {}} { set shown [lrepeat [llength $e1] "did not run"] }
@@ -289,7 +294,7 @@ foreach figure {vcb_min1_v vcb_min2_v vcb_idle1_v vcb_idle2_v} {
     set least {}
     dict for {key result} $results {
         lassign $key name bench code
-        if {$bench ne "p1db" || $name in {template signoff}} continue
+        if {$bench ne $p1db || $name in {template signoff}} continue
         set value [value $key $figure]
         if {$value ne "" && ($least eq {} || $value < [lindex $least 0])} { set least [list $value "$name code $code"] }
     }
