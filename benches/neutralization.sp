@@ -36,8 +36,8 @@ xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
 xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
 xle2p me2p gnd coil_se l=34p form={form} cscale={cscale}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
 xle2n me2n gnd coil_se l=34p form={form} cscale={cscale}
-xrd2p me2p gnd gnd rsil w=0.5e-6 l=13.5e-6 b=0         ; 200 ohm across Le2, damps the stage-2 dip near 169 GHz
-xrd2n me2n gnd gnd rsil w=0.5e-6 l=13.5e-6 b=0
+xrd2p me2p gnd gnd rsil w=1e-6 l=5.92e-6 b=0          ; 50 ohm across Le2
+xrd2n me2n gnd gnd rsil w=1e-6 l=5.92e-6 b=0
 
 * PROBES
 vpb1p b1p pb1p 0

@@ -30,8 +30,10 @@ lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
 * 42 pH in place of 45 pH, and it forms a tank with Le1 near 90 GHz, which 100 ohm across Le1
 * damps. S21 at 28 GHz is 0.2 dB lower and NF 0.08 dB higher than without the R-C.
 * Stage 2 with Le2 and a reactive base shows a negative resistance at its collectors near
-* 169 GHz on coils with capacitance (design review, N1). 200 ohm across Le2 damps it at its
-* source, beside the output R-C in lna_match_out.
+* 169 GHz on coils with capacitance (design review, N1). A resistor across Le2 damps it at its
+* source, beside the output R-C in lna_match_out. Capacitance at Le2's hot end tunes Le2 into a
+* tank near 170 GHz, and with 200 ohm across it 10 fF more gave mu_dm 0.94 at ff_cold. 50 ohm
+* holds mu above 1 from 0 to 15 fF added there (design review, Q1), for 0.09 dB of S21 at tt.
 xle1p me1p gnd coil_se l=42p form={form} cscale={cscale}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
 xle1n me1n gnd coil_se l=42p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1
@@ -42,6 +44,6 @@ xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
 xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
 xle2p me2p gnd coil_se l=34p form={form} cscale={cscale}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
 xle2n me2n gnd coil_se l=34p form={form} cscale={cscale}
-xrd2p me2p gnd gnd rsil w=0.5e-6 l=13.5e-6 b=0         ; 200 ohm across Le2, damps the stage-2 dip near 169 GHz
-xrd2n me2n gnd gnd rsil w=0.5e-6 l=13.5e-6 b=0
+xrd2p me2p gnd gnd rsil w=1e-6 l=5.92e-6 b=0          ; 50 ohm across Le2, its 36 ohm at 170 GHz
+xrd2n me2n gnd gnd rsil w=1e-6 l=5.92e-6 b=0
 .ends lna
