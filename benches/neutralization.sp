@@ -26,8 +26,8 @@ lwe2p e2p me2p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe2n e2n me2n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * EMITTER COILS
-xle1p me1p gnd coil_se l=42p form={form} cscale={cscale}              ; Le1 54 pH with the wire, wT Le1 gives the input its real part
-xle1n me1n gnd coil_se l=42p form={form} cscale={cscale}
+xle1p me1p gnd coil_se l=40p form={form} cscale={cscale}              ; Le1 52 pH with the wire, wT Le1 gives the input its real part
+xle1n me1n gnd coil_se l=40p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1
 xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0          ; 12 ohm, under the 32 ohm of Le1 at 120 GHz
@@ -36,8 +36,8 @@ xrs1n me1n ms1n gnd rsil w=3e-6 l=3.9e-6 b=0
 xcs1n ms1n gnd cap_cmim w=8.9e-6 l=8.9e-6
 xle2p me2p gnd coil_se l=34p form={form} cscale={cscale}              ; Le2 46 pH with the wire, trades stage-2 gain for linearity
 xle2n me2n gnd coil_se l=34p form={form} cscale={cscale}
-xrd2p me2p gnd gnd rsil w=0.5e-6 l=13.5e-6 b=0         ; 200 ohm across Le2, damps the stage-2 dip near 169 GHz
-xrd2n me2n gnd gnd rsil w=0.5e-6 l=13.5e-6 b=0
+xrd2p me2p gnd gnd rsil w=1e-6 l=5.92e-6 b=0          ; 50 ohm across Le2
+xrd2n me2n gnd gnd rsil w=1e-6 l=5.92e-6 b=0
 
 * PROBES
 vpb1p b1p pb1p 0
