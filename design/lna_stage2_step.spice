@@ -8,7 +8,16 @@
 * returns and go to gnd at the level above.
 * A section is switched off at the cold end of its coil. Its base stays on vb and its collector
 * on the shared collector, so its Cbc and the CF stay in every state.
-.param lsec=364p ; n.Le of a section, eight times the 45.5 pH of Le2 and its wire in lna
+.param lsec=120p ; n.Le of a section, a third of lna's 8 Le2
+
+* DEGENERATION
+* The section coils sit outside the core, each with its own wire, so every hot end carries its
+* coil's winding capacitance and up to 15 fF of wire. On a one-unit section that is several
+* times the unit's own emitter capacitance, and above the node's resonance the emitter looks
+* capacitive and the base negative, near 150 GHz in both modes. At 364 pH the variant turned
+* negative there with the capacitive coil form (design review, Q2). At 120 pH the winding
+* capacitance is a third and the resonance sits above 110 GHz with 15 fF, so no damping
+* resistor is needed, and the lighter degeneration gives back the gain at ss_hot.
 
 * JUNCTIONS
 .func ajun(n,w) {w*(0.68u+(n-1)*0.38u)/2}
@@ -16,15 +25,15 @@
 .param wfs=10u wh=4u ; switch finger, hold width
 
 * FIXED SECTION
-* Its 3 ohm, against 0.9 ohm for four switches, weakens the fixed section a little. That raises
+* Its 5 ohm (rsil at typical), against 0.9 ohm for four switches, weakens the fixed section a little. That raises
 * the switched share of Gm and holds 6 dB of range at ss_hot, where the interstage tank is most
 * sensitive to the load.
 xqp1 cp bp eap gnd npn13G2 Nx=1                     ; side p, 0.25 mA a unit
 xqp2 cp bp eap gnd npn13G2 Nx=1
 xqp3 cp bp eap gnd npn13G2 Nx=1
 xqp4 cp bp eap gnd npn13G2 Nx=1
-xlap eap rap coil_se l={lsec/4} form={form} cscale={cscale}         ; 91 pH, four units
-xrap rap ep gnd rsil w=2.5e-6 l=0.5e-6 b=0          ; 3 ohm
+xlap eap rap coil_se l={lsec/4} form={form} cscale={cscale}         ; 30 pH, four units
+xrap rap ep gnd rsil w=2.5e-6 l=0.5e-6 b=0          ; 5 ohm
 xqn1 cn bn ean gnd npn13G2 Nx=1                     ; side n, 0.25 mA a unit
 xqn2 cn bn ean gnd npn13G2 Nx=1
 xqn3 cn bn ean gnd npn13G2 Nx=1
@@ -34,11 +43,11 @@ xran ran en gnd rsil w=2.5e-6 l=0.5e-6 b=0
 
 * SWITCHED SECTIONS
 * gainN high keeps section N on. The switch sits at the cold end of the coil, where its
-* junctions do not load the emitter, and its 3.5 ohm is about a twentieth of the coil's reactance.
+* junctions do not load the emitter, and its 3.5 ohm is about a sixth of the coil's reactance.
 
 * SECTION 0
 xqp5 cp bp e0p gnd npn13G2 Nx=1                     ; one unit
-xl0p e0p s0p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
+xl0p e0p s0p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
 xm0p s0p gain0 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs0p s0p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn5 cn bn e0n gnd npn13G2 Nx=1
@@ -48,7 +57,7 @@ xrs0n s0n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 1
 xqp6 cp bp e1p gnd npn13G2 Nx=1                     ; one unit
-xl1p e1p s1p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
+xl1p e1p s1p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
 xm1p s1p gain1 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs1p s1p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn6 cn bn e1n gnd npn13G2 Nx=1
@@ -58,7 +67,7 @@ xrs1n s1n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 2
 xqp7 cp bp e2p gnd npn13G2 Nx=1                     ; one unit
-xl2p e2p s2p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
+xl2p e2p s2p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
 xm2p s2p gain2 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs2p s2p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn7 cn bn e2n gnd npn13G2 Nx=1
@@ -68,7 +77,7 @@ xrs2n s2n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 3
 xqp8 cp bp e3p gnd npn13G2 Nx=1                     ; one unit
-xl3p e3p s3p coil_se l={lsec} form={form} cscale={cscale}           ; 364 pH
+xl3p e3p s3p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
 xm3p s3p gain3 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
 xrs3p s3p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn8 cn bn e3n gnd npn13G2 Nx=1

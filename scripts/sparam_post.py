@@ -194,12 +194,18 @@ def main():
     parser.add_argument("--units", type=unit_counts,
                         help="gain states: units on in each state, comma list; each file name holds {k}, "
                              "the state from 0, and the first file of a state gives its phase")
+    parser.add_argument("--first-state-only", action="append", default=[], metavar="FILES",
+                        help="with --units, a coil form run in the first state alone, named as a positional "
+                             "file but without {k}; its figures enter the first state's, and the first "
+                             "positional form keeps the S21 and phase of every state (repeatable)")
     parser.add_argument("--off", action="store_true",
                         help="en low: also print s21_max_db over 26.5 to 29.5 GHz and the differential input "
                              "impedance of the first file at 26.5, 28 and 29.5 GHz")
     args = parser.parse_args()
 
     if args.units is None:
+        if args.first_state_only:
+            parser.error("--first-state-only needs --units")
         tagged = [(tag, measure(files, args.ports, args.fine_ghz * 1e9)) for tag, files in map(split_tag, args.files)]
         off = off_figures([result for _, result in tagged]) if args.off else []
         rf.print_figures(list(worst_of([result for _, result in tagged]).items()) + tagged_figures(tagged) + off)
@@ -208,8 +214,11 @@ def main():
         parser.error("--units needs at least two states")
     if any("{k}" not in path for path in args.files):
         parser.error("with --units every file name must hold {k}")
+    if any("{k}" in path for path in args.first_state_only):
+        parser.error("a --first-state-only file names the first state itself, without {k}")
     states = [[measure(path.replace("{k}", str(k)), args.ports, args.fine_ghz * 1e9) for path in args.files]
               for k in range(len(args.units))]
+    states[0] += [measure(path, args.ports, args.fine_ghz * 1e9) for path in args.first_state_only]
     rf.print_figures(state_figures(states, args.units))
 
 
