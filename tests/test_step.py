@@ -131,6 +131,36 @@ def test_states_fail(tmp_path):
         assert result.returncode != 0 and words in result.stderr
 
 
+def test_first_state_only_forms(tmp_path):
+    # A form read in state 0 alone enters state 0's worst figures and no other state's, and
+    # leaves the S21 and phase of every state to the first positional form.
+    files = write_states(tmp_path, nominal(), forms=("two",))
+    extra = tmp_path / "sp_cap_0.txt"
+    write_sparam4(extra, FREQ, scaled(amplifier(gm=0.07, cf=10e-15), -0.7, 4.0))
+    found = figures(run_script("sparam_post.py", "--units", "8,7,6,5,4", *files, "--first-state-only", extra))
+    plain = figures(run_script("sparam_post.py", "--units", "8,7,6,5,4", *files))
+    alone = figures(run_script("sparam_post.py", extra))
+    assert alone["s21_db"] < plain["s21_db_s0"] - 0.5
+    assert found["s21_db_s0"] == pytest.approx(alone["s21_db"], abs=1e-9)
+    for name in ("mu_dm", "k_dm", "mu_cm", "s12_db"):
+        worst = min if name != "s12_db" else max
+        assert found[f"{name}_s0"] == pytest.approx(worst(plain[f"{name}_s0"], alone[name]), rel=1e-9)
+        assert found[f"{name}_s1"] == pytest.approx(plain[f"{name}_s1"], rel=1e-9)
+    assert alone["mu_dm"] != pytest.approx(plain["mu_dm_s0"], rel=1e-3)
+    for name in ("range_db", "step_err_db", "state_err_db", "phase_err_deg", "step_db_s4"):
+        assert found[name] == pytest.approx(plain[name], abs=1e-9)
+
+
+def test_first_state_only_fails(tmp_path):
+    files = write_states(tmp_path, nominal(), forms=("two",))
+    assert_fails(run_script("sparam_post.py", "--units", "8,7,6,5,4", *files,
+                            "--first-state-only", tmp_path / "sp_none_0.txt"), "sp_none_0")
+    for args, words in ((["--first-state-only", files[0].replace("{k}", "0"), files[0].replace("{k}", "1")], "--units"),
+                        (["--units", "8,7,6,5,4", *files, "--first-state-only", files[0]], "{k}")):
+        result = run_script("sparam_post.py", *args)
+        assert result.returncode != 0 and words in result.stderr
+
+
 # NOISE STATES
 def test_noise_states(tmp_path):
     freq = np.array([27e9, 28e9, 29e9])
