@@ -8,16 +8,17 @@
 * returns and go to gnd at the level above.
 * A section is switched off at the cold end of its coil. Its base stays on vb and its collector
 * on the shared collector, so its Cbc and the CF stay in every state.
-.param lsec=120p ; n.Le of a section, a third of lna's 8 Le2
+.param lsec=100p ; n.Le of a section, 12.5 pH of Le2 in lna's terms
 
 * DEGENERATION
 * The section coils sit outside the core, each with its own wire, so every hot end carries its
 * coil's winding capacitance and up to 15 fF of wire. On a one-unit section that is several
 * times the unit's own emitter capacitance, and above the node's resonance the emitter looks
 * capacitive and the base negative, near 150 GHz in both modes. At 364 pH the variant turned
-* negative there with the capacitive coil form (design review, Q2). At 120 pH the winding
-* capacitance is a third and the resonance sits above 110 GHz with 15 fF, so no damping
-* resistor is needed, and the lighter degeneration gives back the gain at ss_hot.
+* negative there with the capacitive coil form (design review, Q2). At 100 pH the winding
+* capacitance is about a third and the node resonates near 100 to 125 GHz with 15 fF, so no damping
+* resistor is needed, and the lighter degeneration gives back the gain at ss_hot. A 100 ohm
+* rsil in each section's base held the 364 pH sections too, but cost 0.8 dB at ss_hot.
 
 * JUNCTIONS
 .func ajun(n,w) {w*(0.68u+(n-1)*0.38u)/2}
@@ -25,64 +26,64 @@
 .param wfs=10u wh=4u ; switch finger, hold width
 
 * FIXED SECTION
-* Its 5 ohm (rsil at typical), against 0.9 ohm for four switches, weakens the fixed section a little. That raises
+* Its 3.6 ohm, against 0.45 ohm for four switches, weakens the fixed section a little. That raises
 * the switched share of Gm and holds 6 dB of range at ss_hot, where the interstage tank is most
 * sensitive to the load.
 xqp1 cp bp eap gnd npn13G2 Nx=1                     ; side p, 0.25 mA a unit
 xqp2 cp bp eap gnd npn13G2 Nx=1
 xqp3 cp bp eap gnd npn13G2 Nx=1
 xqp4 cp bp eap gnd npn13G2 Nx=1
-xlap eap rap coil_se l={lsec/4} form={form} cscale={cscale}         ; 30 pH, four units
-xrap rap ep gnd rsil w=2.5e-6 l=0.5e-6 b=0          ; 5 ohm
+xlap eap rap coil_se l={lsec/4} form={form} cscale={cscale}         ; 25 pH, four units
+xrap rap ep gnd rsil w=3.5e-6 l=0.5e-6 b=0          ; 3.6 ohm
 xqn1 cn bn ean gnd npn13G2 Nx=1                     ; side n, 0.25 mA a unit
 xqn2 cn bn ean gnd npn13G2 Nx=1
 xqn3 cn bn ean gnd npn13G2 Nx=1
 xqn4 cn bn ean gnd npn13G2 Nx=1
 xlan ean ran coil_se l={lsec/4} form={form} cscale={cscale}
-xran ran en gnd rsil w=2.5e-6 l=0.5e-6 b=0
+xran ran en gnd rsil w=3.5e-6 l=0.5e-6 b=0
 
 * SWITCHED SECTIONS
 * gainN high keeps section N on. The switch sits at the cold end of the coil, where its
-* junctions do not load the emitter, and its 3.5 ohm is about a sixth of the coil's reactance.
+* junctions do not load the emitter, and its 1.8 ohm is about a tenth of the coil's reactance.
 
 * SECTION 0
 xqp5 cp bp e0p gnd npn13G2 Nx=1                     ; one unit
-xl0p e0p s0p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
-xm0p s0p gain0 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
+xl0p e0p s0p coil_se l={lsec} form={form} cscale={cscale}           ; 100 pH
+xm0p s0p gain0 ep gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)} ; 400 um, 1.8 ohm on
 xrs0p s0p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn5 cn bn e0n gnd npn13G2 Nx=1
 xl0n e0n s0n coil_se l={lsec} form={form} cscale={cscale}
-xm0n s0n gain0 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
+xm0n s0n gain0 en gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)}
 xrs0n s0n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 1
 xqp6 cp bp e1p gnd npn13G2 Nx=1                     ; one unit
-xl1p e1p s1p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
-xm1p s1p gain1 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
+xl1p e1p s1p coil_se l={lsec} form={form} cscale={cscale}           ; 100 pH
+xm1p s1p gain1 ep gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)} ; 400 um, 1.8 ohm on
 xrs1p s1p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn6 cn bn e1n gnd npn13G2 Nx=1
 xl1n e1n s1n coil_se l={lsec} form={form} cscale={cscale}
-xm1n s1n gain1 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
+xm1n s1n gain1 en gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)}
 xrs1n s1n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 2
 xqp7 cp bp e2p gnd npn13G2 Nx=1                     ; one unit
-xl2p e2p s2p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
-xm2p s2p gain2 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
+xl2p e2p s2p coil_se l={lsec} form={form} cscale={cscale}           ; 100 pH
+xm2p s2p gain2 ep gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)} ; 400 um, 1.8 ohm on
 xrs2p s2p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn7 cn bn e2n gnd npn13G2 Nx=1
 xl2n e2n s2n coil_se l={lsec} form={form} cscale={cscale}
-xm2n s2n gain2 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
+xm2n s2n gain2 en gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)}
 xrs2n s2n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * SECTION 3
 xqp8 cp bp e3p gnd npn13G2 Nx=1                     ; one unit
-xl3p e3p s3p coil_se l={lsec} form={form} cscale={cscale}           ; 120 pH
-xm3p s3p gain3 ep gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)} ; 200 um, 3.5 ohm on
+xl3p e3p s3p coil_se l={lsec} form={form} cscale={cscale}           ; 100 pH
+xm3p s3p gain3 ep gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)} ; 400 um, 1.8 ohm on
 xrs3p s3p ep gnd rppd w=0.5e-6 l=96e-6 b=0         ; 50 kohm, dc path of an off emitter
 xqn8 cn bn e3n gnd npn13G2 Nx=1
 xl3n e3n s3n coil_se l={lsec} form={form} cscale={cscale}
-xm3n s3n gain3 en gnd sg13_lv_nmos w={20*wfs} l=0.13u ng=20 as={ajun(20,wfs)} ad={ajun(20,wfs)} ps={pjun(20,wfs)} pd={pjun(20,wfs)}
+xm3n s3n gain3 en gnd sg13_lv_nmos w={40*wfs} l=0.13u ng=40 as={ajun(40,wfs)} ad={ajun(40,wfs)} ps={pjun(40,wfs)} pd={pjun(40,wfs)}
 xrs3n s3n en gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * INPUT HOLD
