@@ -118,6 +118,7 @@ alterparam kbase = 0
 alterparam ksign = -1
 set aimlo = 100e9
 set aimhi = 300e9
+set aimsign = -1
 .include kick_aim.inc
 
 * KICK INTO THE AIMED OUTPUTS

@@ -15,6 +15,7 @@ LEAST_AFTER = 600e-12
 ROUND_OFF = 1e-12  # of the column's largest magnitude
 EXCITED = 1e-6  # of the file's largest early swing
 AIM = ("tstop", "faim", "xin", "xout", "gaim")  # constant columns of the aimed record
+MODES = ("dm", "cm")
 
 
 def kick_window(table):
@@ -64,7 +65,7 @@ def growth(table, voltages, start, stop):
     return max(20 * math.log10(late / early) for early, late in judged)
 
 
-def aim_figures(path):
+def aim_figures(path, prefix="kick_aim"):
     table = rf.read_wrdata(path, ("time",))
     rf.record_stop(table)
     faim, xin, xout, gaim = (table.constant(name) for name in AIM[1:])
@@ -74,21 +75,29 @@ def aim_figures(path):
     if not voltages:
         raise rf.MeasureError(f"{table.path}: no voltage column")
     start, stop = kick_window(table)
-    return [("kick_aim_growth_db", growth(table, voltages, start, stop)),
-            ("kick_aim_freq_ghz", faim / 1e9),
-            ("kick_aim_reflection", gaim),
-            ("kick_aim_x_in_ohm", xin),
-            ("kick_aim_x_out_ohm", xout)]
+    return [(f"{prefix}_growth_db", growth(table, voltages, start, stop)),
+            (f"{prefix}_freq_ghz", faim / 1e9),
+            (f"{prefix}_reflection", gaim),
+            (f"{prefix}_x_in_ohm", xin),
+            (f"{prefix}_x_out_ohm", xout)]
 
 
 def main():
     parser = argparse.ArgumentParser(description="Growth of the ring after a current kick")
     parser.add_argument("files", nargs="*", help="wrdata files with time, ikick and node voltages")
     parser.add_argument("--aim", help="record of the kick into aimed ends, with its constant columns " + " ".join(AIM))
+    parser.add_argument("--aim-mode", nargs=2, action="append", default=[], metavar=("MODE", "FILE"),
+                        help="aimed record of one mode (" + " or ".join(MODES) + "), figures named kick_aim_MODE_*")
     args = parser.parse_args()
 
-    if not args.files and not args.aim:
+    if not args.files and not args.aim and not args.aim_mode:
         raise rf.MeasureError("no record given")
+    modes = [mode for mode, _ in args.aim_mode]
+    for mode in modes:
+        if mode not in MODES:
+            raise rf.MeasureError(f"aimed mode {mode} is not one of " + ", ".join(MODES))
+    if len(set(modes)) < len(modes):
+        raise rf.MeasureError("an aimed mode given twice")
     figures = []
     for path in args.files:
         table = rf.read_wrdata(path, ("time",))
@@ -104,6 +113,8 @@ def main():
         figures.insert(0, ("kick_growth_db", max(value for _, value in figures)))
     if args.aim:
         figures += aim_figures(args.aim)
+    for mode, path in args.aim_mode:
+        figures += aim_figures(path, f"kick_aim_{mode}")
     rf.print_figures(figures)
 
 

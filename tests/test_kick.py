@@ -222,5 +222,73 @@ def test_tank_decays_into_other_ends(tmp_path, ends):
 def test_negative_input_leaves_no_aim(tmp_path):
     run = run_ngspice(tmp_path, "kick_aim_tank.cir", AIM_DECK + [("rip inp 0 500", "rip inp 0 -400"),
                                                                 ("rin inn 0 500", "rin inn 0 -400")])
-    assert "abs(Sdd11) reaches 1" in run.stdout
+    assert "abs(S11) of the mode reaches 1" in run.stdout
     assert_fails(run_script("kick_post.py", "--aim", "kick_aim.txt", folder=tmp_path), "missing")
+
+
+# AIMED KICK IN EACH MODE
+# The gain-step variant's bench aims one run a mode and prints a growth figure for each.
+
+@pytest.mark.parametrize("dm_rate, cm_rate", [(-1.5e9, 4e8), (4e8, -1.5e9), (-1.5e9, -2e9)])
+def test_aim_modes(tmp_path, dm_rate, cm_rate):
+    dm = write_aim(tmp_path / "kick_aim_dm.txt", [dm_rate])
+    cm = write_aim(tmp_path / "kick_aim_cm.txt", [cm_rate, cm_rate / 3])
+    found = figures(run_script("kick_post.py", "--aim-mode", "dm", dm, "--aim-mode", "cm", cm))
+    assert found["kick_aim_dm_growth_db"] == pytest.approx(aim_growth(dm_rate), abs=0.2)
+    assert found["kick_aim_cm_growth_db"] == pytest.approx(max(aim_growth(cm_rate), aim_growth(cm_rate / 3)), abs=0.2)
+    for mode in ("dm", "cm"):
+        assert found[f"kick_aim_{mode}_freq_ghz"] == pytest.approx(168.9)
+        assert found[f"kick_aim_{mode}_reflection"] == pytest.approx(1.011)
+    assert "kick_aim_growth_db" not in found and "kick_growth_db" not in found
+
+
+def test_aim_mode_missing(tmp_path):
+    dm = write_aim(tmp_path / "kick_aim_dm.txt", [-1.5e9])
+    assert_fails(run_script("kick_post.py", "--aim-mode", "dm", dm, "--aim-mode", "cm", "kick_aim_cm.txt",
+                            folder=tmp_path), "kick_aim_cm.txt", "missing")
+
+
+def test_aim_mode_cut(tmp_path):
+    dm = write_aim(tmp_path / "kick_aim_dm.txt", [-1.5e9])
+    cm = write_aim(tmp_path / "kick_aim_cm.txt", [4e8], record=1200 * PS, stop=1600 * PS)
+    assert_fails(run_script("kick_post.py", "--aim-mode", "dm", dm, "--aim-mode", "cm", cm),
+                 "record stops at 1.200 ns")
+
+
+@pytest.mark.parametrize("modes, word", [(("dm", "dm"), "twice"), (("dm", "xm"), "xm")])
+def test_aim_mode_names(tmp_path, modes, word):
+    args = []
+    for index, mode in enumerate(modes):
+        args += ["--aim-mode", mode, write_aim(tmp_path / f"aim{index}.txt", [-1.5e9])]
+    assert_fails(run_script("kick_post.py", *args), word)
+
+
+# COMMON-MODE AIM ON A TANK
+# The negative branch hangs from the output's centre tap, so only the common-mode aim finds it.
+
+def test_common_mode_tank_grows(tmp_path):
+    run = run_ngspice(tmp_path, "kick_aim_tank_cm.cir", AIM_DECK)
+    found = figures(run_script("kick_post.py", "--aim-mode", "cm", "kick_aim.txt", folder=tmp_path))
+    assert found["kick_aim_cm_growth_db"] > 10
+    assert found["kick_aim_cm_freq_ghz"] == pytest.approx(30, abs=1)
+    # 0.2 pF from each output to ground, so the aim is its inductor from each side to ground
+    assert found["kick_aim_cm_x_out_ohm"] == pytest.approx(1 / (2 * math.pi * found["kick_aim_cm_freq_ghz"] * 1e9
+                                                                * 0.2e-12), rel=0.05)
+    assert found["kick_aim_cm_reflection"] > 1
+    assert "kick aim:" in run.stdout
+
+
+def test_common_mode_tank_decays_into_fifty_ohm(tmp_path):
+    run_ngspice(tmp_path, "kick_aim_tank_cm.cir", AIM_DECK + [FIFTY_OHM])
+    found = figures(run_script("kick_post.py", "--aim-mode", "cm", "kick_aim.txt", folder=tmp_path))
+    assert found["kick_aim_cm_growth_db"] < -10
+
+
+def test_common_mode_tank_differential_aim_decays(tmp_path):
+    differential = [(".param ksign=1 rmid=1g", ".param ksign=-1 rmid=1g"),
+                    ("set aimsign = 1", "set aimsign = -1"),
+                    ("alterparam rmid = 1m", "alterparam rmid = 1g")]
+    run_ngspice(tmp_path, "kick_aim_tank_cm.cir", AIM_DECK + differential)
+    found = figures(run_script("kick_post.py", "--aim-mode", "dm", "kick_aim.txt", folder=tmp_path))
+    assert found["kick_aim_dm_reflection"] < 1
+    assert found["kick_aim_dm_growth_db"] < -10

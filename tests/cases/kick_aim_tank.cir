@@ -59,6 +59,7 @@ set wr_singlescale
 option numdgt=10
 set aimlo = 10e9
 set aimhi = 50e9
+set aimsign = -1
 .include BENCHES/kick_aim.inc
 * AIMED ENDS SET
 if $aimnegative < 0.5
