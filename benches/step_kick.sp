@@ -58,8 +58,10 @@ ikon 0 outn pwl(0 0 100p 0 102p {ksign*1m} 104p 0)
 ikref 0 kref pwl(0 0 100p 0 102p 1m 104p 0)
 rkref kref 0 1
 
-* KLU, as in the p1db bench
-.options method=trap klu
+* DEFAULT SOLVER
+* KLU lost the operating point at ff_hot with code 0 (singular matrix, every stepping failed),
+* where the default sparse solver converges.
+.options method=trap
 .control
 set wr_vecnames
 set wr_singlescale
