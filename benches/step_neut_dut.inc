@@ -26,8 +26,8 @@ lwe1p e1p me1p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe1n e1n me1n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * STAGE-1 COIL
-xle1p me1p gnd coil_se l=40p form={form} cscale={cscale}
-xle1n me1n gnd coil_se l=40p form={form} cscale={cscale}
+xle1p me1p gnd coil_se l=38p form={form} cscale={cscale}
+xle1n me1n gnd coil_se l=38p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0
