@@ -24,11 +24,19 @@ TM2_SIDEWALL, TM2_SIDE_OFFSET = 227.323, 1.893
 
 MU0 = 4e-7 * math.pi
 
+# FIT POINTS
+# name, cell, inductance end to end; a centre-tapped coil of halves l and coupling k is 2l(1+k).
+# The laws are fitted on the coils of revision 5b5a53c, which span the design's range, so that
+# a retune moves no coil model.
+FIT = [("Lsh", "inductor3", 2 * 88e-12 * 1.5), ("Lt", "inductor3", 2 * 95e-12 * 1.5),
+       ("Lc", "inductor3", 2 * 131e-12 * 1.5), ("Le1", "inductor2", 42e-12),
+       ("Le2", "inductor2", 34e-12), ("Lsec/4", "inductor2", 91e-12), ("Lsec", "inductor2", 364e-12)]
+
 # COILS OF THE DESIGN
-# name, cell, inductance end to end; a centre-tapped coil of halves l and coupling k is 2l(1+k)
-COILS = [("Lsh", "inductor3", 2 * 88e-12 * 1.5), ("Lt", "inductor3", 2 * 95e-12 * 1.5),
-         ("Lc", "inductor3", 2 * 131e-12 * 1.5), ("Le1", "inductor2", 42e-12),
-         ("Le2", "inductor2", 34e-12), ("Lsec/4", "inductor2", 91e-12), ("Lsec", "inductor2", 364e-12)]
+COILS = [("Lsh", "inductor3", 2 * 87e-12 * 1.5), ("Lt", "inductor3", 2 * 95e-12 * 1.5),
+         ("Lc", "inductor3", 2 * 131e-12 * 1.5), ("Le1", "inductor2", 40e-12),
+         ("Le1 step", "inductor2", 38e-12), ("Le2", "inductor2", 34e-12),
+         ("Lsec/4", "inductor2", 25e-12), ("Lsec", "inductor2", 100e-12)]
 
 
 def current_sheet(d_in_um, turns):
@@ -93,21 +101,19 @@ def main():
                                                  "the coil models carry")
     parser.parse_args()
     rows = []
-    for name, cell, l_target in COILS:
+    for name, cell, l_target in FIT:
         d = diameter_for(cell, l_target)
         fig = drawn_figures(cell, d)
         c_sub, c_turn = capacitances(fig)
         rows.append((name, cell, l_target, d, fig, c_sub, c_turn))
 
-    print(f"{'coil':8} {'cell':10} {'L pH':>6} {'d um':>6} {'TM2 um2':>8} {'TM2 um':>7} {'facing um':>9} "
-          f"{'Csub fF':>8} {'Cturn fF':>8}")
-    for name, cell, l_target, d, fig, c_sub, c_turn in rows:
-        print(f"{name:8} {cell:10} {l_target * 1e12:6.0f} {d:6.2f} {fig['tm2_area']:8.0f} {fig['tm2_perim']:7.0f} "
-              f"{fig['facing']:9.1f} {c_sub * 1e15:8.2f} {c_turn * 1e15:8.2f}")
+    print("fit points")
+    print_rows(rows)
 
     # LAWS
-    # C = c0 (L/1pH)^p over the design's coils of each cell, least squares in logs, with the
+    # C = c0 (L/1pH)^p over the fit points of each cell, least squares in logs, with the
     # worst miss. A single turn has no neighbour, so its between-turn figure is a constant.
+    laws = {}
     for cell in CELLS:
         ls = np.array([r[2] for r in rows if r[1] == cell]) / 1e-12
         for label, column in (("csub", 5), ("cturn", 6)):
@@ -117,7 +123,53 @@ def main():
                 p, log_c0 = 0.0, math.log(cs.mean())
             fit = math.exp(log_c0) * ls ** p
             miss = np.max(np.abs(fit - cs))
+            laws[cell, label] = (math.exp(log_c0), p)
             print(f"law {cell} {label} = {math.exp(log_c0):.4f}f*pwr(L/1p, {p:.4f})  worst miss {miss:.3f} fF")
+
+    # DESIGN COILS
+    # Drawn where the cell reaches the inductance, with the laws' figures beside. A coil under
+    # the cell's least inductance has the laws' figures alone.
+    print("design coils, with the laws' Csub and Cturn")
+    for name, cell, l_target in COILS:
+        law = [laws[cell, label][0] * (l_target / 1e-12) ** laws[cell, label][1] for label in ("csub", "cturn")]
+        if inductance(cell, CELLS[cell][1]) > l_target:
+            print(f"{name:8} {cell:10} {l_target * 1e12:6.0f}  under the cell's least"
+                  f"{'':28} law {law[0]:6.2f} {law[1]:6.2f}")
+            continue
+        d = diameter_for(cell, l_target)
+        fig = drawn_figures(cell, d)
+        c_sub, c_turn = capacitances(fig)
+        print_rows([(name, cell, l_target, d, fig, c_sub, c_turn)], header=False, end=f" law {law[0]:6.2f} {law[1]:6.2f}")
+    print("self-resonance in GHz at 0.5, 1 and 2 times the laws' capacitance")
+    for name, cell, l_target in COILS:
+        law = [laws[cell, label][0] * (l_target / 1e-12) ** laws[cell, label][1] * 1e-15 for label in ("csub", "cturn")]
+        print(f"{name:8} " + " ".join(f"{self_resonance(cell, l_target, x * law[0], x * law[1]) / 1e9:5.0f}"
+                                       for x in (0.5, 1, 2)))
+
+
+def self_resonance(cell, l_end, c_sub, c_turn, f0=28e9, q=15):
+    # The lumped form's differential resonance, with the series R and L resized as the models do
+    w0 = 2 * math.pi * f0
+    if cell == "inductor3":
+        xeff, b_added = w0 * l_end / 2, w0 * (c_sub / 4 + c_turn / 2)
+        c_across = c_sub / 8 + c_turn / 4
+    else:
+        xeff, b_added = w0 * l_end, w0 * (c_sub / 2 + c_turn)
+        c_across = c_sub / 2 + c_turn
+    r0 = xeff / q
+    g0, b0 = r0 / (r0 ** 2 + xeff ** 2), xeff / (r0 ** 2 + xeff ** 2)
+    l_resized = (b0 + b_added) / (g0 ** 2 + (b0 + b_added) ** 2) / w0
+    scale = 2 if cell == "inductor3" else 1
+    return 1 / (2 * math.pi * math.sqrt(scale * l_resized * c_across))
+
+
+def print_rows(rows, header=True, end=""):
+    if header:
+        print(f"{'coil':8} {'cell':10} {'L pH':>6} {'d um':>6} {'TM2 um2':>8} {'TM2 um':>7} {'facing um':>9} "
+              f"{'Csub fF':>8} {'Cturn fF':>8}")
+    for name, cell, l_target, d, fig, c_sub, c_turn in rows:
+        print(f"{name:8} {cell:10} {l_target * 1e12:6.0f} {d:6.2f} {fig['tm2_area']:8.0f} {fig['tm2_perim']:7.0f} "
+              f"{fig['facing']:9.1f} {c_sub * 1e15:8.2f} {c_turn * 1e15:8.2f}{end}")
 
 
 if __name__ == "__main__":
