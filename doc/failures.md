@@ -197,3 +197,44 @@ We made three attempts, each first run with `step_sparam` at tt:
 - What failed: on the coil form with the kit inductor cell's capacitance (issue on real coils), the sparam bench at ff_cold on the extracted core read mu_dm from 100 to 300 GHz of 0.9893 at twice the cell's capacitance with code 4 and 0.9847 with code 7, both near 169 GHz, and 1.0010 at once the cell's figures (`signoff sim signoff/lna.toml sparam --corner ff_cold --samples 0` on revision 1dc5333). abs(Sdd22) read 0.996 and abs(Sdd11) 0.989 there. S21 at 28 GHz showed nothing of it.
 - Cause: stage 2. With the output network taken off and the collectors fed through ideal chokes, the differential resistance into the stage-2 collectors is negative from 150 to 170 GHz, least -0.8 ohm at 169 GHz (ff_cold, code 7, capacitive form at twice its figures). It needs both the emitter inductance (emitters shorted, it is gone) and a reactive base (50 ohm at each stage-2 base, it is gone). Above their self-resonance Lc and the series C pass it to the pins, so the output port turns nearly lossless. An R-C at the tank's tap changed nothing. An R-C at each stage-2 emitter or a resistor across Le2 moved the dip (to 154 and 159 to 165 GHz) and cost 0.2 to 0.4 dB of S21.
 - Fix: 200 ohm of rsil across each Le2 damps the source, and a series R-C at each output pin in lna_match_out, 50 ohm of rsil and 15 fF of cap_cmim, loads the pins from 150 GHz up and barely at 28 GHz. The R-C alone lifted mu_dm to 1.0117, but the aimed kick then decayed by only 10.5 dB at ff_cold with code 7; with the resistor too it decays by 112 dB. 100 ohm across Le2 did as well on both and cost the stage-1 neutralization margin 4 points at ff_cold (19.7 %), 200 ohm costs 2 (21.6 %). mu_dm from 100 to 300 GHz now reads at least 1.013 on every coil form, corner and trim end (ff_cold, code 7). At 28 GHz S21 fell from 19.19 to 19.14 dB at tt and from 15.80 to 15.75 dB at ss_hot, S11 moved from -15.28 to -15.24 dB at tt, NF stayed at 2.80 dB at tt and moved from 3.784 to 3.787 dB at ss_hot, and IP1dB at tt moved from -16.51 to -16.73 dBm, of which the R-C takes 0.27 dB (-16.46 dBm without it, `signoff sim signoff/lna.toml p1db --corner tt --at code=4` on acb78af and on a copy without the R-C). Before from the clean-clone CI run of 52eeb44, after from `signoff sim signoff/lna.toml sparam`, `noise`, `kick` and `neutralization` on revision 9b0a4e9, extracted core.
+
+## S11 at the channel's edges missed at the fast corners
+
+- What failed: S11 from 26.5 to 29.5 GHz, the specification's stretch limit of -10 dB, read -9.26 dB at ff_hot and -9.76 dB at ff_cold with code 4 in the clean-clone run of 5b5a53c, and -8.55 dB at ff_hot with code 0 (`signoff sim signoff/lna.toml sparam` at every corner with codes 0, 4 and 7 on revision a77742a, extracted core). The locked row from 27 to 29 GHz held.
+- Cause: the fast corners raise the stage-1 input's real part to about 140 ohm differential. The high-pass L with 200 fF of series C then centres its match near 29 GHz, so the low edge goes first. The stage-1 emitter R-C had already cost 1 dB there.
+- Fix: Cs 135 fF in place of 200 fF and Lsh 261 pH in place of 264 pH, which centre the match lower at every corner, and Le1 40 pH in place of 42 pH to win back the gain at ss_hot. The worst S11 from 26.5 to 29.5 GHz is now -10.94 dB (ff_hot, code 0), S21 at ss_hot moved by -0.05 dB (15.71 dB) and by -0.03 dB with code 0 (14.76 dB), and NF by +0.06 dB at tt (2.86 dB) and +0.04 dB at ss_hot (3.83 dB), same runs on the edited revision before the stage-2 damping below. A first attempt with 150 fF, 267 pH and Le1 at 42 pH gave -11.01 dB but cost 0.12 dB of S21 at ss_hot, and Le1 at 41 pH with the final match cost 0.07 dB. The variant lna_step shares the match and reads -8.6 dB at ff_hot with code 0 from 26.5 to 29.5 GHz, because its stage 2 loads stage 1 differently; it has no wide S11 row.
+
+## Stage-2 emitter node negative with 10 fF of wire
+
+- What failed: with capacitance added at each Le2 hot end on the capacitance-free coil forms, least mu_dm from 100 to 300 GHz at ff_cold with code 7 read 1.014 at 4 fF, 1.002 at 7 fF and 0.940 at 10 fF, near 166 to 170 GHz with abs(Sdd22) 0.995, and 0.978 at ff_hot (design review, Q1, revision 5b5a53c, extracted core). The wire from the core's emitter port to a coil outside the core adds that much.
+- Cause: the capacitance tunes Le2 into a tank near 170 GHz, where the stage-2 collectors show the negative resistance of the ring near 169 GHz below. 200 ohm across Le2 was sized for 4 fF at the node.
+- Fix: 50 ohm of rsil across each Le2. The sparam bench's parameter cemit puts a capacitance at every emitter coil's hot end, and the sparam_cemit bench holds K and mu in every band with 15 fF there, on the series-only form and the capacitive form at twice its figures, at every corner and trim end. Its price and the other attempts are in the design review (Q1) and the note Runs outside CI.
+
+## Gain-step variant negative near 155 GHz on coils with capacitance
+
+- What failed: with the capacitive coil form at twice its figures at ff_cold, the 0 dB state of lna_step turned negative in both modes, mu_dm 0.965 at 156 GHz and mu_cm 0.959 at 153.5 GHz with code 7 (design review, Q2, revision 5b5a53c). Its aimed kicks, one a mode with both ports ended in the reactances of largest output reflection, grew on that circuit.
+- Cause: each one-unit section had 364 pH of emitter coil outside the core, with its winding capacitance and its wire at the hot end. That node resonates near 50 to 70 GHz, and above it the emitter looks capacitive and the base negative, in both modes, since the sections have no common emitter node to cancel the common mode.
+- Fix: lighter section coils, 100 pH a unit and 25 pH for the four-unit fixed section, whose winding capacitance is about a third, with the switches widened to 400 um and the fixed section's resistor at 3.6 ohm so that range and gain hold (next note). No damping resistor is needed, and the variant's K and mu rows hold in every band and state with 15 fF at each section coil. 120 pH sections were stable too. A 100 ohm rsil in each section's base held the 364 pH sections but cost 0.8 dB of S21 at ss_hot.
+
+| run | revision | corner, code | kick_aim_dm_growth_db | kick_aim_cm_growth_db |
+|---|---|---|---|---|
+| before | 3b9a14b, design files of 5b5a53c | ff_cold, 7 | +37.3 (156.4 GHz) | +34.9 (153.5 GHz) |
+| after | 91c637f | ff_cold, 7 | -37.0 | -65.2 |
+
+Both from `signoff sim signoff/lna_step.toml step_kick --corner ff_cold --at code=7`, schematic. The after run has the wider input match and Le1 at 40 pH, before the variant's Le1 went to 38 pH.
+
+## Variant's 0 dB state under 14 dB at ss_hot with code 0
+
+- What failed: lna_step in its 0 dB state read 13.24 dB of S21 at 28 GHz at ss_hot with code 0, 14.20 dB with code 4, against the specification's 14 dB (design review, N4 and S1).
+- Cause: the sections carried lna's full stage-2 degeneration, eight times Le2 a unit, on top of the switch resistance, and the fixed section's resistor, which holds the range at ss_hot, costs gain in the full state.
+- Fix: the degeneration itself is the lever, since the sections had to be lighter for stability too. Three recorded attempts, `signoff sim signoff/lna_step.toml step_sparam --corner ss_hot --at code=0,4,7`, schematic:
+
+| attempt | revision | S21 code 0 (dB) | S21 code 4 (dB) | S21 code 7 (dB) | step_range (dB) |
+|---|---|---|---|---|---|
+| none, 364 pH sections | 5b5a53c | 13.24 | 14.20 | 15.29 | 6.14 |
+| 120 pH sections, 5 ohm fixed resistor | 0c2f283 | 13.84 | 14.87 | 16.05 | 6.25 |
+| 100 pH sections, 400 um switches, 3.6 ohm | 1863705 | 14.06 | 15.11 | 16.31 | 6.02 |
+| the same with the wider input match (Le1 40 pH) | 91c637f | 13.98 | | 16.19 | 6.01 |
+| the same with Le1 38 pH in the variant | 5c6996b | 14.04 | | 16.26 | 6.00 |
+
+The wider input match took back 0.08 dB, and Le1 at 38 pH in the variant alone returns 0.06 dB with NF 0.03 dB lower at ss_hot (5.15 dB, worst state). step_vce_max_trim_ends at ff_hot with code 0 reads 1.47 V. The range at ss_hot is now the binding figure, 6.00 dB against 6 dB.
