@@ -19,8 +19,8 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 
 | block | file | contents |
 |---|---|---|
-| `lna` | `design/lna.spice` | top level, emitter coils Le1 (42 pH with 100 ohm across it and 12 ohm and 120 fF from each end to ground) and Le2 (34 pH with 200 ohm across it), twelve wiring inductances of the drawn core |
-| `lna_match_in` | `design/lna_match_in.spice` | series Cs 200 fF a side, shunt coil 264 pH differential, stage-1 bias at its centre tap |
+| `lna` | `design/lna.spice` | top level, emitter coils Le1 (40 pH with 100 ohm across it and 12 ohm and 120 fF from each end to ground) and Le2 (34 pH with 50 ohm across it), twelve wiring inductances of the drawn core |
+| `lna_match_in` | `design/lna_match_in.spice` | series Cs 135 fF a side, shunt coil 261 pH differential, stage-1 bias at its centre tap |
 | `lna_core` | `design/lna_core.spice`, `layout/lna_core.py` | both stages and the replica, the drawn cell |
 | `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |
 | `lna_stage2` | `design/lna_stage2.spice` | eight npn13G2 Nx 1 a side at 2 mA, CF 10.6 fF, Rb2 1 kohm a base |
@@ -306,10 +306,10 @@ Besides the locked rows, the configuration carries our own rows: K and mu in bot
 `lna_step` is the amplifier with a gain step in stage 2, for the array's amplitude taper. It keeps the pins of `lna` and adds four static pins, gain3 to gain0. The drawn `lna_core` holds `lna_stage2`, so `lna_step` assembles the core's schematic blocks (`lna_stage1`, `lna_stage2_step` and `lna_replica`) round the same matches, tank, bias block and coils as `lna`. The drawn core's wiring is added to them as wire loads read from its extraction, and the wiring inductance estimates of `lna` stay, but for the stage-2 emitter wires, which are part of the section coils. Every figure of this section comes from the schematic.
 
 - Stage 2 keeps eight Nx 1 units a side at 2 mA and its CF of 10.6 fF. Four units a side form a fixed section, and four are switched sections of one unit.
-- Each section has its own emitter coil, 91 pH for the fixed section and 364 pH for a single unit, so n.Le is the same for every section and all sections have one Gm phase (design review, E2).
+- Each section has its own emitter coil, 25 pH for the fixed section and 100 pH for a single unit, so n.Le is the same for every section and all sections have one Gm phase (design review, E2). The coils are lighter than lna's Le2 (eight times 46 pH a unit would be 364 pH), since a one-unit section with its winding capacitance and wire turned negative near 155 GHz at 364 pH (design review, Q2), and the lighter degeneration gives the 0 dB state its gain at ss_hot.
 - A section is switched off by an nmos at the cold end of its coil. Its base stays on vb2 and its collector on the stage's collector, so its Cbc and the CF stay in every state (E3).
 - While a section is off, a pmos referred to vb2 puts about 0.8 kohm and 4 fF on each base in place of the unit's input load, so the interstage tank keeps its tuning and Q.
-- The fixed section carries 3 ohm of rsil against 0.9 ohm for the four switches, which raises the switched share of Gm so that ss_hot keeps 6 dB of range.
+- The fixed section carries 3.6 ohm of rsil against 0.45 ohm for the four switches of 400 um, which raises the switched share of Gm so that ss_hot keeps 6 dB of range.
 - The gain pins are static levels, each held at RF by 0.6 pF inside the block. There is no clocked logic.
 
 | pin | direction | use |

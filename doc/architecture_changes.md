@@ -14,7 +14,7 @@ The ports of every block are those of the architecture's table. The contents dif
 - The stages are built of the kit's fixed Nx 1 npn13G2 cell, sixteen a side in stage 1 and eight a side in stage 2, since the Nx 4 PCell fails LVS. At tt the schematic figures moved by at most 0.3 dB (S21 19.48 to 19.24 dB, NF 2.64 to 2.62 dB).
 - lna_stage1, lna_stage2 and lna_replica lost their wire loads. lna_core is simulated in every bench from its Magic extraction.
 - lna carries twelve named wiring inductances between the core ports and the blocks outside it, estimated from the drawn wires. Le1 and Le2 are the coil plus the wire.
-- Each Le1 coil is 42 pH, with 100 ohm of rsil across it and a series R-C (12 ohm of rsil, 120 fF of cap_cmim) from its end to ground. The drawn emitter wiring resonates Le1 and its wire near 120 GHz, and above that the stage-1 input resistance turns negative; the R-C keeps the emitter resistive there, and the 100 ohm damps the tank that its capacitor forms with Le1 near 90 GHz. The first cut had a 200 ohm rppd across a 45 pH coil (see the design failure notes).
+- Each Le1 coil is 40 pH (38 pH in lna_step), with 100 ohm of rsil across it and a series R-C (12 ohm of rsil, 120 fF of cap_cmim) from its end to ground. The drawn emitter wiring resonates Le1 and its wire near 120 GHz, and above that the stage-1 input resistance turns negative; the R-C keeps the emitter resistive there, and the 100 ohm damps the tank that its capacitor forms with Le1 near 90 GHz. The first cut had a 200 ohm rppd across a 45 pH coil (see the design failure notes).
 - The output series capacitor is 110 fF, not about 75 fF, so that the stage-2 collector sees about 100 ohm and vce stays under 1.5 V at ff_cold.
 - C2 of the tap stays at 6 fF. The stage-2 input and its drawn wiring form nearly all of the shunt arm.
 - CF is set from the neutralization sweep on the extracted core, 23 % under the value of least S12 (26.7 fF in stage 1, 13.8 fF in stage 2), so 20.5 and 10.6 fF. At least S12 the passives-against-transistors crossing with cap wcs missed S11 (see the design failure notes).
@@ -33,13 +33,15 @@ The ports of every block are those of the architecture's table. The contents dif
 
 | coil | L end to end | cell | inner diameter | to substrate | between turns |
 |---|---|---|---|---|---|
-| Lsh | 264 pH | inductor3 | 30.2 um | 18.4 fF | 6.8 fF |
+| Lsh | 261 pH | inductor3 | 29.9 um | 18.3 fF | 6.8 fF |
 | Lt | 285 pH | inductor3 | 32.2 um | 19.4 fF | 7.2 fF |
 | Lc | 393 pH | inductor3 | 42.5 um | 24.1 fF | 9.1 fF |
-| Le1 | 42 pH | inductor2 | 18.8 um | 4.7 fF | 0.1 fF |
+| Le1 | 40 pH | inductor2 | 18.1 um | 4.6 fF | 0.1 fF |
+| Le1 of lna_step | 38 pH | inductor2 | 17.3 um | 4.4 fF | 0.1 fF |
 | Le2 | 34 pH | inductor2 | 15.8 um | 4.0 fF | 0.1 fF |
-| gain-step section, a quarter | 91 pH | inductor2 | 36.0 um | 8.6 fF | 0.1 fF |
-| gain-step section | 364 pH | inductor2 | 115.0 um | 26.7 fF | 0.1 fF |
+| gain-step section, a quarter | 25 pH | under inductor2's least (33.3 pH), the law's figures | | 3.1 fF | 0.1 fF |
+| gain-step section | 100 pH | inductor2 | 38.9 um | 9.3 fF | 0.1 fF |
 
+- The laws are fitted on the coils of revision 5b5a53c (Lsh 264 pH, Le1 42 pH, sections of 91 and 364 pH), which span the design's range, so that a retune moves no coil model. The table gives the drawn figures at today's sizes, within 0.15 fF of the laws.
 - The sparam bench runs all three forms, the capacitive one at 0.5, 1 and 2 times, and the kick bench runs the capacitive form in place of the series-only one.
-- `lna_match_out` carries a series R-C from each output pin to ground, 50 ohm of rsil and 15 fF of cap_cmim, and `lna` 200 ohm of rsil across each Le2, which the architecture does not list. Stage 2 shows a negative differential resistance of about 0.8 ohm at its collectors from 150 to 170 GHz, and with coil capacitance the output port turned nearly lossless there (design review, N1). The resistor damps the source and the R-C loads the port. Together they cost 0.05 dB of S21 at 28 GHz at tt.
+- `lna_match_out` carries a series R-C from each output pin to ground, 50 ohm of rsil and 15 fF of cap_cmim, and `lna` 50 ohm of rsil across each Le2 (200 ohm before the work on margins), which the architecture does not list. Stage 2 shows a negative differential resistance of about 0.8 ohm at its collectors from 150 to 170 GHz, and with coil capacitance the output port turned nearly lossless there (design review, N1). The resistor damps the source and the R-C loads the port. With 200 ohm they cost 0.05 dB of S21 at 28 GHz at tt. 50 ohm holds the rows with up to 15 fF of wire at each Le2 hot end (design review, Q1).
