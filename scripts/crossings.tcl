@@ -147,7 +147,7 @@ proc crossing {name bench code} {
             {(?n)^\.param vdd=\S+$} ".param vdd=$vdd" \
             {(?n)^\.param tcorner=\S+$} ".param tcorner=$temp"]
         if {$code != 4} {
-            lappend edits {(?n)^\.param code=\S+$} ".param code=$code"
+            lappend edits {(?n)^\.param code=\S+( |$)} ".param code=$code\\1"
         }
         foreach {pattern replacement} $edits {
             if {[regsub -all $pattern $text $replacement text] == 0} { error "no match for $pattern" }
