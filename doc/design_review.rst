@@ -339,3 +339,101 @@ N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from
      - The aimed kick runs on the capacitive form alone, which replaced the series-only form in the mode kicks; the en-low input search is a bisection of three levels on 1.5 ns records; the p1db grid's new top replaces a level rather than adding one; the fine sweeps have windows round mu and abs(S) alone. The CPU table per bench is in Runs outside CI.
      - the clean-clone run
      - 1946 s on caf1384 (over), 1616 s and 12926 s of CPU time on 38aa8d1, SIGNOFF PASS for lna, lna_core and lna_step, all three faults caught
+
+Review of the amplifier on real coils and the plan for margins
+--------------------------------------------------------------
+
+Q1 to Q3 come from the review of the amplifier on real coils (revision 5b5a53c), S1 to S5 from the review of the plan for margins, which shaped the work, and N4 closes here. Figures of lna come from the extracted core, those of lna_step from its schematic. The emitter capacitance tables and the damping attempts ran on revision 5c6996b, with the input match at 137 fF, before the last step of the match (S11 over the channel, below); the variant's gain figures ran on revision bbb961b. Every run is ``signoff sim`` of the named bench at the corners and codes named, recorded in the note Runs outside CI, unless the clean-clone run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 26 16 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - figure
+   * - Q1
+     - With capacitance added at each Le2 hot end on the capacitance-free forms at ff_cold with code 7, least mu_dm from 100 to 300 GHz read 1.014 at 4 fF, 1.002 at 7 fF and 0.940 at 10 fF, near 166 to 170 GHz, and 0.978 at ff_hot (revision 5b5a53c).
+     - the drawn macro can oscillate near 168 GHz at the fast corners
+     - The sparam bench's parameter cemit puts a capacitance from each emitter coil's hot end to ground. 50 ohm of rsil across each Le2 in place of 200 ohm. Four attempts priced on the current circuit (S21 at tt with code 4 and at ss_hot with code 0, least mu_dm from 100 to 300 GHz at ff_cold with code 7 and 15 fF): 200 ohm 19.205 and 14.760 dB, -0.867; 100 ohm 19.173 and 14.739 dB, 0.989; 50 ohm 19.115 and 14.699 dB, 1.0175; 200 ohm with 30 ohm and 50 fF from each Le2 end to ground 19.106 and 14.686 dB, 1.0170, but mu_cm 1.018 and an operating point lost at ss_hot. NF moves by under 0.005 dB, IP1dB at tt by +0.1 dB. The stage-1 neutralization margin at ff_cold falls from 19.1 to 17.7 %.
+     - bench ``sparam_cemit``, rows ``{k,mu}_{dm,cm}{_low,,_high,_top}_c15`` and their ``_trim_ends``, 15 fF on the series-only form and the capacitive form at twice its figures
+     - least mu_dm from 100 to 300 GHz 1.0150 at 0 fF, 1.0157 at 5, 1.0166 at 10, 1.0175 at 15 (series-only, ff_cold, code 7, 272 to 274 GHz), least mu_cm 1.048 at 15 fF (159.5 GHz); every K and mu above 1 in every band at 0, 5, 10 and 15 fF, every corner, codes 0, 4 and 7
+   * - Q2
+     - The variant's 0 dB state turned negative in both modes on the capacitive form at twice its figures at ff_cold: mu_dm 0.965 at 156 GHz and mu_cm 0.959 at 153.5 GHz with code 7.
+     - the variant oscillates near 155 GHz with the coils that it will be drawn with
+     - Section coils of 100 pH a unit (25 pH for the fixed section) in place of 364 pH, whose winding capacitance is about a third, so the node with 15 fF resonates above 100 GHz and needs no resistor. step_sparam runs state 0 on every form and with 15 fF on two, states 1 to 4 on two forms. A 100 ohm rsil in each section's base held the 364 pH sections but cost 0.8 dB of S21 at ss_hot.
+     - ``step_sparam`` rows on every form, rows ``step_*_wire`` and their ``_trim_ends`` with 15 fF
+     - least over every state, corner and code 0, 4, 7 from 100 to 300 GHz: mu_dm 1.0228 at 0 fF and 1.0197 at 15 fF (ff_cold, code 7, 268 to 282 GHz), mu_cm 1.0794 at 0 fF and 1.0204 at 15 fF (ff_cold, code 7, 151 GHz); below 100 GHz at least 1.092 in both modes at every cemit (revision 5c6996b)
+   * - Q3
+     - On a checkout with no ``build/``, two first-use tests failed, since ``make corners`` built before it checked the names.
+     - order-dependent tests, and a slow answer to a typing slip
+     - ``scripts/bench_runs.tcl --names-only`` checks corners and benches before the GDS and model build in ``make tt`` and ``make corners`` (revision a77742a). The test runs a real ``make corners`` with a bad name.
+     - ``tests/test_first_use.py``
+     - 340 passed from a fresh copy with no ``build/`` on a77742a; 352 on bbb961b
+   * - S1
+     - The variant's 0 dB state read 13.24 dB at ss_hot with code 0 and 14.20 dB with code 4, with 0.2 dB to spend on damping.
+     - a binding gain row with no way out
+     - The lever is the sections' degeneration, which stability asked to lighten as well. Three recorded attempts at ss_hot with code 0 (design failure notes): 120 pH sections 13.84 dB, 100 pH sections with 400 um switches and 3.6 ohm 14.06 dB, then with the wider match and Le1 at 38 pH in the variant alone. The row S21 at codes 0 and 7 at every corner is a row of lna_step.
+     - rows ``step_s21_full`` and ``step_s21_full_trim_ends``
+     - 14.15 dB at ss_hot with code 0, step_range 6.008 dB at ss_hot with code 7 (bbb961b); step_vce_max_trim_ends 1.47 V at ff_hot with code 0 (5c6996b)
+   * - S2
+     - A one-unit section of 364 pH with 15 fF resonated near 50 to 70 GHz, below the band that the rows above 100 GHz read.
+     - an instability from 47 to 100 GHz would pass
+     - The 15 fF runs are read in every band from 10 MHz to 300 GHz. At 100 pH the node sits above 100 GHz with 15 fF.
+     - rows ``step_*_wire`` in all four bands
+     - least mu below 100 GHz 1.092 (dm) and 1.100 (cm) at 15 fF
+   * - S3
+     - The aimed search was differential only, so the variant's common-mode dip grew no ring.
+     - the variant's kick passes on a circuit known to fail
+     - ``benches/step_kick.sp`` runs an aimed differential run and an aimed common-mode run, in which each side is ended to ground in half the branch that ``kick_aim.inc`` finds for that mode and both sides are kicked alike. On revision 5b5a53c at ff_cold with code 7 they grew by 37.3 dB (dm, 156.4 GHz) and 34.9 dB (cm, 153.5 GHz). At the slow corners the largest common-mode reflection, and so the aim, sits on 300 GHz, the top of the search, away from the least mu_cm near 140 to 157 GHz.
+     - rows ``step_kick_aim_dm_decay``, ``step_kick_aim_cm_decay`` and their ``_trim_ends``; ``tests/cases/kick_aim_tank_cm.cir``; design failure notes
+     - worst over every corner and code 0, 4, 7: dm -25.8 dB (ss_hot, code 7), cm -53.0 dB (ss_cold, code 4) (5c6996b)
+   * - S4
+     - Every form in every state and a full kick bench on the variant would add about 2800 s of CPU time.
+     - CI past 30 minutes
+     - State 0 on every form, states 1 to 4 on two forms, the variant's kick as aimed runs only, its P1dB runs started first. CPU time at tt with code 4: step_sparam 18 s with cemit 0 and 12 s with 15 fF, step_kick 56 s, sparam_cemit 5 s.
+     - the clean-clone run
+     - see the note Runs outside CI, CPU time per bench
+   * - S5
+     - The worst coil form changes with corner and mode, and the capacitive form already carries capacitance at the emitter nodes.
+     - a row on one form passes while another misses
+     - The 15 fF rows read the series-only form and the capacitive form at twice its figures. On the latter the node carries 19.2 fF at each Le2 hot end and 19.8 fF at each Le1 hot end in all, and 24.7 fF at each section coil of 100 pH (datasheet, Stability above 100 GHz).
+     - rows ``*_c15`` and ``step_*_wire``
+     - see Q1 and Q2
+   * - N4
+     - lna_step missed the specification's gain at ss_hot with code 0 (13.24 dB) and carried no S21 row at the trim ends.
+     - a legal pin state below the limit
+     - Closed by S1.
+     - ``step_s21_full_trim_ends``
+     - 14.15 dB at ss_hot with code 0
+
+S11 over the whole channel was widened in three attempts, each run at every corner with codes 0, 4 and 7 and at five crossings (sparam bench, extracted core). The stage-1 input's real part follows the HBT corner, so the high-pass L can't be centred for both ends of it: a smaller Cs holds the wide band at the fast corners and loses the locked band where ss devices meet bcs passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cs, Lsh, Le1
+     - worst S11 from 26.5 to 29.5 GHz, lock corners
+     - worst S11 from 27 to 29 GHz, crossings
+     - S21 at ss_hot, code 0
+   * - 200 fF, 264 pH, 42 pH (before)
+     - -8.53 dB (ff_hot, code 0)
+     - -9.14 dB (ff_hot_rc_wcs, code 0)
+     - 14.73 dB
+   * - 152 fF, 267 pH, 42 pH
+     - -11.04 dB (ff_hot, code 0)
+     - -8.26 dB (ss_hot with bcs passives, code 7)
+     - 14.62 dB
+   * - 137 fF, 261 pH, 40 pH
+     - -10.95 dB (ff_hot, code 0)
+     - -7.62 dB (ss_cold_rc_bcs, code 7)
+     - 14.70 dB
+   * - 167 fF, 261 pH, 40 pH (kept)
+     - -9.43 dB (ff_hot, code 0)
+     - -9.11 dB (ss_cold_rc_bcs, code 7)
+     - 14.79 dB
+
+Every figure of this table comes from one sweep of the tt sparam deck of revision eb04f95 (50 ohm across Le2 in all four), rewritten for each corner, crossing and code as ``make crossings`` does, on the two-resistor and series-only forms. The crossings are the four of ``make crossings`` and ss_hot with bcs passives. We kept 167 fF, which holds the locked row at the crossings with the margin that the first match had, and leaves the stretch rows s11_wide and s11_wide_trim_ends listed as missed at -9.43 dB.

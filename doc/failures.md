@@ -200,9 +200,9 @@ We made three attempts, each first run with `step_sparam` at tt:
 
 ## S11 at the channel's edges missed at the fast corners
 
-- What failed: S11 from 26.5 to 29.5 GHz, the specification's stretch limit of -10 dB, read -9.26 dB at ff_hot and -9.76 dB at ff_cold with code 4 in the clean-clone run of 5b5a53c, and -8.55 dB at ff_hot with code 0 (`signoff sim signoff/lna.toml sparam` at every corner with codes 0, 4 and 7 on revision a77742a, extracted core). The locked row from 27 to 29 GHz held.
-- Cause: the fast corners raise the stage-1 input's real part to about 140 ohm differential. The high-pass L with 200 fF of series C then centres its match near 29 GHz, so the low edge goes first. The stage-1 emitter R-C had already cost 1 dB there.
-- Fix: Cs 135 fF in place of 200 fF and Lsh 261 pH in place of 264 pH, which centre the match lower at every corner, and Le1 40 pH in place of 42 pH to win back the gain at ss_hot. The worst S11 from 26.5 to 29.5 GHz is now -10.94 dB (ff_hot, code 0), S21 at ss_hot moved by -0.05 dB (15.71 dB) and by -0.03 dB with code 0 (14.76 dB), and NF by +0.06 dB at tt (2.86 dB) and +0.04 dB at ss_hot (3.83 dB), same runs on the edited revision before the stage-2 damping below. A first attempt with 150 fF, 267 pH and Le1 at 42 pH gave -11.01 dB but cost 0.12 dB of S21 at ss_hot, and Le1 at 41 pH with the final match cost 0.07 dB. The variant lna_step shares the match and reads -8.6 dB at ff_hot with code 0 from 26.5 to 29.5 GHz, because its stage 2 loads stage 1 differently; it has no wide S11 row.
+- What failed: S11 from 26.5 to 29.5 GHz, the specification's stretch limit of -10 dB, read -9.26 dB at ff_hot and -9.76 dB at ff_cold with code 4 in the clean-clone run of 5b5a53c, and -8.53 dB at ff_hot with code 0. The locked row from 27 to 29 GHz held.
+- Cause: the fast HBT corner raises the stage-1 input's real part to about 140 ohm differential, and the high-pass L with 200 fF of series C centres its match near 29 GHz there, so the low edge goes first. The stage-1 emitter R-C had already cost 1 dB there.
+- Fix, in part: a smaller Cs centres the match lower, but then the slow HBT corner with bcs passives, a crossing outside the lock, falls off the locked band. 137 fF with Lsh 261 pH and Le1 40 pH held -10.95 dB over the wide band at every corner and trim end and gave -7.62 dB from 27 to 29 GHz at ss_cold_rc_bcs with code 7; 152 fF with 267 pH gave -11.04 and -8.26 dB. We kept 167 fF with 261 pH and Le1 40 pH: -9.43 dB over the wide band (ff_hot, code 0) and -9.11 dB at the crossings, as much as the first match kept (-9.14 dB), and 0.06 dB more S21 at ss_hot with code 0. The stretch rows stay listed as missed. Figures from one sweep of the tt sparam deck of revision eb04f95 rewritten for each corner and crossing (design review, S11 over the whole channel).
 
 ## Stage-2 emitter node negative with 10 fF of wire
 
