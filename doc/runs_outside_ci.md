@@ -619,3 +619,82 @@ The kick bench's aimed run was shaped at ff_cold with code 4 on the capacitive c
 - The mode kicks on the capacitive form at cscale 1 read within 0.5 dB of the two-resistor form at every corner and code (for example -49.52 and -41.42 dB in differential and common mode at ff_cold, against -49.61 and -41.19 dB).
 
 CPU time of `signoff sim signoff/lna.toml kick --corner tt --samples 0 -j 2` (codes 0, 4 and 7), timed by `/usr/bin/time`, with other work on the machine: 225 s on revision 1dc5333 and 314 s with the aimed run, on the tree of revision 55d45d6 before a change of comments. The aimed run alone, a copy of the deck at tt with code 4 holding only that run, took 39 s, of which the four AC sweeps and their operating points take about 6 s. The kick bench at ff_cold took 327 s.
+
+## Emitter capacitance on lna
+
+The rows with 15 fF at each emitter coil's hot end (design review, Q1) are one value of the wire an integrator adds, so we ran 0, 5 and 10 fF beside them. `signoff sim signoff/lna.toml sparam_cemit --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,4,7 --at cemit=5f,10f,15f` on revision 5c6996b (137 fF input match, 50 ohm across each Le2), extracted core, 45 runs. At cemit 0 the sparam bench's own runs (`--samples 0`) were read with the sparam_cemit post pointed at its series-only and twice-capacitive files. The frequency of each least was read from the bench's files by a script that agrees with every printed figure.
+
+Least over the five corners and codes 0, 4 and 7, from 100 to 300 GHz:
+
+| cemit | mu_dm series-only | mu_dm capacitive at twice | mu_cm series-only | mu_cm capacitive at twice |
+|---|---|---|---|---|
+| 0 | 1.0150 (ff_cold, 7, 273.8 GHz) | 1.0176 (ff_cold, 7, 262.5 GHz) | 1.0613 (ff_cold, 7, 158.3 GHz) | 1.0690 (ff_cold, 7, 158.9 GHz) |
+| 5 fF | 1.0157 (273.2 GHz) | 1.0185 (261.6 GHz) | 1.0573 (158.9 GHz) | 1.0652 (159.1 GHz) |
+| 10 fF | 1.0166 (272.6 GHz) | 1.0196 (260.2 GHz) | 1.0528 (159.3 GHz) | 1.0609 (159.3 GHz) |
+| 15 fF | 1.0175 (271.6 GHz) | 1.0208 (258.8 GHz) | 1.0478 (159.5 GHz) | 1.0561 (159.3 GHz) |
+
+- Below 100 GHz every least is 1.084 or more in both modes at every cemit. K falls under 10 only from 60 GHz up in common mode and from 100 GHz up in differential mode, least K_cm 1.66 (series-only, ff_cold, code 7, 175 GHz, 15 fF).
+- With 50 ohm across Le2 the least mu_dm above 100 GHz sits near 260 to 274 GHz, where both ports reflect 0.96 to 0.985 and abs(Sdd21) is 0.002 to 0.005, so mu rests on the ports' loss. The stage-2 dip near 162 GHz reads 1.031 (series-only) and 1.028 (capacitive at twice) with 15 fF.
+- mu_cm near 159 GHz is the figure that falls with cemit.
+
+## Stage-2 emitter damping attempts
+
+Each attempt edits `design/lna.spice` and the neutralization bench's copy of it on revision 5c6996b. `signoff sim signoff/lna.toml p1db noise sparam` at tt with code 4 and at ss_hot with code 0 (`--samples 0`), `sparam_cemit` at ff_cold with code 7 and 15 fF, and `neutralization` at ff_cold, extracted core. S21 is the least over the sparam bench's five forms.
+
+| attempt | S21 tt (dB) | S21 ss_hot, 0 (dB) | NF tt (dB) | NF ss_hot, 0 (dB) | IP1dB tt (dBm) | IP1dB ss_hot, 0 (dBm) | mu_dm 100 to 300 GHz, 15 fF | mu_cm 100 to 300 GHz, 15 fF | neutralization at ff_cold, over (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 200 ohm across Le2 (before) | 19.205 | 14.760 | 2.864 | 3.985 | -16.82 | -13.75 | -0.867 (166.4 GHz) | 1.0391 | 19.1 |
+| 100 ohm | 19.173 | 14.739 | 2.865 | 3.987 | -16.79 | -13.75 | 0.9886 (165.4 GHz) | 1.0460 | 18.4 |
+| 50 ohm (kept) | 19.115 | 14.699 | 2.868 | 3.990 | -16.71 | -13.74 | 1.0175 (271.6 GHz) | 1.0478 | 17.7 |
+| 200 ohm and 30 ohm with 50 fF from each Le2 end to ground | 19.106 | 14.686 | 2.865 | 3.987 | -16.84 | -13.88 | 1.0170 (160.5 GHz) | 1.0179 | 19.4 |
+
+- The last attempt's p1db run at ss_hot with code 0 lost its operating point in signoff. The figure comes from its deck rerun with a nodeset on the new node, which moves the kept circuit's figure by under 0.001 dB.
+- The under-neutralization margin stays at 61.9 % in all four.
+- The stretch row mu_dm_top_cap_margin (1.02) is still missed: on the sparam bench's runs at cemit 0 the capacitive form at half its figures reads 1.0157 at ff_cold with code 7 (270.6 GHz) and 1.0189 at ff_hot with code 7, the form at twice 1.0176 and 1.0212. The least sits near 258 to 271 GHz on the ports' loss, not at the 169 GHz dip.
+
+## Emitter capacitance on lna_step
+
+`signoff sim signoff/lna_step.toml step_sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,4,7`, and the same with `--at cemit=5f`, `10f` and `15f`, on revision 5c6996b, schematic. With cemit 0 state 0 runs on all five forms and states 1 to 4 on the two-resistor form; with cemit above 0 state 0 runs on the series-only form and the capacitive form at twice, states 1 to 4 on the latter. Least over corners, codes and states:
+
+| cemit | band | mu_dm | where | mu_cm | where |
+|---|---|---|---|---|---|
+| 0 | 10 MHz to 1 GHz | 1.0956 | ss_hot, 0, state 4 | 1.0957 | ss_hot, 0, state 4 |
+| 0 | 1 to 60 GHz | 1.0932 | ss_cold, 0, state 4, 9 GHz | 1.1004 | ss_hot, 7, state 0 |
+| 0 | 60 to 100 GHz | 1.0960 | ss_cold, 0, state 0 | 1.1524 | ss_cold, 7, state 0 |
+| 0 | 100 to 300 GHz | 1.0228 | ff_cold, 7, capacitive at half, state 0, 282 GHz | 1.0794 | ff_cold, 7, two-resistor, state 0, 141 GHz |
+| 5 fF | 100 to 300 GHz | 1.0205 | ff_cold, 7, state 4, 273 GHz | 1.0576 | ff_cold, 7, state 0, 155 GHz |
+| 10 fF | 100 to 300 GHz | 1.0195 | ff_cold, 7, state 4, 271 GHz | 1.0316 | ff_cold, 7, state 0, 153 GHz |
+| 15 fF | 100 to 300 GHz | 1.0197 | ff_cold, 7, state 4, 268 GHz | 1.0204 | ff_cold, 7, state 0, 151 GHz |
+
+- Below 100 GHz the least at 5, 10 and 15 fF is 1.092 or more in both modes, as at 0.
+- mu_cm of the 0 dB state near 151 to 155 GHz falls by less with each 5 fF (1.0934, 1.0576, 1.0316, 1.0204 at ff_cold with code 7 on the capacitive form at twice). It is the variant's thinnest margin.
+
+## Aimed kicks on lna_step
+
+`signoff sim signoff/lna_step.toml step_kick --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,4,7` on revision 5c6996b, schematic, capacitive form at twice its figures, 0 dB state.
+
+| corner | dm growth (dB) at codes 0, 4, 7 | dm aim (GHz) | cm growth (dB) at codes 0, 4, 7 | cm aim (GHz) |
+|---|---|---|---|---|
+| tt | -33.6, -29.5, -29.4 | 249 to 250 | -56.8, -62.6, -62.5 | 300, 148, 148 |
+| ss_cold | -26.9, -26.2, -27.2 | 236 to 237 | -54.3, -53.0, -61.6 | 300, 300, 138 |
+| ss_hot | -26.0, -25.9, -25.8 | 231 to 232 | -54.6, -55.5, -54.3 | 300 |
+| ff_cold | -38.4, -38.0, -37.0 | 267 to 268 | -67.4, -66.5, -65.2 | 154 to 155 |
+| ff_hot | -33.7, -33.7, -33.5 | 265 to 266 | -66.1, -65.5, -64.9 | 156 |
+
+- At 6 of the 15 points the common-mode aim sits on 300 GHz, the top of the search, since the largest output reflection is there. Those runs are not aimed at the least mu_cm near 140 to 157 GHz. At the fast corners, where mu_cm is least, the aim sits on the dip.
+- On revision 5b5a53c (design files of that revision, bench of 3b9a14b) at ff_cold with code 7 the same runs grew by 37.3 dB (dm, 156.4 GHz) and 34.9 dB (cm, 153.5 GHz).
+
+## Gain of the variant's 0 dB state
+
+`signoff sim signoff/lna_step.toml step_sparam --corner ss_hot --at code=0,4,7` on each revision, schematic, two-resistor form for range.
+
+| revision | change | S21 code 0 (dB) | code 4 | code 7 | step_range (dB) |
+|---|---|---|---|---|---|
+| 5b5a53c | 364 pH sections | 13.237 | 14.197 | 15.294 | 6.140 |
+| 0c2f283 | 120 pH sections, 5 ohm fixed | 13.837 | 14.866 | 16.054 | 6.246 |
+| 1863705 | 100 pH, 400 um switches, 3.6 ohm | 14.065 | 15.106 | 16.309 | 6.019 |
+| 91c637f | wider input match at 137 fF, Le1 40 pH | 13.981 | | 16.187 | 6.006 |
+| 5c6996b | Le1 38 pH in the variant | 14.044 | 15.07 | 16.259 | 6.003 |
+| bbb961b | input match at 167 fF | 14.152 | | 16.394 | 6.008 |
+
+step_vce_max_trim_ends at ff_hot with code 0: 1.487 V on 0c2f283, 1.485 V on 1863705, 1.470 V on 5c6996b (`step_p1db --corner ff_hot --at code=0`).
