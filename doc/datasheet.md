@@ -323,17 +323,31 @@ The capacitive form carries the capacitance of the kit's own inductor cell drawn
 
 | coil | inductance end to end | cell, inner diameter | to substrate, total | between turns | self-resonance at 0.5, 1, 2 times |
 |---|---|---|---|---|---|
-| Lsh | 264 pH | inductor3, 30.2 um | 18.4 fF | 6.8 fF | 219, 155, 109 GHz |
-| Lt | 285 pH | inductor3, 32.2 um | 19.4 fF | 7.2 fF | 205, 145, 103 GHz |
-| Lc | 393 pH | inductor3, 42.5 um | 24.1 fF | 9.1 fF | 156, 110, 78 GHz |
-| Le1 | 42 pH | inductor2, 18.8 um | 4.7 fF | 0.1 fF | 698, 494, 349 GHz |
-| Le2 | 34 pH | inductor2, 15.8 um | 4.0 fF | 0.1 fF | 837, 592, 419 GHz |
+| Lsh | 261 pH | inductor3, 29.9 um | 18.3 fF | 6.8 fF | 223, 159, 114 GHz |
+| Lt | 285 pH | inductor3, 32.2 um | 19.4 fF | 7.2 fF | 207, 148, 106 GHz |
+| Lc | 393 pH | inductor3, 42.5 um | 24.1 fF | 9.1 fF | 159, 114, 83 GHz |
+| Le1 | 40 pH | inductor2, 18.1 um | 4.6 fF | 0.1 fF | 729, 516, 365 GHz |
+| Le1 of lna_step | 38 pH | inductor2, 17.3 um | 4.4 fF | 0.1 fF | 762, 539, 382 GHz |
+| Le2 | 34 pH | inductor2, 15.8 um | 4.0 fF | 0.1 fF | 840, 595, 421 GHz |
+| section coil of lna_step | 100 pH | inductor2, 38.9 um | 9.3 fF | 0.1 fF | 325, 230, 164 GHz |
+| fixed-section coil of lna_step | 25 pH | under inductor2's least | 3.1 fF (law) | 0.1 fF | 1100, 778, 550 GHz |
 
-The substrate share goes half to each end of a two-terminal coil, and a quarter to each end and half to the tap of a centre-tapped one. A quarter of the capacitance between turns lies across the ends, since neighbouring turns sit at about half the end-to-end voltage. The self-resonance is that of the lumped form in differential mode.
+The substrate share goes half to each end of a two-terminal coil, and a quarter to each end and half to the tap of a centre-tapped one. A quarter of the capacitance between turns lies across the ends, since neighbouring turns sit at about half the end-to-end voltage. The models carry power laws in L fitted on the coils of revision 5b5a53c, within 0.15 fF of the drawn figures above. The self-resonance is that of the lumped form in differential mode, from the laws, as `make coil-caps` prints it. A 25 pH coil is under the least that inductor2 draws at w 2 um, so the fixed section's coil needs a wider or shorter turn when the macro is drawn.
 
-Stability is shown for coils whose capacitance lies from half to twice these figures, so a drawn coil with self-resonances inside the range of the last column is covered. On that range the least mu_dm from 100 to 300 GHz is 1.013 (ff_cold, code 7, `signoff sim signoff/lna.toml sparam` on revision 9b0a4e9, extracted lna_core). We aimed at 1.02 and miss it at the fast corners (1.014 at ff_cold and 1.018 at ff_hot with code 4), a listed stretch miss.
+Stability is shown for coils whose capacitance lies from half to twice these figures, so a drawn coil with self-resonances inside the range of the last column is covered. It is also shown with 0 to 15 fF of wire added from each emitter coil's hot end to ground, on top of the coil's own capacitance. The rows run 15 fF on the series-only form and on the capacitive form at twice its figures, so the node carries up to 19.2 fF at each Le2 hot end, 19.8 fF at each Le1 hot end and 24.7 fF at each section coil of lna_step, and the note Runs outside CI gives 0, 5 and 10 fF beside them.
 
-The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). With coil capacitance the output port turned nearly lossless from 150 to 170 GHz at ff_cold (mu_dm 0.985 with twice the cell's capacitance, design review, N1) before 200 ohm across each Le2 and a series 50 ohm and 15 fF from each output pin to ground were added. The kick bench's aimed run ends both ports in the reactances that make the output reflection largest near there, and it grew by 6.6 dB at ff_cold on the earlier network (design failure notes). The kick bench also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
+| amplifier | least mu_dm, 100 to 300 GHz | least mu_cm, 100 to 300 GHz | where |
+|---|---|---|---|
+| lna, coil forms at cemit 0 | 1.0150 | 1.0613 | ff_cold, code 7, near 274 and 158 GHz |
+| lna, 15 fF at each emitter coil | 1.0175 | 1.0478 | ff_cold, code 7, near 272 and 160 GHz |
+| lna_step, coil forms at cemit 0, every state | 1.0228 | 1.0794 | ff_cold, code 7 |
+| lna_step, 15 fF at each emitter and section coil, every state | 1.0197 | 1.0204 | ff_cold, code 7, near 268 and 151 GHz |
+
+These come from `signoff sim` at every corner with codes 0, 4 and 7 on revision 5c6996b (lna extracted, lna_step schematic, input match at 137 fF), recorded in the note Runs outside CI; the clean-clone figures of each row are in the tables above. Below 100 GHz every mu is 1.08 or more in both amplifiers. We aimed at 1.02 for mu_dm from 100 to 300 GHz on the capacitive form and miss it at the fast corners (1.016 at ff_cold, 1.019 at ff_hot with code 7, on the form at half its figures), a listed stretch miss. The least sits near 260 to 274 GHz, where both ports reflect 0.96 to 0.985 and abs(Sdd21) is -46 dB or less, so it rests on the ports' loss.
+
+The input turned negative from 112 to 158 GHz before a series 12 ohm and 120 fF from each Le1 end to ground was added (design review, M2). With coil capacitance the output port turned nearly lossless from 150 to 170 GHz at ff_cold (design review, N1) before a resistor across each Le2 and a series 50 ohm and 15 fF from each output pin to ground were added. The resistor is 50 ohm since 10 fF more at each Le2 hot end brought the dip back with 200 ohm (design review, Q1). The kick bench's aimed run ends both ports in the reactances that make the output reflection largest, and it grew by 6.6 dB at ff_cold on the earlier network (design failure notes). The kick bench also kicks the stage-1 bases with each input resonated near 120 GHz by 13 pH, where the earlier network grew by 14 dB at tt.
+
+The variant's sections once turned negative near 155 GHz in both modes on the capacitive form (design review, Q2). Its kick bench runs an aimed differential and an aimed common-mode kick in the 0 dB state at codes 0, 4 and 7, which grew by 37 and 35 dB on that circuit and decay by 25.8 dB or more now.
 
 ## Enable and trim
 

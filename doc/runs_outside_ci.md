@@ -633,7 +633,7 @@ Least over the five corners and codes 0, 4 and 7, from 100 to 300 GHz:
 | 10 fF | 1.0166 (272.6 GHz) | 1.0196 (260.2 GHz) | 1.0528 (159.3 GHz) | 1.0609 (159.3 GHz) |
 | 15 fF | 1.0175 (271.6 GHz) | 1.0208 (258.8 GHz) | 1.0478 (159.5 GHz) | 1.0561 (159.3 GHz) |
 
-- Below 100 GHz every least is 1.084 or more in both modes at every cemit. K falls under 10 only from 60 GHz up in common mode and from 100 GHz up in differential mode, least K_cm 1.66 (series-only, ff_cold, code 7, 175 GHz, 15 fF).
+- Below 100 GHz every least is 1.083 or more in both modes at every cemit. K falls under 10 only from 60 GHz up in common mode and from 100 GHz up in differential mode, least K_cm 1.66 (series-only, ff_cold, code 7, 175 GHz, 15 fF).
 - With 50 ohm across Le2 the least mu_dm above 100 GHz sits near 260 to 274 GHz, where both ports reflect 0.96 to 0.985 and abs(Sdd21) is 0.002 to 0.005, so mu rests on the ports' loss. The stage-2 dip near 162 GHz reads 1.031 (series-only) and 1.028 (capacitive at twice) with 15 fF.
 - mu_cm near 159 GHz is the figure that falls with cemit.
 
