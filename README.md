@@ -297,7 +297,7 @@ The project needs `signoff`, the sign-off tool of this flow, on PATH. `signoff/l
 | `trim` | `benches/trim.sp` | both stage currents and the supply current at every trim code, settling after enable at codes 0, 4 and 7, with stand-in stages |
 | `model` | command `scripts/model_bench.py`, decks `benches/model_fit.sp`, `benches/model_fit_p1db.sp`, `benches/model_run.sp` | the model's fit, its S21, NF, IP1dB and IIP3 estimate, and beside them the transistors' S21, NF, IP1dB and low-drive two-tone IIP3 |
 
-Besides the locked rows, the configuration carries our own rows: K and mu in both modes below 1 GHz, from 60 to 100 GHz and from 100 to 300 GHz, at every corner and in the 20 seeds, on three coil forms with the capacitive one at 0.5, 1 and 2 times the kit inductor cell's capacitance, with a stretch margin of 2 % on the capacitive form from 100 to 300 GHz, the aimed kick's decay, the off state (S21 at most -30 dB in the channel, K and mu above 1 with en low, and a stretch absolute maximum input of 0 dBm with en low), the kick decay, the blocker recovery time, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target, for S21 of 15 dB (1 dB over the limit) and for an absolute maximum input of at least -10 dBm (beside each, a row for its bound flag, 1 where the figure is a lower bound), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. The trim code is a pin state, so rows carry `at = {code = [0, 7]}` beside the code-4 run: K and mu over every band and the kick decay (binding), vce_max up to P1dB (binding), and S21, S11, NF, IP1dB and the absolute maximum input (stretch). `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
+Besides the locked rows, the configuration carries our own rows: K and mu in both modes below 1 GHz, from 60 to 100 GHz and from 100 to 300 GHz, at every corner and in the 20 seeds, on three coil forms with the capacitive one at 0.5, 1 and 2 times the kit inductor cell's capacitance, with a stretch margin of 2 % on the capacitive form from 100 to 300 GHz, K and mu in every band with 15 fF from each emitter coil's hot end to ground (bench `sparam_cemit`, series-only form and capacitive form at twice its figures, design review, Q1), the aimed kick's decay, the off state (S21 at most -30 dB in the channel, K and mu above 1 with en low, and a stretch absolute maximum input of 0 dBm with en low), the kick decay, the blocker recovery time, the under-neutralization margin, the bias settling time, the supply current with en low, the trim step error and the settling time over codes 0, 4 and 7, the coil Q, stretch rows for the 25 % neutralization target, for S21 of 15 dB (1 dB over the limit) and for an absolute maximum input of at least -10 dBm (beside each, a row for its bound flag, 1 where the figure is a lower bound), and four rows on the model: its S21 and NF held to the specification's limits, its IP1dB against the transistors' (within 1 dB either way), and its IIP3 estimate at least the specification's IP1dB limit. The trim code is a pin state, so rows carry `at = {code = [0, 7]}` beside the code-4 run: K and mu over every band and the kick decay (binding), vce_max up to P1dB (binding), and S21, S11, S11 from 26.5 to 29.5 GHz, NF, IP1dB and the absolute maximum input (stretch). `lna.toml` gives `lna_core` its layout key, so every bench that holds the core simulates it from Magic's extraction. Two planted faults are slips in the interstage tank: the n-side tap capacitor taken to the p-side stage-2 base must fail the s21 row, and the shunt tap capacitors C2 drawn at the size of C1 must fail the model's own S21 row.
 
 `signoff/lna_core.toml` (kind analog) signs off the drawn core, with DRC, LVS, extraction and one bench, `benches/core_bias.sp`, which feeds the core as the amplifier does, with dc stand-ins for the coils, loads and bias block. Its two planted faults must fail LVS: one CF route of the layout script taken to its own side's base, and a stage-1 CF returned to its own base in the schematic.
 

@@ -491,11 +491,20 @@ IP1dB moved by up to 0.84 dB and the small-signal gain by up to 0.29 dB, and at 
 | off_input | 1 | 42 to 51 | 8188dc0 | 5 |
 | sparam_off | 1 | 18 to 20 | 8188dc0 | 5 |
 | coil | 1 | 1 | 1dc5333 | 1 |
+| sparam_cemit | 1 (code 4, 15 fF) | 5 | 5c6996b | 15 |
+| step_sparam, cemit 0 | 1 (code 4) | 18 | 5c6996b | 15 |
+| step_sparam, 15 fF | 1 (code 4) | 12 | 5c6996b | 15 |
+| step_kick | 1 (code 4) | 56 | 5c6996b | 15 |
+| step_p1db | 1 (code 4) | 198 | 5c6996b | 15 |
+| step_neut1 | 1 | 57 | 5c6996b | 5 |
+| step_neut2 | 1 | 77 | 5c6996b | 5 |
+| step_noise | 1 | 3 | 5c6996b | 5 |
 
 - The sparam bench runs five coil forms with their fine sweeps, about 3300 frequency points a run against 1300 before. Each sweep has its own operating point, which takes about 0.4 s with gmin stepping, so the 30 sweeps of a run cost as much as their points. The deck's first window search looped over every log point in nutmeg, 1.8 s a form, and now compares whole vectors. KLU made the bench slower, 136 s against 63 s for the three runs at ff_cold, so it keeps the default solver.
 - The clean-clone run of caf1384 took 1946 s and about 15500 s of CPU time (with some 800 s of our own runs beside it), over the 30 minutes. It lost two operating points (the model bench at ss_hot, the step P1dB at ff_cold with code 7), which `benches/lna_nodeset.inc` now starts near the bias, and the en-low sparam refused a least on 100 GHz that the deck had not swept. The fine step went from 0.1 to 0.2 GHz and the window search lost its loop for the next run.
 - The kick bench's mode kicks run the capacitive form in place of the series-only one, and its aimed run adds an AC search and a 1.6 ns record at 0.1 ps.
 - Over CI the changes add some 1900 s of CPU time: about 670 s in sparam with its seeds and the planted fault on s21, 400 s in step_sparam, 450 to 600 s in kick, 330 s in the two off-state benches and 10 s in p1db.
+- The rows of the work on margins (design review, S4) were timed one run at a time with `/usr/bin/time -v signoff sim ... --corner tt --at code=4 -j 1` on a machine shared with other runs (load 3 to 7 on 8 cores), so each figure may be 10 to 30 % high. Over CI they add about 75 s in sparam_cemit, 180 s in step_sparam for the 15 fF sets and 840 s in step_kick, about 1100 s in all, while the cemit 0 set of step_sparam fell from about 37 s a run to 18 s, against the 2900 s that the review of the plan left.
 
 `make pytest` alone took 346 s of CPU time in 183 s on revision 660d5be and 361 s in 167 s on revision 9b0a4e9 (339 cases). The compression runs (p1db, step_p1db and the model bench's run B), the blocker and the kick take most of the whole.
 
