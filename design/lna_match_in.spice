@@ -2,13 +2,13 @@
 
 * SERIES ARM
 * Le1 gives the stage-1 input a real part above 50 ohm, and the high-pass L
-* (series Cs, shunt Lsh) takes 50 ohm up to it. The real part moves with the HBT corner, about
-* 140 ohm differential at ff, and the match centre moves with it. With 200 fF the match sat near
-* 29 GHz at ff_hot, so S11 at 26.5 GHz reached -8.6 dB there with code 0. 137 fF held -10 dB from
-* 26.5 to 29.5 GHz at every corner but gave -7.8 dB from 27 to 29 GHz at ss with the passives at
-* bcs, a crossing outside the lock. 167 fF holds -9.1 dB there and -9.4 dB over the wide band.
-xcsp inp bp cap_cmim w=10.5e-6 l=10.5e-6            ; 167 fF, series C and DC block
-xcsn inn bn cap_cmim w=10.5e-6 l=10.5e-6
+* (series Cs, shunt Lsh) takes 50 ohm up to it. The real part follows the HBT corner, about
+* 140 ohm differential at ff, and the match centre follows it. A smaller Cs holds S11 at 26.5 GHz
+* at ff_hot, but loses 27 to 29 GHz where ss devices meet bcs passives, a crossing outside the
+* lock, first in lna_step. 137 fF gave -10.9 dB from 26.5 to 29.5 GHz at every corner and -7.6 dB
+* at that crossing. 183 fF keeps -9.06 dB there in lna_step and -9.47 dB in lna.
+xcsp inp bp cap_cmim w=11e-6 l=11e-6                ; 183 fF, series C and DC block
+xcsn inn bn cap_cmim w=11e-6 l=11e-6
 
 * SHUNT COIL
 * Resonates the rest of the input capacitance. Stage-1 bias enters at the centre tap.
