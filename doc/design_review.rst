@@ -343,7 +343,7 @@ N1, N3 and N4 come from the review of the pin states and blockers, P1 to P5 from
 Review of the amplifier on real coils and the plan for margins
 --------------------------------------------------------------
 
-Q1 to Q3 come from the review of the amplifier on real coils (revision 5b5a53c), S1 to S5 from the review of the plan for margins, which shaped the work, and N4 closes here. Figures of lna come from the extracted core, those of lna_step from its schematic. The emitter capacitance tables and the damping attempts ran on revision 5c6996b, with the input match at 137 fF, before the last step of the match (S11 over the channel, below); the variant's gain figures ran on revision bbb961b. Every run is ``signoff sim`` of the named bench at the corners and codes named, recorded in the note Runs outside CI, unless the clean-clone run is named.
+Q1 to Q3 come from the review of the amplifier on real coils (revision 5b5a53c), S1 to S5 from the review of the plan for margins, which shaped the work, and N4 closes here. Figures of lna come from the extracted core, those of lna_step from its schematic. The emitter capacitance tables and the damping attempts ran on revision 5c6996b, with the input match at 137 fF, before the last steps of the match (S11 over the channel, below); the variant's gain figures ran on revision 2e2918f (183 fF). Every run is ``signoff sim`` of the named bench at the corners and codes named, recorded in the note Runs outside CI, unless the clean-clone run is named.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ Q1 to Q3 come from the review of the amplifier on real coils (revision 5b5a53c),
      - a binding gain row with no way out
      - The lever is the sections' degeneration, which stability asked to lighten as well. Three recorded attempts at ss_hot with code 0 (design failure notes): 120 pH sections 13.84 dB, 100 pH sections with 400 um switches and 3.6 ohm 14.06 dB, then with the wider match and Le1 at 38 pH in the variant alone. The row S21 at codes 0 and 7 at every corner is a row of lna_step.
      - rows ``step_s21_full`` and ``step_s21_full_trim_ends``
-     - 14.15 dB at ss_hot with code 0, step_range 6.008 dB at ss_hot with code 7 (bbb961b); step_vce_max_trim_ends 1.47 V at ff_hot with code 0 (5c6996b)
+     - 14.19 dB at ss_hot with code 0, step_range 6.009 dB at ss_hot with code 7 (2e2918f); step_vce_max_trim_ends 1.47 V at ff_hot with code 0 (5c6996b)
    * - S2
      - A one-unit section of 364 pH with 15 fF resonated near 50 to 70 GHz, below the band that the rows above 100 GHz read.
      - an instability from 47 to 100 GHz would pass
@@ -408,9 +408,9 @@ Q1 to Q3 come from the review of the amplifier on real coils (revision 5b5a53c),
      - a legal pin state below the limit
      - Closed by S1.
      - ``step_s21_full_trim_ends``
-     - 14.15 dB at ss_hot with code 0
+     - 14.19 dB at ss_hot with code 0 (2e2918f)
 
-S11 over the whole channel was widened in three attempts, each run at every corner with codes 0, 4 and 7 and at five crossings (sparam bench, extracted core). The stage-1 input's real part follows the HBT corner, so the high-pass L can't be centred for both ends of it: a smaller Cs holds the wide band at the fast corners and loses the locked band where ss devices meet bcs passives.
+S11 over the whole channel was widened in four attempts, each run at every corner with codes 0, 4 and 7 and at five crossings (sparam bench, extracted core). The stage-1 input's real part follows the HBT corner, so the high-pass L can't be centred for both ends of it: a smaller Cs holds the wide band at the fast corners and loses the locked band where ss devices meet bcs passives.
 
 .. list-table::
    :header-rows: 1
@@ -431,9 +431,13 @@ S11 over the whole channel was widened in three attempts, each run at every corn
      - -10.95 dB (ff_hot, code 0)
      - -7.62 dB (ss_cold_rc_bcs, code 7)
      - 14.70 dB
-   * - 167 fF, 261 pH, 40 pH (kept)
+   * - 167 fF, 261 pH, 40 pH
      - -9.43 dB (ff_hot, code 0)
-     - -9.11 dB (ss_cold_rc_bcs, code 7)
+     - -9.11 dB (ss_cold_rc_bcs, code 7); lna_step -8.66 dB (code 4)
      - 14.79 dB
+   * - 183 fF, 261 pH, 40 pH (kept)
+     - -8.78 dB (ff_hot, code 0)
+     - -9.47 dB (ff_hot_rc_wcs, code 0); lna_step -9.06 dB (ss_cold_rc_bcs, code 7)
+     - 14.81 dB
 
-Every figure of this table comes from one sweep of the tt sparam deck of revision eb04f95 (50 ohm across Le2 in all four), rewritten for each corner, crossing and code as ``make crossings`` does, on the two-resistor and series-only forms. The crossings are the four of ``make crossings`` and ss_hot with bcs passives. We kept 167 fF, which holds the locked row at the crossings with the margin that the first match had, and leaves the stretch rows s11_wide and s11_wide_trim_ends listed as missed at -9.43 dB.
+Every lna figure of this table comes from one sweep of the tt sparam deck of revision eb04f95 (50 ohm across Le2 in all four), rewritten for each corner, crossing and code as ``make crossings`` does, on the two-resistor and series-only forms. The crossings are the four of ``make crossings`` and ss_hot with bcs passives. The lna_step figures come from ``make crossings-step`` on revision bbb961b (167 fF) and its ss_cold_rc_bcs deck rerun with the other values of Cs. We kept 183 fF, since the variant lost the locked row at the crossing with 167 fF, which leaves the stretch rows s11_wide and s11_wide_trim_ends listed as missed at -8.78 dB, 0.25 dB better than before the work. The best figure of the wide band, -10.95 dB with 137 fF, cost the locked band 1.4 dB at the crossing.

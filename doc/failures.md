@@ -202,7 +202,7 @@ We made three attempts, each first run with `step_sparam` at tt:
 
 - What failed: S11 from 26.5 to 29.5 GHz, the specification's stretch limit of -10 dB, read -9.26 dB at ff_hot and -9.76 dB at ff_cold with code 4 in the clean-clone run of 5b5a53c, and -8.53 dB at ff_hot with code 0. The locked row from 27 to 29 GHz held.
 - Cause: the fast HBT corner raises the stage-1 input's real part to about 140 ohm differential, and the high-pass L with 200 fF of series C centres its match near 29 GHz there, so the low edge goes first. The stage-1 emitter R-C had already cost 1 dB there.
-- Fix, in part: a smaller Cs centres the match lower, but then the slow HBT corner with bcs passives, a crossing outside the lock, falls off the locked band. 137 fF with Lsh 261 pH and Le1 40 pH held -10.95 dB over the wide band at every corner and trim end and gave -7.62 dB from 27 to 29 GHz at ss_cold_rc_bcs with code 7; 152 fF with 267 pH gave -11.04 and -8.26 dB. We kept 167 fF with 261 pH and Le1 40 pH: -9.43 dB over the wide band (ff_hot, code 0) and -9.11 dB at the crossings, as much as the first match kept (-9.14 dB), and 0.06 dB more S21 at ss_hot with code 0. The stretch rows stay listed as missed. Figures from one sweep of the tt sparam deck of revision eb04f95 rewritten for each corner and crossing (design review, S11 over the whole channel).
+- Fix, in part: a smaller Cs centres the match lower, but then the slow HBT corner with bcs passives, a crossing outside the lock, falls off the locked band, in lna_step first. 137 fF with Lsh 261 pH and Le1 40 pH held -10.95 dB over the wide band at every corner and trim end of lna but gave -7.62 dB from 27 to 29 GHz at ss_cold_rc_bcs with code 7; 152 fF with 267 pH gave -11.04 and -8.26 dB; 167 fF gave -9.43 and -9.11 dB in lna, but -8.66 dB in lna_step at that crossing. We kept 183 fF with 261 pH and Le1 40 pH: -8.78 dB over the wide band (ff_hot, code 0), -9.47 dB at the crossings in lna and -9.06 dB in lna_step, and 0.08 dB more S21 at ss_hot with code 0 than 200 fF gave. The stretch rows stay listed as missed. Figures of lna from one sweep of the tt sparam deck of revision eb04f95 rewritten for each corner and crossing, of lna_step from its crossing deck (design review, S11 over the whole channel).
 
 ## Stage-2 emitter node negative with 10 fF of wire
 

@@ -705,5 +705,6 @@ Each attempt edits `design/lna.spice` and the neutralization bench's copy of it 
 | 91c637f | wider input match at 137 fF, Le1 40 pH | 13.981 | | 16.187 | 6.006 |
 | 5c6996b | Le1 38 pH in the variant | 14.044 | 15.07 | 16.259 | 6.003 |
 | bbb961b | input match at 167 fF | 14.152 | | 16.394 | 6.008 |
+| 2e2918f | input match at 183 fF | 14.187 | | | 6.009 |
 
 step_vce_max_trim_ends at ff_hot with code 0: 1.487 V on 0c2f283, 1.485 V on 1863705, 1.470 V on 5c6996b (`step_p1db --corner ff_hot --at code=0`).
