@@ -708,3 +708,29 @@ Each attempt edits `design/lna.spice` and the neutralization bench's copy of it 
 | 2e2918f | input match at 183 fF | 14.187 | | | 6.009 |
 
 step_vce_max_trim_ends at ff_hot with code 0: 1.487 V on 0c2f283, 1.485 V on 1863705, 1.470 V on 5c6996b (`step_p1db --corner ff_hot --at code=0`).
+
+## Crossings of the gain-step variant
+
+`make crossings-step` (`scripts/crossings.tcl build/crossings_step lna_step`) runs step_sparam, step_noise, step_p1db, step_neut1 and step_neut2 at the four crossings with code 4, and step_p1db at codes 0 and 7 at the crossing of highest vce, of lowest IP1dB, at ff_cold and at ss_cold. Every state runs in each deck. `JOBS=4 make crossings-step` on revision 2e2918f, schematic, about 18 minutes. All 26 crossing runs and the 5 runs of `signoff sim` at ss_cold ended with exit code 0, and all 34 figures at ss_cold agree with `signoff sim` to the printed digits. The first run of the script stopped on the trim runs, since the step decks set `.param code=4 enable=1` on one line; the code edit now keeps the rest of the line.
+
+| crossing | S21 state 0 (dB) | S11 (dB) | range (dB) | step error (dB) | mu_dm, mu_cm 100 to 300 GHz | NF (dB) | IP1dB (dBm) | vce max (V) | neutralization over, stage 1 and 2 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 18.95 | -14.88 | 6.644 | 0.224 | 1.032, 1.113 | 3.28 | -16.92 | 1.173 | 27.7, 56.0 |
+| ff_hot_low | 18.96 | -9.59 | 7.406 | 0.418 | 1.028, 1.108 | 3.85 | -16.23 | 1.284 | 20.9, 48.0 |
+| ff_hot_rc_wcs | 21.21 | -11.73 | 7.868 | 0.543 | 1.021, 1.096 | 3.57 | -17.77 | 1.351 | 27.6, 54.4 |
+| ss_cold_rc_bcs | 17.92 | -9.32 | 6.541 | 0.187 | 1.039, 1.122 | 3.44 | -16.39 | 1.263 | 23.5, 51.0 |
+
+| crossing | code | IP1dB (dBm) | vce max (V) | stage-1 vcb at idle (V) | stage-2 vcb at idle (V) |
+|---|---|---|---|---|---|
+| ff_hot_rc_wcs | 0 | -16.04 | 1.378 | | |
+| ff_hot_rc_wcs | 7 | -19.77 | 1.317 | | |
+| ff_cold | 0 | -17.97 | 1.428 | 0.217 | 0.169 |
+| ff_cold | 7 | -20.35 | 1.360 | 0.141 | 0.085 |
+| ss_cold | 0 | -16.33 | 1.182 | 0.073 | 0.038 |
+| ss_cold | 4 | -16.92 | 1.173 | 0.039 | 0.003 |
+| ss_cold | 7 | -19.39 | 1.131 | -0.010 | -0.047 |
+
+- step_error misses at ff_hot_rc_wcs, 0.543 dB against 0.5 dB. There the fixed section's rsil sits at wcs, which weakens the fixed section further and makes the steps larger than nominal. At the lock's corners the worst is 0.48 dB (ff_cold, code 7). No attempt has been made yet; it is listed in `signoff/pending`.
+- S11 holds -9 dB at every crossing with the match at 183 fF (-8.66 dB at ss_cold_rc_bcs with 167 fF, on revision bbb961b).
+- The stage-1 and stage-2 collector-base junctions sit 10 and 47 mV forward at idle at ss_cold with code 7, against the architecture's budget of reverse bias. Stage 1 keeps 0.039 V reverse with code 4. Listed in `signoff/pending`.
+- The sparam, noise and neutralization benches ran at code 4 only, and the rows named `_trim_ends` read the code-4 runs there.
