@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -158,11 +159,13 @@ def test_make_corners_checks_names(tmp_path, fake, corners, words):
     env, calls = fake
     log = ROOT / "build" / "corners_build.log"
     before = log.stat().st_mtime_ns if log.exists() else None
+    # As a user types it: under make test the inherited MAKELEVEL would make it make[1].
+    env = {key: value for key, value in env.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     result = subprocess.run(["make", "--no-print-directory", "corners", f"CORNERS={corners}"],
                             cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0, result.stdout
     # make adds its own line after the script's one-line message
-    message = [line for line in result.stderr.splitlines() if not line.startswith("make:")]
+    message = [line for line in result.stderr.splitlines() if not re.match(r"make(\[\d+\])?:", line)]
     assert len(message) == 1, result.stderr
     for word in words:
         assert word in message[0], message[0]

@@ -326,7 +326,7 @@ Besides the locked rows, the configuration carries our own rows: K and mu in bot
 
 Another code with the same number of pins low gives the same state with other units. Only the five codes above are run.
 
-`signoff/lna_step.toml` (kind models) holds the lock's five corners, copied and checked against the lock by `tests/test_step.py`, and five benches, each of which steps through every state inside one deck: `step_sparam`, `step_noise`, `step_p1db`, `step_neut1` and `step_neut2`. They reuse the post scripts of `lna` with their state options, and `step_sparam` writes the 4-port S-parameters of each state as `sparam_state<k>.txt` (two-resistor coil form) in its run folder. `make step` runs them at tt.
+`signoff/lna_step.toml` (kind models) holds the lock's five corners, copied and checked against the lock by `tests/test_step.py`, and six benches: `step_sparam`, `step_noise`, `step_p1db`, `step_neut1` and `step_neut2`, each of which steps through every state inside one deck, and `step_kick`, the aimed differential and common-mode kicks of the 0 dB state on the capacitive coil form at twice its figures. `step_sparam` runs state 0 on all five coil forms and states 1 to 4 on the two-resistor form, and again with 15 fF from each emitter and section coil's hot end to ground on the series-only form (state 0) and the capacitive form at twice its figures (every state), for the rows named `_wire`. They reuse the post scripts of `lna` with their state options, and `step_sparam` writes the 4-port S-parameters of each state as `sparam_state<k>.txt` (two-resistor coil form) in its run folder. `make step` runs them at tt.
 
 | row | limit | worst over states and corners |
 |---|---|---|
