@@ -25,7 +25,8 @@ rln outn 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-option numdgt=8
+* Twelve digits keep apart the last steps before a breakpoint, a few fs long.
+option numdgt=12
 save sp sn outp outn
 
 * DRIVE SWEEP

@@ -17,11 +17,14 @@ rsn sn inn 50
 rlp outp 0 50
 rln outn 0 50
 
-.options method=gear klu
+* The default solver, since KLU lost the en-low operating point at ss_hot
+* (clean-clone CI run of revision 9c308f2), and both read the same levels.
+.options method=gear
 .control
 set wr_vecnames
 set wr_singlescale
-option numdgt=8
+* Twelve digits keep apart the last steps before a breakpoint, a few fs long.
+option numdgt=12
 
 * EN LOW
 alterparam enable=0

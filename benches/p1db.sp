@@ -22,7 +22,8 @@ rln outn 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-option numdgt=8
+* Twelve digits keep apart the last steps before a breakpoint, a few fs long.
+option numdgt=12
 save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.e2p xdut.e2n xdut.ir1 xdut.ir2
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 

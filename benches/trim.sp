@@ -95,7 +95,8 @@ xq216 c2 b2n 0 0 npn13G2 Nx=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option numdgt=8
+* Twelve digits keep apart the last steps before a breakpoint, a few fs long.
+option numdgt=12
 
 * CODES
 * Code 4 runs first, since every other code is held against it.

@@ -238,3 +238,9 @@ Both from `signoff sim signoff/lna_step.toml step_kick --corner ff_cold --at cod
 | the same with Le1 38 pH in the variant | 5c6996b | 14.04 | | 16.26 | 6.00 |
 
 The wider input match took back 0.08 dB, and Le1 at 38 pH in the variant alone returns 0.06 dB with NF 0.03 dB lower at ss_hot (5.15 dB, worst state). step_vce_max_trim_ends at ff_hot with code 0 reads 1.47 V. The range at ss_hot is now the binding figure, 6.00 dB against 6 dB.
+
+## Clean-clone run of 9c308f2: a repeated time stamp and a lost en-low operating point
+
+- What failed: `signoff run signoff/lna.toml` ended in SIGNOFF FAIL. The function bench at ss_cold gave no figure, since its post script refused `function.txt` with "time not increasing" at the record's last line. The stretch row off_abs_max_input read "not measured" at ss_hot, where the en-low operating point failed.
+- Cause: the transient's last step before its stop time was about 4 fs long, and eight printed digits wrote both time points as 1.10200000e-06. The off_input deck solved with KLU, which lost the operating point at ss_hot with rshunt at 1e11, while 1e12 had lost the p1db operating point at ss_hot with code 7 in the run before.
+- Fix: the transient decks print twelve digits, and off_input uses the default solver. At ss_cold the function bench then read 18.99 dB, and off_input read every corner within 3e-5 dB of the KLU figures where those had converged (`signoff sim`, clean clone of 9c308f2 with the change, extracted core).
