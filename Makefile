@@ -3,9 +3,11 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
 BENCHES := sparam noise p1db function neutralization kick blocker sparam_off off_input bias coil trim model model_large
-# lna first: signoff_all.tcl runs the first at full priority, since its planted faults run last.
+# The simulation configurations run one after another on every core, lna first, and the
+# drawn core's beside them under nice, since its DRC, LVS and extraction use one core.
+BESIDE := signoff/lna_core.toml
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIGS))
+CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml $(BESIDE) %.limits.toml,$(CONFIGS))
 
 .PHONY: setup tt test pytest signoff gds model layout-png coil coil-caps corners results plots plots-step datasheet-table clean step
 
@@ -34,9 +36,9 @@ test: setup
 pytest:
 	nice -n 10 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration at once; the logs print in turn when all have ended.
+# One configuration after another, the core beside; the logs print in turn when all have ended.
 signoff: gds model
-	tclsh scripts/signoff_all.tcl build/signoff_logs $(CONFIGS)
+	tclsh scripts/signoff_all.tcl build/signoff_logs $(addprefix --beside ,$(BESIDE)) $(CONFIGS)
 
 # LAYOUT
 # The core is drawn by one script with the kit's PCells, run by KLayout's Python.
