@@ -3,11 +3,9 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 GDS := build/gds/lna_core.gds
 BENCHES := sparam noise p1db function neutralization kick blocker sparam_off off_input bias coil trim model model_large
-# The simulation configurations run one after another on every core, lna first, and the
-# drawn core's beside them under nice, since its DRC, LVS and extraction use one core.
-BESIDE := signoff/lna_core.toml
+# lna first: signoff_all.tcl runs the first at full priority, since its planted faults run last.
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml $(BESIDE) %.limits.toml,$(CONFIGS))
+CONFIGS := signoff/lna.toml $(filter-out signoff/lna.toml %.limits.toml,$(CONFIGS))
 
 .PHONY: setup tt test pytest signoff gds model layout-png coil coil-caps corners results plots plots-step datasheet-table clean step
 
@@ -36,9 +34,9 @@ test: setup
 pytest:
 	nice -n 10 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# One configuration after another, the core beside; the logs print in turn when all have ended.
+# Every configuration at once; the logs print in turn when all have ended.
 signoff: gds model
-	tclsh scripts/signoff_all.tcl build/signoff_logs $(addprefix --beside ,$(BESIDE)) $(CONFIGS)
+	tclsh scripts/signoff_all.tcl build/signoff_logs $(CONFIGS)
 
 # LAYOUT
 # The core is drawn by one script with the kit's PCells, run by KLayout's Python.

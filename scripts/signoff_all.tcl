@@ -1,48 +1,33 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/signoff_all.tcl LOG_FOLDER ?--beside CONFIG ...? CONFIG ?CONFIG ...?
-# Runs the configurations one after another at full priority, each on every core, and those
-# named after --beside at once with the first, under nice. On 8 cores an ngspice run took a
-# quarter more CPU time with 16 runs at once than with 8 (Runs outside CI, CI time), so the
-# long configurations no longer share the cores. Each log is printed whole when all have
-# ended, in the order given, and any run that fails fails the whole.
-set out [lindex $argv 0]
-set beside {}
-set sequence {}
-set next ""
-foreach arg [lrange $argv 1 end] {
-    if {$arg eq "--beside"} {
-        set next beside
-        continue
-    }
-    if {$next eq "beside"} {
-        lappend beside $arg
-        set next ""
-    } else {
-        lappend sequence $arg
-    }
-}
-if {$out eq "" || $next ne "" || [llength $sequence] == 0} {
-    puts stderr "usage: signoff_all.tcl LOG_FOLDER ?--beside CONFIG ...? CONFIG ?CONFIG ...?"
+# Usage: tclsh scripts/signoff_all.tcl LOG_FOLDER CONFIG ?CONFIG ...?
+# Runs every configuration's `signoff run` at once, so that one run's faults, which use few
+# cores, overlap the others' rows. The first configuration runs at full priority and the rest
+# under nice, so that the first reaches its faults early and the rest fill the cores that its
+# faults leave. Each log is printed whole when all have ended, in the order given, and any run
+# that fails fails the whole.
+lassign $argv out
+set configs [lrange $argv 1 end]
+if {$out eq "" || [llength $configs] == 0} {
+    puts stderr "usage: signoff_all.tcl LOG_FOLDER CONFIG ?CONFIG ...?"
     exit 2
 }
-set configs [concat $sequence $beside]
+file mkdir $out
+
+# START
+set running 0
 foreach config $configs {
     if {![file isfile $config]} {
         puts stderr "signoff_all: $config missing"
         exit 1
     }
-}
-file mkdir $out
-
-# START
-proc start {config priority} {
     set name [file rootname [file tail $config]]
-    set log [file join $::out $name.log]
+    set log [file join $out $name.log]
+    set priority [expr {$running > 0 ? "nice -n 10 " : ""}]
     set channel [open |[list sh -c "${priority}signoff run $config > $log 2>&1; echo \$?"] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ended $channel $config]
-    dict set ::runs $config [dict create log $log status "" started [clock seconds]]
-    incr ::running
+    dict set runs $config [dict create log $log status "" started [clock seconds]]
+    incr running
     puts "signoff_all: started $config[expr {$priority eq "" ? "" : " under nice"}]"
 }
 
@@ -56,18 +41,7 @@ proc ended {channel config} {
     set took [expr {[clock seconds] - [dict get $::runs $config started]}]
     puts "signoff_all: $config ended with exit code $status after $took s"
     incr ::running -1
-    if {[lsearch -exact $::sequence $config] >= 0 && [llength $::waiting] > 0} {
-        start [lindex $::waiting 0] ""
-        set ::waiting [lrange $::waiting 1 end]
-    }
     if {$::running == 0} { set ::done 1 }
-}
-
-set running 0
-set waiting [lrange $sequence 1 end]
-start [lindex $sequence 0] ""
-foreach config $beside {
-    start $config "nice -n 10 "
 }
 vwait done
 

@@ -734,3 +734,24 @@ step_vce_max_trim_ends at ff_hot with code 0: 1.487 V on 0c2f283, 1.485 V on 186
 - S11 holds -9 dB at every crossing with the match at 183 fF (-8.66 dB at ss_cold_rc_bcs with 167 fF, on revision bbb961b).
 - The stage-1 and stage-2 collector-base junctions sit 10 and 47 mV forward at idle at ss_cold with code 7, against the architecture's budget of reverse bias. Stage 1 keeps 0.039 V reverse with code 4. Listed in `signoff/pending`.
 - The sparam, noise and neutralization benches ran at code 4 only, and the rows named `_trim_ends` read the code-4 runs there.
+
+## CI time with two configurations sharing the cores
+
+The clean-clone `.ci/run` of revision 9c308f2 ended in SIGNOFF FAIL for lna (design failure notes) after lna took 1389 s and lna_step 2022 s. The run of bf5d101 passed in 1992 s, with lna ending after 1250 s and lna_step after 1989 s. By the kernel's counters it took 15595 s of CPU time, and the cores stood idle for 2 % of it, so no order of the runs could bring it under 30 minutes with the same CPU time. In both, lna ran 8 runs at full priority, and lna_step 8 under nice beside pytest and lna_core, so lna_step's ten step P1dB runs at the trim ends, which start first, took some 1450 s each against about 220 s alone.
+
+To see what sharing a core costs, we ran the `function` deck at tt, as `signoff run` wrote it in the run of bf5d101 (extracted core), with ngspice and signoff's start-up file, many copies at once, each timed by `/usr/bin/time`:
+
+| copies at once | CPU time a copy (s) | wall time of the set (s) |
+|---|---|---|
+| 1 | 44.2 | 44 |
+| 4 | 43.7 | 46 |
+| 8 | 41.0 | 48 |
+| 16 | 54.7 | 116 |
+| 16, SCHED_BATCH | 51.8 | 106 |
+| 8, and 8 more under nice 10 | 47.5, and 42.4 under nice | 92 |
+
+Each copy read the same supply power, 8.80 mW. A copy cost a third more CPU time when two shared a core, so we tried lna and then lna_step, each alone on the 8 cores at full priority, with lna_core and pytest beside them under nice (revision 78c5636). Its clean-clone run took 2196 s and 16678 s of CPU time, with the cores idle for 5 %: lna took 1313 s alone and lna_step 880 s after it. The long runs did not get cheaper alone, and each configuration's last runs left cores idle, so `make test` went back to running both at once.
+
+- The same machine ran `make pytest` alone in 243 s and 479 s of CPU time (352 cases, revision bf5d101). The tree of revision 9b0a4e9 took 404 s of CPU time there, with its two first-use cases failing as on any fresh clone of it, against 361 s when it was new.
+- The `function` deck at tt took 41 to 44 s of CPU time here, against 26 s on revision 660d5be (first table of CPU time per bench), whose circuit had no damping resistors and a smaller input match.
+- step_p1db at tt, codes 0, 4 and 7 one after another (`signoff sim signoff/lna_step.toml step_p1db --corner tt --samples 0 -j 1`), took 663 s of CPU time with rshunt at 1e11 and at 1e12, with the same IP1dB to 2e-4 dB.
