@@ -396,7 +396,7 @@ Q1 to Q3 come from the review of the amplifier on real coils (revision 5b5a53c),
      - CI past 30 minutes
      - State 0 on every form, states 1 to 4 on two forms, the variant's kick as aimed runs only, its P1dB runs started first. CPU time at tt with code 4: step_sparam 18 s with cemit 0 and 12 s with 15 fF, step_kick 56 s, sparam_cemit 5 s.
      - the clean-clone run
-     - see the note Runs outside CI, CPU time per bench
+     - the clean-clone run of 5ef3a08 took 2108 s and 16481 s of CPU time, over the 30 minutes on this session's machine, whose cores were 98 % busy (README, CI time; note Runs outside CI, CPU time per bench and CI time with two configurations sharing the cores)
    * - S5
      - The worst coil form changes with corner and mode, and the capacitive form already carries capacitance at the emitter nodes.
      - a row on one form passes while another misses

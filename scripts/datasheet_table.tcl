@@ -104,6 +104,8 @@ proc read_values {path corners} {
         set sample ""
         set place $where
         if {[regexp {^(.*\S) code=(\d+)(\.0+)?$} $where -> place code]} {}
+        # a row held at one deck parameter, such as cemit=15f, reads it after the corner
+        while {[regexp {^(.*\S) [a-z_]+=\S+$} $place -> place]} {}
         if {[regexp {^(\S+) sample (\d+)$} $place -> corner sample]} {
             set kind sample
         } else {

@@ -2,9 +2,9 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs, neutralized by a cap_cmim CF from each collector to the opposite base in place of a cascode. The input and output are matched to 100 ohm differential and DC-blocked inside. A PMOS mirror from a 10 uA reference biases both stages through diode-connected replicas, with an enable pin and a 3-bit static trim.
 
-At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.5 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell.
+At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.8 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell, and with up to 15 fF of wire at each emitter coil's hot end.
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, and the generated tables and the plots from the same command on a clean clone of revision 38aa8d1 (SIGNOFF PASS for lna, lna_core and lna_step), which adds the coil form with capacitance, the damping of the stage-2 dip near 169 GHz (0.05 dB of S21 and 0.2 dB of IP1dB at tt) and the off state. The hand-written figures of the older run are within those amounts of the tables. In that run the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+The generated tables and the plots come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 5ef3a08 (SIGNOFF PASS for lna, lna_core and lna_step). So do the opening figures and every section that names that revision. A hand-written figure in a section that names no run comes from the clean-clone run of revision 6546573. Since then the amplifier gained the coil form with capacitance, 50 ohm across each Le2, an output R-C and the input match at 183 fF with Le1 at 40 pH. Against revision 1dc5333, which had none of these, S21 at tt reads 19.19 dB in both, S11 -14.54 dB against -15.28 dB and IP1dB -16.79 dBm against -16.51 dBm, so the older hand-written figures may be off by that much. The tables hold the current ones. In these runs the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,174 +74,244 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-24 07:21 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-24 21:06 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| s21 | >= 14 | 15.75 | 19.14 | 21.31 | dB | extracted lna_core | yes |
-| s11 | <= -9 | -16.55 | -15.24 | -10.74 | dB | extracted lna_core | yes |
-| s12 | <= -25 | -52.2 | -51.05 | -49.46 | dB | extracted lna_core | yes |
-| s11_wide (stretch) | <= -10 | -16.3 | -13.66 | -9.257 | dB | extracted lna_core | no |
-| k_dm | >= 1 | 16.77 | 18.68 | 20.89 |  | extracted lna_core | yes |
+| s21 | >= 14 | 15.77 | 19.19 | 21.4 | dB | extracted lna_core | yes |
+| s11 | <= -9 | -15.39 | -14.54 | -11.28 | dB | extracted lna_core | yes |
+| s12 | <= -25 | -52.01 | -50.88 | -49.29 | dB | extracted lna_core | yes |
+| s11_wide (stretch) | <= -10 | -15.21 | -14.23 | -9.548 | dB | extracted lna_core | no |
+| k_dm | >= 1 | 16.27 | 18.1 | 20.29 |  | extracted lna_core | yes |
 | mu_dm | >= 1 | 1.093 | 1.102 | 1.112 |  | extracted lna_core | yes |
-| k_cm | >= 1 | 10.97 | 12.61 | 15.05 |  | extracted lna_core | yes |
+| k_cm | >= 1 | 11.52 | 13.24 | 15.78 |  | extracted lna_core | yes |
 | mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | extracted lna_core | yes |
-| k_dm_mismatch | >= 1 | 13.63 | worst 13.63 of 20 samples | 21.97 |  | extracted lna_core | yes |
+| k_dm_mismatch | >= 1 | 13.18 | worst 13.18 of 20 samples | 21.39 |  | extracted lna_core | yes |
 | mu_dm_mismatch | >= 1 | 1.101 | worst 1.101 of 20 samples | 1.103 |  | extracted lna_core | yes |
-| k_cm_mismatch | >= 1 | 11.17 | worst 11.17 of 20 samples | 13.71 |  | extracted lna_core | yes |
+| k_cm_mismatch | >= 1 | 11.79 | worst 11.79 of 20 samples | 14.35 |  | extracted lna_core | yes |
 | mu_cm_mismatch | >= 1 | 1.108 | worst 1.108 of 20 samples | 1.111 |  | extracted lna_core | yes |
-| neutralization | >= 0 | 21.57 | 29.98 | 42.1 | % | extracted lna_core | yes |
-| nf | <= 5.5 | 2.16 | 2.804 | 3.787 | dB | extracted lna_core | yes |
-| nf_typical (stretch) | <= 4.0 |  | 2.804 |  | dB | extracted lna_core | yes |
-| ip1db | >= -26 | -17.82 | -16.73 | -15.07 | dBm | extracted lna_core | yes |
-| vce_max | <= 1.5 | 1.198 | 1.286 | 1.416 | V | extracted lna_core | yes |
-| function_tt | >= 14 |  | 19.19 |  | dB | extracted lna_core | yes |
-| function | >= 14 | 15.79 | 19.19 | 21.36 | dB | extracted lna_core | yes |
-| power | <= 18 |  | 8.798 |  | mW | extracted lna_core | yes |
-| model_agreement | <= 1.0 | 0.01687 | 0.08442 | 0.1789 | dB | model, fitted to extracted lna_core | yes |
-| vce_max_trim_ends | <= 1.5 | 1.138 | code 0: 1.343, code 7: 1.271 | 1.48 | V | extracted lna_core | yes |
-| blocker_recovery | <= 50 | 0.9818 | 1.152 | 1.2 | ns | extracted lna_core | yes |
-| model_ip1db_agreement | -1 to 1 | -0.3348 | -0.2099 | -0.1185 | dB | model, fitted to extracted lna_core | yes |
-| model_iip3_estimate | >= -26 | -15.42 | -13.71 | -11.07 | dBm | model, fitted to extracted lna_core | yes |
-| s21_margin (stretch) | >= 15 | 15.75 | 19.14 | 21.31 | dB | extracted lna_core | yes |
-| k_dm_high | >= 1 | 107 | 270 | 517 |  | extracted lna_core | yes |
+| neutralization | >= 0 | 17.65 | 29.89 | 40.1 | % | extracted lna_core | yes |
+| nf | <= 5.5 | 2.174 | 2.809 | 3.785 | dB | extracted lna_core | yes |
+| nf_typical (stretch) | <= 4.0 |  | 2.809 |  | dB | extracted lna_core | yes |
+| ip1db | >= -26 | -17.84 | -16.79 | -15.16 | dBm | extracted lna_core | yes |
+| vce_max | <= 1.5 | 1.2 | 1.289 | 1.42 | V | extracted lna_core | yes |
+| function_tt | >= 14 |  | 19.24 |  | dB | extracted lna_core | yes |
+| function | >= 14 | 15.81 | 19.24 | 21.45 | dB | extracted lna_core | yes |
+| power | <= 18 |  | 8.8 |  | mW | extracted lna_core | yes |
+| model_agreement | <= 1.0 | 0.01547 | 0.09391 | 0.1893 | dB | model, fitted to extracted lna_core | yes |
+| vce_max_trim_ends | <= 1.5 | 1.14 | code 0: 1.346, code 7: 1.275 | 1.484 | V | extracted lna_core | yes |
+| blocker_recovery | <= 50 | 0.9948 | 1.164 | 1.213 | ns | extracted lna_core | yes |
+| model_ip1db_agreement | -1 to 1 | -0.3305 | -0.2102 | -0.1172 | dB | model, fitted to extracted lna_core | yes |
+| model_iip3_estimate | >= -26 | -15.53 | -13.58 | -11.16 | dBm | model, fitted to extracted lna_core | yes |
+| s21_margin (stretch) | >= 15 | 15.77 | 19.19 | 21.4 | dB | extracted lna_core | yes |
+| k_dm_high | >= 1 | 117 | 293 | 561 |  | extracted lna_core | yes |
 | mu_dm_high | >= 1 | 1.086 | 1.096 | 1.107 |  | extracted lna_core | yes |
-| k_cm_high | >= 1 | 5.385 | 6.066 | 7.11 |  | extracted lna_core | yes |
-| mu_cm_high | >= 1 | 1.159 | 1.176 | 1.197 |  | extracted lna_core | yes |
-| k_dm_low | >= 1 | 66313732230000 | 121892126500000 | 244564117200000 |  | extracted lna_core | yes |
+| k_cm_high | >= 1 | 5.516 | 6.24 | 7.31 |  | extracted lna_core | yes |
+| mu_cm_high | >= 1 | 1.156 | 1.172 | 1.193 |  | extracted lna_core | yes |
+| k_dm_low | >= 1 | 66933723170000 | 123063533600000 | 246949739200000 |  | extracted lna_core | yes |
 | mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low | >= 1 | 2162 | 4223 | 8854 |  | extracted lna_core | yes |
+| k_cm_low | >= 1 | 2156 | 4213 | 8834 |  | extracted lna_core | yes |
 | mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_top | >= 1 | 2.611 | 6.941 | 13.06 |  | extracted lna_core | yes |
-| mu_dm_top | >= 1 | 1.014 | 1.022 | 1.031 |  | extracted lna_core | yes |
-| k_cm_top | >= 1 | 1.811 | 2.044 | 2.224 |  | extracted lna_core | yes |
-| mu_cm_top | >= 1 | 1.067 | 1.089 | 1.106 |  | extracted lna_core | yes |
-| mu_dm_top_cap_margin (stretch) | >= 1.02 | 1.014 | 1.022 | 1.032 |  | extracted lna_core | no |
-| mu_cm_top_cap_margin (stretch) | >= 1.02 | 1.069 | 1.089 | 1.106 |  | extracted lna_core | yes |
-| k_dm_high_mismatch | >= 1 | 179 | worst 179 of 20 samples | 322 |  | extracted lna_core | yes |
-| mu_dm_high_mismatch | >= 1 | 1.095 | worst 1.095 of 20 samples | 1.097 |  | extracted lna_core | yes |
-| k_cm_high_mismatch | >= 1 | 5.656 | worst 5.656 of 20 samples | 6.288 |  | extracted lna_core | yes |
-| mu_cm_high_mismatch | >= 1 | 1.172 | worst 1.172 of 20 samples | 1.177 |  | extracted lna_core | yes |
-| k_dm_low_mismatch | >= 1 | 9053908892000 | worst 9053908892000 of 20 samples | 134096933700000 |  | extracted lna_core | yes |
+| k_dm_top | >= 1 | 6.363 | 13.28 | 23.29 |  | extracted lna_core | yes |
+| mu_dm_top | >= 1 | 1.015 | 1.023 | 1.032 |  | extracted lna_core | yes |
+| k_cm_top | >= 1 | 1.974 | 2.292 | 2.546 |  | extracted lna_core | yes |
+| mu_cm_top | >= 1 | 1.063 | 1.088 | 1.108 |  | extracted lna_core | yes |
+| mu_dm_top_cap_margin (stretch) | >= 1.02 | 1.016 | 1.024 | 1.033 |  | extracted lna_core | no |
+| mu_cm_top_cap_margin (stretch) | >= 1.02 | 1.064 | 1.088 | 1.108 |  | extracted lna_core | yes |
+| k_dm_high_mismatch | >= 1 | 196 | worst 196 of 20 samples | 348 |  | extracted lna_core | yes |
+| mu_dm_high_mismatch | >= 1 | 1.094 | worst 1.094 of 20 samples | 1.096 |  | extracted lna_core | yes |
+| k_cm_high_mismatch | >= 1 | 5.799 | worst 5.799 of 20 samples | 6.491 |  | extracted lna_core | yes |
+| mu_cm_high_mismatch | >= 1 | 1.168 | worst 1.168 of 20 samples | 1.173 |  | extracted lna_core | yes |
+| k_dm_low_mismatch | >= 1 | 8426819874000 | worst 8426819874000 of 20 samples | 132754759300000 |  | extracted lna_core | yes |
 | mu_dm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
-| k_cm_low_mismatch | >= 1 | 3706 | worst 3706 of 20 samples | 4761 |  | extracted lna_core | yes |
+| k_cm_low_mismatch | >= 1 | 3697 | worst 3697 of 20 samples | 4751 |  | extracted lna_core | yes |
 | mu_cm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
-| k_dm_top_mismatch | >= 1 | 5.977 | worst 5.977 of 20 samples | 7.466 |  | extracted lna_core | yes |
-| mu_dm_top_mismatch | >= 1 | 1.021 | worst 1.021 of 20 samples | 1.022 |  | extracted lna_core | yes |
-| k_cm_top_mismatch | >= 1 | 1.981 | worst 1.981 of 20 samples | 2.094 |  | extracted lna_core | yes |
-| mu_cm_top_mismatch | >= 1 | 1.087 | worst 1.087 of 20 samples | 1.09 |  | extracted lna_core | yes |
-| k_dm_trim_ends | >= 1 | 15.45 | code 0: 20.12, code 7: 17.06 | 22.65 |  | extracted lna_core | yes |
+| k_dm_top_mismatch | >= 1 | 10.6 | worst 10.6 of 20 samples | 14.68 |  | extracted lna_core | yes |
+| mu_dm_top_mismatch | >= 1 | 1.022 | worst 1.022 of 20 samples | 1.023 |  | extracted lna_core | yes |
+| k_cm_top_mismatch | >= 1 | 2.196 | worst 2.196 of 20 samples | 2.386 |  | extracted lna_core | yes |
+| mu_cm_top_mismatch | >= 1 | 1.086 | worst 1.086 of 20 samples | 1.09 |  | extracted lna_core | yes |
+| k_dm_trim_ends | >= 1 | 15.02 | code 0: 19.47, code 7: 16.55 | 21.98 |  | extracted lna_core | yes |
 | mu_dm_trim_ends | >= 1 | 1.093 | code 0: 1.102, code 7: 1.102 | 1.112 |  | extracted lna_core | yes |
-| k_cm_trim_ends | >= 1 | 9.997 | code 0: 13.76, code 7: 11.36 | 16.59 |  | extracted lna_core | yes |
+| k_cm_trim_ends | >= 1 | 10.51 | code 0: 14.43, code 7: 11.95 | 17.37 |  | extracted lna_core | yes |
 | mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
-| k_dm_high_trim_ends | >= 1 | 84.18 | code 0: 321, code 7: 217 | 580 |  | extracted lna_core | yes |
-| mu_dm_high_trim_ends | >= 1 | 1.086 | code 0: 1.096, code 7: 1.096 | 1.107 |  | extracted lna_core | yes |
-| k_cm_high_trim_ends | >= 1 | 5.12 | code 0: 6.369, code 7: 5.723 | 7.499 |  | extracted lna_core | yes |
-| mu_cm_high_trim_ends | >= 1 | 1.158 | code 0: 1.177, code 7: 1.174 | 1.199 |  | extracted lna_core | yes |
-| k_dm_low_trim_ends | >= 1 | 50739129870000 | code 0: 152350929700000, code 7: 91860167940000 | 309014558200000 |  | extracted lna_core | yes |
+| k_dm_high_trim_ends | >= 1 | 91.37 | code 0: 347, code 7: 236 | 641 |  | extracted lna_core | yes |
+| mu_dm_high_trim_ends | >= 1 | 1.085 | code 0: 1.096, code 7: 1.096 | 1.107 |  | extracted lna_core | yes |
+| k_cm_high_trim_ends | >= 1 | 5.214 | code 0: 6.573, code 7: 5.862 | 7.725 |  | extracted lna_core | yes |
+| mu_cm_high_trim_ends | >= 1 | 1.155 | code 0: 1.173, code 7: 1.171 | 1.194 |  | extracted lna_core | yes |
+| k_dm_low_trim_ends | >= 1 | 51188483550000 | code 0: 153847683800000, code 7: 92709737670000 | 312099490200000 |  | extracted lna_core | yes |
 | mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low_trim_ends | >= 1 | 1841 | code 0: 4984, code 7: 3388 | 11044 |  | extracted lna_core | yes |
+| k_cm_low_trim_ends | >= 1 | 1836 | code 0: 4973, code 7: 3379 | 11022 |  | extracted lna_core | yes |
 | mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_top_trim_ends | >= 1 | 2.247 | code 0: 7.588, code 7: 6.26 | 14.02 |  | extracted lna_core | yes |
-| mu_dm_top_trim_ends | >= 1 | 1.013 | code 0: 1.022, code 7: 1.021 | 1.031 |  | extracted lna_core | yes |
-| k_cm_top_trim_ends | >= 1 | 1.757 | code 0: 2.092, code 7: 1.986 | 2.276 |  | extracted lna_core | yes |
-| mu_cm_top_trim_ends | >= 1 | 1.066 | code 0: 1.089, code 7: 1.088 | 1.106 |  | extracted lna_core | yes |
-| kick_decay_trim_ends | <= -10 | -41.94 | code 0: -32.26, code 7: -30.47 | -26.35 | dB | extracted lna_core | yes |
-| kick_decay | <= -10 | -41.19 | -31.46 | -26.59 | dB | extracted lna_core | yes |
-| kick_aim_decay_trim_ends | <= -10 | -119 | code 0: -116, code 7: -116 | -109 | dB | extracted lna_core | yes |
-| kick_aim_decay | <= -10 | -119 | -116 | -113 | dB | extracted lna_core | yes |
-| neutralization_under | >= 0 | 62.57 | 77.27 | 93.76 | % | extracted lna_core | yes |
-| neutralization_target (stretch) | >= 25 | 21.57 | 29.98 | 42.1 | % | extracted lna_core | no |
-| neutralization_under_target (stretch) | >= 25 | 62.57 | 77.27 | 93.76 | % | extracted lna_core | yes |
+| k_dm_top_trim_ends | >= 1 | 5.348 | code 0: 15.01, code 7: 11.41 | 25.58 |  | extracted lna_core | yes |
+| mu_dm_top_trim_ends | >= 1 | 1.015 | code 0: 1.023, code 7: 1.023 | 1.032 |  | extracted lna_core | yes |
+| k_cm_top_trim_ends | >= 1 | 1.892 | code 0: 2.371, code 7: 2.201 | 2.612 |  | extracted lna_core | yes |
+| mu_cm_top_trim_ends | >= 1 | 1.061 | code 0: 1.089, code 7: 1.087 | 1.109 |  | extracted lna_core | yes |
+| k_dm_low_c15 | >= 1 | 66933671970000 | 123063289200000 | 246951777600000 |  | extracted lna_core | yes |
+| mu_dm_low_c15 | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_cm_low_c15 | >= 1 | 2156 | 4213 | 8834 |  | extracted lna_core | yes |
+| mu_cm_low_c15 | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_dm_c15 | >= 1 | 16.42 | 18.49 | 21.35 |  | extracted lna_core | yes |
+| mu_dm_c15 | >= 1 | 1.095 | 1.104 | 1.114 |  | extracted lna_core | yes |
+| k_cm_c15 | >= 1 | 11.23 | 12.9 | 15.38 |  | extracted lna_core | yes |
+| mu_cm_c15 | >= 1 | 1.101 | 1.11 | 1.12 |  | extracted lna_core | yes |
+| k_dm_high_c15 | >= 1 | 96.01 | 253 | 514 |  | extracted lna_core | yes |
+| mu_dm_high_c15 | >= 1 | 1.084 | 1.094 | 1.104 |  | extracted lna_core | yes |
+| k_cm_high_c15 | >= 1 | 5.545 | 6.239 | 7.164 |  | extracted lna_core | yes |
+| mu_cm_high_c15 | >= 1 | 1.153 | 1.169 | 1.19 |  | extracted lna_core | yes |
+| k_dm_top_c15 | >= 1 | 4.346 | 9.767 | 20.01 |  | extracted lna_core | yes |
+| mu_dm_top_c15 | >= 1 | 1.018 | 1.025 | 1.034 |  | extracted lna_core | yes |
+| k_cm_top_c15 | >= 1 | 1.737 | 2.014 | 2.26 |  | extracted lna_core | yes |
+| mu_cm_top_c15 | >= 1 | 1.051 | 1.076 | 1.099 |  | extracted lna_core | yes |
+| k_dm_low_c15_trim_ends | >= 1 | 51197228410000 | code 0: 153847230100000, code 7: 92698366990000 | 312106274900000 |  | extracted lna_core | yes |
+| mu_dm_low_c15_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_cm_low_c15_trim_ends | >= 1 | 1836 | code 0: 4973, code 7: 3379 | 11022 |  | extracted lna_core | yes |
+| mu_cm_low_c15_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
+| k_dm_c15_trim_ends | >= 1 | 15.14 | code 0: 19.86, code 7: 16.92 | 23.2 |  | extracted lna_core | yes |
+| mu_dm_c15_trim_ends | >= 1 | 1.095 | code 0: 1.104, code 7: 1.104 | 1.114 |  | extracted lna_core | yes |
+| k_cm_c15_trim_ends | >= 1 | 10.31 | code 0: 14.01, code 7: 11.71 | 16.86 |  | extracted lna_core | yes |
+| mu_cm_c15_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
+| k_dm_high_c15_trim_ends | >= 1 | 72.69 | code 0: 302, code 7: 202 | 620 |  | extracted lna_core | yes |
+| mu_dm_high_c15_trim_ends | >= 1 | 1.084 | code 0: 1.094, code 7: 1.094 | 1.104 |  | extracted lna_core | yes |
+| k_cm_high_c15_trim_ends | >= 1 | 5.252 | code 0: 6.544, code 7: 5.889 | 7.523 |  | extracted lna_core | yes |
+| mu_cm_high_c15_trim_ends | >= 1 | 1.151 | code 0: 1.17, code 7: 1.167 | 1.191 |  | extracted lna_core | yes |
+| k_dm_top_c15_trim_ends | >= 1 | 3.498 | code 0: 11.49, code 7: 7.992 | 22.81 |  | extracted lna_core | yes |
+| mu_dm_top_c15_trim_ends | >= 1 | 1.018 | code 0: 1.025, code 7: 1.025 | 1.034 |  | extracted lna_core | yes |
+| k_cm_top_c15_trim_ends | >= 1 | 1.663 | code 0: 2.092, code 7: 1.932 | 2.324 |  | extracted lna_core | yes |
+| mu_cm_top_c15_trim_ends | >= 1 | 1.048 | code 0: 1.078, code 7: 1.074 | 1.101 |  | extracted lna_core | yes |
+| kick_decay_trim_ends | <= -10 | -41.91 | code 0: -32.24, code 7: -30.44 | -26.33 | dB | extracted lna_core | yes |
+| kick_decay | <= -10 | -41.16 | -31.43 | -26.57 | dB | extracted lna_core | yes |
+| kick_aim_decay_trim_ends | <= -10 | -119 | code 0: -115, code 7: -115 | -111 | dB | extracted lna_core | yes |
+| kick_aim_decay | <= -10 | -119 | -115 | -112 | dB | extracted lna_core | yes |
+| neutralization_under | >= 0 | 59.18 | 71.38 | 88.53 | % | extracted lna_core | yes |
+| neutralization_target (stretch) | >= 25 | 17.65 | 29.89 | 40.1 | % | extracted lna_core | no |
+| neutralization_under_target (stretch) | >= 25 | 59.18 | 71.38 | 88.53 | % | extracted lna_core | yes |
 | coil_q_series | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
 | coil_q_two | 14.85 to 15.15 |  | 14.99 |  |  | schematic | yes |
 | coil_q_cap | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
 | bias_settle_stage1 | <= 1 | 0.3295 | 0.3495 | 0.372 | us | schematic | yes |
 | bias_settle_stage2 | <= 1 | 0.33 | 0.3494 | 0.3714 | us | schematic | yes |
-| supply_off | <= 12 | 10.11 | 10.12 | 10.3 | uA | schematic | yes |
-| trim_error | <= 2 | 0.05067 | 0.1177 | 0.3258 | % | schematic | yes |
-| trim_settle | <= 1 | 0.3925 | 0.4161 | 0.4436 | us | schematic | yes |
-| s21_trim_ends (stretch) | >= 14 | 14.79 | code 0: 18.24, code 7: 20.15 | 22.28 | dB | extracted lna_core | yes |
-| s11_trim_ends (stretch) | <= -9 | -16.99 | code 0: -14.04, code 7: -16 | -9.846 | dB | extracted lna_core | yes |
-| nf_trim_ends (stretch) | <= 5.5 | 2.075 | code 0: 2.916, code 7: 2.684 | 3.958 | dB | extracted lna_core | yes |
-| ip1db_trim_ends (stretch) | >= -26 | -19.22 | code 0: -15.39, code 7: -17.89 | -13.7 | dBm | extracted lna_core | yes |
-| abs_max_input (stretch) | >= -10 | -12.31 | -9.099 | above -1.999 | dBm | extracted lna_core | no |
-| abs_max_input_trim_ends (stretch) | >= -10 | -12.42 | code 0: -9.108, code 7: -9.018 | above -1.999 | dBm | extracted lna_core | no |
+| supply_off | <= 12 | 10.12 | 10.13 | 10.3 | uA | schematic | yes |
+| trim_error | <= 2 | 0.05096 | 0.1185 | 0.327 | % | schematic | yes |
+| trim_settle | <= 1 | 0.3925 | 0.4161 | 0.4435 | us | schematic | yes |
+| s21_trim_ends (stretch) | >= 14 | 14.81 | code 0: 18.29, code 7: 20.2 | 22.37 | dB | extracted lna_core | yes |
+| s11_trim_ends (stretch) | <= -9 | -15.54 | code 0: -14.09, code 7: -14.95 | -10.28 | dB | extracted lna_core | yes |
+| s11_wide_trim_ends (stretch) | <= -10 | -15.52 | code 0: -13.19, code 7: -14.64 | -8.775 | dB | extracted lna_core | no |
+| nf_trim_ends (stretch) | <= 5.5 | 2.092 | code 0: 2.918, code 7: 2.692 | 3.953 | dB | extracted lna_core | yes |
+| ip1db_trim_ends (stretch) | >= -26 | -19.23 | code 0: -15.44, code 7: -17.9 | -13.79 | dBm | extracted lna_core | yes |
+| abs_max_input (stretch) | >= -10 | -12.44 | -9.153 | above -1.999 | dBm | extracted lna_core | no |
+| abs_max_input_trim_ends (stretch) | >= -10 | -12.54 | code 0: -9.166, code 7: -9.07 | above -1.999 | dBm | extracted lna_core | no |
 | abs_max_input_bound | 0 to 1 | 0 | 0 | 1 |  | extracted lna_core | yes |
 | abs_max_input_trim_ends_bound | 0 to 1 | 0 | code 0: 0, code 7: 0 | 1 |  | extracted lna_core | yes |
-| model_s21 | >= 14 | 15.77 | 19.22 | 21.48 | dB | model, fitted to extracted lna_core | yes |
-| model_nf | <= 5.5 | 2.16 | 2.804 | 3.787 | dB | model, fitted to extracted lna_core | yes |
-| off_s21 | <= -30 | -49.45 | -47.97 | -46.92 | dB | extracted lna_core | yes |
-| off_k_dm | >= 1 | 15825 | 19042 | 22434 |  | extracted lna_core | yes |
-| off_k_cm | >= 1 | 117 | 143 | 164 |  | extracted lna_core | yes |
+| model_s21 | >= 14 | 15.79 | 19.28 | 21.58 | dB | model, fitted to extracted lna_core | yes |
+| model_nf | <= 5.5 | 2.175 | 2.809 | 3.785 | dB | model, fitted to extracted lna_core | yes |
+| off_s21 | <= -30 | -49.17 | -47.68 | -46.66 | dB | extracted lna_core | yes |
+| off_k_dm | >= 1 | 15283 | 18341 | 21586 |  | extracted lna_core | yes |
+| off_k_cm | >= 1 | 114 | 140 | 167 |  | extracted lna_core | yes |
 | off_mu_dm | >= 1 | 1.093 | 1.101 | 1.112 |  | extracted lna_core | yes |
 | off_mu_cm | >= 1 | 1.103 | 1.112 | 1.122 |  | extracted lna_core | yes |
-| off_k_dm_high | >= 1 | 2517 | 3241 | 4835 |  | extracted lna_core | yes |
-| off_k_cm_high | >= 1 | 46.7 | 56.12 | 63.71 |  | extracted lna_core | yes |
-| off_mu_dm_high | >= 1 | 1.091 | 1.102 | 1.115 |  | extracted lna_core | yes |
-| off_mu_cm_high | >= 1 | 1.151 | 1.163 | 1.179 |  | extracted lna_core | yes |
-| off_k_dm_low | >= 1 | 335153384399999991808 | 765942310800000024576 | 1945662772000000049152 |  | extracted lna_core | yes |
-| off_k_cm_low | >= 1 | 23558623 | 73148121 | 265694621 |  | extracted lna_core | yes |
+| off_k_dm_high | >= 1 | 13933 | 20012 | 27400 |  | extracted lna_core | yes |
+| off_k_cm_high | >= 1 | 32.89 | 38.62 | 45.4 |  | extracted lna_core | yes |
+| off_mu_dm_high | >= 1 | 1.091 | 1.101 | 1.113 |  | extracted lna_core | yes |
+| off_mu_cm_high | >= 1 | 1.156 | 1.169 | 1.186 |  | extracted lna_core | yes |
+| off_k_dm_low | >= 1 | 339154755999999983616 | 775302251799999938560 | 1968961148000000016384 |  | extracted lna_core | yes |
+| off_k_cm_low | >= 1 | 23558262 | 73146346 | 265685411 |  | extracted lna_core | yes |
 | off_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
 | off_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| off_k_dm_top | >= 1 | 35.94 | 53.16 | 79.53 |  | extracted lna_core | yes |
-| off_k_cm_top | >= 1 | 2.397 | 2.654 | 2.997 |  | extracted lna_core | yes |
-| off_mu_dm_top | >= 1 | 1.019 | 1.025 | 1.032 |  | extracted lna_core | yes |
-| off_mu_cm_top | >= 1 | 1.082 | 1.09 | 1.099 |  | extracted lna_core | yes |
-| off_abs_max_input (stretch) | >= 0 | 5 | 5.002 | 7.504 | dBm | extracted lna_core | yes |
+| off_k_dm_top | >= 1 | 102 | 170 | 272 |  | extracted lna_core | yes |
+| off_k_cm_top | >= 1 | 3.384 | 4.16 | 4.981 |  | extracted lna_core | yes |
+| off_mu_dm_top | >= 1 | 1.021 | 1.026 | 1.033 |  | extracted lna_core | yes |
+| off_mu_cm_top | >= 1 | 1.092 | 1.102 | 1.109 |  | extracted lna_core | yes |
+| off_abs_max_input (stretch) | >= 0 | 5.001 | 5.003 | 7.504 | dBm | extracted lna_core | yes |
 
 ### lna_step
 
-From `signoff run signoff/lna_step.toml` of 2026-12-24 07:21 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+From `signoff run signoff/lna_step.toml` of 2026-12-24 21:19 UTC, read from `build/signoff/lna_step/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| step_vce_max_trim_ends | <= 1.5 | 1.095 | code 0: 1.364, code 7: 1.235 | 1.49 | V | schematic | yes |
-| step_ip1db | >= -26 | -17.18 | -16.26 | -14.57 | dBm | schematic | yes |
-| step_vce_max | <= 1.5 | 1.107 | 1.33 | 1.472 | V | schematic | yes |
-| step_range | >= 6 | 6.182 | 6.954 | 7.216 | dB | schematic | yes |
-| step_error | <= 0.5 | 0.1234 | 0.3057 | 0.3681 | dB | schematic | yes |
-| step_state_error (stretch) | <= 0.5 | 0.1618 | 0.9333 | 1.195 | dB | schematic | no |
-| step_phase | <= 5 | 0.4834 | 1.134 | 1.616 | deg | schematic | yes |
-| step_s21_full | >= 14 | 14.2 | 18.19 | 20.22 | dB | schematic | yes |
-| step_s11 | <= -9 | -16.05 | -15.51 | -9.371 | dB | schematic | yes |
-| step_k_dm | >= 1 | 15.88 | 19.12 | 22.9 |  | schematic | yes |
+| step_vce_max_trim_ends | <= 1.5 | 1.118 | code 0: 1.329, code 7: 1.291 | 1.468 | V | schematic | yes |
+| step_ip1db | >= -26 | -19.26 | -16.69 | -14.84 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.16 | 1.313 | 1.46 | V | schematic | yes |
+| step_range | >= 6 | 6.087 | 7.098 | 7.598 | dB | schematic | yes |
+| step_error | <= 0.5 | 0.09929 | 0.3456 | 0.4616 | dB | schematic | yes |
+| step_state_error (stretch) | <= 0.5 | 0.06601 | 1.078 | 1.577 | dB | schematic | no |
+| step_phase | <= 5 | 0.1348 | 3.536 | 4.389 | deg | schematic | yes |
+| step_s21_full | >= 14 | 15.23 | 19.86 | 22.62 | dB | schematic | yes |
+| step_s21_full_trim_ends | >= 14 | 14.19 | code 0: 18.86, code 7: 21 | 23.86 | dB | schematic | yes |
+| step_s11 | <= -9 | -14.88 | -14.31 | -9.48 | dB | schematic | yes |
+| step_k_dm | >= 1 | 11.3 | 13.94 | 17.14 |  | schematic | yes |
 | step_mu_dm | >= 1 | 1.093 | 1.102 | 1.112 |  | schematic | yes |
-| step_k_cm | >= 1 | 11.96 | 13.63 | 16.51 |  | schematic | yes |
+| step_k_cm | >= 1 | 12.94 | 14.74 | 18.47 |  | schematic | yes |
 | step_mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
-| step_k_dm_high | >= 1 | 117 | 284 | 539 |  | schematic | yes |
-| step_mu_dm_high | >= 1 | 1.108 | 1.12 | 1.136 |  | schematic | yes |
-| step_k_cm_high | >= 1 | 5.625 | 6.346 | 7.424 |  | schematic | yes |
-| step_mu_cm_high | >= 1 | 1.172 | 1.196 | 1.228 |  | schematic | yes |
-| step_k_dm_low | >= 1 | 77841428680000 | 140990672200000 | 278245801500000 |  | schematic | yes |
+| step_k_dm_high | >= 1 | 90.68 | 222 | 414 |  | schematic | yes |
+| step_mu_dm_high | >= 1 | 1.097 | 1.104 | 1.113 |  | schematic | yes |
+| step_k_cm_high | >= 1 | 4.626 | 5.665 | 7.192 |  | schematic | yes |
+| step_mu_cm_high | >= 1 | 1.153 | 1.173 | 1.199 |  | schematic | yes |
+| step_k_dm_low | >= 1 | 74088810700000 | 133989861100000 | 264138156200000 |  | schematic | yes |
 | step_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low | >= 1 | 1155 | 2185 | 4676 |  | schematic | yes |
+| step_k_cm_low | >= 1 | 1135 | 2137 | 4548 |  | schematic | yes |
 | step_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top | >= 1 | 12.62 | 19.76 | 28.89 |  | schematic | yes |
-| step_mu_dm_top | >= 1 | 1.017 | 1.023 | 1.031 |  | schematic | yes |
-| step_k_cm_top | >= 1 | 1.828 | 1.96 | 2.062 |  | schematic | yes |
-| step_mu_cm_top | >= 1 | 1.075 | 1.076 | 1.081 |  | schematic | yes |
-| step_k_dm_trim_ends | >= 1 | 14.64 | code 0: 20.7, code 7: 17.34 | 25.1 |  | schematic | yes |
+| step_k_dm_top | >= 1 | 21.29 | 48.2 | 98.1 |  | schematic | yes |
+| step_mu_dm_top | >= 1 | 1.023 | 1.03 | 1.036 |  | schematic | yes |
+| step_k_cm_top | >= 1 | 2.125 | 2.839 | 3.636 |  | schematic | yes |
+| step_mu_cm_top | >= 1 | 1.081 | 1.111 | 1.12 |  | schematic | yes |
+| step_k_dm_trim_ends | >= 1 | 10.35 | code 0: 15.2, code 7: 12.55 | 19.08 |  | schematic | yes |
 | step_mu_dm_trim_ends | >= 1 | 1.093 | code 0: 1.102, code 7: 1.102 | 1.112 |  | schematic | yes |
-| step_k_cm_trim_ends | >= 1 | 10.92 | code 0: 14.83, code 7: 12.32 | 18.16 |  | schematic | yes |
-| step_mu_cm_trim_ends | >= 1 | 1.101 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
-| step_k_dm_high_trim_ends | >= 1 | 93.69 | code 0: 338, code 7: 229 | 625 |  | schematic | yes |
-| step_mu_dm_high_trim_ends | >= 1 | 1.108 | code 0: 1.12, code 7: 1.12 | 1.136 |  | schematic | yes |
-| step_k_cm_high_trim_ends | >= 1 | 5.361 | code 0: 6.66, code 7: 5.988 | 7.827 |  | schematic | yes |
-| step_mu_cm_high_trim_ends | >= 1 | 1.171 | code 0: 1.197, code 7: 1.195 | 1.229 |  | schematic | yes |
-| step_k_dm_low_trim_ends | >= 1 | 59569540320000 | code 0: 175650031800000, code 7: 106606636800000 | 349701070800000 |  | schematic | yes |
+| step_k_cm_trim_ends | >= 1 | 11.68 | code 0: 16.19, code 7: 13.17 | 20.47 |  | schematic | yes |
+| step_mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
+| step_k_dm_high_trim_ends | >= 1 | 70.41 | code 0: 265, code 7: 178 | 484 |  | schematic | yes |
+| step_mu_dm_high_trim_ends | >= 1 | 1.096 | code 0: 1.103, code 7: 1.105 | 1.114 |  | schematic | yes |
+| step_k_cm_high_trim_ends | >= 1 | 4.247 | code 0: 6.11, code 7: 5.173 | 7.744 |  | schematic | yes |
+| step_mu_cm_high_trim_ends | >= 1 | 1.152 | code 0: 1.174, code 7: 1.172 | 1.199 |  | schematic | yes |
+| step_k_dm_low_trim_ends | >= 1 | 56400723930000 | code 0: 167677634300000, code 7: 100691255500000 | 333509730300000 |  | schematic | yes |
 | step_mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_trim_ends | >= 1 | 1032 | code 0: 2461, code 7: 1890 | 5427 |  | schematic | yes |
+| step_k_cm_low_trim_ends | >= 1 | 1017 | code 0: 2404, code 7: 1854 | 5276 |  | schematic | yes |
 | step_mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_trim_ends | >= 1 | 11.1 | code 0: 21.86, code 7: 17.38 | 30.91 |  | schematic | yes |
-| step_mu_dm_top_trim_ends | >= 1 | 1.017 | code 0: 1.024, code 7: 1.023 | 1.031 |  | schematic | yes |
-| step_k_cm_top_trim_ends | >= 1 | 1.778 | code 0: 1.998, code 7: 1.915 | 2.085 |  | schematic | yes |
-| step_mu_cm_top_trim_ends | >= 1 | 1.074 | code 0: 1.076, code 7: 1.075 | 1.081 |  | schematic | yes |
-| step_neutralization1 | >= 0 | 22.66 | 29.25 | 42.04 | % | schematic | yes |
-| step_neutralization1_under | >= 0 | 62.66 | 75.08 | 92.46 | % | schematic | yes |
-| step_neutralization2 | >= 0 | 61.56 | 74.71 | 93.99 | % | schematic | yes |
-| step_neutralization2_under | >= 0 | 100 | 100 | 100 | % | schematic | yes |
-| step_nf | <= 5.5 | 2.654 | 3.462 | 4.902 | dB | schematic | yes |
+| step_k_dm_top_trim_ends | >= 1 | 17.78 | code 0: 56.68, code 7: 39.35 | 117 |  | schematic | yes |
+| step_mu_dm_top_trim_ends | >= 1 | 1.023 | code 0: 1.03, code 7: 1.029 | 1.036 |  | schematic | yes |
+| step_k_cm_top_trim_ends | >= 1 | 2.05 | code 0: 2.931, code 7: 2.732 | 3.751 |  | schematic | yes |
+| step_mu_cm_top_trim_ends | >= 1 | 1.079 | code 0: 1.112, code 7: 1.11 | 1.123 |  | schematic | yes |
+| step_k_dm_wire | >= 1 | 11.42 | 14.38 | 18.52 |  | schematic | yes |
+| step_mu_dm_wire | >= 1 | 1.095 | 1.104 | 1.114 |  | schematic | yes |
+| step_k_cm_wire | >= 1 | 12.52 | 14.3 | 17.63 |  | schematic | yes |
+| step_mu_cm_wire | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
+| step_k_dm_high_wire | >= 1 | 82.57 | 214 | 436 |  | schematic | yes |
+| step_mu_dm_high_wire | >= 1 | 1.092 | 1.1 | 1.11 |  | schematic | yes |
+| step_k_cm_high_wire | >= 1 | 4.835 | 5.884 | 7.315 |  | schematic | yes |
+| step_mu_cm_high_wire | >= 1 | 1.15 | 1.17 | 1.196 |  | schematic | yes |
+| step_k_dm_low_wire | >= 1 | 74088684990000 | 133990770700000 | 264138847000000 |  | schematic | yes |
+| step_mu_dm_low_wire | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
+| step_k_cm_low_wire | >= 1 | 1135 | 2137 | 4548 |  | schematic | yes |
+| step_mu_cm_low_wire | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
+| step_k_dm_top_wire | >= 1 | 7.56 | 21.3 | 47.47 |  | schematic | yes |
+| step_mu_dm_top_wire | >= 1 | 1.02 | 1.027 | 1.034 |  | schematic | yes |
+| step_k_cm_top_wire | >= 1 | 1.485 | 1.992 | 2.568 |  | schematic | yes |
+| step_mu_cm_top_wire | >= 1 | 1.035 | 1.073 | 1.08 |  | schematic | yes |
+| step_k_dm_wire_trim_ends | >= 1 | 10.44 | code 0: 15.71, code 7: 12.92 | 20.51 |  | schematic | yes |
+| step_mu_dm_wire_trim_ends | >= 1 | 1.095 | code 0: 1.104, code 7: 1.104 | 1.114 |  | schematic | yes |
+| step_k_cm_wire_trim_ends | >= 1 | 11.34 | code 0: 15.65, code 7: 12.83 | 19.47 |  | schematic | yes |
+| step_mu_cm_wire_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
+| step_k_dm_high_wire_trim_ends | >= 1 | 63.45 | code 0: 255, code 7: 170 | 515 |  | schematic | yes |
+| step_mu_dm_high_wire_trim_ends | >= 1 | 1.092 | code 0: 1.1, code 7: 1.101 | 1.111 |  | schematic | yes |
+| step_k_cm_high_wire_trim_ends | >= 1 | 4.49 | code 0: 6.274, code 7: 5.442 | 7.793 |  | schematic | yes |
+| step_mu_cm_high_wire_trim_ends | >= 1 | 1.148 | code 0: 1.171, code 7: 1.169 | 1.197 |  | schematic | yes |
+| step_k_dm_low_wire_trim_ends | >= 1 | 56405746190000 | code 0: 167699794500000, code 7: 100716431100000 | 333507731000000 |  | schematic | yes |
+| step_mu_dm_low_wire_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
+| step_k_cm_low_wire_trim_ends | >= 1 | 1017 | code 0: 2404, code 7: 1854 | 5276 |  | schematic | yes |
+| step_mu_cm_low_wire_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
+| step_k_dm_top_wire_trim_ends | >= 1 | 5.276 | code 0: 26.37, code 7: 16.31 | 58.31 |  | schematic | yes |
+| step_mu_dm_top_wire_trim_ends | >= 1 | 1.02 | code 0: 1.027, code 7: 1.027 | 1.034 |  | schematic | yes |
+| step_k_cm_top_wire_trim_ends | >= 1 | 1.259 | code 0: 2.102, code 7: 1.863 | 2.684 |  | schematic | yes |
+| step_mu_cm_top_wire_trim_ends | >= 1 | 1.02 | code 0: 1.072, code 7: 1.073 | 1.081 |  | schematic | yes |
+| step_neutralization1 | >= 0 | 15.19 | 22.52 | 35.02 | % | schematic | yes |
+| step_neutralization1_under | >= 0 | 54.64 | 63.72 | 80.1 | % | schematic | yes |
+| step_neutralization2 | >= 0 | 42.78 | 52.08 | 67.25 | % | schematic | yes |
+| step_neutralization2_under | >= 0 | 52.67 | 59.66 | 73.73 | % | schematic | yes |
+| step_nf | <= 5.5 | 2.589 | 3.385 | 4.814 | dB | schematic | yes |
+| step_kick_aim_dm_decay_trim_ends | <= -10 | -39.16 | code 0: -29.43, code 7: -29.39 | -25.76 | dB | schematic | yes |
+| step_kick_aim_dm_decay | <= -10 | -38.06 | -29.48 | -25.89 | dB | schematic | yes |
+| step_kick_aim_cm_decay_trim_ends | <= -10 | -67.88 | code 0: -55.75, code 7: -62.43 | -54.29 | dB | schematic | yes |
+| step_kick_aim_cm_decay | <= -10 | -66.94 | -62.93 | -54.01 | dB | schematic | yes |
 
 <!-- datasheet table end -->
 
@@ -275,10 +345,10 @@ Both stage currents after enable rises at code 4, circles where each stays withi
 
 ## Trim ends, absolute maximum input and blockers
 
-The figures of this section come from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573, extracted lna_core, at codes 0, 4 and 7 at every corner of the lock.
+The figures of this section come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 5ef3a08, extracted lna_core (lna_step schematic), at codes 0, 4 and 7 at every corner of the lock.
 
-- Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 14.83 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -9.85 dB (ff_hot, code 0), the worst NF 3.95 dB (ss_hot, code 0), the least IP1dB -19.20 dBm (ss_cold, code 7) and the highest vce up to P1dB 1.479 V (ff_hot, code 0). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.007 (differential, 100 to 300 GHz, ff_cold, code 7).
-- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at code 4, and reads 13.24 dB at ss_hot with code 0 (`signoff sim`, listed in `signoff/pending`). Its codes 1 to 3 were not run at ss_hot.
+- Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 14.81 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -10.28 dB (ff_hot, code 0), the worst NF 3.95 dB (ss_hot, code 0), the least IP1dB -19.23 dBm (ff_cold, code 7) and the highest vce up to P1dB 1.484 V (ff_hot, code 0). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.015 (differential, 100 to 300 GHz, ff_cold, code 7), and 1.0175 with 15 fF at each emitter coil's hot end.
+- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at codes 0, 4 and 7 at every corner, least 14.19 dB at ss_hot with code 0 (row step_s21_full_trim_ends). Codes 1 to 3 and 5 to 6 were not run.
 
 Absolute maximum input: the available power at 28 GHz at which the first collector-emitter voltage of any transistor reaches the specification's 1.5 V, interpolated between 2 dB levels of the p1db bench. Where no vce reaches 1.5 V up to the bench's top level, -2 dBm, the table gives the top as a lower bound ("above").
 
@@ -591,35 +661,35 @@ ff_hot
 - Rfeed1 is 77 ohm against 50 ohm in `lna`, which keeps stage 1 under 1.5 V of vce in the low states.
 - Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
 
-The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 6546573 (SIGNOFF PASS), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
+The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 5ef3a08 (SIGNOFF PASS), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
 
 | corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 18.20 | 0 | - | 0 | -16.20 | 2.84 | -15.43 | 18.93 | 1.076 | 4.19 | 1.110 | 29.2 | 75.3 | 1.26 |
-| tt | 1 | 16.84 | -1.35 | 0.19 | 0.05 | -15.33 | 2.94 | -15.70 | 22.52 | 1.075 | 4.58 | 1.110 | 29.3 | 77.6 | 1.25 |
-| tt | 2 | 15.29 | -2.90 | 0.21 | 0.18 | -12.78 | 3.06 | -15.97 | 27.38 | 1.074 | 5.02 | 1.110 | 29.3 | 78.3 | 1.33 |
-| tt | 3 | 13.46 | -4.73 | 0.25 | 0.43 | -12.24 | 3.22 | -16.24 | 34.34 | 1.073 | 5.54 | 1.110 | 29.4 | 78.7 | 1.32 |
-| tt | 4 | 11.22 | -6.98 | 0.31 | 0.91 | -10.81 | 3.46 | -16.50 | 45.17 | 1.071 | 6.17 | 1.111 | 29.4 | 78.9 | 1.31 |
-| ss_cold | 0 | 17.56 | 0 | - | 0 | -17.23 | 2.64 | -15.99 | 18.59 | 1.065 | 3.77 | 1.101 | 28.8 | 87.6 | 1.07 |
-| ss_cold | 1 | 16.26 | -1.29 | 0.13 | 0.20 | -16.94 | 2.75 | -16.15 | 21.90 | 1.064 | 4.15 | 1.102 | 29.4 | 88.1 | 1.13 |
-| ss_cold | 2 | 14.78 | -2.78 | 0.15 | 0.45 | -16.79 | 2.89 | -16.31 | 26.36 | 1.063 | 4.59 | 1.102 | 30.3 | 88.8 | 1.12 |
-| ss_cold | 3 | 13.01 | -4.54 | 0.18 | 0.80 | -16.81 | 3.08 | -16.47 | 32.71 | 1.062 | 5.11 | 1.102 | 32.6 | 89.8 | 1.11 |
-| ss_cold | 4 | 10.85 | -6.70 | 0.23 | 1.34 | -17.01 | 3.34 | -16.62 | 42.51 | 1.061 | 5.69 | 1.103 | 34.8 | 91.5 | 1.10 |
-| ss_hot | 0 | 14.21 | 0 | - | 0 | -15.02 | 3.88 | -14.20 | 22.57 | 1.068 | 4.50 | 1.101 | 42.0 | 92.6 | 1.10 |
-| ss_hot | 1 | 13.05 | -1.15 | 0.01 | 0.27 | -14.48 | 4.05 | -14.22 | 26.13 | 1.066 | 4.94 | 1.101 | 42.5 | 93.7 | 1.10 |
-| ss_hot | 2 | 11.70 | -2.51 | 0.02 | 0.57 | -13.99 | 4.25 | -14.25 | 30.93 | 1.065 | 5.45 | 1.101 | 42.5 | 94.8 | 1.10 |
-| ss_hot | 3 | 10.05 | -4.15 | 0.06 | 0.96 | -13.64 | 4.52 | -14.27 | 37.79 | 1.064 | 6.04 | 1.102 | 42.6 | 95.7 | 1.09 |
-| ss_hot | 4 | 7.98 | -6.22 | 0.13 | 1.50 | -13.53 | 4.90 | -14.30 | 48.49 | 1.063 | 6.73 | 1.102 | 42.6 | 96.3 | 1.10 |
-| ff_cold | 0 | 20.27 | 0 | - | 0 | -16.67 | 2.25 | -9.97 | 15.74 | 1.090 | 4.13 | 1.120 | 22.7 | 62.7 | 1.36 |
-| ff_cold | 1 | 18.86 | -1.41 | 0.25 | -0.65 | -15.91 | 2.31 | -10.22 | 19.21 | 1.089 | 4.52 | 1.121 | 22.7 | 62.8 | 1.35 |
-| ff_cold | 2 | 17.24 | -3.02 | 0.27 | -1.16 | -14.88 | 2.39 | -10.47 | 23.92 | 1.088 | 4.97 | 1.121 | 22.7 | 63.1 | 1.34 |
-| ff_cold | 3 | 15.35 | -4.91 | 0.30 | -1.48 | -12.35 | 2.50 | -10.72 | 30.69 | 1.087 | 5.52 | 1.121 | 22.7 | 63.3 | 1.43 |
-| ff_cold | 4 | 13.05 | -7.22 | 0.36 | -1.47 | -11.17 | 2.65 | -10.97 | 41.20 | 1.086 | 6.18 | 1.121 | 22.8 | 63.4 | 1.42 |
-| ff_hot | 0 | 17.31 | 0 | - | 0 | -14.31 | 3.27 | -9.36 | 18.70 | 1.092 | 4.82 | 1.120 | 23.0 | 62.8 | 1.34 |
-| ff_hot | 1 | 15.92 | -1.39 | 0.23 | -0.32 | -12.42 | 3.37 | -9.54 | 22.66 | 1.091 | 5.26 | 1.120 | 23.2 | 63.0 | 1.43 |
-| ff_hot | 2 | 14.33 | -2.97 | 0.25 | -0.55 | -11.28 | 3.50 | -9.72 | 28.06 | 1.090 | 5.78 | 1.120 | 23.6 | 63.2 | 1.42 |
-| ff_hot | 3 | 12.45 | -4.85 | 0.29 | -0.62 | -9.52 | 3.67 | -9.89 | 35.84 | 1.088 | 6.39 | 1.120 | 24.2 | 63.4 | 1.41 |
-| ff_hot | 4 | 10.15 | -7.16 | 0.37 | -0.44 | -7.82 | 3.93 | -10.06 | 48.01 | 1.087 | 7.14 | 1.120 | 25.5 | 63.6 | 1.47 |
+| tt | 0 | 19.86 | 0 | - | 0 | -16.69 | 2.81 | -14.31 | 13.94 | 1.102 | 5.67 | 1.110 | 22.5 | 59.7 | 1.25 |
+| tt | 1 | 18.54 | -1.38 | 0.22 | 0.94 | -15.85 | 2.90 | -14.60 | 16.84 | 1.102 | 6.32 | 1.110 | 23.5 | 64.3 | 1.25 |
+| tt | 2 | 16.96 | -2.95 | 0.24 | 1.85 | -14.70 | 3.02 | -14.82 | 20.79 | 1.102 | 6.88 | 1.110 | 28.7 | 65.6 | 1.24 |
+| tt | 3 | 15.10 | -4.81 | 0.28 | 2.71 | -12.39 | 3.17 | -15.05 | 26.47 | 1.102 | 7.60 | 1.110 | 29.1 | 69.3 | 1.31 |
+| tt | 4 | 12.82 | -7.10 | 0.35 | 3.54 | -11.02 | 3.38 | -15.27 | 35.34 | 1.102 | 8.55 | 1.111 | 29.1 | 70.6 | 1.31 |
+| ss_cold | 0 | 18.95 | 0 | - | 0 | -16.92 | 2.62 | -14.88 | 13.77 | 1.093 | 5.14 | 1.101 | 27.7 | 66.1 | 1.14 |
+| ss_cold | 1 | 17.77 | -1.27 | 0.11 | 1.14 | -16.57 | 2.72 | -15.06 | 16.46 | 1.093 | 5.68 | 1.102 | 27.8 | 77.8 | 1.13 |
+| ss_cold | 2 | 16.30 | -2.73 | 0.13 | 2.26 | -15.87 | 2.86 | -15.14 | 20.10 | 1.093 | 6.15 | 1.102 | 28.0 | 79.1 | 1.13 |
+| ss_cold | 3 | 14.55 | -4.48 | 0.16 | 3.35 | -12.95 | 3.03 | -15.20 | 25.31 | 1.093 | 6.74 | 1.102 | 28.2 | 79.6 | 1.17 |
+| ss_cold | 4 | 12.39 | -6.64 | 0.22 | 4.39 | -12.52 | 3.28 | -15.26 | 33.39 | 1.093 | 7.50 | 1.103 | 28.7 | 80.1 | 1.16 |
+| ss_hot | 0 | 15.23 | 0 | - | 0 | -14.84 | 3.85 | -13.68 | 17.14 | 1.094 | 7.19 | 1.101 | 35.0 | 73.7 | 1.12 |
+| ss_hot | 1 | 14.20 | -1.12 | 0.04 | 1.03 | -13.43 | 4.01 | -13.80 | 20.08 | 1.094 | 7.89 | 1.101 | 35.3 | 80.9 | 1.12 |
+| ss_hot | 2 | 12.88 | -2.44 | 0.02 | 2.05 | -12.68 | 4.20 | -13.76 | 24.05 | 1.094 | 8.44 | 1.101 | 35.7 | 81.7 | 1.16 |
+| ss_hot | 3 | 11.27 | -4.05 | 0.02 | 3.05 | -11.84 | 4.46 | -13.72 | 29.76 | 1.094 | 9.14 | 1.101 | 36.5 | 83.1 | 1.15 |
+| ss_hot | 4 | 9.23 | -6.09 | 0.10 | 4.01 | -10.38 | 4.81 | -13.68 | 38.66 | 1.094 | 10.04 | 1.102 | 38.2 | 85.5 | 1.15 |
+| ff_cold | 0 | 22.62 | 0 | - | 0 | -19.26 | 2.23 | -10.51 | 11.30 | 1.098 | 4.63 | 1.120 | 15.2 | 52.7 | 1.35 |
+| ff_cold | 1 | 21.13 | -1.51 | 0.35 | 0.00 | -17.69 | 2.29 | -10.83 | 14.42 | 1.112 | 5.24 | 1.121 | 15.4 | 54.8 | 1.34 |
+| ff_cold | 2 | 19.42 | -3.22 | 0.37 | 0.02 | -15.86 | 2.36 | -11.14 | 18.19 | 1.112 | 5.79 | 1.121 | 15.7 | 55.0 | 1.37 |
+| ff_cold | 3 | 17.44 | -5.20 | 0.40 | 0.06 | -14.32 | 2.45 | -11.44 | 23.65 | 1.112 | 6.50 | 1.121 | 16.5 | 55.3 | 1.36 |
+| ff_cold | 4 | 15.04 | -7.60 | 0.46 | 0.13 | -11.99 | 2.59 | -11.73 | 32.21 | 1.112 | 7.46 | 1.121 | 22.6 | 55.8 | 1.41 |
+| ff_hot | 0 | 19.13 | 0 | - | 0 | -15.53 | 3.24 | -9.48 | 13.90 | 1.112 | 6.47 | 1.120 | 22.3 | 53.9 | 1.36 |
+| ff_hot | 1 | 17.67 | -1.46 | 0.30 | 0.14 | -14.28 | 3.33 | -9.71 | 17.59 | 1.112 | 7.29 | 1.120 | 22.4 | 55.1 | 1.36 |
+| ff_hot | 2 | 16.02 | -3.11 | 0.32 | 0.27 | -12.42 | 3.45 | -9.94 | 22.07 | 1.112 | 8.00 | 1.120 | 22.5 | 55.3 | 1.42 |
+| ff_hot | 3 | 14.08 | -5.05 | 0.35 | 0.40 | -10.82 | 3.60 | -10.15 | 28.55 | 1.112 | 8.91 | 1.120 | 22.6 | 55.6 | 1.41 |
+| ff_hot | 4 | 11.72 | -7.41 | 0.42 | 0.49 | -8.65 | 3.83 | -10.36 | 38.72 | 1.112 | 10.13 | 1.120 | 22.9 | 56.0 | 1.46 |
 
 - The range is 6.22 dB at ss_hot and 7.22 dB at most (ff_cold). Each step lies within 0.37 dB of its nominal, and the insertion phase within 1.50 degrees of state 0.
 - A state's gain from state 0 is up to 1.19 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.

@@ -752,6 +752,8 @@ To see what sharing a core costs, we ran the `function` deck at tt, as `signoff 
 
 Each copy read the same supply power, 8.80 mW. A copy cost a third more CPU time when two shared a core, so we tried lna and then lna_step, each alone on the 8 cores at full priority, with lna_core and pytest beside them under nice (revision 78c5636). Its clean-clone run took 2196 s and 16678 s of CPU time, with the cores idle for 5 %: lna took 1313 s alone and lna_step 880 s after it. The long runs did not get cheaper alone, and each configuration's last runs left cores idle, so `make test` went back to running both at once.
 
+The clean-clone run of 5ef3a08, with both at once again, passed in 2108 s and 16481 s of CPU time, with the cores idle for 2 %: lna took 1376 s and lna_step 2104 s. Its figures are those of the run of 78c5636 in every row of lna and lna_step to the digits of `spec/values.csv`, and it took 6 % more CPU time than the run of bf5d101 for the same benches, so the machine's speed moved by that much within the session.
+
 - The same machine ran `make pytest` alone in 243 s and 479 s of CPU time (352 cases, revision bf5d101). The tree of revision 9b0a4e9 took 404 s of CPU time there, with its two first-use cases failing as on any fresh clone of it, against 361 s when it was new.
 - The `function` deck at tt took 41 to 44 s of CPU time here, against 26 s on revision 660d5be (first table of CPU time per bench), whose circuit had no damping resistors and a smaller input match.
 - step_p1db at tt, codes 0, 4 and 7 one after another (`signoff sim signoff/lna_step.toml step_p1db --corner tt --samples 0 -j 1`), took 663 s of CPU time with rshunt at 1e11 and at 1e12, with the same IP1dB to 2e-4 dB.
