@@ -146,29 +146,19 @@ def test_command_bench_names_the_model(tmp_path):
     assert "| model_agreement | <= 1.0 |  | not measured |  | dB | model, fitted to extracted core |  |" in (tmp_path / "doc.md").read_text()
 
 
-def test_rows_at_trim_codes(tmp_path):
+# The 15 fF rows of lna read "CORNER cemit=15f" and "CORNER cemit=15f code=N".
+@pytest.mark.parametrize("held", ["", " cemit=15f"], ids=["codes", "codes_at_a_deck_parameter"])
+def test_rows_at_trim_codes(tmp_path, held):
     run_dir = project(tmp_path)
     values = (CASES / "datasheet_values.csv").read_text()
     codes = (CASES / "datasheet_values_codes.csv").read_text().split("\n", 1)[1]
+    codes = codes.replace(" code=", held + " code=")
     (run_dir / "values.csv").write_text(values + codes)
     result = run(tmp_path, "signoff/datasheet_case.toml")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "doc.md").read_text()
     assert "| gain_trim | >= 14 | 13.75 | code 0: 18.5, code 7: 20.1 | 20.1 | dB | extracted core | no |" in text
 
-
-
-def test_rows_at_a_deck_parameter(tmp_path):
-    # The 15 fF rows of lna read "CORNER cemit=15f" and "CORNER cemit=15f code=N".
-    run_dir = project(tmp_path)
-    values = (CASES / "datasheet_values.csv").read_text()
-    codes = (CASES / "datasheet_values_codes.csv").read_text().split("\n", 1)[1]
-    codes = codes.replace(" code=", " cemit=15f code=")
-    (run_dir / "values.csv").write_text(values + codes)
-    result = run(tmp_path, "signoff/datasheet_case.toml")
-    assert result.returncode == 0, result.stderr
-    text = (tmp_path / "doc.md").read_text()
-    assert "| gain_trim | >= 14 | 13.75 | code 0: 18.5, code 7: 20.1 | 20.1 | dB | extracted core | no |" in text
 
 def bound_values(run_dir, edit=lambda text: text):
     values = (CASES / "datasheet_values.csv").read_text()
