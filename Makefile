@@ -93,7 +93,7 @@ step-table:
 # CROSSINGS
 # Each bench once at the crossings of the specification's ranges and the trim extremes, outside CI.
 .PHONY: crossings crossings-step
-crossings: setup gds
+crossings: setup gds model
 	tclsh scripts/crossings.tcl build/crossings lna
 
 # The same for the gain-step variant, every state in each run.

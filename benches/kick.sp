@@ -50,8 +50,9 @@ ikon 0 outn pwl(0 0 100p 0 102p {kout*ksign*1m} 104p 0)
 ikref 0 kref pwl(0 0 100p 0 102p 1m 104p 0)
 rkref kref 0 1
 
-* KLU, as in the p1db bench
-.options method=gear klu
+* The default solver, since KLU loses the operating point at ss_hot with codes 0 and 7.
+* The figures at ss_hot with code 4 agree within 1e-6 dB, for 7 % more CPU time.
+.options method=gear
 .control
 set wr_vecnames
 set wr_singlescale

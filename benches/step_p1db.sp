@@ -18,8 +18,9 @@ rsn sn inn 50
 rlp outp 0 50
 rln outn 0 50
 
-* KLU, as in the p1db bench
-.options method=gear klu
+* The default solver, since KLU loses the operating point of states 2 and 3 at ss_hot with
+* code 7. At ss_hot with code 4 the figures agree within 2e-5 dB for the same CPU time.
+.options method=gear
 .control
 set wr_vecnames
 set wr_singlescale

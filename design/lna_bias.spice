@@ -5,9 +5,11 @@
 * ratio by tens of percent. One unit of n1 or n2 fingers is 1/32 of the code-4 current.
 * Below code 4 a code step is one unit, and from code 4 up it is two, so code 0 keeps 28/32
 * of nominal and code 7 gives 38/32. The down steps are halved because a slow part at 85 C
-* has only 2 dB of S21 over the limit at code 4, and a cut to 24/32 took 2.2 dB of it.
+* had only 2 dB of S21 over the limit at code 4, and a cut to 24/32 took 2.2 dB of it.
+* n2 sets stage 2 at 5 mA, since a slow part at 85 C with fast resistors and capacitors lost
+* another 1.7 dB and fell under 14 dB at codes 0 and 4 with 4 mA.
 .param wf=2u lf=1.2u ; 1 uA a finger, 0.6 uA a square, moderate inversion
-.param nd=10 n1=3 n2=8 ; ir1 96 uA, ir2 256 uA at code 4 from 10 uA
+.param nd=10 n1=3 n2=10 ; ir1 96 uA, ir2 320 uA at code 4 from 10 uA
 
 * JUNCTIONS
 * A device of n fingers has two end diffusions of 0.34u and n-1 shared ones of 0.38u.

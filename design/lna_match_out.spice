@@ -4,10 +4,10 @@
 * Lc is the shunt arm of the L-section. The series arm of 110 fF steps 50 ohm up only to
 * about 100 ohm at each collector, and Rc loads it further, so the stage-2 collector swing
 * at P1dB keeps vce under 1.5 V at ff_cold.
-xlc c2p c2n ctc coil l=131p k=0.5 form={form} cscale={cscale}        ; 393 pH collector to collector
+xlc c2p c2n ctc coil l=140p k=0.5 form={form} cscale={cscale}        ; 420 pH collector to collector
 xrcp c2p ctc gnd rppd w=2e-6 l=2.21e-6 b=0          ; Rc 320 ohm a side
 xrcn c2n ctc gnd rppd w=2e-6 l=2.21e-6 b=0
-xrf2 vcc ctc gnd rppd w=8e-6 l=1.45e-6 b=0          ; Rfeed2 55 ohm, Vc2 near 1.1 V at ff_cold with trim code 0
+xrf2 vcc ctc gnd rppd w=8e-6 l=1.04e-6 b=0          ; Rfeed2 42 ohm, Vc2 near 1.1 V at ff_cold with trim code 0
 
 * SERIES ARM
 xcop c2p outp cap_cmim w=8.5e-6 l=8.5e-6            ; 110 fF into 50 ohm a side, DC block

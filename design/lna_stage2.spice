@@ -1,8 +1,8 @@
 .subckt lna_stage2 bp bn cp cn ep en vb gnd
 
 * PAIR
-* Eight Nx 1 units a side at 2 mA, below the fT peak, where gain per current is high.
-xqp1 cp bp ep gnd npn13G2 Nx=1                      ; side p, 0.25 mA a unit
+* Eight Nx 1 units a side at 2.5 mA, below the fT peak, where gain per current is high.
+xqp1 cp bp ep gnd npn13G2 Nx=1                      ; side p, 0.32 mA a unit
 xqp2 cp bp ep gnd npn13G2 Nx=1
 xqp3 cp bp ep gnd npn13G2 Nx=1
 xqp4 cp bp ep gnd npn13G2 Nx=1
@@ -10,7 +10,7 @@ xqp5 cp bp ep gnd npn13G2 Nx=1
 xqp6 cp bp ep gnd npn13G2 Nx=1
 xqp7 cp bp ep gnd npn13G2 Nx=1
 xqp8 cp bp ep gnd npn13G2 Nx=1
-xqn1 cn bn en gnd npn13G2 Nx=1                      ; side n, 0.25 mA a unit
+xqn1 cn bn en gnd npn13G2 Nx=1                      ; side n, 0.32 mA a unit
 xqn2 cn bn en gnd npn13G2 Nx=1
 xqn3 cn bn en gnd npn13G2 Nx=1
 xqn4 cn bn en gnd npn13G2 Nx=1
@@ -24,7 +24,7 @@ xcfp cp bn cap_cmim w=2.61e-6 l=2.61e-6             ; 10.6 fF, 23 % under least 
 xcfn cn bp cap_cmim w=2.61e-6 l=2.61e-6
 
 * BASE FEED
-* Rb2 is copied in the stage-2 replica scaled by 8, so its drop of 2 to 5 mV tracks.
+* Rb2 is copied in the stage-2 replica scaled by 8, so its drop of 3 to 6 mV tracks.
 xrbp vb bp gnd rsil w=0.5e-6 l=72.9e-6 b=0            ; 1 kohm
 xrbn vb bn gnd rsil w=0.5e-6 l=72.9e-6 b=0            ; 1 kohm
 .ends lna_stage2

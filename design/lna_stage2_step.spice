@@ -1,7 +1,7 @@
 .subckt lna_stage2_step bp bn cp cn ep en vb gnd gain0 gain1 gain2 gain3 form=1 cscale=1
 
 * SECTIONS
-* Eight Nx 1 units a side at 2 mA, as in lna_stage2: a fixed section of four and four switched
+* Eight Nx 1 units a side at 2.5 mA, as in lna_stage2: a fixed section of four and four switched
 * sections of one. Each section has its own emitter coil and n.Le is the same for all of them,
 * so every section has the same Gm phase. The coils are inside this block because each section
 * needs its own emitter node while the ports stay those of lna_stage2. ep and en are the coil
@@ -26,21 +26,21 @@
 .param wfs=10u wh=4u ; switch finger, hold width
 
 * FIXED SECTION
-* Its 3.6 ohm, against 0.45 ohm for four switches, weakens the fixed section a little. That raises
+* Its 3.8 ohm, against 0.45 ohm for four switches, weakens the fixed section a little. That raises
 * the switched share of Gm and holds 6 dB of range at ss_hot, where the interstage tank is most
 * sensitive to the load.
-xqp1 cp bp eap gnd npn13G2 Nx=1                     ; side p, 0.25 mA a unit
+xqp1 cp bp eap gnd npn13G2 Nx=1                     ; side p, 0.32 mA a unit
 xqp2 cp bp eap gnd npn13G2 Nx=1
 xqp3 cp bp eap gnd npn13G2 Nx=1
 xqp4 cp bp eap gnd npn13G2 Nx=1
 xlap eap rap coil_se l={lsec/4} form={form} cscale={cscale}         ; 25 pH, four units
-xrap rap ep gnd rsil w=3.5e-6 l=0.5e-6 b=0          ; 3.6 ohm
-xqn1 cn bn ean gnd npn13G2 Nx=1                     ; side n, 0.25 mA a unit
+xrap rap ep gnd rsil w=3.3e-6 l=0.5e-6 b=0          ; 3.8 ohm
+xqn1 cn bn ean gnd npn13G2 Nx=1                     ; side n, 0.32 mA a unit
 xqn2 cn bn ean gnd npn13G2 Nx=1
 xqn3 cn bn ean gnd npn13G2 Nx=1
 xqn4 cn bn ean gnd npn13G2 Nx=1
 xlan ean ran coil_se l={lsec/4} form={form} cscale={cscale}
-xran ran en gnd rsil w=3.5e-6 l=0.5e-6 b=0
+xran ran en gnd rsil w=3.3e-6 l=0.5e-6 b=0
 
 * SWITCHED SECTIONS
 * gainN high keeps section N on. The switch sits at the cold end of the coil, where its

@@ -24,8 +24,8 @@ lwe1p e1p me1p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe1n e1n me1n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * STAGE-1 COIL
-* 2 pH under lna's Le1 raises the 0 dB state's S21 by 0.06 dB at ss_hot, where code 0 reads
-* 13.98 dB with lna's 40 pH, and lowers NF by 0.03 dB there. S11 stays under -11 dB at 27 to 29 GHz.
+* 2 pH under lna's Le1 raises the 0 dB state's S21 by 0.06 dB at ss_hot, the corner of least
+* gain, and lowers NF by 0.03 dB there, for a lower real part at the input.
 xle1p me1p gnd coil_se l=38p form={form} cscale={cscale}              ; Le1 50 pH with the wire
 xle1n me1n gnd coil_se l=38p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1, as lna

@@ -4,8 +4,8 @@
 * Lt resonates the stage-1 collectors with their drawn wiring, the tap and the stage-2
 * input at 28 GHz.
 xlt c1p c1n ctt coil l=95p k=0.5 form={form} cscale={cscale}         ; 285 pH collector to collector
-xrtp c1p ctt gnd rppd w=2e-6 l=2.6e-6 b=0           ; Rt 370 ohm a side, sets stage-1 gain and bandwidth
-xrtn c1n ctt gnd rppd w=2e-6 l=2.6e-6 b=0
+xrtp c1p ctt gnd rppd w=2e-6 l=2.81e-6 b=0          ; Rt 400 ohm a side, sets stage-1 gain and bandwidth
+xrtn c1n ctt gnd rppd w=2e-6 l=2.81e-6 b=0
 xrf1 vcc ctt gnd rppd w=6e-6 l={lfeed} b=0          ; Rfeed1 50 ohm, 0.15 V drop, common-mode loss
 * lfeed is longer in lna_step only, where it lowers the stage-1 collectors.
 

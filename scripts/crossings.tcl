@@ -13,23 +13,41 @@ if {$variant eq "lna_step"} {
     set config signoff/lna_step.toml
     set benches {step_sparam step_noise step_p1db step_neut1 step_neut2}
     set p1db step_p1db
+    set sparam step_sparam
+    set s21 s21_db_s0
 } else {
     set config signoff/lna.toml
     set benches {sparam noise p1db function neutralization kick bias}
     set p1db p1db
+    set sparam sparam
+    set s21 s21_db
+}
+# BENCHES narrows the run to some of these, for a quick look at one figure.
+if {[info exists env(BENCHES)]} {
+    foreach bench $env(BENCHES) {
+        if {$bench ni $benches} {
+            puts stderr "crossings.tcl: $bench is not a bench of $variant ($benches)"
+            exit 2
+        }
+    }
+    set benches $env(BENCHES)
 }
 set config_name [file rootname [file tail $config]]
 
 # CROSSINGS
 # process res cap hbt temp vdd; ff_cold is the lock's corner, for trim runs only
+# Passives run against transistors at both temperatures, since the slow part's gain loss at
+# 85 C adds to that of fast passives.
 set crossings {
     ss_cold        {ss wcs wcs wcs -20 1.14}
     ff_hot_low     {ff bcs bcs bcs 85 1.14}
     ff_hot_rc_wcs  {ff wcs wcs bcs 85 1.26}
     ss_cold_rc_bcs {ss bcs bcs wcs -20 1.14}
+    ss_hot_rc_bcs  {ss bcs bcs wcs 85 1.14}
+    ff_cold_rc_wcs {ff wcs wcs bcs -20 1.26}
     ff_cold        {ff bcs bcs bcs -20 1.26}
 }
-set swept {ss_cold ff_hot_low ff_hot_rc_wcs ss_cold_rc_bcs}
+set swept {ss_cold ff_hot_low ff_hot_rc_wcs ss_cold_rc_bcs ss_hot_rc_bcs ff_cold_rc_wcs}
 
 # ROWS
 # Every row of the lock and the configuration that holds at every corner.
@@ -209,8 +227,10 @@ proc slowest_bias {} {
     }
     lindex [lsort -real -decreasing -index 1 $times] 0 0
 }
-set trims [list $p1db [worst $p1db vce_max_v max] $p1db [worst $p1db ip1db_dbm min] $p1db ff_cold $p1db ss_cold]
+set trims [list $p1db [worst $p1db vce_max_v max] $p1db [worst $p1db ip1db_dbm min] $p1db ff_cold $p1db ss_cold \
+    $sparam [worst $sparam $s21 min]]
 if {$variant ne "lna_step"} { lappend trims function [worst function gain_db min] bias [slowest_bias] }
+set trims [concat {*}[lmap {bench name} $trims { if {$bench ni $benches} continue; list $bench $name }]]
 foreach {bench name} $trims {
     if {$name eq ""} { continue }
     foreach code {0 7} { crossing $name $bench $code }

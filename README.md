@@ -23,9 +23,9 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 | `lna_match_in` | `design/lna_match_in.spice` | series Cs 135 fF a side, shunt coil 261 pH differential, stage-1 bias at its centre tap |
 | `lna_core` | `design/lna_core.spice`, `layout/lna_core.py` | both stages and the replica, the drawn cell |
 | `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |
-| `lna_stage2` | `design/lna_stage2.spice` | eight npn13G2 Nx 1 a side at 2 mA, CF 10.6 fF, Rb2 1 kohm a base |
-| `lna_tank` | `design/lna_tank.spice` | Lt 285 pH differential, Rt 370 ohm a side, Rfeed1 50 ohm, C1 164 fF, C2 6 fF |
-| `lna_match_out` | `design/lna_match_out.spice` | Lc 393 pH differential, Rc 320 ohm a side, Rfeed2 55 ohm, series 110 fF, 1 kohm shunt, 50 ohm and 15 fF from each pin to ground |
+| `lna_stage2` | `design/lna_stage2.spice` | eight npn13G2 Nx 1 a side at 2.5 mA, CF 10.6 fF, Rb2 1 kohm a base |
+| `lna_tank` | `design/lna_tank.spice` | Lt 285 pH differential, Rt 400 ohm a side, Rfeed1 50 ohm, C1 164 fF, C2 6 fF |
+| `lna_match_out` | `design/lna_match_out.spice` | Lc 420 pH differential, Rc 320 ohm a side, Rfeed2 42 ohm, series 110 fF, 1 kohm shunt, 50 ohm and 15 fF from each pin to ground |
 | `lna_replica` | `design/lna_replica.spice` | one Nx 1 diode a stage with its scaled base resistor, 0.6 pF on each bias line |
 | `lna_bias` | `design/lna_bias.spice` | PMOS mirror of 2 um fingers in 32 units a leg, enable, trim legs switched at their gates |
 | `coil`, `coil_se` | `design/coil.spice`, `design/coil_se.spice` | lumped coil, differential Q 15 at 28 GHz, series-only or two-resistor loss, or series loss with the capacitance of the kit's inductor cell times a scale (`scripts/coil_caps.py`) |

@@ -6,7 +6,8 @@ The ports of every block are those of the architecture's table. The contents dif
 - `lna_match_out` carries two elements that the architecture does not list. Rc (260 ohm of rppd across each half of the collector coil) sets the stage-2 collector load and lets the output L-section still match. It was meant to make stage 2 compress by current with a swing near 0.3 V. It does not: at P1dB the stage-2 collector-base junction is 0.56 to 0.78 V forward at the trough at every corner, so stage 2 clips in saturation (design review, M3). A 1 kohm rppd from each output to ground gives the output pins a DC path and keeps mu above 1 far below the band.
 - Le2 is 103 pH, not about 0.2 nH. Rc takes the part of the surplus gain that a larger Le2 would have taken. The sizing runs, which held Le2 between 0.1 and 0.3 nH, pushed it to the low end for flatness and output match.
 - The capacitive tap has a ratio near 1.3. The neutralized stage-2 input (about 60 fF a side) forms most of the shunt arm, so C2 is only 6 fF.
-- The bias branch draws 0.36 mA (96 and 256 uA into the replicas and the 10 uA reference). Each replica's collector is tied to its bias line by a short wide rsil, so that the port list keeps ir and vb apart.
+- The bias branch draws 0.43 mA (96 and 320 uA into the replicas and the 10 uA reference). Each replica's collector is tied to its bias line by a short wide rsil, so that the port list keeps ir and vb apart.
+- Stage 2 runs 5 mA at code 4, not about 4 mA. A slow part at 85 C with fast resistors and capacitors had S21 under 14 dB with 4 mA, and stage-2 current buys the most gain there for the least vce at the fast corners. Rfeed2 falls with it to 42 ohm, so that the stage-2 collectors sit where they did.
 - Stage 1's CF sits 6 % under the value of least S12, to split the room to negative input conductance between the two sides of the sweep.
 
 ## Drawn core
@@ -35,7 +36,7 @@ The ports of every block are those of the architecture's table. The contents dif
 |---|---|---|---|---|---|
 | Lsh | 261 pH | inductor3 | 29.9 um | 18.3 fF | 6.8 fF |
 | Lt | 285 pH | inductor3 | 32.2 um | 19.4 fF | 7.2 fF |
-| Lc | 393 pH | inductor3 | 42.5 um | 24.1 fF | 9.1 fF |
+| Lc | 420 pH | inductor3 | 44.9 um | 25.2 fF | 9.6 fF |
 | Le1 | 40 pH | inductor2 | 18.1 um | 4.6 fF | 0.1 fF |
 | Le1 of lna_step | 38 pH | inductor2 | 17.3 um | 4.4 fF | 0.1 fF |
 | Le2 | 34 pH | inductor2 | 15.8 um | 4.0 fF | 0.1 fF |

@@ -395,7 +395,7 @@ The capacitive form carries the capacitance of the kit's own inductor cell drawn
 |---|---|---|---|---|---|
 | Lsh | 261 pH | inductor3, 29.9 um | 18.3 fF | 6.8 fF | 223, 159, 114 GHz |
 | Lt | 285 pH | inductor3, 32.2 um | 19.4 fF | 7.2 fF | 207, 148, 106 GHz |
-| Lc | 393 pH | inductor3, 42.5 um | 24.1 fF | 9.1 fF | 159, 114, 83 GHz |
+| Lc | 420 pH | inductor3, 44.9 um | 25.2 fF | 9.6 fF | 150, 108, 79 GHz |
 | Le1 | 40 pH | inductor2, 18.1 um | 4.6 fF | 0.1 fF | 729, 516, 365 GHz |
 | Le1 of lna_step | 38 pH | inductor2, 17.3 um | 4.4 fF | 0.1 fF | 762, 539, 382 GHz |
 | Le2 | 34 pH | inductor2, 15.8 um | 4.0 fF | 0.1 fF | 840, 595, 421 GHz |
