@@ -30,11 +30,12 @@ save sp sn outp outn xdut.c1p xdut.c1n xdut.e1p xdut.e1n xdut.c2p xdut.c2n xdut.
 + xdut.b1p xdut.b1n xdut.b2p xdut.b2n
 
 * STATES AND DRIVE LEVELS
-* One level far below compression, then up to five from -21 to -5 dBm, 4 dB apart, where the
-* 1 dB point lies in every state and corner. The lna bench steps 2 dB at 0.5 ps. Here the steps
-* are 1 ps at reltol 1e-3, to keep the five states within the run time. Stage-2 vce is read at
-* the fixed section, whose emitter sits lowest.
-* Levels from -21 dBm up are 4 ns records, where the bias moves under drive (design review, L4).
+* One level far below compression, then up to six from -25 to -5 dBm, 4 dB apart, where the
+* 1 dB point lies in every state and corner. State 0 compresses under -21 dBm at ff_cold with
+* wcs passives. The lna bench steps 2 dB at 0.5 ps. Here the steps are 1 ps at reltol 1e-3, to
+* keep the five states within the run time. Stage-2 vce is read at the fixed section, whose
+* emitter sits lowest.
+* Levels from -25 dBm up are 4 ns records, where the bias moves under drive (design review, L4).
 * A state ends at the first level that is 1.05 dB or more under the gain of the lowest level,
 * read from the fundamental of the last 20 periods as p1db_post.py reads it. The post script
 * uses no level past that one, so the levels left out change no figure.
@@ -56,8 +57,8 @@ while k <= 4
   set state = $&k
   let jlow = jstart
   let j = 0
-  while j < 6
-    let pdbm = -21 + 4*(j - 1)
+  while j < 7
+    let pdbm = -25 + 4*(j - 1)
     if j = 0
       let pdbm = -40
     end
@@ -112,7 +113,7 @@ while k <= 4
       let j = j + 1
     end
     if $last ge 1.05
-      let j = 6
+      let j = 7
     end
   end
   let jstart = jlow

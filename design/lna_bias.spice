@@ -18,7 +18,7 @@
 .func pjun(n,w) {2*(w+0.34u)+(n-1)*(w+0.38u)}
 
 * REFERENCE DIODE
-* The stages settle to 1 % within 0.5 us of enable at the slowest corner and code, so the
+* The stages settle to 1 % within 0.53 us of enable at the slowest corner and code, so the
 * gate line has no start-up boost.
 xpref iref iref vcc vcc sg13_lv_pmos w={nd*wf} l={lf} ng={nd} as={ajun(nd,wf)} ad={ajun(nd,wf)} ps={pjun(nd,wf)} pd={pjun(nd,wf)} ; ten fingers carry iref
 
