@@ -89,30 +89,31 @@ xrs3n s3n en gnd rppd w=0.5e-6 l=96e-6 b=0
 * INPUT HOLD
 * An off unit takes its share of the stage-2 input load off the interstage tank, which unloads
 * and detunes it, and without a hold the range falls to 5.5 dB at tt. While its section
-* is off, a pmos referred to vb puts an RC of about 0.8 kohm and 4 fF on the base in its place.
+* is off, a pmos referred to vb puts an RC of about 0.8 kohm and 2.6 fF on the base in its place.
+* 4 fF put the low states over 5 deg of phase from state 0 on ss transistors with bcs passives.
 xh0p bp gain0 h0p vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)} ; 4 um, 0.8 kohm on with gain0 low
-xk0p h0p gnd cap_cmim w=1.6e-6 l=1.6e-6           ; 4 fF
+xk0p h0p gnd cap_cmim w=1.3e-6 l=1.3e-6           ; 2.6 fF
 xrh0p h0p vb gnd rppd w=0.5e-6 l=96e-6 b=0       ; 50 kohm, holds h at vb while off
 xh0n bn gain0 h0n vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk0n h0n gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk0n h0n gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh0n h0n vb gnd rppd w=0.5e-6 l=96e-6 b=0
 xh1p bp gain1 h1p vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk1p h1p gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk1p h1p gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh1p h1p vb gnd rppd w=0.5e-6 l=96e-6 b=0
 xh1n bn gain1 h1n vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk1n h1n gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk1n h1n gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh1n h1n vb gnd rppd w=0.5e-6 l=96e-6 b=0
 xh2p bp gain2 h2p vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk2p h2p gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk2p h2p gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh2p h2p vb gnd rppd w=0.5e-6 l=96e-6 b=0
 xh2n bn gain2 h2n vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk2n h2n gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk2n h2n gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh2n h2n vb gnd rppd w=0.5e-6 l=96e-6 b=0
 xh3p bp gain3 h3p vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk3p h3p gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk3p h3p gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh3p h3p vb gnd rppd w=0.5e-6 l=96e-6 b=0
 xh3n bn gain3 h3n vb sg13_lv_pmos w={wh} l=0.13u ng=1 as={ajun(1,wh)} ad={ajun(1,wh)} ps={pjun(1,wh)} pd={pjun(1,wh)}
-xk3n h3n gnd cap_cmim w=1.6e-6 l=1.6e-6
+xk3n h3n gnd cap_cmim w=1.3e-6 l=1.3e-6
 xrh3n h3n vb gnd rppd w=0.5e-6 l=96e-6 b=0
 
 * PIN HOLD
