@@ -441,3 +441,23 @@ S11 over the whole channel was widened in four attempts, each run at every corne
      - 14.81 dB
 
 Every lna figure of this table comes from one sweep of the tt sparam deck of revision eb04f95 (50 ohm across Le2 in all four), rewritten for each corner, crossing and code as ``make crossings`` does, on the two-resistor and series-only forms. The crossings are the four of ``make crossings`` and ss_hot with bcs passives. The lna_step figures come from ``make crossings-step`` on revision bbb961b (167 fF) and its ss_cold_rc_bcs deck rerun with the other values of Cs. We kept 183 fF, since the variant lost the locked row at the crossing with 167 fF, which leaves the stretch rows s11_wide and s11_wide_trim_ends listed as missed at -8.78 dB, 0.25 dB better than before the work. The best figure of the wide band, -10.95 dB with 137 fF, cost the locked band 1.4 dB at the crossing.
+
+Faults found after the margins
+------------------------------
+
+Found by a crossing that ``make crossings`` did not yet run; figures from ``make crossings`` on the revisions named, extracted core, worst coil form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - ss devices, bcs passives, 85 C: S21 13.13 dB at code 0 (lna), 13.57 dB (lna_step)
+     - binding gain row
+     - stage 2 at 5 mA, Rfeed2 42 ohm, Lc 420 pH, Rt 400 ohm
+     - crossing ss_hot_rc_bcs, codes 0, 4, 7

@@ -338,11 +338,11 @@ Besides the locked rows, the configuration carries our own rows: K and mu in bot
 
 `lna_step` is the amplifier with a gain step in stage 2, for the array's amplitude taper. It keeps the pins of `lna` and adds four static pins, gain3 to gain0. The drawn `lna_core` holds `lna_stage2`, so `lna_step` assembles the core's schematic blocks (`lna_stage1`, `lna_stage2_step` and `lna_replica`) round the same matches, tank, bias block and coils as `lna`. The drawn core's wiring is added to them as wire loads read from its extraction, and the wiring inductance estimates of `lna` stay, but for the stage-2 emitter wires, which are part of the section coils. Every figure of this section comes from the schematic.
 
-- Stage 2 keeps eight Nx 1 units a side at 2 mA and its CF of 10.6 fF. Four units a side form a fixed section, and four are switched sections of one unit.
+- Stage 2 keeps eight Nx 1 units a side at 2.5 mA and its CF of 10.6 fF. Four units a side form a fixed section, and four are switched sections of one unit.
 - Each section has its own emitter coil, 25 pH for the fixed section and 100 pH for a single unit, so n.Le is the same for every section and all sections have one Gm phase (design review, E2). The coils are lighter than lna's Le2 (eight times 46 pH a unit would be 364 pH), since a one-unit section with its winding capacitance and wire turned negative near 155 GHz at 364 pH (design review, Q2), and the lighter degeneration gives the 0 dB state its gain at ss_hot.
 - A section is switched off by an nmos at the cold end of its coil. Its base stays on vb2 and its collector on the stage's collector, so its Cbc and the CF stay in every state (E3).
-- While a section is off, a pmos referred to vb2 puts about 0.8 kohm and 4 fF on each base in place of the unit's input load, so the interstage tank keeps its tuning and Q.
-- The fixed section carries 3.6 ohm of rsil against 0.45 ohm for the four switches of 400 um, which raises the switched share of Gm so that ss_hot keeps 6 dB of range.
+- While a section is off, a pmos referred to vb2 puts about 0.8 kohm and 2.6 fF on each base in place of the unit's input load, so the interstage tank keeps its tuning and Q.
+- The fixed section carries 3.8 ohm of rsil against 0.45 ohm for the four switches of 400 um, which raises the switched share of Gm so that ss_hot keeps 6 dB of range.
 - The gain pins are static levels, each held at RF by 0.6 pF inside the block. There is no clocked logic.
 
 | pin | direction | use |

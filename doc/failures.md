@@ -244,3 +244,27 @@ The wider input match took back 0.08 dB, and Le1 at 38 pH in the variant alone r
 - What failed: `signoff run signoff/lna.toml` ended in SIGNOFF FAIL. The function bench at ss_cold gave no figure, since its post script refused `function.txt` with "time not increasing" at the record's last line. The stretch row off_abs_max_input read "not measured" at ss_hot, where the en-low operating point failed.
 - Cause: the transient's last step before its stop time was about 4 fs long, and eight printed digits wrote both time points as 1.10200000e-06. The off_input deck solved with KLU, which lost the operating point at ss_hot with rshunt at 1e11, while 1e12 had lost the p1db operating point at ss_hot with code 7 in the run before.
 - Fix: the transient decks print twelve digits, and off_input uses the default solver. At ss_cold the function bench then read 18.99 dB, and off_input read every corner within 3e-5 dB of the KLU figures where those had converged (`signoff sim`, clean clone of 9c308f2 with the change, extracted core).
+
+## S21 under 14 dB where slow transistors meet fast passives at 85 C
+
+- What failed: at the crossing of ss MOS and wcs HBT with bcs resistors and capacitors at 85 C and 1.14 V, S21 at 28 GHz read 13.13 dB with code 0, 14.04 dB with code 4 and 15.08 dB with code 7, worst coil form, against the specification's 14 dB. lna_step in its 0 dB state read 13.57 dB with code 0.
+- Cause: at ss_hot the gain had 0.8 dB over the limit with code 0, and fast passives take 1.7 dB more at the same supply current. bcs capacitors put CF further under the slow HBT's Cbc and detune the tank and matches, and bcs resistors lower the tank and output loads. `make crossings` set passives against transistors only at 27 C and below or on fast transistors, so the case was never run.
+- Fix: `make crossings` runs both passives crossings at both temperatures, and sparam at codes 0 and 7 where S21 is least. Stage 2 runs 5 mA in place of 4 mA, with Rfeed2 at 42 ohm so that its collectors sit where they did, Lc goes to 420 pH and Rt to 400 ohm.
+
+Levers priced on copies of the crossing's sparam deck with code 0, series-only form, one at a time (S21 before 13.13 dB):
+
+| change | S21 (dB) | S11, 27 to 29 GHz (dB) |
+|---|---|---|
+| none | 13.13 | -9.99 |
+| Rt 450 ohm | 13.50 | -9.75 |
+| Rc 380 ohm | 13.42 | -10.02 |
+| Le2 28 pH | 13.32 | -10.01 |
+| Lt 88 pH | 13.02 | -8.53 |
+| stage 1 at 4 mA | 13.87 | -9.64 |
+| stage 2 at 4.5 mA | 13.60 | -10.08 |
+| stage 2 at 5 mA, Rfeed2 44 ohm | 14.02 | -10.15 |
+| stage 2 at 5 mA, Rfeed2 42 ohm, Lc 420 pH, Rt 400 ohm (kept) | 14.32 | -10.09 |
+
+Stage-2 current buys the most gain and improves S11, and it lowers vce at P1dB at ff_hot with code 0, since the input compresses earlier. Le2 at 30 pH in place of Rt 400 ohm gave 14.31 dB but is under the least that inductor2 draws at w 2 um, so it was left out. Rfeed2 at 44 ohm left the stage-2 collector-base junction 67 mV forward at idle at ss_cold with code 7 (a listed miss at 55 mV), and 42 ohm holds it at 54 mV.
+
+On the way the kick bench lost its operating point at ss_hot with codes 0 and 7 under KLU, and the step P1dB bench that of states 2 and 3 at ss_hot with code 7. Both now use the default solver, which reads the same figures within 2e-5 dB where KLU converges. The variant's step_range fell to 5.992 dB at ss_hot with the stronger stage 2, so its fixed-section rsil went from 3.6 to 3.8 ohm.

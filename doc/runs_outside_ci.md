@@ -757,3 +757,40 @@ The clean-clone run of 5ef3a08, with both at once again, passed in 2108 s and 16
 - The same machine ran `make pytest` alone in 243 s and 479 s of CPU time (352 cases, revision bf5d101). The tree of revision 9b0a4e9 took 404 s of CPU time there, with its two first-use cases failing as on any fresh clone of it, against 361 s when it was new.
 - The `function` deck at tt took 41 to 44 s of CPU time here, against 26 s on revision 660d5be (first table of CPU time per bench), whose circuit had no damping resistors and a smaller input match.
 - step_p1db at tt, codes 0, 4 and 7 one after another (`signoff sim signoff/lna_step.toml step_p1db --corner tt --samples 0 -j 1`), took 663 s of CPU time with rshunt at 1e11 and at 1e12, with the same IP1dB to 2e-4 dB.
+
+## Passives against transistors at 85 C
+
+`make crossings` now sets passives against transistors at both ends of the temperature range, ss devices with bcs resistors and capacitors at 85 C (ss_hot_rc_bcs) and ff devices with wcs passives at -20 C (ff_cold_rc_wcs), and runs sparam at codes 0 and 7 at the crossing of least S21. `BENCHES=sparam make crossings` runs sparam alone.
+
+Before the mend, `BENCHES=sparam make crossings` on a worktree of revision 4eddbbe with this script (extracted core, worst coil form) read S21 under the specification's 14 dB at ss_hot_rc_bcs:
+
+| amplifier | code 0 (dB) | code 4 (dB) | code 7 (dB) |
+|---|---|---|---|
+| lna | 13.13 | 14.04 | 15.08 |
+| lna_step, state 0 | 13.57 | 14.56 | 15.69 |
+
+The levers and the mend are in the design failure notes. After it, `JOBS=4 make crossings` on revision ba432ec, extracted core, ran all 56 crossing runs and the 14 runs of `signoff sim` with exit code 0, every figure present and no error in the logs, and all 43 figures at ss_cold agree with `signoff sim` to the printed digits (the table names revision c4d4320, committed while the script ran, which changed no file that lna's benches read but a comment). Revision 710ea2e changed only the variant after it. It took 55 minutes on 8 cores shared with `make crossings-step` and probe runs.
+
+| crossing | s21 (dB) | s11 (dB) | s12 (dB) | mu_dm, mu_cm | 100 to 300 GHz: mu_dm, mu_cm | nf (dB) | ip1db (dBm) | vce_max (V) | function (dB) | neutralization over, under (%) | kick (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 19.83 | -15.39 | -50.5 | 1.094, 1.100 | 1.027, 1.095 | 2.59 | -18.16 | 1.162 | 19.89 | 29.2, 82.9 | -31.8 |
+| ff_hot_low | 19.75 | -11.54 | -50.2 | 1.113, 1.119 | 1.018, 1.082 | 3.13 | -16.65 | 1.280 | 19.80 | 23.3, 56.2 | -37.4 |
+| ff_hot_rc_wcs | 21.86 | -10.03 | -67.2 | 1.094, 1.099 | 1.015, 1.079 | 3.03 | -17.77 | 1.362 | 21.91 | 27.5, 65.6 | -26.8 |
+| ss_cold_rc_bcs | 17.91 | -10.02 | -44.9 | 1.114, 1.120 | 1.029, 1.094 | 2.71 | -15.83 | 1.273 | 17.96 | 27.0, 75.1 | -46.0 |
+| ss_hot_rc_bcs | 15.15 | -10.06 | -43.9 | 1.113, 1.119 | 1.034, 1.112 | 3.88 | -13.85 | 1.273 | 15.18 | 38.0, 79.2 | -42.2 |
+| ff_cold_rc_wcs | 24.64 | -9.84 | -68.8 | 1.094, 1.100 | 1.011, 1.064 | 2.08 | -20.59 | 1.308 | 24.69 | 19.1, 70.2 | -29.9 |
+
+| run | code 0 | code 7 |
+|---|---|---|
+| sparam at ss_hot_rc_bcs (least S21): s21, s11 | 14.32 dB, -10.07 dB | 16.10 dB, -9.99 dB |
+| function at ss_hot_rc_bcs: gain, power | 14.35 dB, 8.04 mW | 16.11 dB, 10.84 mW |
+| p1db at ff_hot_rc_wcs (highest vce_max): ip1db, vce_max | -16.56 dBm, 1.368 V | -19.50 dBm, 1.304 V |
+| p1db at ff_cold_rc_wcs (lowest ip1db): ip1db, vce_max | -19.39 dBm, 1.353 V | -21.65 dBm, 1.307 V |
+| p1db at ff_cold: ip1db, vce_max | -17.29 dBm, 1.441 V | -19.45 dBm, 1.417 V |
+| p1db at ss_cold: ip1db, vce_max | -17.25 dBm, 1.208 V | -19.06 dBm, 1.159 V |
+| bias at ss_hot_rc_bcs (slowest): settling | 0.380 us | 0.521 us |
+
+- Every binding row holds at every crossing and trim extreme. The least margins are S21 at ss_hot_rc_bcs with code 0 (14.32 dB), s11 at ff_cold_rc_wcs (-9.84 dB) and vce_max at ff_cold with code 0 (1.441 V).
+- Stretch rows missed: s11_wide at ff_cold_rc_wcs (-8.55 dB), mu_dm_top_cap_margin at the same crossing (1.012), the neutralization target there (19.1 %), s21_margin at ss_hot_rc_bcs (14.32 dB against 15 dB) and the absolute maximum input at ff_cold with code 0 (-12.65 dBm).
+- Headroom: the stage-2 collector-base junction sits 4 mV forward at idle at ss_cold with code 4 and 54 mV forward with code 7 (`signoff/pending`), as before the mend.
+- sparam, noise, neutralization and kick ran at code 4 only, but sparam at ss_hot_rc_bcs, and the rows named `_trim_ends` read the code-4 runs there.
