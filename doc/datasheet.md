@@ -2,9 +2,9 @@
 
 oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5 GHz receive channel of a phased-array chip, on IHP SG13G2 at 1.2 V. Both stages are common-emitter npn13G2 pairs, neutralized by a cap_cmim CF from each collector to the opposite base in place of a cascode. The input and output are matched to 100 ohm differential and DC-blocked inside. A PMOS mirror from a 10 uA reference biases both stages through diode-connected replicas, with an enable pin and a 3-bit static trim.
 
-At the typical corner it has 19.2 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -16.8 dBm and 8.8 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell, and with up to 15 fF of wire at each emitter coil's hot end.
+At the typical corner it has 20.3 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -17.2 dBm and 10.1 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell, and with up to 15 fF of wire at each emitter coil's hot end.
 
-The generated tables and the plots come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 5ef3a08 (SIGNOFF PASS for lna, lna_core and lna_step). So do the opening figures and every section that names that revision. A hand-written figure in a section that names no run comes from the clean-clone run of revision 6546573. Since then the amplifier gained the coil form with capacitance, 50 ohm across each Le2, an output R-C and the input match at 183 fF with Le1 at 40 pH. Against revision 1dc5333, which had none of these, S21 at tt reads 19.19 dB in both, S11 -14.54 dB against -15.28 dB and IP1dB -16.79 dBm against -16.51 dBm, so the older hand-written figures may be off by that much. The tables hold the current ones. In these runs the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+The generated tables and the plots come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 710ea2e, with stage 2 at 5 mA. That run gave SIGNOFF PASS for lna and lna_core and SIGNOFF FAIL for lna_step, since eight of its ten step P1dB runs at the trim ends had not ended at signoff's 30-minute limit, so the row step_vce_max_trim_ends reads "not measured" in the table. Its other rows were measured and hold. The limit is 60 minutes from revision 4a3a851, which changes nothing else. So do the opening figures and every section that names that revision. A hand-written figure in a section that names no run comes from the clean-clone run of revision 6546573. Since then the amplifier gained the coil form with capacitance, 50 ohm across each Le2, an output R-C and the input match at 183 fF with Le1 at 40 pH. Against revision 1dc5333, which had none of these, S21 at tt reads 19.19 dB in both, S11 -14.54 dB against -15.28 dB and IP1dB -16.79 dBm against -16.51 dBm, so the older hand-written figures may be off by that much. The tables hold the current ones. In these runs the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,244 +74,244 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-24 21:06 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-25 08:46 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| s21 | >= 14 | 15.77 | 19.19 | 21.4 | dB | extracted lna_core | yes |
-| s11 | <= -9 | -15.39 | -14.54 | -11.28 | dB | extracted lna_core | yes |
-| s12 | <= -25 | -52.01 | -50.88 | -49.29 | dB | extracted lna_core | yes |
-| s11_wide (stretch) | <= -10 | -15.21 | -14.23 | -9.548 | dB | extracted lna_core | no |
-| k_dm | >= 1 | 16.27 | 18.1 | 20.29 |  | extracted lna_core | yes |
-| mu_dm | >= 1 | 1.093 | 1.102 | 1.112 |  | extracted lna_core | yes |
-| k_cm | >= 1 | 11.52 | 13.24 | 15.78 |  | extracted lna_core | yes |
-| mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | extracted lna_core | yes |
-| k_dm_mismatch | >= 1 | 13.18 | worst 13.18 of 20 samples | 21.39 |  | extracted lna_core | yes |
-| mu_dm_mismatch | >= 1 | 1.101 | worst 1.101 of 20 samples | 1.103 |  | extracted lna_core | yes |
-| k_cm_mismatch | >= 1 | 11.79 | worst 11.79 of 20 samples | 14.35 |  | extracted lna_core | yes |
-| mu_cm_mismatch | >= 1 | 1.108 | worst 1.108 of 20 samples | 1.111 |  | extracted lna_core | yes |
-| neutralization | >= 0 | 17.65 | 29.89 | 40.1 | % | extracted lna_core | yes |
-| nf | <= 5.5 | 2.174 | 2.809 | 3.785 | dB | extracted lna_core | yes |
-| nf_typical (stretch) | <= 4.0 |  | 2.809 |  | dB | extracted lna_core | yes |
-| ip1db | >= -26 | -17.84 | -16.79 | -15.16 | dBm | extracted lna_core | yes |
-| vce_max | <= 1.5 | 1.2 | 1.289 | 1.42 | V | extracted lna_core | yes |
-| function_tt | >= 14 |  | 19.24 |  | dB | extracted lna_core | yes |
-| function | >= 14 | 15.81 | 19.24 | 21.45 | dB | extracted lna_core | yes |
-| power | <= 18 |  | 8.8 |  | mW | extracted lna_core | yes |
-| model_agreement | <= 1.0 | 0.01547 | 0.09391 | 0.1893 | dB | model, fitted to extracted lna_core | yes |
-| vce_max_trim_ends | <= 1.5 | 1.14 | code 0: 1.346, code 7: 1.275 | 1.484 | V | extracted lna_core | yes |
-| blocker_recovery | <= 50 | 0.9948 | 1.164 | 1.213 | ns | extracted lna_core | yes |
-| model_ip1db_agreement | -1 to 1 | -0.3305 | -0.2102 | -0.1172 | dB | model, fitted to extracted lna_core | yes |
-| model_iip3_estimate | >= -26 | -15.53 | -13.58 | -11.16 | dBm | model, fitted to extracted lna_core | yes |
-| s21_margin (stretch) | >= 15 | 15.77 | 19.19 | 21.4 | dB | extracted lna_core | yes |
-| k_dm_high | >= 1 | 117 | 293 | 561 |  | extracted lna_core | yes |
-| mu_dm_high | >= 1 | 1.086 | 1.096 | 1.107 |  | extracted lna_core | yes |
-| k_cm_high | >= 1 | 5.516 | 6.24 | 7.31 |  | extracted lna_core | yes |
-| mu_cm_high | >= 1 | 1.156 | 1.172 | 1.193 |  | extracted lna_core | yes |
-| k_dm_low | >= 1 | 66933723170000 | 123063533600000 | 246949739200000 |  | extracted lna_core | yes |
+| s21 | >= 14 | 16.8 | 20.26 | 22.56 | dB | extracted lna_core | yes |
+| s11 | <= -9 | -15.39 | -14.62 | -11.41 | dB | extracted lna_core | yes |
+| s12 | <= -25 | -51.98 | -50.91 | -49.32 | dB | extracted lna_core | yes |
+| s11_wide (stretch) | <= -10 | -15.15 | -14.24 | -9.64 | dB | extracted lna_core | no |
+| k_dm | >= 1 | 14.72 | 16.36 | 18.46 |  | extracted lna_core | yes |
+| mu_dm | >= 1 | 1.094 | 1.103 | 1.113 |  | extracted lna_core | yes |
+| k_cm | >= 1 | 11.8 | 13.44 | 15.84 |  | extracted lna_core | yes |
+| mu_cm | >= 1 | 1.1 | 1.109 | 1.12 |  | extracted lna_core | yes |
+| k_dm_mismatch | >= 1 | 12.17 | worst 12.17 of 20 samples | 19.37 |  | extracted lna_core | yes |
+| mu_dm_mismatch | >= 1 | 1.102 | worst 1.102 of 20 samples | 1.104 |  | extracted lna_core | yes |
+| k_cm_mismatch | >= 1 | 12.08 | worst 12.08 of 20 samples | 14.44 |  | extracted lna_core | yes |
+| mu_cm_mismatch | >= 1 | 1.107 | worst 1.107 of 20 samples | 1.11 |  | extracted lna_core | yes |
+| neutralization | >= 0 | 18.6 | 29.93 | 42.1 | % | extracted lna_core | yes |
+| nf | <= 5.5 | 2.155 | 2.78 | 3.739 | dB | extracted lna_core | yes |
+| nf_typical (stretch) | <= 4.0 |  | 2.78 |  | dB | extracted lna_core | yes |
+| ip1db | >= -26 | -18.29 | -17.24 | -15.68 | dBm | extracted lna_core | yes |
+| vce_max | <= 1.5 | 1.162 | 1.292 | 1.442 | V | extracted lna_core | yes |
+| function_tt | >= 14 |  | 20.32 |  | dB | extracted lna_core | yes |
+| function | >= 14 | 16.83 | 20.32 | 22.61 | dB | extracted lna_core | yes |
+| power | <= 18 |  | 10.07 |  | mW | extracted lna_core | yes |
+| model_agreement | <= 1.0 | 0.03375 | 0.04826 | 0.1513 | dB | model, fitted to extracted lna_core | yes |
+| vce_max_trim_ends | <= 1.5 | 1.15 | code 0: 1.345, code 7: 1.266 | 1.441 | V | extracted lna_core | yes |
+| blocker_recovery | <= 50 | 0.689 | 0.8998 | 0.9919 | ns | extracted lna_core | yes |
+| model_ip1db_agreement | -1 to 1 | -0.2675 | -0.1813 | -0.09999 | dB | model, fitted to extracted lna_core | yes |
+| model_iip3_estimate | >= -26 | -14.76 | -12.8 | -10.68 | dBm | model, fitted to extracted lna_core | yes |
+| s21_margin (stretch) | >= 15 | 16.8 | 20.26 | 22.56 | dB | extracted lna_core | yes |
+| k_dm_high | >= 1 | 112 | 273 | 507 |  | extracted lna_core | yes |
+| mu_dm_high | >= 1 | 1.084 | 1.094 | 1.105 |  | extracted lna_core | yes |
+| k_cm_high | >= 1 | 5.544 | 6.251 | 7.287 |  | extracted lna_core | yes |
+| mu_cm_high | >= 1 | 1.175 | 1.195 | 1.22 |  | extracted lna_core | yes |
+| k_dm_low | >= 1 | 51849368780000 | 93913141750000 | 185580423100000 |  | extracted lna_core | yes |
 | mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low | >= 1 | 2156 | 4213 | 8834 |  | extracted lna_core | yes |
+| k_cm_low | >= 1 | 2829 | 5445 | 11151 |  | extracted lna_core | yes |
 | mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_top | >= 1 | 6.363 | 13.28 | 23.29 |  | extracted lna_core | yes |
-| mu_dm_top | >= 1 | 1.015 | 1.023 | 1.032 |  | extracted lna_core | yes |
-| k_cm_top | >= 1 | 1.974 | 2.292 | 2.546 |  | extracted lna_core | yes |
-| mu_cm_top | >= 1 | 1.063 | 1.088 | 1.108 |  | extracted lna_core | yes |
-| mu_dm_top_cap_margin (stretch) | >= 1.02 | 1.016 | 1.024 | 1.033 |  | extracted lna_core | no |
-| mu_cm_top_cap_margin (stretch) | >= 1.02 | 1.064 | 1.088 | 1.108 |  | extracted lna_core | yes |
-| k_dm_high_mismatch | >= 1 | 196 | worst 196 of 20 samples | 348 |  | extracted lna_core | yes |
-| mu_dm_high_mismatch | >= 1 | 1.094 | worst 1.094 of 20 samples | 1.096 |  | extracted lna_core | yes |
-| k_cm_high_mismatch | >= 1 | 5.799 | worst 5.799 of 20 samples | 6.491 |  | extracted lna_core | yes |
-| mu_cm_high_mismatch | >= 1 | 1.168 | worst 1.168 of 20 samples | 1.173 |  | extracted lna_core | yes |
-| k_dm_low_mismatch | >= 1 | 8426819874000 | worst 8426819874000 of 20 samples | 132754759300000 |  | extracted lna_core | yes |
+| k_dm_top | >= 1 | 5.82 | 12.29 | 21.94 |  | extracted lna_core | yes |
+| mu_dm_top | >= 1 | 1.015 | 1.022 | 1.031 |  | extracted lna_core | yes |
+| k_cm_top | >= 1 | 1.91 | 2.22 | 2.477 |  | extracted lna_core | yes |
+| mu_cm_top | >= 1 | 1.062 | 1.088 | 1.11 |  | extracted lna_core | yes |
+| mu_dm_top_cap_margin (stretch) | >= 1.02 | 1.015 | 1.023 | 1.032 |  | extracted lna_core | no |
+| mu_cm_top_cap_margin (stretch) | >= 1.02 | 1.063 | 1.088 | 1.11 |  | extracted lna_core | yes |
+| k_dm_high_mismatch | >= 1 | 186 | worst 186 of 20 samples | 322 |  | extracted lna_core | yes |
+| mu_dm_high_mismatch | >= 1 | 1.093 | worst 1.093 of 20 samples | 1.095 |  | extracted lna_core | yes |
+| k_cm_high_mismatch | >= 1 | 5.843 | worst 5.843 of 20 samples | 6.48 |  | extracted lna_core | yes |
+| mu_cm_high_mismatch | >= 1 | 1.19 | worst 1.19 of 20 samples | 1.196 |  | extracted lna_core | yes |
+| k_dm_low_mismatch | >= 1 | 7790099429000 | worst 7790099429000 of 20 samples | 151404423400000 |  | extracted lna_core | yes |
 | mu_dm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
-| k_cm_low_mismatch | >= 1 | 3697 | worst 3697 of 20 samples | 4751 |  | extracted lna_core | yes |
+| k_cm_low_mismatch | >= 1 | 4749 | worst 4749 of 20 samples | 6083 |  | extracted lna_core | yes |
 | mu_cm_low_mismatch | >= 1 | 1.104 | worst 1.104 of 20 samples | 1.107 |  | extracted lna_core | yes |
-| k_dm_top_mismatch | >= 1 | 10.6 | worst 10.6 of 20 samples | 14.68 |  | extracted lna_core | yes |
+| k_dm_top_mismatch | >= 1 | 9.921 | worst 9.921 of 20 samples | 13.53 |  | extracted lna_core | yes |
 | mu_dm_top_mismatch | >= 1 | 1.022 | worst 1.022 of 20 samples | 1.023 |  | extracted lna_core | yes |
-| k_cm_top_mismatch | >= 1 | 2.196 | worst 2.196 of 20 samples | 2.386 |  | extracted lna_core | yes |
+| k_cm_top_mismatch | >= 1 | 2.136 | worst 2.136 of 20 samples | 2.3 |  | extracted lna_core | yes |
 | mu_cm_top_mismatch | >= 1 | 1.086 | worst 1.086 of 20 samples | 1.09 |  | extracted lna_core | yes |
-| k_dm_trim_ends | >= 1 | 15.02 | code 0: 19.47, code 7: 16.55 | 21.98 |  | extracted lna_core | yes |
-| mu_dm_trim_ends | >= 1 | 1.093 | code 0: 1.102, code 7: 1.102 | 1.112 |  | extracted lna_core | yes |
-| k_cm_trim_ends | >= 1 | 10.51 | code 0: 14.43, code 7: 11.95 | 17.37 |  | extracted lna_core | yes |
-| mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
-| k_dm_high_trim_ends | >= 1 | 91.37 | code 0: 347, code 7: 236 | 641 |  | extracted lna_core | yes |
-| mu_dm_high_trim_ends | >= 1 | 1.085 | code 0: 1.096, code 7: 1.096 | 1.107 |  | extracted lna_core | yes |
-| k_cm_high_trim_ends | >= 1 | 5.214 | code 0: 6.573, code 7: 5.862 | 7.725 |  | extracted lna_core | yes |
-| mu_cm_high_trim_ends | >= 1 | 1.155 | code 0: 1.173, code 7: 1.171 | 1.194 |  | extracted lna_core | yes |
-| k_dm_low_trim_ends | >= 1 | 51188483550000 | code 0: 153847683800000, code 7: 92709737670000 | 312099490200000 |  | extracted lna_core | yes |
+| k_dm_trim_ends | >= 1 | 13.7 | code 0: 17.46, code 7: 15.11 | 19.83 |  | extracted lna_core | yes |
+| mu_dm_trim_ends | >= 1 | 1.094 | code 0: 1.103, code 7: 1.103 | 1.113 |  | extracted lna_core | yes |
+| k_cm_trim_ends | >= 1 | 10.83 | code 0: 14.57, code 7: 12.2 | 17.34 |  | extracted lna_core | yes |
+| mu_cm_trim_ends | >= 1 | 1.099 | code 0: 1.109, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
+| k_dm_high_trim_ends | >= 1 | 87.95 | code 0: 320, code 7: 222 | 606 |  | extracted lna_core | yes |
+| mu_dm_high_trim_ends | >= 1 | 1.084 | code 0: 1.094, code 7: 1.094 | 1.105 |  | extracted lna_core | yes |
+| k_cm_high_trim_ends | >= 1 | 5.26 | code 0: 6.564, code 7: 5.895 | 7.676 |  | extracted lna_core | yes |
+| mu_cm_high_trim_ends | >= 1 | 1.174 | code 0: 1.196, code 7: 1.193 | 1.221 |  | extracted lna_core | yes |
+| k_dm_low_trim_ends | >= 1 | 40044598790000 | code 0: 116571689300000, code 7: 71423591100000 | 233020467300000 |  | extracted lna_core | yes |
 | mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low_trim_ends | >= 1 | 1836 | code 0: 4973, code 7: 3379 | 11022 |  | extracted lna_core | yes |
+| k_cm_low_trim_ends | >= 1 | 2384 | code 0: 6510, code 7: 4304 | 14154 |  | extracted lna_core | yes |
 | mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_top_trim_ends | >= 1 | 5.348 | code 0: 15.01, code 7: 11.41 | 25.58 |  | extracted lna_core | yes |
-| mu_dm_top_trim_ends | >= 1 | 1.015 | code 0: 1.023, code 7: 1.023 | 1.032 |  | extracted lna_core | yes |
-| k_cm_top_trim_ends | >= 1 | 1.892 | code 0: 2.371, code 7: 2.201 | 2.612 |  | extracted lna_core | yes |
-| mu_cm_top_trim_ends | >= 1 | 1.061 | code 0: 1.089, code 7: 1.087 | 1.109 |  | extracted lna_core | yes |
-| k_dm_low_c15 | >= 1 | 66933671970000 | 123063289200000 | 246951777600000 |  | extracted lna_core | yes |
+| k_dm_top_trim_ends | >= 1 | 4.939 | code 0: 13.8, code 7: 10.65 | 24 |  | extracted lna_core | yes |
+| mu_dm_top_trim_ends | >= 1 | 1.015 | code 0: 1.022, code 7: 1.022 | 1.031 |  | extracted lna_core | yes |
+| k_cm_top_trim_ends | >= 1 | 1.838 | code 0: 2.29, code 7: 2.138 | 2.54 |  | extracted lna_core | yes |
+| mu_cm_top_trim_ends | >= 1 | 1.06 | code 0: 1.089, code 7: 1.087 | 1.111 |  | extracted lna_core | yes |
+| k_dm_low_c15 | >= 1 | 51853812900000 | 93902028800000 | 185581865300000 |  | extracted lna_core | yes |
 | mu_dm_low_c15 | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low_c15 | >= 1 | 2156 | 4213 | 8834 |  | extracted lna_core | yes |
+| k_cm_low_c15 | >= 1 | 2829 | 5445 | 11151 |  | extracted lna_core | yes |
 | mu_cm_low_c15 | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_c15 | >= 1 | 16.42 | 18.49 | 21.35 |  | extracted lna_core | yes |
-| mu_dm_c15 | >= 1 | 1.095 | 1.104 | 1.114 |  | extracted lna_core | yes |
-| k_cm_c15 | >= 1 | 11.23 | 12.9 | 15.38 |  | extracted lna_core | yes |
-| mu_cm_c15 | >= 1 | 1.101 | 1.11 | 1.12 |  | extracted lna_core | yes |
-| k_dm_high_c15 | >= 1 | 96.01 | 253 | 514 |  | extracted lna_core | yes |
-| mu_dm_high_c15 | >= 1 | 1.084 | 1.094 | 1.104 |  | extracted lna_core | yes |
-| k_cm_high_c15 | >= 1 | 5.545 | 6.239 | 7.164 |  | extracted lna_core | yes |
-| mu_cm_high_c15 | >= 1 | 1.153 | 1.169 | 1.19 |  | extracted lna_core | yes |
-| k_dm_top_c15 | >= 1 | 4.346 | 9.767 | 20.01 |  | extracted lna_core | yes |
-| mu_dm_top_c15 | >= 1 | 1.018 | 1.025 | 1.034 |  | extracted lna_core | yes |
-| k_cm_top_c15 | >= 1 | 1.737 | 2.014 | 2.26 |  | extracted lna_core | yes |
-| mu_cm_top_c15 | >= 1 | 1.051 | 1.076 | 1.099 |  | extracted lna_core | yes |
-| k_dm_low_c15_trim_ends | >= 1 | 51197228410000 | code 0: 153847230100000, code 7: 92698366990000 | 312106274900000 |  | extracted lna_core | yes |
+| k_dm_c15 | >= 1 | 14.85 | 16.78 | 19.4 |  | extracted lna_core | yes |
+| mu_dm_c15 | >= 1 | 1.096 | 1.104 | 1.115 |  | extracted lna_core | yes |
+| k_cm_c15 | >= 1 | 11.54 | 13.13 | 15.48 |  | extracted lna_core | yes |
+| mu_cm_c15 | >= 1 | 1.1 | 1.109 | 1.12 |  | extracted lna_core | yes |
+| k_dm_high_c15 | >= 1 | 91.78 | 236 | 462 |  | extracted lna_core | yes |
+| mu_dm_high_c15 | >= 1 | 1.083 | 1.092 | 1.103 |  | extracted lna_core | yes |
+| k_cm_high_c15 | >= 1 | 5.596 | 6.286 | 7.195 |  | extracted lna_core | yes |
+| mu_cm_high_c15 | >= 1 | 1.172 | 1.191 | 1.216 |  | extracted lna_core | yes |
+| k_dm_top_c15 | >= 1 | 3.718 | 8.42 | 17.75 |  | extracted lna_core | yes |
+| mu_dm_top_c15 | >= 1 | 1.017 | 1.025 | 1.033 |  | extracted lna_core | yes |
+| k_cm_top_c15 | >= 1 | 1.672 | 1.942 | 2.189 |  | extracted lna_core | yes |
+| mu_cm_top_c15 | >= 1 | 1.049 | 1.075 | 1.099 |  | extracted lna_core | yes |
+| k_dm_low_c15_trim_ends | >= 1 | 40048026100000 | code 0: 116585762100000, code 7: 71423998520000 | 233019362800000 |  | extracted lna_core | yes |
 | mu_dm_low_c15_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_cm_low_c15_trim_ends | >= 1 | 1836 | code 0: 4973, code 7: 3379 | 11022 |  | extracted lna_core | yes |
+| k_cm_low_c15_trim_ends | >= 1 | 2384 | code 0: 6510, code 7: 4304 | 14154 |  | extracted lna_core | yes |
 | mu_cm_low_c15_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | extracted lna_core | yes |
-| k_dm_c15_trim_ends | >= 1 | 15.14 | code 0: 19.86, code 7: 16.92 | 23.2 |  | extracted lna_core | yes |
-| mu_dm_c15_trim_ends | >= 1 | 1.095 | code 0: 1.104, code 7: 1.104 | 1.114 |  | extracted lna_core | yes |
-| k_cm_c15_trim_ends | >= 1 | 10.31 | code 0: 14.01, code 7: 11.71 | 16.86 |  | extracted lna_core | yes |
-| mu_cm_c15_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
-| k_dm_high_c15_trim_ends | >= 1 | 72.69 | code 0: 302, code 7: 202 | 620 |  | extracted lna_core | yes |
-| mu_dm_high_c15_trim_ends | >= 1 | 1.084 | code 0: 1.094, code 7: 1.094 | 1.104 |  | extracted lna_core | yes |
-| k_cm_high_c15_trim_ends | >= 1 | 5.252 | code 0: 6.544, code 7: 5.889 | 7.523 |  | extracted lna_core | yes |
-| mu_cm_high_c15_trim_ends | >= 1 | 1.151 | code 0: 1.17, code 7: 1.167 | 1.191 |  | extracted lna_core | yes |
-| k_dm_top_c15_trim_ends | >= 1 | 3.498 | code 0: 11.49, code 7: 7.992 | 22.81 |  | extracted lna_core | yes |
-| mu_dm_top_c15_trim_ends | >= 1 | 1.018 | code 0: 1.025, code 7: 1.025 | 1.034 |  | extracted lna_core | yes |
-| k_cm_top_c15_trim_ends | >= 1 | 1.663 | code 0: 2.092, code 7: 1.932 | 2.324 |  | extracted lna_core | yes |
-| mu_cm_top_c15_trim_ends | >= 1 | 1.048 | code 0: 1.078, code 7: 1.074 | 1.101 |  | extracted lna_core | yes |
-| kick_decay_trim_ends | <= -10 | -41.91 | code 0: -32.24, code 7: -30.44 | -26.33 | dB | extracted lna_core | yes |
-| kick_decay | <= -10 | -41.16 | -31.43 | -26.57 | dB | extracted lna_core | yes |
-| kick_aim_decay_trim_ends | <= -10 | -119 | code 0: -115, code 7: -115 | -111 | dB | extracted lna_core | yes |
-| kick_aim_decay | <= -10 | -119 | -115 | -112 | dB | extracted lna_core | yes |
-| neutralization_under | >= 0 | 59.18 | 71.38 | 88.53 | % | extracted lna_core | yes |
-| neutralization_target (stretch) | >= 25 | 17.65 | 29.89 | 40.1 | % | extracted lna_core | no |
-| neutralization_under_target (stretch) | >= 25 | 59.18 | 71.38 | 88.53 | % | extracted lna_core | yes |
+| k_dm_c15_trim_ends | >= 1 | 13.8 | code 0: 17.89, code 7: 15.49 | 20.89 |  | extracted lna_core | yes |
+| mu_dm_c15_trim_ends | >= 1 | 1.096 | code 0: 1.104, code 7: 1.104 | 1.115 |  | extracted lna_core | yes |
+| k_cm_c15_trim_ends | >= 1 | 10.65 | code 0: 14.18, code 7: 11.99 | 16.88 |  | extracted lna_core | yes |
+| mu_cm_c15_trim_ends | >= 1 | 1.099 | code 0: 1.109, code 7: 1.109 | 1.12 |  | extracted lna_core | yes |
+| k_dm_high_c15_trim_ends | >= 1 | 70.06 | code 0: 279, code 7: 191 | 551 |  | extracted lna_core | yes |
+| mu_dm_high_c15_trim_ends | >= 1 | 1.083 | code 0: 1.092, code 7: 1.092 | 1.103 |  | extracted lna_core | yes |
+| k_cm_high_c15_trim_ends | >= 1 | 5.319 | code 0: 6.575, code 7: 5.952 | 7.538 |  | extracted lna_core | yes |
+| mu_cm_high_c15_trim_ends | >= 1 | 1.171 | code 0: 1.193, code 7: 1.19 | 1.217 |  | extracted lna_core | yes |
+| k_dm_top_c15_trim_ends | >= 1 | 3.029 | code 0: 9.832, code 7: 6.967 | 20.16 |  | extracted lna_core | yes |
+| mu_dm_top_c15_trim_ends | >= 1 | 1.017 | code 0: 1.025, code 7: 1.025 | 1.034 |  | extracted lna_core | yes |
+| k_cm_top_c15_trim_ends | >= 1 | 1.608 | code 0: 2.007, code 7: 1.869 | 2.249 |  | extracted lna_core | yes |
+| mu_cm_top_c15_trim_ends | >= 1 | 1.046 | code 0: 1.077, code 7: 1.073 | 1.101 |  | extracted lna_core | yes |
+| kick_decay_trim_ends | <= -10 | -45.26 | code 0: -35.06, code 7: -33.36 | -30.05 | dB | extracted lna_core | yes |
+| kick_decay | <= -10 | -44.58 | -34.22 | -30.35 | dB | extracted lna_core | yes |
+| kick_aim_decay_trim_ends | <= -10 | -119 | code 0: -116, code 7: -115 | -111 | dB | extracted lna_core | yes |
+| kick_aim_decay | <= -10 | -119 | -116 | -112 | dB | extracted lna_core | yes |
+| neutralization_under | >= 0 | 57.47 | 71.21 | 88.31 | % | extracted lna_core | yes |
+| neutralization_target (stretch) | >= 25 | 18.6 | 29.93 | 42.1 | % | extracted lna_core | no |
+| neutralization_under_target (stretch) | >= 25 | 57.47 | 71.21 | 88.31 | % | extracted lna_core | yes |
 | coil_q_series | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
 | coil_q_two | 14.85 to 15.15 |  | 14.99 |  |  | schematic | yes |
 | coil_q_cap | 14.85 to 15.15 |  | 15 |  |  | schematic | yes |
-| bias_settle_stage1 | <= 1 | 0.3295 | 0.3495 | 0.372 | us | schematic | yes |
-| bias_settle_stage2 | <= 1 | 0.33 | 0.3494 | 0.3714 | us | schematic | yes |
-| supply_off | <= 12 | 10.12 | 10.13 | 10.3 | uA | schematic | yes |
-| trim_error | <= 2 | 0.05096 | 0.1185 | 0.327 | % | schematic | yes |
-| trim_settle | <= 1 | 0.3925 | 0.4161 | 0.4435 | us | schematic | yes |
-| s21_trim_ends (stretch) | >= 14 | 14.81 | code 0: 18.29, code 7: 20.2 | 22.37 | dB | extracted lna_core | yes |
-| s11_trim_ends (stretch) | <= -9 | -15.54 | code 0: -14.09, code 7: -14.95 | -10.28 | dB | extracted lna_core | yes |
-| s11_wide_trim_ends (stretch) | <= -10 | -15.52 | code 0: -13.19, code 7: -14.64 | -8.775 | dB | extracted lna_core | no |
-| nf_trim_ends (stretch) | <= 5.5 | 2.092 | code 0: 2.918, code 7: 2.692 | 3.953 | dB | extracted lna_core | yes |
-| ip1db_trim_ends (stretch) | >= -26 | -19.23 | code 0: -15.44, code 7: -17.9 | -13.79 | dBm | extracted lna_core | yes |
-| abs_max_input (stretch) | >= -10 | -12.44 | -9.153 | above -1.999 | dBm | extracted lna_core | no |
-| abs_max_input_trim_ends (stretch) | >= -10 | -12.54 | code 0: -9.166, code 7: -9.07 | above -1.999 | dBm | extracted lna_core | no |
+| bias_settle_stage1 | <= 1 | 0.3872 | 0.4109 | 0.4378 | us | schematic | yes |
+| bias_settle_stage2 | <= 1 | 0.3879 | 0.4107 | 0.4369 | us | schematic | yes |
+| supply_off | <= 12 | 10.12 | 10.13 | 10.33 | uA | schematic | yes |
+| trim_error | <= 2 | 0.1041 | 0.1185 | 0.3238 | % | schematic | yes |
+| trim_settle | <= 1 | 0.4614 | 0.4893 | 0.522 | us | schematic | yes |
+| s21_trim_ends (stretch) | >= 14 | 15.91 | code 0: 19.44, code 7: 21.17 | 23.43 | dB | extracted lna_core | yes |
+| s11_trim_ends (stretch) | <= -9 | -15.56 | code 0: -14.15, code 7: -15.06 | -10.39 | dB | extracted lna_core | yes |
+| s11_wide_trim_ends (stretch) | <= -10 | -15.48 | code 0: -13.34, code 7: -14.67 | -8.848 | dB | extracted lna_core | no |
+| nf_trim_ends (stretch) | <= 5.5 | 2.075 | code 0: 2.885, code 7: 2.669 | 3.898 | dB | extracted lna_core | yes |
+| ip1db_trim_ends (stretch) | >= -26 | -19.45 | code 0: -15.79, code 7: -18.12 | -14.51 | dBm | extracted lna_core | yes |
+| abs_max_input (stretch) | >= -10 | -12.53 | -9.152 | above -1.999 | dBm | extracted lna_core | no |
+| abs_max_input_trim_ends (stretch) | >= -10 | -12.65 | code 0: -9.157, code 7: -9.076 | above -1.999 | dBm | extracted lna_core | no |
 | abs_max_input_bound | 0 to 1 | 0 | 0 | 1 |  | extracted lna_core | yes |
 | abs_max_input_trim_ends_bound | 0 to 1 | 0 | code 0: 0, code 7: 0 | 1 |  | extracted lna_core | yes |
-| model_s21 | >= 14 | 15.79 | 19.28 | 21.58 | dB | model, fitted to extracted lna_core | yes |
-| model_nf | <= 5.5 | 2.175 | 2.809 | 3.785 | dB | model, fitted to extracted lna_core | yes |
-| off_s21 | <= -30 | -49.17 | -47.68 | -46.66 | dB | extracted lna_core | yes |
-| off_k_dm | >= 1 | 15283 | 18341 | 21586 |  | extracted lna_core | yes |
-| off_k_cm | >= 1 | 114 | 140 | 167 |  | extracted lna_core | yes |
-| off_mu_dm | >= 1 | 1.093 | 1.101 | 1.112 |  | extracted lna_core | yes |
-| off_mu_cm | >= 1 | 1.103 | 1.112 | 1.122 |  | extracted lna_core | yes |
-| off_k_dm_high | >= 1 | 13933 | 20012 | 27400 |  | extracted lna_core | yes |
-| off_k_cm_high | >= 1 | 32.89 | 38.62 | 45.4 |  | extracted lna_core | yes |
-| off_mu_dm_high | >= 1 | 1.091 | 1.101 | 1.113 |  | extracted lna_core | yes |
-| off_mu_cm_high | >= 1 | 1.156 | 1.169 | 1.186 |  | extracted lna_core | yes |
-| off_k_dm_low | >= 1 | 339154755999999983616 | 775302251799999938560 | 1968961148000000016384 |  | extracted lna_core | yes |
-| off_k_cm_low | >= 1 | 23558262 | 73146346 | 265685411 |  | extracted lna_core | yes |
+| model_s21 | >= 14 | 16.83 | 20.3 | 22.71 | dB | model, fitted to extracted lna_core | yes |
+| model_nf | <= 5.5 | 2.155 | 2.78 | 3.739 | dB | model, fitted to extracted lna_core | yes |
+| off_s21 | <= -30 | -48.78 | -47.39 | -46.34 | dB | extracted lna_core | yes |
+| off_k_dm | >= 1 | 14457 | 17295 | 20306 |  | extracted lna_core | yes |
+| off_k_cm | >= 1 | 134 | 164 | 189 |  | extracted lna_core | yes |
+| off_mu_dm | >= 1 | 1.094 | 1.102 | 1.113 |  | extracted lna_core | yes |
+| off_mu_cm | >= 1 | 1.101 | 1.11 | 1.121 |  | extracted lna_core | yes |
+| off_k_dm_high | >= 1 | 14003 | 20122 | 27561 |  | extracted lna_core | yes |
+| off_k_cm_high | >= 1 | 34.2 | 40.08 | 46.98 |  | extracted lna_core | yes |
+| off_mu_dm_high | >= 1 | 1.089 | 1.1 | 1.112 |  | extracted lna_core | yes |
+| off_mu_cm_high | >= 1 | 1.173 | 1.189 | 1.207 |  | extracted lna_core | yes |
+| off_k_dm_low | >= 1 | 297012414000000008192 | 678787538500000022528 | 1724280346000000024576 |  | extracted lna_core | yes |
+| off_k_cm_low | >= 1 | 39477110 | 122479932 | 449367816 |  | extracted lna_core | yes |
 | off_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
 | off_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | extracted lna_core | yes |
 | off_k_dm_top | >= 1 | 102 | 170 | 272 |  | extracted lna_core | yes |
-| off_k_cm_top | >= 1 | 3.384 | 4.16 | 4.981 |  | extracted lna_core | yes |
+| off_k_cm_top | >= 1 | 3.375 | 4.148 | 4.962 |  | extracted lna_core | yes |
 | off_mu_dm_top | >= 1 | 1.021 | 1.026 | 1.033 |  | extracted lna_core | yes |
-| off_mu_cm_top | >= 1 | 1.092 | 1.102 | 1.109 |  | extracted lna_core | yes |
+| off_mu_cm_top | >= 1 | 1.094 | 1.104 | 1.112 |  | extracted lna_core | yes |
 | off_abs_max_input (stretch) | >= 0 | 5.001 | 5.003 | 7.504 | dBm | extracted lna_core | yes |
 
 ### lna_step
 
-From `signoff run signoff/lna_step.toml` of 2026-12-24 21:19 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+From `signoff run signoff/lna_step.toml` of 2026-12-25 08:46 UTC, read from `build/signoff/lna_step/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| step_vce_max_trim_ends | <= 1.5 | 1.118 | code 0: 1.329, code 7: 1.291 | 1.468 | V | schematic | yes |
-| step_ip1db | >= -26 | -19.26 | -16.69 | -14.84 | dBm | schematic | yes |
-| step_vce_max | <= 1.5 | 1.16 | 1.313 | 1.46 | V | schematic | yes |
-| step_range | >= 6 | 6.087 | 7.098 | 7.598 | dB | schematic | yes |
-| step_error | <= 0.5 | 0.09929 | 0.3456 | 0.4616 | dB | schematic | yes |
-| step_state_error (stretch) | <= 0.5 | 0.06601 | 1.078 | 1.577 | dB | schematic | no |
-| step_phase | <= 5 | 0.1348 | 3.536 | 4.389 | deg | schematic | yes |
-| step_s21_full | >= 14 | 15.23 | 19.86 | 22.62 | dB | schematic | yes |
-| step_s21_full_trim_ends | >= 14 | 14.19 | code 0: 18.86, code 7: 21 | 23.86 | dB | schematic | yes |
-| step_s11 | <= -9 | -14.88 | -14.31 | -9.48 | dB | schematic | yes |
-| step_k_dm | >= 1 | 11.3 | 13.94 | 17.14 |  | schematic | yes |
-| step_mu_dm | >= 1 | 1.093 | 1.102 | 1.112 |  | schematic | yes |
-| step_k_cm | >= 1 | 12.94 | 14.74 | 18.47 |  | schematic | yes |
-| step_mu_cm | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
-| step_k_dm_high | >= 1 | 90.68 | 222 | 414 |  | schematic | yes |
-| step_mu_dm_high | >= 1 | 1.097 | 1.104 | 1.113 |  | schematic | yes |
-| step_k_cm_high | >= 1 | 4.626 | 5.665 | 7.192 |  | schematic | yes |
-| step_mu_cm_high | >= 1 | 1.153 | 1.173 | 1.199 |  | schematic | yes |
-| step_k_dm_low | >= 1 | 74088810700000 | 133989861100000 | 264138156200000 |  | schematic | yes |
+| step_vce_max_trim_ends | <= 1.5 |  | not measured |  | V | schematic |  |
+| step_ip1db | >= -26 | -20 | -17.65 | -15.88 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.19 | 1.336 | 1.477 | V | schematic | yes |
+| step_range | >= 6 | 6.047 | 7.008 | 7.502 | dB | schematic | yes |
+| step_error | <= 0.5 | 0.1108 | 0.3488 | 0.4663 | dB | schematic | yes |
+| step_state_error (stretch) | <= 0.5 | 0.09864 | 0.9874 | 1.481 | dB | schematic | no |
+| step_phase | <= 5 | 0.7992 | 3.634 | 3.945 | deg | schematic | yes |
+| step_s21_full | >= 14 | 16.39 | 21.17 | 24.2 | dB | schematic | yes |
+| step_s21_full_trim_ends | >= 14 | 15.41 | code 0: 20.26, code 7: 22.21 | 25.31 | dB | schematic | yes |
+| step_s11 | <= -9 | -15.04 | -14.51 | -9.587 | dB | schematic | yes |
+| step_k_dm | >= 1 | 9.939 | 12.19 | 14.88 |  | schematic | yes |
+| step_mu_dm | >= 1 | 1.094 | 1.102 | 1.113 |  | schematic | yes |
+| step_k_cm | >= 1 | 13.09 | 14.83 | 18.47 |  | schematic | yes |
+| step_mu_cm | >= 1 | 1.1 | 1.109 | 1.12 |  | schematic | yes |
+| step_k_dm_high | >= 1 | 83.7 | 206 | 385 |  | schematic | yes |
+| step_mu_dm_high | >= 1 | 1.096 | 1.103 | 1.112 |  | schematic | yes |
+| step_k_cm_high | >= 1 | 4.504 | 5.504 | 6.977 |  | schematic | yes |
+| step_mu_cm_high | >= 1 | 1.172 | 1.196 | 1.227 |  | schematic | yes |
+| step_k_dm_low | >= 1 | 57740228660000 | 103058844400000 | 200487355100000 |  | schematic | yes |
 | step_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low | >= 1 | 1135 | 2137 | 4548 |  | schematic | yes |
+| step_k_cm_low | >= 1 | 1505 | 2825 | 5966 |  | schematic | yes |
 | step_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top | >= 1 | 21.29 | 48.2 | 98.1 |  | schematic | yes |
-| step_mu_dm_top | >= 1 | 1.023 | 1.03 | 1.036 |  | schematic | yes |
-| step_k_cm_top | >= 1 | 2.125 | 2.839 | 3.636 |  | schematic | yes |
-| step_mu_cm_top | >= 1 | 1.081 | 1.111 | 1.12 |  | schematic | yes |
-| step_k_dm_trim_ends | >= 1 | 10.35 | code 0: 15.2, code 7: 12.55 | 19.08 |  | schematic | yes |
-| step_mu_dm_trim_ends | >= 1 | 1.093 | code 0: 1.102, code 7: 1.102 | 1.112 |  | schematic | yes |
-| step_k_cm_trim_ends | >= 1 | 11.68 | code 0: 16.19, code 7: 13.17 | 20.47 |  | schematic | yes |
-| step_mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
-| step_k_dm_high_trim_ends | >= 1 | 70.41 | code 0: 265, code 7: 178 | 484 |  | schematic | yes |
-| step_mu_dm_high_trim_ends | >= 1 | 1.096 | code 0: 1.103, code 7: 1.105 | 1.114 |  | schematic | yes |
-| step_k_cm_high_trim_ends | >= 1 | 4.247 | code 0: 6.11, code 7: 5.173 | 7.744 |  | schematic | yes |
-| step_mu_cm_high_trim_ends | >= 1 | 1.152 | code 0: 1.174, code 7: 1.172 | 1.199 |  | schematic | yes |
-| step_k_dm_low_trim_ends | >= 1 | 56400723930000 | code 0: 167677634300000, code 7: 100691255500000 | 333509730300000 |  | schematic | yes |
+| step_k_dm_top | >= 1 | 19.31 | 42.41 | 83.35 |  | schematic | yes |
+| step_mu_dm_top | >= 1 | 1.023 | 1.029 | 1.036 |  | schematic | yes |
+| step_k_cm_top | >= 1 | 2.097 | 2.779 | 3.539 |  | schematic | yes |
+| step_mu_cm_top | >= 1 | 1.084 | 1.114 | 1.122 |  | schematic | yes |
+| step_k_dm_trim_ends | >= 1 | 9.196 | code 0: 13.16, code 7: 11.05 | 16.39 |  | schematic | yes |
+| step_mu_dm_trim_ends | >= 1 | 1.094 | code 0: 1.102, code 7: 1.102 | 1.113 |  | schematic | yes |
+| step_k_cm_trim_ends | >= 1 | 11.86 | code 0: 16.22, code 7: 13.31 | 20.41 |  | schematic | yes |
+| step_mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.109, code 7: 1.109 | 1.12 |  | schematic | yes |
+| step_k_dm_high_trim_ends | >= 1 | 65.53 | code 0: 244, code 7: 166 | 448 |  | schematic | yes |
+| step_mu_dm_high_trim_ends | >= 1 | 1.095 | code 0: 1.103, code 7: 1.104 | 1.113 |  | schematic | yes |
+| step_k_cm_high_trim_ends | >= 1 | 4.16 | code 0: 5.91, code 7: 5.053 | 7.487 |  | schematic | yes |
+| step_mu_cm_high_trim_ends | >= 1 | 1.17 | code 0: 1.197, code 7: 1.194 | 1.227 |  | schematic | yes |
+| step_k_dm_low_trim_ends | >= 1 | 44384366760000 | code 0: 128056372200000, code 7: 78197569230000 | 251514707100000 |  | schematic | yes |
 | step_mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_trim_ends | >= 1 | 1017 | code 0: 2404, code 7: 1854 | 5276 |  | schematic | yes |
+| step_k_cm_low_trim_ends | >= 1 | 1342 | code 0: 3194, code 7: 2435 | 6969 |  | schematic | yes |
 | step_mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_trim_ends | >= 1 | 17.78 | code 0: 56.68, code 7: 39.35 | 117 |  | schematic | yes |
-| step_mu_dm_top_trim_ends | >= 1 | 1.023 | code 0: 1.03, code 7: 1.029 | 1.036 |  | schematic | yes |
-| step_k_cm_top_trim_ends | >= 1 | 2.05 | code 0: 2.931, code 7: 2.732 | 3.751 |  | schematic | yes |
-| step_mu_cm_top_trim_ends | >= 1 | 1.079 | code 0: 1.112, code 7: 1.11 | 1.123 |  | schematic | yes |
-| step_k_dm_wire | >= 1 | 11.42 | 14.38 | 18.52 |  | schematic | yes |
-| step_mu_dm_wire | >= 1 | 1.095 | 1.104 | 1.114 |  | schematic | yes |
-| step_k_cm_wire | >= 1 | 12.52 | 14.3 | 17.63 |  | schematic | yes |
-| step_mu_cm_wire | >= 1 | 1.101 | 1.11 | 1.12 |  | schematic | yes |
-| step_k_dm_high_wire | >= 1 | 82.57 | 214 | 436 |  | schematic | yes |
-| step_mu_dm_high_wire | >= 1 | 1.092 | 1.1 | 1.11 |  | schematic | yes |
-| step_k_cm_high_wire | >= 1 | 4.835 | 5.884 | 7.315 |  | schematic | yes |
-| step_mu_cm_high_wire | >= 1 | 1.15 | 1.17 | 1.196 |  | schematic | yes |
-| step_k_dm_low_wire | >= 1 | 74088684990000 | 133990770700000 | 264138847000000 |  | schematic | yes |
+| step_k_dm_top_trim_ends | >= 1 | 16.31 | code 0: 49.39, code 7: 35.08 | 97.78 |  | schematic | yes |
+| step_mu_dm_top_trim_ends | >= 1 | 1.023 | code 0: 1.029, code 7: 1.029 | 1.036 |  | schematic | yes |
+| step_k_cm_top_trim_ends | >= 1 | 2.027 | code 0: 2.864, code 7: 2.679 | 3.646 |  | schematic | yes |
+| step_mu_cm_top_trim_ends | >= 1 | 1.082 | code 0: 1.115, code 7: 1.114 | 1.125 |  | schematic | yes |
+| step_k_dm_wire | >= 1 | 10.04 | 12.57 | 16.2 |  | schematic | yes |
+| step_mu_dm_wire | >= 1 | 1.096 | 1.104 | 1.115 |  | schematic | yes |
+| step_k_cm_wire | >= 1 | 12.68 | 14.4 | 17.66 |  | schematic | yes |
+| step_mu_cm_wire | >= 1 | 1.1 | 1.109 | 1.12 |  | schematic | yes |
+| step_k_dm_high_wire | >= 1 | 76.53 | 197 | 399 |  | schematic | yes |
+| step_mu_dm_high_wire | >= 1 | 1.091 | 1.099 | 1.109 |  | schematic | yes |
+| step_k_cm_high_wire | >= 1 | 4.777 | 5.802 | 7.198 |  | schematic | yes |
+| step_mu_cm_high_wire | >= 1 | 1.168 | 1.192 | 1.224 |  | schematic | yes |
+| step_k_dm_low_wire | >= 1 | 57745276630000 | 103059091300000 | 200487800300000 |  | schematic | yes |
 | step_mu_dm_low_wire | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_wire | >= 1 | 1135 | 2137 | 4548 |  | schematic | yes |
+| step_k_cm_low_wire | >= 1 | 1505 | 2825 | 5966 |  | schematic | yes |
 | step_mu_cm_low_wire | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_wire | >= 1 | 7.56 | 21.3 | 47.47 |  | schematic | yes |
+| step_k_dm_top_wire | >= 1 | 5.33 | 16.85 | 37.76 |  | schematic | yes |
 | step_mu_dm_top_wire | >= 1 | 1.02 | 1.027 | 1.034 |  | schematic | yes |
-| step_k_cm_top_wire | >= 1 | 1.485 | 1.992 | 2.568 |  | schematic | yes |
-| step_mu_cm_top_wire | >= 1 | 1.035 | 1.073 | 1.08 |  | schematic | yes |
-| step_k_dm_wire_trim_ends | >= 1 | 10.44 | code 0: 15.71, code 7: 12.92 | 20.51 |  | schematic | yes |
-| step_mu_dm_wire_trim_ends | >= 1 | 1.095 | code 0: 1.104, code 7: 1.104 | 1.114 |  | schematic | yes |
-| step_k_cm_wire_trim_ends | >= 1 | 11.34 | code 0: 15.65, code 7: 12.83 | 19.47 |  | schematic | yes |
-| step_mu_cm_wire_trim_ends | >= 1 | 1.1 | code 0: 1.11, code 7: 1.109 | 1.121 |  | schematic | yes |
-| step_k_dm_high_wire_trim_ends | >= 1 | 63.45 | code 0: 255, code 7: 170 | 515 |  | schematic | yes |
-| step_mu_dm_high_wire_trim_ends | >= 1 | 1.092 | code 0: 1.1, code 7: 1.101 | 1.111 |  | schematic | yes |
-| step_k_cm_high_wire_trim_ends | >= 1 | 4.49 | code 0: 6.274, code 7: 5.442 | 7.793 |  | schematic | yes |
-| step_mu_cm_high_wire_trim_ends | >= 1 | 1.148 | code 0: 1.171, code 7: 1.169 | 1.197 |  | schematic | yes |
-| step_k_dm_low_wire_trim_ends | >= 1 | 56405746190000 | code 0: 167699794500000, code 7: 100716431100000 | 333507731000000 |  | schematic | yes |
+| step_k_cm_top_wire | >= 1 | 1.216 | 1.845 | 2.407 |  | schematic | yes |
+| step_mu_cm_top_wire | >= 1 | 1.017 | 1.072 | 1.081 |  | schematic | yes |
+| step_k_dm_wire_trim_ends | >= 1 | 9.298 | code 0: 13.59, code 7: 11.45 | 17.75 |  | schematic | yes |
+| step_mu_dm_wire_trim_ends | >= 1 | 1.096 | code 0: 1.104, code 7: 1.104 | 1.115 |  | schematic | yes |
+| step_k_cm_wire_trim_ends | >= 1 | 11.54 | code 0: 15.7, code 7: 12.98 | 19.44 |  | schematic | yes |
+| step_mu_cm_wire_trim_ends | >= 1 | 1.1 | code 0: 1.109, code 7: 1.109 | 1.12 |  | schematic | yes |
+| step_k_dm_high_wire_trim_ends | >= 1 | 59.3 | code 0: 233, code 7: 159 | 467 |  | schematic | yes |
+| step_mu_dm_high_wire_trim_ends | >= 1 | 1.091 | code 0: 1.099, code 7: 1.099 | 1.109 |  | schematic | yes |
+| step_k_cm_high_wire_trim_ends | >= 1 | 4.457 | code 0: 6.166, code 7: 5.389 | 7.648 |  | schematic | yes |
+| step_mu_cm_high_wire_trim_ends | >= 1 | 1.166 | code 0: 1.194, code 7: 1.191 | 1.225 |  | schematic | yes |
+| step_k_dm_low_wire_trim_ends | >= 1 | 44388151530000 | code 0: 128056769500000, code 7: 78198115180000 | 251514953500000 |  | schematic | yes |
 | step_mu_dm_low_wire_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_wire_trim_ends | >= 1 | 1017 | code 0: 2404, code 7: 1854 | 5276 |  | schematic | yes |
+| step_k_cm_low_wire_trim_ends | >= 1 | 1342 | code 0: 3194, code 7: 2435 | 6969 |  | schematic | yes |
 | step_mu_cm_low_wire_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_wire_trim_ends | >= 1 | 5.276 | code 0: 26.37, code 7: 16.31 | 58.31 |  | schematic | yes |
-| step_mu_dm_top_wire_trim_ends | >= 1 | 1.02 | code 0: 1.027, code 7: 1.027 | 1.034 |  | schematic | yes |
-| step_k_cm_top_wire_trim_ends | >= 1 | 1.259 | code 0: 2.102, code 7: 1.863 | 2.684 |  | schematic | yes |
-| step_mu_cm_top_wire_trim_ends | >= 1 | 1.02 | code 0: 1.072, code 7: 1.073 | 1.081 |  | schematic | yes |
-| step_neutralization1 | >= 0 | 15.19 | 22.52 | 35.02 | % | schematic | yes |
-| step_neutralization1_under | >= 0 | 54.64 | 63.72 | 80.1 | % | schematic | yes |
-| step_neutralization2 | >= 0 | 42.78 | 52.08 | 67.25 | % | schematic | yes |
-| step_neutralization2_under | >= 0 | 52.67 | 59.66 | 73.73 | % | schematic | yes |
-| step_nf | <= 5.5 | 2.589 | 3.385 | 4.814 | dB | schematic | yes |
-| step_kick_aim_dm_decay_trim_ends | <= -10 | -39.16 | code 0: -29.43, code 7: -29.39 | -25.76 | dB | schematic | yes |
-| step_kick_aim_dm_decay | <= -10 | -38.06 | -29.48 | -25.89 | dB | schematic | yes |
-| step_kick_aim_cm_decay_trim_ends | <= -10 | -67.88 | code 0: -55.75, code 7: -62.43 | -54.29 | dB | schematic | yes |
-| step_kick_aim_cm_decay | <= -10 | -66.94 | -62.93 | -54.01 | dB | schematic | yes |
+| step_k_dm_top_wire_trim_ends | >= 1 | 3.597 | code 0: 20.67, code 7: 13.1 | 46 |  | schematic | yes |
+| step_mu_dm_top_wire_trim_ends | >= 1 | 1.019 | code 0: 1.027, code 7: 1.026 | 1.034 |  | schematic | yes |
+| step_k_cm_top_wire_trim_ends | >= 1 | 1.014 | code 0: 1.943, code 7: 1.727 | 2.517 |  | schematic | yes |
+| step_mu_cm_top_wire_trim_ends | >= 1 | 1.001 | code 0: 1.073, code 7: 1.063 | 1.082 |  | schematic | yes |
+| step_neutralization1 | >= 0 | 15.22 | 22.72 | 35.03 | % | schematic | yes |
+| step_neutralization1_under | >= 0 | 50.93 | 63.42 | 78.9 | % | schematic | yes |
+| step_neutralization2 | >= 0 | 38.95 | 47.28 | 60.6 | % | schematic | yes |
+| step_neutralization2_under | >= 0 | 48.29 | 54.4 | 66.85 | % | schematic | yes |
+| step_nf | <= 5.5 | 2.53 | 3.309 | 4.705 | dB | schematic | yes |
+| step_kick_aim_dm_decay_trim_ends | <= -10 | -42.11 | code 0: -32.82, code 7: -32.98 | -27.39 | dB | schematic | yes |
+| step_kick_aim_dm_decay | <= -10 | -42.47 | -32.99 | -28.69 | dB | schematic | yes |
+| step_kick_aim_cm_decay_trim_ends | <= -10 | -71.59 | code 0: -59.35, code 7: -65.68 | -55.63 | dB | schematic | yes |
+| step_kick_aim_cm_decay | <= -10 | -70.6 | -66.39 | -56.55 | dB | schematic | yes |
 
 <!-- datasheet table end -->
 
@@ -345,20 +345,21 @@ Both stage currents after enable rises at code 4, circles where each stays withi
 
 ## Trim ends, absolute maximum input and blockers
 
-The figures of this section come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 5ef3a08, extracted lna_core (lna_step schematic), at codes 0, 4 and 7 at every corner of the lock.
+The figures of this section come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 710ea2e, extracted lna_core (lna_step schematic), at codes 0, 4 and 7 at every corner of the lock, unless a bullet names another run.
 
-- Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 14.81 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -10.28 dB (ff_hot, code 0), the worst NF 3.95 dB (ss_hot, code 0), the least IP1dB -19.23 dBm (ff_cold, code 7) and the highest vce up to P1dB 1.484 V (ff_hot, code 0). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.015 (differential, 100 to 300 GHz, ff_cold, code 7), and 1.0175 with 15 fF at each emitter coil's hot end.
-- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at codes 0, 4 and 7 at every corner, least 14.19 dB at ss_hot with code 0 (row step_s21_full_trim_ends). Codes 1 to 3 and 5 to 6 were not run.
+- Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 15.91 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -10.39 dB (ff_hot, code 0), the worst NF 3.90 dB (ss_hot, code 0), the least IP1dB -19.45 dBm (ff_cold, code 7) and the highest vce up to P1dB 1.442 V (ff_hot, code 4). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.0145 (differential, 100 to 300 GHz, ff_cold, code 7), and 1.0172 with 15 fF at each emitter coil's hot end.
+- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at codes 0, 4 and 7 at every corner, least 15.41 dB at ss_hot with code 0 (row step_s21_full_trim_ends). Its vce up to P1dB at the trim ends was measured at ff_hot only in that run, 1.485 V with code 0 and 1.470 V with code 7. Codes 1 to 3 and 5 to 6 were not run.
+- At the crossings that the specification's ranges allow, run once outside CI with `make crossings` (note Runs outside CI, Passives against transistors at 85 C), every binding row of lna holds. The least S21 is 14.32 dB, on ss transistors with bcs resistors and capacitors at 85 C and 1.14 V with code 0.
 
 Absolute maximum input: the available power at 28 GHz at which the first collector-emitter voltage of any transistor reaches the specification's 1.5 V, interpolated between 2 dB levels of the p1db bench. Where no vce reaches 1.5 V up to the bench's top level, -2 dBm, the table gives the top as a lower bound ("above").
 
 | corner | code 0 (dBm) | code 4 (dBm) | code 7 (dBm) |
 |---|---|---|---|
-| tt | -9.05 | -9.04 | -8.96 |
+| tt | -9.16 | -9.15 | -9.08 |
 | ss_cold | above -2.00 | above -2.00 | above -2.00 |
 | ss_hot | above -2.00 | above -2.00 | above -2.00 |
-| ff_cold | -12.39 | -12.29 | -12.01 |
-| ff_hot | -11.47 | -11.48 | -11.43 |
+| ff_cold | -12.65 | -12.53 | -12.27 |
+| ff_hot | -11.65 | -11.66 | -11.62 |
 
 - At the fast corners stage 1 reaches 1.5 V first, 1 to 3 dB above its P1dB. Our own target of -10 dBm is missed there (`signoff/pending`).
 - The slow rows come from `signoff sim signoff/lna.toml p1db --corner X --samples 0` on revision 68671ba (extracted lna_core), after the grid's top moved from -4 to -2 dBm, and the others from the run named above. At the slow corners no vce reaches 1.5 V up to -2 dBm at any code. Stage 1's vce levels off there at 1.478 to 1.485 V, and one probe outside CI at ss_cold with code 0 read 1.485 V at 0 dBm and 1.471 V at +4 dBm (Runs outside CI, top of the p1db grid).
@@ -421,45 +422,45 @@ The variant's sections once turned negative near 155 GHz in both modes on the ca
 
 ## Enable and trim
 
-The three trim pins form a binary code. Code 4 is nominal. Below it each step moves both stage currents by 1/32 of nominal, and from it up by 1/16, so code 0 gives 87.5 % and code 7 gives 118.75 %. The down steps are halved because a slow part at 85 C has only 2 dB of S21 over the limit at code 4, and the full step of an earlier revision took S21 at ss_hot with code 0 to 13.75 dB (design review, M1). The trim legs switch at the mirror gates, so the pins carry no current and should be held static while enabled.
+The three trim pins form a binary code. Code 4 is nominal. Below it each step moves both stage currents by 1/32 of nominal, and from it up by 1/16, so code 0 gives 87.5 % and code 7 gives 118.75 %. The down steps are halved because a slow part at 85 C had only 2 dB of S21 over the limit at code 4 with stage 2 at 4 mA, and the full step of an earlier revision took S21 at ss_hot with code 0 to 13.75 dB (design review, M1). The trim legs switch at the mirror gates, so the pins carry no current and should be held static while enabled.
 
-The figures below come from the `trim` bench (`benches/trim.sp`) and the `bias` bench of `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 6546573. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.4 % above the whole amplifier, which draws 7.33 mA (8.80 mW, `function` bench, extracted lna_core).
+The figures below come from the `trim` bench (`benches/trim.sp`) of `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of revision 710ea2e, with stage 2 at 5 mA, and the en-low figures from the `bias` bench of the clean-clone run of revision 6546573. Both hold `lna_bias` and `lna_replica` as schematic, with dc stand-ins of both stages built of the same Nx 1 units and base resistors. At code 4 and tt the stand-ins read the supply current 2.5 % above the whole amplifier, which draws 8.39 mA (10.07 mW, `function` bench, extracted lna_core).
 
 Supply current at each code (mA), `trim` bench:
 
 | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 6.56 | 6.33 | 6.23 | 6.78 | 6.77 |
-| 1 | 6.79 | 6.56 | 6.46 | 7.02 | 7.02 |
-| 2 | 7.03 | 6.78 | 6.68 | 7.27 | 7.26 |
-| 3 | 7.26 | 7.01 | 6.90 | 7.51 | 7.51 |
-| 4 | 7.50 | 7.23 | 7.12 | 7.76 | 7.75 |
-| 5 | 7.97 | 7.68 | 7.57 | 8.25 | 8.24 |
-| 6 | 8.44 | 8.14 | 8.01 | 8.74 | 8.73 |
-| 7 | 8.91 | 8.59 | 8.45 | 9.23 | 9.23 |
+| 0 | 7.52 | 7.25 | 7.15 | 7.78 | 7.78 |
+| 1 | 7.79 | 7.51 | 7.40 | 8.06 | 8.06 |
+| 2 | 8.06 | 7.77 | 7.66 | 8.35 | 8.34 |
+| 3 | 8.33 | 8.03 | 7.91 | 8.63 | 8.62 |
+| 4 | 8.60 | 8.28 | 8.16 | 8.91 | 8.90 |
+| 5 | 9.14 | 8.80 | 8.67 | 9.48 | 9.47 |
+| 6 | 9.68 | 9.32 | 9.18 | 10.04 | 10.03 |
+| 7 | 10.22 | 9.83 | 9.68 | 10.61 | 10.59 |
 
 Stage currents at each code (mA), `trim` bench:
 
 | code | stage 1, tt | stage 1, ss_hot | stage 1, ff_cold | stage 2, tt | stage 2, ss_hot | stage 2, ff_cold |
 |---|---|---|---|---|---|---|
-| 0 | 2.63 | 2.47 | 2.73 | 3.61 | 3.45 | 3.72 |
-| 1 | 2.73 | 2.56 | 2.83 | 3.74 | 3.57 | 3.86 |
-| 2 | 2.82 | 2.65 | 2.93 | 3.87 | 3.69 | 3.99 |
-| 3 | 2.92 | 2.73 | 3.03 | 3.99 | 3.82 | 4.13 |
-| 4 | 3.01 | 2.82 | 3.13 | 4.12 | 3.94 | 4.27 |
-| 5 | 3.20 | 3.00 | 3.32 | 4.38 | 4.18 | 4.54 |
-| 6 | 3.39 | 3.18 | 3.52 | 4.64 | 4.43 | 4.81 |
-| 7 | 3.58 | 3.35 | 3.72 | 4.90 | 4.67 | 5.08 |
+| 0 | 2.63 | 2.47 | 2.73 | 4.51 | 4.31 | 4.67 |
+| 1 | 2.73 | 2.56 | 2.83 | 4.68 | 4.46 | 4.84 |
+| 2 | 2.82 | 2.65 | 2.93 | 4.84 | 4.61 | 5.01 |
+| 3 | 2.92 | 2.73 | 3.03 | 5.00 | 4.76 | 5.18 |
+| 4 | 3.01 | 2.82 | 3.13 | 5.16 | 4.92 | 5.35 |
+| 5 | 3.20 | 3.00 | 3.32 | 5.49 | 5.22 | 5.70 |
+| 6 | 3.39 | 3.18 | 3.52 | 5.81 | 5.53 | 6.04 |
+| 7 | 3.58 | 3.35 | 3.72 | 6.13 | 5.83 | 6.38 |
 
-- Every code lies within 0.33 % of its nominal share of the code-4 current, at every corner (row trim_error, bound 2 %).
+- Every code lies within 0.33 % of its nominal share of the code-4 current, at every corner (row trim_error, bound 2 %, 0.32 % at most).
 - With en low the supply draws 10.11 to 10.30 uA over the corners (row supply_off, `bias` bench). Nearly all of it is the 10 uA reference, which the bench keeps drawing from iref. Each stage then carries under 0.2 nA.
-- After en rises, both stage currents come within 1 % of final in 0.33 to 0.37 us at code 4 (rows bias_settle_stage1 and bias_settle_stage2). Code 7 is the slowest, 0.39 to 0.44 us, and code 0 the fastest, 0.29 to 0.32 us (row trim_settle, limit 1 us).
+- After en rises, both stage currents come within 1 % of final in 0.39 to 0.44 us at code 4 (trim bench). Code 7 is the slowest, 0.46 to 0.52 us, and code 0 the fastest, 0.34 to 0.38 us (row trim_settle, limit 1 us).
 
 | settling after enable (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code 0 | 0.306 | 0.300 | 0.324 | 0.289 | 0.310 |
-| code 4 | 0.349 | 0.350 | 0.372 | 0.330 | 0.354 |
-| code 7 | 0.416 | 0.417 | 0.444 | 0.392 | 0.421 |
+| code 0 | 0.359 | 0.352 | 0.381 | 0.340 | 0.364 |
+| code 4 | 0.411 | 0.411 | 0.438 | 0.388 | 0.416 |
+| code 7 | 0.489 | 0.490 | 0.522 | 0.461 | 0.495 |
 
 Each time is the slower of the two stages, from a supply that ramps up with en low and en rising 150 ns after the ramp ends.
 
@@ -661,40 +662,41 @@ ff_hot
 - Rfeed1 is 77 ohm against 50 ohm in `lna`, which keeps stage 1 under 1.5 V of vce in the low states.
 - Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
 
-The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 5ef3a08 (SIGNOFF PASS), through `make step-table`. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
+The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 710ea2e, through `make step-table`. That run ended in SIGNOFF FAIL on step P1dB runs at the trim ends that reached the 30-minute limit, which the table does not use. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
 
 | corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 19.86 | 0 | - | 0 | -16.69 | 2.81 | -14.31 | 13.94 | 1.102 | 5.67 | 1.110 | 22.5 | 59.7 | 1.25 |
-| tt | 1 | 18.54 | -1.38 | 0.22 | 0.94 | -15.85 | 2.90 | -14.60 | 16.84 | 1.102 | 6.32 | 1.110 | 23.5 | 64.3 | 1.25 |
-| tt | 2 | 16.96 | -2.95 | 0.24 | 1.85 | -14.70 | 3.02 | -14.82 | 20.79 | 1.102 | 6.88 | 1.110 | 28.7 | 65.6 | 1.24 |
-| tt | 3 | 15.10 | -4.81 | 0.28 | 2.71 | -12.39 | 3.17 | -15.05 | 26.47 | 1.102 | 7.60 | 1.110 | 29.1 | 69.3 | 1.31 |
-| tt | 4 | 12.82 | -7.10 | 0.35 | 3.54 | -11.02 | 3.38 | -15.27 | 35.34 | 1.102 | 8.55 | 1.111 | 29.1 | 70.6 | 1.31 |
-| ss_cold | 0 | 18.95 | 0 | - | 0 | -16.92 | 2.62 | -14.88 | 13.77 | 1.093 | 5.14 | 1.101 | 27.7 | 66.1 | 1.14 |
-| ss_cold | 1 | 17.77 | -1.27 | 0.11 | 1.14 | -16.57 | 2.72 | -15.06 | 16.46 | 1.093 | 5.68 | 1.102 | 27.8 | 77.8 | 1.13 |
-| ss_cold | 2 | 16.30 | -2.73 | 0.13 | 2.26 | -15.87 | 2.86 | -15.14 | 20.10 | 1.093 | 6.15 | 1.102 | 28.0 | 79.1 | 1.13 |
-| ss_cold | 3 | 14.55 | -4.48 | 0.16 | 3.35 | -12.95 | 3.03 | -15.20 | 25.31 | 1.093 | 6.74 | 1.102 | 28.2 | 79.6 | 1.17 |
-| ss_cold | 4 | 12.39 | -6.64 | 0.22 | 4.39 | -12.52 | 3.28 | -15.26 | 33.39 | 1.093 | 7.50 | 1.103 | 28.7 | 80.1 | 1.16 |
-| ss_hot | 0 | 15.23 | 0 | - | 0 | -14.84 | 3.85 | -13.68 | 17.14 | 1.094 | 7.19 | 1.101 | 35.0 | 73.7 | 1.12 |
-| ss_hot | 1 | 14.20 | -1.12 | 0.04 | 1.03 | -13.43 | 4.01 | -13.80 | 20.08 | 1.094 | 7.89 | 1.101 | 35.3 | 80.9 | 1.12 |
-| ss_hot | 2 | 12.88 | -2.44 | 0.02 | 2.05 | -12.68 | 4.20 | -13.76 | 24.05 | 1.094 | 8.44 | 1.101 | 35.7 | 81.7 | 1.16 |
-| ss_hot | 3 | 11.27 | -4.05 | 0.02 | 3.05 | -11.84 | 4.46 | -13.72 | 29.76 | 1.094 | 9.14 | 1.101 | 36.5 | 83.1 | 1.15 |
-| ss_hot | 4 | 9.23 | -6.09 | 0.10 | 4.01 | -10.38 | 4.81 | -13.68 | 38.66 | 1.094 | 10.04 | 1.102 | 38.2 | 85.5 | 1.15 |
-| ff_cold | 0 | 22.62 | 0 | - | 0 | -19.26 | 2.23 | -10.51 | 11.30 | 1.098 | 4.63 | 1.120 | 15.2 | 52.7 | 1.35 |
-| ff_cold | 1 | 21.13 | -1.51 | 0.35 | 0.00 | -17.69 | 2.29 | -10.83 | 14.42 | 1.112 | 5.24 | 1.121 | 15.4 | 54.8 | 1.34 |
-| ff_cold | 2 | 19.42 | -3.22 | 0.37 | 0.02 | -15.86 | 2.36 | -11.14 | 18.19 | 1.112 | 5.79 | 1.121 | 15.7 | 55.0 | 1.37 |
-| ff_cold | 3 | 17.44 | -5.20 | 0.40 | 0.06 | -14.32 | 2.45 | -11.44 | 23.65 | 1.112 | 6.50 | 1.121 | 16.5 | 55.3 | 1.36 |
-| ff_cold | 4 | 15.04 | -7.60 | 0.46 | 0.13 | -11.99 | 2.59 | -11.73 | 32.21 | 1.112 | 7.46 | 1.121 | 22.6 | 55.8 | 1.41 |
-| ff_hot | 0 | 19.13 | 0 | - | 0 | -15.53 | 3.24 | -9.48 | 13.90 | 1.112 | 6.47 | 1.120 | 22.3 | 53.9 | 1.36 |
-| ff_hot | 1 | 17.67 | -1.46 | 0.30 | 0.14 | -14.28 | 3.33 | -9.71 | 17.59 | 1.112 | 7.29 | 1.120 | 22.4 | 55.1 | 1.36 |
-| ff_hot | 2 | 16.02 | -3.11 | 0.32 | 0.27 | -12.42 | 3.45 | -9.94 | 22.07 | 1.112 | 8.00 | 1.120 | 22.5 | 55.3 | 1.42 |
-| ff_hot | 3 | 14.08 | -5.05 | 0.35 | 0.40 | -10.82 | 3.60 | -10.15 | 28.55 | 1.112 | 8.91 | 1.120 | 22.6 | 55.6 | 1.41 |
-| ff_hot | 4 | 11.72 | -7.41 | 0.42 | 0.49 | -8.65 | 3.83 | -10.36 | 38.72 | 1.112 | 10.13 | 1.120 | 22.9 | 56.0 | 1.46 |
+| tt | 0 | 21.17 | 0 | - | 0 | -17.65 | 2.78 | -14.51 | 12.19 | 1.103 | 5.50 | 1.109 | 22.7 | 54.4 | 1.30 |
+| tt | 1 | 19.91 | -1.34 | 0.18 | 0.90 | -16.47 | 2.87 | -14.76 | 14.62 | 1.103 | 6.15 | 1.109 | 23.7 | 63.8 | 1.34 |
+| tt | 2 | 18.36 | -2.88 | 0.21 | 1.80 | -15.77 | 2.97 | -14.95 | 17.93 | 1.103 | 6.71 | 1.109 | 27.2 | 64.3 | 1.32 |
+| tt | 3 | 16.52 | -4.72 | 0.26 | 2.71 | -13.28 | 3.11 | -15.13 | 22.72 | 1.103 | 7.44 | 1.109 | 29.1 | 65.4 | 1.31 |
+| tt | 4 | 14.23 | -7.01 | 0.35 | 3.63 | -12.07 | 3.31 | -15.30 | 30.27 | 1.102 | 8.41 | 1.109 | 29.1 | 67.5 | 1.32 |
+| ss_cold | 0 | 19.97 | 0 | - | 0 | -18.15 | 2.59 | -15.04 | 12.12 | 1.094 | 5.05 | 1.100 | 27.7 | 60.2 | 1.19 |
+| ss_cold | 1 | 18.83 | -1.24 | 0.08 | 0.98 | -17.28 | 2.69 | -15.16 | 14.40 | 1.094 | 5.58 | 1.101 | 27.8 | 74.4 | 1.18 |
+| ss_cold | 2 | 17.38 | -2.69 | 0.11 | 1.96 | -16.81 | 2.82 | -15.22 | 17.49 | 1.094 | 6.05 | 1.101 | 27.9 | 77.9 | 1.20 |
+| ss_cold | 3 | 15.65 | -4.42 | 0.15 | 2.95 | -16.09 | 2.98 | -15.27 | 21.93 | 1.094 | 6.65 | 1.101 | 28.0 | 79.1 | 1.19 |
+| ss_cold | 4 | 13.49 | -6.58 | 0.23 | 3.95 | -15.70 | 3.22 | -15.33 | 28.86 | 1.094 | 7.44 | 1.101 | 28.3 | 79.5 | 1.18 |
+| ss_hot | 0 | 16.39 | 0 | - | 0 | -15.88 | 3.80 | -13.72 | 14.88 | 1.094 | 6.98 | 1.100 | 35.0 | 66.8 | 1.19 |
+| ss_hot | 1 | 15.39 | -1.10 | 0.06 | 0.92 | -15.15 | 3.94 | -13.87 | 17.34 | 1.094 | 7.67 | 1.100 | 35.2 | 80.2 | 1.18 |
+| ss_hot | 2 | 14.08 | -2.40 | 0.04 | 1.86 | -14.34 | 4.13 | -13.83 | 20.68 | 1.094 | 8.23 | 1.100 | 35.5 | 80.8 | 1.18 |
+| ss_hot | 3 | 12.48 | -4.00 | 0.01 | 2.82 | -13.44 | 4.37 | -13.80 | 25.48 | 1.094 | 8.95 | 1.100 | 36.0 | 81.6 | 1.17 |
+| ss_hot | 4 | 10.43 | -6.05 | 0.11 | 3.80 | -13.01 | 4.70 | -13.76 | 33.06 | 1.094 | 9.89 | 1.100 | 36.8 | 83.0 | 1.16 |
+| ff_cold | 0 | 24.20 | 0 | - | 0 | -20.00 | 2.21 | -10.69 | 9.94 | 1.097 | 4.50 | 1.120 | 15.2 | 48.3 | 1.47 |
+| ff_cold | 1 | 22.76 | -1.47 | 0.31 | 0.13 | -19.09 | 2.26 | -10.97 | 12.42 | 1.113 | 5.11 | 1.120 | 15.3 | 54.6 | 1.45 |
+| ff_cold | 2 | 21.09 | -3.14 | 0.33 | 0.29 | -16.65 | 2.32 | -11.24 | 15.55 | 1.113 | 5.65 | 1.120 | 15.5 | 54.8 | 1.48 |
+| ff_cold | 3 | 19.13 | -5.10 | 0.38 | 0.50 | -15.41 | 2.41 | -11.50 | 20.07 | 1.113 | 6.36 | 1.120 | 15.9 | 54.9 | 1.46 |
+| ff_cold | 4 | 16.72 | -7.50 | 0.47 | 0.80 | -12.85 | 2.53 | -11.76 | 27.23 | 1.113 | 7.34 | 1.120 | 16.6 | 55.1 | 1.47 |
+| ff_hot | 0 | 20.86 | 0 | - | 0 | -16.40 | 3.20 | -9.59 | 11.99 | 1.112 | 6.20 | 1.119 | 22.3 | 49.0 | 1.48 |
+| ff_hot | 1 | 19.45 | -1.43 | 0.27 | 0.28 | -15.40 | 3.28 | -9.79 | 14.93 | 1.113 | 7.01 | 1.119 | 22.4 | 54.7 | 1.47 |
+| ff_hot | 2 | 17.81 | -3.06 | 0.30 | 0.57 | -13.75 | 3.38 | -9.99 | 18.61 | 1.113 | 7.71 | 1.119 | 22.5 | 55.1 | 1.45 |
+| ff_hot | 3 | 15.88 | -4.99 | 0.35 | 0.89 | -11.85 | 3.52 | -10.19 | 23.97 | 1.113 | 8.62 | 1.119 | 22.5 | 55.2 | 1.47 |
+| ff_hot | 4 | 13.49 | -7.38 | 0.45 | 1.24 | -10.03 | 3.72 | -10.37 | 32.48 | 1.113 | 9.86 | 1.119 | 22.7 | 55.4 | 1.45 |
 
-- The range is 6.22 dB at ss_hot and 7.22 dB at most (ff_cold). Each step lies within 0.37 dB of its nominal, and the insertion phase within 1.50 degrees of state 0.
-- A state's gain from state 0 is up to 1.19 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
-- IP1dB is -17.23 dBm at least (ss_cold, state 0) and vce_max 1.471 V at most (ff_hot, state 4), 1.488 V at ff_hot with trim code 0. Like the lna bench, the step P1dB bench reads each level from -21 dBm up on a 4 ns record, where the bias has settled (design review, L4).
-- Not run on the variant: the crossings of the specification's ranges, mismatch samples, the function, kick and bias benches, and any extraction of `lna_stage2_step`.
+- The range is 6.05 dB at ss_hot and 7.50 dB at most (ff_cold). Each step lies within 0.47 dB of its nominal, and the insertion phase within 3.95 degrees of state 0.
+- A state's gain from state 0 is up to 1.48 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
+- IP1dB is -20.00 dBm at least (ff_cold) and vce_max 1.477 V at most (ff_hot), 1.485 V at ff_hot with trim code 0. Like the lna bench, the step P1dB bench reads each level from -25 dBm up on a 4 ns record, where the bias has settled (design review, L4).
+- The crossings of the specification's ranges ran with `make crossings-step` on revision ba432ec, before the hold went to 2.6 fF (note Runs outside CI, Passives against transistors at 85 C).
+- Not run on the variant: mismatch samples, the function, kick and bias benches, and any extraction of `lna_stage2_step`.
 
 ![Gain steps](plots/gain_steps.png)
 

@@ -268,3 +268,5 @@ Levers priced on copies of the crossing's sparam deck with code 0, series-only f
 Stage-2 current buys the most gain and improves S11, and it lowers vce at P1dB at ff_hot with code 0, since the input compresses earlier. Le2 at 30 pH in place of Rt 400 ohm gave 14.31 dB but is under the least that inductor2 draws at w 2 um, so it was left out. Rfeed2 at 44 ohm left the stage-2 collector-base junction 67 mV forward at idle at ss_cold with code 7 (a listed miss at 55 mV), and 42 ohm holds it at 54 mV.
 
 On the way the kick bench lost its operating point at ss_hot with codes 0 and 7 under KLU, and the step P1dB bench that of states 2 and 3 at ss_hot with code 7. Both now use the default solver, which reads the same figures within 2e-5 dB where KLU converges. The variant's step_range fell to 5.992 dB at ss_hot with the stronger stage 2, so its fixed-section rsil went from 3.6 to 3.8 ohm.
+
+Two benches of the variant followed. Stage 2 at 5 mA put the insertion phase of the low states over 5 deg at the slow crossings with bcs passives (5.06 and 5.16 deg), so the input hold went from 4 to 2.6 fF (4.79 and 4.97 deg). In the clean-clone run of 710ea2e eight step P1dB runs at the trim ends had not ended after signoff's 30 minutes, under nice beside lna, which ran 2135 s; the bench may now take 60 minutes.

@@ -794,3 +794,21 @@ The levers and the mend are in the design failure notes. After it, `JOBS=4 make 
 - Stretch rows missed: s11_wide at ff_cold_rc_wcs (-8.55 dB), mu_dm_top_cap_margin at the same crossing (1.012), the neutralization target there (19.1 %), s21_margin at ss_hot_rc_bcs (14.32 dB against 15 dB) and the absolute maximum input at ff_cold with code 0 (-12.65 dBm).
 - Headroom: the stage-2 collector-base junction sits 4 mV forward at idle at ss_cold with code 4 and 54 mV forward with code 7 (`signoff/pending`), as before the mend.
 - sparam, noise, neutralization and kick ran at code 4 only, but sparam at ss_hot_rc_bcs, and the rows named `_trim_ends` read the code-4 runs there.
+
+The variant, `JOBS=4 make crossings-step` on revision ba432ec (schematic), beside the run above. 45 of its 46 crossing runs and its 10 runs of `signoff sim` ended with exit code 0, and the figures at ss_cold agree with `signoff sim`. step_p1db at ff_cold_rc_wcs gave no figure, since state 0 compressed under the grid's first level, -21 dBm. The grid starts at -25 dBm from revision c4d4320, and the script was not run again.
+
+| crossing | code | S21 state 0 (dB) | S11 (dB) | range (dB) | step error (dB) | phase (deg) |
+|---|---|---|---|---|---|---|
+| ss_cold | 4 | 19.97 | -15.04 | 6.586 | 0.227 | 4.30 |
+| ff_hot_low | 4 | 20.67 | -9.71 | 7.414 | 0.453 | 1.87 |
+| ff_hot_rc_wcs | 4 | 22.68 | -11.81 | 7.905 | 0.588 | 1.47 |
+| ss_cold_rc_bcs | 4 | 19.14 | -9.47 | 6.420 | 0.174 | 5.06 |
+| ss_hot_rc_bcs | 0 | 15.03 | -9.99 | 6.080 | 0.095 | 4.06 |
+| ss_hot_rc_bcs | 4 | 15.93 | -9.81 | 6.020 | 0.090 | 4.56 |
+| ss_hot_rc_bcs | 7 | 16.96 | -9.51 | 5.936 | 0.091 | 5.16 |
+| ff_cold_rc_wcs | 4 | 26.30 | -12.02 | 8.166 | 0.632 | 0.52 |
+
+- S21 of the 0 dB state holds 14 dB at every crossing, least 15.03 dB at ss_hot_rc_bcs with code 0 (13.57 dB before the mend).
+- The insertion phase passed 5 deg at ss_cold_rc_bcs and at ss_hot_rc_bcs with code 7. Revision 710ea2e puts the input hold at 2.6 fF in place of 4 fF, and copies of those decks then read 4.79 and 4.97 deg. Heavier holds (5 and 6 fF) read 5.24 and 5.42 deg at ss_cold_rc_bcs.
+- step_range misses at ss_hot_rc_bcs with code 7 (5.936 dB) and step_error at both crossings with wcs passives (0.588 and 0.632 dB), listed in `signoff/pending`. A hold with a 5 um pmos restored the range (6.16 dB) but took step_error at the lock's ff_cold to 0.52 dB.
+- The highest vce is 1.486 V (ff_cold, code 0), and the stage-1 and stage-2 collector-base junctions sit 10 and 43 mV forward at idle at ss_cold with code 7 (`signoff/pending`).
