@@ -4,7 +4,7 @@
 * the pairs' own input admittance can be read while CF is swept. Every line of lna_step stands
 * here with the base nets of both stages renamed to their probe side.
 .param form=1 cscale=1 dcf1=0 dcf2=0
-xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form} cscale={cscale}
+xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form} cscale={cscale} cside=10.6e-6
 xs1 pb1p pb1n c1p c1n e1p e1n ct1 vb1 gnd lna_stage1
 xs2 pb2p pb2n c2p c2n gnd gnd vb2 gnd gain0 gain1 gain2 gain3 lna_stage2_step form={form} cscale={cscale}
 xrep ir1 ir2 vb1 vb2 gnd lna_replica
@@ -26,8 +26,8 @@ lwe1p e1p me1p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe1n e1n me1n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * STAGE-1 COIL
-xle1p me1p gnd coil_se l=38p form={form} cscale={cscale}
-xle1n me1n gnd coil_se l=38p form={form} cscale={cscale}
+xle1p me1p gnd coil_se l=46p form={form} cscale={cscale}
+xle1n me1n gnd coil_se l=46p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0

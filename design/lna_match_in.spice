@@ -1,4 +1,4 @@
-.subckt lna_match_in inp inn bp bn ct gnd form=1 cscale=1
+.subckt lna_match_in inp inn bp bn ct gnd form=1 cscale=1 cside=11e-6
 
 * SERIES ARM
 * Le1 gives the stage-1 input a real part above 50 ohm, and the high-pass L
@@ -7,8 +7,9 @@
 * at ff_hot, but loses 27 to 29 GHz where ss devices meet bcs passives, a crossing outside the
 * lock, first in lna_step. 137 fF gave -10.9 dB from 26.5 to 29.5 GHz at every corner and -7.6 dB
 * at that crossing. 183 fF keeps -9.06 dB there in lna_step and -9.47 dB in lna.
-xcsp inp bp cap_cmim w=11e-6 l=11e-6                ; 183 fF, series C and DC block
-xcsn inn bn cap_cmim w=11e-6 l=11e-6
+* lna_step passes cside 10.6 um (170 fF), where its larger Le1 holds the crossing.
+xcsp inp bp cap_cmim w={cside} l={cside}            ; 183 fF, series C and DC block
+xcsn inn bn cap_cmim w={cside} l={cside}
 
 * SHUNT COIL
 * Resonates the rest of the input capacitance. Stage-1 bias enters at the centre tap.

@@ -2,7 +2,7 @@
 * The drawn lna_core holds lna_stage2, so this variant assembles the schematic blocks of the core.
 * Rfeed1 takes 0.08 V more than in lna. With stage-2 units off the amplifier compresses later,
 * so stage 1 swings further, and the lower collectors let it clip softly before 1.5 V of vce.
-xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form} cscale={cscale}
+xmi inp inn mb1p mb1n ct1 gnd lna_match_in form={form} cscale={cscale} cside=10.6e-6
 xs1 b1p b1n c1p c1n e1p e1n ct1 vb1 gnd lna_stage1
 xs2 b2p b2n c2p c2n gnd gnd vb2 gnd gain0 gain1 gain2 gain3 lna_stage2_step form={form} cscale={cscale}
 xrep ir1 ir2 vb1 vb2 gnd lna_replica
@@ -24,10 +24,13 @@ lwe1p e1p me1p 11.3p                                  ; M4 2.4 um, 18.3 um
 lwe1n e1n me1n 12.4p                                  ; M4 2.4 um, 19.6 um
 
 * STAGE-1 COIL
-* 2 pH under lna's Le1 raises the 0 dB state's S21 by 0.06 dB at ss_hot, the corner of least
-* gain, and lowers NF by 0.03 dB there, for a lower real part at the input.
-xle1p me1p gnd coil_se l=38p form={form} cscale={cscale}              ; Le1 50 pH with the wire
-xle1n me1n gnd coil_se l=38p form={form} cscale={cscale}
+* At trim code 0 stage 1 runs 12.5 % under code 4, and the input's real part, wT Le1, falls with
+* it. With Le1 at 38 pH the variant read -8.68 dB of S11 at ff_hot with code 0, where the match
+* leaves +j58 ohm at 27 GHz. 46 pH raises the real part at every corner, which holds the slow HBT
+* with bcs passives at 29 GHz, and lets the series Cs come down to 170 fF, which takes out part of
+* the +j58 ohm. lna keeps 40 pH and 183 fF, and reads -10.4 dB there.
+xle1p me1p gnd coil_se l=46p form={form} cscale={cscale}              ; Le1 58 pH with the wire
+xle1n me1n gnd coil_se l=46p form={form} cscale={cscale}
 xrd1p me1p gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0          ; 100 ohm across Le1, as lna
 xrd1n me1n gnd gnd rsil w=0.5e-6 l=6.1e-6 b=0
 xrs1p me1p ms1p gnd rsil w=3e-6 l=3.9e-6 b=0          ; 12 ohm and 120 fF to ground, as lna
