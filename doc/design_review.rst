@@ -445,7 +445,7 @@ Every lna figure of this table comes from one sweep of the tt sparam deck of rev
 Faults found after the margins
 ------------------------------
 
-Found by a crossing that ``make crossings`` did not yet run; figures from ``make crossings`` on the revisions named, extracted core, worst coil form.
+X1 was found by a crossing that ``make crossings`` did not yet run, with figures from ``make crossings`` on the revisions named, extracted core, worst coil form. X2 was found at a trim end where the variant had no S11 row, with figures of lna_step from ``signoff sim`` of step_sparam on the revisions named, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +461,8 @@ Found by a crossing that ``make crossings`` did not yet run; figures from ``make
      - binding gain row
      - stage 2 at 5 mA, Rfeed2 42 ohm, Lc 420 pH, Rt 400 ohm
      - crossing ss_hot_rc_bcs, codes 0, 4, 7
+   * - X2
+     - lna_step at ff_hot with code 0: S11 -8.68 dB at 27 GHz (3ceea48), where stage 1 runs 12.5 % low and the input's real part falls with wT
+     - binding S11 row
+     - the variant's Le1 46 pH and Cs 170 fF, -9.69 dB (5d85049)
+     - rows step_s11_trim_ends, and s11_trim_ends of lna now binding

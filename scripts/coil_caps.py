@@ -35,7 +35,7 @@ FIT = [("Lsh", "inductor3", 2 * 88e-12 * 1.5), ("Lt", "inductor3", 2 * 95e-12 * 
 # COILS OF THE DESIGN
 COILS = [("Lsh", "inductor3", 2 * 87e-12 * 1.5), ("Lt", "inductor3", 2 * 95e-12 * 1.5),
          ("Lc", "inductor3", 2 * 140e-12 * 1.5), ("Le1", "inductor2", 40e-12),
-         ("Le1 step", "inductor2", 38e-12), ("Le2", "inductor2", 34e-12),
+         ("Le1 step", "inductor2", 46e-12), ("Le2", "inductor2", 34e-12),
          ("Lsec/4", "inductor2", 25e-12), ("Lsec", "inductor2", 100e-12)]
 
 

@@ -20,7 +20,7 @@ inn -|Cs|-+   Q1a Q1b, CF x2     Lt, Rt, Rfeed1          Q2a Q2b, CF x2    Lc, R
 | block | file | contents |
 |---|---|---|
 | `lna` | `design/lna.spice` | top level, emitter coils Le1 (40 pH with 100 ohm across it and 12 ohm and 120 fF from each end to ground) and Le2 (34 pH with 50 ohm across it), twelve wiring inductances of the drawn core |
-| `lna_match_in` | `design/lna_match_in.spice` | series Cs 135 fF a side, shunt coil 261 pH differential, stage-1 bias at its centre tap |
+| `lna_match_in` | `design/lna_match_in.spice` | series Cs 183 fF a side (170 fF in `lna_step`, parameter cside), shunt coil 261 pH differential, stage-1 bias at its centre tap |
 | `lna_core` | `design/lna_core.spice`, `layout/lna_core.py` | both stages and the replica, the drawn cell |
 | `lna_stage1` | `design/lna_stage1.spice` | sixteen npn13G2 Nx 1 a side at 1.5 mA, CF 20.5 fF, Rb1 100 ohm |
 | `lna_stage2` | `design/lna_stage2.spice` | eight npn13G2 Nx 1 a side at 2.5 mA, CF 10.6 fF, Rb2 1 kohm a base |
@@ -342,6 +342,7 @@ Besides the locked rows, the configuration carries our own rows: K and mu in bot
 - Each section has its own emitter coil, 25 pH for the fixed section and 100 pH for a single unit, so n.Le is the same for every section and all sections have one Gm phase (design review, E2). The coils are lighter than lna's Le2 (eight times 46 pH a unit would be 364 pH), since a one-unit section with its winding capacitance and wire turned negative near 155 GHz at 364 pH (design review, Q2), and the lighter degeneration gives the 0 dB state its gain at ss_hot.
 - A section is switched off by an nmos at the cold end of its coil. Its base stays on vb2 and its collector on the stage's collector, so its Cbc and the CF stay in every state (E3).
 - While a section is off, a pmos referred to vb2 puts about 0.8 kohm and 2.6 fF on each base in place of the unit's input load, so the interstage tank keeps its tuning and Q.
+- Le1 is 46 pH and the input match's series Cs 170 fF, against 40 pH and 183 fF in `lna`. At trim code 0 stage 1 runs 12.5 % under code 4 and the input's real part, wT Le1, falls with it, so with lna's values the variant read -8.68 dB of S11 at ff_hot with code 0 (design review, X2).
 - The fixed section carries 3.8 ohm of rsil against 0.45 ohm for the four switches of 400 um, which raises the switched share of Gm so that ss_hot keeps 6 dB of range.
 - The gain pins are static levels, each held at RF by 0.6 pF inside the block. There is no clocked logic.
 

@@ -398,7 +398,7 @@ The capacitive form carries the capacitance of the kit's own inductor cell drawn
 | Lt | 285 pH | inductor3, 32.2 um | 19.4 fF | 7.2 fF | 207, 148, 106 GHz |
 | Lc | 420 pH | inductor3, 44.9 um | 25.2 fF | 9.6 fF | 150, 108, 79 GHz |
 | Le1 | 40 pH | inductor2, 18.1 um | 4.6 fF | 0.1 fF | 729, 516, 365 GHz |
-| Le1 of lna_step | 38 pH | inductor2, 17.3 um | 4.4 fF | 0.1 fF | 762, 539, 382 GHz |
+| Le1 of lna_step | 46 pH | inductor2, 20.3 um | 5.1 fF | 0.1 fF | 644, 456, 323 GHz |
 | Le2 | 34 pH | inductor2, 15.8 um | 4.0 fF | 0.1 fF | 840, 595, 421 GHz |
 | section coil of lna_step | 100 pH | inductor2, 38.9 um | 9.3 fF | 0.1 fF | 325, 230, 164 GHz |
 | fixed-section coil of lna_step | 25 pH | under inductor2's least | 3.1 fF (law) | 0.1 fF | 1100, 778, 550 GHz |
@@ -660,6 +660,7 @@ ff_hot
 
 - A unit is switched off by an nmos at the cold end of its own emitter coil, so its Cbc and the CF stay in every state. A pmos RC on its base stands in for its input load while it is off.
 - Rfeed1 is 77 ohm against 50 ohm in `lna`, which keeps stage 1 under 1.5 V of vce in the low states.
+- Le1 is 46 pH and the series Cs of the input match 170 fF, against 40 pH and 183 fF in `lna`. At trim code 0 the input's real part falls with the stage-1 current, and with lna's values the variant read -8.68 dB of S11 at ff_hot (design review, X2).
 - Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
 
 The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 710ea2e, through `make step-table`. That run ended in SIGNOFF FAIL on step P1dB runs at the trim ends that reached the 30-minute limit, which the table does not use. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.

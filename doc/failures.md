@@ -270,3 +270,29 @@ Stage-2 current buys the most gain and improves S11, and it lowers vce at P1dB a
 On the way the kick bench lost its operating point at ss_hot with codes 0 and 7 under KLU, and the step P1dB bench that of states 2 and 3 at ss_hot with code 7. Both now use the default solver, which reads the same figures within 2e-5 dB where KLU converges. The variant's step_range fell to 5.992 dB at ss_hot with the stronger stage 2, so its fixed-section rsil went from 3.6 to 3.8 ohm.
 
 Two benches of the variant followed. Stage 2 at 5 mA put the insertion phase of the low states over 5 deg at the slow crossings with bcs passives (5.06 and 5.16 deg), so the input hold went from 4 to 2.6 fF (4.79 and 4.97 deg). In the clean-clone run of 710ea2e eight step P1dB runs at the trim ends had not ended after signoff's 30 minutes, under nice beside lna, which ran 2135 s; the bench may now take 60 minutes.
+
+## Variant's S11 over -9 dB at ff_hot with trim code 0
+
+- What failed: lna_step read -8.68 dB of S11 from 27 to 29 GHz at ff_hot with code 0, state 0 on the two-resistor coil form, against the specification's -9 dB (-8.88 and -9.06 dB in states 1 and 2). No row ran S11 of the variant at the trim ends, and lna's row there was a stretch row.
+- Cause: at code 0 stage 1 runs 12.5 % under code 4, and the input's real part, which wT Le1 sets, falls with it. At ff the match is centred high and leaves about +j58 ohm at 27 GHz, so the input read 69 + j58 ohm there (differential), against 76 + j56 ohm with code 4. The variant's Le1 of 38 pH, under lna's 40 pH, lowered the real part further. The same bench read -10.39 dB for lna.
+- Fix: the variant's Le1 goes to 46 pH and its series Cs to 170 fF (lna_match_in takes the side of Cs as a parameter, and lna keeps 183 fF). The larger Le1 raises the real part at every corner, which holds the slow HBT with bcs passives at 29 GHz, and the smaller Cs spends that margin on the +j58 ohm at 27 GHz. The S11, S21, NF and IP1dB rows at codes 0 and 7 now bind in both amplifiers.
+
+Attempts and levers on a probe deck of the variant with the bench's pins (schematic, two-resistor and series-only forms), design files of revision 3ceea48 changed one at a time. S11 is the worse of the two forms and S21 that of the two-resistor form.
+
+| change | S11 ff_hot, code 0 (dB) | S11 ss_cold_rc_bcs, code 7 (dB) | S11 ff_cold_rc_wcs, code 7 (dB) | S21 ss_hot_rc_bcs, code 0 (dB) |
+|---|---|---|---|---|
+| none (Le1 38 pH, Cs 183 fF) | -8.68 | -9.17 | -12.94 | 15.08 |
+| Le1 40 pH | -8.85 | -9.44 | -12.57 | 14.99 |
+| attempt 1, Le1 44 pH | -9.09 | -9.99 | -11.83 | 14.82 |
+| Le1 50 pH | -9.20 | -10.86 | -10.76 | 14.55 |
+| 150 ohm across Le1 | -8.83 | -9.13 | -13.15 | 15.07 |
+| attempt 2, Le1 44 pH, 200 ohm across Le1 | -9.40 | -9.88 | -12.12 | 14.80 |
+| CF 23.4 fF in lna_stage1 | -9.03 | -11.23 | | 15.43 |
+| Le1 40 pH, CF 22.3 fF | -9.05 | -10.63 | -9.68 | 15.20 |
+| Le1 44 pH, Cs 170 fF | -9.63 | -9.39 | -12.48 | 14.77 |
+| attempt 3, Le1 46 pH, Cs 170 fF (kept) | -9.69 | -9.65 | -12.06 | 14.68 |
+| Le1 48 pH, Cs 164 fF | -9.99 | -9.58 | -11.96 | 14.57 |
+
+- Le1 alone levels off near -9.2 dB and costs 0.08 dB of S21 a pH.
+- More resistance across Le1 helps at ff, but 200 ohm turned the common mode negative from 100 to 300 GHz with 15 fF at each emitter coil's hot end (mu_cm 0.998 at ff_cold with code 7, `signoff sim` of step_sparam). That row had 0.0013 to spare before.
+- More CF helps S11 at the slow crossings most, but it sits in lna_stage1, which lna shares, and it moves CF toward the over-neutralization onset, where the crossing with wcs passives loses S11.

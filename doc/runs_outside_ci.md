@@ -812,3 +812,63 @@ The variant, `JOBS=4 make crossings-step` on revision ba432ec (schematic), besid
 - The insertion phase passed 5 deg at ss_cold_rc_bcs and at ss_hot_rc_bcs with code 7. Revision 710ea2e puts the input hold at 2.6 fF in place of 4 fF, and copies of those decks then read 4.79 and 4.97 deg. Heavier holds (5 and 6 fF) read 5.24 and 5.42 deg at ss_cold_rc_bcs.
 - step_range misses at ss_hot_rc_bcs with code 7 (5.936 dB) and step_error at both crossings with wcs passives (0.588 and 0.632 dB), listed in `signoff/pending`. A hold with a 5 um pmos restored the range (6.16 dB) but took step_error at the lock's ff_cold to 0.52 dB.
 - The highest vce is 1.486 V (ff_cold, code 0), and the stage-1 and stage-2 collector-base junctions sit 10 and 43 mV forward at idle at ss_cold with code 7 (`signoff/pending`).
+
+## Variant's S11 at the trim ends
+
+S11 of lna_step read -8.68 dB at ff_hot with code 0 (`signoff sim signoff/lna_step.toml step_sparam --corner ff_hot --at code=0` on revision 3ceea48, schematic), against the specification's -9 dB. The levers and the attempts are in the design failure notes. Revision 5d85049 gives the variant Le1 at 46 pH and the series Cs at 170 fF, and adds step_s11_trim_ends, step_nf_trim_ends and step_ip1db_trim_ends. lna's rows at the trim ends on S21, S11, NF and IP1dB were stretch rows and now bind.
+
+`signoff sim` of step_sparam, step_noise and step_p1db on the worktree of 5d85049 (schematic):
+
+| corner | S11 code 0 (dB) | S11 code 7 (dB) | S21 code 0 (dB) | NF code 0 (dB) | vce max code 0 (V) |
+|---|---|---|---|---|---|
+| tt | -15.53 | -15.43 | | 3.61 | |
+| ss_cold | -15.77 | -15.30 | | 3.49 | |
+| ss_hot | -13.93 | -14.82 | 15.12 | 5.10 | |
+| ff_cold | -10.15 | -11.76 | | 2.80 | 1.482 |
+| ff_hot | -9.69 | -11.83 | 19.05 | 4.11 | 1.497 |
+
+- The S11 rows hold with 0.69 dB to spare at ff_hot with code 0. On revision 3ceea48 the same runs read -8.68 dB there.
+- The larger Le1 costs S21 and NF. At ss_hot with code 0 S21 of state 0 reads 15.12 dB, and NF of state 4 5.10 dB against 4.96 dB on 3ceea48. At code 4 NF reads 4.85 dB and step_range 6.057 dB there.
+- vce up to P1dB reads 1.497 V at ff_hot with code 0 (state 4, stage 1, at the first 4 dB level past P1dB), 1.485 V on 3ceea48, and 1.492 V with Le1 at 44 pH. The bench reads vce at that level, so the figure moves with where the grid falls. This is now the variant's least margin.
+- step_range at ss_hot with code 7 reads 5.979 dB (5.970 dB on 3ceea48). No row runs it at the trim ends, and it is listed in `signoff/pending`.
+
+### Margin over the input parasitics
+
+The S11 margin depends on the parasitics at the stage-1 input that the schematic estimates: the emitter wires to Le1 (11.3 and 12.4 pH), the input wires (10 fF a side) and any wire at Le1's hot end (0 in the rows). We ran a probe deck of each amplifier with the bench's pins (two-resistor and series-only forms, the worse shown) with one of them changed at a time, at ff_hot with code 0 and at the slow crossing with bcs passives at -20 C with code 7, the two ends of the match. lna has the extracted core and is unchanged by the mend.
+
+| parasitic | lna, ff_hot, code 0 | lna, ss_cold_rc_bcs, code 7 | lna_step before, ff_hot, code 0 | lna_step before, ss_cold_rc_bcs, code 7 | lna_step after, ff_hot, code 0 | lna_step after, ss_cold_rc_bcs, code 7 |
+|---|---|---|---|---|---|---|
+| emitter wires half | -9.55 | -9.35 | -7.92 | -8.62 | -9.17 | -9.22 |
+| as estimated | -10.39 | -9.94 | -8.68 | -9.17 | -9.69 | -9.65 |
+| emitter wires 1.5 times | -11.08 | -10.52 | -9.32 | -9.65 | -10.04 | -10.05 |
+| input wires 5 fF | -9.90 | -10.46 | -8.31 | -9.63 | -9.29 | -10.15 |
+| input wires 15 fF | -10.90 | -9.46 | -9.08 | -8.74 | -10.11 | -9.18 |
+| input wires 20 fF | -11.45 | -9.00 | -9.51 | -8.33 | -10.55 | -8.75 |
+| 7.5 fF at Le1's hot end | -10.41 | -10.00 | -8.71 | -9.22 | -9.69 | -9.71 |
+| 15 fF at Le1's hot end | -10.44 | -10.06 | -8.73 | -9.26 | -9.69 | -9.78 |
+
+- After the mend the variant holds -9 dB at ff_hot with code 0 over every value, and at the slow crossing for input wires up to 15 fF. At 20 fF it reads -8.75 dB there, and lna -9.00 dB.
+- Over the whole grid of the three (27 points), the variant's worst at ff_hot with code 0 is -8.79 dB, with both the emitter wires halved and the input wires at 5 fF (lna -9.12 dB there).
+- ff_cold with code 0 and ss_hot_rc_bcs with code 7 ran on the same grid. The variant holds -9 dB at ff_cold over the whole grid (worst -9.44 dB) and at ss_hot_rc_bcs over each single change but 20 fF of input wire (-8.92 dB).
+
+### Crossings of the variant
+
+`JOBS=4 make crossings-step` on revision 5d85049 (schematic; the table names uncommitted changes, which were documents, `signoff/pending` and the coil list of `scripts/coil_caps.py`). All 40 crossing runs and the 10 runs of `signoff sim` (five benches at tt and ss_cold) ended with exit code 0, and the figures at ss_cold agree with `signoff sim` to the printed digits.
+
+| crossing | code | S21 state 0 (dB) | S11 (dB) | range (dB) | step error (dB) | phase (deg) |
+|---|---|---|---|---|---|---|
+| ss_cold | 4 | 19.57 | -15.86 | 6.597 | 0.229 | 3.90 |
+| ff_hot_low | 4 | 20.03 | -10.85 | 7.348 | 0.438 | 1.41 |
+| ff_hot_rc_wcs | 4 | 22.21 | -12.17 | 7.852 | 0.577 | 0.67 |
+| ss_cold_rc_bcs | 4 | 18.67 | -9.93 | 6.428 | 0.176 | 4.73 |
+| ss_hot_rc_bcs | 0 | 14.63 | -10.33 | 6.089 | 0.097 | 3.81 |
+| ss_hot_rc_bcs | 4 | 15.52 | -10.14 | 6.032 | 0.093 | 4.33 |
+| ss_hot_rc_bcs | 7 | 16.54 | -9.85 | 5.951 | 0.087 | 4.95 |
+| ff_cold_rc_wcs | 4 | 25.70 | -11.55 | 8.069 | 0.612 | 1.34 |
+
+- S11 holds -9 dB at every crossing, least -9.85 dB at ss_hot_rc_bcs with code 7 (-9.51 dB on ba432ec), and -9.93 dB at ss_cold_rc_bcs with code 4 (-9.47 dB).
+- S21 of state 0 holds 14 dB, least 14.63 dB at ss_hot_rc_bcs with code 0 (15.03 dB on ba432ec). That is the cost of the larger Le1.
+- NF of the worst state reads 4.98 dB at ss_hot_rc_bcs with code 4, and 5.21 dB with code 0 on a copy of that deck with the code changed.
+- step_p1db now runs at ff_cold_rc_wcs from -25 dBm: IP1dB -20.04, -20.90 and -23.45 dBm and vce max 1.367, 1.357 and 1.351 V at codes 0, 4 and 7. The highest vce of the crossings is 1.482 V at ff_cold with code 0.
+- The insertion phase reads 4.95 deg at ss_hot_rc_bcs with code 7, under 5 deg by 0.05 deg.
+- step_range at ss_hot_rc_bcs with code 7 (5.951 dB) and step_error at both crossings with wcs passives (0.577 and 0.612 dB) stay listed in `signoff/pending`. The stage-1 and stage-2 collector-base junctions sit 8 and 40 mV forward at idle at ss_cold with code 7.
