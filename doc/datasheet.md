@@ -4,7 +4,7 @@ oradel-tank is a differential two-stage low-noise amplifier for the 26.5 to 29.5
 
 At the typical corner it has 20.3 dB of differential gain and 2.8 dB of noise figure at 28 GHz, an input P1dB of -17.2 dBm and 10.1 mW of supply power. It is unconditionally stable in differential and common mode from 10 MHz to 300 GHz at every corner of the lock, at trim codes 0, 4 and 7, with lumped coil models that carry from half to twice the capacitance of the kit's own inductor cell, and with up to 15 fF of wire at each emitter coil's hot end.
 
-The generated tables and the plots come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 710ea2e, with stage 2 at 5 mA. That run gave SIGNOFF PASS for lna and lna_core and SIGNOFF FAIL for lna_step, since eight of its ten step P1dB runs at the trim ends had not ended at signoff's 30-minute limit, so the row step_vce_max_trim_ends reads "not measured" in the table. Its other rows were measured and hold. The limit is 60 minutes from revision 4a3a851, which changes nothing else. So do the opening figures and every section that names that revision. A hand-written figure in a section that names no run comes from the clean-clone run of revision 6546573. Since then the amplifier gained the coil form with capacitance, 50 ohm across each Le2, an output R-C and the input match at 183 fF with Le1 at 40 pH. Against revision 1dc5333, which had none of these, S21 at tt reads 19.19 dB in both, S11 -14.54 dB against -15.28 dB and IP1dB -16.79 dBm against -16.51 dBm, so the older hand-written figures may be off by that much. The tables hold the current ones. In these runs the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
+The generated tables and the plots come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 5925d33, with stage 2 at 5 mA and the variant's Le1 at 46 pH. That run gave SIGNOFF PASS for lna, lna_core and lna_step. So do the opening figures and every section that names that revision. Sections that name revision 710ea2e come from its clean-clone run, whose lna and lna_core held the same design. A hand-written figure in a section that names no run comes from the clean-clone run of revision 6546573. Since then the amplifier gained the coil form with capacitance, 50 ohm across each Le2, an output R-C and the input match at 183 fF with Le1 at 40 pH. Against revision 1dc5333, which had none of these, S21 at tt reads 19.19 dB in both, S11 -14.54 dB against -15.28 dB and IP1dB -16.79 dBm against -16.51 dBm, so the older hand-written figures may be off by that much. The tables hold the current ones. In these runs the core (`lna_core`, both pairs with their CF, the base resistors and the replica) is Magic's extraction of the drawn cell, capacitance only. The coils, matches, tank and bias block around it are schematic, with estimated wire loads and an estimate of the core's wiring inductance. The coils are lumped models.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ The table holds every row of the sign-off configuration, the specification's and
 
 ### lna
 
-From `signoff run signoff/lna.toml` of 2026-12-25 08:46 UTC, read from `build/signoff/lna/spec/values.csv`.
+From `signoff run signoff/lna.toml` of 2026-12-25 12:08 UTC, read from `build/signoff/lna/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
@@ -193,11 +193,11 @@ From `signoff run signoff/lna.toml` of 2026-12-25 08:46 UTC, read from `build/si
 | supply_off | <= 12 | 10.12 | 10.13 | 10.33 | uA | schematic | yes |
 | trim_error | <= 2 | 0.1041 | 0.1185 | 0.3238 | % | schematic | yes |
 | trim_settle | <= 1 | 0.4614 | 0.4893 | 0.522 | us | schematic | yes |
-| s21_trim_ends (stretch) | >= 14 | 15.91 | code 0: 19.44, code 7: 21.17 | 23.43 | dB | extracted lna_core | yes |
-| s11_trim_ends (stretch) | <= -9 | -15.56 | code 0: -14.15, code 7: -15.06 | -10.39 | dB | extracted lna_core | yes |
+| s21_trim_ends | >= 14 | 15.91 | code 0: 19.44, code 7: 21.17 | 23.43 | dB | extracted lna_core | yes |
+| s11_trim_ends | <= -9 | -15.56 | code 0: -14.15, code 7: -15.06 | -10.39 | dB | extracted lna_core | yes |
 | s11_wide_trim_ends (stretch) | <= -10 | -15.48 | code 0: -13.34, code 7: -14.67 | -8.848 | dB | extracted lna_core | no |
-| nf_trim_ends (stretch) | <= 5.5 | 2.075 | code 0: 2.885, code 7: 2.669 | 3.898 | dB | extracted lna_core | yes |
-| ip1db_trim_ends (stretch) | >= -26 | -19.45 | code 0: -15.79, code 7: -18.12 | -14.51 | dBm | extracted lna_core | yes |
+| nf_trim_ends | <= 5.5 | 2.075 | code 0: 2.885, code 7: 2.669 | 3.898 | dB | extracted lna_core | yes |
+| ip1db_trim_ends | >= -26 | -19.45 | code 0: -15.79, code 7: -18.12 | -14.51 | dBm | extracted lna_core | yes |
 | abs_max_input (stretch) | >= -10 | -12.53 | -9.152 | above -1.999 | dBm | extracted lna_core | no |
 | abs_max_input_trim_ends (stretch) | >= -10 | -12.65 | code 0: -9.157, code 7: -9.076 | above -1.999 | dBm | extracted lna_core | no |
 | abs_max_input_bound | 0 to 1 | 0 | 0 | 1 |  | extracted lna_core | yes |
@@ -225,93 +225,96 @@ From `signoff run signoff/lna.toml` of 2026-12-25 08:46 UTC, read from `build/si
 
 ### lna_step
 
-From `signoff run signoff/lna_step.toml` of 2026-12-25 08:46 UTC, read from `build/signoff/lna_step/spec/values.csv`.
+From `signoff run signoff/lna_step.toml` of 2026-12-25 12:24 UTC, read from `build/signoff/lna_step/spec/values.csv`.
 
 | row | limit | min | typ (tt) | max | unit | netlist | met |
 |---|---|---|---|---|---|---|---|
-| step_vce_max_trim_ends | <= 1.5 |  | not measured |  | V | schematic |  |
-| step_ip1db | >= -26 | -20 | -17.65 | -15.88 | dBm | schematic | yes |
-| step_vce_max | <= 1.5 | 1.19 | 1.336 | 1.477 | V | schematic | yes |
-| step_range | >= 6 | 6.047 | 7.008 | 7.502 | dB | schematic | yes |
-| step_error | <= 0.5 | 0.1108 | 0.3488 | 0.4663 | dB | schematic | yes |
-| step_state_error (stretch) | <= 0.5 | 0.09864 | 0.9874 | 1.481 | dB | schematic | no |
-| step_phase | <= 5 | 0.7992 | 3.634 | 3.945 | deg | schematic | yes |
-| step_s21_full | >= 14 | 16.39 | 21.17 | 24.2 | dB | schematic | yes |
-| step_s21_full_trim_ends | >= 14 | 15.41 | code 0: 20.26, code 7: 22.21 | 25.31 | dB | schematic | yes |
-| step_s11 | <= -9 | -15.04 | -14.51 | -9.587 | dB | schematic | yes |
-| step_k_dm | >= 1 | 9.939 | 12.19 | 14.88 |  | schematic | yes |
+| step_vce_max_trim_ends | <= 1.5 | 1.184 | code 0: 1.346, code 7: 1.326 | 1.497 | V | schematic | yes |
+| step_ip1db | >= -26 | -19.64 | -16.86 | -15.59 | dBm | schematic | yes |
+| step_ip1db_trim_ends | >= -26 | -20.45 | code 0: -16.17, code 7: -19.29 | -13.92 | dBm | schematic | yes |
+| step_vce_max | <= 1.5 | 1.187 | 1.34 | 1.482 | V | schematic | yes |
+| step_range | >= 6 | 6.057 | 7.017 | 7.474 | dB | schematic | yes |
+| step_error | <= 0.5 | 0.1133 | 0.3508 | 0.4599 | dB | schematic | yes |
+| step_state_error (stretch) | <= 0.5 | 0.09358 | 0.9963 | 1.453 | dB | schematic | no |
+| step_phase | <= 5 | 0.5911 | 3.478 | 3.904 | deg | schematic | yes |
+| step_s21_full | >= 14 | 16.07 | 20.69 | 23.44 | dB | schematic | yes |
+| step_s21_full_trim_ends | >= 14 | 15.12 | code 0: 19.8, code 7: 21.71 | 24.54 | dB | schematic | yes |
+| step_s11 | <= -9 | -15.86 | -15.64 | -10.55 | dB | schematic | yes |
+| step_s11_trim_ends | <= -9 | -15.77 | code 0: -15.53, code 7: -15.43 | -9.688 | dB | schematic | yes |
+| step_k_dm | >= 1 | 10.66 | 13.36 | 16.72 |  | schematic | yes |
 | step_mu_dm | >= 1 | 1.094 | 1.102 | 1.113 |  | schematic | yes |
-| step_k_cm | >= 1 | 13.09 | 14.83 | 18.47 |  | schematic | yes |
+| step_k_cm | >= 1 | 12.31 | 13.93 | 16.97 |  | schematic | yes |
 | step_mu_cm | >= 1 | 1.1 | 1.109 | 1.12 |  | schematic | yes |
-| step_k_dm_high | >= 1 | 83.7 | 206 | 385 |  | schematic | yes |
+| step_k_dm_high | >= 1 | 67.59 | 176 | 356 |  | schematic | yes |
 | step_mu_dm_high | >= 1 | 1.096 | 1.103 | 1.112 |  | schematic | yes |
-| step_k_cm_high | >= 1 | 4.504 | 5.504 | 6.977 |  | schematic | yes |
-| step_mu_cm_high | >= 1 | 1.172 | 1.196 | 1.227 |  | schematic | yes |
-| step_k_dm_low | >= 1 | 57740228660000 | 103058844400000 | 200487355100000 |  | schematic | yes |
+| step_k_cm_high | >= 1 | 4.348 | 5.346 | 6.777 |  | schematic | yes |
+| step_mu_cm_high | >= 1 | 1.171 | 1.194 | 1.224 |  | schematic | yes |
+| step_k_dm_low | >= 1 | 58270692970000 | 103952215500000 | 202070724100000 |  | schematic | yes |
 | step_mu_dm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low | >= 1 | 1505 | 2825 | 5966 |  | schematic | yes |
+| step_k_cm_low | >= 1 | 1518 | 2850 | 6015 |  | schematic | yes |
 | step_mu_cm_low | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top | >= 1 | 19.31 | 42.41 | 83.35 |  | schematic | yes |
+| step_k_dm_top | >= 1 | 20.17 | 44.23 | 87.41 |  | schematic | yes |
 | step_mu_dm_top | >= 1 | 1.023 | 1.029 | 1.036 |  | schematic | yes |
-| step_k_cm_top | >= 1 | 2.097 | 2.779 | 3.539 |  | schematic | yes |
-| step_mu_cm_top | >= 1 | 1.084 | 1.114 | 1.122 |  | schematic | yes |
-| step_k_dm_trim_ends | >= 1 | 9.196 | code 0: 13.16, code 7: 11.05 | 16.39 |  | schematic | yes |
+| step_k_cm_top | >= 1 | 2.093 | 2.779 | 3.541 |  | schematic | yes |
+| step_mu_cm_top | >= 1 | 1.083 | 1.114 | 1.122 |  | schematic | yes |
+| step_k_dm_trim_ends | >= 1 | 9.749 | code 0: 14.58, code 7: 12.01 | 18.48 |  | schematic | yes |
 | step_mu_dm_trim_ends | >= 1 | 1.094 | code 0: 1.102, code 7: 1.102 | 1.113 |  | schematic | yes |
-| step_k_cm_trim_ends | >= 1 | 11.86 | code 0: 16.22, code 7: 13.31 | 20.41 |  | schematic | yes |
+| step_k_cm_trim_ends | >= 1 | 11.24 | code 0: 15.14, code 7: 12.62 | 18.64 |  | schematic | yes |
 | step_mu_cm_trim_ends | >= 1 | 1.1 | code 0: 1.109, code 7: 1.109 | 1.12 |  | schematic | yes |
-| step_k_dm_high_trim_ends | >= 1 | 65.53 | code 0: 244, code 7: 166 | 448 |  | schematic | yes |
+| step_k_dm_high_trim_ends | >= 1 | 51.87 | code 0: 209, code 7: 141 | 417 |  | schematic | yes |
 | step_mu_dm_high_trim_ends | >= 1 | 1.095 | code 0: 1.103, code 7: 1.104 | 1.113 |  | schematic | yes |
-| step_k_cm_high_trim_ends | >= 1 | 4.16 | code 0: 5.91, code 7: 5.053 | 7.487 |  | schematic | yes |
-| step_mu_cm_high_trim_ends | >= 1 | 1.17 | code 0: 1.197, code 7: 1.194 | 1.227 |  | schematic | yes |
-| step_k_dm_low_trim_ends | >= 1 | 44384366760000 | code 0: 128056372200000, code 7: 78197569230000 | 251514707100000 |  | schematic | yes |
+| step_k_cm_high_trim_ends | >= 1 | 4.012 | code 0: 5.737, code 7: 4.911 | 7.263 |  | schematic | yes |
+| step_mu_cm_high_trim_ends | >= 1 | 1.169 | code 0: 1.195, code 7: 1.192 | 1.225 |  | schematic | yes |
+| step_k_dm_low_trim_ends | >= 1 | 44857181510000 | code 0: 129045226600000, code 7: 78981415280000 | 253239933300000 |  | schematic | yes |
 | step_mu_dm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_trim_ends | >= 1 | 1342 | code 0: 3194, code 7: 2435 | 6969 |  | schematic | yes |
+| step_k_cm_low_trim_ends | >= 1 | 1355 | code 0: 3219, code 7: 2459 | 7021 |  | schematic | yes |
 | step_mu_cm_low_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_trim_ends | >= 1 | 16.31 | code 0: 49.39, code 7: 35.08 | 97.78 |  | schematic | yes |
+| step_k_dm_top_trim_ends | >= 1 | 17.05 | code 0: 51.55, code 7: 36.54 | 103 |  | schematic | yes |
 | step_mu_dm_top_trim_ends | >= 1 | 1.023 | code 0: 1.029, code 7: 1.029 | 1.036 |  | schematic | yes |
-| step_k_cm_top_trim_ends | >= 1 | 2.027 | code 0: 2.864, code 7: 2.679 | 3.646 |  | schematic | yes |
-| step_mu_cm_top_trim_ends | >= 1 | 1.082 | code 0: 1.115, code 7: 1.114 | 1.125 |  | schematic | yes |
-| step_k_dm_wire | >= 1 | 10.04 | 12.57 | 16.2 |  | schematic | yes |
+| step_k_cm_top_trim_ends | >= 1 | 2.022 | code 0: 2.865, code 7: 2.679 | 3.647 |  | schematic | yes |
+| step_mu_cm_top_trim_ends | >= 1 | 1.081 | code 0: 1.115, code 7: 1.113 | 1.125 |  | schematic | yes |
+| step_k_dm_wire | >= 1 | 10.77 | 13.78 | 17.89 |  | schematic | yes |
 | step_mu_dm_wire | >= 1 | 1.096 | 1.104 | 1.115 |  | schematic | yes |
-| step_k_cm_wire | >= 1 | 12.68 | 14.4 | 17.66 |  | schematic | yes |
+| step_k_cm_wire | >= 1 | 11.88 | 13.48 | 16.13 |  | schematic | yes |
 | step_mu_cm_wire | >= 1 | 1.1 | 1.109 | 1.12 |  | schematic | yes |
-| step_k_dm_high_wire | >= 1 | 76.53 | 197 | 399 |  | schematic | yes |
+| step_k_dm_high_wire | >= 1 | 56.14 | 154 | 325 |  | schematic | yes |
 | step_mu_dm_high_wire | >= 1 | 1.091 | 1.099 | 1.109 |  | schematic | yes |
-| step_k_cm_high_wire | >= 1 | 4.777 | 5.802 | 7.198 |  | schematic | yes |
-| step_mu_cm_high_wire | >= 1 | 1.168 | 1.192 | 1.224 |  | schematic | yes |
-| step_k_dm_low_wire | >= 1 | 57745276630000 | 103059091300000 | 200487800300000 |  | schematic | yes |
+| step_k_cm_high_wire | >= 1 | 4.653 | 5.685 | 7.053 |  | schematic | yes |
+| step_mu_cm_high_wire | >= 1 | 1.167 | 1.191 | 1.222 |  | schematic | yes |
+| step_k_dm_low_wire | >= 1 | 58270944410000 | 103939192400000 | 202071266200000 |  | schematic | yes |
 | step_mu_dm_low_wire | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_wire | >= 1 | 1505 | 2825 | 5966 |  | schematic | yes |
+| step_k_cm_low_wire | >= 1 | 1518 | 2850 | 6015 |  | schematic | yes |
 | step_mu_cm_low_wire | >= 1 | 1.096 | 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_wire | >= 1 | 5.33 | 16.85 | 37.76 |  | schematic | yes |
+| step_k_dm_top_wire | >= 1 | 5.623 | 17.52 | 39.4 |  | schematic | yes |
 | step_mu_dm_top_wire | >= 1 | 1.02 | 1.027 | 1.034 |  | schematic | yes |
-| step_k_cm_top_wire | >= 1 | 1.216 | 1.845 | 2.407 |  | schematic | yes |
-| step_mu_cm_top_wire | >= 1 | 1.017 | 1.072 | 1.081 |  | schematic | yes |
-| step_k_dm_wire_trim_ends | >= 1 | 9.298 | code 0: 13.59, code 7: 11.45 | 17.75 |  | schematic | yes |
+| step_k_cm_top_wire | >= 1 | 1.224 | 1.857 | 2.426 |  | schematic | yes |
+| step_mu_cm_top_wire | >= 1 | 1.018 | 1.072 | 1.081 |  | schematic | yes |
+| step_k_dm_wire_trim_ends | >= 1 | 9.831 | code 0: 15.07, code 7: 12.36 | 19.8 |  | schematic | yes |
 | step_mu_dm_wire_trim_ends | >= 1 | 1.096 | code 0: 1.104, code 7: 1.104 | 1.115 |  | schematic | yes |
-| step_k_cm_wire_trim_ends | >= 1 | 11.54 | code 0: 15.7, code 7: 12.98 | 19.44 |  | schematic | yes |
+| step_k_cm_wire_trim_ends | >= 1 | 10.9 | code 0: 14.59, code 7: 12.26 | 17.64 |  | schematic | yes |
 | step_mu_cm_wire_trim_ends | >= 1 | 1.1 | code 0: 1.109, code 7: 1.109 | 1.12 |  | schematic | yes |
-| step_k_dm_high_wire_trim_ends | >= 1 | 59.3 | code 0: 233, code 7: 159 | 467 |  | schematic | yes |
+| step_k_dm_high_wire_trim_ends | >= 1 | 42.11 | code 0: 184, code 7: 122 | 382 |  | schematic | yes |
 | step_mu_dm_high_wire_trim_ends | >= 1 | 1.091 | code 0: 1.099, code 7: 1.099 | 1.109 |  | schematic | yes |
-| step_k_cm_high_wire_trim_ends | >= 1 | 4.457 | code 0: 6.166, code 7: 5.389 | 7.648 |  | schematic | yes |
-| step_mu_cm_high_wire_trim_ends | >= 1 | 1.166 | code 0: 1.194, code 7: 1.191 | 1.225 |  | schematic | yes |
-| step_k_dm_low_wire_trim_ends | >= 1 | 44388151530000 | code 0: 128056769500000, code 7: 78198115180000 | 251514953500000 |  | schematic | yes |
+| step_k_cm_high_wire_trim_ends | >= 1 | 4.336 | code 0: 6.039, code 7: 5.283 | 7.486 |  | schematic | yes |
+| step_mu_cm_high_wire_trim_ends | >= 1 | 1.165 | code 0: 1.193, code 7: 1.19 | 1.223 |  | schematic | yes |
+| step_k_dm_low_wire_trim_ends | >= 1 | 44853519180000 | code 0: 129011725700000, code 7: 78971996430000 | 253240711700000 |  | schematic | yes |
 | step_mu_dm_low_wire_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_cm_low_wire_trim_ends | >= 1 | 1342 | code 0: 3194, code 7: 2435 | 6969 |  | schematic | yes |
+| step_k_cm_low_wire_trim_ends | >= 1 | 1355 | code 0: 3219, code 7: 2459 | 7021 |  | schematic | yes |
 | step_mu_cm_low_wire_trim_ends | >= 1 | 1.096 | code 0: 1.106, code 7: 1.106 | 1.118 |  | schematic | yes |
-| step_k_dm_top_wire_trim_ends | >= 1 | 3.597 | code 0: 20.67, code 7: 13.1 | 46 |  | schematic | yes |
+| step_k_dm_top_wire_trim_ends | >= 1 | 3.82 | code 0: 21.5, code 7: 13.62 | 48.09 |  | schematic | yes |
 | step_mu_dm_top_wire_trim_ends | >= 1 | 1.019 | code 0: 1.027, code 7: 1.026 | 1.034 |  | schematic | yes |
-| step_k_cm_top_wire_trim_ends | >= 1 | 1.014 | code 0: 1.943, code 7: 1.727 | 2.517 |  | schematic | yes |
-| step_mu_cm_top_wire_trim_ends | >= 1 | 1.001 | code 0: 1.073, code 7: 1.063 | 1.082 |  | schematic | yes |
-| step_neutralization1 | >= 0 | 15.22 | 22.72 | 35.03 | % | schematic | yes |
-| step_neutralization1_under | >= 0 | 50.93 | 63.42 | 78.9 | % | schematic | yes |
-| step_neutralization2 | >= 0 | 38.95 | 47.28 | 60.6 | % | schematic | yes |
-| step_neutralization2_under | >= 0 | 48.29 | 54.4 | 66.85 | % | schematic | yes |
-| step_nf | <= 5.5 | 2.53 | 3.309 | 4.705 | dB | schematic | yes |
-| step_kick_aim_dm_decay_trim_ends | <= -10 | -42.11 | code 0: -32.82, code 7: -32.98 | -27.39 | dB | schematic | yes |
-| step_kick_aim_dm_decay | <= -10 | -42.47 | -32.99 | -28.69 | dB | schematic | yes |
-| step_kick_aim_cm_decay_trim_ends | <= -10 | -71.59 | code 0: -59.35, code 7: -65.68 | -55.63 | dB | schematic | yes |
-| step_kick_aim_cm_decay | <= -10 | -70.6 | -66.39 | -56.55 | dB | schematic | yes |
+| step_k_cm_top_wire_trim_ends | >= 1 | 1.021 | code 0: 1.957, code 7: 1.741 | 2.536 |  | schematic | yes |
+| step_mu_cm_top_wire_trim_ends | >= 1 | 1.002 | code 0: 1.073, code 7: 1.063 | 1.082 |  | schematic | yes |
+| step_neutralization1 | >= 0 | 15.39 | 29.07 | 36.08 | % | schematic | yes |
+| step_neutralization1_under | >= 0 | 63.4 | 78.77 | 96.34 | % | schematic | yes |
+| step_neutralization2 | >= 0 | 38.94 | 47.27 | 60.6 | % | schematic | yes |
+| step_neutralization2_under | >= 0 | 48.3 | 54.41 | 66.85 | % | schematic | yes |
+| step_nf | <= 5.5 | 2.689 | 3.456 | 4.848 | dB | schematic | yes |
+| step_nf_trim_ends | <= 5.5 | 2.571 | code 0: 3.612, code 7: 3.292 | 5.097 | dB | schematic | yes |
+| step_kick_aim_dm_decay_trim_ends | <= -10 | -40.4 | code 0: -32.81, code 7: -32.97 | -27.54 | dB | schematic | yes |
+| step_kick_aim_dm_decay | <= -10 | -42.46 | -32.97 | -28.71 | dB | schematic | yes |
+| step_kick_aim_cm_decay_trim_ends | <= -10 | -71.24 | code 0: -59.27, code 7: -65.58 | -55.59 | dB | schematic | yes |
+| step_kick_aim_cm_decay | <= -10 | -70.16 | -66.33 | -56.38 | dB | schematic | yes |
 
 <!-- datasheet table end -->
 
@@ -345,10 +348,10 @@ Both stage currents after enable rises at code 4, circles where each stays withi
 
 ## Trim ends, absolute maximum input and blockers
 
-The figures of this section come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 710ea2e, extracted lna_core (lna_step schematic), at codes 0, 4 and 7 at every corner of the lock, unless a bullet names another run.
+The figures of this section come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_step.toml` in `.ci/run` on a clean clone of revision 5925d33, extracted lna_core (lna_step schematic), at codes 0, 4 and 7 at every corner of the lock, unless a bullet names another run.
 
 - Every code from 0 to 7 meets the specification at every corner of the lock, judged at its two ends and at code 4. The least S21 at 28 GHz is 15.91 dB (ss_hot, code 0), the worst S11 from 27 to 29 GHz -10.39 dB (ff_hot, code 0), the worst NF 3.90 dB (ss_hot, code 0), the least IP1dB -19.45 dBm (ff_cold, code 7) and the highest vce up to P1dB 1.442 V (ff_hot, code 4). K and mu hold above 1 in both modes from 10 MHz to 300 GHz at both ends, least mu 1.0145 (differential, 100 to 300 GHz, ff_cold, code 7), and 1.0172 with 15 fF at each emitter coil's hot end.
-- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at codes 0, 4 and 7 at every corner, least 15.41 dB at ss_hot with code 0 (row step_s21_full_trim_ends). Its vce up to P1dB at the trim ends was measured at ff_hot only in that run, 1.485 V with code 0 and 1.470 V with code 7. Codes 1 to 3 and 5 to 6 were not run.
+- The gain-step variant `lna_step` meets the specification's 14 dB in its 0 dB state at codes 0, 4 and 7 at every corner, least 15.12 dB at ss_hot with code 0 (row step_s21_full_trim_ends). Its S11 from 27 to 29 GHz is -9.69 dB at worst (ff_hot, code 0), its NF 5.10 dB (ss_hot, code 0, state 4), and its vce up to P1dB 1.497 V (ff_hot, code 0, state 4). Codes 1 to 3 and 5 to 6 were not run.
 - At the crossings that the specification's ranges allow, run once outside CI with `make crossings` (note Runs outside CI, Passives against transistors at 85 C), every binding row of lna holds. The least S21 is 14.32 dB, on ss transistors with bcs resistors and capacitors at 85 C and 1.14 V with code 0.
 
 Absolute maximum input: the available power at 28 GHz at which the first collector-emitter voltage of any transistor reaches the specification's 1.5 V, interpolated between 2 dB levels of the p1db bench. Where no vce reaches 1.5 V up to the bench's top level, -2 dBm, the table gives the top as a lower bound ("above").
@@ -663,40 +666,41 @@ ff_hot
 - Le1 is 46 pH and the series Cs of the input match 170 fF, against 40 pH and 183 fF in `lna`. At trim code 0 the input's real part falls with the stage-1 current, and with lna's values the variant read -8.68 dB of S11 at ff_hot (design review, X2).
 - Every block is a schematic (`lna_match_in`, `lna_stage1`, `lna_stage2_step`, `lna_replica`, `lna_tank`, `lna_match_out`, `lna_bias` and the coils). The drawn core holds `lna_stage2`, so the wiring of `lna_core` is added as capacitance read from its extraction and as the inductance estimates of `lna`.
 
-The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 710ea2e, through `make step-table`. That run ended in SIGNOFF FAIL on step P1dB runs at the trim ends that reached the 30-minute limit, which the table does not use. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
+The table comes from the schematic, in the run `signoff run signoff/lna_step.toml` of `.ci/run` on a clean clone of revision 5925d33, through `make step-table`. That run gave SIGNOFF PASS. S21 is that of the worse coil form, step and phase are against state 0, the step error is each step against its nominal step, K and mu are the least from 1 to 100 GHz in each mode, the neutralization margins (over and under) are the worse of the two stages, and vce max is the highest up to the state's 1 dB point.
 
 | corner | state | S21 (dB) | step (dB) | step error (dB) | phase (deg) | IP1dB (dBm) | NF (dB) | S11 (dB) | K dm | mu dm | K cm | mu cm | over (%) | under (%) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 21.17 | 0 | - | 0 | -17.65 | 2.78 | -14.51 | 12.19 | 1.103 | 5.50 | 1.109 | 22.7 | 54.4 | 1.30 |
-| tt | 1 | 19.91 | -1.34 | 0.18 | 0.90 | -16.47 | 2.87 | -14.76 | 14.62 | 1.103 | 6.15 | 1.109 | 23.7 | 63.8 | 1.34 |
-| tt | 2 | 18.36 | -2.88 | 0.21 | 1.80 | -15.77 | 2.97 | -14.95 | 17.93 | 1.103 | 6.71 | 1.109 | 27.2 | 64.3 | 1.32 |
-| tt | 3 | 16.52 | -4.72 | 0.26 | 2.71 | -13.28 | 3.11 | -15.13 | 22.72 | 1.103 | 7.44 | 1.109 | 29.1 | 65.4 | 1.31 |
-| tt | 4 | 14.23 | -7.01 | 0.35 | 3.63 | -12.07 | 3.31 | -15.30 | 30.27 | 1.102 | 8.41 | 1.109 | 29.1 | 67.5 | 1.32 |
-| ss_cold | 0 | 19.97 | 0 | - | 0 | -18.15 | 2.59 | -15.04 | 12.12 | 1.094 | 5.05 | 1.100 | 27.7 | 60.2 | 1.19 |
-| ss_cold | 1 | 18.83 | -1.24 | 0.08 | 0.98 | -17.28 | 2.69 | -15.16 | 14.40 | 1.094 | 5.58 | 1.101 | 27.8 | 74.4 | 1.18 |
-| ss_cold | 2 | 17.38 | -2.69 | 0.11 | 1.96 | -16.81 | 2.82 | -15.22 | 17.49 | 1.094 | 6.05 | 1.101 | 27.9 | 77.9 | 1.20 |
-| ss_cold | 3 | 15.65 | -4.42 | 0.15 | 2.95 | -16.09 | 2.98 | -15.27 | 21.93 | 1.094 | 6.65 | 1.101 | 28.0 | 79.1 | 1.19 |
-| ss_cold | 4 | 13.49 | -6.58 | 0.23 | 3.95 | -15.70 | 3.22 | -15.33 | 28.86 | 1.094 | 7.44 | 1.101 | 28.3 | 79.5 | 1.18 |
-| ss_hot | 0 | 16.39 | 0 | - | 0 | -15.88 | 3.80 | -13.72 | 14.88 | 1.094 | 6.98 | 1.100 | 35.0 | 66.8 | 1.19 |
-| ss_hot | 1 | 15.39 | -1.10 | 0.06 | 0.92 | -15.15 | 3.94 | -13.87 | 17.34 | 1.094 | 7.67 | 1.100 | 35.2 | 80.2 | 1.18 |
-| ss_hot | 2 | 14.08 | -2.40 | 0.04 | 1.86 | -14.34 | 4.13 | -13.83 | 20.68 | 1.094 | 8.23 | 1.100 | 35.5 | 80.8 | 1.18 |
-| ss_hot | 3 | 12.48 | -4.00 | 0.01 | 2.82 | -13.44 | 4.37 | -13.80 | 25.48 | 1.094 | 8.95 | 1.100 | 36.0 | 81.6 | 1.17 |
-| ss_hot | 4 | 10.43 | -6.05 | 0.11 | 3.80 | -13.01 | 4.70 | -13.76 | 33.06 | 1.094 | 9.89 | 1.100 | 36.8 | 83.0 | 1.16 |
-| ff_cold | 0 | 24.20 | 0 | - | 0 | -20.00 | 2.21 | -10.69 | 9.94 | 1.097 | 4.50 | 1.120 | 15.2 | 48.3 | 1.47 |
-| ff_cold | 1 | 22.76 | -1.47 | 0.31 | 0.13 | -19.09 | 2.26 | -10.97 | 12.42 | 1.113 | 5.11 | 1.120 | 15.3 | 54.6 | 1.45 |
-| ff_cold | 2 | 21.09 | -3.14 | 0.33 | 0.29 | -16.65 | 2.32 | -11.24 | 15.55 | 1.113 | 5.65 | 1.120 | 15.5 | 54.8 | 1.48 |
-| ff_cold | 3 | 19.13 | -5.10 | 0.38 | 0.50 | -15.41 | 2.41 | -11.50 | 20.07 | 1.113 | 6.36 | 1.120 | 15.9 | 54.9 | 1.46 |
-| ff_cold | 4 | 16.72 | -7.50 | 0.47 | 0.80 | -12.85 | 2.53 | -11.76 | 27.23 | 1.113 | 7.34 | 1.120 | 16.6 | 55.1 | 1.47 |
-| ff_hot | 0 | 20.86 | 0 | - | 0 | -16.40 | 3.20 | -9.59 | 11.99 | 1.112 | 6.20 | 1.119 | 22.3 | 49.0 | 1.48 |
-| ff_hot | 1 | 19.45 | -1.43 | 0.27 | 0.28 | -15.40 | 3.28 | -9.79 | 14.93 | 1.113 | 7.01 | 1.119 | 22.4 | 54.7 | 1.47 |
-| ff_hot | 2 | 17.81 | -3.06 | 0.30 | 0.57 | -13.75 | 3.38 | -9.99 | 18.61 | 1.113 | 7.71 | 1.119 | 22.5 | 55.1 | 1.45 |
-| ff_hot | 3 | 15.88 | -4.99 | 0.35 | 0.89 | -11.85 | 3.52 | -10.19 | 23.97 | 1.113 | 8.62 | 1.119 | 22.5 | 55.2 | 1.47 |
-| ff_hot | 4 | 13.49 | -7.38 | 0.45 | 1.24 | -10.03 | 3.72 | -10.37 | 32.48 | 1.113 | 9.86 | 1.119 | 22.7 | 55.4 | 1.45 |
+| tt | 0 | 20.69 | 0 | - | 0 | -16.86 | 2.88 | -15.64 | 13.36 | 1.103 | 5.35 | 1.109 | 29.1 | 54.4 | 1.34 |
+| tt | 1 | 19.42 | -1.34 | 0.18 | 0.86 | -16.30 | 2.97 | -15.99 | 16.01 | 1.103 | 5.96 | 1.109 | 29.3 | 79.3 | 1.33 |
+| tt | 2 | 17.88 | -2.89 | 0.21 | 1.72 | -15.40 | 3.09 | -16.23 | 19.63 | 1.103 | 6.50 | 1.109 | 29.4 | 80.4 | 1.32 |
+| tt | 3 | 16.03 | -4.73 | 0.26 | 2.59 | -12.73 | 3.24 | -16.46 | 24.85 | 1.103 | 7.20 | 1.109 | 29.4 | 81.9 | 1.34 |
+| tt | 4 | 13.74 | -7.02 | 0.35 | 3.48 | -11.84 | 3.46 | -16.70 | 33.09 | 1.102 | 8.14 | 1.109 | 29.5 | 85.1 | 1.32 |
+| ss_cold | 0 | 19.57 | 0 | - | 0 | -17.70 | 2.68 | -15.86 | 13.21 | 1.094 | 4.94 | 1.100 | 27.8 | 60.2 | 1.18 |
+| ss_cold | 1 | 18.43 | -1.24 | 0.08 | 0.97 | -16.96 | 2.79 | -15.99 | 15.68 | 1.094 | 5.45 | 1.101 | 27.9 | 89.2 | 1.21 |
+| ss_cold | 2 | 16.98 | -2.69 | 0.11 | 1.94 | -16.56 | 2.92 | -16.13 | 19.02 | 1.094 | 5.91 | 1.101 | 28.1 | 94.9 | 1.20 |
+| ss_cold | 3 | 15.24 | -4.43 | 0.15 | 2.91 | -15.60 | 3.10 | -16.24 | 23.82 | 1.094 | 6.49 | 1.101 | 28.4 | 95.6 | 1.19 |
+| ss_cold | 4 | 13.08 | -6.60 | 0.23 | 3.90 | -15.22 | 3.35 | -16.33 | 31.32 | 1.094 | 7.26 | 1.101 | 28.9 | 96.7 | 1.18 |
+| ss_hot | 0 | 16.07 | 0 | - | 0 | -15.59 | 3.89 | -14.44 | 16.72 | 1.094 | 6.78 | 1.100 | 36.1 | 66.8 | 1.19 |
+| ss_hot | 1 | 15.07 | -1.10 | 0.06 | 0.92 | -14.85 | 4.05 | -14.57 | 19.48 | 1.094 | 7.42 | 1.100 | 36.5 | 97.6 | 1.18 |
+| ss_hot | 2 | 13.76 | -2.41 | 0.03 | 1.86 | -14.02 | 4.24 | -14.55 | 23.20 | 1.094 | 7.96 | 1.100 | 37.3 | 100.0 | 1.17 |
+| ss_hot | 3 | 12.16 | -4.01 | 0.02 | 2.82 | -13.12 | 4.49 | -14.53 | 28.52 | 1.094 | 8.65 | 1.100 | 39.0 | 100.0 | 1.17 |
+| ss_hot | 4 | 10.11 | -6.06 | 0.11 | 3.79 | -12.74 | 4.85 | -14.51 | 36.91 | 1.094 | 9.56 | 1.100 | 42.1 | 100.0 | 1.18 |
+| ff_cold | 0 | 23.44 | 0 | - | 0 | -19.64 | 2.33 | -10.82 | 10.66 | 1.097 | 4.35 | 1.120 | 15.4 | 48.3 | 1.46 |
+| ff_cold | 1 | 22.01 | -1.46 | 0.30 | 0.07 | -18.06 | 2.38 | -11.08 | 13.49 | 1.113 | 4.93 | 1.120 | 15.6 | 65.9 | 1.45 |
+| ff_cold | 2 | 20.34 | -3.12 | 0.32 | 0.18 | -16.12 | 2.45 | -11.28 | 16.88 | 1.113 | 5.45 | 1.120 | 16.1 | 69.9 | 1.47 |
+| ff_cold | 3 | 18.39 | -5.08 | 0.37 | 0.35 | -14.92 | 2.55 | -11.47 | 21.81 | 1.113 | 6.13 | 1.120 | 17.8 | 70.0 | 1.45 |
+| ff_cold | 4 | 15.99 | -7.47 | 0.46 | 0.59 | -12.27 | 2.69 | -11.66 | 29.58 | 1.113 | 7.07 | 1.120 | 22.7 | 70.1 | 1.46 |
+| ff_hot | 0 | 20.20 | 0 | - | 0 | -15.95 | 3.33 | -10.55 | 13.27 | 1.112 | 5.97 | 1.119 | 22.8 | 49.0 | 1.47 |
+| ff_hot | 1 | 18.80 | -1.42 | 0.26 | 0.24 | -14.93 | 3.42 | -10.73 | 16.74 | 1.113 | 6.72 | 1.119 | 22.8 | 64.3 | 1.46 |
+| ff_hot | 2 | 17.17 | -3.05 | 0.29 | 0.49 | -12.78 | 3.53 | -10.89 | 20.85 | 1.113 | 7.39 | 1.119 | 23.0 | 67.1 | 1.48 |
+| ff_hot | 3 | 15.24 | -4.98 | 0.34 | 0.77 | -11.34 | 3.68 | -11.05 | 26.84 | 1.113 | 8.27 | 1.119 | 23.1 | 70.1 | 1.47 |
+| ff_hot | 4 | 12.86 | -7.36 | 0.45 | 1.09 | -9.02 | 3.90 | -11.20 | 36.32 | 1.113 | 9.46 | 1.119 | 23.5 | 70.4 | 1.45 |
 
-- The range is 6.05 dB at ss_hot and 7.50 dB at most (ff_cold). Each step lies within 0.47 dB of its nominal, and the insertion phase within 3.95 degrees of state 0.
-- A state's gain from state 0 is up to 1.48 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
-- IP1dB is -20.00 dBm at least (ff_cold) and vce_max 1.477 V at most (ff_hot), 1.485 V at ff_hot with trim code 0. Like the lna bench, the step P1dB bench reads each level from -25 dBm up on a 4 ns record, where the bias has settled (design review, L4).
-- The crossings of the specification's ranges ran with `make crossings-step` on revision ba432ec, before the hold went to 2.6 fF (note Runs outside CI, Passives against transistors at 85 C).
+- The range is 6.06 dB at ss_hot and 7.47 dB at most (ff_cold). Each step lies within 0.46 dB of its nominal, and the insertion phase within 3.90 degrees of state 0.
+- A state's gain from state 0 is up to 1.45 dB off its nominal at ff_cold, which misses the project's stretch row of 0.5 dB.
+- IP1dB is -19.64 dBm at least (ff_cold), -20.45 dBm with code 7, and vce_max 1.482 V at most (ff_hot), 1.497 V at ff_hot with trim code 0 in state 4. Like the lna bench, the step P1dB bench reads each level from -25 dBm up on a 4 ns record, where the bias has settled (design review, L4).
+- S11 from 27 to 29 GHz is -10.55 dB at worst at code 4 (ff_hot) and -9.69 dB at the trim ends (ff_hot, code 0).
+- The crossings of the specification's ranges ran with `make crossings-step` on revision 5d85049, which holds the design of this run (note Runs outside CI, Variant's S11 at the trim ends).
 - Not run on the variant: mismatch samples, the function, kick and bias benches, and any extraction of `lna_stage2_step`.
 
 ![Gain steps](plots/gain_steps.png)
