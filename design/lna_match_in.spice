@@ -6,8 +6,8 @@
 * 140 ohm differential at ff, and the match centre follows it. A smaller Cs holds S11 at 26.5 GHz
 * at ff_hot, but loses 27 to 29 GHz where ss devices meet bcs passives, a crossing outside the
 * lock, first in lna_step. 137 fF gave -10.9 dB from 26.5 to 29.5 GHz at every corner and -7.6 dB
-* at that crossing. 183 fF keeps -9.06 dB there in lna_step and -9.47 dB in lna.
-* lna_step passes cside 10.6 um (170 fF), where its larger Le1 holds the crossing.
+* at that crossing. 183 fF keeps -9.47 dB there in lna. lna_step passes cside 10.6 um (170 fF),
+* since its larger Le1 holds that crossing.
 xcsp inp bp cap_cmim w={cside} l={cside}            ; 183 fF, series C and DC block
 xcsn inn bn cap_cmim w={cside} l={cside}
 
