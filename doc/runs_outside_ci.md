@@ -827,7 +827,7 @@ S11 of lna_step read -8.68 dB at ff_hot with code 0 (`signoff sim signoff/lna_st
 | ff_cold | -10.15 | -11.76 | | 2.80 | 1.482 |
 | ff_hot | -9.69 | -11.83 | 19.05 | 4.11 | 1.497 |
 
-- The S11 rows hold with 0.69 dB to spare at ff_hot with code 0. On revision 3ceea48 the same runs read -8.68 dB there.
+- The S11 rows hold with 0.69 dB to spare at ff_hot with code 0. The same step_sparam run on revision 3ceea48 read -8.68 dB there.
 - The larger Le1 costs S21 and NF. At ss_hot with code 0 S21 of state 0 reads 15.12 dB, and NF of state 4 5.10 dB against 4.96 dB on 3ceea48. At code 4 NF reads 4.85 dB and step_range 6.057 dB there.
 - vce up to P1dB reads 1.497 V at ff_hot with code 0 (state 4, stage 1, at the first 4 dB level past P1dB), 1.485 V on 3ceea48, and 1.492 V with Le1 at 44 pH. The bench reads vce at that level, so the figure moves with where the grid falls. This is now the variant's least margin.
 - step_range at ss_hot with code 7 reads 5.979 dB (5.970 dB on 3ceea48). No row runs it at the trim ends, and it is listed in `signoff/pending`.
